@@ -1,0 +1,75 @@
+import argparse
+import sys
+import time
+
+from . import ngspice
+from .kit import CORNERS, KitError
+
+
+def devices(arguments):
+    from .devices import accheck, sweep
+    for corner in arguments.corners:
+        for name in arguments.flavours:
+            started = time.time()
+            path = sweep.build(name, corner)
+            print(f"{name} {corner}: {path} in {time.time() - started:.0f} s")
+            lines, misses = accheck.check(name, corner)
+            accheck.write_report(name, corner, lines, misses)
+            for line in lines:
+                print("  " + line)
+
+
+def pincap(arguments):
+    from . import pincap as bench
+    for corner in arguments.corners:
+        for cell in arguments.cells:
+            rows = bench.compare(cell, corner)
+            bench.write_rows(rows, cell, corner)
+            for row in rows:
+                print(bench.format_row(row))
+
+
+def report(arguments):
+    from . import report as reports
+    print(reports.pincap(arguments.cells, arguments.corners))
+    print(reports.devices())
+
+
+def bench_pincap(arguments):
+    from . import pincap as bench
+    return bench.signoff_bench(arguments.cell)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="eccap")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    step = commands.add_parser("devices", help="device tables and their AC check")
+    step.add_argument("--flavours", nargs="+", default=["nfet_01v8", "pfet_01v8_hvt"])
+    step.add_argument("--corners", nargs="+", default=list(CORNERS), choices=list(CORNERS))
+    step.set_defaults(run=devices)
+
+    step = commands.add_parser("pincap", help="pin charge, predicted and direct")
+    step.add_argument("--cells", nargs="+", default=["clkinv_4", "nand3_1"])
+    step.add_argument("--corners", nargs="+", default=list(CORNERS), choices=list(CORNERS))
+    step.set_defaults(run=pincap)
+
+    step = commands.add_parser("report", help="short reports in doc/")
+    step.add_argument("--cells", nargs="+", default=["clkinv_4", "nand3_1"])
+    step.add_argument("--corners", nargs="+", default=list(CORNERS), choices=list(CORNERS))
+    step.set_defaults(run=report)
+
+    step = commands.add_parser("bench-pincap", help="signoff bench: worst pin-charge error of a cell")
+    step.add_argument("cell")
+    step.set_defaults(run=bench_pincap)
+
+    arguments = parser.parse_args(argv)
+    try:
+        return arguments.run(arguments) or 0
+    except (KitError, ngspice.SimulationError, RuntimeError, ValueError, FileNotFoundError) as error:
+        print(f"eccap: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,208 @@
+import json
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+
+from .. import ngspice
+from ..kit import Kit, corner as corner_of
+
+# 14 flavour-corners, each with its table and the cache entries it was built from,
+# stay under 3 GB: past that signoff copies into a fault's copy only what it reads.
+TABLE_BUDGET = 64 * 2 ** 20  # bytes per flavour and corner
+
+QUANTITIES = ("id", "qg", "qd", "qs", "qb", "cgg", "cgs", "cgd", "cgb", "cdd", "css", "capbd", "capbs")
+OVERLAPS = ("cgso", "cgdo", "cgbo")
+SAVED = QUANTITIES + OVERLAPS
+
+
+@dataclass(frozen=True)
+class Flavour:
+    name: str
+    polarity: int         # +1 nfet, -1 pfet
+    vmax: float           # sweep range, V
+    step: float           # bias step, V
+    level_step: float     # body bias step, V
+    widths: tuple         # um
+    lengths: tuple        # um
+    wmin: float           # bottom edge of the bottom W bin, um
+    bottom_bin: float     # top edge of the bottom W bin, um
+
+    @property
+    def half(self):
+        return self.step / 2
+
+    @property
+    def margin(self):
+        return self.level_step + self.half
+
+    def levels(self):
+        """Body biases, normalised to an nfet, ascending; 0 V is never one."""
+        count = int(np.ceil((self.vmax + 0.1) / self.level_step)) + 1
+        return np.round(np.sort(0.1 - self.level_step * np.arange(count)), 6)
+
+    def window(self):
+        """Points of each level's Vgs and Vds axis."""
+        points = (self.vmax + 2 * self.margin) / self.step
+        if abs(points - round(points)) > 1e-9:
+            raise ValueError(f"{self.name}: sweep range is not a whole number of steps")
+        return int(round(points)) + 1
+
+    def start(self, level):
+        """First Vgs and Vds of a level's window, normalised."""
+        return round(level - self.margin, 6)
+
+    def sizes(self):
+        return [(w, l) for l in self.lengths for w in self.widths]
+
+
+# Sizes leave out every W that a chosen cell uses: nfet 0.42 and 0.65 um, pfet 1.0 um.
+LOW_VOLTAGE_WIDTHS = (0.45, 0.52, 0.6, 0.8, 1.5, 4.0)
+LOW_VOLTAGE_LENGTHS = (0.15, 1.0)
+
+FLAVOURS = {
+    "nfet_01v8": Flavour("nfet_01v8", 1, 1.95, 0.025, 0.2, LOW_VOLTAGE_WIDTHS, LOW_VOLTAGE_LENGTHS, 0.42, 0.55),
+    "pfet_01v8_hvt": Flavour("pfet_01v8_hvt", -1, 1.95, 0.025, 0.2, LOW_VOLTAGE_WIDTHS, LOW_VOLTAGE_LENGTHS, 0.42, 0.55),
+}
+
+
+class BudgetError(RuntimeError):
+    pass
+
+
+def check_size(path, budget):
+    path = Path(path)
+    if not path.is_file():
+        raise BudgetError(f"{path} is missing")
+    size = path.stat().st_size
+    if size > budget:
+        raise BudgetError(f"{path} holds {size / 2 ** 20:.1f} MiB, over its {budget / 2 ** 20:.1f} MiB budget")
+    return size
+
+
+def flavour(name):
+    try:
+        return FLAVOURS[name]
+    except KeyError:
+        raise KeyError(f"no device table is planned for {name}; built flavours: {', '.join(FLAVOURS)}") from None
+
+
+def device(flavour_name):
+    return f"m.xm1.msky130_fd_pr__{flavour_name}"
+
+
+def probe(flavour_name, quantity):
+    # BSIM4's own id is the channel current of its internal orientation, positive
+    # even at negative Vds; the drain source's current is the terminal current.
+    if quantity == "id":
+        return "-i(vd)"
+    return f"@{device(flavour_name)}[{quantity}]"
+
+
+def _saves(flavour_name):
+    return " ".join(probe(flavour_name, quantity).lstrip("-") for quantity in SAVED)
+
+
+def dc_deck(flavour_name, corner_name, w, l, kit=None):
+    spec = flavour(flavour_name)
+    p = spec.polarity
+    width = spec.window()
+    sweeps = []
+    for level in spec.levels():
+        first = spec.start(level)
+        last = round(first + (width - 1) * spec.step, 6)
+        sweeps.append(f"alter vb dc={p * level:.4f}")
+        sweeps.append(
+            f"dc vd {p * first:.4f} {p * last:.4f} {p * spec.step:.4f} "
+            f"vg {p * first:.4f} {p * last:.4f} {p * spec.step:.4f}")
+        for quantity in SAVED:
+            sweeps.append(f"let {quantity} = {probe(flavour_name, quantity)}")
+        sweeps.append("write result.raw " + " ".join(SAVED))
+    return ngspice.render(
+        "device_dc.sp", flavour=flavour_name, w=f"{w:g}", l=f"{l:g}", corner=corner_name,
+        header=ngspice.header(corner_name, kit), saves=_saves(flavour_name), sweeps="\n".join(sweeps))
+
+
+def with_overlap(raw, spec, level):
+    """Terminal charges and capacitances with the overlap terms added.
+
+    ngspice reports BSIM4's intrinsic charges and capacitances; the overlap
+    capacitances cgso, cgdo and cgbo (fringe included) come separately. They are
+    constant here because the kit sets cgsl = cgdl = 0.
+    """
+    p = spec.polarity
+    axis = p * (spec.start(level) + spec.step * np.arange(spec.window()))
+    vgs = axis[:, None] * np.ones_like(raw["qg"])
+    vds = axis[None, :] * np.ones_like(raw["qg"])
+    vbs = p * level
+    cgso, cgdo, cgbo = raw["cgso"], raw["cgdo"], raw["cgbo"]
+    total = {name: raw[name].copy() for name in QUANTITIES}
+
+    # At negative Vds BSIM4 swaps source and drain inside, and reports the
+    # intrinsic terms in that orientation: swap them back to the terminals.
+    reverse = p * vds < 0
+    for drain_term, source_term in (("qd", "qs"), ("cgd", "cgs"), ("cdd", "css")):
+        total[drain_term] = np.where(reverse, raw[source_term], raw[drain_term])
+        total[source_term] = np.where(reverse, raw[drain_term], raw[source_term])
+    raw = dict(raw, **{name: total[name] for name in ("qd", "qs", "cgd", "cgs", "cdd", "css")})
+    # ngspice gives a pfet's intrinsic charges with the sign of an nfet's
+    total["qg"] = p * raw["qg"] + cgso * vgs + cgdo * (vgs - vds) + cgbo * (vgs - vbs)
+    total["qd"] = p * raw["qd"] - cgdo * (vgs - vds)
+    total["qs"] = p * raw["qs"] - cgso * vgs
+    total["qb"] = p * raw["qb"] - cgbo * (vgs - vbs)
+    total["cgg"] = raw["cgg"] + cgso + cgdo + cgbo
+    total["cgs"] = raw["cgs"] - cgso
+    total["cgd"] = raw["cgd"] - cgdo
+    total["cgb"] = raw["cgb"] - cgbo
+    total["cdd"] = raw["cdd"] + cgdo
+    total["css"] = raw["css"] + cgso
+    return total
+
+
+def build(flavour_name, corner_name, kit=None, folder=None):
+    """Run the sweeps of one flavour and corner and write its table."""
+    spec = flavour(flavour_name)
+    kit = kit or Kit()
+    levels = spec.levels()
+    width = spec.window()
+    sizes = spec.sizes()
+    wanted = [f"{index}/{quantity}" for index in range(len(levels)) for quantity in SAVED]
+    jobs = [(dc_deck(flavour_name, corner_name, w, l, kit), wanted, ".") for w, l in sizes]
+    results = ngspice.run_many(jobs)
+
+    data = {quantity: np.empty((len(spec.lengths), len(spec.widths), len(levels), width, width), np.float32)
+            for quantity in QUANTITIES}
+    overlaps = {name: np.empty((len(spec.lengths), len(spec.widths)), np.float32) for name in OVERLAPS}
+    for (w, l), result in zip(sizes, results):
+        li, wi = spec.lengths.index(l), spec.widths.index(w)
+        for index, level in enumerate(levels):
+            raw = {}
+            for quantity in SAVED:
+                values = result[f"{index}/{quantity}"]
+                if values.size != width * width:
+                    raise ngspice.SimulationError(
+                        f"{flavour_name} W={w} L={l}: level {index} has {values.size} points, not {width ** 2}")
+                # dc vd inner, vg outer: rows are Vgs, columns Vds
+                raw[quantity] = values.reshape(width, width) / w
+            for quantity, values in with_overlap(raw, spec, level).items():
+                data[quantity][li, wi, index] = values
+            for name in OVERLAPS:
+                overlaps[name][li, wi] = raw[name][0, 0]
+
+    folder = Path(folder or ngspice.BUILD / "devices")
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{flavour_name}.{corner_name}.npz"
+    meta = {
+        "flavour": flavour_name, "corner": corner_name, "polarity": spec.polarity,
+        "vdd": corner_of(corner_name).vdd, "step": spec.step, "window": width,
+        "starts": [spec.start(level) for level in levels], "ngspice": ngspice.version(),
+        "wmin": spec.wmin, "bottom_bin": spec.bottom_bin,
+    }
+    index = pd.MultiIndex.from_product([spec.lengths, spec.widths], names=["l_um", "w_um"])
+    np.savez_compressed(
+        path, meta=json.dumps(meta), lengths=np.array(spec.lengths), widths=np.array(spec.widths),
+        levels=levels, sizes=index.to_frame(index=False).to_numpy(), **data,
+        **{f"overlap_{name}": values for name, values in overlaps.items()})
+    check_size(path, TABLE_BUDGET)
+    return path

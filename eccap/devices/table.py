@@ -1,0 +1,142 @@
+import json
+from pathlib import Path
+
+import numpy as np
+
+from .. import ngspice
+
+# Currents are interpolated as asinh(I / I_SCALE), so that subthreshold currents,
+# which change e-fold in a few tens of mV, interpolate nearly in log.
+I_SCALE = 1e-15  # A/um
+
+
+class TableError(ValueError):
+    pass
+
+
+def _bracket(axis, value, name, extrapolate_below=False):
+    """Index i and weight t with value = axis[i] + t * (axis[i+1] - axis[i])."""
+    axis = np.asarray(axis, dtype=float)
+    if len(axis) == 1:
+        if abs(value - axis[0]) > 1e-9 * max(1.0, abs(value)):
+            raise TableError(f"{name} {value:g} is not the table's only value {axis[0]:g}")
+        return 0, 0.0
+    if value > axis[-1] + 1e-9 or (value < axis[0] - 1e-9 and not extrapolate_below):
+        raise TableError(f"{name} {value:g} lies outside the table, {axis[0]:g} to {axis[-1]:g}")
+    i = int(np.clip(np.searchsorted(axis, value, side="right") - 1, 0, len(axis) - 2))
+    t = (value - axis[i]) / (axis[i + 1] - axis[i])
+    return i, float(t)
+
+
+class DeviceTable:
+    """Id and charge tables of one flavour and corner, per um of width."""
+
+    def __init__(self, meta, lengths, widths, levels, data):
+        self.meta = meta
+        self.flavour = meta["flavour"]
+        self.corner = meta["corner"]
+        self.polarity = int(meta["polarity"])
+        self.step = float(meta["step"])
+        self.window = int(meta["window"])
+        self.starts = np.asarray(meta["starts"], dtype=float)
+        self.wmin = float(meta["wmin"])
+        self.bottom_bin = float(meta["bottom_bin"])
+        self.lengths = np.asarray(lengths, dtype=float)
+        self.widths = np.asarray(widths, dtype=float)
+        self.levels = np.asarray(levels, dtype=float)
+        self.data = data
+        for quantity, values in data.items():
+            expected = (len(self.lengths), len(self.widths), len(self.levels), self.window, self.window)
+            if values.shape != expected:
+                raise TableError(f"{self.flavour} {quantity}: shape {values.shape}, expected {expected}")
+            if not np.all(np.isfinite(values)):
+                raise TableError(f"{self.flavour} {quantity}: table holds values that are not finite")
+
+    @classmethod
+    def load(cls, path):
+        path = Path(path)
+        if not path.is_file():
+            raise TableError(f"device table {path} not found; run 'eccap devices' first")
+        try:
+            with np.load(path) as stored:
+                meta = json.loads(str(stored["meta"]))
+                data = {name: stored[name].astype(float) for name in stored.files
+                        if name not in ("meta", "lengths", "widths", "levels", "sizes")
+                        and not name.startswith("overlap_")}
+                return cls(meta, stored["lengths"], stored["widths"], stored["levels"], data)
+        except (OSError, ValueError, KeyError) as error:
+            raise TableError(f"device table {path} cannot be read: {error}") from None
+
+    @classmethod
+    def find(cls, flavour, corner, folder=None):
+        folder = Path(folder or ngspice.BUILD / "devices")
+        return cls.load(folder / f"{flavour}.{corner}.npz")
+
+    def _size_weights(self, w, l):
+        """(length index, width index, weight) triples for W and L, per unit width in log W."""
+        if w < self.wmin - 1e-9:
+            raise TableError(f"{self.flavour}: W {w:g} um is below the model's {self.wmin:g} um")
+        if w < self.widths[0]:
+            if self.widths[1] > self.bottom_bin:
+                raise TableError(f"{self.flavour}: W {w:g} um needs two grid widths inside the bottom bin")
+        li, lt = _bracket(self.lengths, l, f"{self.flavour} L")
+        wi, wt = _bracket(np.log(self.widths), np.log(w), f"{self.flavour} W", extrapolate_below=True)
+        pairs = []
+        for lj, lw in ((li, 1 - lt), (li + 1, lt)):
+            for wj, ww in ((wi, 1 - wt), (wi + 1, wt)):
+                if lw != 0 and ww != 0:
+                    pairs.append((lj, wj, lw * ww))
+        return pairs
+
+    def at_size(self, w, l, quantities=None):
+        quantities = quantities or list(self.data)
+        pairs = self._size_weights(w, l)
+        sized = {}
+        for quantity in quantities:
+            if quantity not in self.data:
+                raise TableError(f"{self.flavour} has no {quantity} table")
+            total = 0.0
+            for lj, wj, weight in pairs:
+                values = self.data[quantity][lj, wj]
+                total = total + weight * (np.arcsinh(values / I_SCALE) if quantity == "id" else values)
+            sized[quantity] = total
+        return SizedDevice(self, w, l, sized)
+
+    def value(self, quantity, w, l, vgs, vds, vbs):
+        return self.at_size(w, l, [quantity]).value(quantity, vgs, vds, vbs)
+
+
+class SizedDevice:
+    """One W and L of a table; values are for the whole device."""
+
+    def __init__(self, table, w, l, data):
+        self.table = table
+        self.w = w
+        self.l = l
+        self.data = data
+
+    def value(self, quantity, vgs, vds, vbs):
+        table = self.table
+        p = table.polarity
+        k, tb = _bracket(table.levels, p * vbs, f"{table.flavour} Vbs")
+        total = 0.0
+        for level, weight in ((k, 1 - tb), (k + 1, tb)):
+            if weight == 0:
+                continue
+            start = table.starts[level]
+            axis_position = (p * vgs - start) / table.step, (p * vds - start) / table.step
+            corners = []
+            for position, name in zip(axis_position, ("Vgs", "Vds")):
+                if position < -1e-6 or position > table.window - 1 + 1e-6:
+                    raise TableError(
+                        f"{table.flavour} {name} {p * position * table.step + p * start:g} V lies outside "
+                        f"the window of body bias {p * table.levels[level]:g} V")
+                i = int(min(max(np.floor(position), 0), table.window - 2))
+                corners.append((i, position - i))
+            (i, ti), (j, tj) = corners
+            block = self.data[quantity][level, i:i + 2, j:j + 2]
+            total += weight * ((1 - ti) * ((1 - tj) * block[0, 0] + tj * block[0, 1])
+                               + ti * ((1 - tj) * block[1, 0] + tj * block[1, 1]))
+        if quantity == "id":
+            return float(np.sinh(total) * I_SCALE * self.w)
+        return float(total * self.w)

@@ -1,0 +1,192 @@
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+
+class KitError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    section: str
+    vdd: float
+    temp: float
+    liberty: str
+
+
+CORNERS = {
+    "tt": Corner("tt", "tt", 1.80, 25.0, "sky130_fd_sc_hd__tt_025C_1v80"),
+    "ss": Corner("ss", "ss", 1.60, 100.0, "sky130_fd_sc_hd__ss_100C_1v60"),
+}
+
+LIBRARY = "sky130_fd_sc_hd"
+
+
+@dataclass(frozen=True)
+class Transistor:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    model: str
+    w: float  # um
+    l: float  # um
+
+    @property
+    def flavour(self):
+        return self.model.replace("sky130_fd_pr__", "")
+
+
+def corner(name):
+    try:
+        return CORNERS[name]
+    except KeyError:
+        raise KitError(f"unknown corner {name!r}; known corners: {', '.join(CORNERS)}") from None
+
+
+class Kit:
+    def __init__(self, name=None, root=None):
+        root = root or os.environ.get("PDK_ROOT")
+        if not root:
+            raise KitError("PDK_ROOT is not set")
+        self.name = name or os.environ.get("PDK", "sky130A")
+        self.path = Path(root) / self.name
+        if not self.path.is_dir():
+            raise KitError(f"kit {self.name} not found: {self.path} is not a folder (PDK_ROOT={root})")
+        self.model_lib = self.path / "libs.tech" / "combined" / "sky130.lib.spice"
+        self.cell_spice = self.path / "libs.ref" / LIBRARY / "spice" / f"{LIBRARY}.spice"
+        self.liberty_dir = self.path / "libs.ref" / LIBRARY / "lib"
+        for needed in (self.model_lib, self.cell_spice):
+            if not needed.is_file():
+                raise KitError(f"kit {self.name} has no {needed.relative_to(self.path)}")
+
+    # MODEL SECTIONS
+
+    def section(self, name):
+        """Body of one .lib section, .param and .include lines, include paths resolved."""
+        lines = self.model_lib.read_text().splitlines()
+        start = end = None
+        for index, line in enumerate(lines):
+            words = line.split()
+            if len(words) == 2 and words[0].lower() == ".lib" and words[1] == name and start is None:
+                start = index
+            elif start is not None and len(words) >= 1 and words[0].lower() == ".endl":
+                end = index
+                break
+        if start is None:
+            raise KitError(f"section {name!r} not found in {self.model_lib}")
+        if end is None:
+            raise KitError(f"section {name!r} in {self.model_lib} has no .endl")
+        body = []
+        base = self.model_lib.parent
+        for line in lines[start + 1:end]:
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            keyword = words[0].lower()
+            if keyword == ".param":
+                body.append(line.strip())
+            elif keyword == ".include":
+                target = words[1].strip("'\"")
+                path = (base / target).resolve()
+                if not path.is_file():
+                    raise KitError(f"section {name!r} includes {target}, which does not exist")
+                body.append(f".include {path}")
+            else:
+                raise KitError(f"section {name!r} holds an unexpected line: {line.strip()}")
+        return body
+
+    # CELLS
+
+    def cell_name(self, cell):
+        return cell if cell.startswith(LIBRARY + "__") else f"{LIBRARY}__{cell}"
+
+    def subckt(self, cell):
+        full = self.cell_name(cell)
+        text = self.cell_spice.read_text()
+        match = re.search(rf"^\.subckt\s+{re.escape(full)}\s.*?^\.ends\b[^\n]*", text, re.M | re.S)
+        if not match:
+            raise KitError(f"cell {cell} not found in {self.cell_spice.name}")
+        return match.group(0)
+
+    def ports(self, cell):
+        return self.subckt(cell).splitlines()[0].split()[2:]
+
+    def transistors(self, cell):
+        devices = []
+        for line in self.subckt(cell).splitlines()[1:]:
+            words = line.split()
+            if not words or words[0].lower().startswith((".ends", "*")):
+                continue
+            if not words[0].upper().startswith("X") or len(words) < 6:
+                raise KitError(f"cell {cell}: unexpected netlist line {line!r}")
+            params = dict(word.split("=", 1) for word in words[6:])
+            devices.append(Transistor(
+                words[0], words[1], words[2], words[3], words[4], words[5],
+                spice_number(params["w"]), spice_number(params["l"])))
+        return devices
+
+    # LIBERTY
+
+    def liberty(self, corner_name):
+        path = self.liberty_dir / f"{corner(corner_name).liberty}.lib"
+        if not path.is_file():
+            raise KitError(f"kit Liberty {path.name} not found")
+        return path
+
+    def cell_group(self, cell, corner_name):
+        """The cell's group of the kit Liberty, parsed by liberty-parser."""
+        from liberty.parser import parse_liberty
+        path = self.liberty(corner_name)
+        text = path.read_text()
+        start = text.find(f'cell ("{self.cell_name(cell)}")')
+        if start < 0:
+            raise KitError(f"cell {cell} not found in {path.name}")
+        end = text.find("\n    cell (", start + 1)
+        return parse_liberty(text[start:end if end > 0 else None]), liberty_units(text[:start])
+
+    def index_grid(self, cell, corner_name):
+        """index_1 (slews, s) and index_2 (loads, F) of the cell's first cell_rise table."""
+        group, (time_unit, load_unit) = self.cell_group(cell, corner_name)
+        for pin in group.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                table = timing.get_group("cell_rise")
+                if table is not None:
+                    slews = [float(v) * time_unit for v in table.get_array("index_1").ravel()]
+                    loads = [float(v) * load_unit for v in table.get_array("index_2").ravel()]
+                    return slews, loads
+        raise KitError(f"cell {cell} has no cell_rise table in {self.liberty(corner_name).name}")
+
+    def slew_thresholds(self, corner_name):
+        text = self.liberty(corner_name).read_text()[:20000]
+        values = {}
+        for key in ("slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_rise"):
+            match = re.search(rf"\b{key}\s*:\s*([0-9.]+)", text)
+            if not match:
+                raise KitError(f"{key} missing from the kit Liberty header")
+            values[key] = float(match.group(1)) / 100
+        return values["slew_lower_threshold_pct_rise"], values["slew_upper_threshold_pct_rise"]
+
+
+SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    """A SPICE number; a kit netlist's w=1e+06u is 1.0, in the models' micron scale."""
+    match = re.fullmatch(r"([-+0-9.eE]+?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if not match:
+        raise KitError(f"not a SPICE number: {text!r}")
+    value = float(match.group(1))
+    return value * SPICE_SCALE[match.group(2)] if match.group(2) else value
+
+
+def liberty_units(header):
+    time = re.search(r'time_unit\s*:\s*"1(ns|ps)"', header)
+    load = re.search(r'capacitive_load_unit\s*\(\s*([0-9.]+)\s*,\s*"(pf|ff)"', header)
+    if not time or not load:
+        raise KitError("time_unit or capacitive_load_unit missing from the kit Liberty header")
+    return {"ns": 1e-9, "ps": 1e-12}[time.group(1)], float(load.group(1)) * {"pf": 1e-12, "ff": 1e-15}[load.group(2)]

@@ -1,0 +1,289 @@
+import concurrent.futures
+import hashlib
+import io
+import json
+import os
+import re
+import shutil
+import string
+import subprocess
+import tempfile
+from functools import lru_cache
+from pathlib import Path
+
+import numpy as np
+
+from .kit import Kit, corner as corner_of
+
+DECKS = Path(__file__).parent / "decks"
+BUILD = Path(os.environ.get("ECCAP_BUILD", "build"))
+
+# Each pattern voids a run; ngspice returns 0 after some of them.
+FAILURE = re.compile(
+    r"\berror\b|timestep too small|iteration limit|singular matrix|no convergence|"
+    r"gmin stepping failed|source stepping failed|simulation\(s\) aborted|not found|"
+    r"could not find|fatal",
+    re.I)
+RESULT = re.compile(r"^result\s+(\S+)\s+(\S+)\s*$")
+
+
+class SimulationError(RuntimeError):
+    def __init__(self, message, folder=None):
+        super().__init__(f"{message} (run folder {folder})" if folder else message)
+        self.folder = folder
+
+
+# DECKS
+
+def header(corner_name, kit=None, section=None):
+    """Model section body, seed and temperature of a corner."""
+    kit = kit or Kit()
+    corner = corner_of(corner_name)
+    lines = kit.section(section or corner.section)
+    lines += [".option seed=1", f".temp {corner.temp:g}"]
+    return "\n".join(lines)
+
+
+def render(template, **values):
+    text = (DECKS / template).read_text()
+    try:
+        return string.Template(text).substitute(values)
+    except KeyError as missing:
+        raise SimulationError(f"deck {template} needs a value for {missing}") from None
+
+
+# CACHE KEY
+
+# .include FILE, or .lib FILE SECTION; a lone .lib NAME opens a section and reads nothing
+INCLUDE = re.compile(r"^(\s*\.(?:include|inc)\s+|\s*\.lib\s+(?=\S+\s+\S))(['\"]?)([^'\"\s]+)\2(.*)$", re.I)
+FILE_PARAM = re.compile(r"(\bfile\s*=\s*)(['\"]?)([^'\"\s)]+)\2", re.I)
+
+
+def _file_hash(path, seen):
+    path = Path(path).resolve()
+    if path in seen:
+        return seen[path]
+    if not path.is_file():
+        raise SimulationError(f"deck reads {path}, which does not exist")
+    seen[path] = "pending"
+    text = path.read_text(errors="replace")
+    canonical = _canonical_text(text, path.parent, seen)
+    seen[path] = hashlib.sha256(canonical.encode()).hexdigest()
+    return seen[path]
+
+
+def _canonical_text(text, base, seen):
+    lines = []
+    for line in text.splitlines():
+        match = INCLUDE.match(line)
+        if match:
+            target = Path(match.group(3))
+            target = target if target.is_absolute() else base / target
+            line = f"{match.group(1)}sha256:{_file_hash(target, seen)}{match.group(4)}"
+        else:
+            def replace(found):
+                target = Path(found.group(3))
+                target = target if target.is_absolute() else base / target
+                return f"{found.group(1)}sha256:{_file_hash(target, seen)}"
+            line = FILE_PARAM.sub(replace, line)
+        lines.append(line.rstrip())
+    return "\n".join(lines)
+
+
+def canonical(deck, base="."):
+    """The deck with every file it reads replaced by a content hash, nested files followed."""
+    return _canonical_text(deck, Path(base).resolve(), {})
+
+
+@lru_cache(maxsize=1)
+def version():
+    result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, check=False)
+    found = re.search(r"ngspice-\S+", result.stdout)
+    if result.returncode != 0 or not found:
+        raise SimulationError("ngspice is not installed or prints no version")
+    return found.group(0)
+
+
+def cache_key(deck, base="."):
+    return hashlib.sha256((canonical(deck, base) + "\n" + version()).encode()).hexdigest()
+
+
+# RAW FILES
+
+def read_raw(path):
+    """Plots of an ngspice binary raw file, each a dict of real arrays."""
+    data = Path(path).read_bytes()
+    plots = []
+    position = 0
+    while position < len(data):
+        end = data.find(b"Binary:\n", position)
+        if end < 0:
+            raise SimulationError(f"{path}: no Binary section")
+        text = data[position:end].decode(errors="replace").splitlines()
+        fields = {}
+        names = []
+        in_variables = False
+        for line in text:
+            if in_variables:
+                words = line.split()
+                if len(words) >= 3 and words[0].isdigit():
+                    names.append(words[1])
+                    continue
+                in_variables = False
+            if line.startswith("Variables:"):
+                in_variables = True
+            elif ":" in line:
+                key, value = line.split(":", 1)
+                fields[key.strip()] = value.strip()
+        try:
+            count = int(fields["No. Variables"])
+            points = int(fields["No. Points"])
+        except (KeyError, ValueError):
+            raise SimulationError(f"{path}: garbled raw header") from None
+        if len(names) != count:
+            raise SimulationError(f"{path}: {len(names)} variables listed, {count} declared")
+        complex_data = "complex" in fields.get("Flags", "")
+        width = 2 if complex_data else 1
+        size = 8 * width * count * points
+        block = data[end + 8:end + 8 + size]
+        if len(block) != size:
+            raise SimulationError(f"{path}: raw data cut short")
+        values = np.frombuffer(block, dtype="<f8").reshape(points, count * width)
+        plot = {}
+        for index, name in enumerate(names):
+            if complex_data:
+                plot[name] = values[:, 2 * index] + 1j * values[:, 2 * index + 1]
+            else:
+                plot[name] = values[:, index].copy()
+        plots.append(plot)
+        position = end + 8 + size
+        while position < len(data) and data[position:position + 1] in (b"\n", b"\r"):
+            position += 1
+    return plots
+
+
+# RUNS
+
+def _cache_path(key):
+    return BUILD / "cache" / key[:2] / f"{key}.npz"
+
+
+def _load(key):
+    path = _cache_path(key)
+    if not path.is_file():
+        return None
+    with np.load(path) as stored:
+        names = json.loads(str(stored["names"]))
+        return {name: stored[f"v{index}"].astype(float) for index, name in enumerate(names)}
+
+
+def _store(key, results):
+    path = _cache_path(key)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    names = list(results)
+    arrays = {f"v{index}": np.asarray(results[name], dtype=np.float32) for index, name in enumerate(names)}
+    handle, temporary = tempfile.mkstemp(dir=path.parent, suffix=".tmp")
+    try:
+        with os.fdopen(handle, "wb") as stream:
+            np.savez_compressed(stream, names=json.dumps(names), **arrays)
+        os.replace(temporary, path)
+    except BaseException:
+        Path(temporary).unlink(missing_ok=True)
+        raise
+
+
+def worker_folder():
+    folder = BUILD / "runs" / f"worker{os.getpid()}"
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def run(deck, vectors, base=".", use_cache=True, folder=None):
+    """Simulate a deck that writes result.raw and prints 'result NAME VALUE' lines.
+
+    vectors names what must come back, as PLOT/VECTOR (PLOT counts from 0) or as a
+    printed result's name. Returns a dict of float arrays.
+    """
+    key = cache_key(deck, base)
+    if use_cache:
+        cached = _load(key)
+        if cached is not None and all(name in cached for name in vectors):
+            return {name: cached[name] for name in vectors}
+
+    folder = Path(folder) if folder else worker_folder()
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / "deck.sp").write_text(deck)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    process = subprocess.run(
+        ["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+        env=environment, check=False)
+    log = process.stdout + process.stderr
+    (folder / "ngspice.log").write_text(log)
+
+    def fail(message):
+        kept = BUILD / "runs" / f"failed-{key[:16]}"
+        if kept.exists():
+            shutil.rmtree(kept)
+        shutil.move(str(folder), kept)
+        raise SimulationError(message, kept)
+
+    if process.returncode != 0:
+        fail(f"ngspice exited with {process.returncode}")
+    bad = [line for line in log.splitlines() if FAILURE.search(line)]
+    if bad:
+        fail(f"ngspice reported: {bad[0].strip()}")
+
+    results = {}
+    raw = folder / "result.raw"
+    if raw.is_file():
+        for index, plot in enumerate(read_raw(raw)):
+            for name, values in plot.items():
+                results[f"{index}/{name}"] = values
+                # a vector made by 'let' from a current keeps its type: i(id) is id
+                plain = re.fullmatch(r"[iv]\((.+)\)", name)
+                if plain and plain.group(1) not in plot:
+                    results.setdefault(f"{index}/{plain.group(1)}", values)
+    for line in log.splitlines():
+        match = RESULT.match(line.strip())
+        if match:
+            try:
+                results[match.group(1)] = np.array([float(match.group(2))])
+            except ValueError:
+                fail(f"result {match.group(1)} is not a number: {match.group(2)}")
+
+    missing = [name for name in vectors if name not in results]
+    if missing:
+        fail(f"vectors missing: {', '.join(missing[:5])}")
+    for name in vectors:
+        if np.iscomplexobj(results[name]):
+            # an AC plot writes every vector as complex, real() and imag() too
+            if np.any(results[name].imag != 0):
+                fail(f"vector {name} is complex; store its parts")
+            results[name] = results[name].real
+        if not np.all(np.isfinite(results[name])):
+            fail(f"vector {name} is not finite")
+
+    # Rounded as stored, so a hit and a fresh run return the same numbers
+    chosen = {name: np.asarray(results[name], dtype=np.float32).astype(float) for name in vectors}
+    if use_cache:
+        _store(key, chosen)
+    shutil.rmtree(folder)
+    return chosen
+
+
+def run_job(job):
+    deck, vectors, base = job
+    return run(deck, vectors, base)
+
+
+def run_many(jobs, workers=None):
+    """Run (deck, vectors, base) jobs in a process pool sized to the cores, in order."""
+    jobs = list(jobs)
+    workers = workers or os.cpu_count() or 1
+    if workers == 1 or len(jobs) == 1:
+        return [run_job(job) for job in jobs]
+    with concurrent.futures.ProcessPoolExecutor(max_workers=min(workers, len(jobs))) as pool:
+        return list(pool.map(run_job, jobs))

@@ -1,0 +1,30 @@
+import dataclasses
+
+import pytest
+
+from eccap import ngspice
+from eccap.devices import sweep
+
+
+@pytest.fixture
+def build(tmp_path, monkeypatch):
+    monkeypatch.setattr(ngspice, "BUILD", tmp_path / "build")
+    return tmp_path / "build"
+
+
+@pytest.fixture(scope="session")
+def small_tables(tmp_path_factory):
+    """Tables of the two cell flavours at tt, on the widths around the cells' own."""
+    folder = tmp_path_factory.mktemp("tables")
+    saved_build, saved_flavours = ngspice.BUILD, dict(sweep.FLAVOURS)
+    ngspice.BUILD = folder / "build"
+    try:
+        for name in ("nfet_01v8", "pfet_01v8_hvt"):
+            sweep.FLAVOURS[name] = dataclasses.replace(
+                saved_flavours[name], widths=(0.45, 0.52, 0.8, 1.5), lengths=(0.15,))
+            sweep.build(name, "tt", folder=folder / "devices")
+    finally:
+        ngspice.BUILD = saved_build
+        sweep.FLAVOURS.clear()
+        sweep.FLAVOURS.update(saved_flavours)
+    return folder / "devices"

@@ -1,0 +1,118 @@
+import math
+
+import pytest
+
+from eccap import ngspice, pincap
+from eccap.devices.table import DeviceTable
+from eccap.kit import Kit
+
+
+def row(predicted, direct):
+    return pincap.Row("sky130_fd_sc_hd__nand3_1", "tt", "A", "rise", "B=1 C=1", predicted, direct)
+
+
+@pytest.mark.parametrize("direct, inside, outside", [
+    (2.0, 2.0999, 2.1001),     # 5 % of 2 fF is 0.1 fF
+    (0.5, 0.5499, 0.5501),     # 5 % of 0.5 fF is below 0.05 fF
+    (-2.0, -2.0999, -2.1001),  # the allowance takes the magnitude
+])
+def test_allowance_just_inside_and_just_past(direct, inside, outside):
+    assert row(inside, direct).share < 1
+    assert row(outside, direct).share > 1
+    assert row(2 * direct - inside, direct).share < 1
+    assert row(2 * direct - outside, direct).share > 1
+
+
+def test_worst_is_taken_in_either_order():
+    small, large = row(2.01, 2.0), row(1.95, 2.0)
+    assert pincap.worst([small, large]) is large
+    assert pincap.worst([large, small]) is large
+
+
+@pytest.mark.parametrize("direct", [float("nan"), None, float("inf")])
+def test_missing_direct_value_fails(direct):
+    with pytest.raises(pincap.PinChargeError):
+        row(2.0, direct).share
+    with pytest.raises(pincap.PinChargeError):
+        pincap.worst([row(2.0, 2.0), row(2.0, direct)])
+
+
+def test_no_rows_fails():
+    with pytest.raises(pincap.PinChargeError):
+        pincap.worst([])
+
+
+def test_garbled_direct_result_fails(build):
+    deck = "* direct\nr1 a 0 1k\nv1 a 0 1\n.control\nop\necho result charge 3.1e-15fF\n.endc\n.end\n"
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run(deck, ["charge", "out_final"])
+
+
+def test_bench_without_signoff_variables_fails(monkeypatch):
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(pincap.PinChargeError, match="SIGNOFF_CORNER"):
+        pincap.signoff_bench("clkinv_4")
+
+
+# HAND CALCULATION
+OP_DECK = """* clkinv_4 devices at the two settled states
+{header}
+xn d g 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xp d g vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+vdd vdd 0 1.8
+vg g 0 {vg}
+vd d 0 {vd}
+.control
+op
+{prints}
+.endc
+.end
+"""
+NAMES = {"n": "m.xn.msky130_fd_pr__nfet_01v8", "p": "m.xp.msky130_fd_pr__pfet_01v8_hvt"}
+
+
+def device_charges(vg, vd):
+    prints = []
+    for key, device in NAMES.items():
+        for quantity in ("qg", "cgso", "cgdo"):
+            prints.append(f"let {key}_{quantity} = @{device}[{quantity}]")
+            prints.append(f"echo result {key}_{quantity} $&{key}_{quantity}")
+    deck = OP_DECK.format(header=ngspice.header("tt"), vg=vg, vd=vd, prints="\n".join(prints))
+    values = ngspice.run(deck, [f"{k}_{q}" for k in NAMES for q in ("qg", "cgso", "cgdo")], use_cache=False)
+    return {name: value[0] for name, value in values.items()}
+
+
+def test_clkinv_4_pin_charge_against_a_hand_calculation(small_tables):
+    """Gate charge from BSIM4's operating points at input low and high, overlap added by hand."""
+    vdd = 1.8
+    low, high = device_charges(0, vdd), device_charges(vdd, 0)
+    # nfet: source at ground, so Vgs = Vg and Vgd = Vg - Vd
+    n_low = low["n_qg"] + low["n_cgdo"] * (0 - vdd)
+    n_high = high["n_qg"] + (high["n_cgso"] + high["n_cgdo"]) * vdd
+    # pfet: ngspice gives its intrinsic charge with an nfet's sign; source at vdd
+    p_low = -low["p_qg"] + low["p_cgso"] * (0 - vdd) + low["p_cgdo"] * (0 - vdd)
+    p_high = -high["p_qg"] + high["p_cgdo"] * (vdd - 0)
+    devices = Kit().transistors("clkinv_4")
+    count_n = sum(d.flavour == "nfet_01v8" for d in devices)
+    count_p = sum(d.flavour == "pfet_01v8_hvt" for d in devices)
+    assert (count_n, count_p) == (4, 6)
+    hand = (count_n * (n_high - n_low) + count_p * (p_high - p_low)) / vdd
+
+    tables = {name: DeviceTable.find(name, "tt", small_tables) for name in ("nfet_01v8", "pfet_01v8_hvt")}
+    cell = pincap.Cell("clkinv_4", "tt", tables=tables)
+    rise = pincap.predict(cell, "A", "rise", {})
+    fall = pincap.predict(cell, "A", "fall", {})
+    assert 8e-15 < hand < 10e-15
+    assert rise == pytest.approx(hand, rel=0.01)
+    assert fall == pytest.approx(hand, rel=0.01)
+
+
+def test_nand3_1_sensitising_states(small_tables):
+    tables = {name: DeviceTable.find(name, "tt", small_tables) for name in ("nfet_01v8", "pfet_01v8_hvt")}
+    cell = pincap.Cell("nand3_1", "tt", tables=tables)
+    assert cell.inputs == ["A", "B", "C"] and cell.output == "Y"
+    assert cell.sensitising_states("A") == [{"B": 1, "C": 1}]
+    assert cell.sensitising_states("C") == [{"A": 1, "B": 1}]
+    assert cell.logic({"A": 1, "B": 1, "C": 1}) == 0
+    assert cell.logic({"A": 1, "B": 0, "C": 1}) == 1

@@ -8,22 +8,29 @@ from .kit import CORNERS, KitError
 
 def devices(arguments):
     from .devices import accheck, sweep
+    started = time.time()
+    paths = sweep.build_all(arguments.flavours, arguments.corners)
+    print(f"device tables: {len(paths)} in {time.time() - started:.0f} s")
     for corner in arguments.corners:
         for name in arguments.flavours:
-            started = time.time()
-            path = sweep.build(name, corner)
-            print(f"{name} {corner}: {path} in {time.time() - started:.0f} s")
             lines, misses = accheck.check(name, corner)
             accheck.write_report(name, corner, lines, misses)
-            for line in lines:
-                print("  " + line)
+            print(f"{name} {corner}: AC check, {len(misses)} listed misses")
+
+
+def _pincap_rows(job):
+    from . import pincap as bench
+    cell, corner = job
+    return bench.compare(cell, corner)
 
 
 def pincap(arguments):
+    import concurrent.futures
+    import os
     from . import pincap as bench
-    for corner in arguments.corners:
-        for cell in arguments.cells:
-            rows = bench.compare(cell, corner)
+    jobs = [(cell, corner) for corner in arguments.corners for cell in arguments.cells]
+    with concurrent.futures.ProcessPoolExecutor(max_workers=min(len(jobs), os.cpu_count() or 1)) as pool:
+        for (cell, corner), rows in zip(jobs, pool.map(_pincap_rows, jobs)):
             bench.write_rows(rows, cell, corner)
             for row in rows:
                 print(bench.format_row(row))

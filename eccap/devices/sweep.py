@@ -160,17 +160,35 @@ def with_overlap(raw, spec, level):
     return total
 
 
+def jobs(flavour_name, corner_name, kit=None):
+    spec = flavour(flavour_name)
+    wanted = [f"{index}/{quantity}" for index in range(len(spec.levels())) for quantity in SAVED]
+    return [(dc_deck(flavour_name, corner_name, w, l, kit), wanted, ".") for w, l in spec.sizes()]
+
+
+def build_all(flavour_names, corner_names, kit=None, folder=None):
+    """Every flavour and corner in one process pool; returns the table paths."""
+    kit = kit or Kit()
+    pairs = [(name, corner) for corner in corner_names for name in flavour_names]
+    batches = [jobs(name, corner, kit) for name, corner in pairs]
+    results = ngspice.run_many([job for batch in batches for job in batch])
+    paths = []
+    for (name, corner), batch in zip(pairs, batches):
+        paths.append(assemble(name, corner, results[:len(batch)], folder))
+        results = results[len(batch):]
+    return paths
+
+
 def build(flavour_name, corner_name, kit=None, folder=None):
     """Run the sweeps of one flavour and corner and write its table."""
+    return build_all([flavour_name], [corner_name], kit, folder)[0]
+
+
+def assemble(flavour_name, corner_name, results, folder=None):
     spec = flavour(flavour_name)
-    kit = kit or Kit()
     levels = spec.levels()
     width = spec.window()
     sizes = spec.sizes()
-    wanted = [f"{index}/{quantity}" for index in range(len(levels)) for quantity in SAVED]
-    jobs = [(dc_deck(flavour_name, corner_name, w, l, kit), wanted, ".") for w, l in sizes]
-    results = ngspice.run_many(jobs)
-
     data = {quantity: np.empty((len(spec.lengths), len(spec.widths), len(levels), width, width), np.float32)
             for quantity in QUANTITIES}
     overlaps = {name: np.empty((len(spec.lengths), len(spec.widths)), np.float32) for name in OVERLAPS}

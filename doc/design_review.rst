@@ -1,0 +1,304 @@
+Design review
+=============
+
+This is the project's review table. It holds the findings of the design
+review of the plan, the cases raised by a second review of the plan, and the
+faults found while release 1 was built. Each row gives the failing case, its
+severity, the fix or the reason there is none, and the test or run that covers
+it, and a row whose test is not written yet stands on signoff/pending under the
+key given in its last column.
+
+Findings of the plan's review
+-----------------------------
+
+These are the findings of *Design review of the plan*, in the order of its
+sections "Serious" and "Minor".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 32 24
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - S1
+     - Yosys cannot map a design onto the five cells cut from the kit's tt
+       Liberty, because ABC finds no AND2, NAND2, OR2 or NOR2 gate among them.
+     - serious
+     - Not built yet. Timed paths come in release 2, with nand2_1 added to the
+       cells and mux2i_1 kept dont_use until its S→Y arcs exist.
+     - signoff/pending, row ``eccap:review:S1``.
+   * - S2
+     - A relative refinement bound never converges where a delay crosses zero
+       (clkinv_4 A→Y fall at tt is +18.9 ps at 0.65 ns and -18.6 ps at 1.5 ns,
+       both at 0.5 fF).
+     - serious
+     - Not built yet. NLDM refinement and playback come in release 2, with an
+       allowance of the larger of 5 % of the magnitude and 2 ps.
+     - signoff/pending, row ``eccap:review:S2``.
+   * - S3
+     - The three-port CSM extraction was budgeted about 100 times too low. On
+       25 mV steps one arc needs 1.77 M DC points, and 16 stacked arc-states
+       at two corners take about 4 hours on 2 cores.
+     - serious
+     - Not built yet. CSM extraction comes in release 2 on coarser grids with
+       float32 storage, and it is timed on nand3_1 C→Y before its budget is
+       set.
+     - signoff/pending, row ``eccap:review:S3``.
+   * - S4
+     - The three-port form as first planned carried no displacement current
+       from Vin into the stack node, so nand3_1 C→Y at 10 ps and 0.5 fF
+       overshoots 684 mV against 404 mV in ngspice.
+     - serious
+     - Not built yet. The plan now uses the full 3×3 capacitance matrix of
+       Vin, Vout and Vn, and that overshoot case gates the form.
+     - signoff/pending, row ``eccap:review:S4``.
+   * - S5
+     - The pin-capacitance proof read only biases that were exact grid nodes
+       (0 and ±vdd for clkinv_4), so it showed nothing about bias points
+       between nodes.
+     - serious
+     - Fixed in release 1. Device biases lie on 25 mV steps offset by 12.5 mV
+       and body biases at 0.1 V plus multiples of 0.2 V, so 0 V, 1.6 V and
+       1.8 V are never grid points.
+     - ``tests/test_table.py::test_bias_grid_never_holds_zero_or_a_supply``
+       and the pin-charge rows of *Pin charge, release 1* (signoff spec rows
+       ``pincap_clkinv_4`` and ``pincap_nand3_1``).
+   * - S6
+     - A deck with only the ``.include`` lines of the tt section stops on an
+       undefined ``corner_factor``, a prefix match on tt takes ``tt_mm``, and a
+       hash of the deck's own lines misses files that the corner files
+       include.
+     - serious
+     - Fixed. Each deck copies the body of the tt or ss section found by its
+       exact name, and the cache key hashes every file the deck reads,
+       followed recursively.
+     - Tests ``test_copied_section_gives_the_operating_point_of_lib``,
+       ``test_tt_is_not_tt_mm``, ``test_missing_section_fails``,
+       ``test_missing_kit_fails`` and ``test_missing_cell_fails`` of
+       ``tests/test_kit.py``, and
+       ``test_file_two_includes_deep_changes_the_key`` of
+       ``tests/test_ngspice.py``.
+   * - S7
+     - About 3.6 GB of tables and cache would pass signoff's 3 GB copy limit.
+       A fault's copy then gets large built files only when it reads them or
+       lists them in ``needs``, so the transposed-axes fault would rebuild or
+       crash.
+     - serious
+     - Fixed for the device tables, which are stored as compressed float32
+       with a 64 MiB budget per flavour and corner, checked as each table is
+       written. The ``needs`` of each fault come with the faults in release 2.
+     - Tests ``test_table_budget_just_past_fails``,
+       ``test_table_budget_needs_the_file`` and
+       ``test_planned_tables_fit_the_budget`` of ``tests/test_table.py``. The
+       faults part stands on signoff/pending, row ``eccap:review:S7``.
+   * - S8
+     - The error budget (3 % for the CSM plus 2 % for interpolation against a
+       5 % bound) left no margin and was not enforced, and playback drew on
+       only 3 of the 7 kit slews.
+     - serious
+     - Not built yet. Playback and NLDM come in release 2, with each arc's
+       interpolation allowance set from its measured CSM error less a 10 %
+       margin.
+     - signoff/pending, row ``eccap:review:S8``.
+   * - S9
+     - Sign-off with faults took 24 minutes instead of 15, because faults
+       re-ran whole checks and rebuilt the library, and signoff's benches
+       missed the build's cache.
+     - serious
+     - The content-hash cache key is built. The pin-charge benches include
+       signoff's header file, whose text differs from the build's copied
+       section, so they miss the build's entries and make their own 6 to 12
+       direct runs (about 15 s per cell and corner). The faults part is not
+       built.
+     - ``tests/test_ngspice.py::test_file_two_includes_deep_changes_the_key``.
+       The faults part stands on signoff/pending, row ``eccap:review:S9``.
+   * - M1
+     - XSPICE ``table2d`` returns its edge value without warning for a query
+       outside its table.
+     - minor
+     - Not built yet. CSM runs will record their peak Vin, Vout and Vn and
+       fail when one leaves the table.
+     - signoff/pending, row ``eccap:review:M1``.
+   * - M2
+     - The nfet width 0.42 um of clkinv_4 is the lowest bin edge and cannot be
+       interpolated, because 0.41 um has no model.
+     - minor
+     - Fixed. Tables are per unit width and interpolated in log W, and 0.42 um
+       is extrapolated from the grid widths 0.45 and 0.52 um inside the bottom
+       bin (0.42 to 0.55 um). Extrapolation from a width outside that bin is
+       refused.
+     - Tests ``test_width_below_the_grid_extrapolates_in_log_w`` and
+       ``test_extrapolation_needs_two_widths_in_the_bottom_bin`` of
+       ``tests/test_table.py``, and the clkinv_4 rows of *Pin charge,
+       release 1*.
+   * - M3
+     - A stack node of nand3_1 settles slowly after a falling C edge (1.11 V
+       at 2 ns, 1.36 V at 100 us), which is worth about 0.03 fF of pin charge.
+     - minor
+     - Fixed. The direct run integrates to 100 us, where it matches the
+       DC-settled prediction.
+     - The nand3_1 rows of *Pin charge, release 1*.
+   * - M4
+     - The ss index grids run to 5 ns and, for clkinv_4, to 1.5 pF, well past
+       the tt grids.
+     - minor
+     - Pin charge reads each corner's own grid from the kit Liberty. Budgets
+       and playback will do the same in release 2.
+     - ``tests/test_kit.py::test_index_grid_of_a_cell``. The budgets and
+       playback part stands on signoff/pending, row ``eccap:review:M4``.
+   * - M5
+     - A falling glitch to 40 % of vdd crosses every switching point (0.71 to
+       0.83 V), so it switches the cell instead of testing a glitch.
+     - minor
+     - Not built yet. The playback glitch will dip to 60 % of vdd, and delay
+       will be taken to the first output crossing in the final direction.
+     - signoff/pending, row ``eccap:review:M5``.
+   * - M6
+     - With the axes transposed the model's output may never reach the slew
+       threshold, and a crash does not count as a catch.
+     - minor
+     - Not built yet. The playback bench will report a finite lower bound of
+       the error instead.
+     - signoff/pending, row ``eccap:review:M6``.
+   * - M7
+     - Device sweeps at about 30 sizes per flavour came to 13 M points.
+     - minor
+     - Fixed. Each flavour has 12 sizes, six widths at each of L 0.15 and
+       1.0 um.
+     - Tests ``test_planned_tables_fit_the_budget`` and
+       ``test_grid_sizes_leave_out_the_cells_widths`` of
+       ``tests/test_table.py``.
+
+That review also checked the following points and found that none of them is
+a fault:
+
+- The W 1.0 um bin edge of pfet_01v8_hvt was checked and is not a fault (Id
+  133.60, 133.73 and 133.87 uA at 0.999, 1.0 and 1.001 um).
+- OpenSTA was checked on a table with more points than its template and on SDF
+  with two conditional timing groups written and read back, and neither is a
+  fault.
+- A ``lib`` added to a locked ``[[corner]]`` was checked and is not a fault,
+  because it merges by name.
+- The 25 % median target was checked on clkinv_4 against the kit's tt tables
+  and is not a fault (median error 13.8 % fall and 9.7 % rise).
+
+Cases of the second review of the plan
+--------------------------------------
+
+The second review was an issue filed after the plan was read. No simulation
+was run for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 32 24
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - A cell that lacks one arc, edge or side state stays mappable, so its
+       slowest paths go untimed and a design signs off too fast.
+     - serious
+     - Not built yet (Liberty writer and timed paths). Every corner's written
+       Liberty will mark dont_use any cell that lacks an arc, edge or side
+       state at any corner. The paths check will fail when a mapped cell has
+       an untimed input.
+     - signoff/pending, row ``eccap:review:R1``.
+   * - R2
+     - The cache key left out the table files that XSPICE table models read
+       through a file parameter, so changed CSM tables would return old
+       results.
+     - serious
+     - Fixed now, ahead of the CSM. The canonical deck replaces every
+       ``file="..."`` parameter by the content hash of that file, in the same
+       way as for ``.include`` and ``.lib``.
+     - ``tests/test_ngspice.py::test_table_file_of_a_model_changes_the_key``.
+   * - R3
+     - One stack node per arc cannot model an arc with a stack in both its
+       pull-up and its pull-down (a21oi_2 A2→Y with A1=1 and B1=0, and
+       mux2i_1).
+     - serious
+     - Not built yet. Before the CSM form is fixed, pull-up and pull-down will
+       be tried on a21oi_2 A2→Y as separate three-port tables, each with its
+       own stack node, joined at Vin and Vout.
+     - signoff/pending, row ``eccap:review:R3``.
+   * - R4
+     - A cell that CI does not build could be released with no accuracy gate.
+     - serious
+     - Every cell that CI does not build and sign off keeps its pending row
+       (now nand2_1, a21oi_2, nor4_1 and mux2i_1). A row is removed only when
+       the cell joins CI's build and the cell list of signoff/eccap.toml.
+     - signoff/pending, rows ``eccap:release1:pincap:CELL``, and the cell list
+       of signoff/eccap.toml.
+
+Found while building release 1
+------------------------------
+
+Most of these faults lie in the way ngspice reports BSIM4 quantities.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 32 24
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - B1
+     - ngspice reports only BSIM4's intrinsic gate charge in qg, without the
+       overlap charge, so a pin charge from qg alone was 40 % low against AC
+       (cgg 0.596 against 0.983 fF for nfet_01v8 at tt and W 0.8 um).
+     - serious
+     - The tables add cgso·Vgs + cgdo·Vgd + cgbo·Vgb, which includes the
+       fringe term. These terms are linear because the kit sets
+       cgsl = cgdl = 0.
+     - The AC check of ``eccap devices`` (*Device tables, AC check,
+       release 1*) and
+       ``tests/test_pincap.py::test_clkinv_4_pin_charge_against_a_hand_calculation``.
+   * - B2
+     - ngspice gives a pfet's intrinsic charges with the sign of an nfet's,
+       and at negative Vds it reports the intrinsic drain and source terms in
+       BSIM4's swapped orientation.
+     - serious
+     - Pfet charges are negated, and qd/qs, cgd/cgs and cdd/css are swapped
+       back at negative Vds. The gate row and the gate charge slopes then
+       agree with AC at both signs of Vds, while the slope of qd at negative
+       Vds still misses AC by up to 6.7 % (nfet_01v8 at tt).
+     - The AC check of ``eccap devices`` (*Device tables, AC check,
+       release 1*). The drain row at negative Vds stands on signoff/pending,
+       row ``eccap:devices:reverse_drain_row``.
+   * - B3
+     - BSIM4 reports id as the channel current of its internal orientation,
+       which stays positive at negative Vds and broke the DC solve of stacked
+       cells.
+     - serious
+     - The tables store the drain terminal current taken from the drain
+       source, ``-i(vd)``.
+     - ``tests/test_pincap.py::test_nand3_1_sensitising_states`` and the
+       nand3_1 rows of *Pin charge, release 1*.
+   * - B4
+     - The capacitances that ngspice reports for BSIM4 are not exact slopes of
+       its own charges (css +3.9 % at the forward check bias of nfet_01v8 at
+       tt, and up to 9 % at negative Vds).
+     - minor
+     - No fix, because these are ngspice's own values. They are compared with
+       AC and listed, and the pin charge reads only the charges, whose gate
+       slopes agree with AC to 0.3 %.
+     - signoff/pending, row ``eccap:devices:reported_capacitances``, with the
+       values listed in *Device tables, AC check, release 1*.
+   * - B5
+     - With the trapezoidal method the 100 us direct run rang, and a trapezoid
+       sum of i(vpin) over Gear steps lost 3.5 % of the charge.
+     - serious
+     - The run uses Gear steps, and i(vpin) drives a current-controlled source
+       into a 0.1 pF meter capacitor. The meter voltage follows the device
+       charges exactly because both obey the same integration formula.
+     - The pin-charge rows of *Pin charge, release 1* (clkinv_4 at tt, direct
+       8.993 fF against 8.993 fF predicted) and
+       ``tests/test_pincap.py::test_clkinv_4_pin_charge_against_a_hand_calculation``.

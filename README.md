@@ -1,0 +1,56 @@
+# ECCAP
+
+ECCAP characterises sky130 devices and standard cells of sky130_fd_sc_hd with
+ngspice. Every number comes from our own ngspice runs on the kit's
+`libs.tech/combined` models. Release 1 builds device look-up tables of Id and
+terminal charges, and the pin charge of kit cells, predicted from those tables
+and measured directly.
+
+## Set-up
+
+```
+make
+make test
+```
+
+`make` creates a virtual environment in `.venv`, installs the package with its
+Python dependencies, builds the device tables and pin charges into `build/`,
+and writes the short reports in `doc/`. `make test` installs the same and runs
+the unit tests.
+
+The project needs these tools on the machine:
+
+| tool | use |
+|---|---|
+| ngspice (45) | every simulation, one thread per run |
+| `$PDK_ROOT` with sky130A | device models, cell netlists, kit Liberty for headers and grids |
+| `signoff` | the project's sign-off: `signoff run signoff/eccap.toml` |
+
+Only the last line `SIGNOFF PASS` of `signoff run` means signed off.
+`SIGNOFF OPEN` means that all that failed is on `signoff/pending`, and no
+release is cut while that list holds a row.
+
+## Commands
+
+| command | does |
+|---|---|
+| `eccap devices` | Id and charge tables of nfet_01v8 and pfet_01v8_hvt at tt and ss, and their AC check |
+| `eccap pincap` | predicted and direct pin charge of clkinv_4 and nand3_1 |
+| `eccap report` | `doc/pincap_release1.rst` and `doc/devices_release1.rst` from the build |
+| `eccap bench-pincap CELL` | the signoff bench of a cell's pin charge |
+
+Run them as `.venv/bin/eccap` or `.venv/bin/python -m eccap.cli`.
+
+## Layout
+
+| path | contents |
+|---|---|
+| `eccap/kit.py` | kit paths from `$PDK_ROOT`, corners, model sections, cell netlists, kit Liberty grids |
+| `eccap/ngspice.py` | deck rendering, run folders, the cache, raw files, failure detection |
+| `eccap/decks/` | SPICE deck templates |
+| `eccap/devices/` | sweeps, tables and the AC check |
+| `eccap/pincap.py` | DC solve from the tables, pin charge prediction, the direct bench |
+| `signoff/` | `eccap.toml`, the locked `eccap.limits.toml`, `pending` |
+| `doc/` | design notes, the review table and short reports |
+
+Leakage, power and Liberty are not written in release 1.

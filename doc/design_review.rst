@@ -29,7 +29,7 @@ sections "Serious" and "Minor".
      - serious
      - Not built yet. Timed paths come in release 2, with nand2_1 added to the
        cells and mux2i_1 kept dont_use until its S→Y arcs exist.
-     - signoff/pending, row ``eccap:review:S1``.
+     - signoff/pending, row ``review:S1``.
    * - S2
      - A relative refinement bound never converges where a delay crosses zero
        (clkinv_4 A→Y fall at tt is +18.9 ps at 0.65 ns and -18.6 ps at 1.5 ns,
@@ -37,7 +37,7 @@ sections "Serious" and "Minor".
      - serious
      - Not built yet. NLDM refinement and playback come in release 2, with an
        allowance of the larger of 5 % of the magnitude and 2 ps.
-     - signoff/pending, row ``eccap:review:S2``.
+     - signoff/pending, row ``review:S2``.
    * - S3
      - The three-port CSM extraction was budgeted about 100 times too low. On
        25 mV steps one arc needs 1.77 M DC points, and 16 stacked arc-states
@@ -46,7 +46,7 @@ sections "Serious" and "Minor".
      - Not built yet. CSM extraction comes in release 2 on coarser grids with
        float32 storage, and it is timed on nand3_1 C→Y before its budget is
        set.
-     - signoff/pending, row ``eccap:review:S3``.
+     - signoff/pending, row ``review:S3``.
    * - S4
      - The three-port form as first planned carried no displacement current
        from Vin into the stack node, so nand3_1 C→Y at 10 ps and 0.5 fF
@@ -54,7 +54,7 @@ sections "Serious" and "Minor".
      - serious
      - Not built yet. The plan now uses the full 3×3 capacitance matrix of
        Vin, Vout and Vn, and that overshoot case gates the form.
-     - signoff/pending, row ``eccap:review:S4``.
+     - signoff/pending, row ``review:S4``.
    * - S5
      - The pin-capacitance proof read only biases that were exact grid nodes
        (0 and ±vdd for clkinv_4), so it showed nothing about bias points
@@ -93,7 +93,7 @@ sections "Serious" and "Minor".
      - Tests ``test_table_budget_just_past_fails``,
        ``test_table_budget_needs_the_file`` and
        ``test_planned_tables_fit_the_budget`` of ``tests/test_table.py``. The
-       faults part stands on signoff/pending, row ``eccap:review:S7``.
+       faults part stands on signoff/pending, row ``review:S7``.
    * - S8
      - The error budget (3 % for the CSM plus 2 % for interpolation against a
        5 % bound) left no margin and was not enforced, and playback drew on
@@ -102,7 +102,7 @@ sections "Serious" and "Minor".
      - Not built yet. Playback and NLDM come in release 2, with each arc's
        interpolation allowance set from its measured CSM error less a 10 %
        margin.
-     - signoff/pending, row ``eccap:review:S8``.
+     - signoff/pending, row ``review:S8``.
    * - S9
      - Sign-off with faults took 24 minutes instead of 15, because faults
        re-ran whole checks and rebuilt the library, and signoff's benches
@@ -114,14 +114,14 @@ sections "Serious" and "Minor".
        direct runs (about 15 s per cell and corner). The faults part is not
        built.
      - ``tests/test_ngspice.py::test_file_two_includes_deep_changes_the_key``.
-       The faults part stands on signoff/pending, row ``eccap:review:S9``.
+       The faults part stands on signoff/pending, row ``review:S9``.
    * - M1
      - XSPICE ``table2d`` returns its edge value without warning for a query
        outside its table.
      - minor
      - Not built yet. CSM runs will record their peak Vin, Vout and Vn and
        fail when one leaves the table.
-     - signoff/pending, row ``eccap:review:M1``.
+     - signoff/pending, row ``review:M1``.
    * - M2
      - The nfet width 0.42 um of clkinv_4 is the lowest bin edge and cannot be
        interpolated, because 0.41 um has no model.
@@ -148,21 +148,21 @@ sections "Serious" and "Minor".
      - Pin charge reads each corner's own grid from the kit Liberty. Budgets
        and playback will do the same in release 2.
      - ``tests/test_kit.py::test_index_grid_of_a_cell``. The budgets and
-       playback part stands on signoff/pending, row ``eccap:review:M4``.
+       playback part stands on signoff/pending, row ``review:M4``.
    * - M5
      - A falling glitch to 40 % of vdd crosses every switching point (0.71 to
        0.83 V), so it switches the cell instead of testing a glitch.
      - minor
      - Not built yet. The playback glitch will dip to 60 % of vdd, and delay
        will be taken to the first output crossing in the final direction.
-     - signoff/pending, row ``eccap:review:M5``.
+     - signoff/pending, row ``review:M5``.
    * - M6
      - With the axes transposed the model's output may never reach the slew
        threshold, and a crash does not count as a catch.
      - minor
      - Not built yet. The playback bench will report a finite lower bound of
        the error instead.
-     - signoff/pending, row ``eccap:review:M6``.
+     - signoff/pending, row ``review:M6``.
    * - M7
      - Device sweeps at about 30 sizes per flavour came to 13 M points.
      - minor
@@ -208,7 +208,7 @@ was run for it.
        Liberty will mark dont_use any cell that lacks an arc, edge or side
        state at any corner. The paths check will fail when a mapped cell has
        an untimed input.
-     - signoff/pending, row ``eccap:review:R1``.
+     - signoff/pending, row ``review:R1``.
    * - R2
      - The cache key left out the table files that XSPICE table models read
        through a file parameter, so changed CSM tables would return old
@@ -226,14 +226,14 @@ was run for it.
      - Not built yet. Before the CSM form is fixed, pull-up and pull-down will
        be tried on a21oi_2 A2→Y as separate three-port tables, each with its
        own stack node, joined at Vin and Vout.
-     - signoff/pending, row ``eccap:review:R3``.
+     - signoff/pending, row ``review:R3``.
    * - R4
      - A cell that CI does not build could be released with no accuracy gate.
      - serious
      - Every cell that CI does not build and sign off keeps its pending row
        (now nand2_1, a21oi_2, nor4_1 and mux2i_1). A row is removed only when
        the cell joins CI's build and the cell list of signoff/eccap.toml.
-     - signoff/pending, rows ``eccap:release1:pincap:CELL``, and the cell list
+     - signoff/pending, rows ``release1:pincap:CELL``, and the cell list
        of signoff/eccap.toml.
 
 Found while building release 1
@@ -272,7 +272,7 @@ Most of these faults lie in the way ngspice reports BSIM4 quantities.
        Vds still misses AC by up to 6.7 % (nfet_01v8 at tt).
      - The AC check of ``eccap devices`` (*Device tables, AC check,
        release 1*). The drain row at negative Vds stands on signoff/pending,
-       row ``eccap:devices:reverse_drain_row``.
+       row ``release1:ac_check:reverse_drain_row``.
    * - B3
      - BSIM4 reports id as the channel current of its internal orientation,
        which stays positive at negative Vds and broke the DC solve of stacked
@@ -290,7 +290,7 @@ Most of these faults lie in the way ngspice reports BSIM4 quantities.
      - No fix, because these are ngspice's own values. They are compared with
        AC and listed, and the pin charge reads only the charges, whose gate
        slopes agree with AC to 0.3 %.
-     - signoff/pending, row ``eccap:devices:reported_capacitances``, with the
+     - signoff/pending, row ``release1:ac_check:reported_capacitances``, with the
        values listed in *Device tables, AC check, release 1*.
    * - B5
      - With the trapezoidal method the 100 us direct run rang, and a trapezoid

@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 FLAVOURS := nfet_01v8 pfet_01v8_hvt
-CELLS := clkinv_4 nand3_1
+CELLS := clkinv_4 nand2_1 nand3_1 a21oi_2 nor4_1 mux2i_1
 CORNERS := tt ss
 
 .PHONY: all install devices pincap report test signoff clean

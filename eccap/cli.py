@@ -5,6 +5,8 @@ import time
 from . import ngspice
 from .kit import CORNERS, KitError
 
+CELLS = ["clkinv_4", "nand2_1", "nand3_1", "a21oi_2", "nor4_1", "mux2i_1"]
+
 
 def devices(arguments):
     from .devices import accheck, sweep
@@ -57,12 +59,12 @@ def main(argv=None):
     step.set_defaults(run=devices)
 
     step = commands.add_parser("pincap", help="pin charge, predicted and direct")
-    step.add_argument("--cells", nargs="+", default=["clkinv_4", "nand3_1"])
+    step.add_argument("--cells", nargs="+", default=CELLS)
     step.add_argument("--corners", nargs="+", default=list(CORNERS), choices=list(CORNERS))
     step.set_defaults(run=pincap)
 
     step = commands.add_parser("report", help="short reports in doc/")
-    step.add_argument("--cells", nargs="+", default=["clkinv_4", "nand3_1"])
+    step.add_argument("--cells", nargs="+", default=CELLS)
     step.add_argument("--corners", nargs="+", default=list(CORNERS), choices=list(CORNERS))
     step.set_defaults(run=report)
 

@@ -15,8 +15,12 @@ SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": 0.0, "VNB": 0.0}
 SETTLE = 100e-6          # direct run integrates to here, s
 EDGE_AT = 1e-9           # ramp start, s
 METER = 1e-13            # charge meter, F (1 fC reads 10 mV)
-SOLVER_SWEEPS = 200      # Gauss-Seidel passes before Newton steps take over
-NEWTON_STEPS = 200
+SOLVER_SWEEPS = 50       # Gauss-Seidel passes before the pseudo-transient takes over
+PSEUDO_STEPS = 400
+NEWTON_STEPS = 30
+NEWTON_TOLERANCE = 1e-7   # V
+NODE_CAPACITANCE = 1e-15  # F, fictitious
+DIFFERENCE = 1e-7         # V, Jacobian step
 SOLVER_TOLERANCE = 1e-7  # V
 RELATIVE_BOUND = 0.05
 ABSOLUTE_BOUND = 0.05e-15  # F
@@ -43,7 +47,7 @@ class Cell:
         for transistor in self.transistors:
             if transistor.flavour not in tables:
                 tables[transistor.flavour] = DeviceTable.find(transistor.flavour, corner_name)
-            sized = tables[transistor.flavour].at_size(transistor.w, transistor.l, ["id", "qg"])
+            sized = tables[transistor.flavour].at_size(transistor.w, transistor.l, ["id", "is", "qg"])
             self.devices.append((transistor, sized))
         gates = {t.gate for t in self.transistors}
         channels = {t.drain for t in self.transistors} | {t.source for t in self.transistors}
@@ -69,21 +73,21 @@ class Cell:
             if node not in (transistor.drain, transistor.source):
                 continue
             source = voltages[transistor.source]
-            drain_current = sized.value(
-                "id", voltages[transistor.gate] - source, voltages[transistor.drain] - source,
-                voltages[transistor.bulk] - source)
+            bias = (voltages[transistor.gate] - source, voltages[transistor.drain] - source,
+                    voltages[transistor.bulk] - source)
             if transistor.drain == node:
-                total -= drain_current
+                total -= sized.value("id", *bias)
             if transistor.source == node:
-                total += drain_current
+                total -= sized.value("is", *bias)
         return total
 
     def solve(self, inputs):
         """DC node voltages with the inputs held, from the Id tables.
 
-        Gauss-Seidel passes, each node's KCL solved by bisection, bring the nodes
-        near; Newton steps then settle nodes that only leakage holds, which are
-        coupled too tightly for Gauss-Seidel to converge in a fixed count.
+        Gauss-Seidel passes solve each node's current sum by bisection. Nodes that
+        only leakage holds can be coupled too tightly for them to converge in a
+        fixed count, so backward-Euler steps of a fictitious node capacitance,
+        each solved by Newton, settle what they leave.
         """
         voltages = self.fixed(inputs)
         unknown = [self.output] + self.internal
@@ -109,30 +113,58 @@ class Cell:
                 largest = max(largest, abs(found - previous))
             if largest < SOLVER_TOLERANCE:
                 return voltages
-        return self._newton(voltages, unknown, low, high, inputs)
+        return self._pseudo_transient(voltages, unknown, low, high, inputs)
 
-    def _newton(self, voltages, unknown, low, high, inputs):
+    def _pseudo_transient(self, voltages, unknown, low, high, inputs):
+        """Backward-Euler steps of a fictitious node capacitance, growing until the nodes stop."""
         def residual(values):
             trial = dict(voltages, **dict(zip(unknown, values)))
             return np.array([self._node_current(node, trial) for node in unknown])
 
-        values = np.array([voltages[node] for node in unknown])
-        step = 1e-6
-        for _ in range(NEWTON_STEPS):
-            base = residual(values)
-            jacobian = np.empty((len(unknown), len(unknown)))
+        def jacobian(values, base):
+            columns = []
             for column in range(len(unknown)):
                 moved = values.copy()
-                moved[column] += step
-                jacobian[:, column] = (residual(moved) - base) / step
-            try:
-                change = np.linalg.solve(jacobian, -base)
-            except np.linalg.LinAlgError:
-                break
-            moved = np.clip(values + np.clip(change, -0.05, 0.05), low, high)
-            change, values = moved - values, moved
-            if np.max(np.abs(change)) < SOLVER_TOLERANCE:
+                moved[column] += DIFFERENCE
+                columns.append((residual(moved) - base) / DIFFERENCE)
+            return np.array(columns).T
+
+        values = np.array([voltages[node] for node in unknown])
+        step = 1e-12
+        identity = np.eye(len(unknown))
+        for _ in range(PSEUDO_STEPS):
+            start = values.copy()
+            trial = values.copy()
+            settled = False
+            def error(values):
+                return NODE_CAPACITANCE * (values - start) / step - residual(values)
+
+            for _ in range(NEWTON_STEPS):
+                base = residual(trial)
+                system = NODE_CAPACITANCE / step * identity - jacobian(trial, base)
+                now = NODE_CAPACITANCE * (trial - start) / step - base
+                try:
+                    change = np.clip(np.linalg.solve(system, -now), -0.2, 0.2)
+                except np.linalg.LinAlgError:
+                    break
+                # The tables are piecewise linear, so plain Newton can cycle across a
+                # grid line: halve the step until the error falls.
+                for _ in range(20):
+                    moved = np.clip(trial + change, low, high)
+                    if np.linalg.norm(error(moved)) < np.linalg.norm(now):
+                        break
+                    change = change / 2
+                change, trial = moved - trial, moved
+                if np.max(np.abs(change)) < NEWTON_TOLERANCE:
+                    settled = True
+                    break
+            if not settled:
+                step /= 4
+                continue
+            values = trial
+            if step > 1e3 and np.max(np.abs(values - start)) < SOLVER_TOLERANCE:
                 return dict(voltages, **dict(zip(unknown, values)))
+            step *= 4
         raise PinChargeError(f"{self.name}: DC solve did not settle for {inputs}")
 
     def gate_charge(self, pin, voltages):

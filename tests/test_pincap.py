@@ -116,3 +116,14 @@ def test_nand3_1_sensitising_states(small_tables):
     assert cell.sensitising_states("C") == [{"A": 1, "B": 1}]
     assert cell.logic({"A": 1, "B": 1, "C": 1}) == 0
     assert cell.logic({"A": 1, "B": 0, "C": 1}) == 1
+
+
+def test_nodes_held_only_by_leakage_settle(small_tables):
+    """nor4_1 with A and D high: three pull-up stack nodes float, held only by leakage."""
+    tables = {name: DeviceTable.find(name, "tt", small_tables) for name in ("nfet_01v8", "pfet_01v8_hvt")}
+    cell = pincap.Cell("nor4_1", "tt", tables=tables)
+    voltages = cell.solve({"A": 1.8, "B": 0.0, "C": 0.0, "D": 1.8})
+    assert voltages["Y"] < 0.01
+    for node in cell.internal:
+        assert 0.0 <= voltages[node] <= 1.8
+        assert abs(cell._node_current(node, voltages)) < 1e-14

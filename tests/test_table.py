@@ -150,3 +150,19 @@ def test_planned_tables_fit_the_budget():
     for spec in sweep.FLAVOURS.values():
         points = len(spec.sizes()) * len(spec.levels()) * spec.window() ** 2
         assert points * len(sweep.QUANTITIES) * 4 < sweep.TABLE_BUDGET * 2
+
+
+def test_current_through_zero_vds_takes_the_conductance():
+    """Columns at -h and +h that are not mirror images must still give no current at Vds = 0."""
+    values = np.zeros((1, 2, 2, 3, 3))
+    values[..., 0] = -2e-6 / 1e-15
+    values[..., 1] = 1.9e-6 / 1e-15
+    values[..., 2] = 3e-6 / 1e-15
+    meta = {"flavour": "nfet_01v8", "corner": "tt", "polarity": 1, "step": 0.025, "window": 3,
+            "starts": [-0.0125, -0.0125], "wmin": 0.4, "bottom_bin": 0.6}
+    table = DeviceTable(meta, [0.15], [0.45, 0.5], [-0.1, 0.1], {"id": np.arcsinh(values)})
+    table.data["id"] = values * 1e-15  # per um, as stored
+    assert table.value("id", 0.5, 0.15, 0.0, 0.0, 0.0) == pytest.approx(0.0, abs=1e-18)
+    assert table.value("id", 0.5, 0.15, 0.0, 0.00625, 0.0) == pytest.approx(
+        0.5 * 0.00625 * (0.25 * 2e-6 / 0.0125 + 0.75 * 1.9e-6 / 0.0125), rel=1e-9)
+    assert table.value("id", 0.5, 0.15, 0.0, -0.0125, 0.0) == pytest.approx(0.5 * -2e-6, rel=1e-9)

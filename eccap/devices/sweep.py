@@ -12,7 +12,7 @@ from ..kit import Kit, corner as corner_of
 # stay under 3 GB: past that signoff copies into a fault's copy only what it reads.
 TABLE_BUDGET = 64 * 2 ** 20  # bytes per flavour and corner
 
-QUANTITIES = ("id", "qg", "qd", "qs", "qb", "cgg", "cgs", "cgd", "cgb", "cdd", "css", "capbd", "capbs")
+QUANTITIES = ("id", "is", "qg", "qd", "qs", "qb", "cgg", "cgs", "cgd", "cgb", "cdd", "css", "capbd", "capbs")
 OVERLAPS = ("cgso", "cgdo", "cgbo")
 SAVED = QUANTITIES + OVERLAPS
 
@@ -94,9 +94,10 @@ def device(flavour_name):
 
 def probe(flavour_name, quantity):
     # BSIM4's own id is the channel current of its internal orientation, positive
-    # even at negative Vds; the drain source's current is the terminal current.
-    if quantity == "id":
-        return "-i(vd)"
+    # even at negative Vds. The sources' currents are the terminal currents, each
+    # with its own junction's leakage to the bulk.
+    if quantity in ("id", "is"):
+        return f"-i(v{quantity[1]})"
     return f"@{device(flavour_name)}[{quantity}]"
 
 

@@ -8,6 +8,7 @@ from .. import ngspice
 # Currents are interpolated as asinh(I / I_SCALE), so that subthreshold currents,
 # which change e-fold in a few tens of mV, interpolate nearly in log.
 I_SCALE = 1e-15  # A/um
+CURRENTS = ("id", "is")  # into the drain and the source
 
 
 class TableError(ValueError):
@@ -98,7 +99,7 @@ class DeviceTable:
             total = 0.0
             for lj, wj, weight in pairs:
                 values = self.data[quantity][lj, wj]
-                total = total + weight * (np.arcsinh(values / I_SCALE) if quantity == "id" else values)
+                total = total + weight * (np.arcsinh(values / I_SCALE) if quantity in CURRENTS else values)
             sized[quantity] = total
         return SizedDevice(self, w, l, sized)
 
@@ -116,27 +117,42 @@ class SizedDevice:
         self.data = data
 
     def value(self, quantity, vgs, vds, vbs):
+        """Multilinear in bias; a current is taken as asinh(I / I_SCALE) across Vgs and
+        body bias, where it is exponential below threshold, and linearly across Vds,
+        where it passes through zero."""
         table = self.table
         p = table.polarity
+        current = quantity in CURRENTS
         k, tb = _bracket(table.levels, p * vbs, f"{table.flavour} Vbs")
         total = 0.0
         for level, weight in ((k, 1 - tb), (k + 1, tb)):
             if weight == 0:
                 continue
             start = table.starts[level]
-            axis_position = (p * vgs - start) / table.step, (p * vds - start) / table.step
             corners = []
-            for position, name in zip(axis_position, ("Vgs", "Vds")):
+            for voltage, name in ((vgs, "Vgs"), (vds, "Vds")):
+                position = (p * voltage - start) / table.step
                 if position < -1e-6 or position > table.window - 1 + 1e-6:
                     raise TableError(
-                        f"{table.flavour} {name} {p * position * table.step + p * start:g} V lies outside "
+                        f"{table.flavour} {name} {voltage:g} V lies outside "
                         f"the window of body bias {p * table.levels[level]:g} V")
                 i = int(min(max(np.floor(position), 0), table.window - 2))
                 corners.append((i, position - i))
             (i, ti), (j, tj) = corners
             block = self.data[quantity][level, i:i + 2, j:j + 2]
-            total += weight * ((1 - ti) * ((1 - tj) * block[0, 0] + tj * block[0, 1])
-                               + ti * ((1 - tj) * block[1, 0] + tj * block[1, 1]))
-        if quantity == "id":
+            columns = (1 - ti) * block[0] + ti * block[1]
+            if current:
+                columns = np.sinh(columns)
+                low, high = p * (start + j * table.step), p * (start + (j + 1) * table.step)
+                if low * high < 0:
+                    # across Vds = 0 the conductance I / Vds is interpolated, so that
+                    # the channel carries no current at Vds = 0
+                    mixed = vds * ((1 - tj) * columns[0] / low + tj * columns[1] / high)
+                else:
+                    mixed = (1 - tj) * columns[0] + tj * columns[1]
+                total += weight * np.arcsinh(mixed)
+            else:
+                total += weight * ((1 - tj) * columns[0] + tj * columns[1])
+        if current:
             return float(np.sinh(total) * I_SCALE * self.w)
         return float(total * self.w)

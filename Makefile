@@ -1,13 +1,13 @@
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-FLAVOURS := nfet_01v8 pfet_01v8_hvt
+FLAVOURS := nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_hvt pfet_01v8_lvt nfet_g5v0d10v5 pfet_g5v0d10v5
 CELLS := clkinv_4 nand2_1 nand3_1 a21oi_2 nor4_1 mux2i_1
 CORNERS := tt ss
 
-.PHONY: all install devices pincap report test signoff clean
+.PHONY: all install devices capfit holdout pincap report test signoff clean
 
-all: install devices pincap report
+all: install devices capfit holdout pincap report
 
 install: $(VENV)/.installed
 
@@ -19,10 +19,16 @@ $(VENV)/.installed: pyproject.toml
 devices: install
 	$(PY) -m eccap.cli devices --flavours $(FLAVOURS) --corners $(CORNERS)
 
+capfit: devices
+	$(PY) -m eccap.cli capfit --flavours $(FLAVOURS) --corners $(CORNERS)
+
+holdout: devices
+	$(PY) -m eccap.cli holdout --flavours $(FLAVOURS) --corners $(CORNERS)
+
 pincap: devices
 	$(PY) -m eccap.cli pincap --cells $(CELLS) --corners $(CORNERS)
 
-report: pincap
+report: capfit holdout pincap
 	$(PY) -m eccap.cli report
 
 test: install

@@ -88,8 +88,9 @@ sections "Serious" and "Minor".
        crash.
      - serious
      - Fixed for the device tables, which are stored as compressed float32
-       with a 64 MiB budget per flavour and corner, checked as each table is
-       written. The ``needs`` of each fault come with the faults in release 2.
+       with a budget of 2 GiB / 28 (73 MiB) per flavour and corner, checked as
+       each table is written, so that 14 tables and their cache entries stay
+       in 2 GiB. The ``needs`` of each fault come with the faults in release 2.
      - Tests ``test_table_budget_just_past_fails``,
        ``test_table_budget_needs_the_file`` and
        ``test_planned_tables_fit_the_budget`` of ``tests/test_table.py``. The
@@ -166,8 +167,8 @@ sections "Serious" and "Minor".
    * - M7
      - Device sweeps at about 30 sizes per flavour came to 13 M points.
      - minor
-     - Fixed. Each flavour has 12 sizes, six widths at each of L 0.15 and
-       1.0 um.
+     - Fixed. Each flavour has 15 sizes, five widths at each of three
+       lengths.
      - Tests ``test_planned_tables_fit_the_budget`` and
        ``test_grid_sizes_leave_out_the_cells_widths`` of
        ``tests/test_table.py``.
@@ -230,11 +231,11 @@ was run for it.
    * - R4
      - A cell that CI does not build could be released with no accuracy gate.
      - serious
-     - Every cell that CI does not build and sign off keeps its pending row
-       (now nand2_1, a21oi_2, nor4_1 and mux2i_1). A row is removed only when
-       the cell joins CI's build and the cell list of signoff/eccap.toml.
-     - signoff/pending, rows ``release1:pincap:CELL``, and the cell list
-       of signoff/eccap.toml.
+     - Every cell that CI does not build and sign off keeps its pending row,
+       removed only when the cell joins CI's build and the cell list of
+       signoff/eccap.toml. All six cells' pin charges are now built in CI and
+       judged by signoff, and their CSM rows ``release2:cell:CELL`` stay.
+     - The cell list and spec rows of signoff/eccap.toml, and signoff/pending.
 
 Found while building release 1
 ------------------------------
@@ -291,7 +292,7 @@ Most of these faults lie in the way ngspice reports BSIM4 quantities.
        AC and listed, and the pin charge reads only the charges, whose gate
        slopes agree with AC to 0.3 %.
      - signoff/pending, row ``release1:ac_check:reported_capacitances``, with the
-       values listed in *Device tables, AC check, release 1*.
+       values listed in *Device tables, release 1*.
    * - B5
      - With the trapezoidal method the 100 us direct run rang, and a trapezoid
        sum of i(vpin) over Gear steps lost 3.5 % of the charge.
@@ -302,3 +303,58 @@ Most of these faults lie in the way ngspice reports BSIM4 quantities.
      - The pin-charge rows of *Pin charge, release 1* (clkinv_4 at tt, direct
        8.993 fF against 8.993 fF predicted) and
        ``tests/test_pincap.py::test_clkinv_4_pin_charge_against_a_hand_calculation``.
+   * - B6
+     - With only two grid lengths (0.15 and 1.0 um), currents interpolated
+       linearly in L missed direct operating points off the grid by up to
+       650 % (pfet_01v8 at L 0.27 um).
+     - serious
+     - Three grid lengths per flavour, and currents interpolated in 1/L while
+       charges stay linear in L. The kit's L bins are not smooth (pfet_01v8_hvt
+       Qg is -2.09, -2.00 and -2.27 fF at L 0.18, 0.25 and 0.3 um), so points
+       between the grid lengths still miss.
+     - ``tests/test_table.py::test_current_interpolates_in_inverse_length``;
+       the misses stand on signoff/pending, row ``release1:holdout:points``.
+   * - B7
+     - A current interpolated in asinh across Vds = 0 falls to the leakage
+       level between the columns at -12.5 and +12.5 mV, and a plain linear
+       blend leaves a current at Vds = 0 from the curvature. Both broke the DC
+       solve of nodes joined by an on device.
+     - serious
+     - Across Vds = 0 the conductance I / Vds is interpolated, so the channel
+       carries nothing at Vds = 0. Elsewhere currents stay asinh across Vgs and
+       body bias and linear across Vds.
+     - ``tests/test_table.py::test_current_through_zero_vds_takes_the_conductance``.
+   * - B8
+     - A drain current taken as leaving by the source sends each junction's
+       leakage to the wrong node, which matters where only leakage holds a
+       node.
+     - serious
+     - The tables store the source terminal current ``-i(vs)`` beside the
+       drain's, and the DC solve uses each where its node is.
+     - ``tests/test_pincap.py::test_nodes_held_only_by_leakage_settle``.
+   * - B9
+     - Gauss-Seidel on the pull-up stack of nor4_1 with A and D high moves the
+       three floating nodes 0.3 uV a pass, so it never settles in a fixed
+       count.
+     - serious
+     - After 50 passes, backward-Euler steps of a fictitious 1 fF per node,
+       each solved by Newton with a halving line search, settle the nodes
+       (1.749 V at tt).
+     - ``tests/test_pincap.py::test_nodes_held_only_by_leakage_settle`` and the
+       nor4_1 rows of *Pin charge, release 1*.
+   * - B10
+     - The notes' cutoff row assumes accumulation, which the tables never
+       reach, because a cell's nfet gate never falls below its bulk. Fitting
+       it pulled Cox down to 3.7 fF/um^2 for nfet_01v8.
+     - minor
+     - Cutoff (Vgb <= 0) is reported and not fitted. The fit reads linear and
+       saturation only, and gives 7.9 fF/um^2 against 8.3 from toxe.
+     - ``tests/test_capfit.py`` and *Capacitance model and regions, release 1*.
+   * - B11
+     - The AC check held each term to 1 % of itself, which a central
+       difference over one 25 mV step cannot meet for a term near zero
+       (pfet_01v8 cgd in saturation, 0.017 fF, 1.4 % off).
+     - minor
+     - A term smaller than 5 % of Cgg is judged against 5 % of Cgg. The pin
+       charge reads the charges themselves, not their slopes.
+     - *Device tables, release 1*.

@@ -1,10 +1,11 @@
 Release 1 method
 ================
 
-Release 1 builds Id and charge tables of the two flavours that clkinv_4 and
-nand3_1 use, and predicts the pin charge of those cells from the tables. A
-direct ngspice run of each pin, edge and side state judges the prediction, in
-the build and again in signoff's own benches.
+Release 1 builds Id and charge tables of seven device flavours at tt and ss,
+fits the capacitance model of *Parasitics I* to them, and predicts the pin
+charge of the six cells from the tables. A direct ngspice run of each pin,
+edge and side state judges the prediction, in the build and again in
+signoff's own benches.
 
 Decks and runs
 --------------
@@ -33,14 +34,17 @@ Device tables
 Each size is one deck. It steps the body bias and runs a nested ``dc`` sweep
 of Vds inside Vgs at each level, saving the operating-point variables.
 
-=================  =======================================================
-axis               grid
-=================  =======================================================
-Vgs, Vds           25 mV steps on the 12.5 mV offset grid, 96 points per level
-Vbs                0.1 V down to -2.1 V in 0.2 V steps (mirrored for pfets)
-W (um)             0.45, 0.52, 0.6, 0.8, 1.5, 4.0
-L (um)             0.15, 1.0
-=================  =======================================================
+=================  ==================================  ==================================
+axis               1.8 V flavours                      nfet_ and pfet_g5v0d10v5
+=================  ==================================  ==================================
+Vgs, Vds           25 mV steps, offset 12.5 mV          100 mV steps, offset 50 mV
+Vbs                0.1 V to -2.1 V in 0.2 V steps       0.1 V to -5.9 V in 0.5 V steps
+W (um)             0.45, 0.52, 0.6, 0.8, 3.0            0.45, 0.6, 0.9, 3.0, 12.0
+L (um)             0.15, 0.3, 1.0 (pfet_01v8_lvt        0.5, 1.0, 2.0
+                   0.35, 0.5, 1.0)
+=================  ==================================  ==================================
+
+Voltages are given for an nfet and mirrored for a pfet.
 
 A cell's devices only reach Vgs and Vds between Vbs and Vbs + vdd, so each
 level sweeps that window widened by one level step and half a bias step on
@@ -56,14 +60,19 @@ on the way into the table.
   against AC.
 - A pfet's intrinsic charges come with an nfet's sign and are negated.
 - At negative Vds BSIM4 swaps drain and source inside. The drain and source
-  terms are swapped back, and Id is the drain source's current ``-i(vd)``,
-  because BSIM4's own ``id`` stays positive there.
+  terms are swapped back. The currents are the drain and source terminal
+  currents ``-i(vd)`` and ``-i(vs)``, each with its junction's leakage,
+  because BSIM4's own ``id`` stays positive at negative Vds.
 
-Tables store every quantity per um of width. Interpolation is linear in
-log W, linear in L and multilinear in bias. Currents are interpolated as
-asinh(I / 1 fA), which is close to log in subthreshold. W 0.42 um, the
-bottom edge of the bottom bin, is extrapolated from 0.45 and 0.52 um, both
-inside that bin.
+Tables store every quantity per um of width. Sizes interpolate linearly in
+log W, in L for charges and in 1/L for currents. Bias interpolation is
+multilinear, except that currents are taken as asinh(I / 1 fA) across Vgs and
+body bias, where they are exponential below threshold, and linearly across
+Vds. Across Vds = 0 the conductance I / Vds is interpolated, so that the
+channel carries nothing there. W 0.42 um, the bottom edge of the bottom bin,
+is extrapolated from 0.45 and 0.52 um, both inside that bin. The kit's L bins
+are not smooth, so sizes between grid lengths are read less well than the
+cells' own L 0.15 um, which is a grid length.
 
 One AC run per flavour and corner, at W 0.8 um and L 0.15 um and at one bias
 of each Vds sign, gives the terminal capacitance matrix. The slopes of the
@@ -72,13 +81,32 @@ it within 1 %, or the build fails. The reported capacitances are compared too
 and listed, because ngspice's values are not exact slopes of its own charges.
 The results are in ``doc/devices_release1.rst``.
 
+Capacitance model
+-----------------
+
+``eccap/devices/capmodel.py`` holds the model of *Parasitics I* as the notes
+give it: overlap Co·W to source and drain and Co'·L to the bulk, the channel
+Cox·W·Leff by region (all to the bulk in cutoff, half to source and drain when
+linear, two thirds to the source in saturation), and junctions as
+Cj·W·Ls + Cjsw·(2Ls + W). ``eccap capfit`` fits it per flavour and corner and
+writes ``doc/regions_release1.rst``, which also says how the regions and the
+bands without a region are drawn. The junction sweep sets AS = AD = W·Ls and
+PS = PD = 2(W + Ls), and BSIM4 (perMod 1) drops the gate edge from PD, so its
+sidewall length is the notes' 2Ls + W. BSIM4 adds a gate-edge term that the
+notes have no place for, and the fitted Cjsw takes it up.
+
+The kit's cell netlists carry no AD or AS, so the cells' junctions are the
+gate-edge term alone. We report that and add nothing.
+
 Pin charge
 ----------
 
 The prediction solves the DC node voltages of the cell before and after the
-edge from the Id tables. Gauss-Seidel passes solve each node's current sum by
-bisection, and Newton steps finish nodes that only leakage holds, such as the
-stack nodes of nand3_1 with every input low. The pin charge is the sum of the
+edge from the current tables. Gauss-Seidel passes solve each node's current
+sum by bisection. Nodes that only leakage holds, such as the pull-up stack of
+nor4_1 with A and D high, barely move in a pass, so after 50 passes
+backward-Euler steps of a fictitious 1 fF per node, each solved by Newton,
+take the nodes to their DC values. The pin charge is the sum of the
 gate charges of the pin's devices after the edge less that before, over the
 swing. Side states are the states of the other inputs in which the pin
 switches the output, found by the same DC solve.

@@ -5,6 +5,8 @@ import time
 from . import ngspice
 from .kit import CORNERS, KitError
 
+from .devices.sweep import FLAVOURS
+
 CELLS = ["clkinv_4", "nand2_1", "nand3_1", "a21oi_2", "nor4_1", "mux2i_1"]
 
 
@@ -18,6 +20,36 @@ def devices(arguments):
             lines, misses = accheck.check(name, corner)
             accheck.write_report(name, corner, lines, misses)
             print(f"{name} {corner}: AC check, {len(misses)} listed misses")
+
+
+def _capfit(job):
+    from .devices import capfit
+    name, corner = job
+    record = capfit.run(name, corner)
+    capfit.plot(name, corner, record)
+    return record
+
+
+def capfit(arguments):
+    import concurrent.futures
+    import os
+    jobs = [(name, corner) for corner in arguments.corners for name in arguments.flavours]
+    with concurrent.futures.ProcessPoolExecutor(max_workers=min(len(jobs), os.cpu_count() or 1)) as pool:
+        for (name, corner), record in zip(jobs, pool.map(_capfit, jobs)):
+            misses = [check["kind"] for check in record["cross_checks"] if check["miss"]]
+            print(f"{name} {corner}: " + ", ".join(f"{key} {value:.4g}" for key, value in record["parameters"].items())
+                  + (f"; cross-check misses: {', '.join(misses)}" if misses else ""))
+
+
+def holdout(arguments):
+    import json
+    from .devices import holdout as points
+    rows = points.compare_all(arguments.flavours, arguments.corners)
+    points.write_report(rows)
+    summary = points.summarise(rows)
+    path = ngspice.BUILD / "holdout" / "summary.json"
+    path.write_text(json.dumps(summary, indent=1))
+    print(points.summary_table(summary))
 
 
 def _pincap_rows(job):
@@ -42,6 +74,7 @@ def report(arguments):
     from . import report as reports
     print(reports.pincap(arguments.cells, arguments.corners))
     print(reports.devices())
+    print(reports.regions())
 
 
 def bench_pincap(arguments):
@@ -54,9 +87,19 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
 
     step = commands.add_parser("devices", help="device tables and their AC check")
-    step.add_argument("--flavours", nargs="+", default=["nfet_01v8", "pfet_01v8_hvt"])
+    step.add_argument("--flavours", nargs="+", default=list(FLAVOURS))
     step.add_argument("--corners", nargs="+", default=list(CORNERS), choices=list(CORNERS))
     step.set_defaults(run=devices)
+
+    step = commands.add_parser("capfit", help="the notes' capacitance model fitted to the tables")
+    step.add_argument("--flavours", nargs="+", default=list(FLAVOURS))
+    step.add_argument("--corners", nargs="+", default=list(CORNERS), choices=list(CORNERS))
+    step.set_defaults(run=capfit)
+
+    step = commands.add_parser("holdout", help="tables against direct operating points off the grid")
+    step.add_argument("--flavours", nargs="+", default=list(FLAVOURS))
+    step.add_argument("--corners", nargs="+", default=list(CORNERS), choices=list(CORNERS))
+    step.set_defaults(run=holdout)
 
     step = commands.add_parser("pincap", help="pin charge, predicted and direct")
     step.add_argument("--cells", nargs="+", default=CELLS)

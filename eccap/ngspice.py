@@ -198,12 +198,14 @@ def worker_folder():
     return folder
 
 
-def run(deck, vectors, base=".", use_cache=True, folder=None):
+def run(deck, vectors, base=".", use_cache=True, folder=None, with_log=False):
     """Simulate a deck that writes result.raw and prints 'result NAME VALUE' lines.
 
     vectors names what must come back, as PLOT/VECTOR (PLOT counts from 0) or as a
-    printed result's name. Returns a dict of float arrays.
+    printed result's name. Returns a dict of float arrays, and the log with with_log,
+    which is never cached.
     """
+    use_cache = use_cache and not with_log
     key = cache_key(deck, base)
     if use_cache:
         cached = _load(key)
@@ -271,7 +273,7 @@ def run(deck, vectors, base=".", use_cache=True, folder=None):
     if use_cache:
         _store(key, chosen)
     shutil.rmtree(folder)
-    return chosen
+    return (chosen, log) if with_log else chosen
 
 
 def run_job(job):

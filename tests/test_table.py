@@ -166,3 +166,18 @@ def test_current_through_zero_vds_takes_the_conductance():
     assert table.value("id", 0.5, 0.15, 0.0, 0.00625, 0.0) == pytest.approx(
         0.5 * 0.00625 * (0.25 * 2e-6 / 0.0125 + 0.75 * 1.9e-6 / 0.0125), rel=1e-9)
     assert table.value("id", 0.5, 0.15, 0.0, -0.0125, 0.0) == pytest.approx(0.5 * -2e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("l", [0.15, 0.33, 0.93])
+def test_current_interpolates_in_inverse_length(l):
+    """A current whose asinh is linear in 1/L and in log W comes back exactly off the grid."""
+    def per_width(w, length):
+        return 1e-15 * np.sinh(2.0 + 3.0 / length + 0.5 * np.log(w))
+    values = np.empty((len(LENGTHS), len(WIDTHS), len(LEVELS), WINDOW, WINDOW))
+    for li, length in enumerate(LENGTHS):
+        for wi, width in enumerate(WIDTHS):
+            values[li, wi] = per_width(width, length)
+    meta = dict(synthetic().meta)
+    table = DeviceTable(meta, LENGTHS, WIDTHS, LEVELS, {"id": values})
+    for w in (0.48, 1.37):
+        assert table.value("id", w, l, -0.1, -0.1, -0.3) == pytest.approx(per_width(w, l) * w, rel=1e-9)

@@ -5,11 +5,16 @@ from ..kit import Kit
 from .sweep import QUANTITIES, device, flavour
 from .table import DeviceTable
 
-# One size and bias per flavour, on grid points, so that the table is read without interpolation
-CHECK_WIDTH = 0.8
-CHECK_LENGTH = 0.15
-# Vgs, Vds, Vbs normalised to an nfet; the second reverses the channel
-CHECK_BIASES = ((0.9125, 0.6125, -0.3), (0.9125, -0.3875, -0.3))
+# One size and two biases per flavour (Flavour.check), on grid points, so that the
+# table is read without interpolation.
+
+
+def check_points(spec):
+    """W, L and the two biases, normalised to an nfet; the second reverses the channel."""
+    w, l, vgs, vds, reverse, vbs = spec.check
+    return w, l, ((vgs, vds, vbs), (vgs, reverse, vbs))
+
+
 # At negative Vds the slope of qd disagrees with AC by 6.7 % (nfet_01v8 tt); it is
 # listed and gates nothing until mended.
 GATE_ROW = ("cgg", "cgd")
@@ -18,6 +23,10 @@ FREQUENCY = 1e6
 # capacitances that ngspice reports for BSIM4 are not exact slopes of its own charges
 # (nfet_01v8 css +3.9 % at tt); they are compared and listed, and gate nothing.
 TOLERANCE = 0.01
+# A term smaller than this share of cgg (cgd in saturation, 0.017 fF for pfet_01v8) is
+# judged against it: a central difference over one 25 mV step is not exact to 1 % of so
+# small a slope, and the pin charge reads the charges themselves.
+FLOOR = 0.05
 
 # Each AC excitation gives one column of the terminal capacitance matrix: the gate
 # row is cgg, cgd, cgs, cgb, and the drain and source diagonals add their junction.
@@ -31,6 +40,7 @@ SOURCES = ("vg", "vd", "vs", "vb")
 def ac_deck(flavour_name, corner_name, bias, kit=None):
     spec = flavour(flavour_name)
     p = spec.polarity
+    width, length, _ = check_points(spec)
     vgs, vds, vbs = (p * value for value in bias)
     lines = []
     for source in SOURCES:
@@ -41,7 +51,7 @@ def ac_deck(flavour_name, corner_name, bias, kit=None):
         lines.append(f"write result.raw {source}_g {source}_d {source}_s")
         lines.append(f"alter {source} ac=0")
     return ngspice.render(
-        "device_ac.sp", flavour=flavour_name, w=f"{CHECK_WIDTH:g}", l=f"{CHECK_LENGTH:g}", corner=corner_name,
+        "device_ac.sp", flavour=flavour_name, w=f"{width:g}", l=f"{length:g}", corner=corner_name,
         header=ngspice.header(corner_name, kit), vg=f"{vgs:.4f}", vd=f"{vds:.4f}", vb=f"{vbs:.4f}",
         saves="all",
         excitations="\n".join(lines))
@@ -71,8 +81,9 @@ def charge_slopes(sized, vgs, vds, vbs):
     }
 
 
-def compare(saved, ac, tolerance, label):
-    error = (saved - ac) / abs(ac)
+def compare(saved, ac, tolerance, label, floor):
+    """Error relative to the AC value, or to the floor where the AC value is smaller."""
+    error = (saved - ac) / max(abs(ac), floor)
     line = f"{label}: table {saved * 1e15:.4f} fF, AC {ac * 1e15:.4f} fF, {100 * error:+.2f} %"
     return line, abs(error) <= tolerance
 
@@ -83,24 +94,26 @@ def check(flavour_name, corner_name, kit=None):
     Returns report lines and the misses that gate nothing; raises on a gated miss.
     """
     table = DeviceTable.find(flavour_name, corner_name)
-    sized = table.at_size(CHECK_WIDTH, CHECK_LENGTH)
+    width, length, biases = check_points(flavour(flavour_name))
+    sized = table.at_size(width, length)
     p = table.polarity
     lines = []
     misses = []
     failures = []
-    for bias in CHECK_BIASES:
+    for bias in biases:
         vgs, vds, vbs = (p * value for value in bias)
         lines.append(f"Vgs {vgs:+.4f} V, Vds {vds:+.4f} V, Vbs {vbs:+.4f} V")
         ac = measured(flavour_name, corner_name, bias, kit)
         for term, (_, _, junctions) in TERMS.items():
             saved = sized.value(term, vgs, vds, vbs) + sum(sized.value(j, vgs, vds, vbs) for j in junctions)
-            line, good = compare(saved, ac[term], TOLERANCE, term + "".join("+" + j for j in junctions))
+            line, good = compare(saved, ac[term], TOLERANCE, term + "".join("+" + j for j in junctions),
+                                  FLOOR * ac["cgg"])
             lines.append(f"  reported {line}" + ("" if good else " (miss, not gated)"))
             if not good:
                 misses.append(f"{flavour_name} {corner_name} at Vds {vds:+.4f} V: reported {line}")
         for term, slope in charge_slopes(sized, vgs, vds, vbs).items():
             gated = vds * p > 0 or term in GATE_ROW
-            line, good = compare(slope, ac[term], TOLERANCE, f"d{term} from charges")
+            line, good = compare(slope, ac[term], TOLERANCE, f"d{term} from charges", FLOOR * ac["cgg"])
             lines.append(f"  {line}" + ("" if good else " (miss)" if gated else " (miss, not gated)"))
             if not good:
                 (failures if gated else misses).append(f"{flavour_name} {corner_name} at Vds {vds:+.4f} V: {line}")

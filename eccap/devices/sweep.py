@@ -8,9 +8,10 @@ import pandas as pd
 from .. import ngspice
 from ..kit import Kit, corner as corner_of
 
-# 14 flavour-corners, each with its table and the cache entries it was built from,
-# stay under 3 GB: past that signoff copies into a fault's copy only what it reads.
-TABLE_BUDGET = 64 * 2 ** 20  # bytes per flavour and corner
+# Past 3 GB signoff copies into a fault's copy only what it reads. The device tables
+# and their cache entries get 2 GiB of that, the CSM and the rest 1 GiB, so each of
+# the 14 flavour-corners has 2 GiB / 28 for its table and as much for its cache.
+TABLE_BUDGET = 2 * 2 ** 30 // 28  # bytes per flavour and corner
 
 QUANTITIES = ("id", "is", "qg", "qd", "qs", "qb", "cgg", "cgs", "cgd", "cgb", "cdd", "css", "capbd", "capbs")
 OVERLAPS = ("cgso", "cgdo", "cgbo")
@@ -28,6 +29,7 @@ class Flavour:
     lengths: tuple        # um
     wmin: float           # bottom edge of the bottom W bin, um
     bottom_bin: float     # top edge of the bottom W bin, um
+    check: tuple          # AC check: W, L, Vgs, Vds, reverse Vds, Vbs, on grid points
 
     @property
     def half(self):
@@ -58,12 +60,29 @@ class Flavour:
 
 
 # Sizes leave out every W that a chosen cell uses: nfet 0.42 and 0.65 um, pfet 1.0 um.
-LOW_VOLTAGE_WIDTHS = (0.45, 0.52, 0.6, 0.8, 1.5, 4.0)
-LOW_VOLTAGE_LENGTHS = (0.15, 1.0)
+# The first two widths lie inside the bottom W bin, so that W 0.42 um extrapolates within it.
+LOW_VOLTAGE_WIDTHS = (0.45, 0.52, 0.6, 0.8, 3.0)
+HIGH_VOLTAGE_WIDTHS = (0.45, 0.6, 0.9, 3.0, 12.0)
+
+
+def low_voltage(name, polarity, lengths=(0.15, 0.3, 1.0), bottom_bin=0.55):
+    return Flavour(name, polarity, 1.95, 0.025, 0.2, LOW_VOLTAGE_WIDTHS, lengths, 0.42, bottom_bin,
+                   (0.8, lengths[0], 0.9125, 0.6125, -0.3875, -0.3))
+
+
+def high_voltage(name, polarity):
+    return Flavour(name, polarity, 5.5, 0.1, 0.5, HIGH_VOLTAGE_WIDTHS, (0.5, 1.0, 2.0), 0.42, 0.75,
+                   (0.9, 0.5, 2.05, 1.25, -0.85, -0.4))
+
 
 FLAVOURS = {
-    "nfet_01v8": Flavour("nfet_01v8", 1, 1.95, 0.025, 0.2, LOW_VOLTAGE_WIDTHS, LOW_VOLTAGE_LENGTHS, 0.42, 0.55),
-    "pfet_01v8_hvt": Flavour("pfet_01v8_hvt", -1, 1.95, 0.025, 0.2, LOW_VOLTAGE_WIDTHS, LOW_VOLTAGE_LENGTHS, 0.42, 0.55),
+    "nfet_01v8": low_voltage("nfet_01v8", 1),
+    "nfet_01v8_lvt": low_voltage("nfet_01v8_lvt", 1, bottom_bin=1.0),
+    "pfet_01v8": low_voltage("pfet_01v8", -1),
+    "pfet_01v8_hvt": low_voltage("pfet_01v8_hvt", -1),
+    "pfet_01v8_lvt": low_voltage("pfet_01v8_lvt", -1, lengths=(0.35, 0.5, 1.0)),
+    "nfet_g5v0d10v5": high_voltage("nfet_g5v0d10v5", 1),
+    "pfet_g5v0d10v5": high_voltage("pfet_g5v0d10v5", -1),
 }
 
 

@@ -30,7 +30,11 @@ def _bracket(axis, value, name, extrapolate_below=False):
 
 
 class DeviceTable:
-    """Id and charge tables of one flavour and corner, per um of width."""
+    """Id and charge tables of one flavour and corner, per um of width.
+
+    Sizes interpolate linearly in log W, and in L for charges and capacitances but
+    in 1/L for currents.
+    """
 
     def __init__(self, meta, lengths, widths, levels, data):
         self.meta = meta
@@ -81,12 +85,16 @@ class DeviceTable:
             if self.widths[1] > self.bottom_bin:
                 raise TableError(f"{self.flavour}: W {w:g} um needs two grid widths inside the bottom bin")
         li, lt = _bracket(self.lengths, l, f"{self.flavour} L")
+        # currents go as 1/L, charges as L
+        inverse = (1 / l - 1 / self.lengths[li]) / (1 / self.lengths[li + 1] - 1 / self.lengths[li]) \
+            if len(self.lengths) > 1 else 0.0
         wi, wt = _bracket(np.log(self.widths), np.log(w), f"{self.flavour} W", extrapolate_below=True)
-        pairs = []
-        for lj, lw in ((li, 1 - lt), (li + 1, lt)):
-            for wj, ww in ((wi, 1 - wt), (wi + 1, wt)):
-                if lw != 0 and ww != 0:
-                    pairs.append((lj, wj, lw * ww))
+        pairs = {False: [], True: []}
+        for current, weight in ((False, lt), (True, inverse)):
+            for lj, lw in ((li, 1 - weight), (li + 1, weight)):
+                for wj, ww in ((wi, 1 - wt), (wi + 1, wt)):
+                    if lw != 0 and ww != 0:
+                        pairs[current].append((lj, wj, lw * ww))
         return pairs
 
     def at_size(self, w, l, quantities=None):
@@ -97,7 +105,7 @@ class DeviceTable:
             if quantity not in self.data:
                 raise TableError(f"{self.flavour} has no {quantity} table")
             total = 0.0
-            for lj, wj, weight in pairs:
+            for lj, wj, weight in pairs[quantity in CURRENTS]:
                 values = self.data[quantity][lj, wj]
                 total = total + weight * (np.arcsinh(values / I_SCALE) if quantity in CURRENTS else values)
             sized[quantity] = total

@@ -1,0 +1,109 @@
+import numpy as np
+import pytest
+
+from eccap.devices import capfit, capmodel, junction
+from eccap.devices.capfit import Point
+
+UM = 1e-6
+KNOWN = capmodel.Parameters(co=0.25e-9, co_bulk=0.05e-9, cox=8e-3, delta_l=0.02 * UM)
+
+
+def synthetic_points(vt=0.45):
+    """Points whose BSIM4 values are the notes' model itself, in the fitted regions."""
+    points = []
+    for w in (0.5, 1.0, 2.0):
+        for l in (0.15, 0.5):
+            for vgs in np.arange(0.6, 1.8, 0.1):
+                for vds in np.arange(0.05, 1.8, 0.1):
+                    region = capfit.classify(vgs, vds, -0.1, vt)
+                    if region not in capfit.FITTED:
+                        continue
+                    point = Point(w, l, vgs, vds, -0.1, vt, region)
+                    point.bsim = capfit.model_values(KNOWN, point)
+                    points.append(point)
+    return points
+
+
+def test_fit_recovers_known_parameters():
+    fitted, _ = capfit.fit_points(synthetic_points(), 0.15)
+    assert fitted.co == pytest.approx(KNOWN.co, rel=1e-3)
+    assert fitted.co_bulk == pytest.approx(KNOWN.co_bulk, rel=1e-3)
+    assert fitted.cox == pytest.approx(KNOWN.cox, rel=1e-3)
+    assert fitted.delta_l == pytest.approx(KNOWN.delta_l, rel=1e-2)
+
+
+def test_point_just_past_the_knee_is_fitted_as_saturation():
+    vt = 0.45
+    vdsat = 1.2 - vt
+    assert capfit.classify(1.2, vdsat + capfit.BAND + 1e-4, -0.1, vt) == capmodel.SATURATION
+    assert capfit.classify(1.2, vdsat + capfit.BAND - 1e-4, -0.1, vt) == capfit.KNEE
+    assert capfit.classify(1.2, vdsat - capfit.BAND - 1e-4, -0.1, vt) == capmodel.LINEAR
+    point = Point(1.0, 0.15, 1.2, vdsat + capfit.BAND + 1e-4, -0.1, vt, capmodel.SATURATION)
+    assert capfit.model_values(KNOWN, point)["cgd"] == pytest.approx(KNOWN.co * UM)
+
+
+@pytest.mark.parametrize("vgs, expected", [
+    (-0.1001, capmodel.CUTOFF), (-0.0999, capfit.DEPLETION),
+    (0.3499, capfit.DEPLETION), (0.3501, capfit.MODERATE),
+    (0.5499, capfit.MODERATE), (0.5501, capmodel.LINEAR),
+])
+def test_classifier_at_each_boundary(vgs, expected):
+    assert capfit.classify(vgs, 0.00005, -0.1, 0.45) == expected
+
+
+def test_classifier_with_unequal_values_in_both_orders():
+    # Vgs above and below Vt: swapping the two values swaps the answer
+    assert capfit.classify(0.9, 0.05, -0.1, 0.3) == capmodel.LINEAR
+    assert capfit.classify(0.3, 0.05, -0.1, 0.9) == capfit.DEPLETION
+    assert capmodel.region(0.9, 0.3, 0.4) == capmodel.LINEAR
+    assert capmodel.region(0.4, 0.3, 0.9) == capmodel.CUTOFF
+
+
+def test_too_few_points_fail():
+    with pytest.raises(capfit.FitError):
+        capfit.fit_points(synthetic_points()[:5], 0.15)
+
+
+def test_garbled_capacitance_fails():
+    points = synthetic_points()
+    points[3].bsim["cgd"] = float("nan")
+    with pytest.raises(capfit.FitError, match="not finite"):
+        capfit.fit_points(points, 0.15)
+
+
+def test_missing_table_fails(build):
+    with pytest.raises(Exception, match="not found"):
+        capfit.run("nfet_01v8", "tt")
+
+
+def test_junction_area_and_perimeter_follow_the_notes():
+    deck = junction.deck("nfet_01v8", "tt")
+    line = next(line for line in deck.splitlines() if line.startswith("xj0 "))
+    fields = dict(word.split("=") for word in line.split()[6:])
+    w, ls = junction.sizes("nfet_01v8")[0][0]
+    assert float(fields["ad"]) == pytest.approx(w * ls)
+    assert float(fields["pd"]) == pytest.approx(2 * (w + ls))
+    # BSIM4 (perMod 1) drops the gate edge W from PD, leaving the notes' 2 Ls + W
+    assert float(fields["pd"]) - w == pytest.approx(2 * ls + w)
+    # the notes' example: W 2 um, Ls 0.8 um, Cj 1.05 fF/um^2, Cjsw 0.09 fF/um
+    total = junction.notes_junction(1.05e-3, 0.09e-9, 2 * UM, 0.8 * UM)
+    assert total == pytest.approx(1.68e-15 + 0.324e-15)
+
+
+def test_junction_fit_recovers_the_notes_example():
+    points = [(w, ls) for w in (0.5, 1.0, 2.0) for ls in (0.3, 0.6, 1.2)]
+    values = np.array([junction.notes_junction(1.05e-3, 0.09e-9, w * UM, ls * UM) for w, ls in points])
+    cj, cjsw, median, worst = junction.fit(points, values)
+    assert cj == pytest.approx(1.05e-3, rel=1e-4)
+    assert cjsw == pytest.approx(0.09e-9, rel=1e-4)
+    assert worst < 1e-6
+
+
+def test_junction_fit_refuses_garbled_values():
+    with pytest.raises(junction.JunctionError):
+        junction.fit([(0.5, 0.3), (1.0, 0.6), (2.0, 1.2)], np.array([1e-15, np.nan, 2e-15]))
+
+
+def test_card_values_must_all_be_printed():
+    with pytest.raises(junction.JunctionError, match="cjd"):
+        junction.card("      toxe 4.1e-09\n       dlc 1e-08\n")

@@ -2,9 +2,10 @@
 
 ECCAP characterises sky130 devices and standard cells of sky130_fd_sc_hd with
 ngspice. Every number comes from our own ngspice runs on the kit's
-`libs.tech/combined` models. Release 1 builds device look-up tables of Id and
-terminal charges, and the pin charge of kit cells, predicted from those tables
-and measured directly.
+`libs.tech/combined` models. Release 1 builds device look-up tables of
+currents and terminal charges for seven flavours, fits the capacitance model
+of *Parasitics I* to them, and predicts the pin charge of six kit cells from
+the tables, judged against direct runs.
 
 ## Set-up
 
@@ -34,9 +35,11 @@ release is cut while that list holds a row.
 
 | command | does |
 |---|---|
-| `eccap devices` | Id and charge tables of nfet_01v8 and pfet_01v8_hvt at tt and ss, and their AC check |
-| `eccap pincap` | predicted and direct pin charge of clkinv_4 and nand3_1 |
-| `eccap report` | `doc/pincap_release1.rst` and `doc/devices_release1.rst` from the build |
+| `eccap devices` | current and charge tables of the seven flavours at tt and ss, and their AC check |
+| `eccap capfit` | the notes' capacitance model fitted per flavour and corner, C-V plots in `build/reports/` |
+| `eccap holdout` | tables against direct operating points at the sizes and biases of `tests/cases/holdout.csv` |
+| `eccap pincap` | predicted and direct pin charge of clkinv_4, nand2_1, nand3_1, a21oi_2, nor4_1 and mux2i_1 |
+| `eccap report` | `doc/pincap_release1.rst`, `doc/devices_release1.rst` and `doc/regions_release1.rst` from the build |
 | `eccap bench-pincap CELL` | the signoff bench of a cell's pin charge |
 
 Run them as `.venv/bin/eccap` or `.venv/bin/python -m eccap.cli`.
@@ -48,7 +51,7 @@ Run them as `.venv/bin/eccap` or `.venv/bin/python -m eccap.cli`.
 | `eccap/kit.py` | kit paths from `$PDK_ROOT`, corners, model sections, cell netlists, kit Liberty grids |
 | `eccap/ngspice.py` | deck rendering, run folders, the cache, raw files, failure detection |
 | `eccap/decks/` | SPICE deck templates |
-| `eccap/devices/` | sweeps, tables and the AC check |
+| `eccap/devices/` | sweeps, tables, the AC check, the capacitance model and its fit, junctions, points off the grid |
 | `eccap/pincap.py` | DC solve from the tables, pin charge prediction, the direct bench |
 | `signoff/` | `eccap.toml`, the locked `eccap.limits.toml`, `pending` |
 | `doc/` | design notes, the review table and short reports |

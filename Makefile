@@ -25,7 +25,7 @@ capfit: devices
 holdout: devices
 	$(PY) -m eccap.cli holdout --flavours $(FLAVOURS) --corners $(CORNERS)
 
-pincap: devices
+pincap: capfit
 	$(PY) -m eccap.cli pincap --cells $(CELLS) --corners $(CORNERS)
 
 report: capfit holdout pincap

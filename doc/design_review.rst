@@ -88,9 +88,10 @@ sections "Serious" and "Minor".
        crash.
      - serious
      - Fixed for the device tables, which are stored as compressed float32
-       with a budget of 2 GiB / 28 (73 MiB) per flavour and corner, checked as
-       each table is written, so that 14 tables and their cache entries stay
-       in 2 GiB. The ``needs`` of each fault come with the faults in release 2.
+       with a budget of 2 GiB / 14 (146 MiB) per flavour and corner, checked
+       as each table is written. The sweeps are not cached, because the table
+       is their stored result. The ``needs`` of each fault come with the
+       faults in release 2.
      - Tests ``test_table_budget_just_past_fails``,
        ``test_table_budget_needs_the_file`` and
        ``test_planned_tables_fit_the_budget`` of ``tests/test_table.py``. The
@@ -167,8 +168,9 @@ sections "Serious" and "Minor".
    * - M7
      - Device sweeps at about 30 sizes per flavour came to 13 M points.
      - minor
-     - Fixed. Each flavour has 15 sizes, five widths at each of three
-       lengths.
+     - Fixed at 25 sizes per flavour, five widths at each of five lengths,
+       about 3 M DC points per flavour and corner. The lengths are the
+       model's L bin edges (finding B6).
      - Tests ``test_planned_tables_fit_the_budget`` and
        ``test_grid_sizes_leave_out_the_cells_widths`` of
        ``tests/test_table.py``.
@@ -308,10 +310,10 @@ Most of these faults lie in the way ngspice reports BSIM4 quantities.
        linearly in L missed direct operating points off the grid by up to
        650 % (pfet_01v8 at L 0.27 um).
      - serious
-     - Three grid lengths per flavour, and currents interpolated in 1/L while
-       charges stay linear in L. The kit's L bins are not smooth (pfet_01v8_hvt
-       Qg is -2.09, -2.00 and -2.27 fF at L 0.18, 0.25 and 0.3 um), so points
-       between the grid lengths still miss.
+     - The kit's L bins are not smooth (pfet_01v8_hvt Qg is -2.09, -2.00 and
+       -2.27 fF at L 0.18, 0.25 and 0.3 um, W 1.1 um), so the grid lengths are
+       the bin edges, and currents are interpolated in 1/L while charges stay
+       linear in L.
      - ``tests/test_table.py::test_current_interpolates_in_inverse_length``;
        the misses stand on signoff/pending, row ``release1:holdout:points``.
    * - B7

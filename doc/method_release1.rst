@@ -40,11 +40,15 @@ axis               1.8 V flavours                      nfet_ and pfet_g5v0d10v5
 Vgs, Vds           25 mV steps, offset 12.5 mV          100 mV steps, offset 50 mV
 Vbs                0.1 V to -2.1 V in 0.2 V steps       0.1 V to -5.9 V in 0.5 V steps
 W (um)             0.45, 0.52, 0.6, 0.8, 3.0            0.45, 0.6, 0.9, 3.0, 12.0
-L (um)             0.15, 0.3, 1.0 (pfet_01v8_lvt        0.5, 1.0, 2.0
-                   0.35, 0.5, 1.0)
+L (um)             0.15, 0.18, 0.25, 0.5, 1.0          0.5, 0.6, 0.8, 1.0, 2.0
+                   (pfet_01v8_lvt 0.35, 0.5, 1.0, 1.5)
 =================  ==================================  ==================================
 
-Voltages are given for an nfet and mirrored for a pfet.
+Voltages are given for an nfet and mirrored for a pfet. The lengths are the
+edges of the model's L bins, because the binned parameters are smooth inside a
+bin and not across its edges. The sweeps of a flavour and corner run in one
+worker, which writes the table. They are not cached, because the table is
+their stored result.
 
 A cell's devices only reach Vgs and Vds between Vbs and Vbs + vdd, so each
 level sweeps that window widened by one level step and half a bias step on
@@ -70,9 +74,7 @@ multilinear, except that currents are taken as asinh(I / 1 fA) across Vgs and
 body bias, where they are exponential below threshold, and linearly across
 Vds. Across Vds = 0 the conductance I / Vds is interpolated, so that the
 channel carries nothing there. W 0.42 um, the bottom edge of the bottom bin,
-is extrapolated from 0.45 and 0.52 um, both inside that bin. The kit's L bins
-are not smooth, so sizes between grid lengths are read less well than the
-cells' own L 0.15 um, which is a grid length.
+is extrapolated from 0.45 and 0.52 um, both inside that bin.
 
 One AC run per flavour and corner, at W 0.8 um and L 0.15 um and at one bias
 of each Vds sign, gives the terminal capacitance matrix. The slopes of the

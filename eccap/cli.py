@@ -55,7 +55,7 @@ def holdout(arguments):
 def _pincap_rows(job):
     from . import pincap as bench
     cell, corner = job
-    return bench.compare(cell, corner)
+    return bench.compare(cell, corner, notes=True)
 
 
 def pincap(arguments):

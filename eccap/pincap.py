@@ -203,6 +203,7 @@ class Row:
     state: str
     predicted_ff: float
     direct_ff: float = float("nan")
+    notes_ff: float = float("nan")  # the notes' model, reported and not judged
 
     @property
     def allowance_ff(self):
@@ -256,6 +257,55 @@ def predict(cell, pin, edge, state):
     return (cell.gate_charge(pin, after) - cell.gate_charge(pin, before)) / (end - start)
 
 
+def notes_parameters(corner_name, folder=None):
+    """Fitted parameters of the notes' model per flavour, from 'eccap capfit'."""
+    import json
+    from .devices import capmodel
+    folder = Path(folder or ngspice.BUILD / "capfit")
+    found = {}
+    for path in folder.glob(f"*.{corner_name}.json"):
+        values = json.loads(path.read_text())["parameters"]
+        found[path.name.split(".")[0]] = capmodel.Parameters(
+            co=values["co_fF_per_um"] * 1e-9, co_bulk=values["co_bulk_fF_per_um"] * 1e-9,
+            cox=values["cox_fF_per_um2"] * 1e-3, delta_l=values["delta_l_um"] * 1e-6)
+    return found
+
+
+def notes_predict(cell, pin, edge, state, parameters):
+    """Pin capacitance from the notes' model: each gate term times the change of its
+    voltage, with the term averaged over the regions before and after the edge."""
+    from .devices import capfit, capmodel
+    start, end = (0.0, cell.vdd) if edge == "rise" else (cell.vdd, 0.0)
+    levels = {other: cell.vdd * value for other, value in state.items()}
+    states = [cell.solve({**levels, pin: start}), cell.solve({**levels, pin: end})]
+    total = 0.0
+    for transistor, sized in cell.devices:
+        if transistor.gate != pin:
+            continue
+        if transistor.flavour not in parameters:
+            raise PinChargeError(f"no fitted notes' model for {transistor.flavour}; run 'eccap capfit' first")
+        table = sized.table
+        p = table.polarity
+        vt = capfit.threshold(table, transistor.w, transistor.l, capfit.THRESHOLD_VDS, -0.1)
+        terms = {transistor.drain: [], transistor.source: [], transistor.bulk: []}
+        for voltages in states:
+            # the terminal at the lower nfet-normalised potential acts as the source
+            drain, source = transistor.drain, transistor.source
+            if p * (voltages[drain] - voltages[source]) < 0:
+                drain, source = source, drain
+            vgs = p * (voltages[pin] - voltages[source])
+            vds = p * (voltages[drain] - voltages[source])
+            values = capmodel.terms(parameters[transistor.flavour], transistor.w * 1e-6, transistor.l * 1e-6,
+                                    capmodel.region(vgs, vds, vt))
+            terms[source].append(values["cgs"])
+            terms[drain].append(values["cgd"])
+            terms[transistor.bulk].append(values["cgb"])
+        for node, values in terms.items():
+            change = (states[1][pin] - states[1][node]) - (states[0][pin] - states[0][node])
+            total += np.mean(values) * change
+    return total / (end - start)
+
+
 # DIRECT RUN
 
 def reference_slew_and_load(kit, cell_name, corner_name):
@@ -289,9 +339,10 @@ def direct(cell, pin, edge, state, header, netlist, slew, load, folder=None):
     return -result["charge"][0] / swing
 
 
-def compare(cell_name, corner_name, header=None, netlist=None, folder=None, kit=None):
+def compare(cell_name, corner_name, header=None, netlist=None, folder=None, kit=None, notes=False):
     kit = kit or Kit()
     cell = Cell(cell_name, corner_name, kit)
+    parameters = notes_parameters(corner_name) if notes else None
     header = header if header is not None else ngspice.header(corner_name, kit)
     netlist = netlist if netlist is not None else kit.subckt(cell_name)
     slew, load = reference_slew_and_load(kit, cell_name, corner_name)
@@ -301,6 +352,8 @@ def compare(cell_name, corner_name, header=None, netlist=None, folder=None, kit=
                   predict(cell, pin, edge, state) * 1e15)
         run_folder = Path(folder) / f"run{index}" if folder else None
         row.direct_ff = direct(cell, pin, edge, state, header, netlist, slew, load, run_folder) * 1e15
+        if notes:
+            row.notes_ff = notes_predict(cell, pin, edge, state, parameters) * 1e15
         rows.append(row)
     return rows
 

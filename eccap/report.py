@@ -43,8 +43,9 @@ def pincap(cells, corners=tuple(CORNERS), path=PINCAP_REPORT):
                         row["cell"].replace("sky130_fd_sc_hd__", ""), row["corner"], row["pin"], row["edge"],
                         row["state"], f"{float(row['predicted_ff']):.4f}", f"{float(row['direct_ff']):.4f}",
                         f"{float(row['predicted_ff']) - float(row['direct_ff']):+.4f}",
-                        f"{float(row['allowance_ff']):.4f}", f"{float(row['share']):.3f}"])
-    worst = max(rows, key=lambda row: float(row[-1]))
+                        f"{float(row['allowance_ff']):.4f}", f"{float(row['share']):.3f}",
+                        f"{float(row['notes_ff']):.3f}"])
+    worst = max(rows, key=lambda row: float(row[-2]))
     text = f"""Pin charge, release 1
 =====================
 
@@ -58,10 +59,17 @@ kit's smallest index slew, with the smallest index load on the output, settled
 to 100 us, over the swing. Values are in fF. The allowance is the larger of 5 %
 of the direct value and 0.05 fF, and the share is the error over the allowance.
 
-{table(["cell", "corner", "pin", "edge", "side state", "predicted", "direct", "error", "allowance", "share"], rows)}
+{table(["cell", "corner", "pin", "edge", "side state", "predicted", "direct", "error", "allowance", "share",
+        "notes"], rows)}
 
-The worst share is {worst[-1]} ({worst[0]} {worst[2]} {worst[3]} at {worst[1]}).
+The worst share is {worst[-2]} ({worst[0]} {worst[2]} {worst[3]} at {worst[1]}).
 Rise and fall agree because both are taken between settled DC states.
+
+The last column is the prediction of the notes' model with the parameters
+fitted for that flavour and corner (``doc/regions_release1.rst``), on the same
+DC node voltages. Each gate term is averaged over its regions before and after
+the edge and multiplied by the change of its voltage. It is reported for
+insight and judged by nothing.
 """
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)

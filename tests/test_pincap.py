@@ -84,7 +84,7 @@ def device_charges(vg, vd):
 
 
 def test_clkinv_4_pin_charge_against_a_hand_calculation(small_tables):
-    """Gate charge from BSIM4's operating points at input low and high, overlap added by hand."""
+    """Gate charge from BSIM4's operating points at input low and high, with cgso and cgdo times their voltages added."""
     vdd = 1.8
     low, high = device_charges(0, vdd), device_charges(vdd, 0)
     # nfet: source at ground, so Vgs = Vg and Vgd = Vg - Vd
@@ -127,3 +127,35 @@ def test_nodes_held_only_by_leakage_settle(small_tables):
     for node in cell.internal:
         assert 0.0 <= voltages[node] <= 1.8
         assert abs(cell._node_current(node, voltages)) < 1e-14
+
+
+def test_notes_prediction_against_a_hand_calculation(small_tables):
+    """clkinv_4 rising: each device goes from cutoff to linear or back, its drain swings twice."""
+    from eccap.devices import capmodel
+    tables = {name: DeviceTable.find(name, "tt", small_tables) for name in ("nfet_01v8", "pfet_01v8_hvt")}
+    cell = pincap.Cell("clkinv_4", "tt", tables=tables)
+    n = capmodel.Parameters(co=0.25e-9, co_bulk=0.05e-9, cox=8e-3, delta_l=0.02e-6)
+    p = capmodel.Parameters(co=0.08e-9, co_bulk=0.03e-9, cox=7.5e-3, delta_l=0.01e-6)
+    parameters = {"nfet_01v8": n, "pfet_01v8_hvt": p}
+    vdd = 1.8
+
+    def device(values, w):
+        overlap = values.co * w * 1e-6
+        channel = values.cox * w * 1e-6 * (0.15e-6 - values.delta_l)
+        bulk = values.co_bulk * 0.15e-6
+        # source side swings vdd, drain side 2 vdd (Miller), bulk side vdd
+        cgs = (overlap + overlap + channel / 2) / 2
+        cgd = (overlap + overlap + channel / 2) / 2
+        cgb = (bulk + channel + bulk) / 2
+        return cgs * vdd + cgd * 2 * vdd + cgb * vdd
+
+    hand = (4 * device(n, 0.42) + 6 * device(p, 1.0)) / vdd
+    assert pincap.notes_predict(cell, "A", "rise", {}, parameters) == pytest.approx(hand, rel=1e-3)
+    assert pincap.notes_predict(cell, "A", "fall", {}, parameters) == pytest.approx(hand, rel=1e-3)
+
+
+def test_notes_prediction_needs_the_fit(small_tables):
+    tables = {name: DeviceTable.find(name, "tt", small_tables) for name in ("nfet_01v8", "pfet_01v8_hvt")}
+    cell = pincap.Cell("clkinv_4", "tt", tables=tables)
+    with pytest.raises(pincap.PinChargeError, match="capfit"):
+        pincap.notes_predict(cell, "A", "rise", {}, {})

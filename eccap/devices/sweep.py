@@ -1,4 +1,6 @@
+import concurrent.futures
 import json
+import os
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -9,9 +11,9 @@ from .. import ngspice
 from ..kit import Kit, corner as corner_of
 
 # Past 3 GB signoff copies into a fault's copy only what it reads. The device tables
-# and their cache entries get 2 GiB of that, the CSM and the rest 1 GiB, so each of
-# the 14 flavour-corners has 2 GiB / 28 for its table and as much for its cache.
-TABLE_BUDGET = 2 * 2 ** 30 // 28  # bytes per flavour and corner
+# get 2 GiB of that, the CSM and the rest 1 GiB. The sweeps are not cached, because
+# the table is their stored result and a cached copy would double it.
+TABLE_BUDGET = 2 * 2 ** 30 // 14  # bytes per flavour and corner
 
 QUANTITIES = ("id", "is", "qg", "qd", "qs", "qb", "cgg", "cgs", "cgd", "cgb", "cdd", "css", "capbd", "capbs")
 OVERLAPS = ("cgso", "cgdo", "cgbo")
@@ -60,18 +62,20 @@ class Flavour:
 
 
 # Sizes leave out every W that a chosen cell uses: nfet 0.42 and 0.65 um, pfet 1.0 um.
-# The first two widths lie inside the bottom W bin, so that W 0.42 um extrapolates within it.
+# The first two widths lie inside the bottom W bin, so that W 0.42 um extrapolates within
+# it. The lengths are the model's L bin edges, because the binned parameters are smooth
+# inside a bin and not across its edges.
 LOW_VOLTAGE_WIDTHS = (0.45, 0.52, 0.6, 0.8, 3.0)
 HIGH_VOLTAGE_WIDTHS = (0.45, 0.6, 0.9, 3.0, 12.0)
 
 
-def low_voltage(name, polarity, lengths=(0.15, 0.3, 1.0), bottom_bin=0.55):
+def low_voltage(name, polarity, lengths=(0.15, 0.18, 0.25, 0.5, 1.0), bottom_bin=0.55):
     return Flavour(name, polarity, 1.95, 0.025, 0.2, LOW_VOLTAGE_WIDTHS, lengths, 0.42, bottom_bin,
                    (0.8, lengths[0], 0.9125, 0.6125, -0.3875, -0.3))
 
 
 def high_voltage(name, polarity):
-    return Flavour(name, polarity, 5.5, 0.1, 0.5, HIGH_VOLTAGE_WIDTHS, (0.5, 1.0, 2.0), 0.42, 0.75,
+    return Flavour(name, polarity, 5.5, 0.1, 0.5, HIGH_VOLTAGE_WIDTHS, (0.5, 0.6, 0.8, 1.0, 2.0), 0.42, 0.75,
                    (0.9, 0.5, 2.05, 1.25, -0.85, -0.4))
 
 
@@ -79,8 +83,10 @@ FLAVOURS = {
     "nfet_01v8": low_voltage("nfet_01v8", 1),
     "nfet_01v8_lvt": low_voltage("nfet_01v8_lvt", 1, bottom_bin=1.0),
     "pfet_01v8": low_voltage("pfet_01v8", -1),
-    "pfet_01v8_hvt": low_voltage("pfet_01v8_hvt", -1),
-    "pfet_01v8_lvt": low_voltage("pfet_01v8_lvt", -1, lengths=(0.35, 0.5, 1.0)),
+    # At ss the kit's pfet_01v8_hvt stops with "Fatal: Pclm is not positive" at W 0.45 um
+    # from L 0.49 to 0.50 um, so that length moves 10 nm into the upper bin.
+    "pfet_01v8_hvt": low_voltage("pfet_01v8_hvt", -1, lengths=(0.15, 0.18, 0.25, 0.51, 1.0)),
+    "pfet_01v8_lvt": low_voltage("pfet_01v8_lvt", -1, lengths=(0.35, 0.5, 1.0, 1.5)),
     "nfet_g5v0d10v5": high_voltage("nfet_g5v0d10v5", 1),
     "pfet_g5v0d10v5": high_voltage("pfet_g5v0d10v5", -1),
 }
@@ -183,25 +189,28 @@ def with_overlap(raw, spec, level):
 def jobs(flavour_name, corner_name, kit=None):
     spec = flavour(flavour_name)
     wanted = [f"{index}/{quantity}" for index in range(len(spec.levels())) for quantity in SAVED]
-    return [(dc_deck(flavour_name, corner_name, w, l, kit), wanted, ".") for w, l in spec.sizes()]
+    return [(dc_deck(flavour_name, corner_name, w, l, kit), wanted) for w, l in spec.sizes()]
 
 
-def build_all(flavour_names, corner_names, kit=None, folder=None):
-    """Every flavour and corner in one process pool; returns the table paths."""
-    kit = kit or Kit()
-    pairs = [(name, corner) for corner in corner_names for name in flavour_names]
-    batches = [jobs(name, corner, kit) for name, corner in pairs]
-    results = ngspice.run_many([job for batch in batches for job in batch])
-    paths = []
-    for (name, corner), batch in zip(pairs, batches):
-        paths.append(assemble(name, corner, results[:len(batch)], folder))
-        results = results[len(batch):]
-    return paths
+def _build_one(job):
+    flavour_name, corner_name, folder = job
+    results = [ngspice.run(deck, wanted, use_cache=False) for deck, wanted in jobs(flavour_name, corner_name)]
+    return assemble(flavour_name, corner_name, results, folder)
 
 
-def build(flavour_name, corner_name, kit=None, folder=None):
+def build_all(flavour_names, corner_names, folder=None, workers=None):
+    """One worker per flavour and corner, each running its sizes and writing its table."""
+    pairs = [(name, corner, folder) for corner in corner_names for name in flavour_names]
+    workers = min(len(pairs), workers or os.cpu_count() or 1)
+    if workers == 1:
+        return [_build_one(pair) for pair in pairs]
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(_build_one, pairs))
+
+
+def build(flavour_name, corner_name, folder=None):
     """Run the sweeps of one flavour and corner and write its table."""
-    return build_all([flavour_name], [corner_name], kit, folder)[0]
+    return build_all([flavour_name], [corner_name], folder, workers=1)[0]
 
 
 def assemble(flavour_name, corner_name, results, folder=None):

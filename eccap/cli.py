@@ -11,7 +11,10 @@ CELLS = ["clkinv_4", "nand2_1", "nand3_1", "a21oi_2", "nor4_1", "mux2i_1"]
 
 
 def devices(arguments):
+    from . import report as reports
     from .devices import accheck, sweep
+    ngspice.BUILD.mkdir(parents=True, exist_ok=True)
+    (ngspice.BUILD / "run.txt").write_text(reports.stamp() + "\n")
     started = time.time()
     paths = sweep.build_all(arguments.flavours, arguments.corners)
     print(f"device tables: {len(paths)} in {time.time() - started:.0f} s")

@@ -10,6 +10,14 @@ PINCAP_REPORT = Path("doc/pincap_release1.rst")
 
 
 def run_name():
+    """The build that made the results: stamped by 'eccap devices' as it starts."""
+    stamp = ngspice.BUILD / "run.txt"
+    if not stamp.is_file():
+        raise FileNotFoundError(f"{stamp} is missing; run 'eccap devices' first")
+    return stamp.read_text().strip()
+
+
+def stamp():
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
                                 check=True).stdout.strip()
@@ -18,8 +26,8 @@ def run_name():
                                 ":(exclude)doc"], capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         commit, dirty = "unknown", ""
-    stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    return f"``make`` at commit {commit}{' with uncommitted changes' if dirty else ''}, {stamp}, {ngspice.version()}"
+    when = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    return f"``make`` at commit {commit}{' with uncommitted changes' if dirty else ''}, started {when}, {ngspice.version()}"
 
 
 def table(header, rows):

@@ -242,7 +242,11 @@ was run for it.
 Found while building release 1
 ------------------------------
 
-Most of these faults lie in the way ngspice reports BSIM4 quantities.
+Most of these faults lie in the way ngspice reports BSIM4 quantities. The
+figures in these rows come from single ngspice-45 runs made while release 1
+was built, one device or one cell at the stated size, bias and corner (tt
+unless given), whose decks are not committed. The figures that the build
+itself makes are in the release 1 reports.
 
 .. list-table::
    :header-rows: 1

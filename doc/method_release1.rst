@@ -61,7 +61,7 @@ on the way into the table.
 - The overlap terms are added from ``cgso``, ``cgdo`` and ``cgbo``, which
   include the fringe term. They are linear because the kit sets
   ``cgsl = cgdl = 0``. Without them the gate charge of nfet_01v8 was 40 % low
-  against AC.
+  against AC (the AC check at tt, before the overlap was added).
 - A pfet's intrinsic charges come with an nfet's sign and are negated.
 - At negative Vds BSIM4 swaps drain and source inside. The drain and source
   terms are swapped back. The currents are the drain and source terminal
@@ -119,7 +119,8 @@ smallest index load. It runs to 100 us so that stack nodes held only by
 leakage settle. Two details matter here.
 
 - The trapezoidal method rang over the 100 us run, so the deck uses Gear.
-- A trapezoid sum of i(vpin) over Gear steps lost 3.5 % of the charge.
+- A trapezoid sum of i(vpin) over Gear steps lost 3.5 % of the charge, in a
+  single run of clkinv_4 A rising at tt made while release 1 was built.
   Instead, i(vpin) drives a current-controlled source into a 0.1 pF meter
   capacitor. The meter obeys the same integration formula as the device
   charges, so its final voltage is their change.

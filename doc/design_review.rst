@@ -364,3 +364,97 @@ itself makes are in the release 1 reports.
      - A term smaller than 5 % of Cgg is judged against 5 % of Cgg. The pin
        charge reads the charges themselves, not their slopes.
      - *Device tables, release 1*.
+
+Review of release 1
+-------------------
+
+Release 1 moved the plan in the ways that ``doc/method_release1.rst``
+describes. That note and the plan were read against the requirements alone.
+Some of the rows below were shown with short ngspice runs of that review,
+outside the project, and the rest were found by reading, as each row says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 32 24
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - C1
+     - The device sweeps take about 11 minutes on 2 cores (run), against 3
+       minutes in the plan's budget, and they run again in every CI build
+       because they are not cached.
+     - serious
+     - Not fixed. CI on 8 cores took 664 s in all, with 209 s for the
+       tables, and the 2-core figure is scaled from it, not measured. The
+       sizes stay at 25 because the bin-edge lengths carry finding B6.
+     - signoff/pending, row ``review:C1``.
+   * - C2
+     - The AC check gates only the gate charge slopes and the drain slope at
+       positive Vds, so the stored capacitances and the source and bulk
+       charges get no second simulation that gates them (run).
+     - serious
+     - Not fixed. The capacitances are compared and listed, and the fit reads
+       them. The full matrix against slopes of the stored charges, junction
+       charge included, at both Vds signs is the fix.
+     - signoff/pending, rows ``review:C2`` and
+       ``release1:ac_check:reported_capacitances``.
+   * - C3
+     - The tables take 1.2 GB in build/ (run), about 0.3 GB each in memory as
+       float64 while the fit reads one.
+     - serious
+     - Within the 2 GiB that finding S7 gives them, checked per table. The
+       fit loads one table per worker. The release 2 CSM must fit in what is
+       left below 3 GB.
+     - ``tests/test_table.py::test_table_budget_just_past_fails`` and
+       signoff/pending, row ``review:C3``.
+   * - C4
+     - The method note named W 0.8 um and L 0.15 um as the AC check size of
+       every flavour, which has no model for pfet_01v8_lvt and the 5 V pair
+       (reading and run).
+     - minor
+     - The code already took a grid size per flavour (``Flavour.check``), and
+       the note now says so.
+     - The AC check results in *Device tables, release 1*.
+   * - C5
+     - Currents between the grid lengths 0.15, 0.18 and 0.25 um miss by up to
+       44 % (pfet_01v8_hvt at L 0.165 um, tt), although the cells sit on a
+       grid length (run).
+     - minor
+     - Not fixed. The points off the grid list such misses.
+     - signoff/pending, row ``release1:holdout:points``.
+   * - C6
+     - Body-bias levels 0.2 V apart (0.5 V for the 5 V pair) leave
+       subthreshold current 7 to 31 % off between levels, which reaches the
+       DC solve of leakage-held nodes (run).
+     - minor
+     - Not fixed. Gate charge between levels is within 0.07 %, so pin charge
+       is unaffected.
+     - signoff/pending, row ``review:C6``.
+   * - C7
+     - A pin that still draws a DC current would add it to the 100 us charge
+       window, unseen (reading). The review's meter without a DC path failed
+       the operating point, and a global shunt added 5 % to nor4_1 (run).
+     - minor
+     - The meter has its own 1e15 ohm path. A direct run now fails if the
+       pin's current at 100 us would carry more than a tenth of the allowance
+       over the window.
+     - ``tests/test_pincap.py::test_pin_current_left_at_the_end_just_inside_and_just_past``
+       and ``::test_pin_current_missing_fails``.
+   * - C8
+     - The conductance form across Vds = 0 drops the gmin and junction
+       current, so the nor4_1 stack nodes after A rises come from currents
+       off by up to 70 % (run).
+     - minor
+     - Not fixed. Pin charge moved 0.2 % when gmin was changed. Splitting the
+       channel part (Id - Is) / 2 from the junction part is the fix.
+     - signoff/pending, row ``review:C8``.
+   * - C9
+     - Tables carry no key of the models they came from, so a moved kit or a
+       new ngspice keeps old tables beside new direct runs (reading).
+     - minor
+     - Not fixed. The tables hold the ngspice version only.
+     - signoff/pending, row ``review:C9``.
+

@@ -76,12 +76,14 @@ Vds. Across Vds = 0 the conductance I / Vds is interpolated, so that the
 channel carries nothing there. W 0.42 um, the bottom edge of the bottom bin,
 is extrapolated from 0.45 and 0.52 um, both inside that bin.
 
-One AC run per flavour and corner, at W 0.8 um and L 0.15 um and at one bias
-of each Vds sign, gives the terminal capacitance matrix. The slopes of the
-stored gate charge and, at positive Vds, of the drain charge must agree with
-it within 1 %, or the build fails. The reported capacitances are compared too
-and listed, because ngspice's values are not exact slopes of its own charges.
-The results are in ``doc/devices_release1.rst``.
+One AC run per flavour and corner, at a grid size of that flavour (W 0.8 um at
+the shortest grid L for the 1.8 V flavours, W 0.9 um and L 0.5 um for the 5 V
+pair) and at one grid bias of each Vds sign, gives the terminal capacitance
+matrix. The slopes of the stored gate charge and, at positive Vds, of the
+drain charge must agree with it within 1 % (of 5 % of Cgg for a smaller
+term), or the build fails. The reported capacitances are compared too and
+listed, because ngspice's values are not exact slopes of its own charges. The
+results are in ``doc/devices_release1.rst``.
 
 Capacitance model
 -----------------
@@ -125,7 +127,9 @@ leakage settle. Two details matter here.
   capacitor. The meter obeys the same integration formula as the device
   charges, so its final voltage is their change.
 
-The bound is the larger of 5 % of the direct value and 0.05 fF. The signoff
+A direct run fails if the pin still draws a current at 100 us whose charge
+over the window would exceed a tenth of the allowance. The bound is the larger
+of 5 % of the direct value and 0.05 fF. The signoff
 bench of each cell builds its direct decks on ``$SIGNOFF_HEADER`` and
 ``$SIGNOFF_NETLIST`` and prints the worst error as a share of the bound.
 Results are in ``doc/pincap_release1.rst``.

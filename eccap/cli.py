@@ -35,9 +35,8 @@ def _capfit(job):
 
 def capfit(arguments):
     import concurrent.futures
-    import os
     jobs = [(name, corner) for corner in arguments.corners for name in arguments.flavours]
-    with concurrent.futures.ProcessPoolExecutor(max_workers=min(len(jobs), os.cpu_count() or 1)) as pool:
+    with concurrent.futures.ProcessPoolExecutor(max_workers=min(len(jobs), ngspice.cores())) as pool:
         for (name, corner), record in zip(jobs, pool.map(_capfit, jobs)):
             misses = [check["kind"] for check in record["cross_checks"] if check["miss"]]
             print(f"{name} {corner}: " + ", ".join(f"{key} {value:.4g}" for key, value in record["parameters"].items())
@@ -63,10 +62,9 @@ def _pincap_rows(job):
 
 def pincap(arguments):
     import concurrent.futures
-    import os
     from . import pincap as bench
     jobs = [(cell, corner) for corner in arguments.corners for cell in arguments.cells]
-    with concurrent.futures.ProcessPoolExecutor(max_workers=min(len(jobs), os.cpu_count() or 1)) as pool:
+    with concurrent.futures.ProcessPoolExecutor(max_workers=min(len(jobs), ngspice.cores())) as pool:
         for (cell, corner), rows in zip(jobs, pool.map(_pincap_rows, jobs)):
             bench.write_rows(rows, cell, corner)
             for row in rows:

@@ -276,6 +276,14 @@ def run(deck, vectors, base=".", use_cache=True, folder=None, with_log=False):
     return (chosen, log) if with_log else chosen
 
 
+def cores():
+    """Cores this process may run on, which taskset or a container can hold below the machine's."""
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
 def run_job(job):
     deck, vectors, base = job
     return run(deck, vectors, base)
@@ -284,7 +292,7 @@ def run_job(job):
 def run_many(jobs, workers=None):
     """Run (deck, vectors, base) jobs in a process pool sized to the cores, in order."""
     jobs = list(jobs)
-    workers = workers or os.cpu_count() or 1
+    workers = workers or cores()
     if workers == 1 or len(jobs) == 1:
         return [run_job(job) for job in jobs]
     with concurrent.futures.ProcessPoolExecutor(max_workers=min(workers, len(jobs))) as pool:

@@ -24,6 +24,7 @@ DIFFERENCE = 1e-7         # V, Jacobian step
 SOLVER_TOLERANCE = 1e-7  # V
 RELATIVE_BOUND = 0.05
 ABSOLUTE_BOUND = 0.05e-15  # F
+SETTLED_SHARE = 0.1
 
 
 class PinChargeError(RuntimeError):
@@ -331,12 +332,26 @@ def direct_deck(cell, pin, edge, state, header, netlist, slew, load):
         load=f"{load:.6g}", t_step=f"{ramp / 20:.4g}", t_stop=f"{SETTLE:g}", t_max=f"{SETTLE / 1000:g}", meter_farad=f"{METER:g}")
 
 
+def check_settled(pin_current, capacitance, swing):
+    """A pin still drawing current at the end of the run would add that current's charge
+    to the window's: it may carry at most a tenth of the allowance over the window."""
+    for name, value in (("pin current", pin_current), ("pin capacitance", capacitance)):
+        if value is None or not np.isfinite(value):
+            raise PinChargeError(f"{name} at the end of the direct run is missing or not a number: {value!r}")
+    stray = abs(pin_current) * SETTLE
+    if stray > SETTLED_SHARE * allowance(capacitance) * abs(swing):
+        raise PinChargeError(f"pin draws {pin_current:.3g} A at {SETTLE:g} s, {stray:.3g} C over the window")
+    return stray
+
+
 def direct(cell, pin, edge, state, header, netlist, slew, load, folder=None):
     deck = direct_deck(cell, pin, edge, state, header, netlist, slew, load)
-    result = ngspice.run(deck, ["charge", "out_final"], folder=folder)
+    result = ngspice.run(deck, ["charge", "out_final", "pin_final"], folder=folder)
     swing = cell.vdd if edge == "rise" else -cell.vdd
     # i(vpin) flows into the source, so the pin draws -i(vpin)
-    return -result["charge"][0] / swing
+    capacitance = -result["charge"][0] / swing
+    check_settled(result["pin_final"][0], capacitance, swing)
+    return capacitance
 
 
 def compare(cell_name, corner_name, header=None, netlist=None, folder=None, kit=None, notes=False):

@@ -159,3 +159,20 @@ def test_notes_prediction_needs_the_fit(small_tables):
     cell = pincap.Cell("clkinv_4", "tt", tables=tables)
     with pytest.raises(pincap.PinChargeError, match="capfit"):
         pincap.notes_predict(cell, "A", "rise", {}, {})
+
+
+@pytest.mark.parametrize("capacitance, swing", [(2e-15, 1.8), (0.5e-15, -1.6)])
+def test_pin_current_left_at_the_end_just_inside_and_just_past(capacitance, swing):
+    limit = pincap.SETTLED_SHARE * pincap.allowance(capacitance) * abs(swing) / pincap.SETTLE
+    pincap.check_settled(0.999 * limit, capacitance, swing)
+    pincap.check_settled(-0.999 * limit, capacitance, swing)
+    with pytest.raises(pincap.PinChargeError):
+        pincap.check_settled(1.001 * limit, capacitance, swing)
+    with pytest.raises(pincap.PinChargeError):
+        pincap.check_settled(-1.001 * limit, capacitance, swing)
+
+
+@pytest.mark.parametrize("current", [None, float("nan")])
+def test_pin_current_missing_fails(current):
+    with pytest.raises(pincap.PinChargeError):
+        pincap.check_settled(current, 2e-15, 1.8)

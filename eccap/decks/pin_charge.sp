@@ -22,8 +22,10 @@ rmeter meter 0 1e15
 tran ${t_step} ${t_stop} 0 ${t_max}
 meas tran meter_end find v(meter) at=${t_stop}
 meas tran out_final find v(${output}) at=${t_stop}
+meas tran pin_final find i(vpin) at=${t_stop}
 let charge = meter_end * ${meter_farad}
 echo result charge $$&charge
 echo result out_final $$&out_final
+echo result pin_final $$&pin_final
 .endc
 .end

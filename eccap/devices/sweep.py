@@ -1,6 +1,5 @@
 import concurrent.futures
 import json
-import os
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -201,7 +200,7 @@ def _build_one(job):
 def build_all(flavour_names, corner_names, folder=None, workers=None):
     """One worker per flavour and corner, each running its sizes and writing its table."""
     pairs = [(name, corner, folder) for corner in corner_names for name in flavour_names]
-    workers = min(len(pairs), workers or os.cpu_count() or 1)
+    workers = min(len(pairs), workers or ngspice.cores())
     if workers == 1:
         return [_build_one(pair) for pair in pairs]
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:

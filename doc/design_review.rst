@@ -387,9 +387,10 @@ outside the project, and the rest were found by reading, as each row says.
        minutes in the plan's budget, and they run again in every CI build
        because they are not cached.
      - serious
-     - Not fixed. CI on 8 cores took 664 s in all, with 209 s for the
-       tables, and the 2-core figure is scaled from it, not measured. The
-       sizes stay at 25 because the bin-edge lengths carry finding B6.
+     - Not fixed. CI held to 2 cores by taskset (commit 5ddb160) took
+       1465 s in all, with 676 s for the tables, so CI's 60 minutes hold with
+       about 35 minutes left for release 2. The sizes stay at 25 because the
+       bin-edge lengths carry finding B6.
      - signoff/pending, row ``review:C1``.
    * - C2
      - The AC check gates only the gate charge slopes and the drain slope at

@@ -107,3 +107,21 @@ def test_junction_fit_refuses_garbled_values():
 def test_card_values_must_all_be_printed():
     with pytest.raises(junction.JunctionError, match="cjd"):
         junction.card("      toxe 4.1e-09\n       dlc 1e-08\n")
+
+
+@pytest.mark.parametrize("fitted, miss", [(1.2499, False), (1.2501, True), (0.7501, False), (0.7499, True)])
+def test_cross_check_just_inside_and_just_past(fitted, miss):
+    assert capfit.cross_check("Cox", fitted * 8e-3, 8e-3, 0.15e-6)[1] is miss
+
+
+@pytest.mark.parametrize("fitted, miss", [(0.0349, False), (0.0351, True), (0.0051, False), (0.0049, True)])
+def test_cross_check_of_delta_l_against_a_tenth_of_the_shortest_length(fitted, miss):
+    assert capfit.cross_check("dL", fitted * UM, 0.02 * UM, 0.15 * UM)[1] is miss
+
+
+@pytest.mark.parametrize("value", [None, float("nan")])
+def test_cross_check_refuses_a_missing_value(value):
+    with pytest.raises(capfit.FitError):
+        capfit.cross_check("Co*W", value, 1e-16, 0.15e-6)
+    with pytest.raises(capfit.FitError):
+        capfit.cross_check("Co*W", 1e-16, value, 0.15e-6)

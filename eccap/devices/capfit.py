@@ -182,14 +182,23 @@ def cross_checks(flavour_name, corner_name, parameters, cj, cjsw, card):
     ]
     checks = []
     for kind, fitted, reference, source in rows:
-        if kind == "dL":
-            # dL is small against L: judged against a tenth of the shortest L
-            error = (fitted - reference) / (0.1 * min(spec.lengths) * UM)
-        else:
-            error = (fitted - reference) / max(abs(reference), 1e-30)
+        error, miss = cross_check(kind, fitted, reference, min(spec.lengths) * UM)
         checks.append({"kind": kind, "fitted": fitted, "reference": reference, "source": source,
-                       "error": float(error), "miss": bool(abs(error) > (1.0 if kind == "dL" else CROSS_CHECK))})
+                       "error": error, "miss": miss})
     return checks
+
+
+def cross_check(kind, fitted, reference, shortest):
+    """Error of a fitted kind and whether it misses: 25 % of the reference, or for dL,
+    which is small against L, a tenth of the shortest L."""
+    for name, value in (("fitted", fitted), ("reference", reference)):
+        if value is None or not np.isfinite(value):
+            raise FitError(f"{kind}: {name} value {value!r} is missing or not a number")
+    if kind == "dL":
+        error = (fitted - reference) / (0.1 * shortest)
+        return float(error), bool(abs(error) > 1.0)
+    error = (fitted - reference) / max(abs(reference), 1e-30)
+    return float(error), bool(abs(error) > CROSS_CHECK)
 
 
 def run(flavour_name, corner_name, folder=None):

@@ -1,6 +1,4 @@
-import concurrent.futures
 import hashlib
-import io
 import json
 import os
 import re
@@ -282,18 +280,3 @@ def cores():
         return len(os.sched_getaffinity(0))
     except AttributeError:
         return os.cpu_count() or 1
-
-
-def run_job(job):
-    deck, vectors, base = job
-    return run(deck, vectors, base)
-
-
-def run_many(jobs, workers=None):
-    """Run (deck, vectors, base) jobs in a process pool sized to the cores, in order."""
-    jobs = list(jobs)
-    workers = workers or cores()
-    if workers == 1 or len(jobs) == 1:
-        return [run_job(job) for job in jobs]
-    with concurrent.futures.ProcessPoolExecutor(max_workers=min(workers, len(jobs))) as pool:
-        return list(pool.map(run_job, jobs))

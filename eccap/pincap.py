@@ -249,12 +249,16 @@ def cases(cell):
                 yield pin, edge, state
 
 
-def predict(cell, pin, edge, state):
-    """Pin capacitance from the tables: gate charge after less before, over the swing."""
+def settled(cell, pin, edge, state):
+    """Pin levels and DC node voltages before and after the edge."""
     start, end = (0.0, cell.vdd) if edge == "rise" else (cell.vdd, 0.0)
     levels = {other: cell.vdd * value for other, value in state.items()}
-    before = cell.solve({**levels, pin: start})
-    after = cell.solve({**levels, pin: end})
+    return start, end, [cell.solve({**levels, pin: start}), cell.solve({**levels, pin: end})]
+
+
+def predict(cell, pin, edge, state, states=None):
+    """Pin capacitance from the tables: gate charge after less before, over the swing."""
+    start, end, (before, after) = states or settled(cell, pin, edge, state)
     return (cell.gate_charge(pin, after) - cell.gate_charge(pin, before)) / (end - start)
 
 
@@ -272,13 +276,11 @@ def notes_parameters(corner_name, folder=None):
     return found
 
 
-def notes_predict(cell, pin, edge, state, parameters):
+def notes_predict(cell, pin, edge, state, parameters, states=None):
     """Pin capacitance from the notes' model: each gate term times the change of its
     voltage, with the term averaged over the regions before and after the edge."""
     from .devices import capfit, capmodel
-    start, end = (0.0, cell.vdd) if edge == "rise" else (cell.vdd, 0.0)
-    levels = {other: cell.vdd * value for other, value in state.items()}
-    states = [cell.solve({**levels, pin: start}), cell.solve({**levels, pin: end})]
+    start, end, states = states or settled(cell, pin, edge, state)
     total = 0.0
     for transistor, sized in cell.devices:
         if transistor.gate != pin:
@@ -363,12 +365,13 @@ def compare(cell_name, corner_name, header=None, netlist=None, folder=None, kit=
     slew, load = reference_slew_and_load(kit, cell_name, corner_name)
     rows = []
     for index, (pin, edge, state) in enumerate(cases(cell)):
+        states = settled(cell, pin, edge, state)
         row = Row(kit.cell_name(cell_name), corner_name, pin, edge, state_text(state),
-                  predict(cell, pin, edge, state) * 1e15)
+                  predict(cell, pin, edge, state, states) * 1e15)
         run_folder = Path(folder) / f"run{index}" if folder else None
         row.direct_ff = direct(cell, pin, edge, state, header, netlist, slew, load, run_folder) * 1e15
         if notes:
-            row.notes_ff = notes_predict(cell, pin, edge, state, parameters) * 1e15
+            row.notes_ff = notes_predict(cell, pin, edge, state, parameters, states) * 1e15
         rows.append(row)
     return rows
 

@@ -125,3 +125,17 @@ def test_cross_check_refuses_a_missing_value(value):
         capfit.cross_check("Co*W", value, 1e-16, 0.15e-6)
     with pytest.raises(capfit.FitError):
         capfit.cross_check("Co*W", 1e-16, value, 0.15e-6)
+
+
+def test_departure_summary_takes_the_worst_in_either_order():
+    for errors in ([0.1, -0.3, 0.2], [0.2, 0.3, -0.1]):
+        summary = capfit.summarise({("cgs", "linear"): errors})[("cgs", "linear")]
+        assert summary["worst"] == pytest.approx(0.3)
+        assert summary["median"] == pytest.approx(0.2)
+        assert summary["points"] == 3
+
+
+@pytest.mark.parametrize("errors", [[], [0.1, float("nan")]])
+def test_departure_summary_refuses_missing_or_garbled_values(errors):
+    with pytest.raises(capfit.FitError):
+        capfit.summarise({("cgd", "saturation"): errors})

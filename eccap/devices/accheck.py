@@ -1,8 +1,7 @@
 import numpy as np
 
 from .. import ngspice
-from ..kit import Kit
-from .sweep import QUANTITIES, device, flavour
+from .sweep import flavour
 from .table import DeviceTable
 
 # One size and two biases per flavour (Flavour.check), on grid points, so that the

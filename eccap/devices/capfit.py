@@ -10,7 +10,7 @@ from ..kit import corner as corner_of
 from . import capmodel
 from .capmodel import CUTOFF, LINEAR, SATURATION
 from .sweep import flavour
-from .table import DeviceTable, TableError
+from .table import DeviceTable
 
 UM = 1e-6
 THRESHOLD_CURRENT = 100e-9  # A per square (W/L), constant-current Vt
@@ -149,9 +149,16 @@ def departures(table, parameters, vmax=None):
         for term in TERMS:
             scale = max(abs(point.bsim[term]), 0.05 * sum(point.bsim.values()))
             rows.setdefault((term, point.region), []).append((model[term] - point.bsim[term]) / scale)
+    return summarise(rows)
+
+
+def summarise(rows):
+    """Points, median and worst |departure| per (term, region); a departure that is not a number fails."""
     summary = {}
     for key, errors in rows.items():
-        errors = np.abs(np.array(errors))
+        errors = np.abs(np.array(errors, dtype=float))
+        if len(errors) == 0 or not np.all(np.isfinite(errors)):
+            raise FitError(f"{key}: departures missing or not finite")
         summary[key] = {"points": len(errors), "median": float(np.median(errors)),
                         "worst": float(np.max(errors))}
     return summary

@@ -7,7 +7,7 @@ import numpy as np
 import pandas as pd
 
 from .. import ngspice
-from ..kit import Kit, corner as corner_of
+from ..kit import corner as corner_of
 
 # Past 3 GB signoff copies into a fault's copy only what it reads. The device tables
 # get 2 GiB of that, the CSM and the rest 1 GiB. The sweeps are not cached, because

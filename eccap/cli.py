@@ -3,11 +3,14 @@ import sys
 import time
 
 from . import ngspice
-from .kit import CORNERS, KitError
-
 from .devices.sweep import FLAVOURS
+from .kit import CORNERS, KitError, corner as corner_named
 
 CELLS = ["clkinv_4", "nand2_1", "nand3_1", "a21oi_2", "nor4_1", "mux2i_1"]
+
+
+def corners(arguments):
+    return [corner_named(name) for name in arguments.corners]
 
 
 def devices(arguments):
@@ -16,13 +19,13 @@ def devices(arguments):
     ngspice.BUILD.mkdir(parents=True, exist_ok=True)
     (ngspice.BUILD / "run.txt").write_text(reports.stamp() + "\n")
     started = time.time()
-    paths = sweep.build_all(arguments.flavours, arguments.corners)
+    paths = sweep.build_all(arguments.flavours, corners(arguments))
     print(f"device tables: {len(paths)} in {time.time() - started:.0f} s")
-    for corner in arguments.corners:
+    for corner in corners(arguments):
         for name in arguments.flavours:
             lines, misses = accheck.check(name, corner)
             accheck.write_report(name, corner, lines, misses)
-            print(f"{name} {corner}: AC check, {len(misses)} listed misses")
+            print(f"{name} {corner.name}: AC check, {len(misses)} listed misses")
 
 
 def _capfit(job):
@@ -35,18 +38,18 @@ def _capfit(job):
 
 def capfit(arguments):
     import concurrent.futures
-    jobs = [(name, corner) for corner in arguments.corners for name in arguments.flavours]
+    jobs = [(name, corner) for corner in corners(arguments) for name in arguments.flavours]
     with concurrent.futures.ProcessPoolExecutor(max_workers=min(len(jobs), ngspice.cores())) as pool:
         for (name, corner), record in zip(jobs, pool.map(_capfit, jobs)):
             misses = [check["kind"] for check in record["cross_checks"] if check["miss"]]
-            print(f"{name} {corner}: " + ", ".join(f"{key} {value:.4g}" for key, value in record["parameters"].items())
+            print(f"{name} {corner.name}: " + ", ".join(f"{key} {value:.4g}" for key, value in record["parameters"].items())
                   + (f"; cross-check misses: {', '.join(misses)}" if misses else ""))
 
 
 def holdout(arguments):
     import json
     from .devices import holdout as points
-    rows = points.compare_all(arguments.flavours, arguments.corners)
+    rows = points.compare_all(arguments.flavours, corners(arguments))
     points.write_report(rows)
     summary = points.summarise(rows)
     path = ngspice.BUILD / "holdout" / "summary.json"
@@ -55,15 +58,15 @@ def holdout(arguments):
 
 
 def _pincap_rows(job):
-    from . import pincap as bench
+    from .cells import pincap as bench
     cell, corner = job
-    return bench.compare(cell, corner, notes=True)
+    return bench.compare(cell, corner, simple=True)
 
 
 def pincap(arguments):
     import concurrent.futures
-    from . import pincap as bench
-    jobs = [(cell, corner) for corner in arguments.corners for cell in arguments.cells]
+    from .cells import pincap as bench
+    jobs = [(cell, corner) for corner in corners(arguments) for cell in arguments.cells]
     with concurrent.futures.ProcessPoolExecutor(max_workers=min(len(jobs), ngspice.cores())) as pool:
         for (cell, corner), rows in zip(jobs, pool.map(_pincap_rows, jobs)):
             bench.write_rows(rows, cell, corner)
@@ -73,13 +76,13 @@ def pincap(arguments):
 
 def report(arguments):
     from . import report as reports
-    print(reports.pincap(arguments.cells, arguments.corners))
+    print(reports.pincap(arguments.cells, corners(arguments)))
     print(reports.devices())
     print(reports.regions())
 
 
 def bench_pincap(arguments):
-    from . import pincap as bench
+    from .cells import pincap as bench
     return bench.signoff_bench(arguments.cell)
 
 

@@ -67,7 +67,7 @@ class Kit:
     # MODEL SECTIONS
 
     def section(self, name):
-        """Body of one .lib section, .param and .include lines, include paths resolved."""
+        """The .param and .include lines of one .lib section, with include paths resolved."""
         lines = self.model_lib.read_text().splitlines()
         start = end = None
         for index, line in enumerate(lines):
@@ -132,16 +132,15 @@ class Kit:
 
     # LIBERTY
 
-    def liberty(self, corner_name):
-        path = self.liberty_dir / f"{corner(corner_name).liberty}.lib"
+    def liberty(self, corner):
+        path = self.liberty_dir / f"{corner.liberty}.lib"
         if not path.is_file():
             raise KitError(f"kit Liberty {path.name} not found")
         return path
 
-    def cell_group(self, cell, corner_name):
-        """The cell's group of the kit Liberty, parsed by liberty-parser."""
+    def cell_group(self, cell, corner):
         from liberty.parser import parse_liberty
-        path = self.liberty(corner_name)
+        path = self.liberty(corner)
         text = path.read_text()
         start = text.find(f'cell ("{self.cell_name(cell)}")')
         if start < 0:
@@ -149,9 +148,9 @@ class Kit:
         end = text.find("\n    cell (", start + 1)
         return parse_liberty(text[start:end if end > 0 else None]), liberty_units(text[:start])
 
-    def index_grid(self, cell, corner_name):
+    def index_grid(self, cell, corner):
         """index_1 (slews, s) and index_2 (loads, F) of the cell's first cell_rise table."""
-        group, (time_unit, load_unit) = self.cell_group(cell, corner_name)
+        group, (time_unit, load_unit) = self.cell_group(cell, corner)
         for pin in group.get_groups("pin"):
             for timing in pin.get_groups("timing"):
                 table = timing.get_group("cell_rise")
@@ -159,10 +158,10 @@ class Kit:
                     slews = [float(v) * time_unit for v in table.get_array("index_1").ravel()]
                     loads = [float(v) * load_unit for v in table.get_array("index_2").ravel()]
                     return slews, loads
-        raise KitError(f"cell {cell} has no cell_rise table in {self.liberty(corner_name).name}")
+        raise KitError(f"cell {cell} has no cell_rise table in {self.liberty(corner).name}")
 
-    def slew_thresholds(self, corner_name):
-        text = self.liberty(corner_name).read_text()[:20000]
+    def slew_thresholds(self, corner):
+        text = self.liberty(corner).read_text()[:20000]
         values = {}
         for key in ("slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_rise"):
             match = re.search(rf"\b{key}\s*:\s*([0-9.]+)", text)

@@ -11,12 +11,12 @@ from pathlib import Path
 
 import numpy as np
 
-from .kit import Kit, corner as corner_of
+from .kit import Kit
 
 DECKS = Path(__file__).parent / "decks"
 BUILD = Path(os.environ.get("ECCAP_BUILD", "build"))
 
-# Each pattern voids a run; ngspice returns 0 after some of them.
+# ngspice exits with 0 after some of these, so the log is searched for them.
 FAILURE = re.compile(
     r"\berror\b|timestep too small|iteration limit|singular matrix|no convergence|"
     r"gmin stepping failed|source stepping failed|simulation\(s\) aborted|not found|"
@@ -33,10 +33,8 @@ class SimulationError(RuntimeError):
 
 # DECKS
 
-def header(corner_name, kit=None, section=None):
-    """Model section body, seed and temperature of a corner."""
+def header(corner, kit=None, section=None):
     kit = kit or Kit()
-    corner = corner_of(corner_name)
     lines = kit.section(section or corner.section)
     lines += [".option seed=1", f".temp {corner.temp:g}"]
     return "\n".join(lines)
@@ -52,7 +50,7 @@ def render(template, **values):
 
 # CACHE KEY
 
-# .include FILE, or .lib FILE SECTION; a lone .lib NAME opens a section and reads nothing
+# .include FILE and .lib FILE SECTION read a file. A lone .lib NAME opens a section.
 INCLUDE = re.compile(r"^(\s*\.(?:include|inc)\s+|\s*\.lib\s+(?=\S+\s+\S))(['\"]?)([^'\"\s]+)\2(.*)$", re.I)
 FILE_PARAM = re.compile(r"(\bfile\s*=\s*)(['\"]?)([^'\"\s)]+)\2", re.I)
 
@@ -89,7 +87,6 @@ def _canonical_text(text, base, seen):
 
 
 def canonical(deck, base="."):
-    """The deck with every file it reads replaced by a content hash, nested files followed."""
     return _canonical_text(deck, Path(base).resolve(), {})
 
 
@@ -109,7 +106,6 @@ def cache_key(deck, base="."):
 # RAW FILES
 
 def read_raw(path):
-    """Plots of an ngspice binary raw file, each a dict of real arrays."""
     data = Path(path).read_bytes()
     plots = []
     position = 0
@@ -197,12 +193,8 @@ def worker_folder():
 
 
 def run(deck, vectors, base=".", use_cache=True, folder=None, with_log=False):
-    """Simulate a deck that writes result.raw and prints 'result NAME VALUE' lines.
-
-    vectors names what must come back, as PLOT/VECTOR (PLOT counts from 0) or as a
-    printed result's name. Returns a dict of float arrays, and the log with with_log,
-    which is never cached.
-    """
+    # A vector is PLOT/NAME of result.raw, plots counted from 0, or NAME of a printed
+    # "result NAME VALUE" line. The log is never cached.
     use_cache = use_cache and not with_log
     key = cache_key(deck, base)
     if use_cache:
@@ -275,7 +267,7 @@ def run(deck, vectors, base=".", use_cache=True, folder=None, with_log=False):
 
 
 def cores():
-    """Cores this process may run on, which taskset or a container can hold below the machine's."""
+    # taskset or a container can hold a process below the machine's count
     try:
         return len(os.sched_getaffinity(0))
     except AttributeError:

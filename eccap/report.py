@@ -4,7 +4,9 @@ import subprocess
 from pathlib import Path
 
 from . import ngspice
+from .cells.pincap import rows_path
 from .kit import CORNERS
+from .rst import table
 
 PINCAP_REPORT = Path("doc/pincap_release1.rst")
 
@@ -17,33 +19,35 @@ def run_name():
     return stamp.read_text().strip()
 
 
-def stamp():
+class StampError(RuntimeError):
+    pass
+
+
+def git(*arguments):
     try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
-                                check=True).stdout.strip()
-        # the reports themselves are left out: they change as they are written
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
-                                ":(exclude)doc"], capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        commit, dirty = "unknown", ""
+        result = subprocess.run(["git", *arguments], capture_output=True, text=True, check=False)
+    except OSError as error:
+        raise StampError(f"git cannot be run: {error}") from None
+    if result.returncode != 0:
+        raise StampError(f"git {' '.join(arguments)} failed: {result.stderr.strip() or result.returncode}")
+    return result.stdout.strip()
+
+
+def stamp():
+    commit = git("rev-parse", "--short", "HEAD")
+    if not commit:
+        raise StampError("git rev-parse printed no commit")
+    # the reports are left out, because they change as they are written
+    dirty = git("status", "--porcelain", "--untracked-files=no", "--", ".", ":(exclude)doc")
     when = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     return f"``make`` at commit {commit}{' with uncommitted changes' if dirty else ''}, started {when}, {ngspice.version()}"
 
 
-def table(header, rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
-    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
-    lines.append(rule)
-    return "\n".join(lines)
-
-
-def pincap(cells, corners=tuple(CORNERS), path=PINCAP_REPORT):
+def pincap(cells, corners=tuple(CORNERS.values()), path=PINCAP_REPORT):
     rows = []
     for cell in cells:
         for corner in corners:
-            source = ngspice.BUILD / "pincap" / f"{cell}.{corner}.csv"
+            source = rows_path(cell, corner)
             if not source.is_file():
                 raise FileNotFoundError(f"{source} is missing; run 'eccap pincap' first")
             with source.open() as stream:
@@ -53,7 +57,7 @@ def pincap(cells, corners=tuple(CORNERS), path=PINCAP_REPORT):
                         row["state"], f"{float(row['predicted_ff']):.4f}", f"{float(row['direct_ff']):.4f}",
                         f"{float(row['predicted_ff']) - float(row['direct_ff']):+.4f}",
                         f"{float(row['allowance_ff']):.4f}", f"{float(row['share']):.3f}",
-                        f"{float(row['notes_ff']):.3f}"])
+                        f"{float(row['simple_ff']):.3f}"])
     worst = max(rows, key=lambda row: float(row[-2]))
     text = f"""Pin charge, release 1
 =====================
@@ -75,7 +79,7 @@ The worst share is {worst[-2]} ({worst[0]} {worst[2]} {worst[3]} at {worst[1]}).
 Rise and fall agree because both are taken between settled DC states.
 
 The last column is the prediction of the notes' model with the parameters
-fitted for that flavour and corner (``doc/regions_release1.rst``), on the same
+fitted for that flavour and corner (*Capacitance model and regions, release 1*), on the same
 DC node voltages. Each gate term is averaged over its regions before and after
 the edge and multiplied by the change of its voltage. It is reported for
 insight and judged by nothing.

@@ -1,7 +1,7 @@
 import pytest
 
 from eccap import ngspice
-from eccap.kit import Kit, KitError, spice_number
+from eccap.kit import CORNERS, Kit, KitError, spice_number
 
 PFET = """xm1 d g s b sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
 vd d 0 -0.9
@@ -21,7 +21,7 @@ echo result cgg $&cgg
 
 def test_copied_section_gives_the_operating_point_of_lib(build):
     kit = Kit()
-    copied = f"* copied tt\n{ngspice.header('tt', kit)}\n{PFET}"
+    copied = f"* copied tt\n{ngspice.header(CORNERS['tt'], kit)}\n{PFET}"
     library = f"* lib tt\n.lib {kit.model_lib} tt\n.option seed=1\n.temp 25\n{PFET}"
     first = ngspice.run(copied, ["id", "cgg"], use_cache=False)
     second = ngspice.run(library, ["id", "cgg"], use_cache=False)
@@ -71,6 +71,6 @@ def test_spice_numbers():
 
 
 def test_index_grid_of_a_cell():
-    slews, loads = Kit().index_grid("clkinv_4", "ss")
+    slews, loads = Kit().index_grid("clkinv_4", CORNERS["ss"])
     assert len(slews) == 7 and slews[-1] == pytest.approx(5e-9)
     assert loads[0] == pytest.approx(0.5e-15)

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from eccap import ngspice
+from eccap.kit import CORNERS
 
 DIVIDER = """* divider
 .include {include}
@@ -71,7 +72,7 @@ def test_garbled_deck_raises_and_caches_nothing(build):
 
 
 def test_unknown_model_raises_and_caches_nothing(build):
-    deck = (f"* unknown model\n{ngspice.header('tt')}\n"
+    deck = (f"* unknown model\n{ngspice.header(CORNERS['tt'])}\n"
             "xm1 d g 0 0 sky130_fd_pr__nfet_nokit w=1 l=0.15\nvd d 0 1\nvg g 0 1\n"
             ".control\nop\necho result id 1\n.endc\n.end\n")
     with pytest.raises(ngspice.SimulationError):
@@ -100,6 +101,6 @@ def test_result_not_finite_raises(build):
 
 def test_decks_run_one_thread_with_seed():
     deck = ngspice.render("device_dc.sp", flavour="nfet_01v8", w="1", l="0.15", corner="tt",
-                          header=ngspice.header("tt"), saves="all", sweeps="op")
+                          header=ngspice.header(CORNERS["tt"]), saves="all", sweeps="op")
     assert ".option seed=1" in deck and ".temp 25" in deck
     assert ".lib" not in deck

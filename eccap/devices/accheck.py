@@ -1,34 +1,25 @@
 import numpy as np
 
 from .. import ngspice
-from .sweep import flavour
+from .sweep import lookup
 from .table import DeviceTable
 
-# One size and two biases per flavour (Flavour.check), on grid points, so that the
-# table is read without interpolation.
-
-
-def check_points(spec):
-    """W, L and the two biases, normalised to an nfet; the second reverses the channel."""
-    w, l, vgs, vds, reverse, vbs = spec.check
-    return w, l, ((vgs, vds, vbs), (vgs, reverse, vbs))
-
-
-# At negative Vds the slope of qd disagrees with AC by 6.7 % (nfet_01v8 tt); it is
-# listed and gates nothing until mended.
-GATE_ROW = ("cgg", "cgd")
 FREQUENCY = 1e6
-# The pin-charge prediction reads the charges, so their slopes gate the build. The
-# capacitances that ngspice reports for BSIM4 are not exact slopes of its own charges
-# (nfet_01v8 css +3.9 % at tt); they are compared and listed, and gate nothing.
 TOLERANCE = 0.01
-# A term smaller than this share of cgg (cgd in saturation, 0.017 fF for pfet_01v8) is
-# judged against it: a central difference over one 25 mV step is not exact to 1 % of so
-# small a slope, and the pin charge reads the charges themselves.
+
+# A term smaller than this share of cgg is judged against that share instead of
+# itself. A central difference over one 25 mV step is not exact to 1 % of a slope as
+# small as pfet_01v8's cgd in saturation.
 FLOOR = 0.05
 
-# Each AC excitation gives one column of the terminal capacitance matrix: the gate
-# row is cgg, cgd, cgs, cgb, and the drain and source diagonals add their junction.
+# The pin charge reads the stored charges, so the slopes of the gate charge gate the
+# build at both signs of Vds, and the drain charge's at positive Vds. The capacitances
+# that ngspice reports for BSIM4 are not exact slopes of its own charges, and the qd
+# slope at negative Vds misses too. Both are listed and gate nothing.
+GATE_ROW = ("cgg", "cgd")
+
+# Each AC excitation gives one column of the terminal capacitance matrix. The gate row
+# is cgg, cgd, cgs and cgb, and the drain and source diagonals add their junction.
 TERMS = {
     "cgg": ("vg", "g", ()), "cgd": ("vd", "g", ()), "cgs": ("vs", "g", ()), "cgb": ("vb", "g", ()),
     "cdd": ("vd", "d", ("capbd",)), "css": ("vs", "s", ("capbs",)),
@@ -36,10 +27,11 @@ TERMS = {
 SOURCES = ("vg", "vd", "vs", "vb")
 
 
-def ac_deck(flavour_name, corner_name, bias, kit=None):
-    spec = flavour(flavour_name)
-    p = spec.polarity
-    width, length, _ = check_points(spec)
+# AC RUN
+
+def ac_deck(flavour_name, corner, bias, kit=None):
+    flavour = lookup(flavour_name)
+    p = flavour.polarity
     vgs, vds, vbs = (p * value for value in bias)
     lines = []
     for source in SOURCES:
@@ -50,14 +42,13 @@ def ac_deck(flavour_name, corner_name, bias, kit=None):
         lines.append(f"write result.raw {source}_g {source}_d {source}_s")
         lines.append(f"alter {source} ac=0")
     return ngspice.render(
-        "device_ac.sp", flavour=flavour_name, w=f"{width:g}", l=f"{length:g}", corner=corner_name,
-        header=ngspice.header(corner_name, kit), vg=f"{vgs:.4f}", vd=f"{vds:.4f}", vb=f"{vbs:.4f}",
-        saves="all",
-        excitations="\n".join(lines))
+        "device_ac.sp", flavour=flavour_name, w=f"{flavour.check.w:g}", l=f"{flavour.check.l:g}",
+        corner=corner.name, header=ngspice.header(corner, kit), vg=f"{vgs:.4f}", vd=f"{vds:.4f}",
+        vb=f"{vbs:.4f}", saves="all", excitations="\n".join(lines))
 
 
-def measured(flavour_name, corner_name, bias, kit=None):
-    deck = ac_deck(flavour_name, corner_name, bias, kit)
+def measured(flavour_name, corner, bias, kit=None):
+    deck = ac_deck(flavour_name, corner, bias, kit)
     wanted = [f"{index}/{source}_{terminal}" for index, source in enumerate(SOURCES) for terminal in "gds"]
     result = ngspice.run(deck, wanted)
     omega = 2 * np.pi * FREQUENCY
@@ -68,8 +59,10 @@ def measured(flavour_name, corner_name, bias, kit=None):
     return values
 
 
+# JUDGEMENT
+
 def charge_slopes(sized, vgs, vds, vbs):
-    """cgg, cgd and cdd as central differences of the stored charges, one bias step each way."""
+    """cgg, cgd and cdd as central differences of the stored charges over one bias step."""
     h = sized.table.step * sized.table.polarity
     value = sized.value
     return {
@@ -82,47 +75,54 @@ def charge_slopes(sized, vgs, vds, vbs):
 
 def compare(saved, ac, tolerance, label, floor):
     """Error relative to the AC value, or to the floor where the AC value is smaller."""
+    for name, value in (("table", saved), ("AC", ac), ("floor", floor)):
+        if value is None or not np.isfinite(value):
+            raise ngspice.SimulationError(f"{label}: {name} value {value!r} is missing or not a number")
     error = (saved - ac) / max(abs(ac), floor)
     line = f"{label}: table {saved * 1e15:.4f} fF, AC {ac * 1e15:.4f} fF, {100 * error:+.2f} %"
     return line, abs(error) <= tolerance
 
 
-def check(flavour_name, corner_name, kit=None):
-    """Reported capacitances and slopes of the stored charges against AC terminal currents.
-
-    Returns report lines and the misses that gate nothing; raises on a gated miss.
-    """
-    table = DeviceTable.find(flavour_name, corner_name)
-    width, length, biases = check_points(flavour(flavour_name))
-    sized = table.at_size(width, length)
-    p = table.polarity
-    lines = []
-    misses = []
-    failures = []
-    for bias in biases:
-        vgs, vds, vbs = (p * value for value in bias)
-        lines.append(f"Vgs {vgs:+.4f} V, Vds {vds:+.4f} V, Vbs {vbs:+.4f} V")
-        ac = measured(flavour_name, corner_name, bias, kit)
-        for term, (_, _, junctions) in TERMS.items():
-            saved = sized.value(term, vgs, vds, vbs) + sum(sized.value(j, vgs, vds, vbs) for j in junctions)
-            line, good = compare(saved, ac[term], TOLERANCE, term + "".join("+" + j for j in junctions),
-                                  FLOOR * ac["cgg"])
-            lines.append(f"  reported {line}" + ("" if good else " (miss, not gated)"))
-            if not good:
-                misses.append(f"{flavour_name} {corner_name} at Vds {vds:+.4f} V: reported {line}")
-        for term, slope in charge_slopes(sized, vgs, vds, vbs).items():
-            gated = vds * p > 0 or term in GATE_ROW
-            line, good = compare(slope, ac[term], TOLERANCE, f"d{term} from charges", FLOOR * ac["cgg"])
-            lines.append(f"  {line}" + ("" if good else " (miss)" if gated else " (miss, not gated)"))
-            if not good:
-                (failures if gated else misses).append(f"{flavour_name} {corner_name} at Vds {vds:+.4f} V: {line}")
-    if failures:
-        raise ngspice.SimulationError(
-            f"{flavour_name} {corner_name}: stored charges disagree with AC: " + "; ".join(failures))
-    return lines, misses
+def judge(sized, bias, ac, label):
+    """Report lines, listed misses and gated misses of one bias against its AC columns."""
+    p = sized.table.polarity
+    vgs, vds, vbs = (p * value for value in bias)
+    where = f"{label} at Vds {vds:+.4f} V"
+    lines = [f"Vgs {vgs:+.4f} V, Vds {vds:+.4f} V, Vbs {vbs:+.4f} V"]
+    listed, gated = [], []
+    floor = FLOOR * ac["cgg"]
+    for term, (_, _, junctions) in TERMS.items():
+        saved = sized.value(term, vgs, vds, vbs) + sum(sized.value(j, vgs, vds, vbs) for j in junctions)
+        line, good = compare(saved, ac[term], TOLERANCE, term + "".join("+" + j for j in junctions), floor)
+        lines.append(f"  reported {line}" + ("" if good else " (miss, not gated)"))
+        if not good:
+            listed.append(f"{where}: reported {line}")
+    for term, slope in charge_slopes(sized, vgs, vds, vbs).items():
+        gates = vds * p > 0 or term in GATE_ROW
+        line, good = compare(slope, ac[term], TOLERANCE, f"d{term} from charges", floor)
+        lines.append(f"  {line}" + ("" if good else " (miss)" if gates else " (miss, not gated)"))
+        if not good:
+            (gated if gates else listed).append(f"{where}: {line}")
+    return lines, listed, gated
 
 
-def write_report(flavour_name, corner_name, lines, misses):
+def check(flavour_name, corner, kit=None, folder=None):
+    """Report lines and listed misses of a flavour's AC check. A gated miss raises."""
+    table = DeviceTable.find(flavour_name, corner, folder)
+    point = lookup(flavour_name).check
+    sized = table.at_size(point.w, point.l)
+    label = f"{flavour_name} {corner.name}"
+    lines, listed, gated = [], [], []
+    for bias in point.biases():
+        found = judge(sized, bias, measured(flavour_name, corner, bias, kit), label)
+        for total, part in zip((lines, listed, gated), found):
+            total += part
+    if gated:
+        raise ngspice.SimulationError(f"{label}: stored charges disagree with AC: " + "; ".join(gated))
+    return lines, listed
+
+
+def write_report(flavour_name, corner, lines, misses):
     folder = ngspice.BUILD / "devices"
-    (folder / f"{flavour_name}.{corner_name}.ac.txt").write_text("\n".join(lines) + "\n")
-    (folder / f"{flavour_name}.{corner_name}.ac_misses.txt").write_text("".join(m + "\n" for m in misses))
+    (folder / f"{flavour_name}.{corner.name}.ac.txt").write_text("\n".join(lines) + "\n")
+    (folder / f"{flavour_name}.{corner.name}.ac_misses.txt").write_text("".join(m + "\n" for m in misses))

@@ -6,10 +6,9 @@ import lmfit
 import numpy as np
 
 from .. import ngspice
-from ..kit import corner as corner_of
 from . import capmodel
 from .capmodel import CUTOFF, LINEAR, SATURATION
-from .sweep import flavour
+from .sweep import lookup
 from .table import DeviceTable
 
 UM = 1e-6
@@ -75,7 +74,7 @@ def classify(vgs, vds, vbs, vt):
 
 def points(table, vmax=None):
     """Bias points at the reverse body bias nearest 0 V, Vds > 0, every size of the grid."""
-    vmax = vmax or corner_of(table.corner).vdd
+    vmax = vmax or float(table.meta["vdd"])
     p = table.polarity
     level = int(np.argmin(np.abs(table.levels + 0.1)))
     vbs = float(table.levels[level])
@@ -170,11 +169,11 @@ CROSS_CHECK = 0.25
 EPSILON_OX = 3.9 * 8.854e-12  # F/m
 
 
-def cross_checks(flavour_name, corner_name, parameters, cj, cjsw, card):
-    spec = flavour(flavour_name)
-    w, l = spec.check[0], spec.check[1]
+def cross_checks(flavour_name, corner, parameters, cj, cjsw, card):
+    flavour = lookup(flavour_name)
+    w, l = flavour.check.w, flavour.check.l
     ls = 0.6
-    with np.load(ngspice.BUILD / "devices" / f"{flavour_name}.{corner_name}.npz") as stored:
+    with np.load(ngspice.BUILD / "devices" / f"{flavour_name}.{corner.name}.npz") as stored:
         li, wi = list(stored["lengths"]).index(l), list(stored["widths"]).index(w)
         cgso = float(stored["overlap_cgso"][li, wi]) * w
         cgbo = float(stored["overlap_cgbo"][li, wi]) * w
@@ -189,15 +188,14 @@ def cross_checks(flavour_name, corner_name, parameters, cj, cjsw, card):
     ]
     checks = []
     for kind, fitted, reference, source in rows:
-        error, miss = cross_check(kind, fitted, reference, min(spec.lengths) * UM)
+        error, miss = cross_check(kind, fitted, reference, min(flavour.lengths) * UM)
         checks.append({"kind": kind, "fitted": fitted, "reference": reference, "source": source,
                        "error": error, "miss": miss})
     return checks
 
 
 def cross_check(kind, fitted, reference, shortest):
-    """Error of a fitted kind and whether it misses: 25 % of the reference, or for dL,
-    which is small against L, a tenth of the shortest L."""
+    # dL is small against L, so it is held to a tenth of the shortest L instead
     for name, value in (("fitted", fitted), ("reference", reference)):
         if value is None or not np.isfinite(value):
             raise FitError(f"{kind}: {name} value {value!r} is missing or not a number")
@@ -208,44 +206,43 @@ def cross_check(kind, fitted, reference, shortest):
     return float(error), bool(abs(error) > CROSS_CHECK)
 
 
-def run(flavour_name, corner_name, folder=None):
+def run(flavour_name, corner, folder=None):
     from . import junction
-    table = DeviceTable.find(flavour_name, corner_name)
-    spec = flavour(flavour_name)
-    vmax = corner_of(corner_name).vdd if spec.vmax < 3 else 5.0
+    table = DeviceTable.find(flavour_name, corner)
+    vmax = corner.vdd if lookup(flavour_name).vmax < 3 else 5.0
     parameters, result = fit(table, vmax)
     summary = departures(table, parameters, vmax)
-    diffusions, _, capacitances, card = junction.measure(flavour_name, corner_name)
+    diffusions, _, capacitances, card = junction.measure(flavour_name, corner)
     cj, cjsw, junction_median, junction_worst = junction.fit(diffusions, capacitances)
     folder = Path(folder or ngspice.BUILD / "capfit")
     folder.mkdir(parents=True, exist_ok=True)
     record = {
-        "flavour": flavour_name, "corner": corner_name,
+        "flavour": flavour_name, "corner": corner.name,
         "parameters": {"co_fF_per_um": parameters.co * 1e9, "co_bulk_fF_per_um": parameters.co_bulk * 1e9,
                        "cox_fF_per_um2": parameters.cox * 1e3, "delta_l_um": parameters.delta_l / UM,
                        "cj_fF_per_um2": cj * 1e3, "cjsw_fF_per_um": cjsw * 1e9},
         "chi_square": float(result.chisqr),
         "junction": {"median": junction_median, "worst": junction_worst, "points": len(diffusions)},
         "departures": [{"term": term, "region": region, **values} for (term, region), values in summary.items()],
-        "cross_checks": cross_checks(flavour_name, corner_name, parameters, cj, cjsw, card),
+        "cross_checks": cross_checks(flavour_name, corner, parameters, cj, cjsw, card),
     }
-    (folder / f"{flavour_name}.{corner_name}.json").write_text(json.dumps(record, indent=1))
+    (folder / f"{flavour_name}.{corner.name}.json").write_text(json.dumps(record, indent=1))
     return record
 
 
-def plot(flavour_name, corner_name, record, folder=None):
+def plot(flavour_name, corner, record, folder=None):
     """C-V curves of BSIM4 and the fitted model at the check size, two Vds, into build/reports."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    table = DeviceTable.find(flavour_name, corner_name)
-    spec = flavour(flavour_name)
+    table = DeviceTable.find(flavour_name, corner)
+    flavour = lookup(flavour_name)
     values = record["parameters"]
     parameters = capmodel.Parameters(co=values["co_fF_per_um"] * 1e-9, co_bulk=values["co_bulk_fF_per_um"] * 1e-9,
                                      cox=values["cox_fF_per_um2"] * 1e-3, delta_l=values["delta_l_um"] * UM)
-    w, l = spec.check[0], spec.check[1]
-    vmax = corner_of(corner_name).vdd if spec.vmax < 3 else 5.0
+    w, l = flavour.check.w, flavour.check.l
+    vmax = corner.vdd if flavour.vmax < 3 else 5.0
     data = [point for point in points(table, vmax) if point.w == w and point.l == l]
     figure, axes = plt.subplots(1, 2, figsize=(10, 4), sharey=True)
     for axis, target in zip(axes, (min(p.vds for p in data), max(p.vds for p in data))):
@@ -255,14 +252,14 @@ def plot(flavour_name, corner_name, record, folder=None):
             axis.plot(vgs, [p.bsim[term] * 1e15 for p in chosen], colour, label=f"{term} BSIM4")
             axis.plot(vgs, [model_values(parameters, p)[term] * 1e15 for p in chosen], colour + "--",
                       label=f"{term} notes")
-        axis.set_title(f"{flavour_name} {corner_name}, W {w} um, L {l} um, |Vds| {target:.3f} V")
+        axis.set_title(f"{flavour_name} {corner.name}, W {w} um, L {l} um, |Vds| {target:.3f} V")
         axis.set_xlabel("|Vgs| (V)")
         axis.grid(True)
     axes[0].set_ylabel("capacitance (fF)")
     axes[0].legend(fontsize=7)
     folder = Path(folder or ngspice.BUILD / "reports")
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"cv_{flavour_name}_{corner_name}.png"
+    path = folder / f"cv_{flavour_name}_{corner.name}.png"
     figure.tight_layout()
     figure.savefig(path, dpi=90)
     plt.close(figure)

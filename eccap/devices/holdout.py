@@ -6,8 +6,8 @@ from pathlib import Path
 import numpy as np
 
 from .. import ngspice
-from ..report import table as rst_table
-from .sweep import FLAVOURS, flavour
+from ..rst import table as rst_table
+from .sweep import FLAVOURS, lookup
 from .table import DeviceTable
 
 POINTS = Path("tests/cases/holdout.csv")
@@ -66,9 +66,9 @@ def read_points(path=POINTS):
 
 # DIRECT VALUES
 
-def deck(flavour_name, corner_name, points, kit=None):
+def deck(flavour_name, corner, points, kit=None):
     """One transistor with its own sources per point, one operating point for all."""
-    p = flavour(flavour_name).polarity
+    p = lookup(flavour_name).polarity
     netlist = []
     control = ["op"]
     for index, point in enumerate(points, start=1):
@@ -92,13 +92,13 @@ def deck(flavour_name, corner_name, points, kit=None):
         ]
         control += [f"echo result {quantity}{index} $&{quantity}{index}" for quantity in QUANTITIES]
     return "\n".join([
-        f"* {flavour_name} sizes and biases off the grid, {corner_name}",
-        ngspice.header(corner_name, kit), "", *netlist, "", ".control", *control, ".endc", ".end", ""])
+        f"* {flavour_name} sizes and biases off the grid, {corner.name}",
+        ngspice.header(corner, kit), "", *netlist, "", ".control", *control, ".endc", ".end", ""])
 
 
-def direct(flavour_name, corner_name, points, kit=None):
+def direct(flavour_name, corner, points, kit=None):
     names = [f"{quantity}{index}" for index in range(1, len(points) + 1) for quantity in QUANTITIES]
-    result = ngspice.run(deck(flavour_name, corner_name, points, kit), names)
+    result = ngspice.run(deck(flavour_name, corner, points, kit), names)
     return [{quantity: float(result[f"{quantity}{index}"][0]) for quantity in QUANTITIES}
             for index in range(1, len(points) + 1)]
 
@@ -134,18 +134,18 @@ def miss(quantity, value):
 
 # COMPARISON
 
-def compare(flavour_name, corner_name, points, folder=None, kit=None):
-    """Table against direct values at every point of one flavour; misses are kept."""
+def compare(flavour_name, corner, points, folder=None, kit=None):
+    """Table against direct values at every point of one flavour, misses kept."""
     chosen = [point for point in points if point.flavour == flavour_name]
     if not chosen:
         raise ValueError(f"no points for {flavour_name}")
-    table = DeviceTable.find(flavour_name, corner_name, folder)
+    table = DeviceTable.find(flavour_name, corner, folder)
     p = table.polarity
     rows = []
-    for point, measured in zip(chosen, direct(flavour_name, corner_name, chosen, kit)):
+    for point, measured in zip(chosen, direct(flavour_name, corner, chosen, kit)):
         sized = table.at_size(point.w, point.l, list(QUANTITIES))
         vgs, vds, vbs = (p * value + 0.0 for value in (point.vgs, point.vds, point.vbs))
-        row = {"flavour": flavour_name, "corner": corner_name, "w_um": point.w, "l_um": point.l,
+        row = {"flavour": flavour_name, "corner": corner.name, "w_um": point.w, "l_um": point.l,
                "vgs": vgs, "vds": vds, "vbs": vbs}
         for quantity in QUANTITIES:
             value = sized.value(quantity, vgs, vds, vbs)
@@ -157,12 +157,12 @@ def compare(flavour_name, corner_name, points, folder=None, kit=None):
     return rows
 
 
-def compare_all(flavour_names, corner_names, path=POINTS, folder=None, kit=None):
+def compare_all(flavour_names, corners, path=POINTS, folder=None, kit=None):
     points = read_points(path)
     rows = []
-    for corner_name in corner_names:
+    for corner in corners:
         for flavour_name in flavour_names:
-            rows += compare(flavour_name, corner_name, points, folder, kit)
+            rows += compare(flavour_name, corner, points, folder, kit)
     return rows
 
 

@@ -4,7 +4,7 @@ import lmfit
 import numpy as np
 
 from .. import ngspice
-from .sweep import flavour
+from .sweep import lookup
 
 UM = 1e-6
 DIFFUSION_LENGTHS = (0.3, 0.6, 1.2)  # Ls, um
@@ -16,11 +16,11 @@ class JunctionError(RuntimeError):
 
 
 def sizes(flavour_name):
-    spec = flavour(flavour_name)
-    return [(w, ls) for w in spec.widths[1:5] for ls in DIFFUSION_LENGTHS], spec.lengths[0]
+    flavour = lookup(flavour_name)
+    return [(w, ls) for w in flavour.widths[1:5] for ls in DIFFUSION_LENGTHS], flavour.lengths[0]
 
 
-def deck(flavour_name, corner_name, kit=None):
+def deck(flavour_name, corner, kit=None):
     points, length = sizes(flavour_name)
     devices, prints = [], []
     for index, (w, ls) in enumerate(points):
@@ -29,8 +29,8 @@ def deck(flavour_name, corner_name, kit=None):
                        f"ad={area:.6g} as={area:.6g} pd={perimeter:.6g} ps={perimeter:.6g}")
         prints.append(f"let capbd{index} = @m.xj{index}.msky130_fd_pr__{flavour_name}[capbd]")
         prints.append(f"echo result capbd{index} $&capbd{index}")
-    return ngspice.render("junction_op.sp", flavour=flavour_name, corner=corner_name,
-                          header=ngspice.header(corner_name, kit), devices="\n".join(devices),
+    return ngspice.render("junction_op.sp", flavour=flavour_name, corner=corner.name,
+                          header=ngspice.header(corner, kit), devices="\n".join(devices),
                           prints="\n".join(prints))
 
 
@@ -45,20 +45,20 @@ def card(log):
     return values
 
 
-def measure(flavour_name, corner_name, kit=None):
+def measure(flavour_name, corner, kit=None):
     points, length = sizes(flavour_name)
     names = [f"capbd{index}" for index in range(len(points))]
-    result, log = ngspice.run(deck(flavour_name, corner_name, kit), names, with_log=True)
+    result, log = ngspice.run(deck(flavour_name, corner, kit), names, with_log=True)
     capacitances = np.array([result[name][0] for name in names])
     return points, length, capacitances, card(log)
 
 
-def notes_junction(cj, cjsw, w, ls):
+def plate_and_sidewall(cj, cjsw, w, ls):
     return cj * w * ls + cjsw * (2 * ls + w)
 
 
 def fit(points, capacitances):
-    """lmfit of the notes' Cj (F/m^2) and Cjsw (F/m) to zero-bias drain junctions."""
+    """Cj (F/m^2) and Cjsw (F/m) of the simple model fitted to zero-bias drain junctions."""
     if len(points) < 3 or not np.all(np.isfinite(capacitances)) or np.any(capacitances <= 0):
         raise JunctionError("junction fit needs at least three finite, positive capacitances")
     widths = np.array([w for w, _ in points]) * UM
@@ -68,7 +68,7 @@ def fit(points, capacitances):
     guess.add("cjsw", value=1e-10, min=0)
 
     def residual(values):
-        model = notes_junction(values["cj"], values["cjsw"], widths, lengths)
+        model = plate_and_sidewall(values["cj"], values["cjsw"], widths, lengths)
         return (model - capacitances) / capacitances
 
     result = lmfit.minimize(residual, guess, method="least_squares")

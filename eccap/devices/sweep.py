@@ -7,16 +7,29 @@ import numpy as np
 import pandas as pd
 
 from .. import ngspice
-from ..kit import corner as corner_of
 
-# Past 3 GB signoff copies into a fault's copy only what it reads. The device tables
-# get 2 GiB of that, the CSM and the rest 1 GiB. The sweeps are not cached, because
-# the table is their stored result and a cached copy would double it.
+# Past 3 GB, signoff copies into a fault's copy only the built files that it reads.
+# The device tables get 2 GiB of that and the CSM the rest. The sweeps are not cached,
+# because the table is their stored result and a cached copy would double it.
 TABLE_BUDGET = 2 * 2 ** 30 // 14  # bytes per flavour and corner
 
 QUANTITIES = ("id", "is", "qg", "qd", "qs", "qb", "cgg", "cgs", "cgd", "cgb", "cdd", "css", "capbd", "capbs")
 OVERLAPS = ("cgso", "cgdo", "cgbo")
 SAVED = QUANTITIES + OVERLAPS
+
+
+@dataclass(frozen=True)
+class CheckPoint:
+    """AC check size and biases, nfet-normalised, on grid points of the flavour."""
+    w: float            # um
+    l: float            # um
+    vgs: float          # V
+    vds: float          # V, forward
+    reverse_vds: float  # V
+    vbs: float          # V
+
+    def biases(self):
+        return (self.vgs, self.vds, self.vbs), (self.vgs, self.reverse_vds, self.vbs)
 
 
 @dataclass(frozen=True)
@@ -30,7 +43,7 @@ class Flavour:
     lengths: tuple        # um
     wmin: float           # bottom edge of the bottom W bin, um
     bottom_bin: float     # top edge of the bottom W bin, um
-    check: tuple          # AC check: W, L, Vgs, Vds, reverse Vds, Vbs, on grid points
+    check: CheckPoint
 
     @property
     def half(self):
@@ -41,7 +54,7 @@ class Flavour:
         return self.level_step + self.half
 
     def levels(self):
-        """Body biases, normalised to an nfet, ascending; 0 V is never one."""
+        """Body biases, nfet-normalised and ascending. 0 V is never one."""
         count = int(np.ceil((self.vmax + 0.1) / self.level_step)) + 1
         return np.round(np.sort(0.1 - self.level_step * np.arange(count)), 6)
 
@@ -60,22 +73,23 @@ class Flavour:
         return [(w, l) for l in self.lengths for w in self.widths]
 
 
-# Sizes leave out every W that a chosen cell uses: nfet 0.42 and 0.65 um, pfet 1.0 um.
-# The first two widths lie inside the bottom W bin, so that W 0.42 um extrapolates within
-# it. The lengths are the model's L bin edges, because the binned parameters are smooth
-# inside a bin and not across its edges.
+# GRID
+# The widths leave out every W that a chosen cell uses (nfet 0.42 and 0.65 um, pfet
+# 1.0 um). The first two lie inside the bottom W bin, so that W 0.42 um extrapolates
+# within it. The lengths are the model's L bin edges, because the binned parameters
+# are smooth inside a bin and not across its edges.
 LOW_VOLTAGE_WIDTHS = (0.45, 0.52, 0.6, 0.8, 3.0)
 HIGH_VOLTAGE_WIDTHS = (0.45, 0.6, 0.9, 3.0, 12.0)
 
 
 def low_voltage(name, polarity, lengths=(0.15, 0.18, 0.25, 0.5, 1.0), bottom_bin=0.55):
     return Flavour(name, polarity, 1.95, 0.025, 0.2, LOW_VOLTAGE_WIDTHS, lengths, 0.42, bottom_bin,
-                   (0.8, lengths[0], 0.9125, 0.6125, -0.3875, -0.3))
+                   CheckPoint(0.8, lengths[0], 0.9125, 0.6125, -0.3875, -0.3))
 
 
 def high_voltage(name, polarity):
     return Flavour(name, polarity, 5.5, 0.1, 0.5, HIGH_VOLTAGE_WIDTHS, (0.5, 0.6, 0.8, 1.0, 2.0), 0.42, 0.75,
-                   (0.9, 0.5, 2.05, 1.25, -0.85, -0.4))
+                   CheckPoint(0.9, 0.5, 2.05, 1.25, -0.85, -0.4))
 
 
 FLAVOURS = {
@@ -105,7 +119,7 @@ def check_size(path, budget):
     return size
 
 
-def flavour(name):
+def lookup(name):
     try:
         return FLAVOURS[name]
     except KeyError:
@@ -117,9 +131,9 @@ def device(flavour_name):
 
 
 def probe(flavour_name, quantity):
-    # BSIM4's own id is the channel current of its internal orientation, positive
-    # even at negative Vds. The sources' currents are the terminal currents, each
-    # with its own junction's leakage to the bulk.
+    # BSIM4's own id stays positive at negative Vds, because it is the channel current
+    # in the model's internal orientation. The sources give the terminal currents, each
+    # with its own junction's leakage.
     if quantity in ("id", "is"):
         return f"-i(v{quantity[1]})"
     return f"@{device(flavour_name)}[{quantity}]"
@@ -129,43 +143,40 @@ def _saves(flavour_name):
     return " ".join(probe(flavour_name, quantity).lstrip("-") for quantity in SAVED)
 
 
-def dc_deck(flavour_name, corner_name, w, l, kit=None):
-    spec = flavour(flavour_name)
-    p = spec.polarity
-    width = spec.window()
+def dc_deck(flavour_name, corner, w, l, kit=None):
+    flavour = lookup(flavour_name)
+    p = flavour.polarity
+    width = flavour.window()
     sweeps = []
-    for level in spec.levels():
-        first = spec.start(level)
-        last = round(first + (width - 1) * spec.step, 6)
+    for level in flavour.levels():
+        first = flavour.start(level)
+        last = round(first + (width - 1) * flavour.step, 6)
         sweeps.append(f"alter vb dc={p * level:.4f}")
         sweeps.append(
-            f"dc vd {p * first:.4f} {p * last:.4f} {p * spec.step:.4f} "
-            f"vg {p * first:.4f} {p * last:.4f} {p * spec.step:.4f}")
+            f"dc vd {p * first:.4f} {p * last:.4f} {p * flavour.step:.4f} "
+            f"vg {p * first:.4f} {p * last:.4f} {p * flavour.step:.4f}")
         for quantity in SAVED:
             sweeps.append(f"let {quantity} = {probe(flavour_name, quantity)}")
         sweeps.append("write result.raw " + " ".join(SAVED))
     return ngspice.render(
-        "device_dc.sp", flavour=flavour_name, w=f"{w:g}", l=f"{l:g}", corner=corner_name,
-        header=ngspice.header(corner_name, kit), saves=_saves(flavour_name), sweeps="\n".join(sweeps))
+        "device_dc.sp", flavour=flavour_name, w=f"{w:g}", l=f"{l:g}", corner=corner.name,
+        header=ngspice.header(corner, kit), saves=_saves(flavour_name), sweeps="\n".join(sweeps))
 
 
-def with_overlap(raw, spec, level):
-    """Terminal charges and capacitances with the overlap terms added.
-
-    ngspice reports BSIM4's intrinsic charges and capacitances; the overlap
-    capacitances cgso, cgdo and cgbo (fringe included) come separately. They are
-    constant here because the kit sets cgsl = cgdl = 0.
-    """
-    p = spec.polarity
-    axis = p * (spec.start(level) + spec.step * np.arange(spec.window()))
+def with_overlap(raw, flavour, level):
+    # ngspice reports BSIM4's intrinsic charges and capacitances, and the overlap
+    # capacitances cgso, cgdo and cgbo (fringe included) apart. The overlaps are
+    # constant because the kit sets cgsl = cgdl = 0.
+    p = flavour.polarity
+    axis = p * (flavour.start(level) + flavour.step * np.arange(flavour.window()))
     vgs = axis[:, None] * np.ones_like(raw["qg"])
     vds = axis[None, :] * np.ones_like(raw["qg"])
     vbs = p * level
     cgso, cgdo, cgbo = raw["cgso"], raw["cgdo"], raw["cgbo"]
     total = {name: raw[name].copy() for name in QUANTITIES}
 
-    # At negative Vds BSIM4 swaps source and drain inside, and reports the
-    # intrinsic terms in that orientation: swap them back to the terminals.
+    # At negative Vds BSIM4 swaps source and drain inside and reports the intrinsic
+    # terms in that orientation, so they are swapped back to the terminals.
     reverse = p * vds < 0
     for drain_term, source_term in (("qd", "qs"), ("cgd", "cgs"), ("cdd", "css")):
         total[drain_term] = np.where(reverse, raw[source_term], raw[drain_term])
@@ -185,21 +196,21 @@ def with_overlap(raw, spec, level):
     return total
 
 
-def jobs(flavour_name, corner_name, kit=None):
-    spec = flavour(flavour_name)
-    wanted = [f"{index}/{quantity}" for index in range(len(spec.levels())) for quantity in SAVED]
-    return [(dc_deck(flavour_name, corner_name, w, l, kit), wanted) for w, l in spec.sizes()]
+def jobs(flavour_name, corner, kit=None):
+    flavour = lookup(flavour_name)
+    wanted = [f"{index}/{quantity}" for index in range(len(flavour.levels())) for quantity in SAVED]
+    return [(dc_deck(flavour_name, corner, w, l, kit), wanted) for w, l in flavour.sizes()]
 
 
 def _build_one(job):
-    flavour_name, corner_name, folder = job
-    results = [ngspice.run(deck, wanted, use_cache=False) for deck, wanted in jobs(flavour_name, corner_name)]
-    return assemble(flavour_name, corner_name, results, folder)
+    flavour_name, corner, folder = job
+    results = [ngspice.run(deck, wanted, use_cache=False) for deck, wanted in jobs(flavour_name, corner)]
+    return assemble(flavour_name, corner, results, folder)
 
 
-def build_all(flavour_names, corner_names, folder=None, workers=None):
+def build_all(flavour_names, corners, folder=None, workers=None):
     """One worker per flavour and corner, each running its sizes and writing its table."""
-    pairs = [(name, corner, folder) for corner in corner_names for name in flavour_names]
+    pairs = [(name, corner, folder) for corner in corners for name in flavour_names]
     workers = min(len(pairs), workers or ngspice.cores())
     if workers == 1:
         return [_build_one(pair) for pair in pairs]
@@ -207,21 +218,20 @@ def build_all(flavour_names, corner_names, folder=None, workers=None):
         return list(pool.map(_build_one, pairs))
 
 
-def build(flavour_name, corner_name, folder=None):
-    """Run the sweeps of one flavour and corner and write its table."""
-    return build_all([flavour_name], [corner_name], folder, workers=1)[0]
+def build(flavour_name, corner, folder=None):
+    return build_all([flavour_name], [corner], folder, workers=1)[0]
 
 
-def assemble(flavour_name, corner_name, results, folder=None):
-    spec = flavour(flavour_name)
-    levels = spec.levels()
-    width = spec.window()
-    sizes = spec.sizes()
-    data = {quantity: np.empty((len(spec.lengths), len(spec.widths), len(levels), width, width), np.float32)
-            for quantity in QUANTITIES}
-    overlaps = {name: np.empty((len(spec.lengths), len(spec.widths)), np.float32) for name in OVERLAPS}
+def assemble(flavour_name, corner, results, folder=None):
+    flavour = lookup(flavour_name)
+    levels = flavour.levels()
+    width = flavour.window()
+    sizes = flavour.sizes()
+    shape = (len(flavour.lengths), len(flavour.widths))
+    data = {quantity: np.empty(shape + (len(levels), width, width), np.float32) for quantity in QUANTITIES}
+    overlaps = {name: np.empty(shape, np.float32) for name in OVERLAPS}
     for (w, l), result in zip(sizes, results):
-        li, wi = spec.lengths.index(l), spec.widths.index(w)
+        li, wi = flavour.lengths.index(l), flavour.widths.index(w)
         for index, level in enumerate(levels):
             raw = {}
             for quantity in SAVED:
@@ -231,23 +241,23 @@ def assemble(flavour_name, corner_name, results, folder=None):
                         f"{flavour_name} W={w} L={l}: level {index} has {values.size} points, not {width ** 2}")
                 # dc vd inner, vg outer: rows are Vgs, columns Vds
                 raw[quantity] = values.reshape(width, width) / w
-            for quantity, values in with_overlap(raw, spec, level).items():
+            for quantity, values in with_overlap(raw, flavour, level).items():
                 data[quantity][li, wi, index] = values
             for name in OVERLAPS:
                 overlaps[name][li, wi] = raw[name][0, 0]
 
     folder = Path(folder or ngspice.BUILD / "devices")
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{flavour_name}.{corner_name}.npz"
+    path = folder / f"{flavour_name}.{corner.name}.npz"
     meta = {
-        "flavour": flavour_name, "corner": corner_name, "polarity": spec.polarity,
-        "vdd": corner_of(corner_name).vdd, "step": spec.step, "window": width,
-        "starts": [spec.start(level) for level in levels], "ngspice": ngspice.version(),
-        "wmin": spec.wmin, "bottom_bin": spec.bottom_bin,
+        "flavour": flavour_name, "corner": corner.name, "polarity": flavour.polarity,
+        "vdd": corner.vdd, "step": flavour.step, "window": width,
+        "starts": [flavour.start(level) for level in levels], "ngspice": ngspice.version(),
+        "wmin": flavour.wmin, "bottom_bin": flavour.bottom_bin,
     }
-    index = pd.MultiIndex.from_product([spec.lengths, spec.widths], names=["l_um", "w_um"])
+    index = pd.MultiIndex.from_product([flavour.lengths, flavour.widths], names=["l_um", "w_um"])
     np.savez_compressed(
-        path, meta=json.dumps(meta), lengths=np.array(spec.lengths), widths=np.array(spec.widths),
+        path, meta=json.dumps(meta), lengths=np.array(flavour.lengths), widths=np.array(flavour.widths),
         levels=levels, sizes=index.to_frame(index=False).to_numpy(), **data,
         **{f"overlap_{name}": values for name, values in overlaps.items()})
     check_size(path, TABLE_BUDGET)

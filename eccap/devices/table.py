@@ -73,9 +73,9 @@ class DeviceTable:
             raise TableError(f"device table {path} cannot be read: {error}") from None
 
     @classmethod
-    def find(cls, flavour, corner, folder=None):
+    def find(cls, flavour_name, corner, folder=None):
         folder = Path(folder or ngspice.BUILD / "devices")
-        return cls.load(folder / f"{flavour}.{corner}.npz")
+        return cls.load(folder / f"{flavour_name}.{corner.name}.npz")
 
     def _size_weights(self, w, l):
         """(length index, width index, weight) triples for W and L, per unit width in log W."""
@@ -125,9 +125,9 @@ class SizedDevice:
         self.data = data
 
     def value(self, quantity, vgs, vds, vbs):
-        """Multilinear in bias; a current is taken as asinh(I / I_SCALE) across Vgs and
-        body bias, where it is exponential below threshold, and linearly across Vds,
-        where it passes through zero."""
+        # Multilinear in bias. A current is taken as asinh(I / I_SCALE) across Vgs and
+        # body bias, where it is exponential below threshold, and linearly across Vds,
+        # where it passes through zero.
         table = self.table
         p = table.polarity
         current = quantity in CURRENTS

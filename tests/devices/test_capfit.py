@@ -3,6 +3,7 @@ import pytest
 
 from eccap.devices import capfit, capmodel, junction
 from eccap.devices.capfit import Point
+from eccap.kit import CORNERS
 
 UM = 1e-6
 KNOWN = capmodel.Parameters(co=0.25e-9, co_bulk=0.05e-9, cox=8e-3, delta_l=0.02 * UM)
@@ -73,11 +74,11 @@ def test_garbled_capacitance_fails():
 
 def test_missing_table_fails(build):
     with pytest.raises(Exception, match="not found"):
-        capfit.run("nfet_01v8", "tt")
+        capfit.run("nfet_01v8", CORNERS["tt"])
 
 
 def test_junction_area_and_perimeter_follow_the_notes():
-    deck = junction.deck("nfet_01v8", "tt")
+    deck = junction.deck("nfet_01v8", CORNERS["tt"])
     line = next(line for line in deck.splitlines() if line.startswith("xj0 "))
     fields = dict(word.split("=") for word in line.split()[6:])
     w, ls = junction.sizes("nfet_01v8")[0][0]
@@ -86,13 +87,13 @@ def test_junction_area_and_perimeter_follow_the_notes():
     # BSIM4 (perMod 1) drops the gate edge W from PD, leaving the notes' 2 Ls + W
     assert float(fields["pd"]) - w == pytest.approx(2 * ls + w)
     # the notes' example: W 2 um, Ls 0.8 um, Cj 1.05 fF/um^2, Cjsw 0.09 fF/um
-    total = junction.notes_junction(1.05e-3, 0.09e-9, 2 * UM, 0.8 * UM)
+    total = junction.plate_and_sidewall(1.05e-3, 0.09e-9, 2 * UM, 0.8 * UM)
     assert total == pytest.approx(1.68e-15 + 0.324e-15)
 
 
 def test_junction_fit_recovers_the_notes_example():
     points = [(w, ls) for w in (0.5, 1.0, 2.0) for ls in (0.3, 0.6, 1.2)]
-    values = np.array([junction.notes_junction(1.05e-3, 0.09e-9, w * UM, ls * UM) for w, ls in points])
+    values = np.array([junction.plate_and_sidewall(1.05e-3, 0.09e-9, w * UM, ls * UM) for w, ls in points])
     cj, cjsw, median, worst = junction.fit(points, values)
     assert cj == pytest.approx(1.05e-3, rel=1e-4)
     assert cjsw == pytest.approx(0.09e-9, rel=1e-4)

@@ -2,9 +2,13 @@ import math
 
 import pytest
 
-from eccap import ngspice, pincap
+from eccap import ngspice
+from eccap.cells import pincap
+from eccap.cells.cell import Cell
 from eccap.devices.table import DeviceTable
-from eccap.kit import Kit
+from eccap.kit import CORNERS, Kit
+
+TT = CORNERS["tt"]
 
 
 def row(predicted, direct):
@@ -78,7 +82,7 @@ def device_charges(vg, vd):
         for quantity in ("qg", "cgso", "cgdo"):
             prints.append(f"let {key}_{quantity} = @{device}[{quantity}]")
             prints.append(f"echo result {key}_{quantity} $&{key}_{quantity}")
-    deck = OP_DECK.format(header=ngspice.header("tt"), vg=vg, vd=vd, prints="\n".join(prints))
+    deck = OP_DECK.format(header=ngspice.header(TT), vg=vg, vd=vd, prints="\n".join(prints))
     values = ngspice.run(deck, [f"{k}_{q}" for k in NAMES for q in ("qg", "cgso", "cgdo")], use_cache=False)
     return {name: value[0] for name, value in values.items()}
 
@@ -99,8 +103,8 @@ def test_clkinv_4_pin_charge_against_a_hand_calculation(small_tables):
     assert (count_n, count_p) == (4, 6)
     hand = (count_n * (n_high - n_low) + count_p * (p_high - p_low)) / vdd
 
-    tables = {name: DeviceTable.find(name, "tt", small_tables) for name in ("nfet_01v8", "pfet_01v8_hvt")}
-    cell = pincap.Cell("clkinv_4", "tt", tables=tables)
+    tables = {name: DeviceTable.find(name, TT, small_tables) for name in ("nfet_01v8", "pfet_01v8_hvt")}
+    cell = Cell("clkinv_4", TT, tables=tables)
     rise = pincap.predict(cell, "A", "rise", {})
     fall = pincap.predict(cell, "A", "fall", {})
     assert 8e-15 < hand < 10e-15
@@ -109,8 +113,8 @@ def test_clkinv_4_pin_charge_against_a_hand_calculation(small_tables):
 
 
 def test_nand3_1_sensitising_states(small_tables):
-    tables = {name: DeviceTable.find(name, "tt", small_tables) for name in ("nfet_01v8", "pfet_01v8_hvt")}
-    cell = pincap.Cell("nand3_1", "tt", tables=tables)
+    tables = {name: DeviceTable.find(name, TT, small_tables) for name in ("nfet_01v8", "pfet_01v8_hvt")}
+    cell = Cell("nand3_1", TT, tables=tables)
     assert cell.inputs == ["A", "B", "C"] and cell.output == "Y"
     assert cell.sensitising_states("A") == [{"B": 1, "C": 1}]
     assert cell.sensitising_states("C") == [{"A": 1, "B": 1}]
@@ -120,8 +124,8 @@ def test_nand3_1_sensitising_states(small_tables):
 
 def test_nodes_held_only_by_leakage_settle(small_tables):
     """nor4_1 with A and D high: three pull-up stack nodes float, held only by leakage."""
-    tables = {name: DeviceTable.find(name, "tt", small_tables) for name in ("nfet_01v8", "pfet_01v8_hvt")}
-    cell = pincap.Cell("nor4_1", "tt", tables=tables)
+    tables = {name: DeviceTable.find(name, TT, small_tables) for name in ("nfet_01v8", "pfet_01v8_hvt")}
+    cell = Cell("nor4_1", TT, tables=tables)
     voltages = cell.solve({"A": 1.8, "B": 0.0, "C": 0.0, "D": 1.8})
     assert voltages["Y"] < 0.01
     for node in cell.internal:
@@ -129,11 +133,11 @@ def test_nodes_held_only_by_leakage_settle(small_tables):
         assert abs(cell._node_current(node, voltages)) < 1e-14
 
 
-def test_notes_prediction_against_a_hand_calculation(small_tables):
+def test_simple_prediction_against_a_hand_calculation(small_tables):
     """clkinv_4 rising: each device goes from cutoff to linear or back, its drain swings twice."""
     from eccap.devices import capmodel
-    tables = {name: DeviceTable.find(name, "tt", small_tables) for name in ("nfet_01v8", "pfet_01v8_hvt")}
-    cell = pincap.Cell("clkinv_4", "tt", tables=tables)
+    tables = {name: DeviceTable.find(name, TT, small_tables) for name in ("nfet_01v8", "pfet_01v8_hvt")}
+    cell = Cell("clkinv_4", TT, tables=tables)
     n = capmodel.Parameters(co=0.25e-9, co_bulk=0.05e-9, cox=8e-3, delta_l=0.02e-6)
     p = capmodel.Parameters(co=0.08e-9, co_bulk=0.03e-9, cox=7.5e-3, delta_l=0.01e-6)
     parameters = {"nfet_01v8": n, "pfet_01v8_hvt": p}
@@ -150,15 +154,15 @@ def test_notes_prediction_against_a_hand_calculation(small_tables):
         return cgs * vdd + cgd * 2 * vdd + cgb * vdd
 
     hand = (4 * device(n, 0.42) + 6 * device(p, 1.0)) / vdd
-    assert pincap.notes_predict(cell, "A", "rise", {}, parameters) == pytest.approx(hand, rel=1e-3)
-    assert pincap.notes_predict(cell, "A", "fall", {}, parameters) == pytest.approx(hand, rel=1e-3)
+    assert pincap.simple_predict(cell, "A", "rise", {}, parameters) == pytest.approx(hand, rel=1e-3)
+    assert pincap.simple_predict(cell, "A", "fall", {}, parameters) == pytest.approx(hand, rel=1e-3)
 
 
-def test_notes_prediction_needs_the_fit(small_tables):
-    tables = {name: DeviceTable.find(name, "tt", small_tables) for name in ("nfet_01v8", "pfet_01v8_hvt")}
-    cell = pincap.Cell("clkinv_4", "tt", tables=tables)
+def test_simple_prediction_needs_the_fit(small_tables):
+    tables = {name: DeviceTable.find(name, TT, small_tables) for name in ("nfet_01v8", "pfet_01v8_hvt")}
+    cell = Cell("clkinv_4", TT, tables=tables)
     with pytest.raises(pincap.PinChargeError, match="capfit"):
-        pincap.notes_predict(cell, "A", "rise", {}, {})
+        pincap.simple_predict(cell, "A", "rise", {}, {})
 
 
 @pytest.mark.parametrize("capacitance, swing", [(2e-15, 1.8), (0.5e-15, -1.6)])

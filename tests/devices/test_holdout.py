@@ -7,8 +7,9 @@ import pytest
 from eccap.devices import holdout, sweep
 from eccap.devices.holdout import BOUNDS, Point
 from eccap.devices.table import TableError
+from eccap.kit import CORNERS
 
-POINTS = Path(__file__).parent / "cases" / "holdout.csv"
+POINTS = Path(__file__).parents[1] / "cases" / "holdout.csv"
 REACH = {name: 5.0 if name.endswith("g5v0d10v5") else 1.8 for name in sweep.FLAVOURS}
 CELL_WIDTHS = (0.42, 0.65, 1.0)
 
@@ -31,20 +32,20 @@ def test_points_cover_every_flavour_with_three_sizes_of_three_biases():
 
 @pytest.mark.parametrize("name", sorted(sweep.FLAVOURS))
 def test_points_lie_off_the_grid_inside_the_bins_and_windows(name):
-    spec = sweep.flavour(name)
-    levels = spec.levels()
+    flavour = sweep.lookup(name)
+    levels = flavour.levels()
     for point in holdout.read_points(POINTS):
         if point.flavour != name:
             continue
         # sizes
-        assert spec.widths[0] < point.w < spec.widths[-1] and point.w >= spec.wmin
-        assert np.min(np.abs(point.w / np.array(spec.widths) - 1)) >= 0.05
+        assert flavour.widths[0] < point.w < flavour.widths[-1] and point.w >= flavour.wmin
+        assert np.min(np.abs(point.w / np.array(flavour.widths) - 1)) >= 0.05
         assert off(point.w, CELL_WIDTHS, 1e-6)
-        assert spec.lengths[0] < point.l < spec.lengths[-1]
+        assert flavour.lengths[0] < point.l < flavour.lengths[-1]
 
         # biases
         for voltage in (point.vgs, point.vds):
-            position = (voltage - spec.half) / spec.step
+            position = (voltage - flavour.half) / flavour.step
             assert abs(position - round(position)) >= 0.1
         assert off(point.vbs, levels, 0.01)
         assert point.vbs <= point.vgs <= point.vbs + REACH[name]
@@ -52,8 +53,8 @@ def test_points_lie_off_the_grid_inside_the_bins_and_windows(name):
         k = np.searchsorted(levels, point.vbs) - 1
         assert 0 <= k < len(levels) - 1
         for level in levels[k:k + 2]:
-            first = spec.start(level)
-            last = first + (spec.window() - 1) * spec.step
+            first = flavour.start(level)
+            last = first + (flavour.window() - 1) * flavour.step
             assert first <= point.vgs <= last and first <= point.vds <= last
 
 
@@ -163,7 +164,7 @@ def test_report_lists_every_point_and_the_table_every_quantity(tmp_path):
 
 def test_deck_gives_every_point_its_own_device_and_mirrors_a_pfet():
     points = [Point("pfet_01v8", 0.69, 0.18, 0.2, 0.83, -0.18), Point("pfet_01v8", 0.69, 0.18, 1.33, 0.08, 0.0)]
-    text = holdout.deck("pfet_01v8", "tt", points)
+    text = holdout.deck("pfet_01v8", CORNERS["tt"], points)
     assert "xm2 d2 g2 s2 b2 sky130_fd_pr__pfet_01v8 w=0.69 l=0.18" in text
     assert "vg1 g1 0 -0.2\n" in text and "vd1 d1 0 -0.83\n" in text and "vb1 b1 0 0.18\n" in text
     assert "vb2 b2 0 0\n" in text
@@ -174,16 +175,16 @@ def test_deck_gives_every_point_its_own_device_and_mirrors_a_pfet():
 def test_comparison_without_points_or_table_fails(tmp_path):
     points = [Point("nfet_01v8", 0.67, 0.15, 0.93, 1.22, 0.0)]
     with pytest.raises(ValueError, match="no points"):
-        holdout.compare("pfet_01v8", "tt", points, folder=tmp_path)
+        holdout.compare("pfet_01v8", CORNERS["tt"], points, folder=tmp_path)
     with pytest.raises(TableError, match="not found"):
-        holdout.compare("nfet_01v8", "tt", points, folder=tmp_path)
+        holdout.compare("nfet_01v8", CORNERS["tt"], points, folder=tmp_path)
 
 
 def test_nfet_01v8_off_the_grid_against_ngspice(small_tables, build):
     # the small tables hold L 0.15 um only, so the size is off the grid in W alone
     points = [Point("nfet_01v8", 0.67, 0.15, vgs, vds, vbs)
               for vgs, vds, vbs in ((0.27, 0.35, -0.77), (1.07, 0.12, -0.24), (0.62, 1.77, 0.0))]
-    rows = holdout.compare("nfet_01v8", "tt", points, folder=small_tables)
+    rows = holdout.compare("nfet_01v8", CORNERS["tt"], points, folder=small_tables)
     assert len(rows) == 3
     for entry in rows:
         for quantity in holdout.QUANTITIES:

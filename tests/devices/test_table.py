@@ -116,21 +116,21 @@ def test_table_with_a_gap_fails(tmp_path):
 
 @pytest.mark.parametrize("name", sorted(sweep.FLAVOURS))
 def test_bias_grid_never_holds_zero_or_a_supply(name):
-    spec = sweep.flavour(name)
-    levels = spec.levels()
-    axes = np.concatenate([spec.start(level) + spec.step * np.arange(spec.window()) for level in levels])
+    flavour = sweep.lookup(name)
+    levels = flavour.levels()
+    axes = np.concatenate([flavour.start(level) + flavour.step * np.arange(flavour.window()) for level in levels])
     for value in (0.0, 1.6, 1.8):
         assert np.min(np.abs(levels - value)) > 0.01
-        assert np.min(np.abs(np.abs(axes) - value)) > spec.step / 4
-    assert levels[0] < -spec.vmax
+        assert np.min(np.abs(np.abs(axes) - value)) > flavour.step / 4
+    assert levels[0] < -flavour.vmax
 
 
 @pytest.mark.parametrize("name", sorted(sweep.FLAVOURS))
 def test_grid_sizes_leave_out_the_cells_widths(name):
-    spec = sweep.flavour(name)
+    flavour = sweep.lookup(name)
     for width in (0.42, 0.65, 1.0):
-        assert width not in spec.widths
-    assert spec.widths[1] < spec.bottom_bin
+        assert width not in flavour.widths
+    assert flavour.widths[1] < flavour.bottom_bin
 
 
 def test_table_budget_just_past_fails(tmp_path):
@@ -147,8 +147,8 @@ def test_table_budget_needs_the_file(tmp_path):
 
 
 def test_planned_tables_fit_the_budget():
-    for spec in sweep.FLAVOURS.values():
-        points = len(spec.sizes()) * len(spec.levels()) * spec.window() ** 2
+    for flavour in sweep.FLAVOURS.values():
+        points = len(flavour.sizes()) * len(flavour.levels()) * flavour.window() ** 2
         assert points * len(sweep.QUANTITIES) * 4 < sweep.TABLE_BUDGET * 2
 
 

@@ -24,13 +24,13 @@ def test_swapped_terminal_fails():
 
 def test_check_points_lie_on_each_grid():
     from eccap.devices import sweep
-    for name, spec in sweep.FLAVOURS.items():
-        w, l, biases = accheck.check_points(spec)
-        assert w in spec.widths and l in spec.lengths, name
-        for vgs, vds, vbs in biases:
-            assert vbs in [round(level, 6) for level in spec.levels()], name
-            start = spec.start(vbs)
+    for name, flavour in sweep.FLAVOURS.items():
+        point = flavour.check
+        assert point.w in flavour.widths and point.l in flavour.lengths, name
+        for vgs, vds, vbs in point.biases():
+            assert vbs in [round(level, 6) for level in flavour.levels()], name
+            start = flavour.start(vbs)
             for value in (vgs, vds):
-                steps = (value - start) / spec.step
+                steps = (value - start) / flavour.step
                 # a grid point with a neighbour each side, for the central difference
-                assert abs(steps - round(steps)) < 1e-6 and 1 <= round(steps) <= spec.window() - 2, name
+                assert abs(steps - round(steps)) < 1e-6 and 1 <= round(steps) <= flavour.window() - 2, name

@@ -21,12 +21,19 @@ followed by ``.option seed=1`` and the corner's ``.temp``.
 - A run fails when ngspice exits non-zero, prints an error or a convergence
   failure, or leaves a requested vector missing or not finite. Its folder is
   kept as ``build/runs/failed-KEY`` and nothing is cached.
-- The cache key is the SHA-256 of the deck with every file it reads replaced
-  by a hash of that file's contents, nested includes followed, plus the
-  ngspice version. Files named by ``.include``, ``.lib FILE SECTION`` and a
-  model's ``file=`` parameter all count, so a changed XSPICE table file is a
-  miss. Entries are compressed float32 npz, written to a temporary name and
-  renamed. A fresh run returns the same float32-rounded numbers as a hit.
+- The cache key is the SHA-256 of the deck as ngspice reads it, plus the
+  ngspice version. Every ``.include`` is inlined, nested ones too, and
+  comments, blank lines, trailing spaces and the name after ``.ends`` are
+  dropped. A file named by ``.lib FILE SECTION`` or by a model's ``file=``
+  parameter is replaced by the hash of its contents, so a changed XSPICE table
+  file is a miss.
+- The header ends with ``.option seed=1``, ``.temp`` and ``.param vdd``, in the
+  order of the header that signoff writes for its benches. A bench deck that
+  includes ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` therefore has the key of
+  the build's own deck when the models and the cell are the same, and reuses
+  its result.
+- Entries are compressed float32 npz, written to a temporary name and renamed.
+  A fresh run returns the same float32-rounded numbers as a hit.
 
 Device tables
 -------------
@@ -60,8 +67,9 @@ on the way into the table.
 
 - The overlap terms are added from ``cgso``, ``cgdo`` and ``cgbo``, which
   include the fringe term. They are linear because the kit sets
-  ``cgsl = cgdl = 0``. Without them the gate charge of nfet_01v8 was 40 % low
-  against AC (the AC check at tt, before the overlap was added).
+  ``cgsl = cgdl = 0``. Without them ngspice's cgg of nfet_01v8 at the AC check
+  size and bias is 0.596 fF against 0.983 fF from AC at tt (the deck of the
+  test ``test_reported_cgg_leaves_out_the_overlap``).
 - A pfet's intrinsic charges come with an nfet's sign and are negated.
 - At negative Vds BSIM4 swaps drain and source inside. The drain and source
   terms are swapped back. The currents are the drain and source terminal
@@ -83,7 +91,7 @@ matrix. The slopes of the stored gate charge and, at positive Vds, of the
 drain charge must agree with it within 1 % (of 5 % of Cgg for a smaller
 term), or the build fails. The reported capacitances are compared too and
 listed, because ngspice's values are not exact slopes of its own charges. The
-results are in ``doc/devices_release1.rst``.
+results are in *Device tables, release 1*.
 
 Capacitance model
 -----------------
@@ -93,8 +101,8 @@ give it: overlap Co·W to source and drain and Co'·L to the bulk, the channel
 Cox·W·Leff by region (all to the bulk in cutoff, half to source and drain when
 linear, two thirds to the source in saturation), and junctions as
 Cj·W·Ls + Cjsw·(2Ls + W). ``eccap capfit`` fits it per flavour and corner and
-writes ``doc/regions_release1.rst``, which also says how the regions and the
-bands without a region are drawn. The junction sweep sets AS = AD = W·Ls and
+writes *Capacitance model and regions, release 1*, which also says how the
+regions and the bands without a region are drawn. The junction sweep sets AS = AD = W·Ls and
 PS = PD = 2(W + Ls), and BSIM4 (perMod 1) drops the gate edge from PD, so its
 sidewall length is the notes' 2Ls + W. BSIM4 adds a gate-edge term that the
 notes have no place for, and the fitted Cjsw takes it up.
@@ -121,15 +129,16 @@ smallest index load. It runs to 100 us so that stack nodes held only by
 leakage settle. Two details matter here.
 
 - The trapezoidal method rang over the 100 us run, so the deck uses Gear.
-- A trapezoid sum of i(vpin) over Gear steps lost 3.5 % of the charge, in a
-  single run of clkinv_4 A rising at tt made while release 1 was built.
-  Instead, i(vpin) drives a current-controlled source into a 0.1 pF meter
-  capacitor. The meter obeys the same integration formula as the device
-  charges, so its final voltage is their change.
+- A trapezoid sum of i(vpin) over Gear steps lost charge in runs made while
+  release 1 was built, whose decks were not kept. Instead, i(vpin) drives a
+  current-controlled source into a 0.1 pF meter capacitor. The meter obeys the
+  same integration formula as the device charges, so its final voltage is
+  their change. The deck reads a plain 10 fF capacitor as 10 fF within 0.5 %
+  at both edges (``test_meter_reads_a_plain_capacitor``).
 
 A direct run fails if the pin still draws a current at 100 us whose charge
 over the window would exceed a tenth of the allowance. The bound is the larger
 of 5 % of the direct value and 0.05 fF. The signoff
 bench of each cell builds its direct decks on ``$SIGNOFF_HEADER`` and
 ``$SIGNOFF_NETLIST`` and prints the worst error as a share of the bound.
-Results are in ``doc/pincap_release1.rst``.
+Results are in *Pin charge, release 1*.

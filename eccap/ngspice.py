@@ -34,9 +34,11 @@ class SimulationError(RuntimeError):
 # DECKS
 
 def header(corner, kit=None, section=None):
+    # The same lines, in the same order, as the header that signoff writes for its
+    # benches, so that a bench deck on $SIGNOFF_HEADER finds the build's cache entry.
     kit = kit or Kit()
     lines = kit.section(section or corner.section)
-    lines += [".option seed=1", f".temp {corner.temp:g}"]
+    lines += [".option seed=1", f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
     return "\n".join(lines)
 
 
@@ -49,45 +51,84 @@ def render(template, **values):
 
 
 # CACHE KEY
+# The key is taken over the deck as ngspice reads it. Every included file is inlined,
+# nested ones too, so a header or netlist in a file of its own gives the same key as
+# the same lines in the deck. Comments, blank lines, trailing spaces and the optional
+# name after .ends are dropped.
 
 # .include FILE and .lib FILE SECTION read a file. A lone .lib NAME opens a section.
-INCLUDE = re.compile(r"^(\s*\.(?:include|inc)\s+|\s*\.lib\s+(?=\S+\s+\S))(['\"]?)([^'\"\s]+)\2(.*)$", re.I)
+INCLUDE = re.compile(r"^\s*\.(?:include|inc)\s+(['\"]?)([^'\"\s]+)\1\s*$", re.I)
+LIBRARY = re.compile(r"^(\s*\.lib\s+)(['\"]?)([^'\"\s]+)\2(\s+\S.*)$", re.I)
 FILE_PARAM = re.compile(r"(\bfile\s*=\s*)(['\"]?)([^'\"\s)]+)\2", re.I)
+READS = re.compile(r"^\s*\.inc(?:lude)?\b", re.I)
+ENDS = re.compile(r"^\s*\.ends\b", re.I)
+
+_inlined = {}  # path: (stamps of every file it reads, its lines)
 
 
-def _file_hash(path, seen):
-    path = Path(path).resolve()
-    if path in seen:
-        return seen[path]
+def _target(name, base):
+    path = Path(name)
+    return (path if path.is_absolute() else base / path).resolve()
+
+
+def _stamp(path):
+    try:
+        status = path.stat()
+    except OSError:
+        raise SimulationError(f"deck reads {path}, which does not exist") from None
     if not path.is_file():
-        raise SimulationError(f"deck reads {path}, which does not exist")
-    seen[path] = "pending"
-    text = path.read_text(errors="replace")
-    canonical = _canonical_text(text, path.parent, seen)
-    seen[path] = hashlib.sha256(canonical.encode()).hexdigest()
-    return seen[path]
+        raise SimulationError(f"deck reads {path}, which is not a file")
+    return status.st_mtime_ns, status.st_size
 
 
-def _canonical_text(text, base, seen):
+def _data_hash(path):
+    _stamp(path)
+    return hashlib.sha256(path.read_bytes()).hexdigest()
+
+
+def _file_lines(path, chain):
+    if path in chain:
+        raise SimulationError(f"{path} includes itself")
+    cached = _inlined.get(path)
+    if cached and all(_stamp(name) == stamp for name, stamp in cached[0].items()):
+        return cached
+    stamps = {path: _stamp(path)}
+    lines = _lines(path.read_text(errors="replace"), path.parent, chain | {path}, stamps)
+    _inlined[path] = (stamps, lines)
+    return stamps, lines
+
+
+def _lines(text, base, chain, stamps):
     lines = []
     for line in text.splitlines():
+        line = line.rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if ENDS.match(line):
+            lines.append(".ends")
+            continue
         match = INCLUDE.match(line)
+        if not match and READS.match(line):
+            raise SimulationError(f"cannot read the include line {line.strip()!r}")
         if match:
-            target = Path(match.group(3))
-            target = target if target.is_absolute() else base / target
-            line = f"{match.group(1)}sha256:{_file_hash(target, seen)}{match.group(4)}"
-        else:
-            def replace(found):
-                target = Path(found.group(3))
-                target = target if target.is_absolute() else base / target
-                return f"{found.group(1)}sha256:{_file_hash(target, seen)}"
-            line = FILE_PARAM.sub(replace, line)
-        lines.append(line.rstrip())
-    return "\n".join(lines)
+            inner, included = _file_lines(_target(match.group(2), base), chain)
+            stamps.update(inner)
+            lines += included
+            continue
+        match = LIBRARY.match(line)
+        if match:
+            inner, included = _file_lines(_target(match.group(3), base), chain)
+            stamps.update(inner)
+            digest = hashlib.sha256("\n".join(included).encode()).hexdigest()
+            lines.append(f"{match.group(1)}sha256:{digest}{match.group(4)}")
+            continue
+        lines.append(FILE_PARAM.sub(
+            lambda found: f"{found.group(1)}sha256:{_data_hash(_target(found.group(3), base))}", line))
+    return lines
 
 
 def canonical(deck, base="."):
-    return _canonical_text(deck, Path(base).resolve(), {})
+    return "\n".join(_lines(deck, Path(base).resolve(), frozenset(), {}))
 
 
 @lru_cache(maxsize=1)

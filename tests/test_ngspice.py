@@ -37,7 +37,7 @@ def test_hit_returns_identical_arrays(build, tmp_path):
     first = ngspice.run(deck, ["0/v(b)", "half"])
     assert len(entries(build)) == 1
     second = ngspice.run(deck, ["0/v(b)", "half"])
-    assert first["half"][0] == pytest.approx(1.8 / 4, rel=1e-6)
+    assert first["half"][0] == pytest.approx(1.8 / 4, rel=1e-6, abs=0)
     for name in first:
         assert np.array_equal(first[name], second[name])
 
@@ -99,8 +99,158 @@ def test_result_not_finite_raises(build):
     assert entries(build) == []
 
 
-def test_decks_run_one_thread_with_seed():
+def test_rendered_deck_fixes_the_seed_and_temperature():
     deck = ngspice.render("device_dc.sp", flavour="nfet_01v8", w="1", l="0.15", corner="tt",
                           header=ngspice.header(CORNERS["tt"]), saves="all", sweeps="op")
     assert ".option seed=1" in deck and ".temp 25" in deck
     assert ".lib" not in deck
+
+
+# ngspice would take $OMP_NUM_THREADS for a variable of its own. Escaped, it
+# reaches the shell, which prints the environment ngspice was started with.
+THREADS = r"""* threads
+r1 a 0 1k
+v1 a 0 1
+.control
+op
+echo result threads $num_threads
+shell echo result openmp \$OMP_NUM_THREADS
+.endc
+.end
+"""
+
+
+def test_ngspice_runs_on_one_thread(build, tmp_path, monkeypatch):
+    # ngspice reads the .spiceinit of its working folder and then skips the one in HOME
+    home = tmp_path / "home"
+    home.mkdir()
+    (home / ".spiceinit").write_text("set num_threads=8\n")
+    monkeypatch.setenv("HOME", str(home))
+    monkeypatch.setenv("OMP_NUM_THREADS", "8")
+    result = ngspice.run(THREADS, ["threads", "openmp"], use_cache=False)
+    assert result["threads"][0] == 1
+    assert result["openmp"][0] == 1
+
+
+# RAW FILES
+
+SWEEP_NAMES = ["v-sweep", "i(vd)"]
+SWEEP = np.array([[0.0, 1 / 3], [0.5, -2.5e-13], [1.0, np.pi]])
+AC_NAMES = ["frequency", "v(b)"]
+AC = np.array([[1e3, 0.5 - 0.25j], [1e4, -1e-9 + 3e-7j], [1e5, 7.0 + 0j]])
+
+
+def raw_plot(plotname, names, values, fields=None):
+    """One plot as ngspice writes it with filetype=binary; a field of None is left out."""
+    header = {"Title": "* raw", "Date": "Sun Dec 20 10:47:36  2026", "Plotname": plotname,
+              "Flags": "complex" if np.iscomplexobj(values) else "real",
+              "No. Variables": len(names), "No. Points": len(values), **(fields or {})}
+    lines = [f"{key}: {value}" for key, value in header.items() if value is not None]
+    lines += ["Variables:"] + [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    if np.iscomplexobj(values):
+        values = np.stack([values.real, values.imag], axis=-1)
+    return ("\n".join(lines) + "\nBinary:\n").encode() + np.asarray(values, dtype="<f8").tobytes()
+
+
+def sweep_plot(fields=None):
+    return raw_plot("DC transfer characteristic", SWEEP_NAMES, SWEEP, fields)
+
+
+def ac_plot():
+    return raw_plot("AC Analysis", AC_NAMES, AC)
+
+
+def read(tmp_path, data):
+    path = tmp_path / "result.raw"
+    path.write_bytes(data)
+    return ngspice.read_raw(path)
+
+
+def test_raw_file_reads_back_exactly(tmp_path):
+    sweep, ac = read(tmp_path, sweep_plot() + ac_plot())
+    assert list(sweep) == SWEEP_NAMES and list(ac) == AC_NAMES
+    for index, name in enumerate(SWEEP_NAMES):
+        assert sweep[name].dtype == np.float64
+        assert np.array_equal(sweep[name], SWEEP[:, index])
+    for index, name in enumerate(AC_NAMES):
+        assert np.iscomplexobj(ac[name])
+        assert np.array_equal(ac[name], AC[:, index])
+
+
+RAW_DECK = """* raw file
+v1 a 0 dc 1 ac 1
+r1 a b 1k
+c1 b 0 1n
+.control
+set filetype=binary
+op
+write {path} v(b)
+set appendwrite
+ac lin 3 1k 100k
+write {path} v(b)
+echo result done 1
+.endc
+.end
+"""
+
+
+def test_raw_file_of_ngspice_reads_back(build, tmp_path):
+    # written outside the run folder, which the run removes
+    path = tmp_path / "written.raw"
+    ngspice.run(RAW_DECK.format(path=path), ["done"], use_cache=False)
+    operating, ac = ngspice.read_raw(path)
+    assert list(operating) == ["v(a)", "v(b)"]
+    for values in operating.values():
+        assert values.tolist() == pytest.approx([1.0], rel=1e-12, abs=0)
+    frequency = np.array([1e3, 50.5e3, 100e3])
+    assert np.array_equal(ac["frequency"].imag, np.zeros(3))
+    assert ac["frequency"].real == pytest.approx(frequency, rel=1e-12, abs=0)
+    assert ac["v(b)"] == pytest.approx(1 / (1 + 2j * np.pi * frequency * 1e-6), rel=1e-9, abs=0)
+
+
+# the AC block is 3 points of 2 complex values, 96 bytes
+@pytest.mark.parametrize("removed", [1, 8, 95, 96])
+def test_raw_file_cut_short_in_the_last_plot_raises(tmp_path, removed):
+    with pytest.raises(ngspice.SimulationError, match="cut short"):
+        read(tmp_path, (sweep_plot() + ac_plot())[:-removed])
+
+
+def test_raw_file_cut_short_in_the_first_plot_raises(tmp_path):
+    with pytest.raises(ngspice.SimulationError, match="cut short"):
+        read(tmp_path, sweep_plot()[:-1])
+
+
+def test_raw_file_one_value_too_long_raises(tmp_path):
+    with pytest.raises(ngspice.SimulationError, match="no Binary"):
+        read(tmp_path, sweep_plot() + ac_plot() + np.zeros(1).tobytes())
+
+
+def test_raw_header_without_binary_raises(tmp_path):
+    with pytest.raises(ngspice.SimulationError, match="no Binary"):
+        read(tmp_path, sweep_plot().replace(b"Binary:\n", b""))
+    with pytest.raises(ngspice.SimulationError, match="no Binary"):
+        read(tmp_path, sweep_plot() + ac_plot().replace(b"Binary:\n", b""))
+
+
+@pytest.mark.parametrize("fields", [
+    {"No. Points": "three"},
+    {"No. Points": "1.5"},
+    {"No. Points": ""},
+    {"No. Points": None},
+    {"No. Variables": "two"},
+    {"No. Variables": None},
+])
+def test_garbled_raw_header_raises(tmp_path, fields):
+    with pytest.raises(ngspice.SimulationError, match="garbled"):
+        read(tmp_path, sweep_plot(fields) + ac_plot())
+
+
+@pytest.mark.parametrize("declared", [1, 3])
+def test_raw_variable_count_unlike_the_list_raises(tmp_path, declared):
+    with pytest.raises(ngspice.SimulationError, match=f"2 variables listed, {declared} declared"):
+        read(tmp_path, sweep_plot({"No. Variables": declared}))
+
+
+def test_raw_variable_line_garbled_raises(tmp_path):
+    with pytest.raises(ngspice.SimulationError, match="1 variables listed, 2 declared"):
+        read(tmp_path, sweep_plot().replace(b"\t1\ti(vd)", b"\tone\ti(vd)"))

@@ -163,8 +163,8 @@ def summarise(rows):
     return summary
 
 
-# Each fitted kind against a hand calculation from the model card or a second
-# simulation, at one size; 25 % catches a factor of 2 either way.
+# Each fitted kind is compared at one size with the model card or an operating
+# point. 25 % catches a factor of 2 either way.
 CROSS_CHECK = 0.25
 EPSILON_OX = 3.9 * 8.854e-12  # F/m
 

@@ -15,15 +15,18 @@ class TableError(ValueError):
     pass
 
 
-def _bracket(axis, value, name, extrapolate_below=False):
+def _bracket(axis, value, name, extrapolate_below=False, shown=float):
     """Index i and weight t with value = axis[i] + t * (axis[i+1] - axis[i])."""
+    # shown turns a bracketed value back into the one the caller passed (log W, a
+    # pfet's nfet-normalised Vbs)
     axis = np.asarray(axis, dtype=float)
     if len(axis) == 1:
         if abs(value - axis[0]) > 1e-9 * max(1.0, abs(value)):
-            raise TableError(f"{name} {value:g} is not the table's only value {axis[0]:g}")
+            raise TableError(f"{name} {shown(value):g} is not the table's only value {shown(axis[0]):g}")
         return 0, 0.0
     if value > axis[-1] + 1e-9 or (value < axis[0] - 1e-9 and not extrapolate_below):
-        raise TableError(f"{name} {value:g} lies outside the table, {axis[0]:g} to {axis[-1]:g}")
+        low, high = sorted((shown(axis[0]), shown(axis[-1])))
+        raise TableError(f"{name} {shown(value):g} lies outside the table, {low:g} to {high:g}")
     i = int(np.clip(np.searchsorted(axis, value, side="right") - 1, 0, len(axis) - 2))
     t = (value - axis[i]) / (axis[i + 1] - axis[i])
     return i, float(t)
@@ -88,7 +91,8 @@ class DeviceTable:
         # currents go as 1/L, charges as L
         inverse = (1 / l - 1 / self.lengths[li]) / (1 / self.lengths[li + 1] - 1 / self.lengths[li]) \
             if len(self.lengths) > 1 else 0.0
-        wi, wt = _bracket(np.log(self.widths), np.log(w), f"{self.flavour} W", extrapolate_below=True)
+        wi, wt = _bracket(np.log(self.widths), np.log(w), f"{self.flavour} W", extrapolate_below=True,
+                          shown=np.exp)
         pairs = {False: [], True: []}
         for current, weight in ((False, lt), (True, inverse)):
             for lj, lw in ((li, 1 - weight), (li + 1, weight)):
@@ -131,7 +135,7 @@ class SizedDevice:
         table = self.table
         p = table.polarity
         current = quantity in CURRENTS
-        k, tb = _bracket(table.levels, p * vbs, f"{table.flavour} Vbs")
+        k, tb = _bracket(table.levels, p * vbs, f"{table.flavour} Vbs", shown=lambda level: p * level)
         total = 0.0
         for level, weight in ((k, 1 - tb), (k + 1, tb)):
             if weight == 0:

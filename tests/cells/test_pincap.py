@@ -108,8 +108,8 @@ def test_clkinv_4_pin_charge_against_a_hand_calculation(small_tables):
     rise = pincap.predict(cell, "A", "rise", {})
     fall = pincap.predict(cell, "A", "fall", {})
     assert 8e-15 < hand < 10e-15
-    assert rise == pytest.approx(hand, rel=0.01)
-    assert fall == pytest.approx(hand, rel=0.01)
+    assert rise == pytest.approx(hand, rel=0.01, abs=0)
+    assert fall == pytest.approx(hand, rel=0.01, abs=0)
 
 
 def test_nand3_1_sensitising_states(small_tables):
@@ -154,8 +154,8 @@ def test_simple_prediction_against_a_hand_calculation(small_tables):
         return cgs * vdd + cgd * 2 * vdd + cgb * vdd
 
     hand = (4 * device(n, 0.42) + 6 * device(p, 1.0)) / vdd
-    assert pincap.simple_predict(cell, "A", "rise", {}, parameters) == pytest.approx(hand, rel=1e-3)
-    assert pincap.simple_predict(cell, "A", "fall", {}, parameters) == pytest.approx(hand, rel=1e-3)
+    assert pincap.simple_predict(cell, "A", "rise", {}, parameters) == pytest.approx(hand, rel=1e-3, abs=0)
+    assert pincap.simple_predict(cell, "A", "fall", {}, parameters) == pytest.approx(hand, rel=1e-3, abs=0)
 
 
 def test_simple_prediction_needs_the_fit(small_tables):
@@ -180,3 +180,84 @@ def test_pin_current_left_at_the_end_just_inside_and_just_past(capacitance, swin
 def test_pin_current_missing_fails(current):
     with pytest.raises(pincap.PinChargeError):
         pincap.check_settled(current, 2e-15, 1.8)
+
+
+# CHARGE METER
+CAPACITOR = """.subckt capacitor A VGND VNB VPB VPWR Y
+c1 A {rail} 10f
+r1 Y VGND 1k
+.ends"""
+
+
+@pytest.mark.parametrize("rail", ["VGND", "VPWR"])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_charge_meter_reads_a_plain_capacitor(build, edge, rail):
+    # the resistor gives the output a DC path, without which the operating point is singular
+    netlist = CAPACITOR.format(rail=rail)
+    deck = pincap.direct_deck("capacitor", ["A", "VGND", "VNB", "VPB", "VPWR", "Y"], "Y", TT, "A", edge, {},
+                              "", netlist, 100e-12, 0.5e-15)
+    assert pincap.metered(deck, edge, TT.vdd) == pytest.approx(10e-15, rel=0.005, abs=0)
+
+
+# SOURCE CURRENT ACROSS VDS = 0
+TERMINAL_DECK = """* nfet_01v8 terminal currents
+{header}
+xm1 d g s b sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+vd d 0 {vds}
+vg g 0 {vgs}
+vs s 0 0
+vb b 0 {vbs}
+.control
+op
+let drain = -i(vd)
+let source = -i(vs)
+echo result drain $&drain
+echo result source $&source
+.endc
+.end
+"""
+
+
+def terminal_currents(vgs, vds, vbs):
+    deck = TERMINAL_DECK.format(header=ngspice.header(TT), vgs=vgs, vds=vds, vbs=vbs)
+    result = ngspice.run(deck, ["drain", "source"], use_cache=False)
+    return result["drain"][0], result["source"][0]
+
+
+# An off device with 1.1 V of reverse body bias. gmin across each junction carries
+# about 1.1 pA into both channel terminals and the channel next to nothing, so Is
+# and -Id have opposite signs. Inside the grid step across Vds = 0 the table scales
+# that leakage by (Vds / 12.5 mV) squared, so the passing points lie near its edges.
+@pytest.mark.parametrize("vds", [
+    0.012,
+    -0.012,
+    pytest.param(0.005, marks=pytest.mark.xfail(strict=True, reason=(
+        "The table gives Is 0.178 pA at Vds 5 mV where ngspice gives 1.110 pA. Its conductance "
+        "interpolation across Vds = 0 takes the junction leakage through zero with the channel."))),
+])
+def test_table_source_current_across_zero_vds_is_the_source_terminal(small_tables, build, vds):
+    vgs, vbs = 0.0, -1.1
+    sized = DeviceTable.find("nfet_01v8", TT, small_tables).at_size(0.65, 0.15, ["id", "is"])
+    drain, source = terminal_currents(vgs, vds, vbs)
+    assert source > 0.5e-12 and -drain < -0.5e-12
+    assert sized.value("is", vgs, vds, vbs) == pytest.approx(source, rel=0.1, abs=0)
+    assert -sized.value("id", vgs, vds, vbs) != pytest.approx(source, rel=0.1, abs=0)
+
+
+def test_direct_run_waits_for_the_stack_node_of_nand3_1(small_tables, build, monkeypatch):
+    """C falling at tt: cut at 2 ns the stack node has not settled, at 100 us the run meets the DC prediction."""
+    kit = Kit()
+    tables = {name: DeviceTable.find(name, TT, small_tables) for name in ("nfet_01v8", "pfet_01v8_hvt")}
+    cell = Cell("nand3_1", TT, kit, tables)
+    state = {"A": 1, "B": 1}
+    predicted = pincap.predict(cell, "C", "fall", state)
+    slew, load = pincap.reference_slew_and_load(kit, "nand3_1", TT)
+
+    def direct():
+        return pincap.direct(cell, "C", "fall", state, ngspice.header(TT), kit.subckt("nand3_1"), slew, load)
+
+    settled = direct()
+    monkeypatch.setattr(pincap, "SETTLE", 2e-9)
+    cut = direct()
+    assert abs(settled - predicted) < 0.01e-15
+    assert abs(cut - predicted) > 0.02e-15

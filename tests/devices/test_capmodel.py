@@ -16,8 +16,8 @@ W, L, LS = 2 * UM, 0.24 * UM, 0.8 * UM
 
 def test_overlap_of_the_notes_example():
     cgso, cgdo, cgbo = capmodel.overlap(NOTES, W, L)
-    assert cgso == pytest.approx(0.72 * FF)
-    assert cgdo == pytest.approx(0.72 * FF)
+    assert cgso == pytest.approx(0.72 * FF, rel=1e-6, abs=0)
+    assert cgdo == pytest.approx(0.72 * FF, rel=1e-6, abs=0)
     assert cgbo == pytest.approx(0.086 * FF, abs=0.001 * FF)
 
 
@@ -27,7 +27,7 @@ def test_gate_capacitance_of_the_notes_example():
 
 def test_junction_of_the_notes_example():
     bottom, sidewall = capmodel.junction(NOTES, W, LS)
-    assert bottom == pytest.approx(1.68 * FF)
+    assert bottom == pytest.approx(1.68 * FF, rel=1e-6, abs=0)
     assert sidewall == pytest.approx(0.32 * FF, abs=0.005 * FF)
 
 
@@ -36,16 +36,16 @@ def test_junction_of_the_notes_example():
 def test_channel_shares_by_region(region, cgs, cgd, cgb):
     gate = 5.6 * FF / UM ** 2 * W * 0.18 * UM
     shares = capmodel.channel(NOTES, W, L, region)
-    assert shares["cgs"] == pytest.approx(cgs * gate)
-    assert shares["cgd"] == pytest.approx(cgd * gate)
-    assert shares["cgb"] == pytest.approx(cgb * gate)
+    assert shares["cgs"] == pytest.approx(cgs * gate, rel=1e-6, abs=0)
+    assert shares["cgd"] == pytest.approx(cgd * gate, rel=1e-6, abs=0)
+    assert shares["cgb"] == pytest.approx(cgb * gate, rel=1e-6, abs=0)
 
 
 def test_terms_add_overlap_and_channel():
     saturated = capmodel.terms(NOTES, W, L, SATURATION, LS)
-    assert saturated["cgs"] == pytest.approx(0.72 * FF + 2 / 3 * 2.016 * FF)
-    assert saturated["cgd"] == pytest.approx(0.72 * FF)
-    assert saturated["cdb"] == pytest.approx(1.68 * FF + 0.324 * FF)
+    assert saturated["cgs"] == pytest.approx(0.72 * FF + 2 / 3 * 2.016 * FF, rel=1e-6, abs=0)
+    assert saturated["cgd"] == pytest.approx(0.72 * FF, rel=1e-6, abs=0)
+    assert saturated["cdb"] == pytest.approx(1.68 * FF + 0.324 * FF, rel=1e-6, abs=0)
 
 
 def test_unknown_region_fails():

@@ -88,17 +88,17 @@ def test_error_just_inside_and_just_past_the_bound(quantity, direct):
     bound = BOUNDS[quantity]
     inside = holdout.error(quantity, direct * (1 + 0.999 * bound), direct, 0.5, 0.25)
     past = holdout.error(quantity, direct * (1 - 1.001 * bound), direct, 0.5, 0.25)
-    assert inside == pytest.approx(0.999 * bound) and not holdout.miss(quantity, inside)
-    assert past == pytest.approx(1.001 * bound) and holdout.miss(quantity, past)
+    assert inside == pytest.approx(0.999 * bound, rel=1e-6, abs=0) and not holdout.miss(quantity, inside)
+    assert past == pytest.approx(1.001 * bound, rel=1e-6, abs=0) and holdout.miss(quantity, past)
 
 
 @pytest.mark.parametrize("quantity, floor", [("id", 2e-11), ("qg", 5e-18), ("cgg", 5e-18)])
 def test_error_of_a_value_near_zero_is_taken_over_the_floor(quantity, floor):
-    assert holdout.floor(quantity, 0.5, 0.25) == pytest.approx(floor)
-    assert holdout.error(quantity, 0.04 * floor, 0.0, 0.5, 0.25) == pytest.approx(0.04)
-    assert holdout.error(quantity, 1e-3 * floor + 0.02 * floor, 1e-3 * floor, 0.5, 0.25) == pytest.approx(0.02)
+    assert holdout.floor(quantity, 0.5, 0.25) == pytest.approx(floor, rel=1e-6, abs=0)
+    assert holdout.error(quantity, 0.04 * floor, 0.0, 0.5, 0.25) == pytest.approx(0.04, rel=1e-6, abs=0)
+    assert holdout.error(quantity, 1e-3 * floor + 0.02 * floor, 1e-3 * floor, 0.5, 0.25) == pytest.approx(0.02, rel=1e-6, abs=0)
     # just past the floor the direct value is the denominator
-    assert holdout.error(quantity, 1.1 * floor, 1.01 * floor, 0.5, 0.25) == pytest.approx(0.09 / 1.01)
+    assert holdout.error(quantity, 1.1 * floor, 1.01 * floor, 0.5, 0.25) == pytest.approx(0.09 / 1.01, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("table, direct", [(float("nan"), 1e-6), (1e-6, float("inf")), (None, 1e-6)])

@@ -50,10 +50,15 @@ Run them as `.venv/bin/eccap` or `.venv/bin/python -m eccap.cli`.
 |---|---|
 | `eccap/kit.py` | kit paths from `$PDK_ROOT`, corners, model sections, cell netlists, kit Liberty grids |
 | `eccap/ngspice.py` | deck rendering, run folders, the cache, raw files, failure detection |
+| `eccap/rst.py` | rst tables for the reports |
 | `eccap/decks/` | SPICE deck templates |
 | `eccap/devices/` | sweeps, tables, the AC check, the capacitance model and its fit, junctions, points off the grid |
-| `eccap/pincap.py` | DC solve from the tables, pin charge prediction, the direct bench |
+| `eccap/cells/` | the cell's transistors and DC solve (`cell.py`), pin charge predicted and direct (`pincap.py`) |
+| `eccap/report.py`, `eccap/cli.py` | reports from the build, and the commands |
 | `signoff/` | `eccap.toml`, the locked `eccap.limits.toml`, `pending` |
+| `tests/` | tests by stage, `cases/` for inputs we write, `fixtures/` for files from elsewhere |
 | `doc/` | design notes, the review table and short reports |
+
+Each stage imports only those above it in this table (`tests/test_layout.py`).
 
 Leakage, power and Liberty are not written in release 1.

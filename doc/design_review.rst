@@ -1,18 +1,21 @@
 Design review
 =============
 
-This is the project's review table. It holds the findings of the design
-review of the plan, the cases raised by a second review of the plan, and the
-faults found while release 1 was built. Each row gives the failing case, its
-severity, the fix or the reason there is none, and the test or run that covers
-it, and a row whose test is not written yet stands on signoff/pending under the
-key given in its last column.
+ECCAP's design is judged here case by case. Each row is a case in which the
+design as planned or as built fails, with its severity, the fix or the reason
+there is none, and the test or run that covers it. A test named here can fail
+on its row's case. A row whose fix is not built stands on signoff/pending
+under the key in its last column.
+
+A figure in a row names the committed test, deck or report that made it. The
+rows that restate a finding of *Design review of the plan* quote that
+review's own figures, which came from its runs and are not repeated here.
 
 Findings of the plan's review
 -----------------------------
 
 These are the findings of *Design review of the plan*, in the order of its
-sections "Serious" and "Minor".
+sections "Serious" and "Minor", with that review's figures.
 
 .. list-table::
    :header-rows: 1
@@ -63,9 +66,7 @@ sections "Serious" and "Minor".
      - Fixed in release 1. Device biases lie on 25 mV steps offset by 12.5 mV
        and body biases at 0.1 V plus multiples of 0.2 V, so 0 V, 1.6 V and
        1.8 V are never grid points.
-     - ``tests/test_table.py::test_bias_grid_never_holds_zero_or_a_supply``
-       and the pin-charge rows of *Pin charge, release 1* (signoff spec rows
-       ``pincap_clkinv_4`` and ``pincap_nand3_1``).
+     - ``tests/devices/test_table.py::test_bias_grid_never_holds_zero_or_a_supply``.
    * - S6
      - A deck with only the ``.include`` lines of the tt section stops on an
        undefined ``corner_factor``, a prefix match on tt takes ``tt_mm``, and a
@@ -78,9 +79,10 @@ sections "Serious" and "Minor".
      - Tests ``test_copied_section_gives_the_operating_point_of_lib``,
        ``test_tt_is_not_tt_mm``, ``test_missing_section_fails``,
        ``test_missing_kit_fails`` and ``test_missing_cell_fails`` of
-       ``tests/test_kit.py``, and
-       ``test_file_two_includes_deep_changes_the_key`` of
-       ``tests/test_ngspice.py``.
+       ``tests/test_kit.py``, ``test_file_two_includes_deep_changes_the_key``
+       of ``tests/test_ngspice.py``, and
+       ``test_changed_nested_file_changes_the_key_of_a_reused_chain`` of
+       ``tests/test_cache.py``.
    * - S7
      - About 3.6 GB of tables and cache would pass signoff's 3 GB copy limit.
        A fault's copy then gets large built files only when it reads them or
@@ -94,8 +96,9 @@ sections "Serious" and "Minor".
        faults in release 2.
      - Tests ``test_table_budget_just_past_fails``,
        ``test_table_budget_needs_the_file`` and
-       ``test_planned_tables_fit_the_budget`` of ``tests/test_table.py``. The
-       faults part stands on signoff/pending, row ``review:S7``.
+       ``test_planned_tables_fit_the_budget`` of
+       ``tests/devices/test_table.py``. The faults part stands on
+       signoff/pending, row ``review:S7``.
    * - S8
      - The error budget (3 % for the CSM plus 2 % for interpolation against a
        5 % bound) left no margin and was not enforced, and playback drew on
@@ -110,13 +113,17 @@ sections "Serious" and "Minor".
        re-ran whole checks and rebuilt the library, and signoff's benches
        missed the build's cache.
      - serious
-     - The content-hash cache key is built. The pin-charge benches include
-       signoff's header file, whose text differs from the build's copied
-       section, so they miss the build's entries and make their own 6 to 12
-       direct runs (about 15 s per cell and corner). The faults part is not
-       built.
-     - ``tests/test_ngspice.py::test_file_two_includes_deep_changes_the_key``.
-       The faults part stands on signoff/pending, row ``review:S9``.
+     - The cache key is taken over the deck as ngspice reads it, with every
+       included file inlined and comments dropped, and the header ends with
+       the seed, temperature and ``vdd`` lines in the order of signoff's. A
+       pin-charge bench deck on ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``
+       then has the key of the build's own deck and reuses its result. The
+       faults part is not built.
+     - ``test_bench_deck_on_signoff_files_has_the_key_of_the_own_deck`` and
+       ``test_bench_deck_hits_the_entry_of_the_own_deck`` of
+       ``tests/test_cache.py``, on copies of signoff's header and netlist in
+       ``tests/fixtures/signoff/``. The faults part stands on signoff/pending,
+       row ``review:S9``.
    * - M1
      - XSPICE ``table2d`` returns its edge value without warning for a query
        outside its table.
@@ -134,15 +141,16 @@ sections "Serious" and "Minor".
        refused.
      - Tests ``test_width_below_the_grid_extrapolates_in_log_w`` and
        ``test_extrapolation_needs_two_widths_in_the_bottom_bin`` of
-       ``tests/test_table.py``, and the clkinv_4 rows of *Pin charge,
-       release 1*.
+       ``tests/devices/test_table.py``.
    * - M3
      - A stack node of nand3_1 settles slowly after a falling C edge (1.11 V
        at 2 ns, 1.36 V at 100 us), which is worth about 0.03 fF of pin charge.
      - minor
      - Fixed. The direct run integrates to 100 us, where it matches the
        DC-settled prediction.
-     - The nand3_1 rows of *Pin charge, release 1*.
+     - ``tests/cells/test_pincap.py::test_direct_run_waits_for_the_stack_node_of_nand3_1``
+       holds the 100 us run within 0.01 fF of the prediction, and finds the
+       same run cut at 2 ns more than 0.02 fF off.
    * - M4
      - The ss index grids run to 5 ns and, for clkinv_4, to 1.5 pF, well past
        the tt grids.
@@ -173,20 +181,24 @@ sections "Serious" and "Minor".
        model's L bin edges (finding B6).
      - Tests ``test_planned_tables_fit_the_budget`` and
        ``test_grid_sizes_leave_out_the_cells_widths`` of
-       ``tests/test_table.py``.
+       ``tests/devices/test_table.py``.
 
-That review also checked the following points and found that none of them is
-a fault:
+That review also found four points that are not faults. The project has run
+one of them again.
 
-- The W 1.0 um bin edge of pfet_01v8_hvt was checked and is not a fault (Id
-  133.60, 133.73 and 133.87 uA at 0.999, 1.0 and 1.001 um).
-- OpenSTA was checked on a table with more points than its template and on SDF
-  with two conditional timing groups written and read back, and neither is a
-  fault.
-- A ``lib`` added to a locked ``[[corner]]`` was checked and is not a fault,
-  because it merges by name.
-- The 25 % median target was checked on clkinv_4 against the kit's tt tables
-  and is not a fault (median error 13.8 % fall and 9.7 % rise).
+- pfet_01v8_hvt is continuous across its W 1.0 um bin edge. At tt, L 0.15 um
+  and Vgs = Vds = -1.8 V, Id is -133.604, -133.735 and -133.874 uA at W 0.999,
+  1.0 and 1.001 um, and -133.738, -133.735 and -133.740 uA per um of W
+  (``tests/test_kit.py::test_pfet_hvt_id_is_continuous_across_its_w_bin_edge``,
+  which holds each step to 0.2 % and the current per um to 0.1 %).
+- OpenSTA reads a table with more points than its template without a
+  warning, and writes and reads back SDF with two conditional timing groups.
+  These are not run here yet. They bear on the Liberty of release 2.
+- A ``lib`` added to a locked ``[[corner]]`` merges by name. This is not run
+  here yet either, and bears on the same Liberty.
+- The median error against the kit's tables looked reachable for clkinv_4 at
+  tt. That run is not held here, so no figure is given. signoff's reference
+  check will judge the median once Liberty is written.
 
 Cases of the second review of the plan
 --------------------------------------
@@ -242,11 +254,11 @@ was run for it.
 Found while building release 1
 ------------------------------
 
-Most of these faults lie in the way ngspice reports BSIM4 quantities. The
-figures in these rows come from single ngspice-45 runs made while release 1
-was built, one device or one cell at the stated size, bias and corner (tt
-unless given), whose decks are not committed. The figures that the build
-itself makes are in the release 1 reports.
+Most of these faults lie in the way ngspice reports BSIM4 quantities. Each
+figure names the test whose deck makes it, or the report of the build of
+``make`` at commit ccf8add that holds it, at tt unless another corner is
+given. A fault first seen in a run whose deck was not kept carries no
+figure.
 
 .. list-table::
    :header-rows: 1
@@ -259,27 +271,30 @@ itself makes are in the release 1 reports.
      - Covered by
    * - B1
      - ngspice reports only BSIM4's intrinsic gate charge in qg, without the
-       overlap charge, so a pin charge from qg alone was 40 % low against AC
-       (cgg 0.596 against 0.983 fF for nfet_01v8 at tt and W 0.8 um).
+       overlap charge. At nfet_01v8's AC check size (W 0.8 um, L 0.15 um) and
+       forward bias, its cgg is 0.596 fF against 0.983 fF from AC.
      - serious
      - The tables add cgso·Vgs + cgdo·Vgd + cgbo·Vgb, which includes the
        fringe term. These terms are linear because the kit sets
        cgsl = cgdl = 0.
-     - The AC check of ``eccap devices`` (*Device tables, AC check,
-       release 1*) and
-       ``tests/test_pincap.py::test_clkinv_4_pin_charge_against_a_hand_calculation``.
+     - ``tests/devices/test_sweep.py::test_reported_cgg_leaves_out_the_overlap``
+       (intrinsic cgg below 0.75 of AC, with the overlaps within 1 %), the
+       gated gate-charge slopes of the AC check of ``eccap devices``, and
+       ``tests/cells/test_pincap.py::test_clkinv_4_pin_charge_against_a_hand_calculation``.
    * - B2
      - ngspice gives a pfet's intrinsic charges with the sign of an nfet's,
        and at negative Vds it reports the intrinsic drain and source terms in
        BSIM4's swapped orientation.
      - serious
      - Pfet charges are negated, and qd/qs, cgd/cgs and cdd/css are swapped
-       back at negative Vds. The gate row and the gate charge slopes then
-       agree with AC at both signs of Vds, while the slope of qd at negative
-       Vds still misses AC by up to 6.7 % (nfet_01v8 at tt).
-     - The AC check of ``eccap devices`` (*Device tables, AC check,
-       release 1*). The drain row at negative Vds stands on signoff/pending,
-       row ``release1:ac_check:reverse_drain_row``.
+       back at negative Vds. The gate charge slopes then agree with AC at both
+       signs of Vds, while the slope of qd at negative Vds still misses AC by
+       up to 7.20 % (nfet_01v8_lvt, *Device tables, release 1*).
+     - ``tests/devices/test_sweep.py::test_pfet_intrinsic_gate_charge_has_an_nfet_sign``
+       and the gated slopes of the AC check of ``eccap devices``, which
+       ``tests/devices/test_accheck.py`` holds to their bound at both Vds
+       signs. The drain row at negative Vds stands on signoff/pending, row
+       ``release1:ac_check:reverse_drain_row``.
    * - B3
      - BSIM4 reports id as the channel current of its internal orientation,
        which stays positive at negative Vds and broke the DC solve of stacked
@@ -287,39 +302,47 @@ itself makes are in the release 1 reports.
      - serious
      - The tables store the drain terminal current taken from the drain
        source, ``-i(vd)``.
-     - ``tests/test_pincap.py::test_nand3_1_sensitising_states`` and the
-       nand3_1 rows of *Pin charge, release 1*.
+     - ``tests/devices/test_sweep.py::test_bsim_id_keeps_its_sign_at_negative_vds``
+       (nfet_01v8 W 0.65 um at Vgs 1.8 V and Vds -0.3 V, where BSIM4's id is
+       +212.8 uA and the terminal current -212.8 uA).
    * - B4
      - The capacitances that ngspice reports for BSIM4 are not exact slopes of
-       its own charges (css +3.9 % at the forward check bias of nfet_01v8 at
-       tt, and up to 9 % at negative Vds).
+       its own charges. At the forward check bias css+capbs misses AC by
+       +3.92 % for nfet_01v8 and up to +6.95 % (nfet_01v8_lvt). At negative
+       Vds pfet_01v8's cgs misses by +11.43 % and its cdd+capbd by +10.02 %
+       (*Device tables, release 1*).
      - minor
      - No fix, because these are ngspice's own values. They are compared with
-       AC and listed, and the pin charge reads only the charges, whose gate
-       slopes agree with AC to 0.3 %.
+       AC and listed, and the pin charge reads only the charges, whose gated
+       slopes agree with AC within 1.00 % in the same report.
      - signoff/pending, row ``release1:ac_check:reported_capacitances``, with the
        values listed in *Device tables, release 1*.
    * - B5
      - With the trapezoidal method the 100 us direct run rang, and a trapezoid
-       sum of i(vpin) over Gear steps lost 3.5 % of the charge.
+       sum of i(vpin) over Gear steps lost charge, in runs whose decks were
+       not kept.
      - serious
      - The run uses Gear steps, and i(vpin) drives a current-controlled source
        into a 0.1 pF meter capacitor. The meter voltage follows the device
        charges exactly because both obey the same integration formula.
-     - The pin-charge rows of *Pin charge, release 1* (clkinv_4 at tt, direct
-       8.993 fF against 8.993 fF predicted) and
-       ``tests/test_pincap.py::test_clkinv_4_pin_charge_against_a_hand_calculation``.
+     - ``tests/cells/test_pincap.py::test_charge_meter_reads_a_plain_capacitor``
+       reads a 10 fF capacitor on the pin deck as 10 fF within 0.5 % at both
+       edges, which catches a wrong sign or scale of the meter. No test fails
+       if the deck went back to the trapezoidal method. In *Pin charge,
+       release 1* clkinv_4 A rising at tt reads 8.9929 fF direct against
+       9.0157 fF predicted.
    * - B6
      - With only two grid lengths (0.15 and 1.0 um), currents interpolated
-       linearly in L missed direct operating points off the grid by up to
-       650 % (pfet_01v8 at L 0.27 um).
+       linearly in L missed direct operating points off the grid many times
+       over, in runs whose decks were not kept.
      - serious
-     - The kit's L bins are not smooth (pfet_01v8_hvt Qg is -2.09, -2.00 and
-       -2.27 fF at L 0.18, 0.25 and 0.3 um, W 1.1 um), so the grid lengths are
-       the bin edges, and currents are interpolated in 1/L while charges stay
-       linear in L.
-     - ``tests/test_table.py::test_current_interpolates_in_inverse_length``;
-       the misses stand on signoff/pending, row ``release1:holdout:points``.
+     - The kit's binned parameters are not smooth across an L bin edge, so
+       the grid lengths are the bin edges, and currents are interpolated in
+       1/L while charges stay linear in L.
+     - ``tests/devices/test_table.py::test_current_interpolates_in_inverse_length``
+       holds the form. No test fails if a grid length left a bin edge. The
+       points off the grid would show it, and their misses stand on
+       signoff/pending, row ``release1:holdout:points``.
    * - B7
      - A current interpolated in asinh across Vds = 0 falls to the leakage
        level between the columns at -12.5 and +12.5 mV, and a plain linear
@@ -329,7 +352,10 @@ itself makes are in the release 1 reports.
      - Across Vds = 0 the conductance I / Vds is interpolated, so the channel
        carries nothing at Vds = 0. Elsewhere currents stay asinh across Vgs and
        body bias and linear across Vds.
-     - ``tests/test_table.py::test_current_through_zero_vds_takes_the_conductance``.
+     - ``test_current_through_zero_vds_takes_the_conductance``,
+       ``test_current_at_zero_vds_is_exactly_zero`` and
+       ``test_current_across_zero_vds_blends_the_conductance`` of
+       ``tests/devices/test_table.py``.
    * - B8
      - A drain current taken as leaving by the source sends each junction's
        leakage to the wrong node, which matters where only leakage holds a
@@ -337,41 +363,53 @@ itself makes are in the release 1 reports.
      - serious
      - The tables store the source terminal current ``-i(vs)`` beside the
        drain's, and the DC solve uses each where its node is.
-     - ``tests/test_pincap.py::test_nodes_held_only_by_leakage_settle``.
+     - ``tests/cells/test_pincap.py::test_table_source_current_across_zero_vds_is_the_source_terminal``
+       compares the table's Is with ngspice's -i(vs) at Vds ±12 mV of an off
+       nfet_01v8 with Vbs -1.1 V, where Is and -Id differ in sign. Its case at
+       Vds 5 mV is a listed miss, row ``review:C8``.
    * - B9
      - Gauss-Seidel on the pull-up stack of nor4_1 with A and D high moves the
-       three floating nodes 0.3 uV a pass, so it never settles in a fixed
+       three floating nodes so little a pass that it never settles in a fixed
        count.
      - serious
      - After 50 passes, backward-Euler steps of a fictitious 1 fF per node,
-       each solved by Newton with a halving line search, settle the nodes
-       (1.749 V at tt).
-     - ``tests/test_pincap.py::test_nodes_held_only_by_leakage_settle`` and the
-       nor4_1 rows of *Pin charge, release 1*.
+       each solved by Newton with a halving line search, settle the nodes.
+     - ``tests/cells/test_pincap.py::test_nodes_held_only_by_leakage_settle``,
+       which holds every node current of that state below 10 fA.
    * - B10
      - The notes' cutoff row assumes accumulation, which the tables never
        reach, because a cell's nfet gate never falls below its bulk. Fitting
-       it pulled Cox down to 3.7 fF/um^2 for nfet_01v8.
+       it pulled Cox far below the card's value, in a run whose deck was not
+       kept.
      - minor
      - Cutoff (Vgb <= 0) is reported and not fitted. The fit reads linear and
-       saturation only, and gives 7.9 fF/um^2 against 8.3 from toxe.
-     - ``tests/test_capfit.py`` and *Capacitance model and regions, release 1*.
+       saturation only. For nfet_01v8 at tt it gives Cox 7.965 fF/um^2
+       against 8.325 fF/um^2 from toxe (*Capacitance model and regions,
+       release 1*).
+     - The Cox cross-check of ``eccap capfit``, which lists a miss past 25 %
+       of the card's value, and ``tests/devices/test_capfit.py``, which holds
+       that bound just inside and just past.
    * - B11
      - The AC check held each term to 1 % of itself, which a central
-       difference over one 25 mV step cannot meet for a term near zero
-       (pfet_01v8 cgd in saturation, 0.017 fF, 1.4 % off).
+       difference over one 25 mV step cannot meet for a term near zero. For
+       pfet_01v8 in saturation at tt the cgd slope is -0.0174 fF against
+       -0.0171 fF from AC (*Device tables, release 1*).
      - minor
-     - A term smaller than 5 % of Cgg is judged against 5 % of Cgg. The pin
-       charge reads the charges themselves, not their slopes.
-     - *Device tables, release 1*.
+     - A term smaller than 5 % of Cgg is judged against 5 % of Cgg, where that
+       slope is -0.57 % off. The pin charge reads the charges themselves, not
+       their slopes.
+     - ``test_small_term_is_judged_against_the_floor`` and
+       ``test_small_gate_row_slope_is_judged_against_five_percent_of_cgg`` of
+       ``tests/devices/test_accheck.py``.
 
 Review of release 1
 -------------------
 
-Release 1 moved the plan in the ways that ``doc/method_release1.rst``
-describes. That note and the plan were read against the requirements alone.
-Some of the rows below were shown with short ngspice runs of that review,
-outside the project, and the rest were found by reading, as each row says.
+Release 1 moved the plan in the ways that *Release 1 method* describes. That
+note and the plan were read against the requirements alone. Some of the rows
+below were shown with short ngspice runs of that review outside the project,
+which are not held here, so those rows give no figure of theirs. The rest
+were found by reading, as each row says.
 
 .. list-table::
    :header-rows: 1
@@ -383,9 +421,9 @@ outside the project, and the rest were found by reading, as each row says.
      - Fix or reason for none
      - Covered by
    * - C1
-     - The device sweeps take about 11 minutes on 2 cores (run), against 3
-       minutes in the plan's budget, and they run again in every CI build
-       because they are not cached.
+     - The device sweeps take about 11 minutes on 2 cores, against 3 minutes
+       in *ECCAP architecture*, section "Budgets", and they run again in every
+       CI build because they are not cached.
      - serious
      - Not fixed. CI held to 2 cores by taskset (commit 5ddb160) took
        1465 s in all, with 676 s for the tables, so CI's 60 minutes hold with
@@ -403,13 +441,15 @@ outside the project, and the rest were found by reading, as each row says.
      - signoff/pending, rows ``review:C2`` and
        ``release1:ac_check:reported_capacitances``.
    * - C3
-     - The tables take 1.2 GB in build/ (run), about 0.3 GB each in memory as
-       float64 while the fit reads one.
+     - The tables take 1.2 GB in build/devices after ``make`` at commit
+       ccf8add. One 1.8 V table holds 25 sizes, 12 body-bias levels, 96 × 96
+       bias points and 14 quantities, about 0.3 GB in memory as float64 while
+       the fit reads it.
      - serious
      - Within the 2 GiB that finding S7 gives them, checked per table. The
        fit loads one table per worker. The release 2 CSM must fit in what is
        left below 3 GB.
-     - ``tests/test_table.py::test_table_budget_just_past_fails`` and
+     - ``tests/devices/test_table.py::test_table_budget_just_past_fails`` and
        signoff/pending, row ``review:C3``.
    * - C4
      - The method note named W 0.8 um and L 0.15 um as the AC check size of
@@ -420,38 +460,47 @@ outside the project, and the rest were found by reading, as each row says.
        the note now says so.
      - The AC check results in *Device tables, release 1*.
    * - C5
-     - Currents between the grid lengths 0.15, 0.18 and 0.25 um miss by up to
-       44 % (pfet_01v8_hvt at L 0.165 um, tt), although the cells sit on a
-       grid length (run).
+     - Currents between the grid lengths 0.15, 0.18 and 0.25 um miss,
+       although the cells sit on a grid length. Of the 24 points of
+       ``tests/cases/holdout.csv`` at L between 0.15 and 0.25 um, 10 miss Id
+       by more than 5 %, worst 40.7 % (nfet_01v8 at ss, W 0.48 um,
+       L 0.21 um), in ``build/holdout/holdout.csv`` of ``make`` at commit
+       ccf8add.
      - minor
      - Not fixed. The points off the grid list such misses.
      - signoff/pending, row ``release1:holdout:points``.
    * - C6
      - Body-bias levels 0.2 V apart (0.5 V for the 5 V pair) leave
-       subthreshold current 7 to 31 % off between levels, which reaches the
-       DC solve of leakage-held nodes (run).
+       subthreshold current off between levels, which reaches the DC solve of
+       leakage-held nodes (run).
      - minor
-     - Not fixed. Gate charge between levels is within 0.07 %, so pin charge
-       is unaffected.
+     - Not fixed. Gate charge varies far less between levels than current,
+       so the pin charge is less exposed.
      - signoff/pending, row ``review:C6``.
    * - C7
      - A pin that still draws a DC current would add it to the 100 us charge
        window, unseen (reading). The review's meter without a DC path failed
-       the operating point, and a global shunt added 5 % to nor4_1 (run).
+       the operating point, and a global shunt changed nor4_1's pin charge
+       (run).
      - minor
      - The meter has its own 1e15 ohm path. A direct run now fails if the
        pin's current at 100 us would carry more than a tenth of the allowance
        over the window.
-     - ``tests/test_pincap.py::test_pin_current_left_at_the_end_just_inside_and_just_past``
+     - ``tests/cells/test_pincap.py::test_pin_current_left_at_the_end_just_inside_and_just_past``
        and ``::test_pin_current_missing_fails``.
    * - C8
      - The conductance form across Vds = 0 drops the gmin and junction
-       current, so the nor4_1 stack nodes after A rises come from currents
-       off by up to 70 % (run).
+       current, which is all that flows in an off device. At W 0.65 um, Vgs 0,
+       Vds 5 mV and Vbs -1.1 V, a table of nfet_01v8 at tt on the build's
+       bias grid (L 0.15 um only) gives Is 0.178 pA against 1.110 pA from
+       ngspice. This reaches the stack nodes of nor4_1 after A rises.
      - minor
-     - Not fixed. Pin charge moved 0.2 % when gmin was changed. Splitting the
-       channel part (Id - Is) / 2 from the junction part is the fix.
-     - signoff/pending, row ``review:C8``.
+     - Not fixed. Splitting the channel part (Id - Is) / 2 from the junction
+       part is the fix.
+     - The Vds 5 mV case of
+       ``tests/cells/test_pincap.py::test_table_source_current_across_zero_vds_is_the_source_terminal``,
+       a listed miss that does not fail CI, and signoff/pending, row
+       ``review:C8``.
    * - C9
      - Tables carry no key of the models they came from, so a moved kit or a
        new ngspice keeps old tables beside new direct runs (reading).

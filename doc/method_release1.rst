@@ -41,15 +41,15 @@ Device tables
 Each size is one deck. It steps the body bias and runs a nested ``dc`` sweep
 of Vds inside Vgs at each level, saving the operating-point variables.
 
-=================  ==================================  ==================================
-axis               1.8 V flavours                      nfet_ and pfet_g5v0d10v5
-=================  ==================================  ==================================
-Vgs, Vds           25 mV steps, offset 12.5 mV          100 mV steps, offset 50 mV
-Vbs                0.1 V to -2.1 V in 0.2 V steps       0.1 V to -5.9 V in 0.5 V steps
-W (um)             0.45, 0.52, 0.6, 0.8, 3.0            0.45, 0.6, 0.9, 3.0, 12.0
-L (um)             0.15, 0.18, 0.25, 0.5, 1.0          0.5, 0.6, 0.8, 1.0, 2.0
-                   (pfet_01v8_lvt 0.35, 0.5, 1.0, 1.5)
-=================  ==================================  ==================================
+========  ===================================  ==============================
+axis      1.8 V flavours                       nfet_g5v0d10v5, pfet_g5v0d10v5
+========  ===================================  ==============================
+Vgs, Vds  25 mV steps, offset 12.5 mV          100 mV steps, offset 50 mV
+Vbs       0.1 V to -2.1 V in 0.2 V steps       0.1 V to -5.9 V in 0.5 V steps
+W (um)    0.45, 0.52, 0.6, 0.8, 3.0            0.45, 0.6, 0.9, 3.0, 12.0
+L (um)    0.15, 0.18, 0.25, 0.5, 1.0           0.5, 0.6, 0.8, 1.0, 2.0
+          (pfet_01v8_lvt 0.35, 0.5, 1.0, 1.5)
+========  ===================================  ==============================
 
 Voltages are given for an nfet and mirrored for a pfet. The lengths are the
 edges of the model's L bins, because the binned parameters are smooth inside a

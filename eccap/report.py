@@ -154,6 +154,11 @@ stand on signoff/pending.
 REGIONS_REPORT = Path("doc/regions_release1.rst")
 
 
+def escape(text):
+    # Co*W would open emphasis in rst
+    return text.replace("*", "\\*")
+
+
 def regions(path=REGIONS_REPORT):
     import json
     records = [json.loads(source.read_text()) for source in sorted((ngspice.BUILD / "capfit").glob("*.json"))]
@@ -175,14 +180,14 @@ def regions(path=REGIONS_REPORT):
     bands = [[r["flavour"], r["corner"], term] + cells(r, term, ("depletion", "moderate inversion", "knee"))
              for r in records for term in ("cgs", "cgd", "cgb")]
     first = records[0]
-    checks = [[c["kind"], f"{c['fitted']:.4g}", f"{c['reference']:.4g}", f"{100 * c['error']:+.1f}",
+    checks = [[escape(c["kind"]), f"{c['fitted']:.4g}", f"{c['reference']:.4g}", f"{100 * c['error']:+.1f}",
                "miss" if c["miss"] else "agrees", c["source"]] for c in first["cross_checks"]]
     misses = sorted({(c["kind"], c["source"]) for r in records for c in r["cross_checks"] if c["miss"]})
     miss_lines = []
     for kind, source in misses:
         where = [f"{r['flavour']} {r['corner']}" for r in records
                  for c in r["cross_checks"] if c["kind"] == kind and c["miss"]]
-        miss_lines.append(f"- {kind} against {source}: {', '.join(where)}")
+        miss_lines.append(f"- {escape(kind)} against {source}: {', '.join(where)}")
 
     text = f"""Capacitance model and regions, release 1
 ========================================
@@ -195,8 +200,8 @@ The model is that of *Parasitics I*, sections "MOS structure capacitances",
 lmfit fits Co, Co', Cox and dL to BSIM4's Cgs, Cgd and Cgb from the tables
 (every size, Vbs -0.1 V, Vds > 0), and Cj and Cjsw to the zero-bias drain
 junctions of a sweep with AS = AD = W Ls and PS = PD = 2(W + Ls). Regions come
-from the Id tables. Vt is the gate voltage at which |Id| reaches 100 nA W/L at
-|Vds| 0.1 V, and Vdsat = Vgs - Vt. The model has no region for the bands
+from the Id tables. Vt is the gate voltage at which \\|Id\\| reaches 100 nA W/L at
+\\|Vds\\| 0.1 V, and Vdsat = Vgs - Vt. The model has no region for the bands
 within 0.1 V of Vt (moderate inversion) and of Vdsat (the knee), or for
 depletion between a gate at the bulk's potential and Vt - 0.1 V. Those bands
 are reported and not fitted. The tables hold no accumulation, because the
@@ -214,7 +219,7 @@ The last column is the junction fit's median and worst departure in %.
 Departure from BSIM4 in the fitted regions
 ------------------------------------------
 
-Each cell gives the median and the worst of |model - BSIM4| over the points of
+Each cell gives the median and the worst of \\|model - BSIM4\\| over the points of
 that region, in % of the BSIM4 value, or of 5 % of Cgg where the term is
 smaller. The notes' model puts no channel charge on Cgb outside cutoff and
 none on Cgd in saturation, so those terms show the largest departures.

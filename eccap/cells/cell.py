@@ -7,6 +7,7 @@ from ..devices.table import DeviceTable
 from ..kit import Kit
 
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": 0.0, "VNB": 0.0}
+QUANTITIES = ("id", "is", "qg")  # what the DC solve and the gate charge read
 SOLVER_SWEEPS = 50        # Gauss-Seidel passes before the pseudo-transient takes over
 PSEUDO_STEPS = 400
 NEWTON_STEPS = 30
@@ -34,8 +35,8 @@ class Cell:
         self.devices = []
         for transistor in self.transistors:
             if transistor.flavour not in tables:
-                tables[transistor.flavour] = DeviceTable.find(transistor.flavour, corner)
-            sized = tables[transistor.flavour].at_size(transistor.w, transistor.l, ["id", "is", "qg"])
+                tables[transistor.flavour] = DeviceTable.find(transistor.flavour, corner, quantities=QUANTITIES)
+            sized = tables[transistor.flavour].at_size(transistor.w, transistor.l, QUANTITIES)
             self.devices.append((transistor, sized))
         gates = {t.gate for t in self.transistors}
         channels = {t.drain for t in self.transistors} | {t.source for t in self.transistors}

@@ -61,24 +61,30 @@ class DeviceTable:
                 raise TableError(f"{self.flavour} {quantity}: table holds values that are not finite")
 
     @classmethod
-    def load(cls, path):
+    def load(cls, path, quantities=None):
         path = Path(path)
         if not path.is_file():
             raise TableError(f"device table {path} not found; run 'eccap devices' first")
         try:
             with np.load(path) as stored:
                 meta = json.loads(str(stored["meta"]))
-                data = {name: stored[name].astype(float) for name in stored.files
-                        if name not in ("meta", "lengths", "widths", "levels", "sizes")
-                        and not name.startswith("overlap_")}
+                held = [name for name in stored.files if name not in ("meta", "lengths", "widths", "levels", "sizes")
+                        and not name.startswith("overlap_")]
+                missing = sorted(set(quantities or ()) - set(held))
+                if missing:
+                    raise TableError(f"device table {path} has no {', '.join(missing)}")
+                # each quantity is a few hundred MB as float64, so only those asked for are read
+                data = {name: stored[name].astype(float) for name in held if quantities is None or name in quantities}
                 return cls(meta, stored["lengths"], stored["widths"], stored["levels"], data)
+        except TableError:
+            raise
         except (OSError, ValueError, KeyError) as error:
             raise TableError(f"device table {path} cannot be read: {error}") from None
 
     @classmethod
-    def find(cls, flavour_name, corner, folder=None):
+    def find(cls, flavour_name, corner, folder=None, quantities=None):
         folder = Path(folder or ngspice.BUILD / "devices")
-        return cls.load(folder / f"{flavour_name}.{corner.name}.npz")
+        return cls.load(folder / f"{flavour_name}.{corner.name}.npz", quantities)
 
     def _size_weights(self, w, l):
         """(length index, width index, weight) triples for W and L, per unit width in log W."""

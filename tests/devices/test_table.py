@@ -155,6 +155,25 @@ def test_garbled_table_fails(tmp_path):
         DeviceTable.load(path)
 
 
+def saved(tmp_path):
+    table = synthetic()
+    path = tmp_path / "nfet_01v8.tt.npz"
+    np.savez(path, meta=json.dumps(table.meta), lengths=LENGTHS, widths=WIDTHS, levels=LEVELS,
+             qg=table.data["qg"], qd=2 * table.data["qg"], overlap_cgso=np.zeros((len(LENGTHS), len(WIDTHS))))
+    return path
+
+
+def test_load_reads_only_the_quantities_asked_for(tmp_path):
+    path = saved(tmp_path)
+    assert sorted(DeviceTable.load(path).data) == ["qd", "qg"]
+    assert sorted(DeviceTable.load(path, ["qg"]).data) == ["qg"]
+
+
+def test_load_of_a_quantity_the_table_lacks_fails(tmp_path):
+    with pytest.raises(TableError, match="has no id"):
+        DeviceTable.load(saved(tmp_path), ["qg", "id"])
+
+
 def test_table_with_a_gap_fails(tmp_path):
     table = synthetic()
     values = table.data["qg"].copy()

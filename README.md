@@ -26,6 +26,7 @@ The project needs these tools on the machine:
 | ngspice (45) | every simulation, one thread per run |
 | `$PDK_ROOT` with sky130A | device models, cell netlists, kit Liberty for headers and grids |
 | `signoff` | the project's sign-off: `signoff run signoff/eccap.toml` |
+| git | the stamp that names the build's commit in each report |
 
 Only the last line `SIGNOFF PASS` of `signoff run` means signed off.
 `SIGNOFF OPEN` means that all that failed is on `signoff/pending`, and no

@@ -256,7 +256,7 @@ Found while building release 1
 
 Most of these faults lie in the way ngspice reports BSIM4 quantities. Each
 figure names the test whose deck makes it, or the report of the build of
-``make`` at commit ccf8add that holds it, at tt unless another corner is
+``make`` at commit fedcf4c that holds it, at tt unless another corner is
 given. A fault first seen in a run whose deck was not kept carries no
 figure.
 
@@ -425,10 +425,12 @@ were found by reading, as each row says.
        in *ECCAP architecture*, section "Budgets", and they run again in every
        CI build because they are not cached.
      - serious
-     - Not fixed. CI held to 2 cores by taskset (commit 5ddb160) took
-       1465 s in all, with 676 s for the tables, so CI's 60 minutes hold with
-       about 35 minutes left for release 2. The sizes stay at 25 because the
-       bin-edge lengths carry finding B6.
+     - Not fixed. CI on a clean clone held to 2 cores by taskset took 1465 s
+       in all at commit 5ddb160, with 676 s for the tables, and 788 s at
+       commit fedcf4c, with 432 s for the tables (as ``eccap devices``
+       prints it). So CI's 60 minutes hold with at least 35 minutes left for
+       release 2. The sizes stay at 25 because the bin-edge lengths carry
+       finding B6.
      - signoff/pending, row ``review:C1``.
    * - C2
      - The AC check gates only the gate charge slopes and the drain slope at
@@ -442,7 +444,7 @@ were found by reading, as each row says.
        ``release1:ac_check:reported_capacitances``.
    * - C3
      - The tables take 1.2 GB in build/devices after ``make`` at commit
-       ccf8add. One 1.8 V table holds 25 sizes, 12 body-bias levels, 96 × 96
+       fedcf4c. One 1.8 V table holds 25 sizes, 12 body-bias levels, 96 × 96
        bias points and 14 quantities, about 0.3 GB in memory as float64 while
        the fit reads it.
      - serious
@@ -465,7 +467,7 @@ were found by reading, as each row says.
        ``tests/cases/holdout.csv`` at L between 0.15 and 0.25 um, 10 miss Id
        by more than 5 %, worst 40.7 % (nfet_01v8 at ss, W 0.48 um,
        L 0.21 um), in ``build/holdout/holdout.csv`` of ``make`` at commit
-       ccf8add.
+       fedcf4c.
      - minor
      - Not fixed. The points off the grid list such misses.
      - signoff/pending, row ``release1:holdout:points``.

@@ -134,7 +134,7 @@ leakage settle. Two details matter here.
   current-controlled source into a 0.1 pF meter capacitor. The meter obeys the
   same integration formula as the device charges, so its final voltage is
   their change. The deck reads a plain 10 fF capacitor as 10 fF within 0.5 %
-  at both edges (``test_meter_reads_a_plain_capacitor``).
+  at both edges (``test_charge_meter_reads_a_plain_capacitor``).
 
 A direct run fails if the pin still draws a current at 100 us whose charge
 over the window would exceed a tenth of the allowance. The bound is the larger

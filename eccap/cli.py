@@ -15,11 +15,11 @@ def corners(arguments):
 
 def devices(arguments):
     from . import report as reports
-    from .devices import accheck, sweep
+    from .devices import accheck, grid
     ngspice.BUILD.mkdir(parents=True, exist_ok=True)
     (ngspice.BUILD / "run.txt").write_text(reports.stamp() + "\n")
     started = time.time()
-    paths = sweep.build_all(arguments.flavours, corners(arguments))
+    paths = grid.build_all(arguments.flavours, corners(arguments))
     print(f"device tables: {len(paths)} in {time.time() - started:.0f} s")
     for corner in corners(arguments):
         for name in arguments.flavours:

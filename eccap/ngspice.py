@@ -140,6 +140,11 @@ def version():
     return found.group(0)
 
 
+def model_key(corner, kit=None):
+    """Hash of the corner's model header with every file it includes."""
+    return hashlib.sha256(canonical(header(corner, kit)).encode()).hexdigest()
+
+
 def cache_key(deck, base="."):
     return hashlib.sha256((canonical(deck, base) + "\n" + version()).encode()).hexdigest()
 

@@ -93,7 +93,7 @@ def deck(flavour_name, corner, points, kit=None):
         control += [f"echo result {quantity}{index} $&{quantity}{index}" for quantity in QUANTITIES]
     return "\n".join([
         f"* {flavour_name} sizes and biases off the grid, {corner.name}",
-        ngspice.header(corner, kit), "", *netlist, "", ".control", *control, ".endc", ".end", ""])
+        ngspice.header(corner, kit), ".option abstol=1e-15", "", *netlist, "", ".control", *control, ".endc", ".end", ""])
 
 
 def direct(flavour_name, corner, points, kit=None):

@@ -1,4 +1,3 @@
-import concurrent.futures
 import json
 from dataclasses import dataclass
 from pathlib import Path
@@ -44,6 +43,9 @@ class Flavour:
     wmin: float           # bottom edge of the bottom W bin, um
     bottom_bin: float     # top edge of the bottom W bin, um
     check: CheckPoint
+    coarse_step: float    # Vds step outside the band around 0 V, V
+    fine_step: float = 0.025  # Vds step inside the band, V
+    band: float = 0.2         # half width of the band, V
 
     @property
     def half(self):
@@ -69,6 +71,34 @@ class Flavour:
         """First Vgs and Vds of a level's window, normalised."""
         return round(level - self.margin, 6)
 
+    def end(self, level):
+        return round(self.start(level) + (self.window() - 1) * self.step, 6)
+
+    def vgs_axis(self, level):
+        return np.round(self.start(level) + self.step * np.arange(self.window()), 6)
+
+    def segments(self, level):
+        """Vds sweeps of a level: (first, last, step) with the step fine inside the band
+        around 0 V and coarse outside it, each inside the level's window."""
+        first, last = self.start(level), self.end(level)
+        coarse = np.round(first + self.coarse_step * np.arange(int(np.floor((last - first) / self.coarse_step + 1e-9)) + 1), 6)
+        count = int(round(self.band / self.fine_step))
+        fine = np.round(self.fine_step * (np.arange(-count, count) + 0.5), 6)
+        fine = fine[(fine >= first - 1e-9) & (fine <= last + 1e-9)]
+        below = coarse[coarse < -self.band - 1e-9]
+        above = coarse[coarse > self.band + 1e-9]
+        found = []
+        for points, step in ((below, self.coarse_step), (fine, self.fine_step), (above, self.coarse_step)):
+            if len(points):
+                found.append((float(points[0]), float(points[-1]), step))
+        return found
+
+    def vds_axis(self, level):
+        points = []
+        for first, last, step in self.segments(level):
+            points += list(np.round(first + step * np.arange(int(round((last - first) / step)) + 1), 6))
+        return np.array(points)
+
     def sizes(self):
         return [(w, l) for l in self.lengths for w in self.widths]
 
@@ -83,13 +113,13 @@ HIGH_VOLTAGE_WIDTHS = (0.45, 0.6, 0.9, 3.0, 12.0)
 
 
 def low_voltage(name, polarity, lengths=(0.15, 0.18, 0.25, 0.5, 1.0), bottom_bin=0.55):
-    return Flavour(name, polarity, 1.95, 0.025, 0.2, LOW_VOLTAGE_WIDTHS, lengths, 0.42, bottom_bin,
-                   CheckPoint(0.8, lengths[0], 0.9125, 0.6125, -0.3875, -0.3))
+    return Flavour(name, polarity, 1.95, 0.05, 0.2, LOW_VOLTAGE_WIDTHS, lengths, 0.42, bottom_bin,
+                   CheckPoint(0.8, lengths[0], 0.925, 0.625, -0.375, -0.3), coarse_step=0.05)
 
 
 def high_voltage(name, polarity):
     return Flavour(name, polarity, 5.5, 0.1, 0.5, HIGH_VOLTAGE_WIDTHS, (0.5, 0.6, 0.8, 1.0, 2.0), 0.42, 0.75,
-                   CheckPoint(0.9, 0.5, 2.05, 1.25, -0.85, -0.4))
+                   CheckPoint(0.9, 0.5, 2.05, 1.25, -0.85, -0.4), coarse_step=0.1)
 
 
 FLAVOURS = {
@@ -143,17 +173,31 @@ def _saves(flavour_name):
     return " ".join(probe(flavour_name, quantity).lstrip("-") for quantity in SAVED)
 
 
-def dc_deck(flavour_name, corner, w, l, kit=None):
+def plots(flavour, levels=None):
+    """(level index, Vds points) of each dc sweep of a size's deck, in the order written."""
+    chosen = range(len(flavour.levels())) if levels is None else levels
+    found = []
+    for index in chosen:
+        level = flavour.levels()[index]
+        for first, last, step in flavour.segments(level):
+            found.append((index, np.round(first + step * np.arange(int(round((last - first) / step)) + 1), 6)))
+    return found
+
+
+def dc_deck(flavour_name, corner, w, l, kit=None, levels=None):
     flavour = lookup(flavour_name)
     p = flavour.polarity
-    width = flavour.window()
     sweeps = []
-    for level in flavour.levels():
-        first = flavour.start(level)
-        last = round(first + (width - 1) * flavour.step, 6)
-        sweeps.append(f"alter vb dc={p * level:.4f}")
+    current = None
+    for index, points in plots(flavour, levels):
+        level = flavour.levels()[index]
+        if index != current:
+            sweeps.append(f"alter vb dc={p * level:.4f}")
+            current = index
+        first, last = flavour.start(level), flavour.end(level)
+        step = points[1] - points[0] if len(points) > 1 else flavour.fine_step
         sweeps.append(
-            f"dc vd {p * first:.4f} {p * last:.4f} {p * flavour.step:.4f} "
+            f"dc vd {p * points[0]:.4f} {p * points[-1]:.4f} {p * step:.4f} "
             f"vg {p * first:.4f} {p * last:.4f} {p * flavour.step:.4f}")
         for quantity in SAVED:
             sweeps.append(f"let {quantity} = {probe(flavour_name, quantity)}")
@@ -163,14 +207,13 @@ def dc_deck(flavour_name, corner, w, l, kit=None):
         header=ngspice.header(corner, kit), saves=_saves(flavour_name), sweeps="\n".join(sweeps))
 
 
-def with_overlap(raw, flavour, level):
+def with_overlap(raw, polarity, vgs_axis, vds_axis, level):
     # ngspice reports BSIM4's intrinsic charges and capacitances, and the overlap
     # capacitances cgso, cgdo and cgbo (fringe included) apart. The overlaps are
     # constant because the kit sets cgsl = cgdl = 0.
-    p = flavour.polarity
-    axis = p * (flavour.start(level) + flavour.step * np.arange(flavour.window()))
-    vgs = axis[:, None] * np.ones_like(raw["qg"])
-    vds = axis[None, :] * np.ones_like(raw["qg"])
+    p = polarity
+    vgs = p * np.asarray(vgs_axis)[:, None] * np.ones_like(raw["qg"])
+    vds = p * np.asarray(vds_axis)[None, :] * np.ones_like(raw["qg"])
     vbs = p * level
     cgso, cgdo, cgbo = raw["cgso"], raw["cgdo"], raw["cgbo"]
     total = {name: raw[name].copy() for name in QUANTITIES}
@@ -196,69 +239,92 @@ def with_overlap(raw, flavour, level):
     return total
 
 
-def jobs(flavour_name, corner, kit=None):
+def run_size(flavour_name, corner, w, l, levels=None, kit=None, quantities=QUANTITIES):
+    """Per-um values of one size: {quantity: [level][Vgs, Vds]} on each level's axes, and the overlaps."""
     flavour = lookup(flavour_name)
-    wanted = [f"{index}/{quantity}" for index in range(len(flavour.levels())) for quantity in SAVED]
-    return [(dc_deck(flavour_name, corner, w, l, kit), wanted) for w, l in flavour.sizes()]
+    chosen = list(range(len(flavour.levels()))) if levels is None else list(levels)
+    layout = plots(flavour, chosen)
+    wanted = [f"{index}/{quantity}" for index in range(len(layout)) for quantity in SAVED]
+    result = ngspice.run(dc_deck(flavour_name, corner, w, l, kit, chosen), wanted, use_cache=False)
+    rows = flavour.window()
+    pieces = {}
+    for plot, (level_index, points) in enumerate(layout):
+        part = {}
+        for quantity in SAVED:
+            values = result[f"{plot}/{quantity}"]
+            if values.size != rows * len(points):
+                raise ngspice.SimulationError(
+                    f"{flavour_name} W={w} L={l}: sweep {plot} has {values.size} points, not {rows * len(points)}")
+            # dc vd inner, vg outer: rows are Vgs, columns Vds
+            part[quantity] = values.reshape(rows, len(points)) / w
+        pieces.setdefault(level_index, []).append(part)
+    values = {quantity: [] for quantity in quantities}
+    overlaps = {}
+    for level_index in chosen:
+        level = flavour.levels()[level_index]
+        raw = {quantity: np.concatenate([part[quantity] for part in pieces[level_index]], axis=1)
+               for quantity in SAVED}
+        corrected = with_overlap(raw, flavour.polarity, flavour.vgs_axis(level), flavour.vds_axis(level), level)
+        for quantity in quantities:
+            values[quantity].append(corrected[quantity])
+        overlaps = {name: float(raw[name][0, 0]) for name in OVERLAPS}
+    return values, overlaps
 
 
-def _build_one(job):
-    flavour_name, corner, folder = job
-    results = [ngspice.run(deck, wanted, use_cache=False) for deck, wanted in jobs(flavour_name, corner)]
-    return assemble(flavour_name, corner, results, folder)
+def padded(flavour, levels):
+    """Vds axes of the levels, padded with NaN to one length."""
+    axes = [flavour.vds_axis(flavour.levels()[index]) for index in levels]
+    width = max(len(axis) for axis in axes)
+    return np.array([np.pad(axis, (0, width - len(axis)), constant_values=np.nan) for axis in axes])
 
 
-def build_all(flavour_names, corners, folder=None, workers=None):
-    """One worker per flavour and corner, each running its sizes and writing its table."""
-    pairs = [(name, corner, folder) for corner in corners for name in flavour_names]
-    workers = min(len(pairs), workers or ngspice.cores())
-    if workers == 1:
-        return [_build_one(pair) for pair in pairs]
-    with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(_build_one, pairs))
+def stack(flavour, levels, per_size, sizes, quantities, dtype=np.float32):
+    """{quantity: array [L, W, level, Vgs, Vds]} from per-size values, NaN beyond a level's Vds axis."""
+    lengths = sorted({l for _, l in sizes})
+    widths = sorted({w for w, _ in sizes})
+    width = padded(flavour, levels).shape[1]
+    shape = (len(lengths), len(widths), len(levels), flavour.window(), width)
+    data = {quantity: np.full(shape, np.nan, dtype) for quantity in quantities}
+    for (w, l), values in per_size.items():
+        li, wi = lengths.index(l), widths.index(w)
+        for quantity in quantities:
+            for index, block in enumerate(values[quantity]):
+                data[quantity][li, wi, index, :, :block.shape[1]] = block
+    return lengths, widths, data
 
 
-def build(flavour_name, corner, folder=None):
-    return build_all([flavour_name], [corner], folder, workers=1)[0]
-
-
-def assemble(flavour_name, corner, results, folder=None):
+def meta_of(flavour_name, corner, kit=None, refused=()):
     flavour = lookup(flavour_name)
-    levels = flavour.levels()
-    width = flavour.window()
-    sizes = flavour.sizes()
-    shape = (len(flavour.lengths), len(flavour.widths))
-    data = {quantity: np.empty(shape + (len(levels), width, width), np.float32) for quantity in QUANTITIES}
-    overlaps = {name: np.empty(shape, np.float32) for name in OVERLAPS}
-    for (w, l), result in zip(sizes, results):
-        li, wi = flavour.lengths.index(l), flavour.widths.index(w)
-        for index, level in enumerate(levels):
-            raw = {}
-            for quantity in SAVED:
-                values = result[f"{index}/{quantity}"]
-                if values.size != width * width:
-                    raise ngspice.SimulationError(
-                        f"{flavour_name} W={w} L={l}: level {index} has {values.size} points, not {width ** 2}")
-                # dc vd inner, vg outer: rows are Vgs, columns Vds
-                raw[quantity] = values.reshape(width, width) / w
-            for quantity, values in with_overlap(raw, flavour, level).items():
-                data[quantity][li, wi, index] = values
-            for name in OVERLAPS:
-                overlaps[name][li, wi] = raw[name][0, 0]
+    return {
+        "flavour": flavour_name, "corner": corner.name, "polarity": flavour.polarity,
+        "vdd": corner.vdd, "temp": corner.temp, "step": flavour.step, "window": flavour.window(),
+        "starts": [flavour.start(level) for level in flavour.levels()], "ngspice": ngspice.version(),
+        "wmin": flavour.wmin, "bottom_bin": flavour.bottom_bin, "models": ngspice.model_key(corner, kit),
+        "bins": list(flavour.lengths), "refused": [list(entry) for entry in refused],
+    }
+
+
+def write(flavour_name, corner, per_size, overlaps, refused=(), folder=None, kit=None):
+    """The table file of one flavour and corner from the sweeps of every size."""
+    flavour = lookup(flavour_name)
+    levels = list(range(len(flavour.levels())))
+    sizes = sorted(per_size)
+    lengths, widths, data = stack(flavour, levels, per_size, sizes, QUANTITIES)
+    if len(sizes) != len(lengths) * len(widths):
+        raise ngspice.SimulationError(f"{flavour_name} {corner.name}: {len(sizes)} sizes do not fill the W-L grid")
+    overlap_arrays = {name: np.empty((len(lengths), len(widths)), np.float32) for name in OVERLAPS}
+    for (w, l), values in overlaps.items():
+        for name in OVERLAPS:
+            overlap_arrays[name][lengths.index(l), widths.index(w)] = values[name]
 
     folder = Path(folder or ngspice.BUILD / "devices")
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{flavour_name}.{corner.name}.npz"
-    meta = {
-        "flavour": flavour_name, "corner": corner.name, "polarity": flavour.polarity,
-        "vdd": corner.vdd, "step": flavour.step, "window": width,
-        "starts": [flavour.start(level) for level in levels], "ngspice": ngspice.version(),
-        "wmin": flavour.wmin, "bottom_bin": flavour.bottom_bin,
-    }
-    index = pd.MultiIndex.from_product([flavour.lengths, flavour.widths], names=["l_um", "w_um"])
+    index = pd.MultiIndex.from_product([lengths, widths], names=["l_um", "w_um"])
     np.savez_compressed(
-        path, meta=json.dumps(meta), lengths=np.array(flavour.lengths), widths=np.array(flavour.widths),
-        levels=levels, sizes=index.to_frame(index=False).to_numpy(), **data,
-        **{f"overlap_{name}": values for name, values in overlaps.items()})
+        path, meta=json.dumps(meta_of(flavour_name, corner, kit, refused)), lengths=np.array(lengths),
+        widths=np.array(widths), levels=flavour.levels(), vds_axes=padded(flavour, levels),
+        sizes=index.to_frame(index=False).to_numpy(), **data,
+        **{f"overlap_{name}": values for name, values in overlap_arrays.items()})
     check_size(path, TABLE_BUDGET)
     return path

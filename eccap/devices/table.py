@@ -1,18 +1,39 @@
 import json
+import math
 from pathlib import Path
 
 import numpy as np
 
 from .. import ngspice
 
-# Currents are interpolated as asinh(I / I_SCALE), so that subthreshold currents,
-# which change e-fold in a few tens of mV, interpolate nearly in log.
-I_SCALE = 1e-15  # A/um
-CURRENTS = ("id", "is")  # into the drain and the source
+# Currents are interpolated as asinh(I / (s(Vds) I_SCALE)), with s the subthreshold
+# channel's shape 1 - exp(-Vds / Vt), odd in Vds. Below threshold the current changes
+# e-fold in a few tens of mV of Vgs and follows s across Vds, so the quantity is
+# nearly linear in both, and it passes Vds = 0 without a zero.
+I_SCALE = 1e-13             # A/um
+CURRENTS = ("id", "is")     # into the drain and the source
+THRESHOLD_CURRENT = 1e-7    # A per square, where body-bias levels are aligned
+BOLTZMANN = 8.617333262e-5  # eV/K
 
 
 class TableError(ValueError):
     pass
+
+
+def finite(value, name):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise TableError(f"{name} {value!r} is not a number") from None
+    if not math.isfinite(number):
+        raise TableError(f"{name} {value!r} is not a finite number")
+    return number
+
+
+def shape(vds, thermal):
+    """sign(Vds) (1 - exp(-|Vds| / Vt)), the subthreshold current's dependence on Vds."""
+    vds = np.asarray(vds, dtype=float)
+    return np.sign(vds) * -np.expm1(-np.abs(vds) / thermal)
 
 
 def _bracket(axis, value, name, extrapolate_below=False, shown=float):
@@ -32,82 +53,163 @@ def _bracket(axis, value, name, extrapolate_below=False, shown=float):
     return i, float(t)
 
 
+def lagrange(nodes, values, x):
+    total = 0.0
+    for i, (node, value) in enumerate(zip(nodes, values)):
+        weight = 1.0
+        for j, other in enumerate(nodes):
+            if j != i:
+                weight *= (x - other) / (node - other)
+        total += weight * value
+    return total
+
+
 class DeviceTable:
     """Id and charge tables of one flavour and corner, per um of width.
 
     Sizes interpolate linearly in log W, and in L for charges and capacitances but
-    in 1/L for currents.
+    in 1/L for currents, quadratically where the L bin holds a third length. Each
+    body-bias level has its own window of Vgs on a uniform axis and of Vds on an
+    axis that is fine around 0 V.
     """
 
-    def __init__(self, meta, lengths, widths, levels, data):
+    def __init__(self, meta, lengths, widths, levels, data, vds_axes=None):
         self.meta = meta
-        self.flavour = meta["flavour"]
-        self.corner = meta["corner"]
-        self.polarity = int(meta["polarity"])
-        self.step = float(meta["step"])
-        self.window = int(meta["window"])
-        self.starts = np.asarray(meta["starts"], dtype=float)
-        self.wmin = float(meta["wmin"])
-        self.bottom_bin = float(meta["bottom_bin"])
+        try:
+            self.flavour = meta["flavour"]
+            self.corner = meta["corner"]
+            self.polarity = int(meta["polarity"])
+            self.step = float(meta["step"])
+            self.window = int(meta["window"])
+            self.starts = np.asarray(meta["starts"], dtype=float)
+            self.wmin = float(meta["wmin"])
+            self.bottom_bin = float(meta["bottom_bin"])
+            self.thermal = BOLTZMANN * (float(meta["temp"]) + 273.15)
+        except (KeyError, TypeError, ValueError) as error:
+            raise TableError(f"device table meta lacks {error}; rebuild with 'eccap devices'") from None
+        self.refused = [(float(entry[0]), float(entry[1]), str(entry[2])) for entry in meta.get("refused", [])]
+        self.bins = sorted(float(edge) for edge in meta.get("bins", []))
         self.lengths = np.asarray(lengths, dtype=float)
         self.widths = np.asarray(widths, dtype=float)
         self.levels = np.asarray(levels, dtype=float)
+        self.vgs_axes = np.round(self.starts[:, None] + self.step * np.arange(self.window), 9)
+        self.vds_axes = np.asarray(self.vgs_axes if vds_axes is None else vds_axes, dtype=float)
+        if self.vds_axes.ndim != 2 or len(self.vds_axes) != len(self.levels):
+            raise TableError(f"{self.flavour}: Vds axes of shape {self.vds_axes.shape} for {len(self.levels)} levels")
+        self.counts = np.sum(np.isfinite(self.vds_axes), axis=1)
+        for index, axis in enumerate(self.vds_axes):
+            held = axis[:self.counts[index]]
+            if self.counts[index] < 2 or not np.all(np.isfinite(held)) or np.any(np.diff(held) <= 0):
+                raise TableError(f"{self.flavour}: Vds axis of level {index} is not a rising list of numbers")
         self.data = data
+        mask = np.isfinite(self.vds_axes)[:, None, :]
         for quantity, values in data.items():
-            expected = (len(self.lengths), len(self.widths), len(self.levels), self.window, self.window)
+            expected = (len(self.lengths), len(self.widths), len(self.levels), self.window, self.vds_axes.shape[1])
             if values.shape != expected:
                 raise TableError(f"{self.flavour} {quantity}: shape {values.shape}, expected {expected}")
-            if not np.all(np.isfinite(values)):
+            if not np.all(np.isfinite(values) | ~mask):
                 raise TableError(f"{self.flavour} {quantity}: table holds values that are not finite")
+
+        # each level's Vds columns on the list of every Vds the table holds
+        self.union = np.unique(np.round(self.vds_axes[np.isfinite(self.vds_axes)], 9))
+        self.columns = np.full(self.vds_axes.shape, -1)
+        for index, axis in enumerate(self.vds_axes):
+            held = np.round(axis[:self.counts[index]], 9)
+            self.columns[index, :len(held)] = np.searchsorted(self.union, held)
+        self.shapes = shape(self.polarity * np.nan_to_num(self.vds_axes, nan=1.0), self.thermal)[:, None, :]
 
     @classmethod
     def load(cls, path, quantities=None):
         path = Path(path)
         if not path.is_file():
             raise TableError(f"device table {path} not found; run 'eccap devices' first")
+        axes = ("meta", "lengths", "widths", "levels", "sizes", "vds_axes")
         try:
             with np.load(path) as stored:
                 meta = json.loads(str(stored["meta"]))
-                held = [name for name in stored.files if name not in ("meta", "lengths", "widths", "levels", "sizes")
-                        and not name.startswith("overlap_")]
+                held = [name for name in stored.files if name not in axes and not name.startswith("overlap_")]
                 missing = sorted(set(quantities or ()) - set(held))
                 if missing:
                     raise TableError(f"device table {path} has no {', '.join(missing)}")
                 # each quantity is a few hundred MB as float64, so only those asked for are read
                 data = {name: stored[name].astype(float) for name in held if quantities is None or name in quantities}
-                return cls(meta, stored["lengths"], stored["widths"], stored["levels"], data)
+                vds_axes = stored["vds_axes"] if "vds_axes" in stored.files else None
+                return cls(meta, stored["lengths"], stored["widths"], stored["levels"], data, vds_axes)
         except TableError:
             raise
         except (OSError, ValueError, KeyError) as error:
             raise TableError(f"device table {path} cannot be read: {error}") from None
 
     @classmethod
-    def find(cls, flavour_name, corner, folder=None, quantities=None):
+    def find(cls, flavour_name, corner, folder=None, quantities=None, kit=None):
         folder = Path(folder or ngspice.BUILD / "devices")
-        return cls.load(folder / f"{flavour_name}.{corner.name}.npz", quantities)
+        table = cls.load(folder / f"{flavour_name}.{corner.name}.npz", quantities)
+        if table.corner != corner.name or table.flavour != flavour_name:
+            raise TableError(f"{folder}: file of {flavour_name} {corner.name} holds {table.flavour} {table.corner}")
+        key = ngspice.model_key(corner, kit)
+        if table.meta.get("models") != key:
+            raise TableError(
+                f"device table {flavour_name} {corner.name} was built from other models than the corner's "
+                f"include chain today (key {str(table.meta.get('models'))[:12]}, now {key[:12]}); "
+                "rebuild with 'eccap devices'")
+        return table
+
+    def transform(self, quantity, values):
+        if quantity in CURRENTS:
+            return np.arcsinh(values / (self.shapes * I_SCALE))
+        return values
 
     def _size_weights(self, w, l):
         """(length index, width index, weight) triples for W and L, per unit width in log W."""
+        if w <= 0 or l <= 0:
+            raise TableError(f"{self.flavour}: W {w:g} um and L {l:g} um must be positive")
         if w < self.wmin - 1e-9:
             raise TableError(f"{self.flavour}: W {w:g} um is below the model's {self.wmin:g} um")
         if w < self.widths[0]:
             if self.widths[1] > self.bottom_bin:
                 raise TableError(f"{self.flavour}: W {w:g} um needs two grid widths inside the bottom bin")
+        for low, high, worst in self.refused:
+            if low + 1e-9 < l < high - 1e-9:
+                raise TableError(
+                    f"{self.flavour} {self.corner}: L {l:g} um lies between {low:g} and {high:g} um, which the "
+                    f"table does not hold ({worst})")
         li, lt = _bracket(self.lengths, l, f"{self.flavour} L")
-        # currents go as 1/L, charges as L
-        inverse = (1 / l - 1 / self.lengths[li]) / (1 / self.lengths[li + 1] - 1 / self.lengths[li]) \
-            if len(self.lengths) > 1 else 0.0
         wi, wt = _bracket(np.log(self.widths), np.log(w), f"{self.flavour} W", extrapolate_below=True,
                           shown=np.exp)
         pairs = {False: [], True: []}
-        for current, weight in ((False, lt), (True, inverse)):
-            for lj, lw in ((li, 1 - weight), (li + 1, weight)):
+        for current, coordinate in ((False, lambda x: x), (True, lambda x: 1 / x)):
+            for lj, lw in self._length_weights(li, l, coordinate):
                 for wj, ww in ((wi, 1 - wt), (wi + 1, wt)):
                     if lw != 0 and ww != 0:
                         pairs[current].append((lj, wj, lw * ww))
         return pairs
 
+    def _length_weights(self, li, l, coordinate):
+        """Quadratic in the coordinate through the interval's ends and the nearest
+        length beyond them inside the same bin, or linear where the bin holds two."""
+        lengths = self.lengths
+        if len(lengths) == 1:
+            return [(0, 1.0)]
+        low = max(edge for edge in self.bins if edge <= lengths[li] + 1e-9) if self.bins else lengths[0]
+        high = min(edge for edge in self.bins if edge >= lengths[li + 1] - 1e-9) if self.bins else lengths[-1]
+        beyond = [index for index in (li - 1, li + 2)
+                  if 0 <= index < len(lengths) and low - 1e-9 <= lengths[index] <= high + 1e-9]
+        nodes = [li, li + 1]
+        if beyond:
+            nodes.append(min(beyond, key=lambda index: abs(lengths[index] - l)))
+        x = [coordinate(lengths[index]) for index in nodes]
+        target = coordinate(l)
+        weights = []
+        for index, node in zip(nodes, x):
+            weight = 1.0
+            for other in x:
+                if other != node:
+                    weight *= (target - other) / (node - other)
+            weights.append((index, weight))
+        return weights
+
     def at_size(self, w, l, quantities=None):
+        w, l = finite(w, f"{self.flavour} W"), finite(l, f"{self.flavour} L")
         quantities = quantities or list(self.data)
         pairs = self._size_weights(w, l)
         sized = {}
@@ -116,8 +218,7 @@ class DeviceTable:
                 raise TableError(f"{self.flavour} has no {quantity} table")
             total = 0.0
             for lj, wj, weight in pairs[quantity in CURRENTS]:
-                values = self.data[quantity][lj, wj]
-                total = total + weight * (np.arcsinh(values / I_SCALE) if quantity in CURRENTS else values)
+                total = total + weight * self.transform(quantity, self.data[quantity][lj, wj])
             sized[quantity] = total
         return SizedDevice(self, w, l, sized)
 
@@ -133,44 +234,82 @@ class SizedDevice:
         self.w = w
         self.l = l
         self.data = data
+        self.thresholds = {quantity: self._thresholds(values) for quantity, values in data.items()
+                           if quantity in CURRENTS}
+
+    def _thresholds(self, values):
+        """Constant-current Vgs of every level and held Vds, on the table's list of Vds; NaN where not crossed."""
+        table = self.table
+        with np.errstate(invalid="ignore", over="ignore"):
+            current = np.abs(table.shapes * I_SCALE * np.sinh(values))
+        target = THRESHOLD_CURRENT / self.l
+        above = np.nan_to_num(current, nan=0.0) >= target
+        first = np.argmax(above, axis=1)
+        crossed = above.any(axis=1) & (first > 0)
+        index = np.clip(first, 1, table.window - 1)[:, None, :]
+        high = np.take_along_axis(current, index, axis=1)[:, 0, :]
+        low = np.take_along_axis(current, index - 1, axis=1)[:, 0, :]
+        with np.errstate(divide="ignore", invalid="ignore"):
+            fraction = np.log(target / low) / np.log(high / low)
+        found = table.vgs_axes[np.arange(len(table.levels))[:, None], index[:, 0, :] - 1] + fraction * table.step
+        found = np.where(crossed & np.isfinite(found) & np.isfinite(table.vds_axes), found, np.nan)
+        union = np.full((len(table.levels), len(table.union)), np.nan)
+        for level in range(len(table.levels)):
+            count = table.counts[level]
+            union[level, table.columns[level, :count]] = found[level, :count]
+        return union
+
+    def _shift(self, quantity, level, column, bias, k):
+        """Vt at the queried body bias less Vt of the level, at one held Vds."""
+        table = self.table
+        found = self.thresholds[quantity][:, table.columns[level, column]]
+        if not (np.isfinite(found[k]) and np.isfinite(found[k + 1])):
+            return 0.0
+        near = [index for index in range(k - 1, k + 3) if 0 <= index < len(found) and np.isfinite(found[index])]
+        return lagrange(table.levels[near], found[near], bias) - found[level]
 
     def value(self, quantity, vgs, vds, vbs):
-        # Multilinear in bias. A current is taken as asinh(I / I_SCALE) across Vgs and
-        # body bias, where it is exponential below threshold, and linearly across Vds,
-        # where it passes through zero.
+        # Cubic across Vgs through the four nearest points, linear across Vds and body
+        # bias. Between body-bias levels a current's levels are first
+        # aligned by their constant-current Vt, taken at the queried Vbs through up to
+        # four levels, because the body effect moves Vt along a curve.
         table = self.table
+        vgs, vds, vbs = (finite(value, name) for value, name in ((vgs, "Vgs"), (vds, "Vds"), (vbs, "Vbs")))
+        if quantity not in self.data:
+            raise TableError(f"{table.flavour}: {quantity} was not sized")
         p = table.polarity
         current = quantity in CURRENTS
-        k, tb = _bracket(table.levels, p * vbs, f"{table.flavour} Vbs", shown=lambda level: p * level)
+        gate, drain, body = p * vgs, p * vds, p * vbs
+        k, tb = _bracket(table.levels, body, f"{table.flavour} Vbs", shown=lambda level: p * level)
         total = 0.0
         for level, weight in ((k, 1 - tb), (k + 1, tb)):
             if weight == 0:
                 continue
+            axis = table.vds_axes[level, :table.counts[level]]
             start = table.starts[level]
-            corners = []
-            for voltage, name in ((vgs, "Vgs"), (vds, "Vds")):
-                position = (p * voltage - start) / table.step
-                if position < -1e-6 or position > table.window - 1 + 1e-6:
+            for voltage, name, low, high in ((vgs, "Vgs", start, table.vgs_axes[level, -1]),
+                                             (vds, "Vds", axis[0], axis[-1])):
+                if not (low - 1e-6 <= p * voltage <= high + 1e-6):
                     raise TableError(
                         f"{table.flavour} {name} {voltage:g} V lies outside "
                         f"the window of body bias {p * table.levels[level]:g} V")
+            j = int(np.clip(np.searchsorted(axis, drain, side="right") - 1, 0, len(axis) - 2))
+            tj = (drain - axis[j]) / (axis[j + 1] - axis[j])
+            columns = []
+            for column in (j, j + 1):
+                shift = self._shift(quantity, level, column, body, k) if current and 0 < tb < 1 else 0.0
+                position = (gate - shift - start) / table.step
                 i = int(min(max(np.floor(position), 0), table.window - 2))
-                corners.append((i, position - i))
-            (i, ti), (j, tj) = corners
-            block = self.data[quantity][level, i:i + 2, j:j + 2]
-            columns = (1 - ti) * block[0] + ti * block[1]
-            if current:
-                columns = np.sinh(columns)
-                low, high = p * (start + j * table.step), p * (start + (j + 1) * table.step)
-                if low * high < 0:
-                    # across Vds = 0 the conductance I / Vds is interpolated, so that
-                    # the channel carries no current at Vds = 0
-                    mixed = vds * ((1 - tj) * columns[0] / low + tj * columns[1] / high)
-                else:
-                    mixed = (1 - tj) * columns[0] + tj * columns[1]
-                total += weight * np.arcsinh(mixed)
-            else:
-                total += weight * ((1 - tj) * columns[0] + tj * columns[1])
+                nodes = [node for node in range(i - 1, i + 3) if 0 <= node < table.window]
+                columns.append(lagrange(nodes, self.data[quantity][level, nodes, column], position))
+            total += weight * ((1 - tj) * columns[0] + tj * columns[1])
         if current:
-            return float(np.sinh(total) * I_SCALE * self.w)
+            return float(shape(vds, table.thermal) * I_SCALE * np.sinh(total) * self.w)
         return float(total * self.w)
+
+    def grid(self, quantity):
+        """Whole-device values at the table's own biases, [level, Vgs, Vds], NaN beyond a level's Vds axis."""
+        values = self.data[quantity]
+        if quantity in CURRENTS:
+            return self.table.shapes * I_SCALE * np.sinh(values) * self.w
+        return values * self.w

@@ -121,24 +121,55 @@ backward-Euler steps of a fictitious 1 fF per node, each solved by Newton,
 take the nodes to their DC values. The pin charge is the sum of the
 gate charges of the pin's devices after the edge less that before, over the
 swing. Side states are the states of the other inputs in which the pin
-switches the output, found by the same DC solve.
+switches the output, found by the same DC solve, and each state is solved
+once per cell. An input that no side state lets switch the output fails the
+comparison by cell and pin before any run is made.
 
 The direct run drives the pin with a ramp at the kit's smallest index slew,
 stretched to 0 to 100 % by the slew thresholds, and loads the output with the
-smallest index load. It runs to 100 us so that stack nodes held only by
-leakage settle. Two details matter here.
+smallest index load. One run takes both edges of a pin and side state. The
+pin rises 1 ns into a first window of 100 us and falls 1 ns into a second
+window of 100 us, so that stack nodes held only by leakage settle after each
+edge. The meter is read at the end of each window, and the fall's charge is
+the second reading less the first. Three details matter here.
 
 - The trapezoidal method rang over the 100 us run, so the deck uses Gear.
 - A trapezoid sum of i(vpin) over Gear steps lost charge in runs made while
   release 1 was built, whose decks were not kept. Instead, i(vpin) drives a
   current-controlled source into a 0.1 pF meter capacitor. The meter obeys the
-  same integration formula as the device charges, so its final voltage is
+  same integration formula as the device charges, so its voltage is
   their change. The deck reads a plain 10 fF capacitor as 10 fF within 0.5 %
-  at both edges (``test_charge_meter_reads_a_plain_capacitor``).
+  at both edges (``test_charge_meter_reads_a_plain_capacitor_at_both_edges``).
+- The fall starts from the state that the rise left at 100 us, not from a DC
+  operating point. Against one run per edge, each from its DC operating point,
+  the direct values of all 168 rows moved by at most 0.003 fF. The largest
+  moves are on mux2i_1 and its copy with S falling, A0=1 and A1=0 at tt.
+  There node a_27_297# of mux2i_1 is still at 1.850 V at the end of the rise
+  window, against 1.800 V at DC.
 
-A direct run fails if the pin still draws a current at 100 us whose charge
-over the window would exceed a tenth of the allowance. The bound is the larger
-of 5 % of the direct value and 0.05 fF. The signoff
-bench of each cell builds its direct decks on ``$SIGNOFF_HEADER`` and
-``$SIGNOFF_NETLIST`` and prints the worst error as a share of the bound.
-Results are in *Pin charge, release 1*.
+A direct run fails if the pin still draws a current at the end of either
+window whose charge over the window would exceed a tenth of the allowance.
+The bound is the larger of 5 % of the direct value and 0.05 fF.
+
+The cells use L 0.15 um, which is a grid length of the tables. So each cell
+is also predicted and run as a copy with every L set to 0.17 um and every W
+scaled by 1.15 (nfet W 0.483 and 0.7475 um, pfet W 1.15 um), between grid
+points in both. The copy is written from the kit netlist under its own name
+(``eccap_nand3_1_resized`` for nand3_1), with its ports and node names kept.
+The prediction reads the kit's transistor list resized in the same way, and a
+device line that is not a transistor with exactly a W and an L fails the copy.
+``eccap pincap`` runs the kit cells and the copies, and the copies are held
+to the same bound.
+
+The signoff bench of each cell builds its direct decks on ``$SIGNOFF_HEADER``
+and ``$SIGNOFF_NETLIST`` and prints the worst error as a share of the bound.
+The bench of a copy (``eccap bench-pincap CELL --resized``) writes the copy
+inline from the text of ``$SIGNOFF_NETLIST``. Both kinds of bench render
+decks with the cache keys of the build's, and a signoff run of all twelve
+spec rows after ``eccap pincap`` added no cache entry.
+
+``eccap pincap`` for the six cells and their copies at tt and ss, on an empty
+cache and 2 cores (``taskset -c 6,7``), took 157 s with one run per edge and
+143 s with both edges in one run. The DC solve in Python was most of the
+rest, and it fell to 53 s when each state was solved once per cell instead of
+again for every edge. Results are in *Pin charge, release 1*.

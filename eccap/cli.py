@@ -59,19 +59,26 @@ def holdout(arguments):
 
 def _pincap_rows(job):
     from .cells import pincap as bench
-    cell, corner = job
-    return bench.compare(cell, corner, simple=True)
+    cell, corner, resized = job
+    return bench.compare(cell, corner, simple=True, resized=resized)
 
 
 def pincap(arguments):
     import concurrent.futures
     from .cells import pincap as bench
-    jobs = [(cell, corner) for corner in corners(arguments) for cell in arguments.cells]
+    started = time.time()
+    jobs = [(cell, corner, resized) for corner in corners(arguments) for resized in (False, True)
+            for cell in arguments.cells]
+    worst = []
     with concurrent.futures.ProcessPoolExecutor(max_workers=min(len(jobs), ngspice.cores())) as pool:
-        for (cell, corner), rows in zip(jobs, pool.map(_pincap_rows, jobs)):
-            bench.write_rows(rows, cell, corner)
+        for (cell, corner, resized), rows in zip(jobs, pool.map(_pincap_rows, jobs)):
+            bench.write_rows(rows, cell, corner, resized)
             for row in rows:
                 print(bench.format_row(row))
+            worst.append(bench.worst(rows))
+    for row in worst:
+        print(f"worst share {row.share:.3f}: {row.cell} {row.corner} {row.pin} {row.edge} [{row.state}]")
+    print(f"pin charge: {len(jobs)} cells and corners in {time.time() - started:.0f} s")
 
 
 def report(arguments):
@@ -83,7 +90,7 @@ def report(arguments):
 
 def bench_pincap(arguments):
     from .cells import pincap as bench
-    return bench.signoff_bench(arguments.cell)
+    return bench.signoff_bench(arguments.cell, arguments.resized)
 
 
 def main(argv=None):
@@ -117,6 +124,7 @@ def main(argv=None):
 
     step = commands.add_parser("bench-pincap", help="signoff bench: worst pin-charge error of a cell")
     step.add_argument("cell")
+    step.add_argument("--resized", action="store_true", help="the copy with every L 0.17 um and every W x 1.15")
     step.set_defaults(run=bench_pincap)
 
     arguments = parser.parse_args(argv)

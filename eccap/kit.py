@@ -1,6 +1,6 @@
 import os
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 
@@ -39,6 +39,30 @@ class Transistor:
     @property
     def flavour(self):
         return self.model.replace("sky130_fd_pr__", "")
+
+    def line(self):
+        return (f"{self.name} {self.drain} {self.gate} {self.source} {self.bulk} {self.model} "
+                f"w={self.w * 1e6:.10g}u l={self.l * 1e6:.10g}u")
+
+
+@dataclass(frozen=True)
+class Resize:
+    """Every L set to one length and every W scaled, in a copy under its own name."""
+    length: float       # um
+    width_scale: float
+
+    def transistor(self, transistor):
+        # read back from its netlist line, so that the copy's netlist and its transistor list agree
+        sized = replace(transistor, w=round(transistor.w * self.width_scale, 6), l=self.length)
+        return device_line(sized.line(), "resized copy")
+
+    def subckt(self, text, name):
+        lines = [line for line in text.splitlines() if line.strip() and not line.lstrip().startswith("*")]
+        head = lines[0].split() if lines else []
+        if len(head) < 3 or head[0].lower() != ".subckt" or lines[-1].split()[0].lower() != ".ends":
+            raise KitError(f"cannot resize: not one subcircuit: {text[:60]!r}")
+        body = [self.transistor(device_line(line, head[1])).line() for line in lines[1:-1]]
+        return "\n".join([" ".join([".subckt", name] + head[2:])] + body + [".ends"])
 
 
 def corner(name):
@@ -106,12 +130,7 @@ class Kit:
         return cell if cell.startswith(LIBRARY + "__") else f"{LIBRARY}__{cell}"
 
     def subckt(self, cell):
-        full = self.cell_name(cell)
-        text = self.cell_spice.read_text()
-        match = re.search(rf"^\.subckt\s+{re.escape(full)}\s.*?^\.ends\b[^\n]*", text, re.M | re.S)
-        if not match:
-            raise KitError(f"cell {cell} not found in {self.cell_spice.name}")
-        return match.group(0)
+        return subckt_in(self.cell_spice.read_text(), self.cell_name(cell), self.cell_spice.name, cell)
 
     def ports(self, cell):
         return self.subckt(cell).splitlines()[0].split()[2:]
@@ -169,6 +188,24 @@ class Kit:
                 raise KitError(f"{key} missing from the kit Liberty header")
             values[key] = float(match.group(1)) / 100
         return values["slew_lower_threshold_pct_rise"], values["slew_upper_threshold_pct_rise"]
+
+
+def subckt_in(text, full_name, source, cell=None):
+    """One .subckt of a netlist's text, to its .ends line."""
+    match = re.search(rf"^\.subckt\s+{re.escape(full_name)}\s.*?^\.ends\b[^\n]*", text, re.M | re.S)
+    if not match:
+        raise KitError(f"cell {cell or full_name} not found in {source}")
+    return match.group(0)
+
+
+def device_line(line, cell):
+    """A transistor line that carries exactly W and L."""
+    words = line.split()
+    parameters = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+    if (not words[0].upper().startswith("X") or len(words) != 8 or sorted(parameters) != ["l", "w"]
+            or not all(parameters.values())):
+        raise KitError(f"cell {cell}: cannot read the device line {line.strip()!r}")
+    return Transistor(*words[:6], spice_number(parameters["w"]), spice_number(parameters["l"]))
 
 
 SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}

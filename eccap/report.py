@@ -45,20 +45,26 @@ def stamp():
 
 def pincap(cells, corners=tuple(CORNERS.values()), path=PINCAP_REPORT):
     rows = []
-    for cell in cells:
-        for corner in corners:
-            source = rows_path(cell, corner)
-            if not source.is_file():
-                raise FileNotFoundError(f"{source} is missing; run 'eccap pincap' first")
-            with source.open() as stream:
-                for row in csv.DictReader(stream):
-                    rows.append([
-                        row["cell"].replace("sky130_fd_sc_hd__", ""), row["corner"], row["pin"], row["edge"],
-                        row["state"], f"{float(row['predicted_ff']):.4f}", f"{float(row['direct_ff']):.4f}",
-                        f"{float(row['predicted_ff']) - float(row['direct_ff']):+.4f}",
-                        f"{float(row['allowance_ff']):.4f}", f"{float(row['share']):.3f}",
-                        f"{float(row['simple_ff']):.3f}"])
-    worst = max(rows, key=lambda row: float(row[-2]))
+    for resized in (False, True):
+        for cell in cells:
+            for corner in corners:
+                source = rows_path(cell, corner, resized)
+                if not source.is_file():
+                    raise FileNotFoundError(f"{source} is missing; run 'eccap pincap' first")
+                with source.open() as stream:
+                    for row in csv.DictReader(stream):
+                        rows.append([
+                            f"{cell} resized" if resized else cell, row["corner"], row["pin"], row["edge"],
+                            row["state"], f"{float(row['predicted_ff']):.4f}", f"{float(row['direct_ff']):.4f}",
+                            f"{float(row['predicted_ff']) - float(row['direct_ff']):+.4f}",
+                            f"{float(row['allowance_ff']):.4f}", f"{float(row['share']):.3f}",
+                            f"{float(row['simple_ff']):.3f}"])
+    kit_rows = [row for row in rows if not row[0].endswith(" resized")]
+    resized_rows = [row for row in rows if row[0].endswith(" resized")]
+    if not kit_rows or not resized_rows:
+        raise ValueError("no pin-charge rows of the kit cells or of their resized copies")
+    worst = max(kit_rows, key=lambda row: float(row[-2]))
+    worst_resized = max(resized_rows, key=lambda row: float(row[-2]))
     text = f"""Pin charge, release 1
 =====================
 
@@ -69,13 +75,19 @@ The predicted pin capacitance is the gate charge of the pin's devices after the
 edge less that before it, at DC node voltages solved from the Id tables, over the
 swing. The direct value is the charge that enters the pin from a ramp at the
 kit's smallest index slew, with the smallest index load on the output, settled
-to 100 us, over the swing. Values are in fF. The allowance is the larger of 5 %
-of the direct value and 0.05 fF, and the share is the error over the allowance.
+to 100 us, over the swing. One run takes both edges of a pin and side state,
+the rise in a first 100 us window and the fall in a second. Values are in fF.
+The allowance is the larger of 5 % of the direct value and 0.05 fF, and the
+share is the error over the allowance.
+
+The rows marked resized are a copy of the kit cell with every L set to 0.17 um
+and every W scaled by 1.15, sizes that lie between the tables' grid points.
 
 {table(["cell", "corner", "pin", "edge", "side state", "predicted", "direct", "error", "allowance", "share",
         "notes"], rows)}
 
-The worst share is {worst[-2]} ({worst[0]} {worst[2]} {worst[3]} at {worst[1]}).
+The worst share of the kit cells is {worst[-2]} ({worst[0]} {worst[2]} {worst[3]} at {worst[1]}).
+The worst share of the copies is {worst_resized[-2]} ({worst_resized[0]} {worst_resized[2]} {worst_resized[3]} at {worst_resized[1]}).
 Rise and fall agree because both are taken between settled DC states.
 
 The last column is the prediction of the notes' model with the parameters

@@ -24,13 +24,16 @@ class CellError(RuntimeError):
 class Cell:
     """A kit cell's transistors with their table sizes, at one corner."""
 
-    def __init__(self, name, corner, kit=None, tables=None):
+    def __init__(self, name, corner, kit=None, tables=None, resize=None):
         self.kit = kit or Kit()
         self.name = name
         self.corner = corner
         self.vdd = corner.vdd
+        self.resize = resize
         self.ports = self.kit.ports(name)
         self.transistors = self.kit.transistors(name)
+        if resize:
+            self.transistors = [resize.transistor(transistor) for transistor in self.transistors]
         tables = tables or {}
         self.devices = []
         for transistor in self.transistors:
@@ -47,6 +50,7 @@ class Cell:
         if not self.inputs or len(self.outputs) != 1:
             raise CellError(f"{name}: expected inputs and one output, found {signals}")
         self.output = self.outputs[0]
+        self._solved = {}
 
     def fixed(self, levels):
         voltages = {port: (self.vdd if value == "vdd" else value) for port, value in SUPPLIES.items()}
@@ -72,6 +76,13 @@ class Cell:
 
     def solve(self, inputs):
         """DC node voltages with the inputs held, from the Id tables."""
+        # the arc search and the pin charge ask for the same states
+        key = tuple(sorted(inputs.items()))
+        if key not in self._solved:
+            self._solved[key] = self._solve(inputs)
+        return dict(self._solved[key])
+
+    def _solve(self, inputs):
         # Gauss-Seidel passes solve each node's current sum by bisection. Nodes that
         # only leakage holds can be coupled too tightly to converge in a fixed count,
         # so backward-Euler steps of a fictitious node capacitance settle what is left.

@@ -1,10 +1,10 @@
-* ${cell} pin ${pin} ${edge}, side inputs ${state}, ${corner}
+* ${cell} pin ${pin} ${order}, side inputs ${state}, ${corner}
 ${header}
 ${netlist}
 
 vvpwr vpwr 0 ${vdd}
 vvgnd vgnd 0 0
-vpin drive 0 pwl(0 ${v_start} ${t_edge} ${v_start} ${t_end} ${v_end})
+vpin drive 0 pwl(0 ${v_from} ${first_start} ${v_from} ${first_end} ${v_to} ${second_start} ${v_to} ${second_end} ${v_from})
 ${sides}
 xdut ${ports} ${cell}
 cload ${output} 0 ${load}
@@ -20,12 +20,15 @@ rmeter meter 0 1e15
 
 .control
 tran ${t_step} ${t_stop} 0 ${t_max}
-meas tran meter_end find v(meter) at=${t_stop}
-meas tran out_final find v(${output}) at=${t_stop}
-meas tran pin_final find i(vpin) at=${t_stop}
-let charge = meter_end * ${meter_farad}
-echo result charge $$&charge
-echo result out_final $$&out_final
-echo result pin_final $$&pin_final
+meas tran meter_first find v(meter) at=${t_window}
+meas tran meter_second find v(meter) at=${t_stop}
+meas tran pin_first find i(vpin) at=${t_window}
+meas tran pin_second find i(vpin) at=${t_stop}
+let charge_first = meter_first * ${meter_farad}
+let charge_second = (meter_second - meter_first) * ${meter_farad}
+echo result charge_first $$&charge_first
+echo result charge_second $$&charge_second
+echo result pin_first $$&pin_first
+echo result pin_second $$&pin_second
 .endc
 .end

@@ -189,14 +189,66 @@ r1 Y VGND 1k
 .ends"""
 
 
+PORTS = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+
+
 @pytest.mark.parametrize("rail", ["VGND", "VPWR"])
-@pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_charge_meter_reads_a_plain_capacitor(build, edge, rail):
+@pytest.mark.parametrize("first", ["rise", "fall"])
+def test_charge_meter_reads_a_plain_capacitor_at_both_edges(build, first, rail):
     # the resistor gives the output a DC path, without which the operating point is singular
     netlist = CAPACITOR.format(rail=rail)
-    deck = pincap.direct_deck("capacitor", ["A", "VGND", "VNB", "VPB", "VPWR", "Y"], "Y", TT, "A", edge, {},
-                              "", netlist, 100e-12, 0.5e-15)
-    assert pincap.metered(deck, edge, TT.vdd) == pytest.approx(10e-15, rel=0.005, abs=0)
+    deck = pincap.direct_deck("capacitor", PORTS, "Y", TT, "A", first, {}, "", netlist, 100e-12, 0.5e-15)
+    measured = pincap.metered(deck, TT.vdd, first)
+    assert measured["rise"] == pytest.approx(10e-15, rel=0.005, abs=0)
+    assert measured["fall"] == pytest.approx(10e-15, rel=0.005, abs=0)
+
+
+def test_direct_deck_takes_both_edges_in_one_run():
+    netlist = CAPACITOR.format(rail="VGND")
+    rising = pincap.direct_deck("capacitor", PORTS, "Y", TT, "A", "rise", {}, "", netlist, 100e-12, 0.5e-15)
+    falling = pincap.direct_deck("capacitor", PORTS, "Y", TT, "A", "fall", {}, "", netlist, 100e-12, 0.5e-15)
+    assert "pwl(0 0 1e-09 0 1.1e-09 1.8 0.000100001 1.8 0.0001000011 0)" in rising
+    assert "pwl(0 1.8 1e-09 1.8 1.1e-09 0 0.000100001 0 0.0001000011 1.8)" in falling
+    assert "tran 5e-12 0.0002 0 1e-07" in rising
+    assert "find v(meter) at=0.0001\n" in rising and "find v(meter) at=0.0002\n" in rising
+    with pytest.raises(pincap.PinChargeError, match="not 'up'"):
+        pincap.direct_deck("capacitor", PORTS, "Y", TT, "A", "up", {}, "", netlist, 100e-12, 0.5e-15)
+
+
+# SETTLE CHECK AT THE END OF EACH WINDOW
+def fake_run(monkeypatch, **values):
+    def run(deck, vectors, folder=None):
+        results = {"charge_first": -1.8e-15, "charge_second": 1.8e-15, "pin_first": 0.0, "pin_second": 0.0,
+                   **values}
+        return {name: [results[name]] for name in vectors}
+    monkeypatch.setattr(pincap.ngspice, "run", run)
+
+
+@pytest.mark.parametrize("first, rise, fall", [("rise", 2e-15, 1e-15), ("fall", 1e-15, 2e-15)])
+def test_both_windows_read_apart(monkeypatch, first, rise, fall):
+    sign = 1 if first == "rise" else -1
+    fake_run(monkeypatch, charge_first=-3.6e-15 * sign, charge_second=1.8e-15 * sign)
+    measured = pincap.metered("* deck", 1.8, first)
+    assert measured["rise"] == pytest.approx(rise, rel=1e-9, abs=0)
+    assert measured["fall"] == pytest.approx(fall, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("window, edge", [("first", "rise"), ("second", "fall")])
+def test_pin_current_left_at_the_end_of_either_window_fails(monkeypatch, window, edge):
+    # 1 fF over 1.8 V: the allowance is 0.05 fF, a tenth of it over 100 us is 90 pA
+    limit = pincap.SETTLED_SHARE * pincap.ABSOLUTE_BOUND * 1.8 / pincap.SETTLE
+    fake_run(monkeypatch, **{f"pin_{window}": 0.999 * limit})
+    pincap.metered("* deck", 1.8)
+    fake_run(monkeypatch, **{f"pin_{window}": -1.001 * limit})
+    with pytest.raises(pincap.PinChargeError, match=f"end of the {edge} window"):
+        pincap.metered("* deck", 1.8)
+
+
+@pytest.mark.parametrize("name", ["charge_first", "charge_second", "pin_first", "pin_second"])
+def test_a_window_without_a_number_fails(monkeypatch, name):
+    fake_run(monkeypatch, **{name: float("nan")})
+    with pytest.raises(pincap.PinChargeError):
+        pincap.metered("* deck", 1.8)
 
 
 # SOURCE CURRENT ACROSS VDS = 0
@@ -254,10 +306,76 @@ def test_direct_run_waits_for_the_stack_node_of_nand3_1(small_tables, build, mon
     slew, load = pincap.reference_slew_and_load(kit, "nand3_1", TT)
 
     def direct():
-        return pincap.direct(cell, "C", "fall", state, ngspice.header(TT), kit.subckt("nand3_1"), slew, load)
+        return pincap.direct(cell, "C", state, ngspice.header(TT), kit.subckt("nand3_1"), slew, load)["fall"]
 
     settled = direct()
     monkeypatch.setattr(pincap, "SETTLE", 2e-9)
     cut = direct()
     assert abs(settled - predicted) < 0.01e-15
     assert abs(cut - predicted) > 0.02e-15
+
+
+# A PIN THAT NEVER SWITCHES THE OUTPUT
+# An inverter on A, and B on a device whose channel sits on VGND at both ends
+DEAD_INPUT = """.subckt sky130_fd_sc_hd__dead_input A B VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X2 VGND B VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+.ends"""
+
+
+class DeadInputKit(Kit):
+    def subckt(self, cell):
+        return DEAD_INPUT
+
+
+def test_pin_without_a_sensitising_state_fails_by_name(small_tables, monkeypatch):
+    tables = {name: DeviceTable.find(name, TT, small_tables) for name in ("nfet_01v8", "pfet_01v8_hvt")}
+    kit = DeadInputKit()
+    cell = Cell("dead_input", TT, kit, tables)
+    assert cell.inputs == ["A", "B"]
+    assert cell.sensitising_states("A") == [{"B": 0}, {"B": 1}]
+    with pytest.raises(pincap.PinChargeError, match="dead_input pin B"):
+        pincap.cases(cell)
+
+    # the comparison stops before any run
+    monkeypatch.setattr(pincap, "Cell", lambda name, corner, kit, resize=None: Cell(name, corner, kit, tables, resize))
+    monkeypatch.setattr(pincap, "direct", lambda *arguments, **keywords: pytest.fail("a direct run was started"))
+    with pytest.raises(pincap.PinChargeError, match="dead_input pin B"):
+        pincap.compare("dead_input", TT, kit=kit)
+
+
+# REPORT
+def test_report_lists_the_copies_and_names_each_worst(build, tmp_path):
+    from eccap import report
+    build.mkdir(parents=True)
+    (build / "run.txt").write_text("make at commit 0000000\n")
+    for resized, cell, (first, second) in ((False, "sky130_fd_sc_hd__nand2_1", (2.002, 2.006)),
+                                           (True, "eccap_nand2_1_resized", (2.5, 2.49))):
+        rows = [pincap.Row(cell, "tt", "A", "rise", "B=1", first, 2.0),
+                pincap.Row(cell, "tt", "A", "fall", "B=1", second, 2.0)]
+        pincap.write_rows(rows, "nand2_1", TT, resized)
+    text = " ".join(report.pincap(["nand2_1"], [TT], tmp_path / "pincap.rst").read_text().split())
+    assert "nand2_1 resized tt A fall B=1 2.4900 2.0000 +0.4900 0.1000 4.900" in text
+    assert "kit cells is 0.060 (nand2_1 A fall at tt)" in text
+    assert "copies is 5.000 (nand2_1 resized A rise at tt)" in text
+
+
+def test_report_without_the_rows_of_a_copy_fails(build, tmp_path):
+    from eccap import report
+    build.mkdir(parents=True)
+    (build / "run.txt").write_text("make at commit 0000000\n")
+    pincap.write_rows([pincap.Row("sky130_fd_sc_hd__nand2_1", "tt", "A", "rise", "B=1", 2.0, 2.0)], "nand2_1", TT)
+    with pytest.raises(FileNotFoundError, match="eccap_nand2_1_resized.tt.csv"):
+        report.pincap(["nand2_1"], [TT], tmp_path / "pincap.rst")
+
+
+def test_report_with_an_empty_rows_file_fails(build, tmp_path):
+    from eccap import report
+    build.mkdir(parents=True)
+    (build / "run.txt").write_text("make at commit 0000000\n")
+    pincap.write_rows([pincap.Row("sky130_fd_sc_hd__nand2_1", "tt", "A", "rise", "B=1", 2.0, 2.0)], "nand2_1", TT)
+    path = pincap.rows_path("nand2_1", TT, resized=True)
+    path.write_text("cell,corner,pin,edge,state,predicted_ff,direct_ff,simple_ff,allowance_ff,share\n")
+    with pytest.raises(ValueError, match="no pin-charge rows"):
+        report.pincap(["nand2_1"], [TT], tmp_path / "pincap.rst")

@@ -55,6 +55,30 @@ def holdout(arguments):
     path = ngspice.BUILD / "holdout" / "summary.json"
     path.write_text(json.dumps(summary, indent=1))
     print(points.summary_table(summary))
+    status = 0
+    for row in points.misses(rows):
+        found = ", ".join(f"{quantity} {100 * row[quantity + '_error']:.2f} %" for quantity in points.QUANTITIES
+                          if row[f"{quantity}_miss"])
+        print(f"miss: {row['list']} {row['flavour']} {row['corner']} W {row['w_um']:g} L {row['l_um']:g} "
+              f"Vgs {row['vgs']:g} Vds {row['vds']:g} Vbs {row['vbs']:g}: {found}")
+        status = 1
+    expected = points.expected_rows(arguments.flavours, corners(arguments))
+    for key, reason in expected.items():
+        print(f"not written: {key:44s} {reason}")
+    lacking, stale = points.pending_mismatch(expected)
+    for key in lacking:
+        print(f"signoff/pending lacks {key}  {expected[key]}")
+    for key in stale:
+        print(f"signoff/pending holds {key}, which the build writes")
+    if lacking or stale:
+        status = 1
+    return status
+
+
+def draw_holdout(arguments):
+    from .devices import holdout as points
+    path = points.write_points(points.draw())
+    print(f"{path}: {len(points.read_points(path))} points")
 
 
 def _pincap_rows(job):
@@ -111,6 +135,9 @@ def main(argv=None):
     step.add_argument("--flavours", nargs="+", default=list(FLAVOURS))
     step.add_argument("--corners", nargs="+", default=list(CORNERS), choices=list(CORNERS))
     step.set_defaults(run=holdout)
+
+    step = commands.add_parser("draw-holdout", help="draw the second list of points off the grid, once")
+    step.set_defaults(run=draw_holdout)
 
     step = commands.add_parser("pincap", help="pin charge, predicted and direct")
     step.add_argument("--cells", nargs="+", default=CELLS)

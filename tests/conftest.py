@@ -3,7 +3,7 @@ import dataclasses
 import pytest
 
 from eccap import ngspice
-from eccap.devices import sweep
+from eccap.devices import grid, sweep
 from eccap.kit import CORNERS
 
 
@@ -23,7 +23,7 @@ def small_tables(tmp_path_factory):
         for name in ("nfet_01v8", "pfet_01v8_hvt"):
             sweep.FLAVOURS[name] = dataclasses.replace(
                 saved_flavours[name], widths=(0.45, 0.52, 0.8, 1.5), lengths=(0.15,))
-            sweep.build(name, CORNERS["tt"], folder=folder / "devices")
+            grid.build(name, CORNERS["tt"], folder=folder / "devices")
     finally:
         ngspice.BUILD = saved_build
         sweep.FLAVOURS.clear()

@@ -109,8 +109,10 @@ def refine(flavour_name, corner, kit=None):
                 if worst["share"] <= 1:
                     continue
                 if attempt == PASSES:
+                    error = worst["share"] * BOUNDS[worst["quantity"]] * SIZE_SHARE
                     record["refused"].append(
-                        [low, high, f"{worst['quantity']} at its middle misses by {worst['share']:.2f} of the size share"])
+                        [low, high, f"{worst['quantity']} {100 * error:.1f} % off at L {length:g} um, W {worst['w']:g} um, "
+                                    f"Vgs {worst['vgs']:g} V, Vds {worst['vds']:g} V, Vbs {worst['vbs']:g} V"])
                     continue
                 add(length)
             except ngspice.SimulationError as error:
@@ -125,7 +127,20 @@ def refine(flavour_name, corner, kit=None):
         if not intervals:
             break
     record["lengths"] = sorted({l for _, l in per_size})
+    record["refused"] = joined(record["refused"])
     return per_size, overlaps, record
+
+
+def joined(refused):
+    """Adjacent refused intervals as one range, with the reason of each part."""
+    ranges = []
+    for low, high, reason in sorted(refused, key=lambda entry: entry[0]):
+        part = f"{low:g} to {high:g} um, {reason}"
+        if ranges and abs(ranges[-1][1] - low) < 1e-9:
+            ranges[-1] = [ranges[-1][0], high, ranges[-1][2] + "; " + part]
+        else:
+            ranges.append([low, high, part])
+    return ranges
 
 
 def _build_one(job):

@@ -7,11 +7,15 @@ import numpy as np
 
 from .. import ngspice
 from ..rst import table as rst_table
-from .sweep import FLAVOURS, lookup
-from .table import DeviceTable
+from .sweep import FLAVOURS, LEFT_OUT, lookup
+from .table import DeviceTable, TableError
 
 POINTS = Path("tests/cases/holdout.csv")
+DRAWN = Path("tests/cases/holdout_draw.csv")
+LISTS = (POINTS, DRAWN)
 COLUMNS = ("flavour", "w_um", "l_um", "vgs", "vds", "vbs")
+SEED = 20261220
+DRAWS = 30  # points per flavour
 QUANTITIES = ("id", "qg", "cgg")
 
 # Interpolation takes 3 % of the pin-charge budget, so the charges are held to it.
@@ -36,11 +40,14 @@ def read_points(path=POINTS):
         raise ValueError(f"points file {path} not found")
     points = []
     with path.open(newline="") as stream:
-        reader = csv.DictReader(stream)
+        # a drawn list opens with comment lines that name its generator
+        lines = stream.readlines()
+        comments = sum(1 for line in lines if line.startswith("#"))
+        reader = csv.DictReader(line for line in lines if not line.startswith("#"))
         missing = [column for column in COLUMNS if column not in (reader.fieldnames or [])]
         if missing:
             raise ValueError(f"{path}: column {', '.join(missing)} missing")
-        for line, row in enumerate(reader, start=2):
+        for line, row in enumerate(reader, start=2 + comments):
             if None in row:
                 raise ValueError(f"{path} line {line}: more fields than columns")
             name = row["flavour"]
@@ -62,6 +69,34 @@ def read_points(path=POINTS):
     if not points:
         raise ValueError(f"{path} holds no points")
     return points
+
+
+def draw(seed=SEED, count=DRAWS):
+    """Points per flavour, log-uniform in W and L inside the grid, and uniform in the
+    node voltages that the table holds: body at 0 V, gate, drain and source between 0 V
+    and the sweep range (nfet-normalised)."""
+    generator = np.random.default_rng(seed)
+    points = []
+    for name, flavour in FLAVOURS.items():
+        for _ in range(count):
+            w, l = (float(np.exp(generator.uniform(np.log(axis[0]), np.log(axis[-1]))))
+                    for axis in (flavour.widths, flavour.lengths))
+            gate, drain, source = generator.uniform(0.0, flavour.vmax, 3)
+            points.append(Point(name, round(w, 4), round(l, 4), round(gate - source, 4), round(drain - source, 4),
+                                round(-source, 4)))
+    return points
+
+
+def write_points(points, path=DRAWN, seed=SEED, count=DRAWS):
+    path = Path(path)
+    with path.open("w", newline="") as stream:
+        stream.write(f"# written by 'eccap draw-holdout' (eccap.devices.holdout.draw), seed {seed}, "
+                     f"{count} points a flavour\n")
+        writer = csv.writer(stream)
+        writer.writerow(COLUMNS)
+        for point in points:
+            writer.writerow([point.flavour, point.w, point.l, point.vgs, point.vds, point.vbs])
+    return path
 
 
 # DIRECT VALUES
@@ -134,55 +169,77 @@ def miss(quantity, value):
 
 # COMPARISON
 
-def compare(flavour_name, corner, points, folder=None, kit=None):
-    """Table against direct values at every point of one flavour, misses kept."""
+def compare(flavour_name, corner, points, folder=None, kit=None, source=""):
+    """Table against direct values at every point of one flavour, misses kept. A point
+    that the table does not hold is kept as refused, with the table's reason."""
     chosen = [point for point in points if point.flavour == flavour_name]
     if not chosen:
         raise ValueError(f"no points for {flavour_name}")
-    table = DeviceTable.find(flavour_name, corner, folder)
-    p = table.polarity
+    left_out = LEFT_OUT.get((flavour_name, corner.name))
+    table = None if left_out else DeviceTable.find(flavour_name, corner, folder)
+    p = lookup(flavour_name).polarity
     rows = []
-    for point, measured in zip(chosen, direct(flavour_name, corner, chosen, kit)):
-        sized = table.at_size(point.w, point.l, list(QUANTITIES))
+    held = []
+    for point in chosen:
         vgs, vds, vbs = (p * value + 0.0 for value in (point.vgs, point.vds, point.vbs))
-        row = {"flavour": flavour_name, "corner": corner.name, "w_um": point.w, "l_um": point.l,
-               "vgs": vgs, "vds": vds, "vbs": vbs}
-        for quantity in QUANTITIES:
-            value = sized.value(quantity, vgs, vds, vbs)
-            row[f"{quantity}_table"] = value
-            row[f"{quantity}_direct"] = measured[quantity]
-            row[f"{quantity}_error"] = error(quantity, value, measured[quantity], point.w, point.l)
-            row[f"{quantity}_miss"] = miss(quantity, row[f"{quantity}_error"])
+        row = {"list": source, "flavour": flavour_name, "corner": corner.name, "w_um": point.w, "l_um": point.l,
+               "vgs": vgs, "vds": vds, "vbs": vbs, "refused": ""}
         rows.append(row)
+        if left_out:
+            row["refused"] = f"not written: {left_out}"
+            continue
+        try:
+            sized = table.at_size(point.w, point.l, list(QUANTITIES))
+            values = {quantity: sized.value(quantity, vgs, vds, vbs) for quantity in QUANTITIES}
+        except TableError as refusal:
+            row["refused"] = str(refusal)
+            continue
+        held.append((row, point, values))
+    measured = direct(flavour_name, corner, [point for _, point, _ in held], kit) if held else []
+    for (row, point, values), found in zip(held, measured):
+        for quantity in QUANTITIES:
+            row[f"{quantity}_table"] = values[quantity]
+            row[f"{quantity}_direct"] = found[quantity]
+            row[f"{quantity}_error"] = error(quantity, values[quantity], found[quantity], point.w, point.l)
+            row[f"{quantity}_miss"] = miss(quantity, row[f"{quantity}_error"])
     return rows
 
 
-def compare_all(flavour_names, corners, path=POINTS, folder=None, kit=None):
-    points = read_points(path)
+def compare_all(flavour_names, corners, paths=LISTS, folder=None, kit=None):
     rows = []
-    for corner in corners:
-        for flavour_name in flavour_names:
-            rows += compare(flavour_name, corner, points, folder, kit)
+    for path in paths:
+        points = read_points(path)
+        for corner in corners:
+            for flavour_name in flavour_names:
+                rows += compare(flavour_name, corner, points, folder, kit, Path(path).stem)
     return rows
+
+
+def misses(rows):
+    """Rows of held points where a quantity misses its bound."""
+    return [row for row in rows if not row["refused"] and any(row[f"{quantity}_miss"] for quantity in QUANTITIES)]
 
 
 def summarise(rows):
-    """Median and worst error and the misses per flavour, corner and quantity."""
+    """Median and worst error, misses and refused points per list, flavour, corner and quantity."""
     if not rows:
         raise ValueError("no compared points to summarise")
     groups = {}
     for row in rows:
-        groups.setdefault((row["flavour"], row["corner"]), []).append(row)
+        groups.setdefault((row["list"], row["flavour"], row["corner"]), []).append(row)
     summary = []
-    for (flavour_name, corner_name), group in groups.items():
+    for (source, flavour_name, corner_name), group in groups.items():
+        held = [row for row in group if not row["refused"]]
         for quantity in QUANTITIES:
-            errors = np.array([row[f"{quantity}_error"] for row in group], dtype=float)
+            errors = np.array([row[f"{quantity}_error"] for row in held], dtype=float)
             if not np.all(np.isfinite(errors)):
                 raise ValueError(f"{flavour_name} {corner_name} {quantity}: an error is not a number")
             summary.append({
-                "flavour": flavour_name, "corner": corner_name, "quantity": quantity, "points": len(group),
-                "median": float(np.median(errors)), "worst": float(errors.max()),
-                "misses": sum(bool(row[f"{quantity}_miss"]) for row in group)})
+                "list": source, "flavour": flavour_name, "corner": corner_name, "quantity": quantity,
+                "points": len(held), "refused": len(group) - len(held),
+                "median": float(np.median(errors)) if len(held) else None,
+                "worst": float(errors.max()) if len(held) else None,
+                "misses": sum(bool(row[f"{quantity}_miss"]) for row in held)})
     return summary
 
 
@@ -193,7 +250,7 @@ def write_report(rows, path=None):
         raise ValueError("no compared points to write")
     path = Path(path or ngspice.BUILD / "holdout" / "holdout.csv")
     path.parent.mkdir(parents=True, exist_ok=True)
-    columns = ["flavour", "corner", "w_um", "l_um", "vgs", "vds", "vbs"]
+    columns = ["list", "flavour", "corner", "w_um", "l_um", "vgs", "vds", "vbs", "refused"]
     columns += [f"{quantity}_{field}" for quantity in QUANTITIES for field in ("table", "direct", "error", "miss")]
     with path.open("w", newline="") as stream:
         writer = csv.DictWriter(stream, columns)
@@ -208,7 +265,50 @@ def summary_table(summary):
     """An rst table of the summary, errors in %."""
     if not summary:
         raise ValueError("no summary to tabulate")
-    lines = [[entry["flavour"], entry["corner"], entry["quantity"], entry["points"],
-              f"{100 * entry['median']:.2f}", f"{100 * entry['worst']:.2f}", entry["misses"]]
+    def percent(value):
+        return "" if value is None else f"{100 * value:.2f}"
+
+    lines = [[entry["list"], entry["flavour"], entry["corner"], entry["quantity"], entry["points"], entry["refused"],
+              percent(entry["median"]), percent(entry["worst"]), entry["misses"]]
              for entry in summary]
-    return rst_table(["flavour", "corner", "quantity", "points", "median (%)", "worst (%)", "misses"], lines)
+    return rst_table(["list", "flavour", "corner", "quantity", "held", "refused", "median (%)", "worst (%)",
+                      "misses"], lines)
+
+
+# PENDING ROWS
+# Every part of a table that is not written stands on signoff/pending by name, and
+# the list holds no such row for a part that is written.
+
+PENDING = Path("signoff/pending")
+PREFIX = "release1:devices:"
+
+
+def expected_rows(flavour_names, corners, folder=None):
+    rows = {}
+    for corner in corners:
+        for name in flavour_names:
+            left_out = LEFT_OUT.get((name, corner.name))
+            if left_out:
+                rows[f"{PREFIX}{name}:{corner.name}"] = f"table not written: {left_out}"
+                continue
+            table = DeviceTable.find(name, corner, folder, quantities=["qg"])
+            for low, high, reason in table.refused:
+                rows[f"{PREFIX}{name}:{corner.name}:L{low:g}-{high:g}"] = f"L {reason}"
+    return rows
+
+
+def pending_keys(path=PENDING):
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path} not found")
+    keys = []
+    for line in path.read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            keys.append(line.split()[0])
+    return keys
+
+
+def pending_mismatch(expected, path=PENDING):
+    """Rows of the device family that the list lacks, and those it holds for nothing."""
+    listed = {key for key in pending_keys(path) if key.startswith(PREFIX)}
+    return sorted(set(expected) - listed), sorted(listed - set(expected))

@@ -135,6 +135,11 @@ FLAVOURS = {
 }
 
 
+# Flavours and corners whose table is not written, with the reason and measured error.
+# Each stands on signoff/pending by name.
+LEFT_OUT = {}
+
+
 class BudgetError(RuntimeError):
     pass
 

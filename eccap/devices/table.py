@@ -1,5 +1,6 @@
 import json
 import math
+import zipfile
 from pathlib import Path
 
 import numpy as np
@@ -85,13 +86,21 @@ class DeviceTable:
             self.wmin = float(meta["wmin"])
             self.bottom_bin = float(meta["bottom_bin"])
             self.thermal = BOLTZMANN * (float(meta["temp"]) + 273.15)
-        except (KeyError, TypeError, ValueError) as error:
+            self.refused = [(float(entry[0]), float(entry[1]), str(entry[2])) for entry in meta.get("refused", [])]
+            self.bins = sorted(float(edge) for edge in meta.get("bins", []))
+        except (KeyError, TypeError, ValueError, IndexError) as error:
             raise TableError(f"device table meta lacks {error}; rebuild with 'eccap devices'") from None
-        self.refused = [(float(entry[0]), float(entry[1]), str(entry[2])) for entry in meta.get("refused", [])]
-        self.bins = sorted(float(edge) for edge in meta.get("bins", []))
         self.lengths = np.asarray(lengths, dtype=float)
         self.widths = np.asarray(widths, dtype=float)
         self.levels = np.asarray(levels, dtype=float)
+        for name, axis in (("lengths", self.lengths), ("widths", self.widths), ("levels", self.levels)):
+            if axis.ndim != 1 or len(axis) == 0 or not np.all(np.isfinite(axis)) or np.any(np.diff(axis) <= 0):
+                raise TableError(f"{self.flavour}: {name} are not a rising list of numbers")
+        if len(self.starts) != len(self.levels):
+            raise TableError(f"{self.flavour}: {len(self.starts)} window starts for {len(self.levels)} levels")
+        if self.bins and (self.lengths[0] < self.bins[0] - 1e-9 or self.lengths[-1] > self.bins[-1] + 1e-9):
+            raise TableError(f"{self.flavour}: lengths {self.lengths[0]:g} to {self.lengths[-1]:g} um "
+                             f"reach past the bins, {self.bins[0]:g} to {self.bins[-1]:g} um")
         self.vgs_axes = np.round(self.starts[:, None] + self.step * np.arange(self.window), 9)
         self.vds_axes = np.asarray(self.vgs_axes if vds_axes is None else vds_axes, dtype=float)
         if self.vds_axes.ndim != 2 or len(self.vds_axes) != len(self.levels):
@@ -101,6 +110,9 @@ class DeviceTable:
             held = axis[:self.counts[index]]
             if self.counts[index] < 2 or not np.all(np.isfinite(held)) or np.any(np.diff(held) <= 0):
                 raise TableError(f"{self.flavour}: Vds axis of level {index} is not a rising list of numbers")
+        # a current's transform divides by s(Vds), which is 0 at Vds = 0
+        if any(quantity in CURRENTS for quantity in data) and np.any(self.vds_axes == 0):
+            raise TableError(f"{self.flavour}: a current table holds Vds = 0 V")
         self.data = data
         mask = np.isfinite(self.vds_axes)[:, None, :]
         for quantity, values in data.items():
@@ -137,7 +149,7 @@ class DeviceTable:
                 return cls(meta, stored["lengths"], stored["widths"], stored["levels"], data, vds_axes)
         except TableError:
             raise
-        except (OSError, ValueError, KeyError) as error:
+        except (OSError, ValueError, KeyError, EOFError, zipfile.BadZipFile) as error:
             raise TableError(f"device table {path} cannot be read: {error}") from None
 
     @classmethod
@@ -165,7 +177,7 @@ class DeviceTable:
             raise TableError(f"{self.flavour}: W {w:g} um and L {l:g} um must be positive")
         if w < self.wmin - 1e-9:
             raise TableError(f"{self.flavour}: W {w:g} um is below the model's {self.wmin:g} um")
-        if w < self.widths[0]:
+        if w < self.widths[0] and len(self.widths) > 1:
             if self.widths[1] > self.bottom_bin:
                 raise TableError(f"{self.flavour}: W {w:g} um needs two grid widths inside the bottom bin")
         for low, high, worst in self.refused:
@@ -309,6 +321,8 @@ class SizedDevice:
 
     def grid(self, quantity):
         """Whole-device values at the table's own biases, [level, Vgs, Vds], NaN beyond a level's Vds axis."""
+        if quantity not in self.data:
+            raise TableError(f"{self.table.flavour}: {quantity} was not sized")
         values = self.data[quantity]
         if quantity in CURRENTS:
             return self.table.shapes * I_SCALE * np.sinh(values) * self.w

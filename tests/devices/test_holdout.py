@@ -15,7 +15,7 @@ CELL_WIDTHS = (0.42, 0.65, 1.0)
 
 
 def off(value, grid, margin):
-    return np.min(np.abs(np.asarray(grid) - value)) >= margin
+    return np.min(np.abs(np.asarray(grid) - value)) >= margin - 1e-9
 
 
 # POINTS FILE
@@ -44,9 +44,9 @@ def test_points_lie_off_the_grid_inside_the_bins_and_windows(name):
         assert flavour.lengths[0] < point.l < flavour.lengths[-1]
 
         # biases
-        for voltage in (point.vgs, point.vds):
-            position = (voltage - flavour.half) / flavour.step
-            assert abs(position - round(position)) >= 0.1
+        for level in levels:
+            assert off(point.vgs, flavour.vgs_axis(level), 0.1 * flavour.step)
+            assert off(point.vds, flavour.vds_axis(level), 0.1 * flavour.fine_step)
         assert off(point.vbs, levels, 0.01)
         assert point.vbs <= point.vgs <= point.vbs + REACH[name]
         assert max(point.vbs, 0.05) <= point.vds <= point.vbs + REACH[name]
@@ -116,9 +116,11 @@ def test_error_of_an_unknown_quantity_or_size_fails():
 
 # SUMMARY
 
-def row(errors, flavour_name="nfet_01v8"):
-    values = {"flavour": flavour_name, "corner": "tt", "w_um": 0.48, "l_um": 0.18,
-              "vgs": 0.2, "vds": 0.83, "vbs": -0.18}
+def row(errors, flavour_name="nfet_01v8", refused=""):
+    values = {"list": "holdout", "flavour": flavour_name, "corner": "tt", "w_um": 0.48, "l_um": 0.18,
+              "vgs": 0.2, "vds": 0.83, "vbs": -0.18, "refused": refused}
+    if refused:
+        return values
     for quantity, value in zip(holdout.QUANTITIES, errors):
         values.update({f"{quantity}_table": 1.0, f"{quantity}_direct": 1.0, f"{quantity}_error": value,
                        f"{quantity}_miss": holdout.miss(quantity, value)})
@@ -139,6 +141,30 @@ def test_summary_keeps_flavours_apart():
     summary = holdout.summarise([row((0.2, 0.0, 0.0)), row((0.01, 0.0, 0.0), "pfet_01v8")])
     worst = {(entry["flavour"], entry["quantity"]): entry["worst"] for entry in summary}
     assert worst[("nfet_01v8", "id")] == 0.2 and worst[("pfet_01v8", "id")] == 0.01
+
+
+def test_refused_points_are_counted_and_never_judged():
+    rows = [row((0.2, 0.0, 0.0)), row(None, refused="L 0.2 um lies between 0.18 and 0.25 um"), row((0.01, 0.0, 0.0))]
+    summary = {entry["quantity"]: entry for entry in holdout.summarise(rows)}
+    assert summary["id"]["refused"] == 1 and summary["id"]["points"] == 2 and summary["id"]["misses"] == 1
+    assert holdout.misses(rows) == [rows[0]]
+    only = holdout.summarise([row(None, refused="not written")])
+    assert only[0]["points"] == 0 and only[0]["worst"] is None
+    line = [text for text in holdout.summary_table(only).splitlines() if text.startswith("holdout")][0]
+    assert line.split()[4:6] == ["0", "1"]
+
+
+def test_misses_take_any_quantity_in_either_order():
+    clean, charge = row((0.01, 0.0, 0.0)), row((0.0, 0.031, 0.0))
+    assert holdout.misses([clean, charge]) == [charge]
+    assert holdout.misses([charge, clean]) == [charge]
+
+
+def test_summary_keeps_the_two_lists_apart():
+    drawn = dict(row((0.3, 0.0, 0.0)), list="holdout_draw")
+    summary = holdout.summarise([row((0.01, 0.0, 0.0)), drawn])
+    worst = {(entry["list"], entry["quantity"]): entry["worst"] for entry in summary}
+    assert worst[("holdout", "id")] == 0.01 and worst[("holdout_draw", "id")] == 0.3
 
 
 def test_summary_of_nothing_or_of_a_garbled_error_fails():
@@ -191,3 +217,64 @@ def test_nfet_01v8_off_the_grid_against_ngspice(small_tables, build):
             assert np.isfinite(entry[f"{quantity}_error"])
             assert not entry[f"{quantity}_miss"], (quantity, entry)
     assert rows[1]["id_direct"] > 1e-6 > rows[0]["id_direct"] > 0
+
+
+# DRAWN LIST
+
+def test_draw_is_fixed_by_its_seed_and_lies_inside_the_table():
+    points = holdout.draw()
+    assert points == holdout.draw()
+    assert points != holdout.draw(seed=holdout.SEED + 1)
+    for name, flavour in sweep.FLAVOURS.items():
+        chosen = [point for point in points if point.flavour == name]
+        assert len(chosen) == holdout.DRAWS
+        for point in chosen:
+            assert flavour.widths[0] <= point.w <= flavour.widths[-1]
+            assert flavour.lengths[0] <= point.l <= flavour.lengths[-1]
+            # body at 0 V, every other node between 0 V and the sweep range
+            source = -point.vbs
+            for node in (source, point.vgs + source, point.vds + source):
+                assert -1e-4 <= node <= flavour.vmax + 1e-4
+
+
+def test_committed_draw_is_the_generator_output():
+    assert holdout.read_points(holdout.DRAWN) == holdout.draw()
+    assert holdout.DRAWN.read_text().startswith("# written by 'eccap draw-holdout'")
+
+
+def test_drawn_list_round_trips_and_names_lines_past_its_comment(tmp_path):
+    path = holdout.write_points(holdout.draw(count=2), tmp_path / "draw.csv", count=2)
+    assert holdout.read_points(path) == holdout.draw(count=2)
+    lines = path.read_text().splitlines()
+    lines[3] = lines[3].replace(lines[3].split(",")[1], "0.4x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError, match="line 4: w_um"):
+        holdout.read_points(path)
+
+
+# PENDING ROWS
+
+def test_pending_rows_must_match_what_is_not_written(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("release1:devices:nfet_01v8:ss:L0.18-0.1975  qg off\nreview:C1  budget\n"
+                    "release1:devices:pfet_01v8:tt  stale\n")
+    expected = {"release1:devices:nfet_01v8:ss:L0.18-0.1975": "qg", "release1:devices:nfet_01v8:tt:L0.25-0.28": "qg"}
+    lacking, stale = holdout.pending_mismatch(expected, path)
+    assert lacking == ["release1:devices:nfet_01v8:tt:L0.25-0.28"]
+    assert stale == ["release1:devices:pfet_01v8:tt"]
+    path.write_text("".join(f"{key}  reason\n" for key in reversed(list(expected))))
+    assert holdout.pending_mismatch(expected, path) == ([], [])
+
+
+def test_pending_list_must_exist(tmp_path):
+    with pytest.raises(ValueError, match="not found"):
+        holdout.pending_mismatch({}, tmp_path / "pending")
+
+
+def test_left_out_flavour_is_refused_and_named(monkeypatch, tmp_path):
+    monkeypatch.setitem(sweep.LEFT_OUT, ("pfet_01v8", "tt"), "Id 12 % off at a drawn point")
+    points = [Point("pfet_01v8", 0.69, 0.21, 0.2, 0.83, -0.18)]
+    rows = holdout.compare("pfet_01v8", CORNERS["tt"], points, folder=tmp_path)
+    assert rows[0]["refused"] == "not written: Id 12 % off at a drawn point"
+    assert holdout.expected_rows(["pfet_01v8"], [CORNERS["tt"]], tmp_path) == {
+        "release1:devices:pfet_01v8:tt": "table not written: Id 12 % off at a drawn point"}

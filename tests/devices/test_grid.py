@@ -1,0 +1,211 @@
+import numpy as np
+import pytest
+
+from eccap import ngspice
+from eccap.devices import grid, sweep
+from eccap.devices.holdout import BOUNDS, floor
+from eccap.kit import CORNERS
+
+TT = CORNERS["tt"]
+NAME = "nfet_01v8"
+FLAVOUR = sweep.lookup(NAME)
+BEND = (0.25, 0.5)  # the bin whose gate charge bends
+
+
+# SYNTHETIC SWEEPS
+# Gate charge per um is linear in L and in every bias, with a quadratic term in L
+# inside one bin only, so that the middle of that bin misses by a chosen share and
+# every other interval is exact. Current and cgg are linear in 1/L and L. A step
+# at L 0.3 um misses at any distance.
+
+def gate_charge(l, vgs, vds, level, bend, step=0.0):
+    low, high = BEND
+    charge = 1e-15 * (1.0 + 0.8 * l + 0.05 * vgs + 0.02 * vds - 0.03 * level)
+    if low <= l <= high:
+        charge += bend * (l - low) * (l - high)
+    if l > 0.3:
+        charge += step
+    return charge
+
+
+def sweep_shape(vds):
+    from eccap.devices.table import BOLTZMANN, shape
+    return shape(vds, BOLTZMANN * (TT.temp + 273.15))
+
+
+def fake_sweeps(bend, failing=(), step=0.0):
+    calls = []
+
+    def run_size(flavour_name, corner, w, l, levels=None, kit=None, quantities=sweep.QUANTITIES):
+        calls.append((w, l, None if levels is None else tuple(levels)))
+        if any(abs(l - bad) < 1e-9 for bad in failing):
+            raise ngspice.SimulationError(f"Fatal: Pclm is not positive at L {l}")
+        chosen = range(len(FLAVOUR.levels())) if levels is None else levels
+        values = {quantity: [] for quantity in quantities}
+        for index in chosen:
+            level = FLAVOUR.levels()[index]
+            vgs = FLAVOUR.vgs_axis(level)[:, None]
+            vds = FLAVOUR.vds_axis(level)[None, :]
+            for quantity in quantities:
+                if quantity == "qg":
+                    block = gate_charge(l, vgs, vds, level, bend, step) + 0 * vds
+                elif quantity in ("id", "is"):
+                    # asinh of the current over the table's Vds shape is linear in 1/L
+                    shape = sweep_shape(vds)
+                    block = shape * 1e-13 * np.sinh(10.0 + 0.1 / l) + 0 * vgs
+                else:
+                    block = 1e-15 * (2.0 + l) + 0 * vgs * vds
+                values[quantity].append(block)
+        return values, {name: 1e-10 for name in sweep.OVERLAPS}
+
+    return run_size, calls
+
+
+def bend_for(share, sign=-1):
+    """The quadratic coefficient that makes the bent bin's middle miss by this share of
+    the Qg part of the size bound, at the check bias of least charge."""
+    low, high = BEND
+    middle = (low + high) / 2
+    smallest = np.inf
+    for index in grid.check_levels(FLAVOUR):
+        level = FLAVOUR.levels()[index]
+        vgs = FLAVOUR.vgs_axis(level)[:, None]
+        vds = FLAVOUR.vds_axis(level)[None, :]
+        charges = gate_charge(middle, vgs, vds, level, 0.0) + 0 * vds
+        smallest = min(smallest, np.min(np.abs(charges[grid.promised(FLAVOUR, index)])))
+    assert smallest > 100 * floor("qg", 1.0, middle)
+    # the line between the ends misses the true charge q0 - bend h^2 by bend h^2, with
+    # h half the bin, so the share s gives bend h^2 = sign s k q0 / (1 + sign s k)
+    limit = share * BOUNDS["qg"] * grid.SIZE_SHARE
+    squared = (middle - low) * (high - middle)
+    return sign * limit * smallest / (1 + sign * limit) / squared
+
+
+@pytest.fixture
+def refined(monkeypatch, build):
+    def run(bend, failing=(), step=0.0):
+        run_size, calls = fake_sweeps(bend, failing, step)
+        monkeypatch.setattr(grid, "run_size", run_size)
+        per_size, overlaps, record = grid.refine(NAME, TT)
+        return record, calls
+    return run
+
+
+# RULE
+
+def test_a_table_that_holds_everywhere_gains_no_length(refined):
+    record, _ = refined(0.0)
+    assert record["lengths"] == list(FLAVOUR.lengths)
+    assert record["refused"] == []
+    assert [check["pass"] for check in record["checks"]] == [1, 1, 1, 1]
+
+
+def test_a_middle_just_past_the_share_gains_a_length(refined):
+    record, _ = refined(bend_for(1.02))
+    assert record["lengths"] == sorted(FLAVOUR.lengths + (0.375,))
+    first = {(check["low"], check["high"]): check for check in record["checks"] if check["pass"] == 1}
+    assert 1.0 < first[BEND]["share"] < 1.05
+    assert first[BEND]["quantity"] == "qg"
+    # three lengths in the bin make the quadratic exact
+    second = [check for check in record["checks"] if check["pass"] == 2]
+    assert [(check["low"], check["high"]) for check in second] == [(0.25, 0.375), (0.375, 0.5)]
+    assert all(check["share"] < 1e-4 for check in second)  # float32 storage
+
+
+def test_a_middle_just_inside_the_share_gains_none(refined):
+    record, _ = refined(bend_for(0.98))
+    assert record["lengths"] == list(FLAVOUR.lengths)
+    first = {(check["low"], check["high"]): check for check in record["checks"]}
+    assert 0.95 < first[BEND]["share"] < 1.0
+
+
+def test_a_bend_of_either_sign_is_caught(refined):
+    plus, _ = refined(bend_for(1.02, +1))
+    minus, _ = refined(bend_for(1.02, -1))
+    assert 0.375 in plus["lengths"] and 0.375 in minus["lengths"]
+
+
+def test_a_failing_model_refuses_its_interval_without_a_length(refined):
+    record, calls = refined(bend_for(1.02), failing=(0.375,))
+    assert 0.375 not in record["lengths"]
+    assert [entry[:2] for entry in record["refused"]] == [[0.25, 0.5]]
+    assert "the kit's model fails at L 0.375 um" in record["refused"][0][2]
+
+
+def test_an_interval_that_never_holds_is_refused_after_three_passes(refined, monkeypatch):
+    # a step in the charge at L 0.3 um misses at any distance
+    record, _ = refined(0.0, step=1e-15)
+    added = [l for l in record["lengths"] if BEND[0] < l < BEND[1]]
+    assert 0 < len(added) <= 7
+    assert max(check["pass"] for check in record["checks"]) <= grid.PASSES + 1
+    assert any(low < 0.3 < high for low, high, _ in record["refused"])
+    assert all(low >= BEND[0] and high <= BEND[1] for low, high, _ in record["refused"])
+
+
+def test_checks_run_only_at_the_check_widths_and_levels(refined):
+    _, calls = refined(0.0)
+    checks = [(w, levels) for w, _, levels in calls if levels is not None]
+    assert {w for w, _ in checks} == set(grid.check_widths(FLAVOUR))
+    assert all(levels == tuple(grid.check_levels(FLAVOUR)) for _, levels in checks)
+
+
+# REFUSED RANGES
+
+def test_adjacent_refused_intervals_join():
+    joined = grid.joined([[0.2, 0.3, "b"], [0.1, 0.2, "a"], [0.5, 0.6, "c"]])
+    assert [entry[:2] for entry in joined] == [[0.1, 0.3], [0.5, 0.6]]
+    assert joined[0][2] == "0.1 to 0.2 um, a; 0.2 to 0.3 um, b"
+
+
+# SHARES
+
+@pytest.mark.parametrize("quantity", ["id", "qg", "cgg"])
+def test_share_just_inside_and_just_past(quantity):
+    direct = np.array([[2e-6, 3e-15]]) if quantity == "id" else np.array([[2e-15, 3e-15]])
+    limit = BOUNDS[quantity] * grid.SIZE_SHARE
+    for factor, inside in ((0.99, True), (1.01, False)):
+        table = direct * (1 + factor * limit)
+        found = grid.shares(table, direct, quantity, 1.0, 0.15)
+        assert (found[0, 0] <= 1) == inside
+
+
+def test_share_below_the_floor_takes_the_floor():
+    found = grid.shares(np.array([2e-18]), np.array([1e-18]), "qg", 1.0, 0.15)
+    assert found[0] == pytest.approx(1e-18 / floor("qg", 1.0, 0.15) / (BOUNDS["qg"] * grid.SIZE_SHARE), rel=1e-12, abs=0)
+
+
+def test_share_of_unequal_holes_fails():
+    with pytest.raises(ngspice.SimulationError, match="differ"):
+        grid.shares(np.array([1.0, np.nan]), np.array([1.0, 1.0]), "qg", 1.0, 0.15)
+
+
+def test_worst_check_is_taken_whichever_width_holds_it(monkeypatch, build):
+    # the two check widths in both orders, each once the worse
+    for worse in grid.check_widths(FLAVOUR):
+        run_size, _ = fake_sweeps(0.0)
+
+        def tilted(flavour_name, corner, w, l, levels=None, kit=None, quantities=sweep.QUANTITIES, worse=worse):
+            values, overlaps = run_size(flavour_name, corner, w, l, levels, kit, quantities)
+            if levels is not None and w == worse:
+                values["cgg"] = [block * 1.01 for block in values["cgg"]]
+            return values, overlaps
+
+        monkeypatch.setattr(grid, "run_size", tilted)
+        per_size = {}
+        for length in (0.25, 0.5):
+            for w in FLAVOUR.widths:
+                per_size[(w, length)] = run_size(NAME, TT, w, length)[0]
+        table = grid.in_memory(NAME, TT, per_size)
+        worst = grid.middle(NAME, TT, table, 0.375)
+        assert worst["w"] == worse and worst["quantity"] == "cgg"
+        assert worst["share"] == pytest.approx(0.01 / 1.01 / (BOUNDS["cgg"] * grid.SIZE_SHARE), rel=1e-6, abs=0)
+
+
+def test_promised_range_leaves_out_the_margins():
+    index = grid.check_levels(FLAVOUR)[0]
+    level = FLAVOUR.levels()[index]
+    mask = grid.promised(FLAVOUR, index)
+    vgs = FLAVOUR.vgs_axis(level)
+    vds = FLAVOUR.vds_axis(level)
+    assert not mask[vgs < level].any() and not mask[:, vds > level + FLAVOUR.vmax].any()
+    assert mask[np.argmin(np.abs(vgs - (level + 0.5))), np.argmin(np.abs(vds - (level + 0.5)))]

@@ -87,11 +87,17 @@ is extrapolated from 0.45 and 0.52 um, both inside that bin.
 One AC run per flavour and corner, at a grid size of that flavour (W 0.8 um at
 the shortest grid L for the 1.8 V flavours, W 0.9 um and L 0.5 um for the 5 V
 pair) and at one grid bias of each Vds sign, gives the terminal capacitance
-matrix. The slopes of the stored gate charge and, at positive Vds, of the
-drain charge must agree with it within 1 % (of 5 % of Cgg for a smaller
-term), or the build fails. The reported capacitances are compared too and
-listed, because ngspice's values are not exact slopes of its own charges. The
-results are in *Device tables, release 1*.
+matrix. Each term is judged against 1 % of its own AC value. The slopes of the
+stored gate charge in Vgs at both signs of Vds and in Vds at negative Vds, and
+of the drain charge at positive Vds, must agree, or the build fails. The
+reported capacitances are compared too and listed, because ngspice's values
+are not exact slopes of its own charges. The slope of the gate charge in Vds
+at positive Vds is listed as well. In saturation it is a few % of Cgg, and for
+pfet_01v8 at tt the table's central difference over 50 mV misses AC by 1.4 %.
+Central differences of direct runs over 2, 4 and 10 mV miss by 1.3 % to 1.6 %,
+so the charge itself and not the step disagrees with AC there
+(``test_pfet_01v8_gate_slope_in_vds_misses_ac_in_saturation`` keeps the 4 mV
+run). The results are in *Device tables, release 1*.
 
 Capacitance model
 -----------------
@@ -102,7 +108,37 @@ Cox·W·Leff by region (all to the bulk in cutoff, half to source and drain when
 linear, two thirds to the source in saturation), and junctions as
 Cj·W·Ls + Cjsw·(2Ls + W). ``eccap capfit`` fits it per flavour and corner and
 writes *Capacitance model and regions, release 1*, which also says how the
-regions and the bands without a region are drawn. The junction sweep sets AS = AD = W·Ls and
+regions and the bands without a region are drawn.
+
+The fit reads Cgs, Cgd and Cgb from AC at 1 MHz, and not the capacitances
+that ngspice reports, which miss AC by more than 1 % at most check biases.
+Every size of the table is placed three times on one gate, with the drain,
+the source or the bulk excited, so that one AC analysis per bias gives the gate
+row of all sizes. The biases lie 100 mV apart (300 mV for the 5 V pair) at the
+body-bias level nearest -0.1 V, and a flavour and corner takes one deck and
+about 3 s. The AC decks of ``eccap/devices/acgrid.py`` give the AC check's
+values to 0.01 % (``test_gate_row_is_the_ac_check_run``).
+
+The slopes of the stored gate charge are set beside AC at the same biases and
+listed in the report. The table is referred to the source, so Cgd = -dQg/dVds
+and Cgg = dQg/dVgs are central differences of the stored charge over one bias
+step, and Cgs = Cgg - Cgd - Cgb by the chain rule. The body-bias levels lie
+0.2 V apart (0.5 V for the 5 V pair), so Cgb = -dQg/dVbs comes from one more
+run of every size at Vbs - 10 mV and Vbs + 10 mV, with the overlap terms added
+as the tables add them. At the strong-inversion biases of
+``test_gate_row_agrees_with_ac`` the slopes agree with AC within 1 %, except
+at one listed miss (pfet_01v8_hvt, Vgs 1.19 V, Vds 1.49 V, Cgd 2.3 % below
+AC). Over the whole grid, Cgd in saturation and Cgb near the knee, both small
+terms, miss by more than 1 % at many biases (counts in the report), and the
+miss stays when the step shrinks. In runs made for this note, pfet_01v8 at
+W 0.8 um, L 0.15 um, Vgs 1.24 V, Vds 1.34 V and tt gave the same Cgd over Vds
+steps of 4 to 50 mV, 5.3 % below AC, and nfet_01v8 at W 0.6 um, L 1 um,
+Vgs 1.79 V, Vds 0.79 V gave Cgb 0.063 fF over body steps of 4 to 60 mV against
+0.046 fF by AC. The miss therefore lies in BSIM4's charges and not in the
+difference. The fitted parameters are set beside the card's in the report, as
+departures that judge nothing.
+
+The junction sweep sets AS = AD = W·Ls and
 PS = PD = 2(W + Ls), and BSIM4 (perMod 1) drops the gate edge from PD, so its
 sidewall length is the notes' 2Ls + W. BSIM4 adds a gate-edge term that the
 notes have no place for, and the fitted Cjsw takes it up.

@@ -41,9 +41,7 @@ def capfit(arguments):
     jobs = [(name, corner) for corner in corners(arguments) for name in arguments.flavours]
     with concurrent.futures.ProcessPoolExecutor(max_workers=min(len(jobs), ngspice.cores())) as pool:
         for (name, corner), record in zip(jobs, pool.map(_capfit, jobs)):
-            misses = [check["kind"] for check in record["cross_checks"] if check["miss"]]
-            print(f"{name} {corner.name}: " + ", ".join(f"{key} {value:.4g}" for key, value in record["parameters"].items())
-                  + (f"; cross-check misses: {', '.join(misses)}" if misses else ""))
+            print(f"{name} {corner.name}: " + ", ".join(f"{key} {value:.4g}" for key, value in record["parameters"].items()))
 
 
 def holdout(arguments):

@@ -126,10 +126,13 @@ At one size per flavour, one AC analysis per terminal gives a column of the
 terminal capacitance matrix. It is compared with the capacitances that ngspice
 reports for BSIM4 (``reported``, overlap added) and with slopes of the stored
 charges over one bias step (``d... from charges``). The bias is given for an
-nfet, with the signs of a pfet's reversed. The charge slopes are what the pin
-charge reads, and a miss among them fails the build. The reported capacitances
-and the drain row at negative Vds are listed misses on signoff/pending. Their
-bound is 1 %.
+nfet, with the signs of a pfet's reversed. Every term must agree with AC
+within 1 % of the AC value. The pin charge reads the stored charges, so a miss
+of dcgg at either sign of Vds, of dcgd at negative Vds or of dcdd at positive
+Vds fails the build. The other rows are listed misses on signoff/pending. They
+are the reported capacitances, dcdd at negative Vds, and dcgd at positive Vds,
+where a miss lies in the gate charge itself and not in the difference step
+(*Release 1 method*, section "Device tables").
 
 """ + "\n\n".join(sections) + f"""
 
@@ -152,6 +155,10 @@ stand on signoff/pending.
 
 
 REGIONS_REPORT = Path("doc/regions_release1.rst")
+
+
+CARD_UNITS = {"Co*W": ("fF", 1e15), "Co'*L": ("fF", 1e15), "Cox": ("fF/um^2", 1e3), "dL": ("um", 1e6),
+              "Cj": ("fF/um^2", 1e3), "Cjsw": ("fF/um", 1e9)}
 
 
 def escape(text):
@@ -179,15 +186,30 @@ def regions(path=REGIONS_REPORT):
               for r in records for term in ("cgs", "cgd", "cgb")]
     bands = [[r["flavour"], r["corner"], term] + cells(r, term, ("depletion", "moderate inversion", "knee"))
              for r in records for term in ("cgs", "cgd", "cgb")]
-    first = records[0]
-    checks = [[escape(c["kind"]), f"{c['fitted']:.4g}", f"{c['reference']:.4g}", f"{100 * c['error']:+.1f}",
-               "miss" if c["miss"] else "agrees", c["source"]] for c in first["cross_checks"]]
-    misses = sorted({(c["kind"], c["source"]) for r in records for c in r["cross_checks"] if c["miss"]})
-    miss_lines = []
-    for kind, source in misses:
-        where = [f"{r['flavour']} {r['corner']}" for r in records
-                 for c in r["cross_checks"] if c["kind"] == kind and c["miss"]]
-        miss_lines.append(f"- {escape(kind)} against {source}: {', '.join(where)}")
+    def slope_cells(record, term):
+        found = [row for row in record["slopes"] if row["term"] == term]
+        cells = []
+        for chosen in ([row for row in found if row["region"] == "linear"],
+                       [row for row in found if row["region"] == "saturation"],
+                       [row for row in found if row["region"] not in ("linear", "saturation")]):
+            if not chosen:
+                cells.append("none")
+                continue
+            over, count = sum(row["over"] for row in chosen), sum(row["points"] for row in chosen)
+            worst = 100 * max(row["worst"] for row in chosen)
+            cells.append(f"{over} / {count}, {worst:.1f} ({100 * max(row['worst_of_cgg'] for row in chosen):.2f})")
+        return cells
+
+    slopes = [[r["flavour"], r["corner"], term] + slope_cells(r, term)
+              for r in records for term in ("cgs", "cgd", "cgb")]
+    kinds = [row["kind"] for row in records[0]["card"]]
+    card = [[r["flavour"], r["corner"]] + [
+        "reference 0" if row["departure"] is None else f"{100 * row['departure']:+.0f}" for row in r["card"]]
+        for r in records]
+    sources = [[escape(row["kind"]), CARD_UNITS[row["kind"]][0], row["source"]] for row in records[0]["card"]]
+    references = [[r["flavour"], r["corner"]] + [f"{row['reference'] * CARD_UNITS[row['kind']][1]:.4g}"
+                                                 for row in r["card"]] for r in records]
+    unreferenced = sum(row["departure"] is None for r in records for row in r["card"] if row["kind"] == "Co'*L")
 
     text = f"""Capacitance model and regions, release 1
 ========================================
@@ -197,14 +219,17 @@ results, and is committed with its generator. Run: {run_name()}.
 
 The model is that of *Parasitics I*, sections "MOS structure capacitances",
 "Channel capacitance" and "Junction capacitances". For each flavour and corner,
-lmfit fits Co, Co', Cox and dL to BSIM4's Cgs, Cgd and Cgb from the tables
-(every size, Vbs -0.1 V, Vds > 0), and Cj and Cjsw to the zero-bias drain
-junctions of a sweep with AS = AD = W Ls and PS = PD = 2(W + Ls). Regions come
-from the Id tables. Vt is the gate voltage at which \\|Id\\| reaches 100 nA W/L at
-\\|Vds\\| 0.1 V, and Vdsat = Vgs - Vt. The model has no region for the bands
-within 0.1 V of Vt (moderate inversion) and of Vdsat (the knee), or for
-depletion between a gate at the bulk's potential and Vt - 0.1 V. Those bands
-are reported and not fitted. The tables hold no accumulation, because the
+lmfit fits Co, Co', Cox and dL to Cgs, Cgd and Cgb from AC at 1 MHz, at every
+size of the table, the body-bias level nearest -0.1 V (-0.1 V, and +0.1 V for
+the 5 V pair) and Vds > 0, on a grid of 100 mV (300 mV for the 5 V pair). Each
+size is placed three times with the drain, source or bulk excited, so one AC
+analysis per bias gives the gate row. Cj and Cjsw are fitted to the zero-bias
+drain junctions of a sweep with AS = AD = W Ls and PS = PD = 2(W + Ls). Regions
+come from the Id tables. Vt is the gate voltage at which \\|Id\\| reaches 100
+nA W/L at \\|Vds\\| 0.1 V, and Vdsat = Vgs - Vt. The model has no region for
+the bands within 0.1 V of Vt (moderate inversion) and of Vdsat (the knee), or
+for depletion between a gate at the bulk's potential and Vt - 0.1 V. Those
+bands are reported and not fitted. The tables hold no accumulation, because the
 gate of a cell's nfet never falls below its bulk, so cutoff (Vgb <= 0) is
 reported and not fitted either.
 
@@ -219,8 +244,8 @@ The last column is the junction fit's median and worst departure in %.
 Departure from BSIM4 in the fitted regions
 ------------------------------------------
 
-Each cell gives the median and the worst of \\|model - BSIM4\\| over the points of
-that region, in % of the BSIM4 value, or of 5 % of Cgg where the term is
+Each cell gives the median and the worst of \\|model - AC\\| over the points of
+that region, in % of the AC value, or of 5 % of Cgg where the term is
 smaller. The notes' model puts no channel charge on Cgb outside cutoff and
 none on Cgd in saturation, so those terms show the largest departures.
 
@@ -234,20 +259,41 @@ saturation for moderate inversion and the knee).
 
 {table(["flavour", "corner", "term", "depletion", "moderate inversion", "knee"], bands)}
 
-Parameter checks
-----------------
+Slopes of the stored gate charge
+--------------------------------
 
-Each fitted kind is compared at one size with a value from the model card or
-from an operating point. The bound is 25 % (for dL, a tenth of the shortest
-L), which catches a factor of 2. The rows for {first['flavour']} at {first['corner']}:
+The pin charge reads the stored gate charge, so its slopes are set beside the
+AC values at every bias of the fit's grid. Cgd and Cgg are central differences
+over one table step, Cgb comes from a run at Vbs - 10 mV and Vbs + 10 mV, and
+Cgs = Cgg - Cgd - Cgb. Each cell gives the points where the slope misses AC
+by more than 1 % of the AC value, the points of that region, and the worst
+miss in % of the AC value and, in parentheses, of the point's Cgg. These are
+listed and judge nothing. The fit reads AC.
 
-{table(["kind", "fitted", "reference", "error (%)", "result", "reference from"], checks)}
+{table(["flavour", "corner", "term", "linear", "saturation", "other regions and bands"], slopes)}
 
-Misses, listed on signoff/pending:
+Departure from the card
+-----------------------
 
-""" + "\n".join(miss_lines) + """
+Each fitted kind is set beside a value from the model card, or from an
+operating point, at the check size of its flavour. The table gives
+(fitted - reference) / \\|reference\\| in %. These departures judge nothing,
+because the notes' parameters lump terms that BSIM4 keeps apart. Co' takes up
+the bulk coupling in linear and saturation that the notes' model lacks. The
+kit's cgbo is zero at {unreferenced} of {len(records)} flavours and corners, where no relative
+departure exists.
 
-C-V plots of BSIM4 against the fitted model at the check size are written to
+{table(["kind", "unit", "reference"], sources)}
+
+The references, in the units above:
+
+{table(["flavour", "corner"] + [escape(kind) for kind in kinds], references)}
+
+The departures in %:
+
+{table(["flavour", "corner"] + [escape(kind) for kind in kinds], card)}
+
+C-V plots of BSIM4 by AC against the fitted model at the check size are written to
 ``build/reports/cv_FLAVOUR_CORNER.png``.
 """
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -5,18 +5,16 @@ from .sweep import lookup
 from .table import DeviceTable
 
 FREQUENCY = 1e6
-TOLERANCE = 0.01
-
-# A term smaller than this share of cgg is judged against that share instead of
-# itself. A central difference over one 25 mV step is not exact to 1 % of a slope as
-# small as pfet_01v8's cgd in saturation.
-FLOOR = 0.05
+TOLERANCE = 0.01  # of the AC value of each term
 
 # The pin charge reads the stored charges, so the slopes of the gate charge gate the
-# build at both signs of Vds, and the drain charge's at positive Vds. The capacitances
-# that ngspice reports for BSIM4 are not exact slopes of its own charges, and the qd
-# slope at negative Vds misses too. Both are listed and gate nothing.
-GATE_ROW = ("cgg", "cgd")
+# build, and the drain charge's at positive Vds. The capacitances that ngspice reports
+# for BSIM4 are not exact slopes of its own charges, and the qd slope at negative Vds
+# misses too. Both are listed and gate nothing.
+# The qg slope in Vds at positive Vds is listed as well. In saturation, where it is
+# smallest, pfet_01v8 at tt misses AC by 1.4 %, and central differences of direct runs
+# over 2 to 10 mV miss by as much, so the charge and not the step disagrees with AC.
+GATED = {("cgg", 1), ("cgg", -1), ("cgd", -1), ("cdd", 1)}  # (term, sign of nfet-normalised Vds)
 
 # Each AC excitation gives one column of the terminal capacitance matrix. The gate row
 # is cgg, cgd, cgs and cgb, and the drain and source diagonals add their junction.
@@ -73,12 +71,14 @@ def charge_slopes(sized, vgs, vds, vbs):
     }
 
 
-def compare(saved, ac, tolerance, label, floor):
-    """Error relative to the AC value, or to the floor where the AC value is smaller."""
-    for name, value in (("table", saved), ("AC", ac), ("floor", floor)):
+def compare(saved, ac, tolerance, label):
+    """Error relative to the AC value."""
+    for name, value in (("table", saved), ("AC", ac)):
         if value is None or not np.isfinite(value):
             raise ngspice.SimulationError(f"{label}: {name} value {value!r} is missing or not a number")
-    error = (saved - ac) / max(abs(ac), floor)
+    if ac == 0:
+        raise ngspice.SimulationError(f"{label}: AC value is zero, which bounds nothing relative to it")
+    error = (saved - ac) / abs(ac)
     line = f"{label}: table {saved * 1e15:.4f} fF, AC {ac * 1e15:.4f} fF, {100 * error:+.2f} %"
     return line, abs(error) <= tolerance
 
@@ -90,16 +90,15 @@ def judge(sized, bias, ac, label):
     where = f"{label} at Vds {vds:+.4f} V"
     lines = [f"Vgs {vgs:+.4f} V, Vds {vds:+.4f} V, Vbs {vbs:+.4f} V"]
     listed, gated = [], []
-    floor = FLOOR * ac["cgg"]
     for term, (_, _, junctions) in TERMS.items():
         saved = sized.value(term, vgs, vds, vbs) + sum(sized.value(j, vgs, vds, vbs) for j in junctions)
-        line, good = compare(saved, ac[term], TOLERANCE, term + "".join("+" + j for j in junctions), floor)
+        line, good = compare(saved, ac[term], TOLERANCE, term + "".join("+" + j for j in junctions))
         lines.append(f"  reported {line}" + ("" if good else " (miss, not gated)"))
         if not good:
             listed.append(f"{where}: reported {line}")
     for term, slope in charge_slopes(sized, vgs, vds, vbs).items():
-        gates = vds * p > 0 or term in GATE_ROW
-        line, good = compare(slope, ac[term], TOLERANCE, f"d{term} from charges", floor)
+        gates = (term, 1 if vds * p > 0 else -1) in GATED
+        line, good = compare(slope, ac[term], TOLERANCE, f"d{term} from charges")
         lines.append(f"  {line}" + ("" if good else " (miss)" if gates else " (miss, not gated)"))
         if not good:
             (gated if gates else listed).append(f"{where}: {line}")

@@ -6,7 +6,7 @@ import lmfit
 import numpy as np
 
 from .. import ngspice
-from . import capmodel
+from . import acgrid, capmodel, gaterow
 from .capmodel import CUTOFF, LINEAR, SATURATION
 from .sweep import lookup
 from .table import DeviceTable
@@ -15,7 +15,8 @@ UM = 1e-6
 THRESHOLD_CURRENT = 100e-9  # A per square (W/L), constant-current Vt
 BAND = 0.1                  # V each side of Vt and of Vdsat, left to the bands
 THRESHOLD_VDS = 0.1         # V, Vds at which Vt is taken
-SUBSAMPLE = 2               # every second bias point of the table
+SPREAD = 24                 # fit grid points across a level's window, roughly
+SLOPE_BOUND = 0.01          # of the AC value, for listing the gate charge's slopes
 
 DEPLETION, MODERATE, KNEE = "depletion", "moderate inversion", "knee"
 FITTED = (LINEAR, SATURATION)
@@ -35,7 +36,8 @@ class Point:
     vbs: float
     vt: float
     region: str
-    bsim: dict = field(default_factory=dict)   # F, positive capacitances
+    bsim: dict = field(default_factory=dict)     # F, positive, BSIM4 by AC
+    slopes: dict = field(default_factory=dict)   # F, positive, slopes of the stored gate charge
 
 
 def threshold(table, w, l, vds, vbs):
@@ -72,25 +74,44 @@ def classify(vgs, vds, vbs, vt):
     return KNEE
 
 
-def points(table, vmax=None):
-    """Bias points at the reverse body bias nearest 0 V, Vds > 0, every size of the grid."""
+def axes(levels, starts, step, window, vmax):
+    """Body-bias level and the Vgs and Vds grid indices of the fitted points.
+
+    The level is the one nearest -0.1 V, Vgs runs from 0.2 V below it and Vds from
+    above 0 V, both to vmax, on every fourth table point (100 mV) of the 1.8 V
+    flavours and every third (300 mV) of the 5 V pair.
+    """
+    level = int(np.argmin(np.abs(np.asarray(levels) + 0.1)))
+    vbs = float(levels[level])
+    axis = starts[level] + step * np.arange(window)
+    chosen = np.arange(0, window, max(1, int(round((window - 1) / SPREAD))))
+    rows = chosen[(axis[chosen] <= vmax) & (axis[chosen] >= vbs - 0.2)]
+    columns = chosen[(axis[chosen] > 0) & (axis[chosen] <= vmax)]
+    return level, vbs, axis, rows, columns
+
+
+def layout(sizes, thresholds, vgs, vds, vbs):
+    """Points of every size and bias with their regions, values not yet filled in."""
+    return [Point(w, l, float(gate), float(drain), vbs, thresholds[(w, l)],
+                  classify(gate, drain, vbs, thresholds[(w, l)]))
+            for w, l in sizes for gate in vgs for drain in vds]
+
+
+def points(table, corner, vmax=None, sizes=None, kit=None):
+    """Fitted bias points of the grid sizes, with Cgs, Cgd and Cgb by AC and from the gate charge."""
     vmax = vmax or float(table.meta["vdd"])
-    p = table.polarity
-    level = int(np.argmin(np.abs(table.levels + 0.1)))
-    vbs = float(table.levels[level])
-    start = table.starts[level]
-    axis = start + table.step * np.arange(0, table.window, SUBSAMPLE)
-    result = []
-    for l in table.lengths:
-        for w in table.widths:
-            sized = table.at_size(w, l, ["cgs", "cgd", "cgb"])
-            vt = threshold(table, w, l, start + table.step * round((THRESHOLD_VDS - start) / table.step), vbs)
-            for vgs in axis[(axis <= vmax) & (axis >= vbs - 0.2)]:
-                for vds in axis[(axis > 0) & (axis <= vmax)]:
-                    point = Point(w, l, vgs, vds, vbs, vt, classify(vgs, vds, vbs, vt))
-                    for term in TERMS:
-                        point.bsim[term] = -sized.value(term, p * vgs, p * vds, p * vbs)
-                    result.append(point)
+    sizes = sizes or [(w, l) for l in table.lengths for w in table.widths]
+    level, vbs, axis, rows, columns = axes(table.levels, table.starts, table.step, table.window, vmax)
+    vt_vds = table.starts[level] + table.step * round((THRESHOLD_VDS - table.starts[level]) / table.step)
+    thresholds = {(w, l): threshold(table, w, l, vt_vds, vbs) for w, l in sizes}
+    result = layout(sizes, thresholds, axis[rows], axis[columns], vbs)
+    biases = [(axis[row], axis[column]) for row in rows for column in columns]
+    ac = acgrid.gate_row(table.flavour, corner, table.polarity, sizes, vbs, biases, kit)
+    slopes = gaterow.gate_row(table, corner, level, rows, columns, kit, sizes)
+    for index, point in enumerate(result):
+        size, position = (point.w, point.l), index % len(biases)
+        point.bsim = {term: float(ac[size][term][position]) for term in TERMS}
+        point.slopes = {term: float(slopes[size][term].ravel()[position]) for term in TERMS}
     return result
 
 
@@ -106,33 +127,39 @@ def as_parameters(values):
                                delta_l=values["delta_l"])
 
 
-def fit(table, vmax=None):
-    """lmfit of Co, Co', Cox and dL to the fitted regions of one flavour and corner."""
+def fit_points(data, shortest):
+    """lmfit of Co, Co', Cox and dL to points of the fitted regions, each term over the point's Cgg."""
     # The table reaches no accumulation (Vgb stays above -0.25 V, where the cells never
     # go below 0), so the cutoff formula is judged in the report but not fitted.
-    return fit_points([point for point in points(table, vmax) if point.region in FITTED], min(table.lengths))
-
-
-def fit_points(data, shortest):
+    data = [point for point in data if point.region in FITTED]
     if len(data) < 20:
         raise FitError(f"only {len(data)} points in the fitted regions")
     for point in data:
-        if not all(np.isfinite(value) for value in point.bsim.values()):
-            raise FitError(f"capacitance at W {point.w} L {point.l} is not finite")
+        if set(point.bsim) != set(TERMS) or not all(np.isfinite(value) for value in point.bsim.values()):
+            raise FitError(f"capacitance at W {point.w} L {point.l} is missing or not finite")
+    groups = []
+    for region in FITTED:
+        chosen = [point for point in data if point.region == region]
+        if not chosen:
+            continue
+        measured = np.array([[point.bsim[term] for term in TERMS] for point in chosen])
+        groups.append((region, np.array([point.w for point in chosen]) * UM,
+                       np.array([point.l for point in chosen]) * UM, measured, measured.sum(axis=1)))
     guess = lmfit.Parameters()
     guess.add("co", value=3e-10, min=0, max=3e-9)
     guess.add("co_bulk", value=1e-11, min=0, max=3e-9)
     guess.add("cox", value=8e-3, min=1e-4, max=5e-2)
-    guess.add("delta_l", value=0.02 * UM, min=0, max=0.9 * shortest * UM)
+    # a pfet card's dlc is negative, so dL may be too
+    guess.add("delta_l", value=0.02 * UM, min=-0.9 * shortest * UM, max=0.9 * shortest * UM)
 
     def residual(values):
         parameters = as_parameters(values.valuesdict())
         errors = []
-        for point in data:
-            scale = sum(point.bsim.values())
-            model = model_values(parameters, point)
-            errors.extend((model[term] - point.bsim[term]) / scale for term in TERMS)
-        return np.array(errors)
+        for region, w, l, measured, scale in groups:
+            model = capmodel.terms(parameters, w, l, region)
+            columns = [np.broadcast_to(model[term], w.shape) for term in TERMS]
+            errors.append(((np.stack(columns, axis=1) - measured) / scale[:, None]).ravel())
+        return np.concatenate(errors)
 
     result = lmfit.minimize(residual, guess, method="least_squares", max_nfev=400)
     if not result.success:
@@ -140,15 +167,40 @@ def fit_points(data, shortest):
     return as_parameters(result.params.valuesdict()), result
 
 
-def departures(table, parameters, vmax=None):
+def departures(data, parameters):
     """Relative departure of the notes' model from BSIM4, per term and region or band."""
     rows = {}
-    for point in points(table, vmax):
+    for point in data:
         model = model_values(parameters, point)
         for term in TERMS:
             scale = max(abs(point.bsim[term]), 0.05 * sum(point.bsim.values()))
             rows.setdefault((term, point.region), []).append((model[term] - point.bsim[term]) / scale)
     return summarise(rows)
+
+
+def slope_misses(data):
+    """Slopes of the stored gate charge against AC, per term and region or band.
+
+    Misses are relative to the AC value, and the worst is given again in shares of
+    the point's Cgg, because a term can pass through zero.
+    """
+    rows, shares = {}, {}
+    for point in data:
+        for term in TERMS:
+            for name, value in (("AC", point.bsim.get(term)), ("slope", point.slopes.get(term))):
+                if value is None or not np.isfinite(value):
+                    raise FitError(f"{term} at W {point.w} L {point.l}: {name} value {value!r} "
+                                   "is missing or not a number")
+            if point.bsim[term] == 0:
+                raise FitError(f"{term} at W {point.w} L {point.l}: AC value is zero")
+            difference = point.slopes[term] - point.bsim[term]
+            rows.setdefault((term, point.region), []).append(difference / abs(point.bsim[term]))
+            shares.setdefault((term, point.region), []).append(difference / sum(point.bsim.values()))
+    summary = summarise(rows)
+    for key, errors in rows.items():
+        summary[key]["over"] = int(np.sum(np.abs(errors) > SLOPE_BOUND))
+        summary[key]["worst_of_cgg"] = float(np.max(np.abs(shares[key])))
+    return summary
 
 
 def summarise(rows):
@@ -163,17 +215,19 @@ def summarise(rows):
     return summary
 
 
-# Each fitted kind is compared at one size with the model card or an operating
-# point. 25 % catches a factor of 2 either way.
-CROSS_CHECK = 0.25
+# CARD
+# Each fitted kind is set beside a value from the model card or an operating point
+# at the check size. These are departures for the report and judge nothing.
+
 EPSILON_OX = 3.9 * 8.854e-12  # F/m
 
 
-def cross_checks(flavour_name, corner, parameters, cj, cjsw, card):
+def card_departures(flavour_name, corner, parameters, cj, cjsw, card, folder=None):
     flavour = lookup(flavour_name)
     w, l = flavour.check.w, flavour.check.l
     ls = 0.6
-    with np.load(ngspice.BUILD / "devices" / f"{flavour_name}.{corner.name}.npz") as stored:
+    path = Path(folder or ngspice.BUILD / "devices") / f"{flavour_name}.{corner.name}.npz"
+    with np.load(path) as stored:
         li, wi = list(stored["lengths"]).index(l), list(stored["widths"]).index(w)
         cgso = float(stored["overlap_cgso"][li, wi]) * w
         cgbo = float(stored["overlap_cgbo"][li, wi]) * w
@@ -186,32 +240,27 @@ def cross_checks(flavour_name, corner, parameters, cj, cjsw, card):
         ("Cj", cj, card["cjd"], "cjd of the card"),
         ("Cjsw", cjsw, sidewall, "cjswd, and cjswgd over W, spread on 2Ls + W at Ls 0.6 um"),
     ]
-    checks = []
-    for kind, fitted, reference, source in rows:
-        error, miss = cross_check(kind, fitted, reference, min(flavour.lengths) * UM)
-        checks.append({"kind": kind, "fitted": fitted, "reference": reference, "source": source,
-                       "error": error, "miss": miss})
-    return checks
+    return [{"kind": kind, "fitted": fitted, "reference": reference, "source": source,
+             "departure": departure(kind, fitted, reference)} for kind, fitted, reference, source in rows]
 
 
-def cross_check(kind, fitted, reference, shortest):
-    # dL is small against L, so it is held to a tenth of the shortest L instead
+def departure(kind, fitted, reference):
+    """(fitted - reference) / |reference|, or None where the reference is exactly zero."""
     for name, value in (("fitted", fitted), ("reference", reference)):
         if value is None or not np.isfinite(value):
             raise FitError(f"{kind}: {name} value {value!r} is missing or not a number")
-    if kind == "dL":
-        error = (fitted - reference) / (0.1 * shortest)
-        return float(error), bool(abs(error) > 1.0)
-    error = (fitted - reference) / max(abs(reference), 1e-30)
-    return float(error), bool(abs(error) > CROSS_CHECK)
+    if reference == 0:
+        return None
+    return float((fitted - reference) / abs(reference))
 
 
 def run(flavour_name, corner, folder=None):
     from . import junction
-    table = DeviceTable.find(flavour_name, corner)
+    table = DeviceTable.find(flavour_name, corner, quantities=["id", "qg"])
     vmax = corner.vdd if lookup(flavour_name).vmax < 3 else 5.0
-    parameters, result = fit(table, vmax)
-    summary = departures(table, parameters, vmax)
+    data = points(table, corner, vmax)
+    parameters, result = fit_points(data, min(table.lengths))
+    summary = departures(data, parameters)
     diffusions, _, capacitances, card = junction.measure(flavour_name, corner)
     cj, cjsw, junction_median, junction_worst = junction.fit(diffusions, capacitances)
     folder = Path(folder or ngspice.BUILD / "capfit")
@@ -224,26 +273,28 @@ def run(flavour_name, corner, folder=None):
         "chi_square": float(result.chisqr),
         "junction": {"median": junction_median, "worst": junction_worst, "points": len(diffusions)},
         "departures": [{"term": term, "region": region, **values} for (term, region), values in summary.items()],
-        "cross_checks": cross_checks(flavour_name, corner, parameters, cj, cjsw, card),
+        "slopes": [{"term": term, "region": region, **values} for (term, region), values in slope_misses(data).items()],
+        "card": card_departures(flavour_name, corner, parameters, cj, cjsw, card),
     }
     (folder / f"{flavour_name}.{corner.name}.json").write_text(json.dumps(record, indent=1))
     return record
 
 
 def plot(flavour_name, corner, record, folder=None):
-    """C-V curves of BSIM4 and the fitted model at the check size, two Vds, into build/reports."""
+    """C-V curves of BSIM4 by AC and of the fitted model at the check size, two Vds, into build/reports."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    table = DeviceTable.find(flavour_name, corner)
+    table = DeviceTable.find(flavour_name, corner, quantities=["id", "qg"])
     flavour = lookup(flavour_name)
     values = record["parameters"]
     parameters = capmodel.Parameters(co=values["co_fF_per_um"] * 1e-9, co_bulk=values["co_bulk_fF_per_um"] * 1e-9,
                                      cox=values["cox_fF_per_um2"] * 1e-3, delta_l=values["delta_l_um"] * UM)
     w, l = flavour.check.w, flavour.check.l
     vmax = corner.vdd if flavour.vmax < 3 else 5.0
-    data = [point for point in points(table, vmax) if point.w == w and point.l == l]
+    # all sizes, so that the runs are the fit's own and come from the cache
+    data = [point for point in points(table, corner, vmax) if (point.w, point.l) == (w, l)]
     figure, axes = plt.subplots(1, 2, figsize=(10, 4), sharey=True)
     for axis, target in zip(axes, (min(p.vds for p in data), max(p.vds for p in data))):
         chosen = sorted((p for p in data if p.vds == target), key=lambda p: p.vgs)

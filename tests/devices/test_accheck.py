@@ -14,19 +14,24 @@ FF = 1e-15
 
 @pytest.mark.parametrize("saved, good", [(1.0099, True), (1.0101, False), (0.9901, True), (0.9899, False)])
 def test_relative_bound_just_inside_and_just_past(saved, good):
-    assert accheck.compare(saved * FF, 1.0 * FF, accheck.TOLERANCE, "cgg", 0.05 * FF)[1] is good
+    assert accheck.compare(saved * FF, 1.0 * FF, accheck.TOLERANCE, "cgg")[1] is good
 
 
-@pytest.mark.parametrize("saved, good", [(0.02049, True), (0.02051, False)])
-def test_small_term_is_judged_against_the_floor(saved, good):
-    # AC 0.02 fF lies below the floor of 5 % of a 1 fF Cgg, so 1 % of 0.05 fF is allowed
-    assert accheck.compare(saved * FF, 0.02 * FF, accheck.TOLERANCE, "cgd", 0.05 * FF)[1] is good
+@pytest.mark.parametrize("saved, good", [(0.020198, True), (0.020202, False), (0.019802, True), (0.019798, False)])
+def test_small_term_is_judged_against_itself(saved, good):
+    # 0.02 fF is 2 % of a 1 fF cgg, and the bound is still 1 % of 0.02 fF
+    assert accheck.compare(saved * FF, 0.02 * FF, accheck.TOLERANCE, "cgd")[1] is good
+
+
+@pytest.mark.parametrize("saved, good", [(-1.0099, True), (-1.0101, False), (-0.9901, True), (-0.9899, False)])
+def test_negative_term_is_judged_against_its_magnitude(saved, good):
+    assert accheck.compare(saved * FF, -1.0 * FF, accheck.TOLERANCE, "cgs")[1] is good
 
 
 def test_swapped_terminal_fails():
     # cgs and cgd of nfet_01v8 at the forward check bias, tt, swapped
-    assert accheck.compare(-0.1962 * FF, -0.6267 * FF, accheck.TOLERANCE, "cgs", 0.05 * FF)[1] is False
-    assert accheck.compare(-0.6267 * FF, -0.1962 * FF, accheck.TOLERANCE, "cgd", 0.05 * FF)[1] is False
+    assert accheck.compare(-0.1962 * FF, -0.6267 * FF, accheck.TOLERANCE, "cgs")[1] is False
+    assert accheck.compare(-0.6267 * FF, -0.1962 * FF, accheck.TOLERANCE, "cgd")[1] is False
 
 
 def test_check_points_lie_on_each_grid():
@@ -42,25 +47,23 @@ def test_check_points_lie_on_each_grid():
                 assert abs(steps - round(steps)) < 1e-6 and 1 <= round(steps) <= flavour.window() - 2, name
 
 
-@pytest.mark.parametrize("ac, floor", [(1.0, 0.5), (0.5, 1.0), (-1.0, 0.5), (-0.5, 1.0)])
-@pytest.mark.parametrize("error, good", [(0.0099, True), (0.0101, False), (-0.0099, True), (-0.0101, False)])
-def test_bound_takes_the_greater_of_the_ac_value_and_the_floor_in_either_order(ac, floor, error, good):
-    saved = ac + error * max(abs(ac), floor)
-    assert accheck.compare(saved * FF, ac * FF, accheck.TOLERANCE, "cgd", floor * FF)[1] is good
-
-
-@pytest.mark.parametrize("position", [0, 1, 2])
+@pytest.mark.parametrize("position", [0, 1])
 @pytest.mark.parametrize("bad", [None, float("nan"), float("inf")])
 def test_compare_refuses_a_missing_or_garbled_value(position, bad):
-    values = [1.0 * FF, 1.0 * FF, 0.05 * FF]
+    values = [1.0 * FF, 1.0 * FF]
     values[position] = bad
     with pytest.raises(ngspice.SimulationError, match="missing or not a number"):
-        accheck.compare(values[0], values[1], accheck.TOLERANCE, "cgg", values[2])
+        accheck.compare(values[0], values[1], accheck.TOLERANCE, "cgg")
+
+
+def test_compare_refuses_an_ac_value_of_zero():
+    with pytest.raises(ngspice.SimulationError, match="AC value is zero"):
+        accheck.compare(0.0, 0.0, accheck.TOLERANCE, "cgb")
 
 
 # SYNTHETIC TABLE
 # Charges multilinear in Vgs and Vds, so that the central differences are exact, and
-# reported capacitances equal to those slopes. cgb is small, below 5 % of cgg.
+# reported capacitances equal to those slopes. cgb is small, below 2 % of cgg.
 
 W, L, LEVEL = 0.8, 0.15, -0.3
 STEP, START, WINDOW = 0.025, -0.1125, 9
@@ -113,15 +116,15 @@ def judged(bias, polarity=1, added=None, ac=None):
 
 
 def raised_slope(term, bias, error):
-    # a charge slope raised by error times the AC term, or times the floor
-    reference = max(abs(per_um(term, bias)), accheck.FLOOR * per_um("cgg", bias))
+    # a charge slope raised by error times the AC term
+    reference = abs(per_um(term, bias))
     if term == "cgg":
         return {"qg": lambda vgs, vds: error * reference * vgs}
     return {"qg" if term == "cgd" else "qd": lambda vgs, vds: error * reference * vds}
 
 
 def raised_term(term, bias, error):
-    reference = max(abs(per_um(term, bias)), accheck.FLOOR * per_um("cgg", bias))
+    reference = abs(per_um(term, bias))
     return {term: lambda vgs, vds: error * reference}
 
 
@@ -147,9 +150,9 @@ def test_reported_term_miss_is_listed_at_both_signs_of_vds(term, bias, error):
 
 @pytest.mark.parametrize("error", [0.0099, 0.0101, -0.0099, -0.0101])
 @pytest.mark.parametrize("bias", [FORWARD, REVERSE])
-def test_small_reported_term_is_judged_against_five_percent_of_cgg(bias, error):
-    # 1 % of the floor is about 3 % of cgb itself
-    assert abs(per_um("cgb", bias)) < accheck.FLOOR * per_um("cgg", bias)
+def test_small_reported_term_is_judged_against_itself(bias, error):
+    # cgb is below 2 % of cgg, and 1 % of cgb itself is the bound
+    assert abs(per_um("cgb", bias)) < 0.02 * per_um("cgg", bias)
     _, listed, gated = judged(bias, added=raised_term("cgb", bias, error))
     assert gated == []
     assert len(listed) == (abs(error) > accheck.TOLERANCE)
@@ -169,9 +172,8 @@ def test_drain_slope_miss_is_gated_at_positive_vds_and_listed_at_negative(error,
 
 @pytest.mark.parametrize("polarity", [1, -1])
 @pytest.mark.parametrize("error", [0.0099, 0.0101, -0.0099, -0.0101])
-@pytest.mark.parametrize("bias", [FORWARD, REVERSE])
-@pytest.mark.parametrize("term", ["cgg", "cgd"])
-def test_gate_row_slope_miss_is_gated_at_both_signs_of_vds(term, bias, error, polarity):
+@pytest.mark.parametrize("term, bias", [("cgg", FORWARD), ("cgg", REVERSE), ("cgd", REVERSE)])
+def test_gate_slope_miss_is_gated(term, bias, error, polarity):
     _, listed, gated = judged(bias, polarity, raised_slope(term, bias, error))
     assert listed == []
     if abs(error) < accheck.TOLERANCE:
@@ -180,15 +182,27 @@ def test_gate_row_slope_miss_is_gated_at_both_signs_of_vds(term, bias, error, po
         assert len(gated) == 1 and f"d{term} from charges" in gated[0]
 
 
+@pytest.mark.parametrize("polarity", [1, -1])
 @pytest.mark.parametrize("error", [0.0099, 0.0101, -0.0099, -0.0101])
-def test_small_gate_row_slope_is_judged_against_five_percent_of_cgg(error):
+def test_gate_slope_in_vds_is_listed_at_positive_vds(error, polarity):
+    _, listed, gated = judged(FORWARD, polarity, raised_slope("cgd", FORWARD, error))
+    assert gated == []
+    if abs(error) < accheck.TOLERANCE:
+        assert listed == []
+    else:
+        assert len(listed) == 1 and "dcgd from charges" in listed[0] and "(miss, not gated)" not in listed[0]
+        assert f"Vds {polarity * 0.0375:+.4f} V" in listed[0]
+
+
+@pytest.mark.parametrize("error", [0.0099, 0.0101, -0.0099, -0.0101])
+def test_small_gate_slope_is_judged_against_itself(error):
     # cgd lifted by 0.39 fF/um to 0.00875 fF/um in the table and the AC columns
-    ac = ac_values(FORWARD)
+    ac = ac_values(REVERSE)
     ac["cgd"] += 0.39 * FF * W
-    assert abs(ac["cgd"]) < accheck.FLOOR * ac["cgg"]
-    floor = accheck.FLOOR * per_um("cgg", FORWARD)
-    added = {"qg": lambda vgs, vds: (0.39 * FF + error * floor) * vds, "cgd": lambda vgs, vds: 0.39 * FF}
-    _, listed, gated = judged(FORWARD, added=added, ac=ac)
+    assert abs(ac["cgd"]) < 0.01 * ac["cgg"]
+    small = abs(ac["cgd"]) / W
+    added = {"qg": lambda vgs, vds: (0.39 * FF + error * small) * vds, "cgd": lambda vgs, vds: 0.39 * FF}
+    _, listed, gated = judged(REVERSE, added=added, ac=ac)
     assert listed == [] and len(gated) == (abs(error) > accheck.TOLERANCE)
 
 
@@ -239,11 +253,21 @@ def test_check_returns_listed_misses(tmp_path, stubbed, error, bias, misses):
     assert len(listed) == misses
 
 
-@pytest.mark.parametrize("term", ["cgg", "cgd", "cdd"])
-def test_check_raises_on_a_gated_miss(tmp_path, stubbed, term):
-    save(synthetic(added=raised_slope(term, FORWARD, 0.0101)), tmp_path)
+@pytest.mark.parametrize("term, bias", [("cgg", FORWARD), ("cgd", REVERSE), ("cdd", FORWARD)])
+def test_check_raises_on_a_gated_miss(tmp_path, stubbed, term, bias):
+    save(synthetic(added=raised_slope(term, bias, 0.0101)), tmp_path)
     with pytest.raises(ngspice.SimulationError, match=f"disagree with AC: .*d{term} from charges"):
         accheck.check("nfet_01v8", CORNERS["tt"], folder=tmp_path)
+
+
+def test_check_lists_a_gate_slope_miss_in_vds_at_positive_vds(tmp_path, stubbed):
+    # qg's slope in Vds changes by 1.01 % of cgd above 12.5 mV only, so the forward
+    # bias misses and the reverse one, which is gated, does not
+    reference = abs(per_um("cgd", FORWARD))
+    added = {"qg": lambda vgs, vds: -0.0101 * reference * np.maximum(vds, 0.0125)}
+    save(synthetic(added=added), tmp_path)
+    _, listed = accheck.check("nfet_01v8", CORNERS["tt"], folder=tmp_path)
+    assert len(listed) == 1 and "dcgd from charges" in listed[0] and "Vds +0.0375 V" in listed[0]
 
 
 def test_check_passes_a_gated_slope_just_inside(tmp_path, stubbed):
@@ -262,3 +286,43 @@ def test_check_refuses_a_garbled_ac_run(tmp_path, stubbed, monkeypatch):
                         lambda name, corner, bias, kit=None: dict(ac_values(bias), cdd=float("nan")))
     with pytest.raises(ngspice.SimulationError, match="not a number"):
         accheck.check("nfet_01v8", CORNERS["tt"], folder=tmp_path)
+
+
+# RUNS
+
+SLOPE_DECK = """* {flavour} gate charge over Vds at the forward check bias
+{header}
+xm1 d g s b sky130_fd_pr__{flavour} w={w} l={l}
+vd d 0 0
+vg g 0 {vg}
+vs s 0 0
+vb b 0 {vb}
+.control
+set filetype=binary
+save @{device}[qg] @{device}[cgdo]
+dc vd {start:.4f} {stop:.4f} 0.002
+let qg = @{device}[qg]
+let cgdo = @{device}[cgdo]
+write result.raw qg cgdo
+.endc
+.end
+"""
+
+
+def test_pfet_01v8_gate_slope_in_vds_misses_ac_in_saturation(build):
+    """Why dcgd is listed at positive Vds: a direct run over 4 mV misses AC as the table does."""
+    flavour = sweep.lookup("pfet_01v8")
+    point = flavour.check
+    p = flavour.polarity
+    vgs, vds, vbs = p * point.vgs, p * point.vds, p * point.vbs
+    deck = SLOPE_DECK.format(flavour="pfet_01v8", header=ngspice.header(CORNERS["tt"]), w=point.w, l=point.l,
+                             vg=f"{vgs:.4f}", vb=f"{vbs:.4f}", device=sweep.device("pfet_01v8"),
+                             start=vds - 0.002, stop=vds + 0.002)
+    result = ngspice.run(deck, ["0/qg", "0/cgdo"], use_cache=False)
+    assert len(result["0/qg"]) == 3
+    drain = vds + 0.002 * np.arange(-1, 2)
+    # the stored charge: intrinsic qg with an nfet's sign, and the drain overlap
+    charge = p * result["0/qg"] + result["0/cgdo"] * (vgs - drain)
+    slope = (charge[2] - charge[0]) / 0.004
+    ac = accheck.measured("pfet_01v8", CORNERS["tt"], (point.vgs, point.vds, point.vbs))["cgd"]
+    assert -0.02 < (slope - ac) / abs(ac) < -accheck.TOLERANCE

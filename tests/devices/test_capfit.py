@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from eccap.devices import capfit, capmodel, junction
+from eccap.devices import capfit, capmodel, junction, sweep
 from eccap.devices.capfit import Point
 from eccap.devices.table import DeviceTable, TableError
 from eccap.kit import CORNERS
@@ -12,28 +12,73 @@ UM = 1e-6
 KNOWN = capmodel.Parameters(co=0.25e-9, co_bulk=0.05e-9, cox=8e-3, delta_l=0.02 * UM)
 
 
-def synthetic_points(vt=0.45):
-    """Points whose BSIM4 values are the notes' model itself, in the fitted regions."""
-    points = []
-    for w in (0.5, 1.0, 2.0):
-        for l in (0.15, 0.5):
-            for vgs in np.arange(0.6, 1.8, 0.1):
-                for vds in np.arange(0.05, 1.8, 0.1):
-                    region = capfit.classify(vgs, vds, -0.1, vt)
-                    if region not in capfit.FITTED:
-                        continue
-                    point = Point(w, l, vgs, vds, -0.1, vt, region)
-                    point.bsim = capfit.model_values(KNOWN, point)
-                    points.append(point)
+# SYNTHETIC C-V DATA
+# The fit's own point set of nfet_01v8 (every grid size, the level nearest -0.1 V,
+# 21 Vgs and 18 Vds 100 mV apart) with its regions, and capacitances from the notes'
+# model with known parameters. Vt rises towards short L, as a table's does.
+
+def thresholds(flavour):
+    return {(w, l): 0.42 + 0.03 * (0.15 / l) + 0.01 * (0.45 / w) for w, l in flavour.sizes()}
+
+
+def synthetic_points(parameters, name="nfet_01v8", vmax=1.8):
+    flavour = sweep.lookup(name)
+    levels = flavour.levels()
+    level, vbs, axis, rows, columns = capfit.axes(levels, [flavour.start(level) for level in levels],
+                                                  flavour.step, flavour.window(), vmax)
+    points = capfit.layout(flavour.sizes(), thresholds(flavour), axis[rows], axis[columns], vbs)
+    for point in points:
+        point.bsim = capfit.model_values(parameters, point)
     return points
 
 
-def test_fit_recovers_known_parameters():
-    fitted, _ = capfit.fit_points(synthetic_points(), 0.15)
-    assert fitted.co == pytest.approx(KNOWN.co, rel=1e-3, abs=0)
-    assert fitted.co_bulk == pytest.approx(KNOWN.co_bulk, rel=1e-3, abs=0)
-    assert fitted.cox == pytest.approx(KNOWN.cox, rel=1e-3, abs=0)
-    assert fitted.delta_l == pytest.approx(KNOWN.delta_l, rel=1e-2, abs=0)
+PFET_LIKE = capmodel.Parameters(co=0.06e-9, co_bulk=0.37e-9, cox=7.8e-3, delta_l=-0.006 * UM)
+
+
+@pytest.mark.parametrize("known", [KNOWN, PFET_LIKE], ids=["nfet-like", "pfet-like"])
+def test_fit_recovers_known_parameters(known):
+    data = synthetic_points(known)
+    regions = {point.region for point in data}
+    assert {capmodel.LINEAR, capmodel.SATURATION} <= regions and len(data) == 25 * 21 * 18
+    fitted, _ = capfit.fit_points(data, 0.15)
+    for name in ("co", "co_bulk", "cox", "delta_l"):
+        assert getattr(fitted, name) == pytest.approx(getattr(known, name), rel=0.01, abs=0), name
+
+
+def test_fit_reads_only_the_fitted_regions():
+    # every point outside linear and saturation is garbled, and the fit does not see it
+    data = synthetic_points(KNOWN)
+    for point in data:
+        if point.region not in capfit.FITTED:
+            point.bsim = {term: 1e-12 for term in capfit.TERMS}
+    fitted, _ = capfit.fit_points(data, 0.15)
+    assert fitted.cox == pytest.approx(KNOWN.cox, rel=0.01, abs=0)
+
+
+# MODEL AGAINST THE NOTES
+# One bias per region, the notes' table written out with Leff = L - dL, and the
+# parameters that a fit returned.
+
+@pytest.mark.parametrize("vgs, vds, region", [
+    (-0.1625, 0.4375, capmodel.CUTOFF), (1.4375, 0.1375, capmodel.LINEAR), (0.9375, 1.2375, capmodel.SATURATION)])
+def test_fitted_model_is_the_notes_formula(vgs, vds, region):
+    fitted, _ = capfit.fit_points(synthetic_points(PFET_LIKE), 0.15)
+    w, l, vbs, vt = 0.8, 0.15, -0.1, 0.45
+    point = Point(w, l, vgs, vds, vbs, vt, capfit.classify(vgs, vds, vbs, vt))
+    assert point.region == region
+    co, co_bulk, cox, delta_l = fitted.co, fitted.co_bulk, fitted.cox, fitted.delta_l
+    width, length = w * UM, l * UM
+    leff = length - delta_l
+    notes = {
+        capmodel.CUTOFF: {"cgs": co * width, "cgd": co * width, "cgb": co_bulk * length + cox * width * leff},
+        capmodel.LINEAR: {"cgs": co * width + cox * width * leff / 2, "cgd": co * width + cox * width * leff / 2,
+                          "cgb": co_bulk * length},
+        capmodel.SATURATION: {"cgs": co * width + 2 * cox * width * leff / 3, "cgd": co * width,
+                              "cgb": co_bulk * length},
+    }[region]
+    model = capfit.model_values(fitted, point)
+    for term in capfit.TERMS:
+        assert model[term] == pytest.approx(notes[term], rel=1e-12, abs=0), term
 
 
 def test_point_just_past_the_knee_is_fitted_as_saturation():
@@ -64,15 +109,23 @@ def test_classifier_with_unequal_values_in_both_orders():
 
 
 def test_too_few_points_fail():
-    with pytest.raises(capfit.FitError):
-        capfit.fit_points(synthetic_points()[:5], 0.15)
+    data = [point for point in synthetic_points(KNOWN) if point.region in capfit.FITTED]
+    with pytest.raises(capfit.FitError, match="only 5 points"):
+        capfit.fit_points(data[:5], 0.15)
 
 
 def test_garbled_capacitance_fails():
-    points = synthetic_points()
-    points[3].bsim["cgd"] = float("nan")
+    data = [point for point in synthetic_points(KNOWN) if point.region in capfit.FITTED]
+    data[3].bsim["cgd"] = float("nan")
     with pytest.raises(capfit.FitError, match="not finite"):
-        capfit.fit_points(points, 0.15)
+        capfit.fit_points(data, 0.15)
+
+
+def test_missing_capacitance_fails():
+    data = [point for point in synthetic_points(KNOWN) if point.region in capfit.FITTED]
+    del data[3].bsim["cgb"]
+    with pytest.raises(capfit.FitError, match="missing"):
+        capfit.fit_points(data, 0.15)
 
 
 def test_missing_table_fails(build):
@@ -113,22 +166,86 @@ def test_card_values_must_all_be_printed():
         junction.card("      toxe 4.1e-09\n       dlc 1e-08\n")
 
 
-@pytest.mark.parametrize("fitted, miss", [(1.2499, False), (1.2501, True), (0.7501, False), (0.7499, True)])
-def test_cross_check_just_inside_and_just_past(fitted, miss):
-    assert capfit.cross_check("Cox", fitted * 8e-3, 8e-3, 0.15e-6)[1] is miss
+# SLOPES AGAINST AC
+
+def slope_point(errors, region=capmodel.SATURATION):
+    point = Point(0.8, 0.15, 1.2, 1.5, -0.1, 0.45, region)
+    point.bsim = {"cgs": 0.6e-15, "cgd": 0.02e-15, "cgb": 0.15e-15}
+    point.slopes = {term: value * (1 + errors.get(term, 0.0)) for term, value in point.bsim.items()}
+    return point
 
 
-@pytest.mark.parametrize("fitted, miss", [(0.0349, False), (0.0351, True), (0.0051, False), (0.0049, True)])
-def test_cross_check_of_delta_l_against_a_tenth_of_the_shortest_length(fitted, miss):
-    assert capfit.cross_check("dL", fitted * UM, 0.02 * UM, 0.15 * UM)[1] is miss
+@pytest.mark.parametrize("error, over", [(0.0099, 0), (0.0101, 1), (-0.0099, 0), (-0.0101, 1)])
+def test_slope_just_inside_and_just_past_one_percent_of_ac(error, over):
+    summary = capfit.slope_misses([slope_point({"cgd": error})])
+    assert summary[("cgd", capmodel.SATURATION)]["over"] == over
+    assert summary[("cgd", capmodel.SATURATION)]["worst"] == pytest.approx(abs(error), rel=1e-9, abs=0)
+    assert summary[("cgs", capmodel.SATURATION)]["over"] == 0
 
 
-@pytest.mark.parametrize("value", [None, float("nan")])
-def test_cross_check_refuses_a_missing_value(value):
+def test_slope_summary_takes_the_worst_in_either_order():
+    for errors in ([0.02, -0.005], [-0.005, 0.02]):
+        summary = capfit.slope_misses([slope_point({"cgb": error}) for error in errors])
+        found = summary[("cgb", capmodel.SATURATION)]
+        assert found["points"] == 2 and found["over"] == 1
+        assert found["median"] == pytest.approx(0.0125, rel=1e-9, abs=0)
+        assert found["worst"] == pytest.approx(0.02, rel=1e-9, abs=0)
+        # 2 % of 0.15 fF over a Cgg of 0.77 fF
+        assert found["worst_of_cgg"] == pytest.approx(0.02 * 0.15 / 0.77, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("field, value", [("slopes", None), ("slopes", float("nan")), ("bsim", float("inf"))])
+def test_slope_summary_refuses_a_missing_or_garbled_value(field, value):
+    point = slope_point({})
+    if value is None:
+        del getattr(point, field)["cgd"]
+    else:
+        getattr(point, field)["cgd"] = value
+    with pytest.raises(capfit.FitError, match="missing or not a number"):
+        capfit.slope_misses([point])
+
+
+def test_slope_summary_refuses_an_ac_value_of_zero():
+    point = slope_point({})
+    point.bsim["cgb"] = 0.0
+    with pytest.raises(capfit.FitError, match="AC value is zero"):
+        capfit.slope_misses([point])
+
+
+# CARD
+
+@pytest.mark.parametrize("fitted, reference, expected", [
+    (1.2, 1.0, 0.2), (0.8, 1.0, -0.2), (1.0, 1.2, -1 / 6), (1.0, 0.8, 0.25),
+    (-0.003, -0.006, 0.5), (0.018, -0.006, 4.0)])
+def test_departure_is_relative_to_the_magnitude_of_the_reference(fitted, reference, expected):
+    assert capfit.departure("dL", fitted * UM, reference * UM) == pytest.approx(expected, rel=1e-9, abs=0)
+
+
+def test_departure_from_a_zero_reference_is_none():
+    assert capfit.departure("Co'*L", 5e-17, 0.0) is None
+
+
+@pytest.mark.parametrize("value", [None, float("nan"), float("inf")])
+def test_departure_refuses_a_missing_value(value):
     with pytest.raises(capfit.FitError):
-        capfit.cross_check("Co*W", value, 1e-16, 0.15e-6)
+        capfit.departure("Co*W", value, 1e-16)
     with pytest.raises(capfit.FitError):
-        capfit.cross_check("Co*W", 1e-16, value, 0.15e-6)
+        capfit.departure("Co*W", 1e-16, value)
+
+
+def test_card_departures_carry_no_verdict(tmp_path):
+    flavour = sweep.lookup("nfet_01v8")
+    shape = (len(flavour.lengths), len(flavour.widths))
+    np.savez(tmp_path / "nfet_01v8.tt.npz", lengths=np.array(flavour.lengths), widths=np.array(flavour.widths),
+             overlap_cgso=np.full(shape, 0.2e-15), overlap_cgbo=np.zeros(shape))
+    card = {"toxe": 4.148e-9, "dlc": 9.88e-9, "cjd": 1.35e-3, "cjswd": 1.0e-10, "cjswgd": 5e-11}
+    rows = capfit.card_departures("nfet_01v8", CORNERS["tt"], KNOWN, 1.36e-3, 1.27e-10, card, tmp_path)
+    assert [row["kind"] for row in rows] == ["Co*W", "Co'*L", "Cox", "dL", "Cj", "Cjsw"]
+    assert all(set(row) == {"kind", "fitted", "reference", "source", "departure"} for row in rows)
+    found = {row["kind"]: row for row in rows}
+    assert found["Co'*L"]["departure"] is None
+    assert found["Co*W"]["reference"] == pytest.approx(0.2e-15 * 0.8, rel=1e-6, abs=0)
+    assert found["Co*W"]["departure"] == pytest.approx(0.25e-9 * 0.8e-6 / 0.16e-15 - 1, rel=1e-6, abs=0)
 
 
 def test_departure_summary_takes_the_worst_in_either_order():

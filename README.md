@@ -53,7 +53,7 @@ Run them as `.venv/bin/eccap` or `.venv/bin/python -m eccap.cli`.
 | `eccap/ngspice.py` | deck rendering, run folders, the cache, raw files, failure detection |
 | `eccap/rst.py` | rst tables for the reports |
 | `eccap/decks/` | SPICE deck templates |
-| `eccap/devices/` | sweeps, tables, the AC check, the capacitance model and its fit, junctions, points off the grid |
+| `eccap/devices/` | sweeps, tables, the AC check, the gate row by AC and from the gate charge, the capacitance model and its fit, junctions, points off the grid |
 | `eccap/cells/` | the cell's transistors and DC solve (`cell.py`), pin charge predicted and direct (`pincap.py`) |
 | `eccap/report.py`, `eccap/cli.py` | reports from the build, and the commands |
 | `signoff/` | `eccap.toml`, the locked `eccap.limits.toml`, `pending` |

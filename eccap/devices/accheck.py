@@ -12,8 +12,8 @@ TOLERANCE = 0.01  # of the AC value of each term
 # for BSIM4 are not exact slopes of its own charges, and the qd slope at negative Vds
 # misses too. Both are listed and gate nothing.
 # The qg slope in Vds at positive Vds is listed as well. In saturation, where it is
-# smallest, pfet_01v8 at tt misses AC by 1.4 %, and central differences of direct runs
-# over 2 to 10 mV miss by as much, so the charge and not the step disagrees with AC.
+# smallest, pfet_01v8 at tt misses AC by 1.5 %, and central differences of direct runs
+# over 4 to 20 mV miss by 1.3 to 1.5 %, so the charge and not the step disagrees with AC.
 GATED = {("cgg", 1), ("cgg", -1), ("cgd", -1), ("cdd", 1)}  # (term, sign of nfet-normalised Vds)
 
 # Each AC excitation gives one column of the terminal capacitance matrix. The gate row
@@ -60,13 +60,25 @@ def measured(flavour_name, corner, bias, kit=None):
 # JUDGEMENT
 
 def charge_slopes(sized, vgs, vds, vbs):
-    """cgg, cgd and cdd as central differences of the stored charges over one bias step."""
-    h = sized.table.step * sized.table.polarity
+    """cgg, cgd and cdd as central differences of the stored charges. Across Vgs the
+    difference is a quarter step of the cubic, across Vds one Vds interval each side."""
+    table = sized.table
+    p = table.polarity
+    gate = table.step / 4 * p
+    level = int(np.argmin(np.abs(table.levels - p * vbs)))
+    axis = table.vds_axes[level, :table.counts[level]]
+    column = int(np.argmin(np.abs(axis - p * vds)))
+    if abs(axis[column] - p * vds) > 1e-6 or not 0 < column < len(axis) - 1:
+        raise ngspice.SimulationError(f"{table.flavour}: Vds {vds:g} V is not an inner point of the table's axis")
+    # a difference across uneven intervals is the slope off the point
+    if abs((axis[column + 1] - axis[column]) - (axis[column] - axis[column - 1])) > 1e-9:
+        raise ngspice.SimulationError(f"{table.flavour}: Vds {vds:g} V has unevenly spaced neighbours")
+    low, high = p * axis[column - 1], p * axis[column + 1]
     value = sized.value
     return {
-        "cgg": (value("qg", vgs + h, vds, vbs) - value("qg", vgs - h, vds, vbs)) / (2 * h),
-        "cgd": (value("qg", vgs, vds + h, vbs) - value("qg", vgs, vds - h, vbs)) / (2 * h),
-        "cdd": (value("qd", vgs, vds + h, vbs) - value("qd", vgs, vds - h, vbs)) / (2 * h)
+        "cgg": (value("qg", vgs + gate, vds, vbs) - value("qg", vgs - gate, vds, vbs)) / (2 * gate),
+        "cgd": (value("qg", vgs, high, vbs) - value("qg", vgs, low, vbs)) / (high - low),
+        "cdd": (value("qd", vgs, high, vbs) - value("qd", vgs, low, vbs)) / (high - low)
         + value("capbd", vgs, vds, vbs),
     }
 

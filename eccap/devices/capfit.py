@@ -74,20 +74,32 @@ def classify(vgs, vds, vbs, vt):
     return KNEE
 
 
-def axes(levels, starts, step, window, vmax):
-    """Body-bias level and the Vgs and Vds grid indices of the fitted points.
+def axes(flavour, vmax):
+    """Body-bias level and the Vgs and Vds grid points of the fitted points.
 
-    The level is the one nearest -0.1 V, Vgs runs from 0.2 V below it and Vds from
-    above 0 V, both to vmax, on every fourth table point (100 mV) of the 1.8 V
-    flavours and every third (300 mV) of the 5 V pair.
+    The level is the one nearest -0.1 V. Vgs runs from 0.2 V below it and Vds from
+    the coarse part of its axis above the band around 0 V, both to vmax, every 100 mV
+    for the 1.8 V flavours and every 300 mV for the 5 V pair. Each point has a grid
+    neighbour on both sides for the central differences.
     """
+    levels = flavour.levels()
     level = int(np.argmin(np.abs(np.asarray(levels) + 0.1)))
     vbs = float(levels[level])
-    axis = starts[level] + step * np.arange(window)
-    chosen = np.arange(0, window, max(1, int(round((window - 1) / SPREAD))))
-    rows = chosen[(axis[chosen] <= vmax) & (axis[chosen] >= vbs - 0.2)]
-    columns = chosen[(axis[chosen] > 0) & (axis[chosen] <= vmax)]
-    return level, vbs, axis, rows, columns
+    vgs, vds = flavour.vgs_axis(vbs), flavour.vds_axis(vbs)
+    every = max(1, int(round((flavour.window() - 1) / SPREAD)))
+    inner = np.arange(1, len(vgs) - 1)
+    rows = inner[(inner % every == 0) & (vgs[inner] <= vmax) & (vgs[inner] >= vbs - 0.2)]
+    # The first coarse Vds above the band has a fine neighbour below it, and the
+    # difference across the two uneven intervals is the slope 6 mV away (up to 2.2 %
+    # of cgd of nfet_01v8 at tt in the linear region), so only points with a coarse
+    # step on both sides are taken.
+    inner = np.arange(1, len(vds) - 1)
+    even = (np.isclose(vds[inner] - vds[inner - 1], flavour.coarse_step, rtol=0, atol=1e-9)
+            & np.isclose(vds[inner + 1] - vds[inner], flavour.coarse_step, rtol=0, atol=1e-9))
+    coarse = inner[even & (vds[inner] > flavour.band + 1e-9) & (vds[inner] <= vmax)]
+    stride = max(1, int(round(every * flavour.step / flavour.coarse_step)))
+    columns = coarse[::stride]
+    return level, vbs, vgs, vds, rows, columns
 
 
 def layout(sizes, thresholds, vgs, vds, vbs):
@@ -97,15 +109,25 @@ def layout(sizes, thresholds, vgs, vds, vbs):
             for w, l in sizes for gate in vgs for drain in vds]
 
 
+def same(found, expected):
+    return len(found) == len(expected) and np.allclose(found, expected, rtol=0, atol=1e-9)
+
+
 def points(table, corner, vmax=None, sizes=None, kit=None):
     """Fitted bias points of the grid sizes, with Cgs, Cgd and Cgb by AC and from the gate charge."""
     vmax = vmax or float(table.meta["vdd"])
     sizes = sizes or [(w, l) for l in table.lengths for w in table.widths]
-    level, vbs, axis, rows, columns = axes(table.levels, table.starts, table.step, table.window, vmax)
-    vt_vds = table.starts[level] + table.step * round((THRESHOLD_VDS - table.starts[level]) / table.step)
+    flavour = lookup(table.flavour)
+    level, vbs, vgs_axis, vds_axis, rows, columns = axes(flavour, vmax)
+    # the slopes are read by index from the table and the AC runs take the flavour's biases
+    if not (same(table.levels, flavour.levels()) and same(table.vgs_axes[level], vgs_axis)
+            and same(table.vds_axes[level, :table.counts[level]], vds_axis)):
+        raise FitError(f"{table.flavour} {table.corner}: the table's bias axes are not the flavour's; "
+                       "rebuild with 'eccap devices'")
+    vt_vds = vds_axis[int(np.argmin(np.abs(vds_axis - THRESHOLD_VDS)))]
     thresholds = {(w, l): threshold(table, w, l, vt_vds, vbs) for w, l in sizes}
-    result = layout(sizes, thresholds, axis[rows], axis[columns], vbs)
-    biases = [(axis[row], axis[column]) for row in rows for column in columns]
+    result = layout(sizes, thresholds, vgs_axis[rows], vds_axis[columns], vbs)
+    biases = [(vgs_axis[row], vds_axis[column]) for row in rows for column in columns]
     ac = acgrid.gate_row(table.flavour, corner, table.polarity, sizes, vbs, biases, kit)
     slopes = gaterow.gate_row(table, corner, level, rows, columns, kit, sizes)
     for index, point in enumerate(result):

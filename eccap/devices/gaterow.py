@@ -76,15 +76,20 @@ def body_slopes(flavour_name, corner, polarity, sizes, vbs, vgs, vds, kit=None):
 def gate_row(table, corner, level, rows, columns, kit=None, sizes=None):
     """Cgs, Cgd, Cgb and Cgg (F, with the sign of a capacitance) at grid points of one body-bias level.
 
-    Cgg and Cgd are central differences of the stored gate charge over one bias step,
-    Cgb comes from the body-bias run, and Cgs = Cgg - Cgd - Cgb by the chain rule,
-    because the table is referred to the source. Returned per (W, L), rows Vgs and
-    columns Vds.
+    Cgg and Cgd are central differences of the stored gate charge over one equal grid
+    interval each side, Cgb comes from the body-bias run, and Cgs = Cgg - Cgd - Cgb
+    by the chain rule, because the table is referred to the source. Returned per
+    (W, L), rows Vgs and columns Vds.
     """
     rows, columns = np.asarray(rows), np.asarray(columns)
-    for name, indices in (("Vgs", rows), ("Vds", columns)):
-        if len(indices) == 0 or indices.min() < 1 or indices.max() > table.window - 2:
+    vgs_axis = table.vgs_axes[level]
+    vds_axis = table.vds_axes[level, :table.counts[level]]
+    for name, indices, axis in (("Vgs", rows, vgs_axis), ("Vds", columns, vds_axis)):
+        if len(indices) == 0 or indices.min() < 1 or indices.max() > len(axis) - 2:
             raise GateRowError(f"{table.flavour}: {name} points need a table point on each side")
+        # a difference across uneven intervals is the slope off the point
+        if not np.allclose(axis[indices + 1] - axis[indices], axis[indices] - axis[indices - 1], rtol=0, atol=1e-9):
+            raise GateRowError(f"{table.flavour}: {name} points need evenly spaced neighbours")
     if "qg" not in table.data:
         raise GateRowError(f"{table.flavour}: the table holds no gate charge")
     sizes = sizes or [(w, l) for l in table.lengths for w in table.widths]
@@ -92,16 +97,16 @@ def gate_row(table, corner, level, rows, columns, kit=None, sizes=None):
         if l not in table.lengths or w not in table.widths:
             raise GateRowError(f"{table.flavour}: W {w:g} um, L {l:g} um is not a size of the table")
     p = table.polarity
-    step = table.step
     vbs = float(table.levels[level])
-    axis = table.starts[level] + step * np.arange(table.window)
-    body = body_slopes(table.flavour, corner, p, sizes, vbs, axis[rows], axis[columns], kit)
+    body = body_slopes(table.flavour, corner, p, sizes, vbs, vgs_axis[rows], vds_axis[columns], kit)
+    gate_span = (vgs_axis[rows + 1] - vgs_axis[rows - 1])[:, None] * p
+    drain_span = (vds_axis[columns + 1] - vds_axis[columns - 1])[None, :] * p
     terms = {}
     for (w, l), slope in zip(sizes, body):
         li, wi = list(table.lengths).index(l), list(table.widths).index(w)
         charge = table.data["qg"][li, wi, level] * w
-        gate = (charge[rows + 1][:, columns] - charge[rows - 1][:, columns]) / (2 * step * p)
-        drain = (charge[rows][:, columns + 1] - charge[rows][:, columns - 1]) / (2 * step * p)
+        gate = (charge[rows + 1][:, columns] - charge[rows - 1][:, columns]) / gate_span
+        drain = (charge[rows][:, columns + 1] - charge[rows][:, columns - 1]) / drain_span
         cgd, cgb = -drain, -slope
         terms[(w, l)] = {"cgg": gate, "cgd": cgd, "cgb": cgb, "cgs": gate - cgd - cgb}
     return terms

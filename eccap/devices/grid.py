@@ -6,7 +6,7 @@ import numpy as np
 
 from .. import ngspice
 from .holdout import BOUNDS, floor
-from .sweep import QUANTITIES, lookup, meta_of, padded, run_size, stack, write
+from .sweep import LEFT_OUT, TABLE_BUDGET, check_size, lookup, meta_of, padded, run_size, stack, write
 from .table import DeviceTable
 
 # Interpolation in size may take half of each bound at an interval's middle, so that
@@ -38,6 +38,10 @@ def check_widths(flavour):
     return (flavour.widths[0], flavour.widths[-1])
 
 
+def check_lengths(lengths):
+    return (lengths[0], lengths[len(lengths) // 2], lengths[-1])
+
+
 def shares(table_values, direct_values, quantity, w, l):
     """|table - direct| over the larger of |direct| and the floor, as a share of the size's part of the bound."""
     table_values, direct_values = np.asarray(table_values, float), np.asarray(direct_values, float)
@@ -51,18 +55,18 @@ def shares(table_values, direct_values, quantity, w, l):
 def in_memory(flavour_name, corner, per_size, kit=None):
     flavour = lookup(flavour_name)
     levels = list(range(len(flavour.levels())))
-    lengths, widths, data = stack(flavour, levels, per_size, sorted(per_size), CHECKED, dtype=float)
+    lengths, widths, data = stack(flavour, levels, per_size, sorted(per_size), CHECKED + ("is",), dtype=float)
     return DeviceTable(meta_of(flavour_name, corner, kit), lengths, widths, flavour.levels(), data,
                        padded(flavour, levels))
 
 
-def middle(flavour_name, corner, table, length, kit=None):
-    """Worst share over the check widths, levels and every bias of their windows at one length."""
+def middle(flavour_name, corner, table, sizes, kit=None):
+    """Worst share over the sizes, the check levels and every bias of their windows."""
     flavour = lookup(flavour_name)
     levels = check_levels(flavour)
     worst = {"share": 0.0}
-    for w in check_widths(flavour):
-        direct, _ = run_size(flavour_name, corner, w, length, levels, kit, CHECKED)
+    for w, length in sizes:
+        direct, _ = run_size(flavour_name, corner, w, length, levels, kit, CHECKED + ("is",))
         sized = table.at_size(w, length, list(CHECKED))
         for quantity in CHECKED:
             predicted = sized.grid(quantity)
@@ -74,91 +78,116 @@ def middle(flavour_name, corner, table, length, kit=None):
                 if found.max() > worst["share"]:
                     i, j = np.unravel_index(np.argmax(found), found.shape)
                     axis = flavour.vds_axis(flavour.levels()[level])
-                    worst = {"share": float(found.max()), "quantity": quantity, "w": w,
+                    worst = {"share": float(found.max()), "quantity": quantity, "w": w, "l": length,
                              "vgs": float(flavour.vgs_axis(flavour.levels()[level])[i]), "vds": float(axis[j]),
                              "vbs": float(flavour.levels()[level])}
     return worst
 
 
 def refine(flavour_name, corner, kit=None):
-    """Sweeps of the bin-edge lengths and of each length that a middle check asks for."""
+    """Sweeps of the grid sizes, then of each length and width that a middle check asks for.
+
+    Lengths come first, checked at the widest and narrowest width and swept at every
+    width. Widths follow inside each of the kit's W bins, checked at three lengths and
+    swept at every length.
+    """
     flavour = lookup(flavour_name)
+    lengths, widths = list(flavour.lengths), list(flavour.widths)
     per_size, overlaps = {}, {}
 
-    def add(length):
+    def add(sizes):
         found = {}
-        for w in flavour.widths:
+        for w, length in sizes:
             values, overlap = run_size(flavour_name, corner, w, length, None, kit)
-            found[w] = ({q: [block.astype(np.float32) for block in blocks] for q, blocks in values.items()}, overlap)
-        for w, (values, overlap) in found.items():
-            per_size[(w, length)] = values
-            overlaps[(w, length)] = overlap
+            found[(w, length)] = ({q: [block.astype(np.float32) for block in blocks] for q, blocks in values.items()},
+                                  overlap)
+        for size, (values, overlap) in found.items():
+            per_size[size] = values
+            overlaps[size] = overlap
 
-    for length in flavour.lengths:
-        add(length)
-    intervals = list(zip(flavour.lengths[:-1], flavour.lengths[1:]))
+    add([(w, length) for length in lengths for w in widths])
     record = {"flavour": flavour_name, "corner": corner.name, "checks": [], "refused": []}
+    passes(flavour_name, corner, kit, record, per_size, add, "L", list(zip(lengths[:-1], lengths[1:])),
+           lambda low, high: round((low + high) / 2, 5),
+           lambda length: [(w, length) for w in check_widths(flavour)],
+           lambda length: [(w, length) for w in widths])
+    lengths = sorted({l for _, l in per_size})
+    inside = [(low, high) for low, high in zip(widths[:-1], widths[1:])
+              if not any(low + 1e-9 < edge < high - 1e-9 for edge in flavour.width_bins)]
+    passes(flavour_name, corner, kit, record, per_size, add, "W", inside,
+           lambda low, high: round(float(np.sqrt(low * high)), 4),
+           lambda width: [(width, length) for length in check_lengths(lengths)],
+           lambda width: [(width, length) for length in lengths])
+    record["lengths"] = lengths
+    record["widths"] = sorted({w for w, _ in per_size})
+    record["refused"] = joined(record["refused"])
+    return per_size, overlaps, record
+
+
+def passes(flavour_name, corner, kit, record, per_size, add, axis, intervals, middle_of, checked, added):
     for attempt in range(PASSES + 1):
         table = in_memory(flavour_name, corner, per_size, kit)
         following = []
         for low, high in intervals:
-            length = round((low + high) / 2, 5)
+            value = middle_of(low, high)
+            entry = {"axis": axis, "pass": attempt + 1, "low": low, "high": high, "middle": value}
             try:
-                worst = middle(flavour_name, corner, table, length, kit)
-                record["checks"].append({"pass": attempt + 1, "low": low, "high": high, "length": length, **worst})
+                worst = middle(flavour_name, corner, table, checked(value), kit)
+                record["checks"].append({**entry, **worst})
                 if worst["share"] <= 1:
                     continue
                 if attempt == PASSES:
                     error = worst["share"] * BOUNDS[worst["quantity"]] * SIZE_SHARE
                     record["refused"].append(
-                        [low, high, f"{worst['quantity']} {100 * error:.1f} % off at L {length:g} um, W {worst['w']:g} um, "
-                                    f"Vgs {worst['vgs']:g} V, Vds {worst['vds']:g} V, Vbs {worst['vbs']:g} V"])
+                        [axis, low, high, f"{worst['quantity']} {100 * error:.1f} % off at W {worst['w']:g} um, "
+                                          f"L {worst['l']:g} um, Vgs {worst['vgs']:g} V, Vds {worst['vds']:g} V, "
+                                          f"Vbs {worst['vbs']:g} V"])
                     continue
-                add(length)
+                add(added(value))
             except ngspice.SimulationError as error:
                 # the kit's model stops at some sizes (pfet_01v8_hvt at ss, "Pclm is not positive")
                 reason = str(error).splitlines()[0]
-                record["checks"].append({"pass": attempt + 1, "low": low, "high": high, "length": length,
-                                         "share": None, "failed": reason})
-                record["refused"].append([low, high, f"the kit's model fails at L {length:g} um: {reason}"])
+                record["checks"].append({**entry, "share": None, "failed": reason})
+                record["refused"].append([axis, low, high, f"the kit's model fails at {axis} {value:g} um: {reason}"])
                 continue
-            following += [(low, length), (length, high)]
+            following += [(low, value), (value, high)]
         intervals = following
         if not intervals:
             break
-    record["lengths"] = sorted({l for _, l in per_size})
-    record["refused"] = joined(record["refused"])
-    return per_size, overlaps, record
 
 
 def joined(refused):
-    """Adjacent refused intervals as one range, with the reason of each part."""
+    """Adjacent refused intervals of one axis as one range, with the reason of each part."""
     ranges = []
-    for low, high, reason in sorted(refused, key=lambda entry: entry[0]):
+    for axis, low, high, reason in sorted(refused, key=lambda entry: (entry[0], entry[1])):
         part = f"{low:g} to {high:g} um, {reason}"
-        if ranges and abs(ranges[-1][1] - low) < 1e-9:
-            ranges[-1] = [ranges[-1][0], high, ranges[-1][2] + "; " + part]
+        if ranges and ranges[-1][0] == axis and abs(ranges[-1][2] - low) < 1e-9:
+            ranges[-1] = [axis, ranges[-1][1], high, ranges[-1][3] + "; " + part]
         else:
-            ranges.append([low, high, part])
+            ranges.append([axis, low, high, part])
     return ranges
 
 
 def _build_one(job):
     flavour_name, corner, folder = job
     per_size, overlaps, record = refine(flavour_name, corner)
-    path = write(flavour_name, corner, per_size, overlaps, [tuple(entry) for entry in record["refused"]], folder)
+    path = write(flavour_name, corner, per_size, overlaps, record["refused"], folder)
     path.with_suffix(".grid.json").write_text(json.dumps(record, indent=1))
     return path
 
 
 def build_all(flavour_names, corners, folder=None, workers=None):
     """One worker per flavour and corner, each refining its lengths and writing its table."""
-    pairs = [(name, corner, folder) for corner in corners for name in flavour_names]
+    pairs = [(name, corner, folder) for corner in corners for name in flavour_names
+             if (name, corner.name) not in LEFT_OUT]
     workers = min(len(pairs), workers or ngspice.cores())
     if workers == 1:
-        return [_build_one(pair) for pair in pairs]
-    with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(_build_one, pairs))
+        paths = [_build_one(pair) for pair in pairs]
+    else:
+        with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
+            paths = list(pool.map(_build_one, pairs))
+    check_size(paths, TABLE_BUDGET)
+    return paths
 
 
 def build(flavour_name, corner, folder=None):

@@ -292,8 +292,8 @@ def expected_rows(flavour_names, corners, folder=None):
                 rows[f"{PREFIX}{name}:{corner.name}"] = f"table not written: {left_out}"
                 continue
             table = DeviceTable.find(name, corner, folder, quantities=["qg"])
-            for low, high, reason in table.refused:
-                rows[f"{PREFIX}{name}:{corner.name}:L{low:g}-{high:g}"] = f"L {reason}"
+            for axis, low, high, reason in table.refused:
+                rows[f"{PREFIX}{name}:{corner.name}:{axis}{low:g}-{high:g}"] = f"{axis} {reason}"
     return rows
 
 

@@ -7,12 +7,14 @@ import numpy as np
 
 from .. import ngspice
 
-# Currents are interpolated as asinh(I / (s(Vds) I_SCALE)), with s the subthreshold
-# channel's shape 1 - exp(-Vds / Vt), odd in Vds. Below threshold the current changes
-# e-fold in a few tens of mV of Vgs and follows s across Vds, so the quantity is
-# nearly linear in both, and it passes Vds = 0 without a zero.
+# The channel part of the currents is interpolated as asinh(I / (s(Vds) I_SCALE)),
+# with s the subthreshold channel's shape 1 - exp(-Vds / Vt), odd in Vds. Below
+# threshold the current changes e-fold in a few tens of mV of Vgs and follows s across
+# Vds, so the quantity is nearly linear in both, and it passes Vds = 0 without a
+# zero. The junction part is interpolated as asinh(I / I_SCALE).
 I_SCALE = 1e-13             # A/um
 CURRENTS = ("id", "is")     # into the drain and the source
+PARTS = ("channel", "junction")
 THRESHOLD_CURRENT = 1e-7    # A per square, where body-bias levels are aligned
 BOLTZMANN = 8.617333262e-5  # eV/K
 
@@ -54,6 +56,34 @@ def _bracket(axis, value, name, extrapolate_below=False, shown=float):
     return i, float(t)
 
 
+def lagrange_weights(indices, nodes, x):
+    weights = []
+    for index, node in zip(indices, nodes):
+        weight = 1.0
+        for other in nodes:
+            if other != node:
+                weight *= (x - other) / (node - other)
+        weights.append((index, weight))
+    return weights
+
+
+def axis_weights(values, i, x, coordinate, bins):
+    """(index, weight) pairs of a size axis in its coordinate: quadratic through the
+    interval's ends and the nearest value beyond them inside the same bin, or linear
+    where the bin holds two values or an edge lies inside the interval."""
+    if len(values) == 1:
+        return [(0, 1.0)]
+    low = max((edge for edge in bins if edge <= values[i] + 1e-9), default=values[0])
+    high = min((edge for edge in bins if edge >= values[i + 1] - 1e-9), default=values[-1])
+    across = any(values[i] + 1e-9 < edge < values[i + 1] - 1e-9 for edge in bins)
+    beyond = [index for index in (i - 1, i + 2)
+              if 0 <= index < len(values) and low - 1e-9 <= values[index] <= high + 1e-9]
+    nodes = [i, i + 1]
+    if beyond and not across:
+        nodes.append(min(beyond, key=lambda index: abs(values[index] - x)))
+    return lagrange_weights(nodes, [coordinate(values[index]) for index in nodes], coordinate(x))
+
+
 def lagrange(nodes, values, x):
     total = 0.0
     for i, (node, value) in enumerate(zip(nodes, values)):
@@ -68,8 +98,9 @@ def lagrange(nodes, values, x):
 class DeviceTable:
     """Id and charge tables of one flavour and corner, per um of width.
 
-    Sizes interpolate linearly in log W, and in L for charges and capacitances but
-    in 1/L for currents, quadratically where the L bin holds a third length. Each
+    Sizes interpolate in 1/W, and in L for charges and capacitances but in 1/L for
+    currents, as the binned model parameters go, quadratically where the kit's bin
+    holds a third grid value. Each
     body-bias level has its own window of Vgs on a uniform axis and of Vds on an
     axis that is fine around 0 V.
     """
@@ -86,10 +117,15 @@ class DeviceTable:
             self.wmin = float(meta["wmin"])
             self.bottom_bin = float(meta["bottom_bin"])
             self.thermal = BOLTZMANN * (float(meta["temp"]) + 273.15)
-            self.refused = [(float(entry[0]), float(entry[1]), str(entry[2])) for entry in meta.get("refused", [])]
             self.bins = sorted(float(edge) for edge in meta.get("bins", []))
+            self.width_bins = sorted(float(edge) for edge in meta.get("width_bins", []))
         except (KeyError, TypeError, ValueError, IndexError) as error:
             raise TableError(f"device table meta lacks {error}; rebuild with 'eccap devices'") from None
+        try:
+            self.refused = [(str(entry[0]), float(entry[1]), float(entry[2]), str(entry[3]))
+                            for entry in meta.get("refused", [])]
+        except (IndexError, TypeError, ValueError):
+            raise TableError(f"device table meta holds a garbled refused range: {meta.get('refused')!r}") from None
         self.lengths = np.asarray(lengths, dtype=float)
         self.widths = np.asarray(widths, dtype=float)
         self.levels = np.asarray(levels, dtype=float)
@@ -140,6 +176,8 @@ class DeviceTable:
             with np.load(path) as stored:
                 meta = json.loads(str(stored["meta"]))
                 held = [name for name in stored.files if name not in axes and not name.startswith("overlap_")]
+                if quantities is not None and any(name in CURRENTS for name in quantities):
+                    quantities = sorted(set(quantities) | set(CURRENTS))
                 missing = sorted(set(quantities or ()) - set(held))
                 if missing:
                     raise TableError(f"device table {path} has no {', '.join(missing)}")
@@ -166,13 +204,19 @@ class DeviceTable:
                 "rebuild with 'eccap devices'")
         return table
 
-    def transform(self, quantity, values):
-        if quantity in CURRENTS:
-            return np.arcsinh(values / (self.shapes * I_SCALE))
-        return values
+    def parts(self, lj, wj):
+        """The channel and junction parts of the terminal currents of one size, as interpolated.
+
+        Half the difference of the drain and source currents is the channel's, which
+        follows s(Vds) below threshold, and half their sum the junctions', which does
+        not pass through zero at Vds = 0.
+        """
+        drain, source = self.data["id"][lj, wj], self.data["is"][lj, wj]
+        return {"channel": np.arcsinh((drain - source) / 2 / (self.shapes * I_SCALE)),
+                "junction": np.arcsinh((drain + source) / 2 / I_SCALE)}
 
     def _size_weights(self, w, l):
-        """(length index, width index, weight) triples for W and L, per unit width in log W."""
+        """(length index, width index, weight) triples for W and L, per unit width."""
         if w <= 0 or l <= 0:
             raise TableError(f"{self.flavour}: W {w:g} um and L {l:g} um must be positive")
         if w < self.wmin - 1e-9:
@@ -180,45 +224,30 @@ class DeviceTable:
         if w < self.widths[0] and len(self.widths) > 1:
             if self.widths[1] > self.bottom_bin:
                 raise TableError(f"{self.flavour}: W {w:g} um needs two grid widths inside the bottom bin")
-        for low, high, worst in self.refused:
-            if low + 1e-9 < l < high - 1e-9:
+        for axis, low, high, reason in self.refused:
+            value = {"L": l, "W": w}.get(axis)
+            if value is None:
+                raise TableError(f"device table meta refuses a range of {axis!r}, which is not W or L")
+            if low + 1e-9 < value < high - 1e-9:
                 raise TableError(
-                    f"{self.flavour} {self.corner}: L {l:g} um lies between {low:g} and {high:g} um, which the "
-                    f"table does not hold ({worst})")
-        li, lt = _bracket(self.lengths, l, f"{self.flavour} L")
-        wi, wt = _bracket(np.log(self.widths), np.log(w), f"{self.flavour} W", extrapolate_below=True,
-                          shown=np.exp)
+                    f"{self.flavour} {self.corner}: {axis} {value:g} um lies between {low:g} and {high:g} um, which "
+                    f"the table does not hold ({reason})")
+        li, _ = _bracket(self.lengths, l, f"{self.flavour} L")
+        wi, _ = _bracket(self.widths, w, f"{self.flavour} W", extrapolate_below=True)
+        if len(self.widths) == 1:
+            widths = [(0, 1.0)]
+        elif w < self.widths[0]:
+            # below the grid, a line through the two narrowest widths in 1/W
+            widths = lagrange_weights([0, 1], [1 / self.widths[0], 1 / self.widths[1]], 1 / w)
+        else:
+            widths = axis_weights(self.widths, wi, w, lambda x: 1 / x, self.width_bins)
         pairs = {False: [], True: []}
         for current, coordinate in ((False, lambda x: x), (True, lambda x: 1 / x)):
-            for lj, lw in self._length_weights(li, l, coordinate):
-                for wj, ww in ((wi, 1 - wt), (wi + 1, wt)):
+            for lj, lw in axis_weights(self.lengths, li, l, coordinate, self.bins):
+                for wj, ww in widths:
                     if lw != 0 and ww != 0:
                         pairs[current].append((lj, wj, lw * ww))
         return pairs
-
-    def _length_weights(self, li, l, coordinate):
-        """Quadratic in the coordinate through the interval's ends and the nearest
-        length beyond them inside the same bin, or linear where the bin holds two."""
-        lengths = self.lengths
-        if len(lengths) == 1:
-            return [(0, 1.0)]
-        low = max(edge for edge in self.bins if edge <= lengths[li] + 1e-9) if self.bins else lengths[0]
-        high = min(edge for edge in self.bins if edge >= lengths[li + 1] - 1e-9) if self.bins else lengths[-1]
-        beyond = [index for index in (li - 1, li + 2)
-                  if 0 <= index < len(lengths) and low - 1e-9 <= lengths[index] <= high + 1e-9]
-        nodes = [li, li + 1]
-        if beyond:
-            nodes.append(min(beyond, key=lambda index: abs(lengths[index] - l)))
-        x = [coordinate(lengths[index]) for index in nodes]
-        target = coordinate(l)
-        weights = []
-        for index, node in zip(nodes, x):
-            weight = 1.0
-            for other in x:
-                if other != node:
-                    weight *= (target - other) / (node - other)
-            weights.append((index, weight))
-        return weights
 
     def at_size(self, w, l, quantities=None):
         w, l = finite(w, f"{self.flavour} W"), finite(l, f"{self.flavour} L")
@@ -228,10 +257,16 @@ class DeviceTable:
         for quantity in quantities:
             if quantity not in self.data:
                 raise TableError(f"{self.flavour} has no {quantity} table")
-            total = 0.0
-            for lj, wj, weight in pairs[quantity in CURRENTS]:
-                total = total + weight * self.transform(quantity, self.data[quantity][lj, wj])
-            sized[quantity] = total
+        if any(quantity in CURRENTS for quantity in quantities):
+            missing = [name for name in CURRENTS if name not in self.data]
+            if missing:
+                raise TableError(f"{self.flavour}: the currents need both id and is, and the table has no {missing[0]}")
+            for lj, wj, weight in pairs[True]:
+                for part, values in self.parts(lj, wj).items():
+                    sized[part] = sized.get(part, 0.0) + weight * values
+        for quantity in quantities:
+            if quantity not in CURRENTS:
+                sized[quantity] = sum(weight * self.data[quantity][lj, wj] for lj, wj, weight in pairs[False])
         return SizedDevice(self, w, l, sized)
 
     def value(self, quantity, w, l, vgs, vds, vbs):
@@ -246,8 +281,7 @@ class SizedDevice:
         self.w = w
         self.l = l
         self.data = data
-        self.thresholds = {quantity: self._thresholds(values) for quantity, values in data.items()
-                           if quantity in CURRENTS}
+        self.thresholds = {"channel": self._thresholds(data["channel"])} if "channel" in data else {}
 
     def _thresholds(self, values):
         """Constant-current Vgs of every level and held Vds, on the table's list of Vds; NaN where not crossed."""
@@ -281,16 +315,25 @@ class SizedDevice:
         return lagrange(table.levels[near], found[near], bias) - found[level]
 
     def value(self, quantity, vgs, vds, vbs):
-        # Cubic across Vgs through the four nearest points, linear across Vds and body
-        # bias. Between body-bias levels a current's levels are first
-        # aligned by their constant-current Vt, taken at the queried Vbs through up to
-        # four levels, because the body effect moves Vt along a curve.
-        table = self.table
         vgs, vds, vbs = (finite(value, name) for value, name in ((vgs, "Vgs"), (vds, "Vds"), (vbs, "Vbs")))
-        if quantity not in self.data:
-            raise TableError(f"{table.flavour}: {quantity} was not sized")
+        if quantity in CURRENTS:
+            if "channel" not in self.data:
+                raise TableError(f"{self.table.flavour}: {quantity} was not sized")
+            channel = shape(vds, self.table.thermal) * I_SCALE * np.sinh(self._part("channel", vgs, vds, vbs))
+            junction = I_SCALE * np.sinh(self._part("junction", vgs, vds, vbs))
+            return float((junction + channel if quantity == "id" else junction - channel) * self.w)
+        if quantity not in self.data or quantity in PARTS:
+            raise TableError(f"{self.table.flavour}: {quantity} was not sized")
+        return float(self._part(quantity, vgs, vds, vbs) * self.w)
+
+    def _part(self, quantity, vgs, vds, vbs):
+        # Cubic across Vgs through the four nearest points, linear across Vds and body
+        # bias. Between body-bias levels the channel's levels are first aligned by their
+        # constant-current Vt, taken at the queried Vbs through up to four levels,
+        # because the body effect moves Vt along a curve.
+        table = self.table
         p = table.polarity
-        current = quantity in CURRENTS
+        current = quantity == "channel"
         gate, drain, body = p * vgs, p * vds, p * vbs
         k, tb = _bracket(table.levels, body, f"{table.flavour} Vbs", shown=lambda level: p * level)
         total = 0.0
@@ -315,15 +358,14 @@ class SizedDevice:
                 nodes = [node for node in range(i - 1, i + 3) if 0 <= node < table.window]
                 columns.append(lagrange(nodes, self.data[quantity][level, nodes, column], position))
             total += weight * ((1 - tj) * columns[0] + tj * columns[1])
-        if current:
-            return float(shape(vds, table.thermal) * I_SCALE * np.sinh(total) * self.w)
-        return float(total * self.w)
+        return total
 
     def grid(self, quantity):
         """Whole-device values at the table's own biases, [level, Vgs, Vds], NaN beyond a level's Vds axis."""
-        if quantity not in self.data:
+        if quantity in CURRENTS and "channel" in self.data:
+            channel = self.table.shapes * I_SCALE * np.sinh(self.data["channel"])
+            junction = I_SCALE * np.sinh(self.data["junction"])
+            return (junction + channel if quantity == "id" else junction - channel) * self.w
+        if quantity not in self.data or quantity in PARTS or quantity in CURRENTS:
             raise TableError(f"{self.table.flavour}: {quantity} was not sized")
-        values = self.data[quantity]
-        if quantity in CURRENTS:
-            return self.table.shapes * I_SCALE * np.sinh(values) * self.w
-        return values * self.w
+        return self.data[quantity] * self.w

@@ -278,15 +278,10 @@ def terminal_currents(vgs, vds, vbs):
 
 # An off device with 1.1 V of reverse body bias. gmin across each junction carries
 # about 1.1 pA into both channel terminals and the channel next to nothing, so Is
-# and -Id have opposite signs. Inside the grid step across Vds = 0 the table scales
-# that leakage by (Vds / 12.5 mV) squared, so the passing points lie near its edges.
-@pytest.mark.parametrize("vds", [
-    0.012,
-    -0.012,
-    pytest.param(0.005, marks=pytest.mark.xfail(strict=True, reason=(
-        "The table gives Is 0.178 pA at Vds 5 mV where ngspice gives 1.110 pA. Its conductance "
-        "interpolation across Vds = 0 takes the junction leakage through zero with the channel."))),
-])
+# and -Id have opposite signs. The table holds the junctions' part apart from the
+# channel's, so the leakage does not pass through zero between the columns either
+# side of Vds = 0.
+@pytest.mark.parametrize("vds", [0.012, -0.012, 0.005, -0.005])
 def test_table_source_current_across_zero_vds_is_the_source_terminal(small_tables, build, vds):
     vgs, vbs = 0.0, -1.1
     sized = DeviceTable.find("nfet_01v8", TT, small_tables).at_size(0.65, 0.15, ["id", "is"])

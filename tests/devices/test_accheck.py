@@ -30,8 +30,8 @@ def test_negative_term_is_judged_against_its_magnitude(saved, good):
 
 def test_swapped_terminal_fails():
     # cgs and cgd of nfet_01v8 at the forward check bias, tt, swapped
-    assert accheck.compare(-0.1962 * FF, -0.6267 * FF, accheck.TOLERANCE, "cgs")[1] is False
-    assert accheck.compare(-0.6267 * FF, -0.1962 * FF, accheck.TOLERANCE, "cgd")[1] is False
+    assert accheck.compare(-0.1962 * FF, -0.6318 * FF, accheck.TOLERANCE, "cgs")[1] is False
+    assert accheck.compare(-0.6318 * FF, -0.1962 * FF, accheck.TOLERANCE, "cgd")[1] is False
 
 
 def test_check_points_lie_on_each_grid():
@@ -40,11 +40,12 @@ def test_check_points_lie_on_each_grid():
         assert point.w in flavour.widths and point.l in flavour.lengths, name
         for vgs, vds, vbs in point.biases():
             assert vbs in [round(level, 6) for level in flavour.levels()], name
-            start = flavour.start(vbs)
-            for value in (vgs, vds):
-                steps = (value - start) / flavour.step
-                # a grid point with a neighbour each side, for the central difference
-                assert abs(steps - round(steps)) < 1e-6 and 1 <= round(steps) <= flavour.window() - 2, name
+            # a grid point with an equal interval each side, for the central difference
+            for value, axis in ((vgs, flavour.vgs_axis(vbs)), (vds, flavour.vds_axis(vbs))):
+                index = int(np.argmin(np.abs(axis - value)))
+                assert abs(axis[index] - value) < 1e-6 and 1 <= index <= len(axis) - 2, name
+                below, above = axis[index] - axis[index - 1], axis[index + 1] - axis[index]
+                assert below == pytest.approx(above, rel=0, abs=1e-9), name
 
 
 @pytest.mark.parametrize("position", [0, 1])
@@ -63,13 +64,15 @@ def test_compare_refuses_an_ac_value_of_zero():
 
 # SYNTHETIC TABLE
 # Charges multilinear in Vgs and Vds, so that the central differences are exact, and
-# reported capacitances equal to those slopes. cgb is small, below 2 % of cgg.
+# reported capacitances equal to those slopes. cgb is small, below 2 % of cgg. The
+# axes are those of nfet_01v8 at the level, and both biases lie on the coarse part
+# of the Vds axis.
 
 W, L, LEVEL = 0.8, 0.15, -0.3
-STEP, START, WINDOW = 0.025, -0.1125, 9
-AXIS = START + STEP * np.arange(WINDOW)
-FORWARD = (0.0375, 0.0375, LEVEL)
-REVERSE = (0.0375, -0.0375, LEVEL)
+FLAVOUR = sweep.lookup("nfet_01v8")
+VGS_AXIS, VDS_AXIS = FLAVOUR.vgs_axis(LEVEL), FLAVOUR.vds_axis(LEVEL)
+FORWARD = (0.025, 0.275, LEVEL)
+REVERSE = (0.025, -0.275, LEVEL)
 
 PER_UM = {
     "qg": lambda vgs, vds: FF * (0.3 + 1.2 * vgs - 0.4 * vds + 0.5 * vgs * vds),
@@ -98,16 +101,17 @@ def ac_values(bias):
 
 def synthetic(polarity=1, added=None):
     # a pfet's charges change sign with its voltages, and its capacitances do not
-    vgs, vds = np.meshgrid(AXIS, AXIS, indexing="ij")
+    vgs, vds = np.meshgrid(VGS_AXIS, VDS_AXIS, indexing="ij")
     data = {}
     for name, values in PER_UM.items():
         grid = values(vgs, vds) * np.ones_like(vgs)
         if added and name in added:
             grid = grid + added[name](vgs, vds)
-        data[name] = (polarity if name in CHARGES else 1) * grid.reshape(1, 1, 1, WINDOW, WINDOW)
-    meta = {"flavour": "nfet_01v8", "corner": "tt", "polarity": polarity, "step": STEP, "window": WINDOW,
-            "starts": [START], "wmin": 0.42, "bottom_bin": 0.55}
-    return DeviceTable(meta, [L], [W], [LEVEL], data)
+        data[name] = (polarity if name in CHARGES else 1) * grid.reshape(1, 1, 1, *vgs.shape)
+    meta = {"flavour": "nfet_01v8", "corner": "tt", "polarity": polarity, "step": FLAVOUR.step,
+            "window": FLAVOUR.window(), "starts": [FLAVOUR.start(LEVEL)], "wmin": 0.42, "bottom_bin": 0.55,
+            "temp": CORNERS["tt"].temp}
+    return DeviceTable(meta, [L], [W], [LEVEL], data, VDS_AXIS[None, :])
 
 
 def judged(bias, polarity=1, added=None, ac=None):
@@ -167,7 +171,7 @@ def test_drain_slope_miss_is_gated_at_positive_vds_and_listed_at_negative(error,
     _, listed, gated = judged(REVERSE, polarity, raised_slope("cdd", REVERSE, error))
     assert gated == [] and len(listed) == past
     if past:
-        assert "dcdd from charges" in listed[0] and f"Vds {polarity * -0.0375:+.4f} V" in listed[0]
+        assert "dcdd from charges" in listed[0] and f"Vds {polarity * REVERSE[1]:+.4f} V" in listed[0]
 
 
 @pytest.mark.parametrize("polarity", [1, -1])
@@ -191,12 +195,12 @@ def test_gate_slope_in_vds_is_listed_at_positive_vds(error, polarity):
         assert listed == []
     else:
         assert len(listed) == 1 and "dcgd from charges" in listed[0] and "(miss, not gated)" not in listed[0]
-        assert f"Vds {polarity * 0.0375:+.4f} V" in listed[0]
+        assert f"Vds {polarity * FORWARD[1]:+.4f} V" in listed[0]
 
 
 @pytest.mark.parametrize("error", [0.0099, 0.0101, -0.0099, -0.0101])
 def test_small_gate_slope_is_judged_against_itself(error):
-    # cgd lifted by 0.39 fF/um to 0.00875 fF/um in the table and the AC columns
+    # cgd lifted by 0.39 fF/um to 0.0025 fF/um in the table and the AC columns
     ac = ac_values(REVERSE)
     ac["cgd"] += 0.39 * FF * W
     assert abs(ac["cgd"]) < 0.01 * ac["cgg"]
@@ -204,6 +208,29 @@ def test_small_gate_slope_is_judged_against_itself(error):
     added = {"qg": lambda vgs, vds: (0.39 * FF + error * small) * vds, "cgd": lambda vgs, vds: 0.39 * FF}
     _, listed, gated = judged(REVERSE, added=added, ac=ac)
     assert listed == [] and len(gated) == (abs(error) > accheck.TOLERANCE)
+
+
+@pytest.mark.parametrize("polarity", [1, -1])
+@pytest.mark.parametrize("vds", [-0.275, -0.1375, -0.0125, 0.0125, 0.1375, 0.275, 1.025])
+def test_charge_slopes_take_the_interval_of_each_part_of_the_vds_axis(vds, polarity):
+    # 25 mV each side inside 0.2 V of 0 V and 50 mV outside
+    bias = (FORWARD[0], vds, LEVEL)
+    sized = synthetic(polarity).at_size(W, L)
+    slopes = accheck.charge_slopes(sized, *(polarity * value for value in bias))
+    for term in ("cgg", "cgd", "cdd"):
+        assert slopes[term] == pytest.approx(W * per_um(term, bias), rel=1e-9, abs=0), term
+
+
+@pytest.mark.parametrize("polarity", [1, -1])
+@pytest.mark.parametrize("vds, message", [
+    (0.25, "not an inner point"), (-0.25, "not an inner point"),
+    (VDS_AXIS[0], "not an inner point"), (VDS_AXIS[-1], "not an inner point"),
+    (0.225, "unevenly spaced"), (-0.225, "unevenly spaced"), (0.1875, "unevenly spaced"), (-0.1875, "unevenly spaced"),
+])
+def test_charge_slopes_need_an_equal_vds_interval_each_side(vds, message, polarity):
+    sized = synthetic(polarity).at_size(W, L)
+    with pytest.raises(ngspice.SimulationError, match=message):
+        accheck.charge_slopes(sized, polarity * FORWARD[0], polarity * vds, polarity * LEVEL)
 
 
 @pytest.mark.parametrize("term", ["cgs", "cdd"])
@@ -226,8 +253,9 @@ def test_garbled_ac_term_fails(term):
 # The table is saved where check looks, and the AC run and check point are stubbed.
 
 def save(table, folder):
-    np.savez(folder / "nfet_01v8.tt.npz", meta=json.dumps(table.meta), lengths=table.lengths,
-             widths=table.widths, levels=table.levels, **table.data)
+    meta = dict(table.meta, models=ngspice.model_key(CORNERS["tt"]))
+    np.savez(folder / "nfet_01v8.tt.npz", meta=json.dumps(meta), lengths=table.lengths,
+             widths=table.widths, levels=table.levels, vds_axes=table.vds_axes, **table.data)
 
 
 @pytest.fixture
@@ -267,7 +295,7 @@ def test_check_lists_a_gate_slope_miss_in_vds_at_positive_vds(tmp_path, stubbed)
     added = {"qg": lambda vgs, vds: -0.0101 * reference * np.maximum(vds, 0.0125)}
     save(synthetic(added=added), tmp_path)
     _, listed = accheck.check("nfet_01v8", CORNERS["tt"], folder=tmp_path)
-    assert len(listed) == 1 and "dcgd from charges" in listed[0] and "Vds +0.0375 V" in listed[0]
+    assert len(listed) == 1 and "dcgd from charges" in listed[0] and "Vds +0.2750 V" in listed[0]
 
 
 def test_check_passes_a_gated_slope_just_inside(tmp_path, stubbed):
@@ -290,7 +318,7 @@ def test_check_refuses_a_garbled_ac_run(tmp_path, stubbed, monkeypatch):
 
 # RUNS
 
-SLOPE_DECK = """* {flavour} gate charge over Vds at the forward check bias
+SLOPE_DECK = """* {flavour} charges over Vds at the forward check bias
 {header}
 xm1 d g s b sky130_fd_pr__{flavour} w={w} l={l}
 vd d 0 0
@@ -299,30 +327,60 @@ vs s 0 0
 vb b 0 {vb}
 .control
 set filetype=binary
-save @{device}[qg] @{device}[cgdo]
-dc vd {start:.4f} {stop:.4f} 0.002
+save @{device}[qg] @{device}[qd] @{device}[cgdo] @{device}[capbd]
+dc vd {start:.4f} {stop:.4f} {step:.4f}
 let qg = @{device}[qg]
+let qd = @{device}[qd]
 let cgdo = @{device}[cgdo]
-write result.raw qg cgdo
+let capbd = @{device}[capbd]
+write result.raw qg qd cgdo capbd
 .endc
 .end
 """
+SAVED = ("qg", "qd", "cgdo", "capbd")
+
+
+def forward_run(name, half):
+    """Stored qg and qd at Vds - half, Vds and Vds + half of the forward check bias, and capbd at Vds."""
+    flavour = sweep.lookup(name)
+    point = flavour.check
+    p = flavour.polarity
+    vgs, vds, vbs = p * point.vgs, p * point.vds, p * point.vbs
+    deck = SLOPE_DECK.format(flavour=name, header=ngspice.header(CORNERS["tt"]), w=point.w, l=point.l,
+                             vg=f"{vgs:.4f}", vb=f"{vbs:.4f}", device=sweep.device(name),
+                             start=vds - half, stop=vds + half, step=half)
+    result = ngspice.run(deck, [f"0/{quantity}" for quantity in SAVED], use_cache=False)
+    assert all(len(result[f"0/{quantity}"]) == 3 for quantity in SAVED)
+    drain = vds + half * np.arange(-1, 2)
+    # as sweep.with_overlap: intrinsic charges with an nfet's sign, and the drain overlap
+    stored = {"qg": p * result["0/qg"] + result["0/cgdo"] * (vgs - drain),
+              "qd": p * result["0/qd"] - result["0/cgdo"] * (vgs - drain)}
+    return stored, result["0/capbd"][1]
 
 
 def test_pfet_01v8_gate_slope_in_vds_misses_ac_in_saturation(build):
     """Why dcgd is listed at positive Vds: a direct run over 4 mV misses AC as the table does."""
-    flavour = sweep.lookup("pfet_01v8")
-    point = flavour.check
-    p = flavour.polarity
-    vgs, vds, vbs = p * point.vgs, p * point.vds, p * point.vbs
-    deck = SLOPE_DECK.format(flavour="pfet_01v8", header=ngspice.header(CORNERS["tt"]), w=point.w, l=point.l,
-                             vg=f"{vgs:.4f}", vb=f"{vbs:.4f}", device=sweep.device("pfet_01v8"),
-                             start=vds - 0.002, stop=vds + 0.002)
-    result = ngspice.run(deck, ["0/qg", "0/cgdo"], use_cache=False)
-    assert len(result["0/qg"]) == 3
-    drain = vds + 0.002 * np.arange(-1, 2)
-    # the stored charge: intrinsic qg with an nfet's sign, and the drain overlap
-    charge = p * result["0/qg"] + result["0/cgdo"] * (vgs - drain)
-    slope = (charge[2] - charge[0]) / 0.004
+    point = sweep.lookup("pfet_01v8").check
+    stored, _ = forward_run("pfet_01v8", 0.002)
+    slope = (stored["qg"][2] - stored["qg"][0]) / 0.004
     ac = accheck.measured("pfet_01v8", CORNERS["tt"], (point.vgs, point.vds, point.vbs))["cgd"]
     assert -0.02 < (slope - ac) / abs(ac) < -accheck.TOLERANCE
+
+
+DRAIN_MISS = pytest.mark.xfail(strict=True, reason=(
+    "pfet_01v8 tt at its forward check bias: the drain charge's slope with capbd misses AC cdd by +1.08 % "
+    "over the table's 50 mV each side and by +1.07 % over 2 to 10 mV each side, and the term is gated, so the AC "
+    "check of its table raises (the table itself gives +1.07 %)"))
+
+
+@pytest.mark.parametrize("name", [pytest.param(name, marks=DRAIN_MISS) if name == "pfet_01v8" else name
+                                  for name in sweep.FLAVOURS])
+def test_drain_slope_agrees_with_ac_at_the_forward_check_bias(build, name):
+    """The gated dcdd of the AC check, from a direct run over the table's Vds interval each side."""
+    flavour = sweep.lookup(name)
+    point = flavour.check
+    half = flavour.coarse_step
+    stored, capbd = forward_run(name, half)
+    slope = (stored["qd"][2] - stored["qd"][0]) / (2 * half) + capbd
+    ac = accheck.measured(name, CORNERS["tt"], (point.vgs, point.vds, point.vbs))["cdd"]
+    assert abs(slope - ac) <= accheck.TOLERANCE * abs(ac)

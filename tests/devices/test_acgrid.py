@@ -7,7 +7,7 @@ from eccap.kit import CORNERS
 
 TT = CORNERS["tt"]
 SIZES = [(0.8, 0.15), (3.0, 1.0)]
-BIASES = [(0.4875, 0.0875), (0.9875, 1.1875), (1.4875, 0.1875)]
+BIASES = [(0.475, 0.0875), (0.975, 1.175), (1.475, 0.275)]
 
 
 def test_deck_places_each_size_three_times_with_one_terminal_excited():
@@ -20,13 +20,13 @@ def test_deck_places_each_size_three_times_with_one_terminal_excited():
     assert "vb b 0 0.1000" in lines and "vbx bx 0 0.1000 ac 1" in lines
     assert lines.count("ac lin 1 1e+06 1e+06") == len(BIASES)
     # the drain and its excited copy move together, with a pfet's signs
-    at = lines.index("alter vg dc=-0.9875")
-    assert lines[at + 1:at + 3] == ["alter vd dc=-1.1875", "alter vdx dc=-1.1875"]
+    at = lines.index("alter vg dc=-0.9750")
+    assert lines[at + 1:at + 3] == ["alter vd dc=-1.1750", "alter vdx dc=-1.1750"]
 
 
 @pytest.mark.parametrize("count, good", [(acgrid.ANALYSES, True), (acgrid.ANALYSES + 1, False), (0, False)])
 def test_deck_holds_at_most_its_count_of_analyses(count, good):
-    biases = [(0.9875, 0.0875)] * count
+    biases = [(0.975, 0.0875)] * count
     if good:
         assert acgrid.deck("nfet_01v8", TT, 1, SIZES[:1], -0.1, biases).count("ac lin") == count
     else:

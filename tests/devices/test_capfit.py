@@ -14,7 +14,7 @@ KNOWN = capmodel.Parameters(co=0.25e-9, co_bulk=0.05e-9, cox=8e-3, delta_l=0.02 
 
 # SYNTHETIC C-V DATA
 # The fit's own point set of nfet_01v8 (every grid size, the level nearest -0.1 V,
-# 21 Vgs and 18 Vds 100 mV apart) with its regions, and capacitances from the notes'
+# 21 Vgs and 16 Vds 100 mV apart) with its regions, and capacitances from the notes'
 # model with known parameters. Vt rises towards short L, as a table's does.
 
 def thresholds(flavour):
@@ -23,10 +23,8 @@ def thresholds(flavour):
 
 def synthetic_points(parameters, name="nfet_01v8", vmax=1.8):
     flavour = sweep.lookup(name)
-    levels = flavour.levels()
-    level, vbs, axis, rows, columns = capfit.axes(levels, [flavour.start(level) for level in levels],
-                                                  flavour.step, flavour.window(), vmax)
-    points = capfit.layout(flavour.sizes(), thresholds(flavour), axis[rows], axis[columns], vbs)
+    level, vbs, vgs, vds, rows, columns = capfit.axes(flavour, vmax)
+    points = capfit.layout(flavour.sizes(), thresholds(flavour), vgs[rows], vds[columns], vbs)
     for point in points:
         point.bsim = capfit.model_values(parameters, point)
     return points
@@ -39,10 +37,28 @@ PFET_LIKE = capmodel.Parameters(co=0.06e-9, co_bulk=0.37e-9, cox=7.8e-3, delta_l
 def test_fit_recovers_known_parameters(known):
     data = synthetic_points(known)
     regions = {point.region for point in data}
-    assert {capmodel.LINEAR, capmodel.SATURATION} <= regions and len(data) == 25 * 21 * 18
+    assert {capmodel.LINEAR, capmodel.SATURATION} <= regions
+    assert len(data) == len(sweep.lookup("nfet_01v8").sizes()) * 21 * 16
     fitted, _ = capfit.fit_points(data, 0.15)
     for name in ("co", "co_bulk", "cox", "delta_l"):
         assert getattr(fitted, name) == pytest.approx(getattr(known, name), rel=0.01, abs=0), name
+
+
+@pytest.mark.parametrize("name", list(sweep.FLAVOURS))
+def test_fitted_points_have_an_equal_grid_interval_each_side(name):
+    flavour = sweep.lookup(name)
+    vmax = 1.8 if flavour.vmax < 3 else 5.0
+    spacing = 0.1 if flavour.vmax < 3 else 0.3
+    level, vbs, vgs, vds, rows, columns = capfit.axes(flavour, vmax)
+    assert vbs == flavour.levels()[level]
+    for axis, indices, step in ((vgs, rows, flavour.step), (vds, columns, flavour.coarse_step)):
+        assert len(indices) > 1 and indices.min() >= 1 and indices.max() <= len(axis) - 2
+        np.testing.assert_allclose(axis[indices] - axis[indices - 1], step, rtol=0, atol=1e-9)
+        np.testing.assert_allclose(axis[indices + 1] - axis[indices], step, rtol=0, atol=1e-9)
+        # the body-bias run sweeps them in one dc analysis
+        np.testing.assert_allclose(np.diff(axis[indices]), spacing, rtol=0, atol=1e-9)
+    assert vgs[rows].min() >= vbs - 0.2 and vgs[rows].max() <= vmax
+    assert vds[columns].min() > flavour.band and vds[columns].max() <= vmax
 
 
 def test_fit_reads_only_the_fitted_regions():
@@ -60,7 +76,7 @@ def test_fit_reads_only_the_fitted_regions():
 # parameters that a fit returned.
 
 @pytest.mark.parametrize("vgs, vds, region", [
-    (-0.1625, 0.4375, capmodel.CUTOFF), (1.4375, 0.1375, capmodel.LINEAR), (0.9375, 1.2375, capmodel.SATURATION)])
+    (-0.125, 0.475, capmodel.CUTOFF), (1.475, 0.275, capmodel.LINEAR), (0.975, 1.275, capmodel.SATURATION)])
 def test_fitted_model_is_the_notes_formula(vgs, vds, region):
     fitted, _ = capfit.fit_points(synthetic_points(PFET_LIKE), 0.15)
     w, l, vbs, vt = 0.8, 0.15, -0.1, 0.45
@@ -166,6 +182,45 @@ def test_card_values_must_all_be_printed():
         junction.card("      toxe 4.1e-09\n       dlc 1e-08\n")
 
 
+# TABLE AXES
+# The slopes are read from the table by index and the AC runs take the flavour's
+# biases, so a table on other axes is refused before any run. A table on today's
+# axes gets as far as the threshold, which needs a current.
+
+def table_on(levels, starts, step, window, vds_axes=None):
+    count = window if vds_axes is None else vds_axes.shape[1]
+    meta = {"flavour": "nfet_01v8", "corner": "tt", "polarity": 1, "step": step, "window": window,
+            "starts": list(starts), "wmin": 0.42, "bottom_bin": 0.55, "temp": CORNERS["tt"].temp}
+    return DeviceTable(meta, [0.15], [0.8], levels, {"qg": np.zeros((1, 1, len(levels), window, count))}, vds_axes)
+
+
+def todays_axes():
+    flavour = sweep.lookup("nfet_01v8")
+    levels = flavour.levels()
+    starts = np.array([flavour.start(level) for level in levels])
+    return levels, starts, flavour.step, flavour.window(), sweep.padded(flavour, range(len(levels)))
+
+
+def test_fit_takes_a_table_on_the_flavours_axes():
+    with pytest.raises(TableError, match="no id table"):
+        capfit.points(table_on(*todays_axes()), CORNERS["tt"], 1.8, sizes=[(0.8, 0.15)])
+
+
+@pytest.mark.parametrize("change", ["uniform Vds", "Vgs a step up", "a level fewer", "25 mV step"])
+def test_fit_refuses_a_table_on_other_axes(change):
+    levels, starts, step, window, vds_axes = todays_axes()
+    if change == "uniform Vds":
+        vds_axes = None
+    elif change == "Vgs a step up":
+        starts = starts + step
+    elif change == "a level fewer":
+        levels, starts, vds_axes = levels[1:], starts[1:], vds_axes[1:]
+    else:
+        starts, step, window, vds_axes = levels - 0.2125, 0.025, 96, None
+    with pytest.raises(capfit.FitError, match="bias axes are not the flavour's"):
+        capfit.points(table_on(levels, starts, step, window, vds_axes), CORNERS["tt"], 1.8, sizes=[(0.8, 0.15)])
+
+
 # SLOPES AGAINST AC
 
 def slope_point(errors, region=capmodel.SATURATION):
@@ -263,14 +318,17 @@ def test_departure_summary_refuses_missing_or_garbled_values(errors):
 
 
 # THRESHOLD
-# The constant-current target is 100 nA times W/L. Each level's window starts half a
-# step off 0 V, and a current is stored per um, exponential in Vgs at 40 mV per e-fold.
+# The constant-current target is 100 nA times W/L. The table has the axes of nfet_01v8
+# at two of its levels, and a current is stored per um, exponential in Vgs at 40 mV
+# per e-fold.
 
-STEP = 0.025
+FLAVOUR = sweep.lookup("nfet_01v8")
+STEP = FLAVOUR.step
 LEVELS = (-0.3, -0.1)
-STARTS = (-0.1125, -0.0875)
-WINDOW = 24
-VDS = 0.1125          # a grid point of both windows
+STARTS = tuple(FLAVOUR.start(level) for level in LEVELS)
+WINDOW = FLAVOUR.window()
+VDS_AXES = sweep.padded(FLAVOUR, [int(np.argmin(np.abs(FLAVOUR.levels() - level))) for level in LEVELS])
+VDS = 0.1125          # a grid point of both Vds axes, where the fit takes Vt
 SLOPE = 0.04          # V per e-fold
 
 
@@ -279,7 +337,7 @@ def drain_shape(vds):
 
 
 def prefactor(length, width, level):
-    return 1e-10 * (0.15 / length) * (1 + 0.1 * math.log(width)) * math.exp(-2 * level)
+    return 3e-10 * (0.15 / length) * (1 + 0.1 * math.log(width)) * math.exp(-2 * level)
 
 
 def exponential(length, width, level, vgs, vds):
@@ -287,17 +345,16 @@ def exponential(length, width, level, vgs, vds):
 
 
 def threshold_table(current, lengths=(0.15, 0.5), widths=(0.5, 1.0), polarity=1):
-    values = np.empty((len(lengths), len(widths), len(LEVELS), WINDOW, WINDOW))
+    values = np.full((len(lengths), len(widths), len(LEVELS), WINDOW, VDS_AXES.shape[1]), np.nan)
     for li, length in enumerate(lengths):
         for wi, width in enumerate(widths):
             for k, level in enumerate(LEVELS):
-                axis = [STARTS[k] + n * STEP for n in range(WINDOW)]
-                for i, vgs in enumerate(axis):
-                    for j, vds in enumerate(axis):
+                for i, vgs in enumerate(FLAVOUR.vgs_axis(level)):
+                    for j, vds in enumerate(FLAVOUR.vds_axis(level)):
                         values[li, wi, k, i, j] = current(length, width, level, i, vgs, vds)
     meta = {"flavour": "nfet_01v8", "corner": "tt", "polarity": polarity, "step": STEP, "window": WINDOW,
-            "starts": list(STARTS), "wmin": 0.42, "bottom_bin": 0.55}
-    return DeviceTable(meta, lengths, widths, LEVELS, {"id": polarity * values})
+            "starts": list(STARTS), "wmin": 0.42, "bottom_bin": 0.55, "temp": CORNERS["tt"].temp}
+    return DeviceTable(meta, lengths, widths, LEVELS, {"id": polarity * values, "is": -polarity * values}, VDS_AXES)
 
 
 def exponential_table(polarity=1):
@@ -319,7 +376,7 @@ def test_threshold_of_an_exponential_current(w, l, k):
     # ln(I / A) = Vgs / SLOPE, with I the target per um
     target = 100e-9 / l
     vt = SLOPE * math.log(target / (prefactor(l, w, LEVELS[k]) * drain_shape(VDS)))
-    axis = [STARTS[k] + n * STEP for n in range(WINDOW)]
+    axis = FLAVOUR.vgs_axis(LEVELS[k])
     assert axis[0] < vt < axis[-1]
     assert min(abs(vt - point) for point in axis) > STEP / 10
     assert capfit.threshold(exponential_table(), w, l, VDS, LEVELS[k]) == pytest.approx(vt, rel=1e-9, abs=0)
@@ -332,7 +389,7 @@ def test_pfet_threshold_is_the_nfet_threshold_mirrored(w, l, k):
         capfit.threshold(exponential_table(), w, l, VDS, LEVELS[k]), rel=1e-12, abs=0)
 
 
-# At L 0.5 um the target is 200 nA per um. The window at -0.1 V starts at -0.0875 V.
+# At L 0.5 um the target is 200 nA per um. The window at -0.1 V starts at -0.325 V.
 @pytest.mark.parametrize("at_vds, index, rise", [
     ([2e-9, 2e-8, 6e-7, 1e-7, 3e-6], 1, math.log(10) / math.log(30)),
     ([2e-9, 1e-7, 3e-6, 2e-8, 6e-7], 1, math.log(2) / math.log(30)),

@@ -33,7 +33,7 @@ def sweep_shape(vds):
     return shape(vds, BOLTZMANN * (TT.temp + 273.15))
 
 
-def fake_sweeps(bend, failing=(), step=0.0):
+def fake_sweeps(bend, failing=(), step=0.0, width_bend=None):
     calls = []
 
     def run_size(flavour_name, corner, w, l, levels=None, kit=None, quantities=sweep.QUANTITIES):
@@ -49,6 +49,8 @@ def fake_sweeps(bend, failing=(), step=0.0):
             for quantity in quantities:
                 if quantity == "qg":
                     block = gate_charge(l, vgs, vds, level, bend, step) + 0 * vds
+                    if width_bend:
+                        block = block + width_bend(w)
                 elif quantity in ("id", "is"):
                     # asinh of the current over the table's Vds shape is linear in 1/L
                     shape = sweep_shape(vds)
@@ -83,8 +85,8 @@ def bend_for(share, sign=-1):
 
 @pytest.fixture
 def refined(monkeypatch, build):
-    def run(bend, failing=(), step=0.0):
-        run_size, calls = fake_sweeps(bend, failing, step)
+    def run(bend, failing=(), step=0.0, width_bend=None):
+        run_size, calls = fake_sweeps(bend, failing, step, width_bend)
         monkeypatch.setattr(grid, "run_size", run_size)
         per_size, overlaps, record = grid.refine(NAME, TT)
         return record, calls
@@ -96,18 +98,23 @@ def refined(monkeypatch, build):
 def test_a_table_that_holds_everywhere_gains_no_length(refined):
     record, _ = refined(0.0)
     assert record["lengths"] == list(FLAVOUR.lengths)
+    assert record["widths"] == list(FLAVOUR.widths)
     assert record["refused"] == []
-    assert [check["pass"] for check in record["checks"]] == [1, 1, 1, 1]
+    assert [check["pass"] for check in record["checks"] if check["axis"] == "L"] == [1, 1, 1, 1]
+    # every width interval inside a kit bin, and none across an edge
+    inside = [(check["low"], check["high"]) for check in record["checks"] if check["axis"] == "W"]
+    assert inside == [(0.45, 0.52), (0.52, 0.548), (0.552, 0.8), (0.8, 0.995), (1.005, 3.0)]
 
 
 def test_a_middle_just_past_the_share_gains_a_length(refined):
     record, _ = refined(bend_for(1.02))
     assert record["lengths"] == sorted(FLAVOUR.lengths + (0.375,))
-    first = {(check["low"], check["high"]): check for check in record["checks"] if check["pass"] == 1}
+    first = {(check["low"], check["high"]): check for check in record["checks"]
+             if check["pass"] == 1 and check["axis"] == "L"}
     assert 1.0 < first[BEND]["share"] < 1.05
     assert first[BEND]["quantity"] == "qg"
     # three lengths in the bin make the quadratic exact
-    second = [check for check in record["checks"] if check["pass"] == 2]
+    second = [check for check in record["checks"] if check["pass"] == 2 and check["axis"] == "L"]
     assert [(check["low"], check["high"]) for check in second] == [(0.25, 0.375), (0.375, 0.5)]
     assert all(check["share"] < 1e-4 for check in second)  # float32 storage
 
@@ -115,7 +122,7 @@ def test_a_middle_just_past_the_share_gains_a_length(refined):
 def test_a_middle_just_inside_the_share_gains_none(refined):
     record, _ = refined(bend_for(0.98))
     assert record["lengths"] == list(FLAVOUR.lengths)
-    first = {(check["low"], check["high"]): check for check in record["checks"]}
+    first = {(check["low"], check["high"]): check for check in record["checks"] if check["axis"] == "L"}
     assert 0.95 < first[BEND]["share"] < 1.0
 
 
@@ -128,8 +135,8 @@ def test_a_bend_of_either_sign_is_caught(refined):
 def test_a_failing_model_refuses_its_interval_without_a_length(refined):
     record, calls = refined(bend_for(1.02), failing=(0.375,))
     assert 0.375 not in record["lengths"]
-    assert [entry[:2] for entry in record["refused"]] == [[0.25, 0.5]]
-    assert "the kit's model fails at L 0.375 um" in record["refused"][0][2]
+    assert [entry[:3] for entry in record["refused"]] == [["L", 0.25, 0.5]]
+    assert "the kit's model fails at L 0.375 um" in record["refused"][0][3]
 
 
 def test_an_interval_that_never_holds_is_refused_after_three_passes(refined, monkeypatch):
@@ -138,23 +145,40 @@ def test_an_interval_that_never_holds_is_refused_after_three_passes(refined, mon
     added = [l for l in record["lengths"] if BEND[0] < l < BEND[1]]
     assert 0 < len(added) <= 7
     assert max(check["pass"] for check in record["checks"]) <= grid.PASSES + 1
-    assert any(low < 0.3 < high for low, high, _ in record["refused"])
-    assert all(low >= BEND[0] and high <= BEND[1] for low, high, _ in record["refused"])
+    assert any(axis == "L" and low < 0.3 < high for axis, low, high, _ in record["refused"])
+    assert all(low >= BEND[0] and high <= BEND[1] for _, low, high, _ in record["refused"])
 
 
 def test_checks_run_only_at_the_check_widths_and_levels(refined):
     _, calls = refined(0.0)
-    checks = [(w, levels) for w, _, levels in calls if levels is not None]
-    assert {w for w, _ in checks} == set(grid.check_widths(FLAVOUR))
-    assert all(levels == tuple(grid.check_levels(FLAVOUR)) for _, levels in checks)
+    checks = [(w, l, levels) for w, l, levels in calls if levels is not None]
+    middles = {0.165, 0.215, 0.375, 0.75}
+    assert {w for w, l, _ in checks if l in middles} == set(grid.check_widths(FLAVOUR))
+    assert {l for w, l, _ in checks if w not in FLAVOUR.widths} == set(grid.check_lengths(list(FLAVOUR.lengths)))
+    assert all(levels == tuple(grid.check_levels(FLAVOUR)) for _, _, levels in checks)
 
 
 # REFUSED RANGES
 
 def test_adjacent_refused_intervals_join():
-    joined = grid.joined([[0.2, 0.3, "b"], [0.1, 0.2, "a"], [0.5, 0.6, "c"]])
-    assert [entry[:2] for entry in joined] == [[0.1, 0.3], [0.5, 0.6]]
-    assert joined[0][2] == "0.1 to 0.2 um, a; 0.2 to 0.3 um, b"
+    joined = grid.joined([["L", 0.2, 0.3, "b"], ["L", 0.1, 0.2, "a"], ["L", 0.5, 0.6, "c"], ["W", 0.3, 0.5, "d"]])
+    assert [entry[:3] for entry in joined] == [["L", 0.1, 0.3], ["L", 0.5, 0.6], ["W", 0.3, 0.5]]
+    assert joined[0][3] == "0.1 to 0.2 um, a; 0.2 to 0.3 um, b"
+
+
+def test_a_width_whose_middle_misses_gains_a_width(refined):
+    # a charge per um that bends in log W inside the widest bin, about three times the
+    # share at the bin's middle and three quarters of it at the middles of its halves
+    low, high = 1.005, 3.0
+
+    def bent(w):
+        x = np.log(w)
+        return 2e-16 * (x - np.log(low)) * (x - np.log(high)) if low <= w <= high else 0.0
+
+    record, _ = refined(0.0, width_bend=bent)
+    assert record["widths"] == sorted(FLAVOUR.widths + (round(float(np.sqrt(low * high)), 4),))
+    assert record["lengths"] == list(FLAVOUR.lengths)
+    assert record["refused"] == []
 
 
 # SHARES
@@ -196,7 +220,7 @@ def test_worst_check_is_taken_whichever_width_holds_it(monkeypatch, build):
             for w in FLAVOUR.widths:
                 per_size[(w, length)] = run_size(NAME, TT, w, length)[0]
         table = grid.in_memory(NAME, TT, per_size)
-        worst = grid.middle(NAME, TT, table, 0.375)
+        worst = grid.middle(NAME, TT, table, [(w, 0.375) for w in grid.check_widths(FLAVOUR)])
         assert worst["w"] == worse and worst["quantity"] == "cgg"
         assert worst["share"] == pytest.approx(0.01 / 1.01 / (BOUNDS["cgg"] * grid.SIZE_SHARE), rel=1e-6, abs=0)
 

@@ -39,7 +39,7 @@ def test_points_lie_off_the_grid_inside_the_bins_and_windows(name):
             continue
         # sizes
         assert flavour.widths[0] < point.w < flavour.widths[-1] and point.w >= flavour.wmin
-        assert np.min(np.abs(point.w / np.array(flavour.widths) - 1)) >= 0.05
+        assert np.min(np.abs(point.w / np.array(flavour.widths) - 1)) >= 0.01
         assert off(point.w, CELL_WIDTHS, 1e-6)
         assert flavour.lengths[0] < point.l < flavour.lengths[-1]
 

@@ -1,146 +1,581 @@
 import json
 import math
+import re
 
 import numpy as np
 import pytest
 
-from eccap.devices import sweep
-from eccap.devices.table import DeviceTable, TableError
+from eccap import ngspice
+from eccap.devices.table import I_SCALE, THRESHOLD_CURRENT, DeviceTable, TableError, finite, lagrange, shape
+from eccap.kit import CORNERS
 
-LENGTHS = np.array([0.15, 0.5, 1.0])
-WIDTHS = np.array([0.45, 0.52, 0.8, 1.5])
-LEVELS = np.array([-0.5, -0.3, -0.1, 0.1])
-STEP = 0.025
-WINDOW = 25
+TT = CORNERS["tt"]
+THERMAL = 8.617333262e-5 * (25.0 + 273.15)  # kT/q at 25 C, V
+
+# GEOMETRY
+# Four body-bias levels, each with a window of 16 Vgs points on 50 mV steps that
+# starts 225 mV below the level, and a Vds axis of its own length that is fine
+# around 0 V. The shortest axis is padded with NaN as in the built tables. Only
+# -87.5, -37.5 and -12.5 mV are held by all four levels.
+
+STEP = 0.05
+WINDOW = 16
+LEVELS = (-0.5, -0.3, -0.1, 0.1)
+STARTS = tuple(round(level - 0.225, 6) for level in LEVELS)
+VDS_AXES = (
+    (-0.725, -0.575, -0.425, -0.325, -0.225, -0.175, -0.0875, -0.0375, -0.0125),
+    (-0.525, -0.425, -0.325, -0.225, -0.175, -0.0875, -0.0375, -0.0125, 0.0125, 0.0375, 0.125),
+    (-0.325, -0.225, -0.175, -0.0875, -0.0375, -0.0125, 0.0125, 0.0375, 0.0875, 0.175, 0.275, 0.425),
+    (-0.0875, -0.0375, -0.0125, 0.0125, 0.0375, 0.0875, 0.175, 0.275, 0.425, 0.625),
+)
+WIDTHS = (0.45, 0.52, 1.5)
 
 
-def starts():
-    return [round(level - 0.2125, 6) for level in LEVELS]
+def vgs_axis(k):
+    return STARTS[k] + STEP * np.arange(WINDOW)
 
 
-def per_width(log_w, length, vbs, vgs, vds):
-    """A product of distinct linear factors: multilinear, so every table corner differs."""
-    return ((1.0 + 0.7 * log_w) * (2.0 + 1.3 * length) * (3.0 - 0.9 * vbs)
-            * (4.0 + 2.1 * vgs) * (5.0 + 0.6 * vds) * 1e-16)
+def padded_axes():
+    width = max(len(axis) for axis in VDS_AXES)
+    return np.array([list(axis) + [np.nan] * (width - len(axis)) for axis in VDS_AXES])
 
 
-def synthetic(polarity=1):
-    values = np.empty((len(LENGTHS), len(WIDTHS), len(LEVELS), WINDOW, WINDOW))
-    for li, length in enumerate(LENGTHS):
-        for wi, width in enumerate(WIDTHS):
-            for ki, level in enumerate(LEVELS):
-                axis = starts()[ki] + STEP * np.arange(WINDOW)
-                values[li, wi, ki] = per_width(np.log(width), length, level, axis[:, None], axis[None, :])
+def table_meta(polarity=1, **changes):
     meta = {"flavour": "nfet_01v8", "corner": "tt", "polarity": polarity, "step": STEP, "window": WINDOW,
-            "starts": starts(), "wmin": 0.42, "bottom_bin": 0.55}
-    return DeviceTable(meta, LENGTHS, WIDTHS, LEVELS, {"qg": values})
+            "starts": list(STARTS), "wmin": 0.42, "bottom_bin": 0.55, "temp": 25.0}
+    meta.update(changes)
+    return meta
 
 
-def expected(w, l, vgs, vds, vbs):
-    return per_width(np.log(w), l, vbs, vgs, vds) * w
+def filled(function, lengths):
+    """[L, W, level, Vgs, Vds] of function(l, w, level, vgs, vds), NaN past each level's Vds axis."""
+    values = np.full((len(lengths), len(WIDTHS), len(LEVELS), WINDOW, padded_axes().shape[1]), np.nan)
+    for li, l in enumerate(lengths):
+        for wi, w in enumerate(WIDTHS):
+            for k, level in enumerate(LEVELS):
+                vds = np.array(VDS_AXES[k])
+                values[li, wi, k, :, :len(vds)] = function(l, w, level, vgs_axis(k)[:, None], vds[None, :])
+    held = values[np.isfinite(values)]
+    assert len(np.unique(held)) == held.size
+    return values
 
 
+def interval(axis, value):
+    """Index and fraction of the axis interval that holds value; the end intervals extrapolate."""
+    i = int(np.clip(np.searchsorted(axis, value, side="right") - 1, 0, len(axis) - 2))
+    return i, (value - axis[i]) / (axis[i + 1] - axis[i])
+
+
+def weights(nodes, x):
+    """Weights of the values at the nodes in the polynomial through them, taken at x."""
+    nodes = np.asarray(nodes, dtype=float)
+    coefficients = np.polyfit(nodes - nodes[0], np.eye(len(nodes)), len(nodes) - 1)
+    return np.polyval(coefficients, x - nodes[0])
+
+
+def subthreshold(vds):
+    return np.sign(vds) * (1 - np.exp(-np.abs(vds) / THERMAL))
+
+
+# CHARGE TABLE
+# Gate charge per um is cubic in Vgs, linear in Vds, body bias and 1/W, and linear
+# in L except for a quadratic term inside the one bin that holds three lengths. The
+# term is 0 at that bin's edges, so a quadratic that reached across an edge would
+# miss in the bins on either side.
+
+CHARGE_LENGTHS = (0.15, 0.18, 0.21, 0.25, 0.5)
+CHARGE_BINS = (0.15, 0.18, 0.25, 0.5)
+BENT = (0.18, 0.25)
+
+
+def along_length(l):
+    low, high = BENT
+    return 2.0 + 1.3 * l + (40.0 * (l - low) * (l - high) if low <= l <= high else 0.0)
+
+
+def along_gate(vgs):
+    return 4.0 + 2.1 * vgs + 0.8 * vgs ** 2 - 1.7 * vgs ** 3
+
+
+def gate_charge(l, w, level, vgs, vds):
+    return 1e-16 * (1.0 + 0.07 / w) * along_length(l) * (3.0 - 0.9 * level) * along_gate(vgs) * (5.0 + 0.6 * vds)
+
+
+def charge_table(polarity=1, **changes):
+    meta = table_meta(polarity, bins=list(CHARGE_BINS))
+    meta.update(changes)
+    return DeviceTable(meta, CHARGE_LENGTHS, WIDTHS, LEVELS, {"qg": filled(gate_charge, CHARGE_LENGTHS)}, padded_axes())
+
+
+def gate_factor(k, vgs):
+    """along_gate as level k takes it: exact through four points, or the quadratic
+    through the window's three end points in its first or last interval."""
+    axis = vgs_axis(k)
+    position = (vgs - axis[0]) / STEP
+    if 1 <= position < WINDOW - 2:
+        return along_gate(vgs)
+    nodes = axis[:3] if position < 1 else axis[-3:]
+    return float(np.dot(weights(nodes, vgs), along_gate(nodes)))
+
+
+def expected_charge(w, l, vgs, vds, vbs):
+    k, t = interval(LEVELS, vbs)
+    body = sum(weight * (3.0 - 0.9 * LEVELS[index]) * gate_factor(index, vgs)
+               for index, weight in ((k, 1 - t), (k + 1, t)))
+    return 1e-16 * w * (1.0 + 0.07 / w) * along_length(l) * body * (5.0 + 0.6 * vds)
+
+
+# Windows by level: Vgs -0.725 to 0.025 V at -0.5 V, -0.525 to 0.225 V at -0.3 V,
+# -0.325 to 0.425 V at -0.1 V and -0.125 to 0.625 V at 0.1 V.
 @pytest.mark.parametrize("w, l, vgs, vds, vbs", [
-    (0.52, 0.5, -0.1, -0.1, -0.3),          # on the grid
-    (0.61, 0.5, -0.1, -0.1, -0.3),          # off the grid in W
-    (0.52, 0.33, -0.1, -0.1, -0.3),         # in L
-    (0.52, 0.5, -0.0913, -0.1, -0.3),       # in Vgs
-    (0.52, 0.5, -0.1, -0.0861, -0.3),       # in Vds
-    (0.52, 0.5, -0.1, -0.1, -0.237),        # in Vbs
-    (1.37, 0.93, 0.27, 0.28, 0.04),         # last interval of every axis at once
-    (0.64, 0.41, -0.187, -0.1737, -0.41),   # off the grid in every axis
+    (0.52, 0.21, -0.125, -0.0375, -0.3),      # on the grid
+    (0.61, 0.21, -0.125, -0.0375, -0.3),      # off the grid in W
+    (0.43, 0.21, -0.125, -0.0375, -0.3),      # below the grid in W
+    (1.37, 0.21, -0.125, -0.0375, -0.3),      # last W interval
+    (0.52, 0.165, -0.125, -0.0375, -0.3),     # L in a bin of two lengths
+    (0.52, 0.19, -0.125, -0.0375, -0.3),      # L in the bin of three, first interval
+    (0.52, 0.235, -0.125, -0.0375, -0.3),     # and its second
+    (0.52, 0.43, -0.125, -0.0375, -0.3),      # last L interval
+    (0.52, 0.21, -0.1037, -0.0375, -0.3),     # in Vgs
+    (0.52, 0.21, -0.51, -0.0375, -0.3),       # first Vgs interval of the window
+    (0.52, 0.21, 0.213, -0.0375, -0.3),       # last Vgs interval of the window
+    (0.52, 0.21, -0.125, -0.061, -0.3),       # in Vds, on the uneven axis
+    (0.52, 0.21, -0.125, 0.004, -0.3),        # across Vds = 0
+    (0.52, 0.21, -0.125, 0.1, -0.3),          # last Vds interval of the level
+    (0.52, 0.21, -0.125, -0.0375, -0.237),    # in Vbs
+    (0.52, 0.21, 0.075, 0.0375, 0.04),        # last Vbs interval
+    (0.61, 0.19, -0.1037, -0.061, -0.237),    # off the grid in every axis
+    (1.37, 0.43, 0.4, 0.4, 0.04),             # last interval of every axis
+    (1.5, 0.5, 0.625, 0.625, 0.1),            # last point of every axis
 ])
-def test_interpolation_is_exact_for_a_multilinear_table(w, l, vgs, vds, vbs):
-    assert synthetic().value("qg", w, l, vgs, vds, vbs) == pytest.approx(expected(w, l, vgs, vds, vbs), rel=1e-12, abs=0)
+def test_charge_is_exact_off_the_grid(w, l, vgs, vds, vbs):
+    assert charge_table().value("qg", w, l, vgs, vds, vbs) == pytest.approx(
+        expected_charge(w, l, vgs, vds, vbs), rel=1e-12, abs=0)
 
 
-def test_width_below_the_grid_extrapolates_in_log_w():
-    assert synthetic().value("qg", 0.42, 0.15, -0.1, -0.1, -0.3) == pytest.approx(
-        expected(0.42, 0.15, -0.1, -0.1, -0.3), rel=1e-12, abs=0)
+@pytest.mark.parametrize("vgs, vds, vbs", [(0.0913, 0.061, 0.237), (-0.213, -0.1, 0.3), (-0.075, -0.0375, -0.04)])
+def test_pfet_charge_axes_are_mirrored(vgs, vds, vbs):
+    assert charge_table(-1).value("qg", 0.61, 0.19, vgs, vds, vbs) == pytest.approx(
+        expected_charge(0.61, 0.19, -vgs, -vds, -vbs), rel=1e-12, abs=0)
 
 
-def test_pfet_axes_are_mirrored():
-    table = synthetic(polarity=-1)
-    assert table.value("qg", 0.61, 0.33, 0.0913, 0.0861, 0.237) == pytest.approx(
-        expected(0.61, 0.33, -0.0913, -0.0861, -0.237), rel=1e-12, abs=0)
+@pytest.mark.parametrize("l", [0.165, 0.43])
+def test_length_quadratic_stays_inside_its_bin(l):
+    """Without bins the quadratic takes the bent bin's 0.21 um into its neighbours and misses."""
+    bent = charge_table(bins=[]).value("qg", 0.52, l, -0.125, -0.0375, -0.3)
+    assert bent != pytest.approx(expected_charge(0.52, l, -0.125, -0.0375, -0.3), rel=1e-6, abs=0)
 
 
-# At body bias -0.3 V the window runs from -0.5125 to 0.0875 V. Between the levels
-# -0.3 and -0.1 V a point must lie inside both windows, -0.3125 to 0.0875 V.
+# A bin of four lengths and a charge cubic in L: the quadratic of the middle interval
+# takes the third length nearer the queried L.
+NEAREST_LENGTHS = (0.25, 0.3, 0.4, 0.5)
+
+
+def cubic_charge(l, w, level, vgs, vds):
+    return 1e-16 * (1.0 + 8.0 * l ** 3) * (3.0 + 0.1 * w) * (3.0 - 0.9 * level) * (4.0 + 2.1 * vgs) * (5.0 + 0.6 * vds)
+
+
+@pytest.mark.parametrize("l, third, other", [(0.32, 0.25, 0.5), (0.385, 0.5, 0.25)])
+def test_length_quadratic_takes_the_nearer_third_length(l, third, other):
+    meta = table_meta(bins=[0.25, 0.5])
+    table = DeviceTable(meta, NEAREST_LENGTHS, WIDTHS, LEVELS, {"qg": filled(cubic_charge, NEAREST_LENGTHS)},
+                        padded_axes())
+
+    def through(nodes):
+        return float(np.dot(weights(nodes, l), [cubic_charge(node, 0.52, -0.3, -0.125, -0.0375) for node in nodes]))
+
+    value = table.value("qg", 0.52, l, -0.125, -0.0375, -0.3) / 0.52
+    assert value == pytest.approx(through((0.3, 0.4, third)), rel=1e-12, abs=0)
+    assert value != pytest.approx(through((0.3, 0.4, other)), rel=1e-6, abs=0)
+
+
+# CURRENT TABLE
+# A drain current per um that is exponential in Vgs below a threshold that bends with
+# body bias, and follows the subthreshold shape in Vds. Its first bin holds three
+# lengths, so the current interpolates quadratically in 1/L there and linearly in
+# the second. Expected values follow the table's rules, written out step by step.
+
+CURRENT_LENGTHS = (0.15, 0.18, 0.25, 0.5)
+CURRENT_BINS = (0.15, 0.25, 0.5)
+
+
+def threshold(level):
+    return 0.02 + 1.1 * level + 0.3 * level ** 2
+
+
+def drain_current(l, w, level, vgs, vds):
+    return (1e-7 * (0.15 / l) ** 1.1 * w ** 0.2 * np.exp((vgs - threshold(level)) / (0.036 - 0.008 * level))
+            * (1 + 0.3 * vds) * subthreshold(vds))
+
+
+def current_table(polarity=1):
+    # every width a bin edge, so that W interpolates on a line in 1/W
+    meta = table_meta(polarity, bins=list(CURRENT_BINS), width_bins=list(WIDTHS))
+    values = polarity * filled(drain_current, CURRENT_LENGTHS)
+    # the source takes the channel's current back, and no junction leaks
+    return DeviceTable(meta, CURRENT_LENGTHS, WIDTHS, LEVELS, {"id": values, "is": -values}, padded_axes())
+
+
+def sized_transform(w, l):
+    """asinh(I / (s(Vds) I_SCALE)) per level at every held bias, interpolated to W and L."""
+    lengths = (0.15, 0.18, 0.25) if l <= 0.25 else (0.25, 0.5)
+    wi = 0 if w < WIDTHS[1] else 1
+    widths = WIDTHS[wi:wi + 2]
+    sized = [np.zeros((WINDOW, len(axis))) for axis in VDS_AXES]
+    for length, length_weight in zip(lengths, weights([1 / node for node in lengths], 1 / l)):
+        for width, width_weight in zip(widths, weights([1 / node for node in widths], 1 / w)):
+            for k, level in enumerate(LEVELS):
+                held = np.array(VDS_AXES[k])
+                current = drain_current(length, width, level, vgs_axis(k)[:, None], held[None, :])
+                sized[k] += length_weight * width_weight * np.arcsinh(current / (subthreshold(held) * I_SCALE))
+    return sized
+
+
+def crossing(sized, k, vds, l):
+    """Vgs of level k where the current per um first reaches THRESHOLD_CURRENT / L, log-linear between points."""
+    if vds not in VDS_AXES[k]:
+        return math.nan
+    current = np.abs(subthreshold(vds) * I_SCALE * np.sinh(sized[k][:, VDS_AXES[k].index(vds)]))
+    target = THRESHOLD_CURRENT / l
+    above = np.nonzero(current >= target)[0]
+    if len(above) == 0 or above[0] == 0:
+        return math.nan
+    i = above[0]
+    return vgs_axis(k)[i - 1] + STEP * math.log(target / current[i - 1]) / math.log(current[i] / current[i - 1])
+
+
+def expected_current(w, l, vgs, vds, vbs):
+    sized = sized_transform(w, l)
+    k, t = interval(LEVELS, vbs)
+    total = 0.0
+    for level, level_weight in ((k, 1 - t), (k + 1, t)):
+        if level_weight == 0:
+            continue
+        axis = VDS_AXES[level]
+        j, tj = interval(axis, vds)
+        columns = []
+        for column in (axis[j], axis[j + 1]):
+            # each level moves along Vgs by its threshold's distance from the one at Vbs
+            shift = 0.0
+            found = [crossing(sized, m, column, l) for m in range(len(LEVELS))]
+            if 0 < t < 1 and np.isfinite(found[k]) and np.isfinite(found[k + 1]):
+                near = [m for m in range(k - 1, k + 3) if 0 <= m < len(LEVELS) and np.isfinite(found[m])]
+                shift = np.dot(weights([LEVELS[m] for m in near], vbs), [found[m] for m in near]) - found[level]
+
+            # cubic through the four nearest Vgs points, three at a window end
+            position = (vgs - shift - STARTS[level]) / STEP
+            i = int(np.clip(np.floor(position), 0, WINDOW - 2))
+            nodes = [node for node in range(i - 1, i + 3) if 0 <= node < WINDOW]
+            columns.append(np.dot(weights(nodes, position), sized[level][nodes, axis.index(column)]))
+        total += level_weight * ((1 - tj) * columns[0] + tj * columns[1])
+    return subthreshold(vds) * I_SCALE * math.sinh(total) * w
+
+
 @pytest.mark.parametrize("w, l, vgs, vds, vbs", [
-    (0.4201, 0.5, -0.1, -0.1, -0.3),        # W above the model's bottom
-    (1.4999, 0.5, -0.1, -0.1, -0.3),        # W below the top width
-    (0.52, 0.1501, -0.1, -0.1, -0.3),       # L above the shortest
-    (0.52, 0.9999, -0.1, -0.1, -0.3),       # L below the longest
-    (0.52, 0.5, -0.2, -0.2, -0.4999),       # Vbs above the lowest level
-    (0.52, 0.5, 0.0, 0.0, 0.0999),          # Vbs below the highest level
-    (0.52, 0.5, -0.5124, -0.1, -0.3),       # Vgs above the window's bottom
-    (0.52, 0.5, 0.0874, -0.1, -0.3),        # Vgs below the window's top
-    (0.52, 0.5, -0.1, -0.5124, -0.3),       # Vds above the window's bottom
-    (0.52, 0.5, -0.1, 0.0874, -0.3),        # Vds below the window's top
-    (0.52, 0.5, 0.0874, -0.1, -0.2),        # below the lower level's top
-    (0.52, 0.5, -0.1, -0.3124, -0.2),       # above the upper level's bottom
+    (0.7, 0.18, -0.125, -0.0375, -0.3),       # off the grid in W
+    (0.43, 0.18, -0.125, -0.0375, -0.3),      # below the grid in W
+    (0.52, 0.2, -0.125, -0.0375, -0.3),       # L in the bin of three lengths
+    (0.52, 0.33, -0.125, -0.0375, -0.3),      # L in the bin of two
+    (0.52, 0.18, -0.1037, -0.0375, -0.3),     # in Vgs
+    (0.52, 0.18, 0.213, -0.0375, -0.3),       # last Vgs interval of the window
+    (0.52, 0.18, -0.125, -0.061, -0.3),       # in Vds, on the uneven axis
+    (0.52, 0.18, -0.125, 0.004, -0.3),        # across Vds = 0, above it
+    (0.52, 0.18, -0.125, -0.0031, -0.3),      # and below it
+    (0.52, 0.18, -0.125, -0.4, -0.3),         # negative Vds
+    (0.52, 0.18, -0.125, 0.1, -0.3),          # last Vds interval of the level
+    (0.52, 0.18, -0.125, -0.0375, -0.237),    # in Vbs, levels aligned by threshold
+    (0.52, 0.18, -0.31, -0.3, -0.41),         # first Vbs interval
+    (0.52, 0.18, 0.075, 0.0375, 0.04),        # last Vbs interval
+    (0.61, 0.2, -0.1037, -0.061, -0.237),     # off the grid in every axis
+    (0.61, 0.2, -0.1037, 0.0031, -0.237),     # and across Vds = 0
+    (1.37, 0.43, 0.4, 0.4, 0.04),             # last interval of every axis
+])
+def test_current_off_the_grid_follows_the_documented_forms(w, l, vgs, vds, vbs):
+    assert current_table().value("id", w, l, vgs, vds, vbs) == pytest.approx(
+        expected_current(w, l, vgs, vds, vbs), rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("vgs, vds, vbs", [
+    (-0.125, -0.0375, -0.3), (0.075, 0.0125, -0.1), (-0.725, -0.725, -0.5), (0.625, 0.625, 0.1),
+])
+def test_current_on_the_grid_is_the_stored_current(vgs, vds, vbs):
+    assert current_table().value("id", 0.52, 0.18, vgs, vds, vbs) == pytest.approx(
+        drain_current(0.18, 0.52, vbs, vgs, vds) * 0.52, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("vgs, vbs", [(-0.125, -0.3), (-0.1037, -0.237), (0.075, 0.04)])
+def test_current_at_zero_vds_is_exactly_zero(vgs, vbs):
+    assert current_table().value("id", 0.61, 0.2, vgs, 0.0, vbs) == 0.0
+
+
+def test_current_sign_follows_vds():
+    table = current_table()
+    assert table.value("id", 0.61, 0.2, -0.1037, -0.0031, -0.237) < 0
+    assert table.value("id", 0.61, 0.2, -0.1037, 0.0031, -0.237) > 0
+
+
+@pytest.mark.parametrize("vgs, vds, vbs", [(-0.1037, -0.061, -0.237), (-0.1037, 0.0031, -0.237), (0.4, 0.4, 0.04)])
+def test_pfet_current_is_the_nfet_current_mirrored(vgs, vds, vbs):
+    assert current_table(-1).value("id", 0.61, 0.2, -vgs, -vds, -vbs) == pytest.approx(
+        -expected_current(0.61, 0.2, vgs, vds, vbs), rel=1e-9, abs=0)
+
+
+# THRESHOLD ALIGNMENT
+# asinh(I / (s I_SCALE)) is linear in Vgs - Vt(Vbs), in Vds, in 1/W and quadratic
+# in 1/L, with Vt quadratic in Vbs. Between levels the table must then give the exact
+# current, through three levels at either end of the levels and four in the middle,
+# where a plain line between the two levels misses by several percent.
+
+SLOPE = 1 / 0.036  # per V
+
+
+def offset(l, w):
+    return 12.0 + 0.3 / l + 0.02 / l ** 2 + 0.04 / w
+
+
+def transformed(l, w, level, vgs, vds, top=None):
+    """asinh(I / (s I_SCALE)); with top given, the top level's is nearly flat at that value."""
+    if top is not None and level == LEVELS[-1]:
+        return top + 0.01 * (offset(l, w) + vgs) + 0.5 * vds
+    return offset(l, w) + SLOPE * (vgs - threshold(level)) + 0.5 * vds
+
+
+def shifted(l, w, level, vgs, vds):
+    return subthreshold(vds) * I_SCALE * np.sinh(transformed(l, w, level, vgs, vds))
+
+
+def shifted_table(top=None):
+    def current(l, w, level, vgs, vds):
+        return subthreshold(vds) * I_SCALE * np.sinh(transformed(l, w, level, vgs, vds, top))
+
+    meta = table_meta(bins=[0.15, 0.25])
+    lengths = (0.15, 0.18, 0.25)
+    values = filled(current, lengths)
+    return DeviceTable(meta, lengths, WIDTHS, LEVELS, {"id": values, "is": -values}, padded_axes())
+
+
+def plain(w, l, vgs, vds, vbs, top=None):
+    """The current from a line in asinh(I / (s I_SCALE)) between the two levels, unaligned."""
+    k, t = interval(LEVELS, vbs)
+    total = sum(weight * transformed(l, w, LEVELS[index], vgs, vds, top) for index, weight in ((k, 1 - t), (k + 1, t)))
+    return subthreshold(vds) * I_SCALE * math.sinh(total) * w
+
+
+@pytest.mark.parametrize("vgs, vds, vbs", [
+    (-0.31, -0.3, -0.41),       # three levels, the lowest interval
+    (-0.0913, -0.061, -0.237),  # four levels
+    (-0.0913, 0.004, -0.237),   # four levels, across Vds = 0
+    (0.213, 0.025, 0.04),       # three levels, the highest interval
+])
+def test_threshold_shift_quadratic_in_body_bias_is_exact(vgs, vds, vbs):
+    value = shifted_table().value("id", 0.61, 0.2, vgs, vds, vbs)
+    exact = shifted(0.2, 0.61, vbs, vgs, vds) * 0.61
+    assert value == pytest.approx(exact, rel=1e-9, abs=0)
+    assert value != pytest.approx(plain(0.61, 0.2, vgs, vds, vbs), rel=0.02, abs=0)
+
+
+@pytest.mark.parametrize("top", [5.0, 25.0])
+def test_level_whose_threshold_is_not_crossed_is_not_shifted(top):
+    """The top level stays below the threshold current, or above it from its first point."""
+    table = shifted_table(top)
+    assert table.value("id", 0.61, 0.2, 0.213, 0.025, 0.04) == pytest.approx(
+        plain(0.61, 0.2, 0.213, 0.025, 0.04, top), rel=1e-9, abs=0)
+
+    # between the two levels below, the uncrossed one drops out and three remain
+    assert table.value("id", 0.61, 0.2, -0.0913, -0.061, -0.237) == pytest.approx(
+        shifted(0.2, 0.61, -0.237, -0.0913, -0.061) * 0.61, rel=1e-9, abs=0)
+
+
+# WHOLE-DEVICE GRID
+
+def test_grid_gives_the_stored_values_at_the_tables_biases():
+    sized = charge_table().at_size(0.52, 0.21, ["qg"])
+    missing = np.isnan(sized.grid("qg"))
+    assert np.array_equal(missing, np.broadcast_to(np.isnan(padded_axes())[:, None, :], missing.shape))
+    stored = filled(gate_charge, CHARGE_LENGTHS)[2, 1] * 0.52
+    held = np.isfinite(stored)
+    assert sized.grid("qg")[held] == pytest.approx(stored[held], rel=1e-12, abs=0)
+
+    sized = current_table().at_size(0.52, 0.18, ["id"])
+    stored = filled(drain_current, CURRENT_LENGTHS)[1, 1] * 0.52
+    assert sized.grid("id")[held] == pytest.approx(stored[held], rel=1e-9, abs=0)
+    for i, vgs in enumerate(vgs_axis(1)):
+        for j, vds in enumerate(VDS_AXES[1]):
+            assert sized.value("id", vgs, vds, -0.3) == pytest.approx(sized.grid("id")[1, i, j], rel=1e-9, abs=0)
+
+
+def test_unsized_quantity_fails():
+    sized = charge_table().at_size(0.52, 0.21, ["qg"])
+    with pytest.raises(TableError, match="id was not sized"):
+        sized.value("id", -0.125, -0.0375, -0.3)
+    with pytest.raises(TableError, match="id was not sized"):
+        sized.grid("id")
+    with pytest.raises(TableError, match="has no qd table"):
+        charge_table().at_size(0.52, 0.21, ["qd"])
+
+
+# EDGES
+
+@pytest.mark.parametrize("w, l, vgs, vds, vbs", [
+    (0.4201, 0.21, -0.125, -0.0375, -0.3),    # W above the model's bottom
+    (1.4999, 0.21, -0.125, -0.0375, -0.3),    # W below the top width
+    (0.52, 0.1501, -0.125, -0.0375, -0.3),    # L above the shortest
+    (0.52, 0.4999, -0.125, -0.0375, -0.3),    # L below the longest
+    (0.52, 0.21, -0.3, -0.3, -0.4999),        # Vbs above the lowest level
+    (0.52, 0.21, 0.1, 0.0375, 0.0999),        # Vbs below the highest level
+    (0.52, 0.21, -0.5249, -0.0375, -0.3),     # Vgs above the window's bottom
+    (0.52, 0.21, 0.2249, -0.0375, -0.3),      # Vgs below the window's top
+    (0.52, 0.21, -0.3249, -0.0375, -0.2),     # above the upper level's Vgs bottom
+    (0.52, 0.21, 0.2249, -0.0375, -0.2),      # below the lower level's Vgs top
+    (0.52, 0.21, -0.125, -0.3249, -0.2),      # above the upper level's Vds bottom
+    (0.52, 0.21, -0.125, 0.1249, -0.2),       # below the lower level's Vds top
 ])
 def test_points_just_inside_each_edge_are_exact(w, l, vgs, vds, vbs):
-    assert synthetic().value("qg", w, l, vgs, vds, vbs) == pytest.approx(expected(w, l, vgs, vds, vbs), rel=1e-12, abs=0)
+    assert charge_table().value("qg", w, l, vgs, vds, vbs) == pytest.approx(
+        expected_charge(w, l, vgs, vds, vbs), rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("w, l, vgs, vds, vbs, message", [
-    (0.4199, 0.5, -0.1, -0.1, -0.3, "W 0.4199 um is below the model"),
-    (1.5001, 0.5, -0.1, -0.1, -0.3, "W .* lies outside the table"),
-    (0.52, 0.1499, -0.1, -0.1, -0.3, "L 0.1499 lies outside the table"),
-    (0.52, 1.0001, -0.1, -0.1, -0.3, "L 1.0001 lies outside the table"),
-    (0.52, 0.5, -0.2, -0.2, -0.5001, "Vbs -0.5001 lies outside the table"),
-    (0.52, 0.5, 0.0, 0.0, 0.1001, "Vbs 0.1001 lies outside the table"),
-    (0.52, 0.5, -0.5126, -0.1, -0.3, "Vgs -0.5126 V lies outside the window of body bias -0.3 V"),
-    (0.52, 0.5, 0.0876, -0.1, -0.3, "Vgs 0.0876 V lies outside the window of body bias -0.3 V"),
-    (0.52, 0.5, -0.1, -0.5126, -0.3, "Vds -0.5126 V lies outside the window of body bias -0.3 V"),
-    (0.52, 0.5, -0.1, 0.0876, -0.3, "Vds 0.0876 V lies outside the window of body bias -0.3 V"),
-    (0.52, 0.5, 0.0876, -0.1, -0.2, "Vgs 0.0876 V lies outside the window of body bias -0.3 V"),
-    (0.52, 0.5, -0.1, -0.3126, -0.2, "Vds -0.3126 V lies outside the window of body bias -0.1 V"),
+    (0.4199, 0.21, -0.125, -0.0375, -0.3, "W 0.4199 um is below the model's 0.42 um"),
+    (1.5001, 0.21, -0.125, -0.0375, -0.3, "W 1.5001 lies outside the table, 0.45 to 1.5"),
+    (0.52, 0.1499, -0.125, -0.0375, -0.3, "L 0.1499 lies outside the table, 0.15 to 0.5"),
+    (0.52, 0.5001, -0.125, -0.0375, -0.3, "L 0.5001 lies outside the table, 0.15 to 0.5"),
+    (0.52, 0.21, -0.3, -0.3, -0.5001, "Vbs -0.5001 lies outside the table, -0.5 to 0.1"),
+    (0.52, 0.21, 0.1, 0.0375, 0.1001, "Vbs 0.1001 lies outside the table, -0.5 to 0.1"),
+    (0.52, 0.21, -0.5251, -0.0375, -0.3, "Vgs -0.5251 V lies outside the window of body bias -0.3 V"),
+    (0.52, 0.21, 0.2251, -0.0375, -0.3, "Vgs 0.2251 V lies outside the window of body bias -0.3 V"),
+    (0.52, 0.21, -0.3251, -0.0375, -0.2, "Vgs -0.3251 V lies outside the window of body bias -0.1 V"),
+    (0.52, 0.21, 0.2251, -0.0375, -0.2, "Vgs 0.2251 V lies outside the window of body bias -0.3 V"),
+    (0.52, 0.21, -0.125, -0.3251, -0.2, "Vds -0.3251 V lies outside the window of body bias -0.1 V"),
+    (0.52, 0.21, -0.125, 0.1251, -0.2, "Vds 0.1251 V lies outside the window of body bias -0.3 V"),
 ])
 def test_points_just_past_each_edge_fail(w, l, vgs, vds, vbs, message):
-    with pytest.raises(TableError, match=message):
-        synthetic().value("qg", w, l, vgs, vds, vbs)
+    with pytest.raises(TableError, match=re.escape(message)):
+        charge_table().value("qg", w, l, vgs, vds, vbs)
 
 
-def test_pfet_window_edges_are_mirrored():
-    table = synthetic(polarity=-1)
-    assert table.value("qg", 0.52, 0.5, 0.5124, -0.0874, 0.3) == pytest.approx(
-        expected(0.52, 0.5, -0.5124, 0.0874, -0.3), rel=1e-12, abs=0)
-    with pytest.raises(TableError, match="Vgs 0.5126 V lies outside the window of body bias 0.3 V"):
-        table.value("qg", 0.52, 0.5, 0.5126, 0.1, 0.3)
-    with pytest.raises(TableError, match="Vds -0.0876 V lies outside the window of body bias 0.3 V"):
-        table.value("qg", 0.52, 0.5, 0.1, -0.0876, 0.3)
+def vds_edges():
+    cases = []
+    for k, (level, axis) in enumerate(zip(LEVELS, VDS_AXES)):
+        for edge, inward in ((axis[0], 1), (axis[-1], -1)):
+            cases.append(pytest.param(level, round(edge + inward * 1e-4, 6), None, id=f"{level}-{edge}-inside"))
+            cases.append(pytest.param(level, round(edge - inward * 1e-4, 6), level, id=f"{level}-{edge}-past"))
+    return cases
 
 
-# The width is bracketed in log W and a pfet's body bias nfet-normalised, yet the
-# message names the value that the caller passed.
-@pytest.mark.parametrize("polarity, w, vbs, message", [
-    (1, 1.5001, -0.3, "W 1.5001 lies outside the table, 0.45 to 1.5"),
-    (-1, 0.52, 0.5001, "Vbs 0.5001 lies outside the table, -0.1 to 0.5"),
-])
-def test_points_past_the_table_are_named_as_passed(polarity, w, vbs, message):
-    with pytest.raises(TableError, match=message):
-        synthetic(polarity).value("qg", w, 0.5, 0.2 * polarity, 0.2 * polarity, vbs)
+@pytest.mark.parametrize("level, vds, failing", vds_edges())
+def test_vds_axis_edges_of_every_level(level, vds, failing):
+    vgs = level + 0.05
+    if failing is None:
+        assert charge_table().value("qg", 0.52, 0.21, vgs, vds, level) == pytest.approx(
+            expected_charge(0.52, 0.21, vgs, vds, level), rel=1e-12, abs=0)
+    else:
+        with pytest.raises(TableError, match=re.escape(f"Vds {vds:g} V lies outside the window of body bias {level:g} V")):
+            charge_table().value("qg", 0.52, 0.21, vgs, vds, level)
 
 
-def test_extrapolation_needs_two_widths_in_the_bottom_bin():
-    table = synthetic()
-    table.bottom_bin = 0.5
+def test_pfet_edges_are_mirrored():
+    table = charge_table(-1)
+    assert table.value("qg", 0.52, 0.21, 0.5249, 0.0375, 0.3) == pytest.approx(
+        expected_charge(0.52, 0.21, -0.5249, -0.0375, -0.3), rel=1e-12, abs=0)
+    with pytest.raises(TableError, match=re.escape("Vgs 0.5251 V lies outside the window of body bias 0.3 V")):
+        table.value("qg", 0.52, 0.21, 0.5251, 0.0375, 0.3)
+    with pytest.raises(TableError, match=re.escape("Vds -0.1251 V lies outside the window of body bias 0.3 V")):
+        table.value("qg", 0.52, 0.21, 0.125, -0.1251, 0.3)
+    with pytest.raises(TableError, match=re.escape("Vbs 0.5001 lies outside the table, -0.1 to 0.5")):
+        table.value("qg", 0.52, 0.21, 0.3, 0.3, 0.5001)
+
+
+def test_width_below_the_grid_needs_two_widths_in_the_bottom_bin():
     with pytest.raises(TableError, match="bottom bin"):
-        table.value("qg", 0.43, 0.15, -0.1, -0.1, -0.3)
+        charge_table(bottom_bin=0.5).value("qg", 0.43, 0.21, -0.125, -0.0375, -0.3)
 
 
-def test_current_interpolates_in_asinh():
-    values = np.full((1, 2, 2, 3, 3), 0.0)
-    values[..., 1, :] = 1e-12
-    values[..., 2, :] = 1e-6
-    meta = {"flavour": "nfet_01v8", "corner": "tt", "polarity": 1, "step": 0.1, "window": 3,
-            "starts": [0.0, 0.0], "wmin": 0.4, "bottom_bin": 0.6}
-    table = DeviceTable(meta, [0.15], [0.45, 0.5], [-0.1, 0.1], {"id": values})
-    middle = table.value("id", 0.5, 0.15, 0.15, 0.1, 0.0) / 0.5
-    assert 1e-10 < middle < 1e-8  # near the geometric mean, far below the linear 5e-7
+REFUSED = [["L", 0.21, 0.25, "qg 4.1 % off at L 0.23 um"], ["W", 0.45, 0.52, "id 2.9 % off at W 0.484 um"]]
+
+
+@pytest.mark.parametrize("w, l, failing", [
+    (0.61, 0.2099, None), (0.61, 0.21, None), (0.61, 0.2101, "L 0.2101"), (0.61, 0.2499, "L 0.2499"),
+    (0.61, 0.25, None), (0.61, 0.2501, None),
+    (0.4499, 0.19, None), (0.45, 0.19, None), (0.4501, 0.19, "W 0.4501"), (0.5199, 0.19, "W 0.5199"),
+    (0.52, 0.19, None), (0.5201, 0.19, None),
+])
+def test_refused_ranges(w, l, failing):
+    table = charge_table(refused=REFUSED)
+    if failing:
+        low, high, reason = next(entry[1:] for entry in REFUSED if entry[0] == failing[0])
+        with pytest.raises(TableError, match=re.escape(
+                f"{failing} um lies between {low:g} and {high:g} um, which the table does not hold ({reason})")):
+            table.value("qg", w, l, -0.125, -0.0375, -0.3)
+    else:
+        assert table.value("qg", w, l, -0.125, -0.0375, -0.3) == pytest.approx(
+            expected_charge(w, l, -0.125, -0.0375, -0.3), rel=1e-12, abs=0)
+
+
+def test_refused_range_of_another_axis_fails():
+    with pytest.raises(TableError, match="refuses a range of 'Vgs', which is not W or L"):
+        charge_table(refused=[["Vgs", 0.1, 0.2, "none"]]).value("qg", 0.52, 0.21, -0.125, -0.0375, -0.3)
+
+
+@pytest.mark.parametrize("position, name", [(0, "W"), (1, "L"), (2, "Vgs"), (3, "Vds"), (4, "Vbs")])
+@pytest.mark.parametrize("bad", [math.nan, math.inf, -math.inf])
+def test_coordinate_that_is_not_finite_fails(position, name, bad):
+    coordinates = [0.52, 0.21, -0.125, -0.0375, -0.3]
+    coordinates[position] = bad
+    with pytest.raises(TableError, match=f"{name} {bad!r} is not a finite number"):
+        charge_table().value("qg", *coordinates)
+
+
+@pytest.mark.parametrize("bad", [None, "0.2 V"])
+def test_coordinate_that_is_not_a_number_fails(bad):
+    with pytest.raises(TableError, match="Vgs .* is not a number"):
+        charge_table().value("qg", 0.52, 0.21, bad, -0.0375, -0.3)
+
+
+def test_finite_passes_numbers_through():
+    assert finite("0.25", "L") == 0.25
+    assert finite(np.float32(0.5), "W") == 0.5
+
+
+def test_single_width_and_level_need_their_own_values():
+    meta = table_meta(starts=[STARTS[2]])
+    values = filled(gate_charge, CHARGE_LENGTHS)[:, 1:2, 2:3, :, :len(VDS_AXES[2])]
+    table = DeviceTable(meta, CHARGE_LENGTHS, [0.52], [-0.1], {"qg": values}, np.array([VDS_AXES[2]]))
+    assert table.value("qg", 0.52, 0.21, 0.075, 0.0375, -0.1) == pytest.approx(
+        expected_charge(0.52, 0.21, 0.075, 0.0375, -0.1), rel=1e-12, abs=0)
+    for w, vbs, message in ((0.45, -0.1, "W 0.45 is not the table's only value 0.52"),
+                            (0.6, -0.1, "W 0.6 is not the table's only value 0.52"),
+                            (0.52, -0.09, "Vbs -0.09 is not the table's only value -0.1")):
+        with pytest.raises(TableError, match=re.escape(message)):
+            table.value("qg", w, 0.21, 0.075, 0.0375, vbs)
+
+
+# FORMS
+
+def test_shape_is_the_subthreshold_shape_and_odd():
+    vds = np.array([-0.1, -THERMAL, -0.001, 0.0, 0.001, THERMAL, 0.1])
+    assert shape(vds, THERMAL) == pytest.approx(subthreshold(vds), rel=1e-12, abs=0)
+    assert shape(THERMAL, THERMAL) == pytest.approx(1 - math.exp(-1), rel=1e-12, abs=0)
+    assert shape(0.0, THERMAL) == 0.0
+
+
+def test_lagrange_is_exact_for_a_cubic_through_four_nodes():
+    nodes = [0.0, 1.0, 2.5, 3.0]
+    assert lagrange(nodes, [along_gate(node) for node in nodes], 1.7) == pytest.approx(
+        along_gate(1.7), rel=1e-12, abs=0)
+
+
+# TABLE FILES
+
+def save(path, meta=None, quantities=("qg",)):
+    # meta may be given as text, to garble it
+    meta = meta or table_meta(bins=list(CHARGE_BINS))
+    values = filled(gate_charge, CHARGE_LENGTHS)
+    np.savez(path, meta=meta if isinstance(meta, str) else json.dumps(meta), lengths=np.array(CHARGE_LENGTHS),
+             widths=np.array(WIDTHS), levels=np.array(LEVELS), vds_axes=padded_axes(),
+             overlap_cgso=np.zeros((len(CHARGE_LENGTHS), len(WIDTHS))),
+             **{quantity: (index + 1) * values for index, quantity in enumerate(quantities)})
+    return path
 
 
 def test_missing_table_fails(tmp_path):
@@ -148,238 +583,190 @@ def test_missing_table_fails(tmp_path):
         DeviceTable.load(tmp_path / "nfet_01v8.tt.npz")
 
 
-def test_garbled_table_fails(tmp_path):
+@pytest.mark.parametrize("garble", ["empty", "text", "cut short", "meta not json"])
+def test_garbled_table_fails(tmp_path, garble):
     path = tmp_path / "nfet_01v8.tt.npz"
-    path.write_bytes(b"not a table")
+    if garble == "empty":
+        path.write_bytes(b"")
+    elif garble == "text":
+        path.write_bytes(b"not a table")
+    elif garble == "cut short":
+        whole = save(tmp_path / "whole.npz").read_bytes()
+        path.write_bytes(whole[:len(whole) // 2])
+    else:
+        save(path, meta="{flavour: nfet_01v8")
     with pytest.raises(TableError, match="cannot be read"):
         DeviceTable.load(path)
 
 
-def saved(tmp_path):
-    table = synthetic()
-    path = tmp_path / "nfet_01v8.tt.npz"
-    np.savez(path, meta=json.dumps(table.meta), lengths=LENGTHS, widths=WIDTHS, levels=LEVELS,
-             qg=table.data["qg"], qd=2 * table.data["qg"], overlap_cgso=np.zeros((len(LENGTHS), len(WIDTHS))))
-    return path
-
-
 def test_load_reads_only_the_quantities_asked_for(tmp_path):
-    path = saved(tmp_path)
+    path = save(tmp_path / "nfet_01v8.tt.npz", quantities=("qg", "qd"))
     assert sorted(DeviceTable.load(path).data) == ["qd", "qg"]
     assert sorted(DeviceTable.load(path, ["qg"]).data) == ["qg"]
 
 
 def test_load_of_a_quantity_the_table_lacks_fails(tmp_path):
     with pytest.raises(TableError, match="has no id"):
-        DeviceTable.load(saved(tmp_path), ["qg", "id"])
+        DeviceTable.load(save(tmp_path / "nfet_01v8.tt.npz"), ["qg", "id"])
 
 
-def test_table_with_a_gap_fails(tmp_path):
-    table = synthetic()
-    values = table.data["qg"].copy()
-    values[0, 0, 0, 3, 3] = np.nan
-    with pytest.raises(TableError, match="not finite"):
-        DeviceTable(table.meta, LENGTHS, WIDTHS, LEVELS, {"qg": values})
-
-
-@pytest.mark.parametrize("name", sorted(sweep.FLAVOURS))
-def test_bias_grid_never_holds_zero_or_a_supply(name):
-    flavour = sweep.lookup(name)
-    levels = flavour.levels()
-    axes = np.concatenate([flavour.start(level) + flavour.step * np.arange(flavour.window()) for level in levels])
-    for value in (0.0, 1.6, 1.8):
-        assert np.min(np.abs(levels - value)) > 0.01
-        assert np.min(np.abs(np.abs(axes) - value)) > flavour.step / 4
-    assert levels[0] < -flavour.vmax
-
-
-@pytest.mark.parametrize("name", sorted(sweep.FLAVOURS))
-def test_grid_sizes_leave_out_the_cells_widths(name):
-    flavour = sweep.lookup(name)
-    for width in (0.42, 0.65, 1.0):
-        assert width not in flavour.widths
-    assert flavour.widths[1] < flavour.bottom_bin
-
-
-def test_table_budget_just_past_fails(tmp_path):
-    path = tmp_path / "table.npz"
-    path.write_bytes(b"\0" * 1001)
-    sweep.check_size(path, 1001)
-    with pytest.raises(sweep.BudgetError):
-        sweep.check_size(path, 1000)
-
-
-def test_table_budget_needs_the_file(tmp_path):
-    with pytest.raises(sweep.BudgetError, match="missing"):
-        sweep.check_size(tmp_path / "none.npz", 1000)
-
-
-def test_planned_tables_fit_the_budget():
-    for flavour in sweep.FLAVOURS.values():
-        points = len(flavour.sizes()) * len(flavour.levels()) * flavour.window() ** 2
-        assert points * len(sweep.QUANTITIES) * 4 < sweep.TABLE_BUDGET * 2
-
-
-def test_current_through_zero_vds_takes_the_conductance():
-    """Columns at -h and +h that are not mirror images must still give no current at Vds = 0."""
-    values = np.zeros((1, 2, 2, 3, 3))
-    values[..., 0] = -2e-6 / 1e-15
-    values[..., 1] = 1.9e-6 / 1e-15
-    values[..., 2] = 3e-6 / 1e-15
-    meta = {"flavour": "nfet_01v8", "corner": "tt", "polarity": 1, "step": 0.025, "window": 3,
-            "starts": [-0.0125, -0.0125], "wmin": 0.4, "bottom_bin": 0.6}
-    table = DeviceTable(meta, [0.15], [0.45, 0.5], [-0.1, 0.1], {"id": np.arcsinh(values)})
-    table.data["id"] = values * 1e-15  # per um, as stored
-    assert table.value("id", 0.5, 0.15, 0.0, 0.0, 0.0) == pytest.approx(0.0, abs=1e-18)
-    assert table.value("id", 0.5, 0.15, 0.0, 0.00625, 0.0) == pytest.approx(
-        0.5 * 0.00625 * (0.25 * 2e-6 / 0.0125 + 0.75 * 1.9e-6 / 0.0125), rel=1e-9, abs=0)
-    assert table.value("id", 0.5, 0.15, 0.0, -0.0125, 0.0) == pytest.approx(0.5 * -2e-6, rel=1e-9, abs=0)
-
-
-@pytest.mark.parametrize("l", [0.15, 0.33, 0.93])
-def test_current_interpolates_in_inverse_length(l):
-    """A current whose asinh is linear in 1/L and in log W comes back exactly off the grid."""
-    def per_width(w, length):
-        return 1e-15 * np.sinh(2.0 + 3.0 / length + 0.5 * np.log(w))
-    values = np.empty((len(LENGTHS), len(WIDTHS), len(LEVELS), WINDOW, WINDOW))
-    for li, length in enumerate(LENGTHS):
-        for wi, width in enumerate(WIDTHS):
-            values[li, wi] = per_width(width, length)
-    meta = dict(synthetic().meta)
-    table = DeviceTable(meta, LENGTHS, WIDTHS, LEVELS, {"id": values})
-    for w in (0.48, 1.37):
-        assert table.value("id", w, l, -0.1, -0.1, -0.3) == pytest.approx(per_width(w, l) * w, rel=1e-9, abs=0)
-
-
-# CURRENT TABLES
-# A drain current per um whose table corners all differ. It is exponential in Vgs
-# and negative at negative Vds, and each level's window starts half a step off the
-# grid of 0 V, so that Vds = 0 falls between the points at -12.5 and +12.5 mV as in
-# the built tables.
-
-SCALE = 1e-15  # A/um
-CURRENT_LENGTHS = (0.15, 0.5)
-CURRENT_WIDTHS = (0.45, 0.52, 1.5)
-CURRENT_LEVELS = (-0.5, -0.3, -0.1)
-CURRENT_STARTS = (-0.0625, -0.0375, -0.0125)
-CURRENT_WINDOW = 4
-
-
-def drain_current(length, width, level, vgs, vds):
-    return (1e-9 * (0.15 / length) ** 1.1 * width ** 0.2 * math.exp(-0.7 * level)
-            * math.exp(vgs / 0.045) * (1 - math.exp(-vds / 0.0259)))
-
-
-def current_values():
-    values = np.empty((len(CURRENT_LENGTHS), len(CURRENT_WIDTHS), len(CURRENT_LEVELS),
-                       CURRENT_WINDOW, CURRENT_WINDOW))
-    for li, length in enumerate(CURRENT_LENGTHS):
-        for wi, width in enumerate(CURRENT_WIDTHS):
-            for k, level in enumerate(CURRENT_LEVELS):
-                axis = [CURRENT_STARTS[k] + n * STEP for n in range(CURRENT_WINDOW)]
-                for i, vgs in enumerate(axis):
-                    for j, vds in enumerate(axis):
-                        values[li, wi, k, i, j] = drain_current(length, width, level, vgs, vds)
-    assert len(np.unique(values)) == values.size
-    return values
-
-
-def current_table(polarity=1):
-    meta = {"flavour": "nfet_01v8", "corner": "tt", "polarity": polarity, "step": STEP,
-            "window": CURRENT_WINDOW, "starts": list(CURRENT_STARTS), "wmin": 0.42, "bottom_bin": 0.55}
-    return DeviceTable(meta, CURRENT_LENGTHS, CURRENT_WIDTHS, CURRENT_LEVELS,
-                       {"id": polarity * current_values()})
-
-
-def interval(axis, value):
-    # below the first point the first interval extrapolates
-    for i in range(len(axis) - 1):
-        if value < axis[i + 1] or i == len(axis) - 2:
-            return i, (value - axis[i]) / (axis[i + 1] - axis[i])
-
-
-def expected_current(w, l, vgs, vds, vbs):
-    values = current_values()
-    li, _ = interval(CURRENT_LENGTHS, l)
-    short, long = CURRENT_LENGTHS[li], CURRENT_LENGTHS[li + 1]
-    lt = (1 / l - 1 / short) / (1 / long - 1 / short)
-    wi, wt = interval([math.log(width) for width in CURRENT_WIDTHS], math.log(w))
-    sizes = [(li, wi, (1 - lt) * (1 - wt)), (li, wi + 1, (1 - lt) * wt),
-             (li + 1, wi, lt * (1 - wt)), (li + 1, wi + 1, lt * wt)]
-
-    def blended(k, i, j):
-        # asinh of the current per um over the four sizes
-        return sum(weight * math.asinh(values[lj, wj, k, i, j] / SCALE) for lj, wj, weight in sizes)
-
-    k, kt = interval(CURRENT_LEVELS, vbs)
-    total = 0.0
-    for level, weight in ((k, 1 - kt), (k + 1, kt)):
-        if weight == 0:
-            continue
-        axis = [CURRENT_STARTS[level] + n * STEP for n in range(CURRENT_WINDOW)]
-        i, it = interval(axis, vgs)
-        j, jt = interval(axis, vds)
-        low = math.sinh((1 - it) * blended(level, i, j) + it * blended(level, i + 1, j))
-        high = math.sinh((1 - it) * blended(level, i, j + 1) + it * blended(level, i + 1, j + 1))
-        if axis[j] < 0 < axis[j + 1]:
-            mixed = vds * ((1 - jt) * low / axis[j] + jt * high / axis[j + 1])
-        else:
-            mixed = (1 - jt) * low + jt * high
-        total += weight * math.asinh(mixed)
-    return math.sinh(total) * SCALE * w
-
-
-# Windows by level are -62.5 to 12.5 mV at -0.5 V, -37.5 to 37.5 mV at -0.3 V and
-# -12.5 to 62.5 mV at -0.1 V.
-@pytest.mark.parametrize("w, l, vgs, vds, vbs", [
-    (0.52, 0.5, -0.0125, 0.0375, -0.3),      # on the grid
-    (0.7, 0.5, -0.0125, 0.0375, -0.3),       # off the grid in W
-    (0.43, 0.5, -0.0125, 0.0375, -0.3),      # below the grid in W
-    (0.52, 0.27, -0.0125, 0.0375, -0.3),     # in L
-    (0.52, 0.5, 0.0031, 0.0375, -0.3),       # in Vgs
-    (0.52, 0.5, -0.0125, -0.0213, -0.3),     # in Vds below 0
-    (0.52, 0.5, -0.0125, 0.0262, -0.3),      # in Vds above 0
-    (0.52, 0.5, -0.0125, -0.0375, -0.37),    # in Vbs
-    (0.61, 0.33, -0.0213, -0.0288, -0.41),   # in every axis at once
+@pytest.mark.parametrize("columns, values", [
+    pytest.param([3, 4], [-0.175, -0.225], id="swapped"),
+    pytest.param([4], [-0.225], id="repeated"),
+    pytest.param([4], [np.nan], id="gap"),
+    pytest.param(list(range(1, 12)), [np.nan] * 11, id="one point"),
 ])
-def test_current_off_the_grid_in_each_axis_and_in_all(w, l, vgs, vds, vbs):
-    assert current_table().value("id", w, l, vgs, vds, vbs) == pytest.approx(
-        expected_current(w, l, vgs, vds, vbs), rel=1e-9, abs=0)
+def test_vds_axis_that_is_not_rising_fails(columns, values):
+    axes = padded_axes()
+    axes[1, columns] = values
+    with pytest.raises(TableError, match="Vds axis of level 1 is not a rising list"):
+        DeviceTable(table_meta(), CHARGE_LENGTHS, WIDTHS, LEVELS, {"qg": filled(gate_charge, CHARGE_LENGTHS)}, axes)
 
 
-def test_current_signs_follow_vds():
-    table = current_table()
-    assert table.value("id", 0.61, 0.33, -0.0213, -0.0288, -0.41) < 0
-    assert table.value("id", 0.61, 0.33, -0.0213, 0.0031, -0.41) > 0
+@pytest.mark.parametrize("bad", [math.nan, math.inf])
+def test_value_that_is_not_finite_inside_the_held_region_fails(bad):
+    values = filled(gate_charge, CHARGE_LENGTHS)
+    values[4, 2, 3, 15, len(VDS_AXES[3]) - 1] = bad
+    with pytest.raises(TableError, match="qg: table holds values that are not finite"):
+        DeviceTable(table_meta(), CHARGE_LENGTHS, WIDTHS, LEVELS, {"qg": values}, padded_axes())
 
 
-@pytest.mark.parametrize("w, l, vgs, vds, vbs", [
-    (0.61, 0.33, 0.0031, -0.0081, -0.23),
-    (0.61, 0.33, 0.0031, 0.0047, -0.23),
-    (0.61, 0.33, -0.0213, 0.0031, -0.41),
-    (0.52, 0.5, -0.0125, -0.0125, -0.3),     # on the column just below 0
+def test_nan_past_a_levels_vds_axis_is_accepted():
+    values = filled(gate_charge, CHARGE_LENGTHS)
+    assert np.isnan(values[:, :, 0, :, len(VDS_AXES[0]):]).all()
+    table = DeviceTable(table_meta(), CHARGE_LENGTHS, WIDTHS, LEVELS, {"qg": values}, padded_axes())
+    assert np.isfinite(table.value("qg", 0.52, 0.21, -0.45, -0.0125, -0.5))
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"lengths": (0.15, 0.21, 0.18, 0.25, 0.5)}, "lengths are not a rising list"),
+    ({"widths": (0.45, 1.5, 0.52)}, "widths are not a rising list"),
+    ({"levels": (-0.5, -0.3, -0.3, 0.1)}, "levels are not a rising list"),
+    ({"levels": (-0.5, -0.3, math.nan, 0.1)}, "levels are not a rising list"),
+    ({"starts": list(STARTS[:3])}, "3 window starts for 4 levels"),
+    ({"bins": [0.18, 0.25, 0.5]}, "lengths 0.15 to 0.5 um reach past the bins, 0.18 to 0.5 um"),
+    ({"bins": [0.15, 0.18, 0.25]}, "lengths 0.15 to 0.5 um reach past the bins, 0.15 to 0.25 um"),
+    ({"temp": None}, "meta lacks"),
+    ({"refused": [["L", 0.21, 0.25]]}, "meta holds a garbled refused range"),
+    ({"refused": [["L", 0.21, "long", "none"]]}, "meta holds a garbled refused range"),
+    ({"vds_axes": padded_axes()[:3]}, "Vds axes of shape (3, 12) for 4 levels"),
+    ({"window": WINDOW - 1}, "qg: shape (5, 3, 4, 16, 12), expected (5, 3, 4, 15, 12)"),
 ])
-def test_current_across_zero_vds_blends_the_conductance(w, l, vgs, vds, vbs):
-    assert current_table().value("id", w, l, vgs, vds, vbs) == pytest.approx(
-        expected_current(w, l, vgs, vds, vbs), rel=1e-9, abs=0)
+def test_garbled_table_contents_fail(change, message):
+    meta = table_meta(bins=list(CHARGE_BINS))
+    meta.update({key: value for key, value in change.items() if key in meta or key == "refused"})
+    arrays = {"lengths": CHARGE_LENGTHS, "widths": WIDTHS, "levels": LEVELS, "vds_axes": padded_axes()}
+    arrays.update({key: value for key, value in change.items() if key in arrays})
+    with pytest.raises(TableError, match=re.escape(message)):
+        DeviceTable(meta, arrays["lengths"], arrays["widths"], arrays["levels"],
+                    {"qg": filled(gate_charge, CHARGE_LENGTHS)}, arrays["vds_axes"])
 
 
-@pytest.mark.parametrize("vgs, vbs", [(0.0031, -0.23), (-0.0213, -0.41), (0.05, -0.1)])
-def test_current_at_zero_vds_is_exactly_zero(vgs, vbs):
-    assert current_table().value("id", 0.61, 0.33, vgs, 0.0, vbs) == 0.0
+def test_meta_without_temperature_fails():
+    meta = table_meta()
+    del meta["temp"]
+    with pytest.raises(TableError, match="meta lacks 'temp'"):
+        DeviceTable(meta, CHARGE_LENGTHS, WIDTHS, LEVELS, {"qg": filled(gate_charge, CHARGE_LENGTHS)}, padded_axes())
 
 
-@pytest.mark.parametrize("w, l, vgs, vds, vbs", [
-    (1.2, 0.41, 0.0301, 0.0262, -0.17),      # the last interval of the window at -0.3 V
-    (1.2, 0.41, 0.0544, 0.0588, -0.1),       # the last interval of the top level's window
-    (1.5, 0.5, 0.0625, 0.0625, -0.1),        # the last point of every axis
-])
-def test_current_in_the_last_interval_of_every_axis(w, l, vgs, vds, vbs):
-    assert current_table().value("id", w, l, vgs, vds, vbs) == pytest.approx(
-        expected_current(w, l, vgs, vds, vbs), rel=1e-9, abs=0)
+def test_current_table_holding_zero_vds_fails():
+    axes = padded_axes()
+    axes[2, 5] = 0.0
+    values = filled(drain_current, CURRENT_LENGTHS)
+    with pytest.raises(TableError, match="a current table holds Vds = 0 V"):
+        DeviceTable(table_meta(), CURRENT_LENGTHS, WIDTHS, LEVELS, {"id": values, "is": -values}, axes)
 
 
-@pytest.mark.parametrize("vgs, vds, vbs", [(-0.0213, -0.0288, -0.41), (0.0031, 0.0047, -0.23)])
-def test_pfet_current_is_the_nfet_current_mirrored(vgs, vds, vbs):
-    assert current_table(-1).value("id", 0.61, 0.33, -vgs, -vds, -vbs) == pytest.approx(
-        -expected_current(0.61, 0.33, vgs, vds, vbs), rel=1e-9, abs=0)
+# PROVENANCE
+
+def test_table_from_the_corners_models_is_found(tmp_path):
+    save(tmp_path / "nfet_01v8.tt.npz", meta=table_meta(bins=list(CHARGE_BINS), models=ngspice.model_key(TT)))
+    table = DeviceTable.find("nfet_01v8", TT, tmp_path)
+    assert table.value("qg", 0.52, 0.21, -0.125, -0.0375, -0.3) == pytest.approx(
+        expected_charge(0.52, 0.21, -0.125, -0.0375, -0.3), rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("models", ["0" * 64, None])
+def test_table_from_other_models_fails(tmp_path, models):
+    meta = table_meta(bins=list(CHARGE_BINS))
+    if models:
+        meta["models"] = models
+    save(tmp_path / "nfet_01v8.tt.npz", meta=meta)
+    with pytest.raises(TableError, match=re.escape(
+            "device table nfet_01v8 tt was built from other models than the corner's include chain today")):
+        DeviceTable.find("nfet_01v8", TT, tmp_path)
+
+
+@pytest.mark.parametrize("flavour, corner", [("pfet_01v8", "tt"), ("nfet_01v8", "ss")])
+def test_file_holding_another_flavour_or_corner_fails(tmp_path, flavour, corner):
+    meta = table_meta(flavour=flavour, corner=corner, bins=list(CHARGE_BINS), models=ngspice.model_key(TT))
+    save(tmp_path / "nfet_01v8.tt.npz", meta=meta)
+    with pytest.raises(TableError, match=f"file of nfet_01v8 tt holds {flavour} {corner}"):
+        DeviceTable.find("nfet_01v8", TT, tmp_path)
+
+
+# WIDTH BINS
+# Charge per um quadratic in 1/W inside the kit's middle W bin and linear in 1/W
+# below it, so that a line misses inside the bin and a quadratic across an edge
+# would miss in the interval that holds the edge.
+
+BIN_WIDTHS = (0.45, 0.52, 0.6, 0.7, 0.8, 1.5)
+WIDTH_BINS = (0.42, 0.55, 1.0, 3.0)
+
+
+def binned_charge(w):
+    if 0.55 <= w < 1.0:
+        return 1e-15 * (1.0 + 0.1 / w + 0.02 / w ** 2)
+    return 1e-15 * (2.0 + 0.1 / w)
+
+
+def binned_table():
+    values = np.array([binned_charge(w) for w in BIN_WIDTHS])[None, :, None, None, None] * np.ones(
+        (1, len(BIN_WIDTHS), 1, 3, 3))
+    meta = table_meta(1, starts=[-0.15], window=3, width_bins=list(WIDTH_BINS))
+    return DeviceTable(meta, [0.15], BIN_WIDTHS, [-0.1], {"qg": values})
+
+
+def inverse_line(w, low, high):
+    t = (1 / w - 1 / low) / (1 / high - 1 / low)
+    return (1 - t) * binned_charge(low) + t * binned_charge(high)
+
+
+@pytest.mark.parametrize("w", [0.65, 0.62, 0.75])
+def test_width_inside_a_bin_of_three_is_quadratic_in_inverse_width(w):
+    value = binned_table().value("qg", w, 0.15, -0.1, -0.1, -0.1) / w
+    assert value == pytest.approx(binned_charge(w), rel=1e-12, abs=0)
+    low = max(width for width in BIN_WIDTHS if width <= w)
+    high = min(width for width in BIN_WIDTHS if width > w)
+    assert abs(inverse_line(w, low, high) / binned_charge(w) - 1) > 1e-5
+
+
+@pytest.mark.parametrize("w, low, high", [(0.48, 0.45, 0.52), (1.0, 0.8, 1.5), (1.2, 0.8, 1.5), (0.43, 0.45, 0.52)])
+def test_width_across_an_edge_or_below_the_grid_is_a_line_in_inverse_width(w, low, high):
+    value = binned_table().value("qg", w, 0.15, -0.1, -0.1, -0.1) / w
+    assert value == pytest.approx(inverse_line(w, low, high), rel=1e-12, abs=0)
+
+
+# CHANNEL AND JUNCTION
+# An off device: each junction leaks a current of its own that does not pass through
+# zero at Vds = 0, and the channel's current follows s(Vds). The table splits the
+# terminal currents into half their difference and half their sum, so the source
+# current comes back between the columns either side of Vds = 0.
+
+def test_junction_leakage_survives_across_zero_vds():
+    leak = 1.1e-12       # A/um into each terminal
+    channel = 3e-13      # A/um at saturation
+    axes = padded_axes()
+    values = {}
+    held = np.nan_to_num(axes, nan=1.0)[None, None, :, None, :]
+    ones = np.ones((len(CURRENT_LENGTHS), len(WIDTHS), len(LEVELS), WINDOW, axes.shape[1]))
+    flow = channel * subthreshold(held) * ones
+    values["id"] = leak * ones + flow
+    values["is"] = leak * ones - flow
+    table = DeviceTable(table_meta(bins=list(CURRENT_BINS)), CURRENT_LENGTHS, WIDTHS, LEVELS, values, axes)
+    for vds in (0.005, -0.005, 0.012, -0.012, 0.0):
+        expected = leak - channel * subthreshold(vds)
+        found = table.value("is", 0.52, 0.18, -0.125, vds, -0.3) / 0.52
+        assert found == pytest.approx(expected, rel=1e-9, abs=0)
+        assert table.value("id", 0.52, 0.18, -0.125, vds, -0.3) / 0.52 == pytest.approx(
+            leak + channel * subthreshold(vds), rel=1e-9, abs=0)

@@ -36,9 +36,10 @@ release is cut while that list holds a row.
 
 | command | does |
 |---|---|
-| `eccap devices` | current and charge tables of the seven flavours at tt and ss, and their AC check |
+| `eccap devices` | current and charge tables of the seven flavours at tt and ss, with lengths and widths added where a check at an interval's middle misses, and their AC check |
 | `eccap capfit` | the notes' capacitance model fitted per flavour and corner, C-V plots in `build/reports/` |
-| `eccap holdout` | tables against direct operating points at the sizes and biases of `tests/cases/holdout.csv` |
+| `eccap holdout` | the gate of points off the grid: tables against direct operating points at the sizes and biases of `tests/cases/holdout.csv` and `tests/cases/holdout_draw.csv`; exits 1 on a miss in a written table, or when `signoff/pending` does not name exactly the parts that are not written |
+| `eccap draw-holdout` | writes `tests/cases/holdout_draw.csv`, 30 points a flavour from a fixed seed |
 | `eccap pincap` | predicted and direct pin charge of clkinv_4, nand2_1, nand3_1, a21oi_2, nor4_1 and mux2i_1, and of their copies with every L 0.17 um and every W x 1.15 |
 | `eccap report` | `doc/pincap_release1.rst`, `doc/devices_release1.rst` and `doc/regions_release1.rst` from the build |
 | `eccap bench-pincap CELL [--resized]` | the signoff bench of a cell's pin charge, or of its resized copy's |

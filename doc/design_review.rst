@@ -135,12 +135,12 @@ sections "Serious" and "Minor", with that review's figures.
      - The nfet width 0.42 um of clkinv_4 is the lowest bin edge and cannot be
        interpolated, because 0.41 um has no model.
      - minor
-     - Fixed. Tables are per unit width and interpolated in log W, and 0.42 um
-       is extrapolated from the grid widths 0.45 and 0.52 um inside the bottom
-       bin (0.42 to 0.55 um). Extrapolation from a width outside that bin is
-       refused.
-     - Tests ``test_width_below_the_grid_extrapolates_in_log_w`` and
-       ``test_extrapolation_needs_two_widths_in_the_bottom_bin`` of
+     - Fixed. Tables are per unit width and interpolated in 1/W, and 0.42 um
+       is extrapolated on the line through the grid widths 0.45 and 0.52 um
+       inside the bottom bin (0.42 to 0.55 um). Extrapolation from a width
+       outside that bin is refused.
+     - Tests ``test_width_across_an_edge_or_below_the_grid_is_a_line_in_inverse_width``
+       and ``test_width_below_the_grid_needs_two_widths_in_the_bottom_bin`` of
        ``tests/devices/test_table.py``.
    * - M3
      - A stack node of nand3_1 settles slowly after a falling C edge (1.11 V
@@ -176,12 +176,14 @@ sections "Serious" and "Minor", with that review's figures.
    * - M7
      - Device sweeps at about 30 sizes per flavour came to 13 M points.
      - minor
-     - Fixed at 25 sizes per flavour, five widths at each of five lengths,
-       about 3 M DC points per flavour and corner. The lengths are the
-       model's L bin edges (finding B6).
-     - Tests ``test_planned_tables_fit_the_budget`` and
-       ``test_grid_sizes_leave_out_the_cells_widths`` of
-       ``tests/devices/test_table.py``.
+     - Release 1 held 25 sizes per flavour. The grid now starts from the
+       kit's bin edges and adds lengths and widths where a check at an
+       interval's middle misses, so the count is set by that rule
+       (finding P2). Each size is about a third of the DC points it was
+       (50 mV Vgs steps, Vds coarse outside 0.2 V of 0 V).
+     - ``tests/devices/test_sweep.py::test_tables_of_the_grid_sizes_fit_the_budget``
+       and ``::test_grid_sizes_leave_out_the_cells_widths``, and the total
+       that ``eccap devices`` checks against 2 GiB.
 
 That review also found four points that are not faults. The project has run
 one of them again.
@@ -339,22 +341,25 @@ figure.
      - The kit's binned parameters are not smooth across an L bin edge, so
        the grid lengths are the bin edges, and currents are interpolated in
        1/L while charges stay linear in L.
-     - ``tests/devices/test_table.py::test_current_interpolates_in_inverse_length``
-       holds the form. No test fails if a grid length left a bin edge. The
-       points off the grid would show it, and their misses stand on
-       signoff/pending, row ``release1:holdout:points``.
+     - ``tests/devices/test_table.py::test_current_off_the_grid_follows_the_documented_forms``
+       and ``::test_length_quadratic_stays_inside_its_bin`` hold the forms.
+       No test fails if a grid length left a bin edge. The points off the
+       grid would show it, and a miss there fails ``eccap holdout`` and CI.
    * - B7
      - A current interpolated in asinh across Vds = 0 falls to the leakage
        level between the columns at -12.5 and +12.5 mV, and a plain linear
        blend leaves a current at Vds = 0 from the curvature. Both broke the DC
        solve of nodes joined by an on device.
      - serious
-     - Across Vds = 0 the conductance I / Vds is interpolated, so the channel
-       carries nothing at Vds = 0. Elsewhere currents stay asinh across Vgs and
-       body bias and linear across Vds.
-     - ``test_current_through_zero_vds_takes_the_conductance``,
-       ``test_current_at_zero_vds_is_exactly_zero`` and
-       ``test_current_across_zero_vds_blends_the_conductance`` of
+     - The channel part of the current, half of Id less Is, is taken as
+       asinh(I / (s(Vds) I0)) with s the odd subthreshold shape, so it carries
+       nothing at Vds = 0. Between the columns either side of 0 V it follows
+       K (1 - exp(-Vds / Ve)) through both columns, which holds below
+       threshold and where the channel conducts linearly. The junction part
+       keeps its sign through 0 V (finding C8).
+     - ``test_current_at_zero_vds_is_exactly_zero``,
+       ``test_channel_conducting_linearly_stays_linear_across_zero_vds`` and
+       ``test_junction_leakage_survives_across_zero_vds`` of
        ``tests/devices/test_table.py``.
    * - B8
      - A drain current taken as leaving by the source sends each junction's
@@ -364,9 +369,8 @@ figure.
      - The tables store the source terminal current ``-i(vs)`` beside the
        drain's, and the DC solve uses each where its node is.
      - ``tests/cells/test_pincap.py::test_table_source_current_across_zero_vds_is_the_source_terminal``
-       compares the table's Is with ngspice's -i(vs) at Vds ±12 mV of an off
-       nfet_01v8 with Vbs -1.1 V, where Is and -Id differ in sign. Its case at
-       Vds 5 mV is a listed miss, row ``review:C8``.
+       compares the table's Is with ngspice's -i(vs) at Vds ±5 and ±12 mV of
+       an off nfet_01v8 with Vbs -1.1 V, where Is and -Id differ in sign.
    * - B9
      - Gauss-Seidel on the pull-up stack of nor4_1 with A and D high moves the
        three floating nodes so little a pass that it never settles in a fixed
@@ -390,17 +394,22 @@ figure.
        of the card's value, and ``tests/devices/test_capfit.py``, which holds
        that bound just inside and just past.
    * - B11
-     - The AC check held each term to 1 % of itself, which a central
-       difference over one 25 mV step cannot meet for a term near zero. For
-       pfet_01v8 in saturation at tt the cgd slope is -0.0174 fF against
-       -0.0171 fF from AC (*Device tables, release 1*).
+     - The AC check held each term to 1 % of itself, which the slope of the
+       stored gate charge in Vds at positive Vds does not meet for pfet_01v8 at
+       tt, where that term is a few % of Cgg.
      - minor
-     - A term smaller than 5 % of Cgg is judged against 5 % of Cgg, where that
-       slope is -0.57 % off. The pin charge reads the charges themselves, not
-       their slopes.
-     - ``test_small_term_is_judged_against_the_floor`` and
-       ``test_small_gate_row_slope_is_judged_against_five_percent_of_cgg`` of
-       ``tests/devices/test_accheck.py``.
+     - Release 1 judged a term smaller than 5 % of Cgg against 5 % of Cgg,
+       which widened the bound to pass. That floor is gone. Every term is held
+       to 1 % of its own AC value, and the miss is listed by name. Direct runs
+       over 2 to 20 mV miss by about as much, so the gate charge itself and
+       not the difference step disagrees with AC
+       (``test_pfet_01v8_gate_slope_in_vds_misses_ac_in_saturation``, a
+       listed miss). Nothing reads that slope.
+     - ``test_relative_bound_just_inside_and_just_past``,
+       ``test_small_term_is_judged_against_itself`` and
+       ``test_small_gate_slope_is_judged_against_itself`` of
+       ``tests/devices/test_accheck.py``, and signoff/pending, row
+       ``release1:ac_check:gate_slope_in_vds``.
 
 Review of release 1
 -------------------
@@ -425,34 +434,35 @@ were found by reading, as each row says.
        in *ECCAP architecture*, section "Budgets", and they run again in every
        CI build because they are not cached.
      - serious
-     - Not fixed. CI on a clean clone held to 2 cores by taskset took 1465 s
-       in all at commit 5ddb160, with 676 s for the tables, and 788 s at
-       commit fedcf4c, with 432 s for the tables (as ``eccap devices``
-       prints it). So CI's 60 minutes hold with at least 35 minutes left for
-       release 2. The sizes stay at 25 because the bin-edge lengths carry
-       finding B6.
-     - signoff/pending, row ``review:C1``.
+     - Each size now costs about a third of its DC points (50 mV Vgs steps with
+       a cubic, Vds coarse outside 0.2 V of 0 V), the sizes of one length or
+       width share one ngspice run, and CI builds only the two flavours that
+       the cells use. Held to 2 cores by taskset, ``eccap devices`` gave
+       its four tables in 448 s in a build of this change, against the
+       11 minutes of the issue that asked for the added sizes.
+     - The CI log's step times, and signoff/pending, row ``review:C1``.
    * - C2
      - The AC check gates only the gate charge slopes and the drain slope at
        positive Vds, so the stored capacitances and the source and bulk
        charges get no second simulation that gates them (run).
      - serious
-     - Not fixed. The capacitances are compared and listed, and the fit reads
-       them. The full matrix against slopes of the stored charges, junction
-       charge included, at both Vds signs is the fix.
+     - Not fixed. The capacitances are compared and listed, and the fit now
+       reads AC itself. The full matrix against slopes of the stored charges,
+       junction charge included, at both Vds signs is the fix.
      - signoff/pending, rows ``review:C2`` and
        ``release1:ac_check:reported_capacitances``.
    * - C3
-     - The tables take 1.2 GB in build/devices after ``make`` at commit
-       fedcf4c. One 1.8 V table holds 25 sizes, 12 body-bias levels, 96 × 96
-       bias points and 14 quantities, about 0.3 GB in memory as float64 while
-       the fit reads it.
+     - The tables took 1.2 GB in build/devices after ``make`` at commit
+       fedcf4c, and the refinement adds sizes.
      - serious
-     - Within the 2 GiB that finding S7 gives them, checked per table. The
-       fit loads one table per worker. The release 2 CSM must fit in what is
-       left below 3 GB.
-     - ``tests/devices/test_table.py::test_table_budget_just_past_fails`` and
-       signoff/pending, row ``review:C3``.
+     - The tables of every flavour and corner together must stay under 2 GiB,
+       which ``eccap devices`` checks after writing them. The four written
+       tables hold 965 MiB. The five flavours that are not written took
+       2122 MiB on their own at commit 4e9fa25. The release 2
+       CSM must fit in what is left below 3 GB.
+     - ``tests/devices/test_sweep.py::test_table_budget_just_past_fails``, and
+       signoff/pending, rows ``review:C3`` and
+       ``release1:budget:refined_tables``.
    * - C4
      - The method note named W 0.8 um and L 0.15 um as the AC check size of
        every flavour, which has no model for pfet_01v8_lvt and the 5 V pair
@@ -464,21 +474,29 @@ were found by reading, as each row says.
    * - C5
      - Currents between the grid lengths 0.15, 0.18 and 0.25 um miss,
        although the cells sit on a grid length. Of the 24 points of
-       ``tests/cases/holdout.csv`` at L between 0.15 and 0.25 um, 10 miss Id
+       ``tests/cases/holdout.csv`` at L between 0.15 and 0.25 um, 10 missed Id
        by more than 5 %, worst 40.7 % (nfet_01v8 at ss, W 0.48 um,
-       L 0.21 um), in ``build/holdout/holdout.csv`` of ``make`` at commit
-       fedcf4c.
-     - minor
-     - Not fixed. The points off the grid list such misses.
-     - signoff/pending, row ``release1:holdout:points``.
+       L 0.21 um), after ``make`` at commit fedcf4c.
+     - serious
+     - Fixed for what is written. Lengths and widths are added where the middle
+       of an interval misses, and a miss at a point off the grid in a written
+       table fails ``eccap holdout`` and CI. In the build of this change no
+       point of either list misses in a written table (*Device tables,
+       release 1*, section "Sizes and biases off the grid").
+     - ``eccap holdout`` in CI, ``tests/devices/test_grid.py``, and
+       signoff/pending, the rows ``release1:devices:*``.
    * - C6
      - Body-bias levels 0.2 V apart (0.5 V for the 5 V pair) leave
        subthreshold current off between levels, which reaches the DC solve of
        leakage-held nodes (run).
      - minor
-     - Not fixed. Gate charge varies far less between levels than current,
-       so the pin charge is less exposed.
-     - signoff/pending, row ``review:C6``.
+     - Fixed for the 1.8 V flavours. Between levels the channel current's
+       levels are shifted in Vgs so that their constant-current Vt matches Vt
+       at the queried Vbs, taken through up to four levels. The 5 V pair is not
+       written (its 0.5 V levels still miss, rows
+       ``release1:devices:nfet_g5v0d10v5:*``).
+     - ``tests/devices/test_table.py::test_threshold_shift_quadratic_in_body_bias_is_exact``
+       and ``::test_level_whose_threshold_is_not_crossed_is_not_shifted``.
    * - C7
      - A pin that still draws a DC current would add it to the 100 us charge
        window, unseen (reading). The review's meter without a DC path failed
@@ -491,22 +509,75 @@ were found by reading, as each row says.
      - ``tests/cells/test_pincap.py::test_pin_current_left_at_the_end_just_inside_and_just_past``
        and ``::test_pin_current_missing_fails``.
    * - C8
-     - The conductance form across Vds = 0 drops the gmin and junction
+     - The conductance form across Vds = 0 dropped the gmin and junction
        current, which is all that flows in an off device. At W 0.65 um, Vgs 0,
-       Vds 5 mV and Vbs -1.1 V, a table of nfet_01v8 at tt on the build's
-       bias grid (L 0.15 um only) gives Is 0.178 pA against 1.110 pA from
-       ngspice. This reaches the stack nodes of nor4_1 after A rises.
+       Vds 5 mV and Vbs -1.1 V, a table of nfet_01v8 at tt gave Is 0.178 pA
+       against 1.110 pA from ngspice.
      - minor
-     - Not fixed. Splitting the channel part (Id - Is) / 2 from the junction
-       part is the fix.
-     - The Vds 5 mV case of
-       ``tests/cells/test_pincap.py::test_table_source_current_across_zero_vds_is_the_source_terminal``,
-       a listed miss that does not fail CI, and signoff/pending, row
-       ``review:C8``.
+     - Fixed. The table splits the terminal currents into a channel part and a
+       junction part (finding B7), and the junction part keeps its sign
+       through 0 V.
+     - ``tests/cells/test_pincap.py::test_table_source_current_across_zero_vds_is_the_source_terminal``
+       at Vds ±5 and ±12 mV, and
+       ``tests/devices/test_table.py::test_junction_leakage_survives_across_zero_vds``.
    * - C9
-     - Tables carry no key of the models they came from, so a moved kit or a
-       new ngspice keeps old tables beside new direct runs (reading).
+     - Tables carried no key of the models they came from, so a moved kit or a
+       new ngspice kept old tables beside new direct runs (reading).
      - minor
-     - Not fixed. The tables hold the ngspice version only.
-     - signoff/pending, row ``review:C9``.
+     - Fixed. Each table holds the hash of its corner's model header with every
+       file it includes, and ``DeviceTable.find`` refuses a table whose hash
+       differs from the chain's today.
+     - ``test_table_from_the_corners_models_is_found`` and
+       ``test_table_from_other_models_fails`` of ``tests/devices/test_table.py``.
+
+Review of the plan change after release 1
+-----------------------------------------
+
+These are the first two findings of the section of *Design review of the plan*
+with this name, with that review's figures. Its findings 3 and 4 bear on the
+three-port CSM of release 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 32 24
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - P1
+     - Straight-line bias interpolation cannot meet the bound at points off
+       the grid. nfet_01v8 at W 0.65 um, L 0.15 um, Vgs 0.4875 V and Vds 25 mV
+       misses Id by -6.9 % on a line between 12.5 and 37.5 mV, because the
+       subthreshold current follows 1 - exp(-Vds/Vt). nfet_g5v0d10v5 at W 1 um,
+       L 0.5 um, Vgs 0.40 V and Vds 2.75 V misses by +35 % on its 100 mV step.
+     - serious
+     - The channel current is interpolated as asinh(I / (s(Vds) I0)) and,
+       between the columns either side of 0 V, as K (1 - exp(-Vds / Ve)). Vgs
+       is cubic, and the levels are aligned by Vt. The tables of the two tests
+       below, built from the sweeps of the sizes around each case, give -2.39 %
+       and +2.0 %. Our own runs give the two straight-line misses as -6.9 %
+       and +35.0 %.
+     - ``test_straight_line_across_vds_misses_in_subthreshold``,
+       ``test_subthreshold_case_at_25_mv``,
+       ``test_straight_line_across_vgs_misses_on_the_5v_step`` and
+       ``test_5v_case_near_threshold`` of ``tests/devices/test_sweep.py``.
+   * - P2
+     - Added lengths break the CI budget, and a refinement that stops at the
+       bound leaves nothing for bias. At nfet_01v8, tt, W 1 um and Vds 1.8 V
+       the interval middles miss by +16 % (0.15 to 0.18 um), -33 % (0.25 to
+       0.5 um) and +9 % (0.5 to 1 um).
+     - serious
+     - Size takes half of each bound at an interval's middle, and bias the
+       rest. Lengths and widths are added by the rule of *Release 1 method*,
+       section "Device tables", each size costs about a third of the points it
+       did, and CI builds only the flavours that the cells use. The other five
+       are not written and stand on signoff/pending with the errors of a
+       build at commit 4e9fa25. The four written tables took 448 s on 2 cores
+       (finding C1).
+     - ``tests/devices/test_grid.py``,
+       ``tests/devices/test_sweep.py::test_bin_edge_lengths_miss_the_size_share_at_the_middle``,
+       the CI log, and signoff/pending, rows ``release1:devices:*`` and
+       ``review:C1``.
 

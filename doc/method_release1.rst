@@ -1,9 +1,12 @@
 Release 1 method
 ================
 
-Release 1 builds Id and charge tables of seven device flavours at tt and ss,
-fits the capacitance model of *Parasitics I* to them, and predicts the pin
-charge of the six cells from the tables. A direct ngspice run of each pin,
+Release 1 builds Id and charge tables of device flavours at tt and ss, fits
+the capacitance model of *Parasitics I*, and predicts the pin charge of the six
+cells and of resized copies of them from the tables. Of the seven planned
+flavours, the two that the cells use (nfet_01v8 and pfet_01v8_hvt) are written.
+The others are not built in CI, and ``LEFT_OUT`` in ``eccap/devices/sweep.py``
+gives each one's errors from a build at commit 4e9fa25 that wrote them all. A direct ngspice run of each pin,
 edge and side state judges the prediction, in the build and again in
 signoff's own benches.
 
@@ -38,29 +41,61 @@ followed by ``.option seed=1`` and the corner's ``.temp``.
 Device tables
 -------------
 
-Each size is one deck. It steps the body bias and runs a nested ``dc`` sweep
-of Vds inside Vgs at each level, saving the operating-point variables.
+Each size is one deck. It steps the body bias and runs nested ``dc`` sweeps
+of Vds inside Vgs at each level, saving the operating-point variables, with
+``abstol`` at 1 fA so that currents near the floor of the points off the grid
+are not left at ngspice's 1 pA tolerance.
 
 ========  ===================================  ==============================
 axis      1.8 V flavours                       nfet_g5v0d10v5, pfet_g5v0d10v5
 ========  ===================================  ==============================
-Vgs, Vds  25 mV steps, offset 12.5 mV          100 mV steps, offset 50 mV
+Vgs       50 mV steps, offset 25 mV            100 mV steps, offset 50 mV
+Vds       25 mV within 0.2 V of 0 V, offset    25 mV within 0.2 V of 0 V,
+          12.5 mV, and 50 mV outside           100 mV outside
 Vbs       0.1 V to -2.1 V in 0.2 V steps       0.1 V to -5.9 V in 0.5 V steps
-W (um)    0.45, 0.52, 0.6, 0.8, 3.0            0.45, 0.6, 0.9, 3.0, 12.0
-L (um)    0.15, 0.18, 0.25, 0.5, 1.0           0.5, 0.6, 0.8, 1.0, 2.0
-          (pfet_01v8_lvt 0.35, 0.5, 1.0, 1.5)
+W (um)    0.45, 0.52, 0.548, 0.552, 0.8,       0.45, 0.6, 0.9, 3.0, 12.0
+          0.995, 1.005, 3.0, and those added
+L (um)    0.15, 0.18, 0.25, 0.5, 1.0, and      0.5, 0.6, 0.8, 1.0, 2.0
+          those added (pfet_01v8_lvt 0.35,
+          0.5, 1.0, 1.5)
 ========  ===================================  ==============================
 
-Voltages are given for an nfet and mirrored for a pfet. The lengths are the
-edges of the model's L bins, because the binned parameters are smooth inside a
-bin and not across its edges. The sweeps of a flavour and corner run in one
-worker, which writes the table. They are not cached, because the table is
-their stored result.
+Voltages are given for an nfet and mirrored for a pfet. The kit's binned
+parameters are smooth inside a bin and not across its edges, so the grid
+follows the bins. The bin-edge lengths are grid lengths, and each W bin edge
+inside the range has a grid width just either side of it (nfet_01v8_lvt has no
+edge at 0.55 um and keeps 0.6 um instead of that pair). No grid width is a
+width of a chosen cell.
 
 A cell's devices only reach Vgs and Vds between Vbs and Vbs + vdd, so each
 level sweeps that window widened by one level step and half a bias step on
 both sides. A query between two levels then finds data at both. No table
 point is 0 V, 1.6 V or 1.8 V, so every prediction interpolates in bias.
+
+Sizes are added where the table misses at the middle of an interval
+(``eccap/devices/grid.py``). The rule reads no list of points off the grid.
+
+- The middle of each L interval is run directly at the narrowest and widest
+  grid width, and the middle of each W interval inside one W bin at every
+  bin-edge length. The biases are every grid point of two levels (the level
+  just below 0 V and the one nearest half the sweep range below it) where the
+  gate, drain and source lie between the body and the body plus the sweep
+  range.
+- Id, Qg and Cgg are compared with the table's interpolation at that size,
+  with the floors of the points off the grid. Size may take half of each bound
+  (Id 2.5 %, Qg and Cgg 1.5 %), so that bias keeps the other half.
+- Where the middle misses, it is swept at every width (or length) and the two
+  halves are checked in the next pass. Lengths come first, then widths. After
+  three passes, an interval whose middle still misses, or where the kit's
+  model stops (pfet_01v8_hvt at ss, "Pclm is not positive"), is refused. The
+  table raises for a size inside it, and the interval stands on
+  signoff/pending by name.
+- An interval that passed is not checked again when a size added beside it
+  changes the third point of its quadratic.
+
+ngspice's nested ``dc`` sweeps two sources on uniform steps, so each level
+runs one sweep per Vds segment (the fine band and the coarse parts on either
+side) and the table joins them.
 
 ngspice reports BSIM4's intrinsic charges and capacitances, and we correct them
 on the way into the table.
@@ -76,13 +111,35 @@ on the way into the table.
   currents ``-i(vd)`` and ``-i(vs)``, each with its junction's leakage,
   because BSIM4's own ``id`` stays positive at negative Vds.
 
-Tables store every quantity per um of width. Sizes interpolate linearly in
-log W, in L for charges and in 1/L for currents. Bias interpolation is
-multilinear, except that currents are taken as asinh(I / 1 fA) across Vgs and
-body bias, where they are exponential below threshold, and linearly across
-Vds. Across Vds = 0 the conductance I / Vds is interpolated, so that the
-channel carries nothing there. W 0.42 um, the bottom edge of the bottom bin,
-is extrapolated from 0.45 and 0.52 um, both inside that bin.
+Tables store every quantity per um of width. The interpolation follows the
+forms of the binned model and of the subthreshold current.
+
+=============  ==============================================================
+axis           form
+=============  ==============================================================
+W              linear in 1/W, quadratic through a third grid width of the
+               same W bin; below the grid, the line through the two narrowest
+L              charges in L and currents in 1/L, quadratic as for W
+Vgs            cubic through the four nearest points
+Vds            linear, on the fine and coarse points of the level
+Vbs            linear between levels; the channel current's levels are first
+               shifted in Vgs so that their constant-current Vt (100 nA per
+               square) matches Vt at the queried Vbs, taken through up to four
+               levels
+=============  ==============================================================
+
+The terminal currents are split into a channel part, half of Id less Is, and a
+junction part, half of Id plus Is. The channel part is interpolated as
+asinh(I / (s(Vds) 0.1 pA/um)), with s(Vds) = sign(Vds)(1 - exp(-|Vds| / Vt)).
+Below threshold the channel current changes e-fold in a few tens of mV of Vgs
+and goes as s(Vds), so this quantity is nearly linear across both and passes
+Vds = 0 without a zero. A straight line across Vds misses the review case of
+nfet_01v8 at W 0.65 um, L 0.15 um, Vgs 0.4875 V and Vds 25 mV by -6.9 %
+(``tests/devices/test_sweep.py``). The junction part, mostly gmin across the
+reverse-biased junctions in an off device, is interpolated as
+asinh(I / 0.1 pA/um) and keeps its sign through Vds = 0. W 0.42 um, the bottom
+edge of the bottom bin, is extrapolated from 0.45 and 0.52 um, both inside that
+bin.
 
 One AC run per flavour and corner, at a grid size of that flavour (W 0.8 um at
 the shortest grid L for the 1.8 V flavours, W 0.9 um and L 0.5 um for the 5 V

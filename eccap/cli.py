@@ -13,6 +13,19 @@ def corners(arguments):
     return [corner_named(name) for name in arguments.corners]
 
 
+def written(arguments):
+    """(flavour, corner) pairs whose table is written; the others are named once."""
+    from .devices.sweep import LEFT_OUT
+    pairs = []
+    for corner in corners(arguments):
+        for name in arguments.flavours:
+            if (name, corner.name) in LEFT_OUT:
+                print(f"{name} {corner.name}: not written, {LEFT_OUT[(name, corner.name)]}")
+            else:
+                pairs.append((name, corner))
+    return pairs
+
+
 def devices(arguments):
     from . import report as reports
     from .devices import accheck, grid
@@ -21,11 +34,10 @@ def devices(arguments):
     started = time.time()
     paths = grid.build_all(arguments.flavours, corners(arguments))
     print(f"device tables: {len(paths)} in {time.time() - started:.0f} s")
-    for corner in corners(arguments):
-        for name in arguments.flavours:
-            lines, misses = accheck.check(name, corner)
-            accheck.write_report(name, corner, lines, misses)
-            print(f"{name} {corner.name}: AC check, {len(misses)} listed misses")
+    for name, corner in written(arguments):
+        lines, misses = accheck.check(name, corner)
+        accheck.write_report(name, corner, lines, misses)
+        print(f"{name} {corner.name}: AC check, {len(misses)} listed misses")
 
 
 def _capfit(job):
@@ -38,7 +50,7 @@ def _capfit(job):
 
 def capfit(arguments):
     import concurrent.futures
-    jobs = [(name, corner) for corner in corners(arguments) for name in arguments.flavours]
+    jobs = written(arguments)
     with concurrent.futures.ProcessPoolExecutor(max_workers=min(len(jobs), ngspice.cores())) as pool:
         for (name, corner), record in zip(jobs, pool.map(_capfit, jobs)):
             print(f"{name} {corner.name}: " + ", ".join(f"{key} {value:.4g}" for key, value in record["parameters"].items()))

@@ -268,9 +268,9 @@ def run(deck, vectors, base=".", use_cache=True, folder=None, with_log=False):
         shutil.move(str(folder), kept)
         raise SimulationError(message, kept)
 
-    if process.returncode != 0:
-        fail(f"ngspice exited with {process.returncode}")
     bad = [line for line in log.splitlines() if FAILURE.search(line)]
+    if process.returncode != 0:
+        fail(f"ngspice exited with {process.returncode}" + (f": {bad[0].strip()}" if bad else ""))
     if bad:
         fail(f"ngspice reported: {bad[0].strip()}")
 

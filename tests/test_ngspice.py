@@ -100,8 +100,8 @@ def test_result_not_finite_raises(build):
 
 
 def test_rendered_deck_fixes_the_seed_and_temperature():
-    deck = ngspice.render("device_dc.sp", flavour="nfet_01v8", w="1", l="0.15", corner="tt",
-                          header=ngspice.header(CORNERS["tt"]), saves="all", sweeps="op")
+    deck = ngspice.render("device_dc.sp", flavour="nfet_01v8", sizes="W=1u L=0.15u", corner="tt",
+                          header=ngspice.header(CORNERS["tt"]), devices="", saves="all", sweeps="op")
     assert ".option seed=1" in deck and ".temp 25" in deck
     assert ".lib" not in deck
 
@@ -254,3 +254,12 @@ def test_raw_variable_count_unlike_the_list_raises(tmp_path, declared):
 def test_raw_variable_line_garbled_raises(tmp_path):
     with pytest.raises(ngspice.SimulationError, match="1 variables listed, 2 declared"):
         read(tmp_path, sweep_plot().replace(b"\t1\ti(vd)", b"\tone\ti(vd)"))
+
+
+def test_failed_exit_names_the_first_failure_line(build):
+    deck = "* exit\nr1 a 0 1k\nv1 a 0 1\n.control\nop\necho Fatal: Pclm is not positive\nquit 3\n.endc\n.end\n"
+    with pytest.raises(ngspice.SimulationError, match="exited with 3: Fatal: Pclm is not positive"):
+        ngspice.run(deck, ["x"], use_cache=False)
+    deck = "* exit\nr1 a 0 1k\nv1 a 0 1\n.control\nop\nquit 3\n.endc\n.end\n"
+    with pytest.raises(ngspice.SimulationError, match=r"exited with 3 \(run folder"):
+        ngspice.run(deck, ["x"], use_cache=False)

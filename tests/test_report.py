@@ -91,3 +91,23 @@ def test_regions_report_gives_departures_from_the_card_without_a_verdict(build, 
     assert nfet.split()[2:] == ["+12", "+400", "-5", "+75", "+1", "-4"]
     slopes = text[text.index("Slopes of the stored gate charge"):text.index("Departure from the card")]
     assert "1 / 4, 2.5 (0.05)" in slopes and "0 / 2, 0.2 (0.01)" in slopes
+
+
+# GRIDS
+
+def test_grid_table_lists_each_record_and_its_refused_ranges(tmp_path):
+    records = [
+        {"flavour": "nfet_01v8", "corner": "ss", "lengths": [0.15, 0.18], "widths": [0.45, 3.0],
+         "refused": [["L", 0.18, 0.1975, "qg off"], ["W", 1.005, 1.1522, "id off"]]},
+        {"flavour": "nfet_01v8", "corner": "tt", "lengths": [0.15, 0.165, 0.18], "widths": [0.45, 3.0], "refused": []},
+    ]
+    for record in records:
+        (tmp_path / f"{record['flavour']}.{record['corner']}.grid.json").write_text(json.dumps(record))
+    text = report.grids(tmp_path)
+    assert "L 0.18 to 0.1975 um; W 1.005 to 1.1522 um" in text
+    assert "0.15 0.165 0.18" in text and "none" in text
+
+
+def test_grid_table_without_records_fails(tmp_path):
+    with pytest.raises(FileNotFoundError, match="no grid records"):
+        report.grids(tmp_path)

@@ -1,9 +1,10 @@
-* ${flavour} W=${w}u L=${l}u, nested dc sweeps at each body bias, ${corner}
+* ${flavour} ${sizes}, nested dc sweeps at each body bias, ${corner}
 ${header}
 
 .option abstol=1e-15
 
-xm1 d g s b sky130_fd_pr__${flavour} w=${w} l=${l}
+* each device hangs on the shared nodes through its own 0 V meters
+${devices}
 vd d 0 0
 vg g 0 0
 vs s 0 0

@@ -116,7 +116,7 @@ def same(found, expected):
 def points(table, corner, vmax=None, sizes=None, kit=None):
     """Fitted bias points of the grid sizes, with Cgs, Cgd and Cgb by AC and from the gate charge."""
     vmax = vmax or float(table.meta["vdd"])
-    sizes = sizes or [(w, l) for l in table.lengths for w in table.widths]
+    sizes = sizes or [(w, l) for l in table.lengths for w in table.widths if table.holds(w, l)]
     flavour = lookup(table.flavour)
     level, vbs, vgs_axis, vds_axis, rows, columns = axes(flavour, vmax)
     # the slopes are read by index from the table and the AC runs take the flavour's biases
@@ -276,11 +276,17 @@ def departure(kind, fitted, reference):
     return float((fitted - reference) / abs(reference))
 
 
+def fitted_sizes(flavour):
+    return [(w, l) for l in flavour.lengths for w in flavour.widths]
+
+
 def run(flavour_name, corner, folder=None):
     from . import junction
     table = DeviceTable.find(flavour_name, corner, quantities=["id", "qg"])
-    vmax = corner.vdd if lookup(flavour_name).vmax < 3 else 5.0
-    data = points(table, corner, vmax)
+    flavour = lookup(flavour_name)
+    vmax = corner.vdd if flavour.vmax < 3 else 5.0
+    # the sizes of the first grid, not those that the refinement added
+    data = points(table, corner, vmax, [(w, l) for w, l in fitted_sizes(flavour) if table.holds(w, l)])
     parameters, result = fit_points(data, min(table.lengths))
     summary = departures(data, parameters)
     diffusions, _, capacitances, card = junction.measure(flavour_name, corner)
@@ -315,8 +321,9 @@ def plot(flavour_name, corner, record, folder=None):
                                      cox=values["cox_fF_per_um2"] * 1e-3, delta_l=values["delta_l_um"] * UM)
     w, l = flavour.check.w, flavour.check.l
     vmax = corner.vdd if flavour.vmax < 3 else 5.0
-    # all sizes, so that the runs are the fit's own and come from the cache
-    data = [point for point in points(table, corner, vmax) if (point.w, point.l) == (w, l)]
+    # the fit's own sizes, so that the runs come from the cache
+    sizes = [(width, length) for width, length in fitted_sizes(flavour) if table.holds(width, length)]
+    data = [point for point in points(table, corner, vmax, sizes) if (point.w, point.l) == (w, l)]
     figure, axes = plt.subplots(1, 2, figsize=(10, 4), sharey=True)
     for axis, target in zip(axes, (min(p.vds for p in data), max(p.vds for p in data))):
         chosen = sorted((p for p in data if p.vds == target), key=lambda p: p.vgs)

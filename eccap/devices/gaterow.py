@@ -92,7 +92,7 @@ def gate_row(table, corner, level, rows, columns, kit=None, sizes=None):
             raise GateRowError(f"{table.flavour}: {name} points need evenly spaced neighbours")
     if "qg" not in table.data:
         raise GateRowError(f"{table.flavour}: the table holds no gate charge")
-    sizes = sizes or [(w, l) for l in table.lengths for w in table.widths]
+    sizes = sizes or [(w, l) for l in table.lengths for w in table.widths if table.holds(w, l)]
     for w, l in sizes:
         if l not in table.lengths or w not in table.widths:
             raise GateRowError(f"{table.flavour}: W {w:g} um, L {l:g} um is not a size of the table")

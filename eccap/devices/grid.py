@@ -6,7 +6,7 @@ import numpy as np
 
 from .. import ngspice
 from .holdout import BOUNDS, floor
-from .sweep import LEFT_OUT, TABLE_BUDGET, check_size, lookup, meta_of, padded, run_size, stack, write
+from .sweep import LEFT_OUT, TABLE_BUDGET, check_size, lookup, meta_of, padded, run_sizes, stack, write
 from .table import DeviceTable
 
 # Interpolation in size may take half of each bound at an interval's middle, so that
@@ -38,8 +38,11 @@ def check_widths(flavour):
     return (flavour.widths[0], flavour.widths[-1])
 
 
-def check_lengths(lengths):
-    return (lengths[0], lengths[len(lengths) // 2], lengths[-1])
+def check_lengths(flavour, refused=()):
+    """The bin-edge lengths, where the W dependence changes most, except those inside
+    a refused L range, which the table does not hold."""
+    return tuple(length for length in flavour.lengths
+                 if not any(axis == "L" and low + 1e-9 < length < high - 1e-9 for axis, low, high, _ in refused))
 
 
 def shares(table_values, direct_values, quantity, w, l):
@@ -65,8 +68,9 @@ def middle(flavour_name, corner, table, sizes, kit=None):
     flavour = lookup(flavour_name)
     levels = check_levels(flavour)
     worst = {"share": 0.0}
+    runs = run_sizes(flavour_name, corner, sizes, levels, kit, CHECKED + ("is",))
     for w, length in sizes:
-        direct, _ = run_size(flavour_name, corner, w, length, levels, kit, CHECKED + ("is",))
+        direct, _ = runs[(w, length)]
         sized = table.at_size(w, length, list(CHECKED))
         for quantity in CHECKED:
             predicted = sized.grid(quantity)
@@ -88,35 +92,34 @@ def refine(flavour_name, corner, kit=None):
     """Sweeps of the grid sizes, then of each length and width that a middle check asks for.
 
     Lengths come first, checked at the widest and narrowest width and swept at every
-    width. Widths follow inside each of the kit's W bins, checked at three lengths and
-    swept at every length.
+    width. Widths follow inside each of the kit's W bins, checked at the bin-edge
+    lengths and swept at every length.
     """
     flavour = lookup(flavour_name)
     lengths, widths = list(flavour.lengths), list(flavour.widths)
     per_size, overlaps = {}, {}
 
     def add(sizes):
-        found = {}
-        for w, length in sizes:
-            values, overlap = run_size(flavour_name, corner, w, length, None, kit)
-            found[(w, length)] = ({q: [block.astype(np.float32) for block in blocks] for q, blocks in values.items()},
-                                  overlap)
+        found = run_sizes(flavour_name, corner, sizes, None, kit)
         for size, (values, overlap) in found.items():
-            per_size[size] = values
+            per_size[size] = {q: [block.astype(np.float32) for block in blocks] for q, blocks in values.items()}
             overlaps[size] = overlap
 
-    add([(w, length) for length in lengths for w in widths])
+    # one deck per length, every width on the same sources
+    for length in lengths:
+        add([(w, length) for w in widths])
     record = {"flavour": flavour_name, "corner": corner.name, "checks": [], "refused": []}
     passes(flavour_name, corner, kit, record, per_size, add, "L", list(zip(lengths[:-1], lengths[1:])),
            lambda low, high: round((low + high) / 2, 5),
            lambda length: [(w, length) for w in check_widths(flavour)],
            lambda length: [(w, length) for w in widths])
     lengths = sorted({l for _, l in per_size})
+    refused_lengths = joined(record["refused"])
     inside = [(low, high) for low, high in zip(widths[:-1], widths[1:])
               if not any(low + 1e-9 < edge < high - 1e-9 for edge in flavour.width_bins)]
     passes(flavour_name, corner, kit, record, per_size, add, "W", inside,
            lambda low, high: round(float(np.sqrt(low * high)), 4),
-           lambda width: [(width, length) for length in check_lengths(lengths)],
+           lambda width: [(width, length) for length in check_lengths(flavour, refused_lengths)],
            lambda width: [(width, length) for length in lengths])
     record["lengths"] = lengths
     record["widths"] = sorted({w for w, _ in per_size})
@@ -146,7 +149,7 @@ def passes(flavour_name, corner, kit, record, per_size, add, axis, intervals, mi
                 add(added(value))
             except ngspice.SimulationError as error:
                 # the kit's model stops at some sizes (pfet_01v8_hvt at ss, "Pclm is not positive")
-                reason = str(error).splitlines()[0]
+                reason = str(error).splitlines()[0].split(" (run folder")[0]
                 record["checks"].append({**entry, "share": None, "failed": reason})
                 record["refused"].append([axis, low, high, f"the kit's model fails at {axis} {value:g} um: {reason}"])
                 continue
@@ -178,8 +181,11 @@ def _build_one(job):
 
 def build_all(flavour_names, corners, folder=None, workers=None):
     """One worker per flavour and corner, each refining its lengths and writing its table."""
-    pairs = [(name, corner, folder) for corner in corners for name in flavour_names
-             if (name, corner.name) not in LEFT_OUT]
+    # ss and the pfets add the most sizes, and the longest job goes first so that
+    # the pool ends together
+    pairs = sorted([(name, corner, folder) for corner in corners for name in flavour_names
+                    if (name, corner.name) not in LEFT_OUT],
+                   key=lambda pair: (pair[1].name != "ss", lookup(pair[0]).polarity))
     workers = min(len(pairs), workers or ngspice.cores())
     if workers == 1:
         paths = [_build_one(pair) for pair in pairs]

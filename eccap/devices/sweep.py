@@ -108,10 +108,11 @@ class Flavour:
 # The lengths are the model's L bin edges, because the binned parameters are smooth
 # inside a bin and not across its edges. The widths hold a pair just either side of
 # each W bin edge inside the grid, so that no interval but the pair's own crosses an
-# edge. They leave out every W that a chosen cell uses (nfet 0.42 and 0.65 um, pfet
-# 1.0 um). The first two lie inside the bottom W bin, so that W 0.42 um extrapolates
-# within it.
-LOW_VOLTAGE_WIDTHS = (0.45, 0.52, 0.548, 0.552, 0.8, 0.995, 1.005, 3.0)
+# edge. Above the edge at 1.0 um the current per um falls steeply with W, so 1.05 um
+# is a grid width too. They leave out every W that a chosen cell uses (nfet 0.42 and
+# 0.65 um, pfet 1.0 um). The first two lie inside the bottom W bin, so that W 0.42 um
+# extrapolates within it.
+LOW_VOLTAGE_WIDTHS = (0.45, 0.52, 0.548, 0.552, 0.8, 0.995, 1.005, 1.05, 3.0)
 LOW_VOLTAGE_BINS = (0.42, 0.55, 1.0, 3.0)
 LOW_VT_WIDTHS = (0.45, 0.52, 0.6, 0.8, 0.995, 1.005, 3.0)
 LOW_VT_BINS = (0.42, 1.0, 3.0)
@@ -143,10 +144,23 @@ FLAVOURS = {
 
 
 # Flavours and corners whose table is not written, with the reason and measured error.
-# Each stands on signoff/pending by name.
-LEFT_OUT = {(name, corner): "not built in CI" for name in ("nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt",
-                                                            "nfet_g5v0d10v5", "pfet_g5v0d10v5")
-            for corner in ("tt", "ss")}
+# Each stands on signoff/pending by name. The figures are those of both lists of
+# points off the grid, with every one of them built at commit 4e9fa25. The five
+# flavours' tables took 929 s on 4 cores and 2122 MiB, past the 2 GiB budget alone.
+NO_TIME = "and CI has no time left for it beside the cells' own flavours"
+LEFT_OUT = {
+    ("nfet_01v8_lvt", "tt"): f"missed Qg by 15.5 % at a drawn point (W 1.497 um, L 0.3194 um), {NO_TIME}",
+    ("nfet_01v8_lvt", "ss"): f"missed Id by 5.6 % and Qg by 6.2 %, {NO_TIME}",
+    ("pfet_01v8", "tt"): f"met both lists (worst Id 2.0 %), failed the AC check on dcdd at positive Vds "
+                         f"(+1.07 % at the check bias), {NO_TIME}",
+    ("pfet_01v8", "ss"): f"met both lists (worst Id 0.9 %), {NO_TIME}",
+    ("pfet_01v8_lvt", "tt"): f"met both lists (worst Id 1.5 %), {NO_TIME}",
+    ("pfet_01v8_lvt", "ss"): f"met both lists (worst Id 1.2 %), {NO_TIME}",
+    ("nfet_g5v0d10v5", "tt"): f"missed Id by 8.2 % and Qg by 74 %, {NO_TIME}",
+    ("nfet_g5v0d10v5", "ss"): f"missed Id by 7.0 % and Qg by 101 %, {NO_TIME}",
+    ("pfet_g5v0d10v5", "tt"): f"missed Id by 50 %, Qg by 26 % and Cgg by 9.0 %, {NO_TIME}",
+    ("pfet_g5v0d10v5", "ss"): f"missed Id by 60 %, Qg by 80 % and Cgg by 5.9 %, {NO_TIME}",
+}
 
 
 class BudgetError(RuntimeError):
@@ -172,21 +186,17 @@ def lookup(name):
         raise KeyError(f"no device table is planned for {name}; built flavours: {', '.join(FLAVOURS)}") from None
 
 
-def device(flavour_name):
-    return f"m.xm1.msky130_fd_pr__{flavour_name}"
+def device(flavour_name, index=1):
+    return f"m.xm{index}.msky130_fd_pr__{flavour_name}"
 
 
-def probe(flavour_name, quantity):
+def probe(flavour_name, quantity, index=None):
     # BSIM4's own id stays positive at negative Vds, because it is the channel current
-    # in the model's internal orientation. The sources give the terminal currents, each
+    # in the model's internal orientation. The meters give the terminal currents, each
     # with its own junction's leakage.
     if quantity in ("id", "is"):
-        return f"-i(v{quantity[1]})"
-    return f"@{device(flavour_name)}[{quantity}]"
-
-
-def _saves(flavour_name):
-    return " ".join(probe(flavour_name, quantity).lstrip("-") for quantity in SAVED)
+        return f"-i(v{quantity[1]}{'' if index is None else index})"
+    return f"@{device(flavour_name, 1 if index is None else index)}[{quantity}]"
 
 
 def plots(flavour, levels=None):
@@ -201,8 +211,18 @@ def plots(flavour, levels=None):
 
 
 def dc_deck(flavour_name, corner, w, l, kit=None, levels=None):
+    return sizes_deck(flavour_name, corner, [(w, l)], kit, levels)
+
+
+def sizes_deck(flavour_name, corner, sizes, kit=None, levels=None):
+    """Every size on the same four sources, swept together at each body bias."""
     flavour = lookup(flavour_name)
     p = flavour.polarity
+    devices, names = [], []
+    for index, (w, l) in enumerate(sizes, start=1):
+        devices += [f"xm{index} d{index} g s{index} b sky130_fd_pr__{flavour_name} w={w:g} l={l:g}",
+                    f"vd{index} d{index} d 0", f"vs{index} s{index} s 0"]
+        names += [(f"{quantity}{index}", probe(flavour_name, quantity, index)) for quantity in SAVED]
     sweeps = []
     current = None
     for index, points in plots(flavour, levels):
@@ -215,12 +235,13 @@ def dc_deck(flavour_name, corner, w, l, kit=None, levels=None):
         sweeps.append(
             f"dc vd {p * points[0]:.4f} {p * points[-1]:.4f} {p * step:.4f} "
             f"vg {p * first:.4f} {p * last:.4f} {p * flavour.step:.4f}")
-        for quantity in SAVED:
-            sweeps.append(f"let {quantity} = {probe(flavour_name, quantity)}")
-        sweeps.append("write result.raw " + " ".join(SAVED))
+        sweeps += [f"let {name} = {source}" for name, source in names]
+        sweeps.append("write result.raw " + " ".join(name for name, _ in names))
+    saves = " ".join(source.lstrip("-") for _, source in names)
     return ngspice.render(
-        "device_dc.sp", flavour=flavour_name, w=f"{w:g}", l=f"{l:g}", corner=corner.name,
-        header=ngspice.header(corner, kit), saves=_saves(flavour_name), sweeps="\n".join(sweeps))
+        "device_dc.sp", flavour=flavour_name, sizes=", ".join(f"W={w:g}u L={l:g}u" for w, l in sizes),
+        corner=corner.name, header=ngspice.header(corner, kit), devices="\n".join(devices), saves=saves,
+        sweeps="\n".join(sweeps))
 
 
 def with_overlap(raw, polarity, vgs_axis, vds_axis, level):
@@ -257,34 +278,44 @@ def with_overlap(raw, polarity, vgs_axis, vds_axis, level):
 
 def run_size(flavour_name, corner, w, l, levels=None, kit=None, quantities=QUANTITIES):
     """Per-um values of one size: {quantity: [level][Vgs, Vds]} on each level's axes, and the overlaps."""
+    return run_sizes(flavour_name, corner, [(w, l)], levels, kit, quantities)[(w, l)]
+
+
+def run_sizes(flavour_name, corner, sizes, levels=None, kit=None, quantities=QUANTITIES):
+    """run_size of several sizes in one ngspice run: {(w, l): (values, overlaps)}."""
     flavour = lookup(flavour_name)
+    sizes = list(dict.fromkeys(sizes))
     chosen = list(range(len(flavour.levels()))) if levels is None else list(levels)
     layout = plots(flavour, chosen)
-    wanted = [f"{index}/{quantity}" for index in range(len(layout)) for quantity in SAVED]
-    result = ngspice.run(dc_deck(flavour_name, corner, w, l, kit, chosen), wanted, use_cache=False)
+    wanted = [f"{plot}/{quantity}{index}" for plot in range(len(layout))
+              for index in range(1, len(sizes) + 1) for quantity in SAVED]
+    result = ngspice.run(sizes_deck(flavour_name, corner, sizes, kit, chosen), wanted, use_cache=False)
     rows = flavour.window()
-    pieces = {}
-    for plot, (level_index, points) in enumerate(layout):
-        part = {}
-        for quantity in SAVED:
-            values = result[f"{plot}/{quantity}"]
-            if values.size != rows * len(points):
-                raise ngspice.SimulationError(
-                    f"{flavour_name} W={w} L={l}: sweep {plot} has {values.size} points, not {rows * len(points)}")
-            # dc vd inner, vg outer: rows are Vgs, columns Vds
-            part[quantity] = values.reshape(rows, len(points)) / w
-        pieces.setdefault(level_index, []).append(part)
-    values = {quantity: [] for quantity in quantities}
-    overlaps = {}
-    for level_index in chosen:
-        level = flavour.levels()[level_index]
-        raw = {quantity: np.concatenate([part[quantity] for part in pieces[level_index]], axis=1)
-               for quantity in SAVED}
-        corrected = with_overlap(raw, flavour.polarity, flavour.vgs_axis(level), flavour.vds_axis(level), level)
-        for quantity in quantities:
-            values[quantity].append(corrected[quantity])
-        overlaps = {name: float(raw[name][0, 0]) for name in OVERLAPS}
-    return values, overlaps
+    found = {}
+    for index, (w, l) in enumerate(sizes, start=1):
+        pieces = {}
+        for plot, (level_index, points) in enumerate(layout):
+            part = {}
+            for quantity in SAVED:
+                values = result[f"{plot}/{quantity}{index}"]
+                if values.size != rows * len(points):
+                    raise ngspice.SimulationError(
+                        f"{flavour_name} W={w} L={l}: sweep {plot} has {values.size} points, not {rows * len(points)}")
+                # dc vd inner, vg outer: rows are Vgs, columns Vds
+                part[quantity] = values.reshape(rows, len(points)) / w
+            pieces.setdefault(level_index, []).append(part)
+        values = {quantity: [] for quantity in quantities}
+        overlaps = {}
+        for level_index in chosen:
+            level = flavour.levels()[level_index]
+            raw = {quantity: np.concatenate([part[quantity] for part in pieces[level_index]], axis=1)
+                   for quantity in SAVED}
+            corrected = with_overlap(raw, flavour.polarity, flavour.vgs_axis(level), flavour.vds_axis(level), level)
+            for quantity in quantities:
+                values[quantity].append(corrected[quantity])
+            overlaps = {name: float(raw[name][0, 0]) for name in OVERLAPS}
+        found[(w, l)] = (values, overlaps)
+    return found
 
 
 def padded(flavour, levels):

@@ -41,8 +41,8 @@ def shape(vds, thermal):
 
 def _bracket(axis, value, name, extrapolate_below=False, shown=float):
     """Index i and weight t with value = axis[i] + t * (axis[i+1] - axis[i])."""
-    # shown turns a bracketed value back into the one the caller passed (log W, a
-    # pfet's nfet-normalised Vbs)
+    # shown turns a bracketed value back into the one the caller passed (a pfet's
+    # nfet-normalised Vbs)
     axis = np.asarray(axis, dtype=float)
     if len(axis) == 1:
         if abs(value - axis[0]) > 1e-9 * max(1.0, abs(value)):
@@ -215,6 +215,10 @@ class DeviceTable:
         return {"channel": np.arcsinh((drain - source) / 2 / (self.shapes * I_SCALE)),
                 "junction": np.arcsinh((drain + source) / 2 / I_SCALE)}
 
+    def holds(self, w, l):
+        """Whether a size lies outside every refused range."""
+        return not any(low + 1e-9 < {"L": l, "W": w}[axis] < high - 1e-9 for axis, low, high, _ in self.refused)
+
     def _size_weights(self, w, l):
         """(length index, width index, weight) triples for W and L, per unit width."""
         if w <= 0 or l <= 0:
@@ -357,8 +361,34 @@ class SizedDevice:
                 i = int(min(max(np.floor(position), 0), table.window - 2))
                 nodes = [node for node in range(i - 1, i + 3) if 0 <= node < table.window]
                 columns.append(lagrange(nodes, self.data[quantity][level, nodes, column], position))
-            total += weight * ((1 - tj) * columns[0] + tj * columns[1])
+            if current and axis[j] < 0 < axis[j + 1] and drain != 0:
+                total += weight * self._through_zero(columns, p * axis[j], p * axis[j + 1], vds)
+            else:
+                total += weight * ((1 - tj) * columns[0] + tj * columns[1])
         return total
+
+    def _through_zero(self, columns, low, high, vds):
+        """The channel's interpolated quantity at Vds between the columns either side of 0 V.
+
+        The channel current there is taken as K (1 - exp(-Vds / Ve)) through both
+        columns. Ve is the thermal voltage below threshold and grows without bound
+        where the channel conducts linearly, so the form holds in both. It needs the
+        columns at opposite voltages and with currents of opposite sign; otherwise the
+        quantity is linear between them.
+        """
+        thermal = self.table.thermal
+        currents = [shape(low, thermal) * I_SCALE * np.sinh(columns[0]),
+                    shape(high, thermal) * I_SCALE * np.sinh(columns[1])]
+        t = (vds - low) / (high - low)
+        if abs(low + high) > 1e-9 or not currents[0] * currents[1] < 0:
+            return (1 - t) * columns[0] + t * columns[1]
+        rate = np.log(-currents[0] / currents[1])   # a / Ve, with a the columns' distance from 0 V
+        a = high
+        if abs(rate) < 1e-9:
+            channel = currents[1] * vds / a
+        else:
+            channel = currents[1] * -np.expm1(-rate * vds / a) / -np.expm1(-rate)
+        return float(np.arcsinh(channel / (shape(vds, thermal) * I_SCALE)))
 
     def grid(self, quantity):
         """Whole-device values at the table's own biases, [level, Vgs, Vds], NaN beyond a level's Vds axis."""

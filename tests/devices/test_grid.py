@@ -60,6 +60,10 @@ def fake_sweeps(bend, failing=(), step=0.0, width_bend=None):
                 values[quantity].append(block)
         return values, {name: 1e-10 for name in sweep.OVERLAPS}
 
+    def run_sizes(flavour_name, corner, sizes, levels=None, kit=None, quantities=sweep.QUANTITIES):
+        return {(w, l): run_size(flavour_name, corner, w, l, levels, kit, quantities) for w, l in sizes}
+
+    run_size.many = run_sizes
     return run_size, calls
 
 
@@ -87,7 +91,7 @@ def bend_for(share, sign=-1):
 def refined(monkeypatch, build):
     def run(bend, failing=(), step=0.0, width_bend=None):
         run_size, calls = fake_sweeps(bend, failing, step, width_bend)
-        monkeypatch.setattr(grid, "run_size", run_size)
+        monkeypatch.setattr(grid, "run_sizes", run_size.many)
         per_size, overlaps, record = grid.refine(NAME, TT)
         return record, calls
     return run
@@ -103,7 +107,7 @@ def test_a_table_that_holds_everywhere_gains_no_length(refined):
     assert [check["pass"] for check in record["checks"] if check["axis"] == "L"] == [1, 1, 1, 1]
     # every width interval inside a kit bin, and none across an edge
     inside = [(check["low"], check["high"]) for check in record["checks"] if check["axis"] == "W"]
-    assert inside == [(0.45, 0.52), (0.52, 0.548), (0.552, 0.8), (0.8, 0.995), (1.005, 3.0)]
+    assert inside == [(0.45, 0.52), (0.52, 0.548), (0.552, 0.8), (0.8, 0.995), (1.005, 1.05), (1.05, 3.0)]
 
 
 def test_a_middle_just_past_the_share_gains_a_length(refined):
@@ -154,7 +158,7 @@ def test_checks_run_only_at_the_check_widths_and_levels(refined):
     checks = [(w, l, levels) for w, l, levels in calls if levels is not None]
     middles = {0.165, 0.215, 0.375, 0.75}
     assert {w for w, l, _ in checks if l in middles} == set(grid.check_widths(FLAVOUR))
-    assert {l for w, l, _ in checks if w not in FLAVOUR.widths} == set(grid.check_lengths(list(FLAVOUR.lengths)))
+    assert {l for w, l, _ in checks if w not in FLAVOUR.widths} == set(grid.check_lengths(FLAVOUR))
     assert all(levels == tuple(grid.check_levels(FLAVOUR)) for _, _, levels in checks)
 
 
@@ -167,16 +171,18 @@ def test_adjacent_refused_intervals_join():
 
 
 def test_a_width_whose_middle_misses_gains_a_width(refined):
-    # a charge per um that bends in log W inside the widest bin, about three times the
-    # share at the bin's middle and three quarters of it at the middles of its halves
-    low, high = 1.005, 3.0
+    # a charge per um that bends in log W inside the widest interval, about three times
+    # the share at its middle and three quarters of it at the middles of its halves
+    low, high = 1.05, 3.0
 
     def bent(w):
         x = np.log(w)
         return 2e-16 * (x - np.log(low)) * (x - np.log(high)) if low <= w <= high else 0.0
 
     record, _ = refined(0.0, width_bend=bent)
-    assert record["widths"] == sorted(FLAVOUR.widths + (round(float(np.sqrt(low * high)), 4),))
+    added = sorted(set(record["widths"]) - set(FLAVOUR.widths))
+    assert round(float(np.sqrt(low * high)), 4) in added
+    assert all(low < width < high for width in added)
     assert record["lengths"] == list(FLAVOUR.lengths)
     assert record["refused"] == []
 
@@ -214,7 +220,9 @@ def test_worst_check_is_taken_whichever_width_holds_it(monkeypatch, build):
                 values["cgg"] = [block * 1.01 for block in values["cgg"]]
             return values, overlaps
 
-        monkeypatch.setattr(grid, "run_size", tilted)
+        monkeypatch.setattr(grid, "run_sizes", lambda flavour_name, corner, sizes, levels=None, kit=None,
+                            quantities=sweep.QUANTITIES: {(w, l): tilted(flavour_name, corner, w, l, levels, kit, quantities)
+                                                          for w, l in sizes})
         per_size = {}
         for length in (0.25, 0.5):
             for w in FLAVOUR.widths:
@@ -233,3 +241,9 @@ def test_promised_range_leaves_out_the_margins():
     vds = FLAVOUR.vds_axis(level)
     assert not mask[vgs < level].any() and not mask[:, vds > level + FLAVOUR.vmax].any()
     assert mask[np.argmin(np.abs(vgs - (level + 0.5))), np.argmin(np.abs(vds - (level + 0.5)))]
+
+
+def test_widths_are_checked_only_at_lengths_the_table_holds():
+    assert grid.check_lengths(FLAVOUR) == FLAVOUR.lengths
+    refused = [["L", 0.18, 0.5, "qg off"], ["W", 0.1, 2.0, "id off"]]
+    assert grid.check_lengths(FLAVOUR, refused) == (0.15, 0.18, 0.5, 1.0)

@@ -294,9 +294,10 @@ def test_bsim_id_keeps_its_sign_at_negative_vds(build):
 
 def small_table(name, widths, lengths, levels, bins=None):
     flavour = sweep.lookup(name)
-    per_size = {(w, l): sweep.run_size(name, TT, w, l, levels, quantities=("id",))[0]
+    per_size = {(w, l): sweep.run_size(name, TT, w, l, levels, quantities=("id", "is"))[0]
                 for w in widths for l in lengths}
-    found_lengths, found_widths, data = sweep.stack(flavour, levels, per_size, sorted(per_size), ["id"], dtype=float)
+    found_lengths, found_widths, data = sweep.stack(flavour, levels, per_size, sorted(per_size), ["id", "is"],
+                                                    dtype=float)
     meta = sweep.meta_of(name, TT)
     meta["starts"] = [flavour.start(flavour.levels()[index]) for index in levels]
     if bins is not None:
@@ -325,9 +326,6 @@ def test_straight_line_across_vds_misses_in_subthreshold(build):
     assert holdout.error("id", (low + high) / 2, middle, 0.65, 0.15) > 0.05
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "The table gives Id 2.72 % below the direct value, over the 2.5 % asked. Interpolation in W between "
-    "0.6 and 0.8 um alone takes 3.3 % at W 0.65 um on the grid biases of the level -0.1 V."))
 def test_subthreshold_case_at_25_mv(case_tables, build):
     table = case_tables["subthreshold"]
     [direct] = direct_id("nfet_01v8", 0.65, 0.15, [(0.4875, 0.025, 0.0)])
@@ -346,9 +344,6 @@ def test_straight_line_across_vgs_misses_on_the_5v_step(build):
     assert holdout.error("id", (low + high) / 2, middle, 1.0, 0.5) > 0.05
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "The table gives Id 5.23 % above the direct value, over the 5 % bound. Interpolation in body bias "
-    "between the levels -0.4 and 0.1 V alone takes 5.4 % at W 0.9 um and Vgs 0.35 V, both on the grid."))
 def test_5v_case_near_threshold(case_tables, build):
     table = case_tables["5v"]
     [direct] = direct_id("nfet_g5v0d10v5", 1.0, 0.5, [(0.40, 2.75, 0.0)])

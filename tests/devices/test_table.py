@@ -77,6 +77,20 @@ def subthreshold(vds):
     return np.sign(vds) * (1 - np.exp(-np.abs(vds) / THERMAL))
 
 
+def through_zero(low_current, high_current, a, vds):
+    """The table's channel current between the columns at -a and +a: K (1 - exp(-Vds / Ve))
+    through both, or the line in asinh(I / (s I_SCALE)) where the currents share a sign."""
+    if low_current * high_current >= 0:
+        t = (vds + a) / (2 * a)
+        low = math.asinh(low_current / (subthreshold(-a) * I_SCALE))
+        high = math.asinh(high_current / (subthreshold(a) * I_SCALE))
+        return subthreshold(vds) * I_SCALE * math.sinh((1 - t) * low + t * high)
+    rate = math.log(-low_current / high_current)
+    if abs(rate) < 1e-9:
+        return high_current * vds / a
+    return high_current * -math.expm1(-rate * vds / a) / -math.expm1(-rate)
+
+
 # CHARGE TABLE
 # Gate charge per um is cubic in Vgs, linear in Vds, body bias and 1/W, and linear
 # in L except for a quadratic term inside the one bin that holds three lengths. The
@@ -267,7 +281,14 @@ def expected_current(w, l, vgs, vds, vbs):
             i = int(np.clip(np.floor(position), 0, WINDOW - 2))
             nodes = [node for node in range(i - 1, i + 3) if 0 <= node < WINDOW]
             columns.append(np.dot(weights(nodes, position), sized[level][nodes, axis.index(column)]))
-        total += level_weight * ((1 - tj) * columns[0] + tj * columns[1])
+        if axis[j] < 0 < axis[j + 1] and vds != 0:
+            # between the columns either side of 0 V the current takes the exponential form
+            currents = [subthreshold(column) * I_SCALE * math.sinh(value)
+                        for column, value in zip((axis[j], axis[j + 1]), columns)]
+            current = through_zero(currents[0], currents[1], axis[j + 1], vds)
+            total += level_weight * math.asinh(current / (subthreshold(vds) * I_SCALE))
+        else:
+            total += level_weight * ((1 - tj) * columns[0] + tj * columns[1])
     return subthreshold(vds) * I_SCALE * math.sinh(total) * w
 
 
@@ -341,6 +362,9 @@ def transformed(l, w, level, vgs, vds, top=None):
 
 
 def shifted(l, w, level, vgs, vds):
+    if abs(vds) < 0.0125 and vds != 0:
+        currents = [shifted(l, w, level, vgs, column) for column in (-0.0125, 0.0125)]
+        return through_zero(currents[0], currents[1], 0.0125, vds)
     return subthreshold(vds) * I_SCALE * np.sinh(transformed(l, w, level, vgs, vds))
 
 
@@ -760,13 +784,41 @@ def test_junction_leakage_survives_across_zero_vds():
     values = {}
     held = np.nan_to_num(axes, nan=1.0)[None, None, :, None, :]
     ones = np.ones((len(CURRENT_LENGTHS), len(WIDTHS), len(LEVELS), WINDOW, axes.shape[1]))
-    flow = channel * subthreshold(held) * ones
+    def physical(vds):
+        return 1 - np.exp(-vds / THERMAL)
+
+    flow = channel * physical(held) * ones
     values["id"] = leak * ones + flow
     values["is"] = leak * ones - flow
     table = DeviceTable(table_meta(bins=list(CURRENT_BINS)), CURRENT_LENGTHS, WIDTHS, LEVELS, values, axes)
     for vds in (0.005, -0.005, 0.012, -0.012, 0.0):
-        expected = leak - channel * subthreshold(vds)
         found = table.value("is", 0.52, 0.18, -0.125, vds, -0.3) / 0.52
-        assert found == pytest.approx(expected, rel=1e-9, abs=0)
+        assert found == pytest.approx(leak - channel * physical(vds), rel=1e-9, abs=0)
         assert table.value("id", 0.52, 0.18, -0.125, vds, -0.3) / 0.52 == pytest.approx(
-            leak + channel * subthreshold(vds), rel=1e-9, abs=0)
+            leak + channel * physical(vds), rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("vds", [0.009, -0.009, 0.002])
+def test_channel_conducting_linearly_stays_linear_across_zero_vds(vds):
+    # a 12.5 mV column each side: a line through 0 V, where the subthreshold shape would miss
+    axes = padded_axes()
+    held = np.nan_to_num(axes, nan=1.0)[None, None, :, None, :]
+    ones = np.ones((len(CURRENT_LENGTHS), len(WIDTHS), len(LEVELS), WINDOW, axes.shape[1]))
+    flow = 1e-5 * held * ones
+    table = DeviceTable(table_meta(bins=list(CURRENT_BINS)), CURRENT_LENGTHS, WIDTHS, LEVELS,
+                        {"id": flow, "is": -flow}, axes)
+    assert table.value("id", 0.52, 0.18, -0.125, vds, -0.3) / 0.52 == pytest.approx(1e-5 * vds, rel=1e-9, abs=0)
+    line = 1e-5 * 0.0125 * subthreshold(vds) / subthreshold(0.0125)
+    assert abs(line / (1e-5 * vds) - 1) > 0.05 or abs(vds) < 0.003
+
+
+def test_grid_length_inside_a_refused_range_is_refused_too():
+    # the refused range joins two intervals around the grid length 0.21 um
+    refused = [["L", 0.18, 0.25, "0.18 to 0.21 um, qg off; 0.21 to 0.25 um, qg off"]]
+    table = charge_table(refused=refused)
+    for l in (0.2099, 0.21, 0.2101):
+        with pytest.raises(TableError, match="does not hold"):
+            table.value("qg", 0.61, l, -0.125, -0.0375, -0.3)
+    assert not table.holds(0.61, 0.21) and table.holds(0.61, 0.18) and table.holds(0.61, 0.25)
+    assert table.value("qg", 0.61, 0.25, -0.125, -0.0375, -0.3) == pytest.approx(
+        expected_charge(0.61, 0.25, -0.125, -0.0375, -0.3), rel=1e-12, abs=0)

@@ -3,9 +3,12 @@
 ECCAP characterises sky130 devices and standard cells of sky130_fd_sc_hd with
 ngspice. Every number comes from our own ngspice runs on the kit's
 `libs.tech/combined` models. Release 1 builds device look-up tables of
-currents and terminal charges for seven flavours, fits the capacitance model
-of *Parasitics I* to them, and predicts the pin charge of six kit cells from
-the tables, judged against direct runs.
+currents and terminal charges, fits the capacitance model of *Parasitics I*,
+and predicts the pin charge of six kit cells and of resized copies of them
+from the tables, judged against direct runs. The tables of nfet_01v8 and
+pfet_01v8_hvt, the flavours that the cells use, are written at tt and ss. The
+other five planned flavours are not written yet, and each stands on
+`signoff/pending` with the reason.
 
 ## Set-up
 
@@ -54,7 +57,7 @@ Run them as `.venv/bin/eccap` or `.venv/bin/python -m eccap.cli`.
 | `eccap/ngspice.py` | deck rendering, run folders, the cache, raw files, failure detection |
 | `eccap/rst.py` | rst tables for the reports |
 | `eccap/decks/` | SPICE deck templates |
-| `eccap/devices/` | sweeps, tables, the AC check, the gate row by AC and from the gate charge, the capacitance model and its fit, junctions, points off the grid |
+| `eccap/devices/` | sweeps, the grid of sizes and its refinement, tables, the AC check, the gate row by AC and from the gate charge, the capacitance model and its fit, junctions, points off the grid |
 | `eccap/cells/` | the cell's transistors and DC solve (`cell.py`), pin charge predicted and direct (`pincap.py`) |
 | `eccap/report.py`, `eccap/cli.py` | reports from the build, and the commands |
 | `signoff/` | `eccap.toml`, the locked `eccap.limits.toml`, `pending` |

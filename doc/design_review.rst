@@ -437,9 +437,9 @@ were found by reading, as each row says.
      - Each size now costs about a third of its DC points (50 mV Vgs steps with
        a cubic, Vds coarse outside 0.2 V of 0 V), the sizes of one length or
        width share one ngspice run, and CI builds only the two flavours that
-       the cells use. Held to 2 cores by taskset, ``eccap devices`` gave
-       its four tables in 448 s in a build of this change, against the
-       11 minutes of the issue that asked for the added sizes.
+       the cells use. CI on a clean clone of commit e13d168, held to 2 cores
+       by taskset, took 919 s in all: tests 122 s, build 630 s with the four
+       tables in 421 s (as ``eccap devices`` prints it), and signoff 162 s.
      - The CI log's step times, and signoff/pending, row ``review:C1``.
    * - C2
      - The AC check gates only the gate charge slopes and the drain slope at
@@ -480,8 +480,8 @@ were found by reading, as each row says.
      - serious
      - Fixed for what is written. Lengths and widths are added where the middle
        of an interval misses, and a miss at a point off the grid in a written
-       table fails ``eccap holdout`` and CI. In the build of this change no
-       point of either list misses in a written table (*Device tables,
+       table fails ``eccap holdout`` and CI. In CI's build of commit e13d168
+       no point of either list misses in a written table (*Device tables,
        release 1*, section "Sizes and biases off the grid").
      - ``eccap holdout`` in CI, ``tests/devices/test_grid.py``, and
        signoff/pending, the rows ``release1:devices:*``.
@@ -574,8 +574,8 @@ three-port CSM of release 2.
        section "Device tables", each size costs about a third of the points it
        did, and CI builds only the flavours that the cells use. The other five
        are not written and stand on signoff/pending with the errors of a
-       build at commit 4e9fa25. The four written tables took 448 s on 2 cores
-       (finding C1).
+       build at commit 4e9fa25. The four written tables took 421 s in CI on
+       2 cores (finding C1).
      - ``tests/devices/test_grid.py``,
        ``tests/devices/test_sweep.py::test_bin_edge_lengths_miss_the_size_share_at_the_middle``,
        the CI log, and signoff/pending, rows ``release1:devices:*`` and

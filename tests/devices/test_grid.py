@@ -13,14 +13,19 @@ BEND = (0.25, 0.5)  # the bin whose gate charge bends
 
 
 # SYNTHETIC SWEEPS
-# Gate charge per um is linear in L and in every bias, with a quadratic term in L
+# Gate charge per um is linear in L, 1/W and every bias, with a quadratic term in L
 # inside one bin only, so that the middle of that bin misses by a chosen share and
-# every other interval is exact. Current and cgg are linear in 1/L and L. A step
-# at L 0.3 um misses at any distance.
+# every other interval is exact. The current's table quantity and cgg are linear in
+# 1/L, L, 1/W and bias, so every corner of the table differs. A step at L 0.3 um
+# misses at any distance.
 
-def gate_charge(l, vgs, vds, level, bend, step=0.0):
+def across_width(w):
+    return 1.0 + 0.02 / w
+
+
+def gate_charge(l, vgs, vds, level, bend, step=0.0, w=1.0):
     low, high = BEND
-    charge = 1e-15 * (1.0 + 0.8 * l + 0.05 * vgs + 0.02 * vds - 0.03 * level)
+    charge = 1e-15 * (1.0 + 0.8 * l + 0.05 * vgs + 0.02 * vds - 0.03 * level) * across_width(w)
     if low <= l <= high:
         charge += bend * (l - low) * (l - high)
     if l > 0.3:
@@ -48,15 +53,17 @@ def fake_sweeps(bend, failing=(), step=0.0, width_bend=None):
             vds = FLAVOUR.vds_axis(level)[None, :]
             for quantity in quantities:
                 if quantity == "qg":
-                    block = gate_charge(l, vgs, vds, level, bend, step) + 0 * vds
+                    block = gate_charge(l, vgs, vds, level, bend, step, w) + 0 * vds
                     if width_bend:
                         block = block + width_bend(w)
                 elif quantity in ("id", "is"):
-                    # asinh of the current over the table's Vds shape is linear in 1/L
-                    shape = sweep_shape(vds)
-                    block = shape * 1e-13 * np.sinh(10.0 + 0.1 / l) + 0 * vgs
+                    # the source takes the channel's current back, whose table quantity
+                    # asinh(I / (s I_SCALE)) is linear in 1/L, 1/W, Vgs and body bias
+                    sign = 1 if quantity == "id" else -1
+                    block = sign * sweep_shape(vds) * 1e-13 * np.sinh(
+                        10.0 + 0.1 / l + 0.02 / w + 0.3 * vgs + 0.1 * level)
                 else:
-                    block = 1e-15 * (2.0 + l) + 0 * vgs * vds
+                    block = 1e-15 * (2.0 + l) * (1.0 + 0.01 / w) + 1e-17 * vgs + 0 * vds
                 values[quantity].append(block)
         return values, {name: 1e-10 for name in sweep.OVERLAPS}
 
@@ -73,12 +80,13 @@ def bend_for(share, sign=-1):
     low, high = BEND
     middle = (low + high) / 2
     smallest = np.inf
-    for index in grid.check_levels(FLAVOUR):
-        level = FLAVOUR.levels()[index]
-        vgs = FLAVOUR.vgs_axis(level)[:, None]
-        vds = FLAVOUR.vds_axis(level)[None, :]
-        charges = gate_charge(middle, vgs, vds, level, 0.0) + 0 * vds
-        smallest = min(smallest, np.min(np.abs(charges[grid.promised(FLAVOUR, index)])))
+    for w in grid.check_widths(FLAVOUR):
+        for index in grid.check_levels(FLAVOUR):
+            level = FLAVOUR.levels()[index]
+            vgs = FLAVOUR.vgs_axis(level)[:, None]
+            vds = FLAVOUR.vds_axis(level)[None, :]
+            charges = gate_charge(middle, vgs, vds, level, 0.0, 0.0, w) + 0 * vds
+            smallest = min(smallest, np.min(np.abs(charges[grid.promised(FLAVOUR, index)])))
     assert smallest > 100 * floor("qg", 1.0, middle)
     # the line between the ends misses the true charge q0 - bend h^2 by bend h^2, with
     # h half the bin, so the share s gives bend h^2 = sign s k q0 / (1 + sign s k)

@@ -50,7 +50,7 @@ def shares(table_values, direct_values, quantity, w, l):
     table_values, direct_values = np.asarray(table_values, float), np.asarray(direct_values, float)
     held = np.isfinite(direct_values)
     if not np.array_equal(held, np.isfinite(table_values)):
-        raise ngspice.SimulationError(f"{quantity}: table and direct values differ in which points they hold")
+        raise ValueError(f"{quantity}: table and direct values differ in which points they hold")
     denominator = np.maximum(np.abs(direct_values), floor(quantity, w, l))
     return np.where(held, np.abs(table_values - direct_values) / denominator, 0.0) / (BOUNDS[quantity] * SIZE_SHARE)
 
@@ -134,29 +134,36 @@ def passes(flavour_name, corner, kit, record, per_size, add, axis, intervals, mi
         for low, high in intervals:
             value = middle_of(low, high)
             entry = {"axis": axis, "pass": attempt + 1, "low": low, "high": high, "middle": value}
+            # the kit's model stops at some sizes (pfet_01v8_hvt at ss, "Pclm is not positive")
             try:
                 worst = middle(flavour_name, corner, table, checked(value), kit)
-                record["checks"].append({**entry, **worst})
-                if worst["share"] <= 1:
-                    continue
-                if attempt == PASSES:
-                    error = worst["share"] * BOUNDS[worst["quantity"]] * SIZE_SHARE
-                    record["refused"].append(
-                        [axis, low, high, f"{worst['quantity']} {100 * error:.1f} % off at W {worst['w']:g} um, "
-                                          f"L {worst['l']:g} um, Vgs {worst['vgs']:g} V, Vds {worst['vds']:g} V, "
-                                          f"Vbs {worst['vbs']:g} V"])
-                    continue
+            except ngspice.SimulationError as error:
+                record["checks"].append({**entry, "share": None, "failed": failure(error)})
+                record["refused"].append([axis, low, high, f"the run at {axis} {value:g} um fails: {failure(error)}"])
+                continue
+            record["checks"].append({**entry, **worst})
+            if worst["share"] <= 1:
+                continue
+            if attempt == PASSES:
+                error = worst["share"] * BOUNDS[worst["quantity"]] * SIZE_SHARE
+                record["refused"].append(
+                    [axis, low, high, f"{worst['quantity']} {100 * error:.1f} % off at W {worst['w']:g} um, "
+                                      f"L {worst['l']:g} um, Vgs {worst['vgs']:g} V, Vds {worst['vds']:g} V, "
+                                      f"Vbs {worst['vbs']:g} V"])
+                continue
+            try:
                 add(added(value))
             except ngspice.SimulationError as error:
-                # the kit's model stops at some sizes (pfet_01v8_hvt at ss, "Pclm is not positive")
-                reason = str(error).splitlines()[0].split(" (run folder")[0]
-                record["checks"].append({**entry, "share": None, "failed": reason})
-                record["refused"].append([axis, low, high, f"the kit's model fails at {axis} {value:g} um: {reason}"])
+                record["refused"].append([axis, low, high, f"the sweep at {axis} {value:g} um fails: {failure(error)}"])
                 continue
             following += [(low, value), (value, high)]
         intervals = following
         if not intervals:
             break
+
+
+def failure(error):
+    return str(error).splitlines()[0].split(" (run folder")[0]
 
 
 def joined(refused):

@@ -8,7 +8,7 @@ import numpy as np
 from .. import ngspice
 from ..rst import table as rst_table
 from .sweep import FLAVOURS, LEFT_OUT, lookup
-from .table import DeviceTable, TableError
+from .table import DeviceTable
 
 POINTS = Path("tests/cases/holdout.csv")
 DRAWN = Path("tests/cases/holdout_draw.csv")
@@ -188,12 +188,13 @@ def compare(flavour_name, corner, points, folder=None, kit=None, source=""):
         if left_out:
             row["refused"] = f"not written: {left_out}"
             continue
-        try:
-            sized = table.at_size(point.w, point.l, list(QUANTITIES))
-            values = {quantity: sized.value(quantity, vgs, vds, vbs) for quantity in QUANTITIES}
-        except TableError as refusal:
-            row["refused"] = str(refusal)
+        # only a refused size range goes unjudged; any other refusal of the table fails
+        refusal = table.refusal(point.w, point.l)
+        if refusal:
+            row["refused"] = refusal
             continue
+        sized = table.at_size(point.w, point.l, list(QUANTITIES))
+        values = {quantity: sized.value(quantity, vgs, vds, vbs) for quantity in QUANTITIES}
         held.append((row, point, values))
     measured = direct(flavour_name, corner, [point for _, point, _ in held], kit) if held else []
     for (row, point, values), found in zip(held, measured):

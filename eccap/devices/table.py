@@ -85,14 +85,7 @@ def axis_weights(values, i, x, coordinate, bins):
 
 
 def lagrange(nodes, values, x):
-    total = 0.0
-    for i, (node, value) in enumerate(zip(nodes, values)):
-        weight = 1.0
-        for j, other in enumerate(nodes):
-            if j != i:
-                weight *= (x - other) / (node - other)
-        total += weight * value
-    return total
+    return sum(weight * value for (_, weight), value in zip(lagrange_weights(range(len(nodes)), nodes, x), values))
 
 
 class DeviceTable:
@@ -215,9 +208,19 @@ class DeviceTable:
         return {"channel": np.arcsinh((drain - source) / 2 / (self.shapes * I_SCALE)),
                 "junction": np.arcsinh((drain + source) / 2 / I_SCALE)}
 
+    def refusal(self, w, l):
+        """Why the table does not hold a size, or None where it does."""
+        for axis, low, high, reason in self.refused:
+            value = {"L": l, "W": w}.get(axis)
+            if value is None:
+                raise TableError(f"device table meta refuses a range of {axis!r}, which is not W or L")
+            if low + 1e-9 < value < high - 1e-9:
+                return (f"{self.flavour} {self.corner}: {axis} {value:g} um lies between {low:g} and {high:g} um, "
+                        f"which the table does not hold ({reason})")
+        return None
+
     def holds(self, w, l):
-        """Whether a size lies outside every refused range."""
-        return not any(low + 1e-9 < {"L": l, "W": w}[axis] < high - 1e-9 for axis, low, high, _ in self.refused)
+        return self.refusal(w, l) is None
 
     def _size_weights(self, w, l):
         """(length index, width index, weight) triples for W and L, per unit width."""
@@ -228,14 +231,9 @@ class DeviceTable:
         if w < self.widths[0] and len(self.widths) > 1:
             if self.widths[1] > self.bottom_bin:
                 raise TableError(f"{self.flavour}: W {w:g} um needs two grid widths inside the bottom bin")
-        for axis, low, high, reason in self.refused:
-            value = {"L": l, "W": w}.get(axis)
-            if value is None:
-                raise TableError(f"device table meta refuses a range of {axis!r}, which is not W or L")
-            if low + 1e-9 < value < high - 1e-9:
-                raise TableError(
-                    f"{self.flavour} {self.corner}: {axis} {value:g} um lies between {low:g} and {high:g} um, which "
-                    f"the table does not hold ({reason})")
+        refusal = self.refusal(w, l)
+        if refusal:
+            raise TableError(refusal)
         li, _ = _bracket(self.lengths, l, f"{self.flavour} L")
         wi, _ = _bracket(self.widths, w, f"{self.flavour} W", extrapolate_below=True)
         if len(self.widths) == 1:
@@ -332,7 +330,8 @@ class SizedDevice:
 
     def _part(self, quantity, vgs, vds, vbs):
         # Cubic across Vgs through the four nearest points, linear across Vds and body
-        # bias. Between body-bias levels the channel's levels are first aligned by their
+        # bias, except the channel between the columns either side of 0 V. Between
+        # body-bias levels the channel's levels are first aligned by their
         # constant-current Vt, taken at the queried Vbs through up to four levels,
         # because the body effect moves Vt along a curve.
         table = self.table

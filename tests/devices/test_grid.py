@@ -148,7 +148,9 @@ def test_a_failing_model_refuses_its_interval_without_a_length(refined):
     record, calls = refined(bend_for(1.02), failing=(0.375,))
     assert 0.375 not in record["lengths"]
     assert [entry[:3] for entry in record["refused"]] == [["L", 0.25, 0.5]]
-    assert "the kit's model fails at L 0.375 um" in record["refused"][0][3]
+    assert "the run at L 0.375 um fails: Fatal: Pclm is not positive" in record["refused"][0][3]
+    failed = [check for check in record["checks"] if check.get("failed")]
+    assert [(check["low"], check["high"]) for check in failed] == [(0.25, 0.5)]
 
 
 def test_an_interval_that_never_holds_is_refused_after_three_passes(refined, monkeypatch):
@@ -213,8 +215,10 @@ def test_share_below_the_floor_takes_the_floor():
 
 
 def test_share_of_unequal_holes_fails():
-    with pytest.raises(ngspice.SimulationError, match="differ"):
+    # a fault of the comparison, which must not pass for a model that fails
+    with pytest.raises(ValueError, match="differ") as caught:
         grid.shares(np.array([1.0, np.nan]), np.array([1.0, 1.0]), "qg", 1.0, 0.15)
+    assert not isinstance(caught.value, ngspice.SimulationError)
 
 
 def test_worst_check_is_taken_whichever_width_holds_it(monkeypatch, build):
@@ -255,3 +259,20 @@ def test_widths_are_checked_only_at_lengths_the_table_holds():
     assert grid.check_lengths(FLAVOUR) == FLAVOUR.lengths
     refused = [["L", 0.18, 0.5, "qg off"], ["W", 0.1, 2.0, "id off"]]
     assert grid.check_lengths(FLAVOUR, refused) == (0.15, 0.18, 0.5, 1.0)
+
+
+def test_a_sweep_that_fails_after_its_check_refuses_the_interval_once(refined, monkeypatch):
+    # the check at the middle runs, the sweep of every width there fails
+    run_size, calls = fake_sweeps(bend_for(1.02))
+
+    def sizes(flavour_name, corner, chosen, levels=None, kit=None, quantities=sweep.QUANTITIES):
+        if levels is None and any(abs(l - 0.375) < 1e-9 for _, l in chosen):
+            raise ngspice.SimulationError("ngspice exited with 1: Fatal: Pclm is not positive")
+        return run_size.many(flavour_name, corner, chosen, levels, kit, quantities)
+
+    monkeypatch.setattr(grid, "run_sizes", sizes)
+    _, _, record = grid.refine(NAME, TT)
+    assert 0.375 not in record["lengths"]
+    assert [entry[:3] for entry in record["refused"]] == [["L", 0.25, 0.5]]
+    assert "the sweep at L 0.375 um fails" in record["refused"][0][3]
+    assert sum(1 for check in record["checks"] if check["axis"] == "L" and check["low"] == 0.25) == 1

@@ -278,3 +278,21 @@ def test_left_out_flavour_is_refused_and_named(monkeypatch, tmp_path):
     assert rows[0]["refused"] == "not written: Id 12 % off at a drawn point"
     assert holdout.expected_rows(["pfet_01v8"], [CORNERS["tt"]], tmp_path) == {
         "release1:devices:pfet_01v8:tt": "table not written: Id 12 % off at a drawn point"}
+
+
+def test_a_refused_size_goes_unjudged_and_any_other_refusal_fails(monkeypatch, tmp_path):
+    class Refusing:
+        polarity = 1
+
+        def refusal(self, w, l):
+            return "nfet_01v8 tt: L 0.2 um lies between 0.18 and 0.25 um" if 0.18 < l < 0.25 else None
+
+        def at_size(self, w, l, quantities):
+            raise TableError("nfet_01v8 Vgs 3 V lies outside the window")
+
+    monkeypatch.setattr(holdout.DeviceTable, "find", classmethod(lambda cls, *arguments, **keywords: Refusing()))
+    monkeypatch.setattr(holdout, "direct", lambda *arguments, **keywords: [])
+    rows = holdout.compare("nfet_01v8", CORNERS["tt"], [Point("nfet_01v8", 0.69, 0.2, 0.3, 0.5, 0.0)], tmp_path)
+    assert rows[0]["refused"].endswith("between 0.18 and 0.25 um")
+    with pytest.raises(TableError, match="outside the window"):
+        holdout.compare("nfet_01v8", CORNERS["tt"], [Point("nfet_01v8", 0.69, 0.3, 3.0, 0.5, 0.0)], tmp_path)

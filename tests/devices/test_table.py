@@ -822,3 +822,49 @@ def test_grid_length_inside_a_refused_range_is_refused_too():
     assert not table.holds(0.61, 0.21) and table.holds(0.61, 0.18) and table.holds(0.61, 0.25)
     assert table.value("qg", 0.61, 0.25, -0.125, -0.0375, -0.3) == pytest.approx(
         expected_charge(0.61, 0.25, -0.125, -0.0375, -0.3), rel=1e-12, abs=0)
+
+
+
+# THROUGH ZERO, FALLING BACK
+# The exponential form needs currents of opposite sign at columns that mirror each
+# other about 0 V. Otherwise the channel's table quantity is a line between them.
+
+def zero_table(axis, current):
+    axes = np.array([axis] * len(LEVELS), dtype=float)
+    held = axes[None, None, :, None, :]
+    ones = np.ones((len(CURRENT_LENGTHS), len(WIDTHS), len(LEVELS), WINDOW, axes.shape[1]))
+    flow = current(held) * ones
+    return DeviceTable(table_meta(bins=list(CURRENT_BINS)), CURRENT_LENGTHS, WIDTHS, LEVELS,
+                       {"id": flow, "is": -flow}, axes)
+
+
+def line_between(low, high, current, vds):
+    t = (vds - low) / (high - low)
+    quantity = [math.asinh(current(v) / (subthreshold(v) * I_SCALE)) for v in (low, high)]
+    return subthreshold(vds) * I_SCALE * math.sinh((1 - t) * quantity[0] + t * quantity[1])
+
+
+@pytest.mark.parametrize("vds", [0.004, -0.006])
+def test_channel_of_one_sign_each_side_of_zero_takes_the_line(vds):
+    def current(v):
+        return 1e-9 + 0 * v     # one sign at both columns
+    axis = [-0.0375, -0.0125, 0.0125, 0.0375]
+    value = zero_table(axis, current).value("id", 0.52, 0.18, -0.125, vds, -0.3) / 0.52
+    assert value == pytest.approx(line_between(-0.0125, 0.0125, current, vds), rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("vds", [0.004, -0.006])
+def test_columns_that_do_not_mirror_about_zero_take_the_line(vds):
+    def current(v):
+        return 1e-9 * (1 - np.exp(-v / THERMAL))
+    axis = [-0.0375, -0.0125, 0.025, 0.0375]
+    value = zero_table(axis, current).value("id", 0.52, 0.18, -0.125, vds, -0.3) / 0.52
+    expected = line_between(-0.0125, 0.025, current, vds)
+    assert value == pytest.approx(expected, rel=1e-9, abs=0)
+    assert abs(expected / current(vds) - 1) > 1e-3
+
+
+def test_refusal_names_the_range_and_holds_agrees():
+    table = charge_table(refused=[["W", 0.45, 0.52, "id off"]])
+    assert "W 0.5 um lies between 0.45 and 0.52 um" in table.refusal(0.5, 0.21)
+    assert table.refusal(0.52, 0.21) is None and table.holds(0.52, 0.21) and not table.holds(0.5, 0.21)

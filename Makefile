@@ -4,10 +4,11 @@ PY := $(VENV)/bin/python
 FLAVOURS := nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_hvt pfet_01v8_lvt nfet_g5v0d10v5 pfet_g5v0d10v5
 CELLS := clkinv_4 nand2_1 nand3_1 a21oi_2 nor4_1 mux2i_1
 CORNERS := tt ss
+CSM_CELLS := clkinv_4
 
-.PHONY: all install devices capfit holdout pincap report test signoff clean
+.PHONY: all install devices capfit holdout pincap csm playback report test signoff clean
 
-all: install devices capfit holdout pincap report
+all: install devices capfit holdout pincap csm playback report
 
 install: $(VENV)/.installed
 
@@ -28,7 +29,13 @@ holdout: devices
 pincap: capfit
 	$(PY) -m eccap.cli pincap --cells $(CELLS) --corners $(CORNERS)
 
-report: capfit holdout pincap
+csm: devices
+	$(PY) -m eccap.cli csm $(CSM_CELLS) --corners $(CORNERS)
+
+playback: csm
+	$(PY) -m eccap.cli playback $(CSM_CELLS) --corners $(CORNERS)
+
+report: capfit holdout pincap playback
 	$(PY) -m eccap.cli report
 
 test: install

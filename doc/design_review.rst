@@ -93,21 +93,25 @@ sections "Serious" and "Minor", with that review's figures.
        with a budget of 2 GiB / 14 (146 MiB) per flavour and corner, checked
        as each table is written. The sweeps are not cached, because the table
        is their stored result. The ``needs`` of each fault come with the
-       faults in release 2.
+       faults. The faults miller_to_ground and lvt_card list the two tt tables
+       that their rebuild reads and the ss CSM files that their playback reads.
      - Tests ``test_table_budget_just_past_fails``,
        ``test_table_budget_needs_the_file`` and
        ``test_planned_tables_fit_the_budget`` of
-       ``tests/devices/test_table.py``. The faults part stands on
-       signoff/pending, row ``review:S7``.
+       ``tests/devices/test_table.py``, and ``tests/test_faults.py``. The
+       faults still to come stand on signoff/pending, row ``review:S7``.
    * - S8
      - The error budget (3 % for the CSM plus 2 % for interpolation against a
        5 % bound) left no margin and was not enforced, and playback drew on
        only 3 of the 7 kit slews.
      - serious
-     - Not built yet. Playback and NLDM come in release 2, with each arc's
-       interpolation allowance set from its measured CSM error less a 10 %
-       margin.
-     - signoff/pending, row ``review:S8``.
+     - Playback covers every kit slew of the corner at the smallest, middle
+       and largest index load, and the middles of all 36 grid cells, at both
+       input edges. The interpolation allowance from each arc's measured
+       playback error comes with NLDM.
+     - The ramp rows of *CSM playback, release 2* and spec rows
+       ``playback_clkinv_4`` and ``playback_clkinv_4_overshoot``. The NLDM part
+       stands on signoff/pending, row ``review:S8``.
    * - S9
      - Sign-off with faults took 24 minutes instead of 15, because faults
        re-ran whole checks and rebuilt the library, and signoff's benches
@@ -118,19 +122,26 @@ sections "Serious" and "Minor", with that review's figures.
        the seed, temperature and ``vdd`` lines in the order of signoff's. A
        pin-charge bench deck on ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``
        then has the key of the build's own deck and reuses its result. The
-       faults part is not built.
+       playback bench does the same. The faults miller_to_ground and lvt_card
+       rebuild clkinv_4 at tt only and name one spec row each.
      - ``test_bench_deck_on_signoff_files_has_the_key_of_the_own_deck`` and
        ``test_bench_deck_hits_the_entry_of_the_own_deck`` of
        ``tests/test_cache.py``, on copies of signoff's header and netlist in
-       ``tests/fixtures/signoff/``. The faults part stands on signoff/pending,
-       row ``review:S9``.
+       ``tests/fixtures/signoff/``, and ``tests/test_faults.py``. The faults
+       still to come stand on signoff/pending, row ``review:S9``.
    * - M1
      - XSPICE ``table2d`` returns its edge value without warning for a query
        outside its table.
      - minor
-     - Not built yet. CSM runs will record their peak Vin, Vout and Vn and
-       fail when one leaves the table.
-     - signoff/pending, row ``review:M1``.
+     - Fixed for the two-port form. Every playback run reads the lowest and
+       highest Vin and Vout of the model's ports and fails, naming the cell,
+       arc and case, when one left the table. Vn comes with the three-port
+       form.
+     - ``test_peak_just_inside_and_just_past_the_table`` of
+       ``tests/cells/test_behavioural.py`` and
+       ``test_peak_outside_the_table_fails_the_run`` of
+       ``tests/cells/test_playback.py``, where the fastest tt edge leaves a
+       table cut to -0.35 to 2.15 V.
    * - M2
      - The nfet width 0.42 um of clkinv_4 is the lowest bin edge and cannot be
        interpolated, because 0.41 um has no model.
@@ -155,24 +166,31 @@ sections "Serious" and "Minor", with that review's figures.
      - The ss index grids run to 5 ns and, for clkinv_4, to 1.5 pF, well past
        the tt grids.
      - minor
-     - Pin charge reads each corner's own grid from the kit Liberty. Budgets
-       and playback will do the same in release 2.
-     - ``tests/test_kit.py::test_index_grid_of_a_cell``. The budgets and
-       playback part stands on signoff/pending, row ``review:M4``.
+     - Pin charge and the playback waveform list read each corner's own grid
+       from the kit Liberty, so the ss cases run to 5 ns and 1.5 pF, and the
+       CI time of both corners is reported.
+     - ``tests/test_kit.py::test_index_grid_of_a_cell``, the ss cases of
+       ``tests/cells/test_waveforms.py`` and the playback rows of clkinv_4 at ss
+       in *CSM playback, release 2*.
    * - M5
      - A falling glitch to 40 % of vdd crosses every switching point (0.71 to
        0.83 V), so it switches the cell instead of testing a glitch.
      - minor
-     - Not built yet. The playback glitch will dip to 60 % of vdd, and delay
-       will be taken to the first output crossing in the final direction.
-     - signoff/pending, row ``review:M5``.
+     - Fixed. The falling glitch dips to 60 % of vdd and the rising one rises
+       to 40 %, and delay is taken to the first output crossing of 50 % in the
+       final direction.
+     - ``tests/cells/test_waveforms.py`` (glitch peaks, also run through
+       ngspice) and ``tests/cells/test_edges.py`` (first crossing in the final
+       direction), and the glitch rows of *CSM playback, release 2*.
    * - M6
      - With the axes transposed the model's output may never reach the slew
        threshold, and a crash does not count as a catch.
      - minor
-     - Not built yet. The playback bench will report a finite lower bound of
-       the error instead.
-     - signoff/pending, row ``review:M6``.
+     - Fixed. When one side never crosses a threshold, the error is at least
+       the time left in the run after the other side's crossing, the share is
+       that over the allowance, and the case fails with its reason.
+     - ``tests/cells/test_edges.py`` (a model that never crosses gives a finite
+       bound and fails, and neither side crossing raises).
    * - M7
      - Device sweeps at about 30 sizes per flavour came to 13 M points.
      - minor
@@ -580,4 +598,61 @@ three-port CSM of release 2.
        ``tests/devices/test_sweep.py::test_bin_edge_lengths_miss_the_size_share_at_the_middle``,
        the CI log, and signoff/pending, rows ``release1:devices:*`` and
        ``review:C1``.
+
+Found while building the CSM
+----------------------------
+
+Each figure names the test that makes it, or comes from a run of clkinv_4 on
+this release's playback deck with the part named in the row taken out. Those
+runs were made while the form was built, and their decks are not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 32 24
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - K1
+     - The two-port form with one Miller term draws Cm dVout/dt from the
+       input, but the input's own response to the output is far smaller
+       (-0.84 fF against -2.77 fF at 0.9 V, 0.9 V and tt). On the edge driven
+       through 5 kOhm the input then moves too slowly. The run without the
+       term missed res_s3_l3_fall at tt by a share of 3.19 (output slew
+       69.5 ps against 59.9 ps).
+     - serious
+     - Each network has a fifth table, the input's coupling from the output
+       less Cm, as a current into the input of that capacitance times
+       dVout/dt. The AC point checks the input's response to the output too.
+     - ``test_clkinv_4_extraction_against_ac_at_one_bias`` of
+       ``tests/cells/test_csm.py``,
+       ``test_subcircuit_without_the_input_row_term_differs`` of
+       ``tests/cells/test_behavioural.py``, and the resistor rows of
+       *CSM playback, release 2*.
+   * - K2
+     - ngspice's ``ddt()`` in a B source gives no Jacobian entry, and the
+       transient stops ("out of range for ddt").
+     - serious
+     - Each rate of change is the current of a 1 fF capacitor that an E source
+       holds at the port voltage, the form ngspice itself uses for a
+       capacitor given by an expression. The B sources multiply it by the
+       table's capacitance.
+     - ``test_ddt_in_a_b_source_stops_the_transient`` and
+       ``test_subcircuit_of_constant_tables_matches_plain_elements`` of
+       ``tests/cells/test_behavioural.py``.
+   * - K3
+     - With the longest transient step at 1/2000 of the run, the fastest ss
+       edge (10 ps slew, 0.5 fF) ran with 10 ps steps. The transistor side
+       undershot by 319.9 mV in place of 457.3 mV, and the model missed the
+       overshoot by 84 mV.
+     - serious
+     - Each sloped part of the input is cut into 50 pieces, whose corners are
+       breakpoints of ngspice's step control, and the longest step is a tenth
+       of the input's ramp.
+     - ``test_step_rule_keeps_the_overshoot_of_the_fastest_ss_edge`` of
+       ``tests/cells/test_playback.py``, which holds the rule within 2 mV of
+       steps of 1/200 of the ramp. The same deck with the old rule gave
+       320 mV.
 

@@ -7,6 +7,7 @@ from .devices.sweep import FLAVOURS
 from .kit import CORNERS, KitError, corner as corner_named
 
 CELLS = ["clkinv_4", "nand2_1", "nand3_1", "a21oi_2", "nor4_1", "mux2i_1"]
+CSM_CELLS = ["clkinv_4"]
 
 
 def corners(arguments):
@@ -120,11 +121,113 @@ def report(arguments):
     print(reports.pincap(arguments.cells, corners(arguments)))
     print(reports.devices())
     print(reports.regions())
+    print(reports.csm(CSM_CELLS, corners(arguments)))
 
 
 def bench_pincap(arguments):
     from .cells import pincap as bench
     return bench.signoff_bench(arguments.cell, arguments.resized)
+
+
+def _extract(job):
+    from .cells import behavioural, csm
+    cell, arc, corner = job
+    started = time.time()
+    model = csm.extract(cell, arc, corner)
+    model.meta["ac"] = csm.ac_point(model)
+    path = model.save(csm.model_path(cell, corner.name, model.name))
+    behavioural.write(model, path.parent)
+    return model, time.time() - started
+
+
+def csm_models(arguments):
+    import json
+    import shutil
+    from .cells import arcs as arc_search, csm
+    from .cells.cell import Cell
+    from .kit import Kit
+    kit = Kit()
+    started = time.time()
+    jobs = []
+    for cell_name in arguments.cells:
+        for corner in corners(arguments):
+            folder = csm.model_path(cell_name, corner.name, "x").parent
+            if folder.exists():
+                shutil.rmtree(folder)
+            folder.mkdir(parents=True)
+            cell = Cell(cell_name, corner, kit)
+            arc_search.check_against_kit(cell, kit, corner)
+            found = arc_search.find_arcs(cell)
+            (folder / "arcs.json").write_text(json.dumps({
+                "arcs": [{"pin": arc.pin, "output": arc.output, "state": arc.state_text, "sense": arc.sense}
+                         for arc in found],
+                "not_built": [{"pin": pin, "reason": reason} for pin, reason in arc_search.not_built(cell_name)]},
+                indent=1))
+            for pin, reason in arc_search.not_built(cell_name):
+                print(f"{cell_name} {corner.name} {pin}: not built, {reason}")
+            jobs += [(cell_name, arc, corner) for arc in found]
+    import concurrent.futures
+    with concurrent.futures.ProcessPoolExecutor(max_workers=min(len(jobs), ngspice.cores())) as pool:
+        for model, seconds in pool.map(_extract, jobs):
+            errors = ", ".join(f"{name} {100 * error:+.2f} %" for name, error in model.meta["ac"]["errors"].items())
+            print(f"{model.text}: extracted in {seconds:.0f} s, AC point against the tables: {errors}")
+    print(f"CSM extraction: {len(jobs)} arcs and corners in {time.time() - started:.0f} s")
+
+
+def playback_models(arguments):
+    from .cells import playback as bench, waveforms
+    from .kit import Kit
+    kit = Kit()
+    started = time.time()
+    status = 0
+    expected, prefixes = {}, []
+    for cell_name in arguments.cells:
+        cases = waveforms.read(bench.cases_path(cell_name), cell=cell_name)
+        for corner in corners(arguments):
+            prefixes.append(f"{bench.PREFIX}{cell_name}:{corner.name}:")
+            models = bench.written_models(cell_name, corner.name)
+            if not models:
+                print(f"{cell_name} {corner.name}: no CSM written")
+                status = 1
+                continue
+            rows = bench.playback(models, cases, ngspice.header(corner, kit), kit.subckt(cell_name), kit)
+            bench.write_rows(rows, bench.rows_path(cell_name, corner.name))
+            for model, path in models:
+                own = [row for row in rows if row.arc == f"{model.pin}->{model.output}"
+                       and row.state == csm_state(model)]
+                share, overshoot = bench.worst(own)
+                print(f"{model.text}: {len(own)} cases, worst share {share.share:.3f} ({share.case}), worst "
+                      f"overshoot error {abs(overshoot.overshoot_error_mv):.2f} mV ({overshoot.case})")
+                reasons = bench.misses(model, own)
+                if reasons:
+                    bench.leave_out(model, path, reasons)
+                    print(f"left out: {model.text}: {'; '.join(reasons)}")
+            expected.update(bench.left_out(cell_name, corner.name))
+    lacking, stale = bench.pending_mismatch(expected)
+    stale = [key for key in stale if any(key.startswith(prefix) for prefix in prefixes)]
+    for key in lacking:
+        print(f"signoff/pending lacks {key}  {expected[key]}")
+    for key in stale:
+        print(f"signoff/pending holds {key}, which the build writes")
+    print(f"playback: {time.time() - started:.0f} s")
+    return 1 if lacking or stale else status
+
+
+def csm_state(model):
+    from .cells.csm import state_words
+    return state_words(model.state)
+
+
+def bench_playback(arguments):
+    from .cells import playback as bench
+    return bench.signoff_bench(arguments.cell)
+
+
+def write_waveforms(arguments):
+    from .cells import playback as bench, waveforms
+    for cell_name in arguments.cells:
+        path = waveforms.write(waveforms.generate(cell_name), bench.cases_path(cell_name))
+        print(f"{path}: {len(waveforms.read(path))} cases")
 
 
 def main(argv=None):
@@ -163,6 +266,24 @@ def main(argv=None):
     step.add_argument("cell")
     step.add_argument("--resized", action="store_true", help="the copy with every L 0.17 um and every W x 1.15")
     step.set_defaults(run=bench_pincap)
+
+    step = commands.add_parser("csm", help="CSM of every arc: extraction, AC point and subcircuit")
+    step.add_argument("cells", nargs="+")
+    step.add_argument("--corners", nargs="+", default=list(CORNERS), choices=list(CORNERS))
+    step.set_defaults(run=csm_models)
+
+    step = commands.add_parser("playback", help="CSMs against the transistor netlist; a model that misses is left out")
+    step.add_argument("cells", nargs="+")
+    step.add_argument("--corners", nargs="+", default=list(CORNERS), choices=list(CORNERS))
+    step.set_defaults(run=playback_models)
+
+    step = commands.add_parser("bench-playback", help="signoff bench: worst playback error of a cell's CSMs")
+    step.add_argument("cell")
+    step.set_defaults(run=bench_playback)
+
+    step = commands.add_parser("waveforms", help="write the fixed playback waveform list of cells to tests/cases/")
+    step.add_argument("cells", nargs="+")
+    step.set_defaults(run=write_waveforms)
 
     arguments = parser.parse_args(argv)
     try:

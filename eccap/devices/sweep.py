@@ -245,34 +245,41 @@ def sizes_deck(flavour_name, corner, sizes, kit=None, levels=None):
 
 
 def with_overlap(raw, polarity, vgs_axis, vds_axis, level):
+    p = polarity
+    vgs = p * np.asarray(vgs_axis)[:, None] * np.ones_like(raw["qg"])
+    vds = p * np.asarray(vds_axis)[None, :] * np.ones_like(raw["qg"])
+    return terminal_charges(raw, polarity, vgs, vds, p * level)
+
+
+def terminal_charges(raw, polarity, vgs, vds, vbs, quantities=QUANTITIES):
+    """Terminal charges and capacitances with the overlaps added, at actual terminal voltages."""
     # ngspice reports BSIM4's intrinsic charges and capacitances, and the overlap
     # capacitances cgso, cgdo and cgbo (fringe included) apart. The overlaps are
     # constant because the kit sets cgsl = cgdl = 0.
     p = polarity
-    vgs = p * np.asarray(vgs_axis)[:, None] * np.ones_like(raw["qg"])
-    vds = p * np.asarray(vds_axis)[None, :] * np.ones_like(raw["qg"])
-    vbs = p * level
     cgso, cgdo, cgbo = raw["cgso"], raw["cgdo"], raw["cgbo"]
-    total = {name: raw[name].copy() for name in QUANTITIES}
+    total = {name: raw[name].copy() for name in quantities}
 
     # At negative Vds BSIM4 swaps source and drain inside and reports the intrinsic
     # terms in that orientation, so they are swapped back to the terminals.
     reverse = p * vds < 0
     for drain_term, source_term in (("qd", "qs"), ("cgd", "cgs"), ("cdd", "css")):
-        total[drain_term] = np.where(reverse, raw[source_term], raw[drain_term])
-        total[source_term] = np.where(reverse, raw[drain_term], raw[source_term])
-    raw = dict(raw, **{name: total[name] for name in ("qd", "qs", "cgd", "cgs", "cdd", "css")})
+        if drain_term in total:
+            total[drain_term] = np.where(reverse, raw[source_term], raw[drain_term])
+            total[source_term] = np.where(reverse, raw[drain_term], raw[source_term])
+    raw = dict(raw, **{name: total[name] for name in ("qd", "qs", "cgd", "cgs", "cdd", "css") if name in total})
     # ngspice gives a pfet's intrinsic charges with the sign of an nfet's
     total["qg"] = p * raw["qg"] + cgso * vgs + cgdo * (vgs - vds) + cgbo * (vgs - vbs)
     total["qd"] = p * raw["qd"] - cgdo * (vgs - vds)
     total["qs"] = p * raw["qs"] - cgso * vgs
     total["qb"] = p * raw["qb"] - cgbo * (vgs - vbs)
-    total["cgg"] = raw["cgg"] + cgso + cgdo + cgbo
-    total["cgs"] = raw["cgs"] - cgso
-    total["cgd"] = raw["cgd"] - cgdo
-    total["cgb"] = raw["cgb"] - cgbo
-    total["cdd"] = raw["cdd"] + cgdo
-    total["css"] = raw["css"] + cgso
+    if "cgg" in total:
+        total["cgg"] = raw["cgg"] + cgso + cgdo + cgbo
+        total["cgs"] = raw["cgs"] - cgso
+        total["cgd"] = raw["cgd"] - cgdo
+        total["cgb"] = raw["cgb"] - cgbo
+        total["cdd"] = raw["cdd"] + cgdo
+        total["css"] = raw["css"] + cgso
     return total
 
 

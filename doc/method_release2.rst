@@ -1,0 +1,122 @@
+Release 2 method
+================
+
+These notes describe how the current-source models (CSMs) are found, written
+and judged. The figures come from *CSM playback, release 2*, which ``make``
+writes, and from the tests named beside them.
+
+Arcs
+----
+
+The arcs come from the DC solve of release 1. For every input and every state
+of the other inputs, the output is solved with the pin low and high, and a
+state in which the output changes is a sensitising side state of that pin. The
+sense is negative_unate when the output falls as the pin rises. The kit's
+function strings are read from its Liberty and evaluated with Liberty's
+precedence (negation, then XOR, then AND, then OR). ``eccap csm`` stops when
+the two disagree, and ``tests/cells/test_arcs.py`` holds all six cells to them.
+mux2i_1 S→Y is not built in release 2 and is listed on signoff/pending.
+
+Bench
+-----
+
+The kit's netlist of the cell is flattened into the bench. The devices that
+the output reaches through channels without crossing a rail form two
+networks, the nfets (pull-down) and the pfets (pull-up). A device in neither
+network is an error. Each network's terminals on Y are joined to Y by their
+own 0 V source, so the two network currents are measured apart. Side inputs
+are held by sources at their levels.
+
+Extraction
+----------
+
+One nested ``dc`` run sweeps Vout inside Vin, both from -0.6 V to
+vdd + 0.6 V on 25 mV steps (121 points a side at tt, 113 at ss), and saves
+the network currents with every device's qg, qd, qs, qb, overlap capacitances
+and junction capacitances. The terminal charges are formed as the device
+tables form them: at negative Vds the intrinsic drain and source terms are
+swapped back to their terminals, ngspice's pfet charges, which carry an
+nfet's sign, are negated, and the overlap charges are added. Summed over each network's
+devices, they give the input charge Qin and the output charge Qout on the
+grid. Their central differences give the capacitance matrix of the ports, and
+the junction capacitance of the devices on Y is added to dQout/dVout.
+
+Per network the tables are
+
+=====  ======================================================
+term   meaning
+=====  ======================================================
+iout   current into Y
+cm     -dQout/dVin, the Miller part across A and Y
+ci     dQin/dVin - cm, from A to ground
+co     dQout/dVout - cm, from Y to ground
+cr     dQin/dVout + cm, into A in proportion to dVout/dt
+=====  ======================================================
+
+The fifth term is needed because the input's response to the output is far
+smaller than the output's response to the input (design review row K1).
+
+The tables are stored as float32, with the models key of the corner. One AC
+run of the flattened cell at 1 MHz, at the grid point nearest vdd / 2 on both
+ports, is the second simulation of the four port capacitances, each held to
+10 % of the AC value. A factor of 2 or two swapped terminals lies far outside
+that bound.
+
+Subcircuit
+----------
+
+Each model is written as an ngspice subcircuit with the pins of the arc (the
+related pin, the output, VPWR and VGND). Every term of every network is an
+XSPICE ``table2d`` model over (Vin, Vout), reading its own table file beside
+the subcircuit. The current is injected into Y. Each capacitance drives an
+internal node, and a B source multiplies it by a rate of change. The rates are
+the currents of 1 fF capacitors that E sources hold at V(A), V(Y) and
+V(A) - V(Y), because ``ddt()`` in a B source stops the transient in ngspice 45
+(row K2). Cm hangs between A and Y.
+
+``table2d`` interpolates values bilinearly and holds its last output outside
+its table. Every run of a model therefore reads the lowest and highest voltage
+of its ports and fails when one left the table.
+
+Playback
+--------
+
+The model and the transistor netlist are driven by one source, each through
+its own resistor, into equal loads. The waveform list of
+``tests/cases/playback_clkinv_4.csv`` is written by ``eccap waveforms`` from the
+kit's index grids and read by no extraction step. It holds, for both input
+edges at each corner, ramps at all seven index slews at the smallest, middle
+and largest load, ramps at the middles of the 36 grid cells, two exponential
+edges, a glitch before the edge and a ramp through 5 kOhm (61 cases an edge).
+
+Each sloped part of the input is cut into 50 pieces whose corners are
+breakpoints, and the longest step is a tenth of the input's ramp, so the
+fastest edges keep their overshoot (row K3). Delay runs from the source's last
+crossing of 50 % to the output's first crossing of 50 % in its final
+direction, slew is taken between 20 % and 80 %, and overshoot is the largest
+excursion beyond the starting rail before the output's 50 % crossing. A case
+misses when its delay or slew error passes max(5 % of the transistor value's
+magnitude, 2 ps) or its overshoot error passes 10 mV.
+
+``eccap playback`` runs every case of each model, one ngspice run for each
+model and input edge. A model that misses a case or its AC point is moved to
+``left_out/`` beside the written models, so no bench reads it, and it must
+stand on signoff/pending as ``release2:csm:CELL:CORNER:ARC``. signoff's bench
+``playback_sky130_fd_sc_hd__clkinv_4`` runs the same decks on signoff's header
+and netlist, and its two spec rows hold the worst share to 1 and the worst
+overshoot error to 10 mV.
+
+Faults
+------
+
+Two faults of the plan are planted by patches in ``tests/faults/``. Each
+rebuilds clkinv_4 at tt only with ``eccap csm`` and leaves the gate of
+``eccap playback`` out of its build, so that signoff's spec row judges the
+faulty model.
+
+==================  ==========================  ==============================
+fault               patch applies to            caught by
+==================  ==========================  ==============================
+miller_to_ground    subcircuit writer           ``playback_clkinv_4_overshoot``
+lvt_card            bench flattening            ``playback_clkinv_4``
+==================  ==========================  ==============================

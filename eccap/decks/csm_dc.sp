@@ -1,0 +1,21 @@
+* ${cell} ${pin} to ${output}, side inputs ${state}, network currents and charges over Vin and Vout, ${corner}
+${header}
+
+.option abstol=1e-15
+
+* each network reaches the output through its own 0 V meter
+${devices}
+vout out 0 0
+vin in 0 0
+vvpwr vpwr 0 ${vdd}
+vvgnd vgnd 0 0
+${sides}
+
+.control
+set filetype=binary
+save ${saves}
+dc vout ${low} ${high} ${step} vin ${low} ${high} ${step}
+${lets}
+write result.raw ${names}
+.endc
+.end

@@ -1,0 +1,191 @@
+import dataclasses
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from eccap import ngspice
+from eccap.cells import behavioural, csm, playback, waveforms
+from eccap.kit import CORNERS, Kit
+
+TT = CORNERS["tt"]
+INVERTER = SimpleNamespace(pin="A", output="Y", state=(), sense="negative_unate", state_text="none")
+
+
+def row(delay_share=0.1, slew_share=0.1, overshoot_error_mv=1.0, missed="", case="ramp_s0_l0_rise"):
+    return playback.Row("clkinv_4", "tt", "A->Y", "none", case, "ramp", "rise", 1e-11, 1e-11, 1e-11, 1e-11,
+                        100.0, 100.0, delay_share, slew_share, overshoot_error_mv, missed)
+
+
+@pytest.mark.parametrize("values, fails", [
+    ({"delay_share": 0.999}, False), ({"delay_share": 1.001}, True),
+    ({"slew_share": 0.999}, False), ({"slew_share": 1.001}, True),
+    ({"overshoot_error_mv": 9.99}, False), ({"overshoot_error_mv": 10.01}, True),
+    ({"overshoot_error_mv": -9.99}, False), ({"overshoot_error_mv": -10.01}, True),
+    ({"missed": "model never crosses 50 %"}, True),
+])
+def test_row_just_inside_and_just_past_each_bound(values, fails):
+    assert row(**values).fails() is fails
+
+
+def test_worst_is_taken_in_either_order():
+    small, large = row(delay_share=0.2, overshoot_error_mv=-6.0), row(slew_share=0.7, overshoot_error_mv=2.0)
+    for order in ([small, large], [large, small]):
+        share, overshoot = playback.worst(order)
+        assert share is large and overshoot is small
+    with pytest.raises(csm.CsmError):
+        playback.worst([])
+
+
+def test_rows_round_trip_and_garbled_rows_fail(tmp_path):
+    path = playback.write_rows([row(), row(delay_share=0.5)], tmp_path / "rows.csv")
+    assert [r.delay_share for r in playback.read_rows(path)] == [0.1, 0.5]
+    path.write_text(path.read_text().replace("0.5", "half"))
+    with pytest.raises(csm.CsmError, match="line 3"):
+        playback.read_rows(path)
+    with pytest.raises(csm.CsmError, match="run 'eccap playback'"):
+        playback.read_rows(tmp_path / "none.csv")
+
+
+def test_source_keeps_the_corners_and_cuts_each_slope():
+    case = waveforms.read(playback.cases_path("clkinv_4"), cell="clkinv_4", corner="tt")[0]
+    points = playback.source_points(case, 1.8)
+    corners = case.points(1.8)
+    assert all(corner in points for corner in corners)
+    sloped = sum(1 for a, b in zip(corners, corners[1:]) if a[1] != b[1])
+    assert len(points) == len(corners) + sloped * (playback.PIECES - 1)
+    times = [time for time, _ in points]
+    assert times == sorted(times)
+
+
+# GATE
+
+def model_with(ac_errors):
+    grid = csm.axis(1.8)
+    model = csm.Model("clkinv_4", "A", "Y", (), "negative_unate", "tt", 1.8, grid, {})
+    if ac_errors is not None:
+        model.meta["ac"] = {"errors": ac_errors}
+    return model
+
+
+def test_misses_name_the_ac_term_and_the_worst_case():
+    passing = [row(), row(delay_share=0.9)]
+    assert playback.misses(model_with({"in_from_in": 0.02}), passing) == []
+    found = playback.misses(model_with({"in_from_in": 0.11}), passing + [row(slew_share=1.5, case="res_s3_l3_fall")])
+    assert "AC in_from_in +11.0 %" in found[0]
+    assert "1 of 3 playback cases miss, worst share 1.50 (res_s3_l3_fall)" in found[1]
+    assert playback.misses(model_with(None), passing) == ["no AC point"]
+
+
+def test_left_out_model_moves_aside_and_is_listed(tmp_path, monkeypatch):
+    monkeypatch.setattr(ngspice, "BUILD", tmp_path)
+    model = model_with({})
+    path = csm.model_path("clkinv_4", "tt", model.name)
+    path.parent.mkdir(parents=True)
+    for name in ("A_Y.npz", "A_Y.sp", "A_Y.pull_down_iout.table"):
+        (path.parent / name).write_text("x")
+    playback.leave_out(model, path, ["4 of 122 playback cases miss"])
+    assert sorted(item.name for item in path.parent.iterdir()) == ["left_out"]
+    listed = playback.left_out("clkinv_4", "tt")
+    assert listed == {"release2:csm:clkinv_4:tt:A_Y": "4 of 122 playback cases miss"}
+    pending = tmp_path / "pending"
+    pending.write_text("release2:csm:clkinv_4:ss:A_Y  reason\nfaults:pf_as_ff  reason\n")
+    assert playback.pending_mismatch(listed, pending) == (["release2:csm:clkinv_4:tt:A_Y"],
+                                                          ["release2:csm:clkinv_4:ss:A_Y"])
+
+
+def test_bench_without_signoff_variables_fails(monkeypatch):
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(csm.CsmError, match="SIGNOFF_CORNER"):
+        playback.signoff_bench("clkinv_4")
+
+
+# RUNS
+
+@pytest.fixture(scope="module")
+def inverter(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("csm")
+    saved = ngspice.BUILD
+    ngspice.BUILD = folder / "build"
+    try:
+        model = csm.extract("clkinv_4", INVERTER, TT)
+    finally:
+        ngspice.BUILD = saved
+    model.meta["ac"] = {"errors": {}}
+    return model, behavioural.write(model, folder / "csm")
+
+
+def fastest(edge):
+    cases = waveforms.read(playback.cases_path("clkinv_4"), cell="clkinv_4", corner="tt")
+    return [case for case in cases if case.name == f"ramp_s0_l0_{edge}"]
+
+
+def test_peak_outside_the_table_fails_the_run(inverter, build):
+    model, path = inverter
+    narrow = dataclasses.replace(model, grid=model.grid[10:-10])  # -0.35 to 2.15 V
+    kit = Kit()
+    with pytest.raises(csm.CsmError, match=r"case ramp_s0_l0_rise: Y \(Vout\) reached"):
+        playback.play(narrow, behavioural.load(path), fastest("rise"), ngspice.header(TT, kit),
+                      kit.subckt("clkinv_4"), kit, 0.2, 0.8)
+
+
+MEASURES = """meas tran delay trig v(drive) val=0.9 rise=1 targ v(out_t) val=0.9 fall=1
+meas tran slew trig v(out_t) val=1.44 fall=1 targ v(out_t) val=0.36 fall=1
+meas tran peak max v(out_t)
+echo result delay $&delay
+echo result slew $&slew
+echo result peak $&peak
+"""
+
+
+def test_playback_figures_against_ngspice_measures(inverter, build):
+    # the same deck, its transistor side measured by ngspice's own meas
+    model, path = inverter
+    kit = Kit()
+    case = fastest("rise")
+    arguments = (model, behavioural.load(path), case, ngspice.header(TT, kit), kit.subckt("clkinv_4"), kit)
+    rows = playback.play(*arguments, 0.2, 0.8)
+    deck = playback.deck(*arguments).replace("write result.raw", MEASURES + "write result.raw")
+    measured = ngspice.run(deck, ["delay", "slew", "peak"])
+    assert rows[0].delay_t == pytest.approx(measured["delay"][0], rel=0, abs=0.01e-12)
+    assert rows[0].slew_t == pytest.approx(measured["slew"][0], rel=0, abs=0.01e-12)
+    assert rows[0].overshoot_t_mv == pytest.approx((measured["peak"][0] - 1.8) * 1e3, rel=0, abs=0.01)
+    assert rows[0].overshoot_t_mv > 300
+    assert not rows[0].fails()
+
+
+def test_step_rule_keeps_the_overshoot_of_the_fastest_ss_edge(build):
+    # With the longest step at 1/2000 of the run, this case gave 319.9 mV in place
+    # of 457.3 mV on the transistor side. The run is cut at 0.3 ns, past the peak.
+    kit = Kit()
+    corner = CORNERS["ss"]
+    case = [case for case in waveforms.read(playback.cases_path("clkinv_4"), cell="clkinv_4", corner="ss")
+            if case.name == "ramp_s0_l0_fall"][0]
+    rule = min(case.stop / playback.POINTS, case.ramp_time / playback.STEPS_PER_RAMP)
+    case = dataclasses.replace(case, stop=0.3e-9)
+    peaks = {}
+    for label, step in (("rule", rule), ("fine", case.ramp_time / 200)):
+        deck = MEASURE_SS.format(header=ngspice.header(corner, kit), subckt=kit.subckt("clkinv_4"),
+                                 source=playback.pwl(playback.source_points(case, corner.vdd)),
+                                 load=f"{case.load:.6g}", step=f"{step:.4g}", stop=f"{case.stop:.6g}")
+        peaks[label] = ngspice.run(deck, ["least"])["least"][0]
+    assert peaks["fine"] < -0.4
+    assert peaks["rule"] == pytest.approx(peaks["fine"], rel=0, abs=0.002)
+
+
+MEASURE_SS = """* fastest ss edge, transistor side
+{header}
+{subckt}
+vvpwr vpwr 0 1.6
+vvgnd vgnd 0 0
+vdrive drive 0 pwl({source})
+xdut drive vgnd vgnd vpwr vpwr out sky130_fd_sc_hd__clkinv_4
+cload out 0 {load}
+.control
+tran {step} {stop} 0 {step}
+meas tran least min v(out)
+echo result least $&least
+.endc
+.end
+"""

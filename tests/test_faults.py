@@ -1,0 +1,33 @@
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+FAULTS = tomllib.loads((ROOT / "signoff" / "eccap.toml").read_text()).get("fault", [])
+
+
+def test_every_fault_has_a_patch():
+    assert {fault["name"] for fault in FAULTS} >= {"miller_to_ground", "lvt_card"}
+    for fault in FAULTS:
+        assert (ROOT / fault["patch"]).is_file(), fault["name"]
+
+
+@pytest.mark.parametrize("fault", FAULTS, ids=[fault["name"] for fault in FAULTS])
+def test_patch_says_it_is_a_test_bug_and_applies_to_a_copy(fault, tmp_path):
+    text = (ROOT / fault["patch"]).read_text()
+    assert text.splitlines()[0].lower().startswith("deliberate test bug")
+    shutil.copytree(ROOT / "eccap", tmp_path / "eccap")
+    result = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(ROOT / fault["patch"])], cwd=tmp_path,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "deliberate test bug" in "".join(line for line in text.splitlines() if line.startswith("+"))
+
+
+@pytest.mark.parametrize("fault", FAULTS, ids=[fault["name"] for fault in FAULTS])
+def test_fault_rebuilds_one_cell_at_one_corner(fault):
+    words = fault["build"].split()
+    assert words[words.index("--corners") + 1:] == ["tt"]
+    assert fault["fails"].startswith("spec:playback_")

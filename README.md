@@ -10,6 +10,12 @@ pfet_01v8_hvt, the flavours that the cells use, are written at tt and ss. The
 other five planned flavours are not written yet, and each stands on
 `signoff/pending` with the reason.
 
+Release 2 builds current-source models (CSMs) of cell arcs as ngspice
+subcircuits of XSPICE `table2d` models, and plays them back against the kit's
+transistor netlist. clkinv_4 is built at tt and ss. The arcs of all six cells
+are found from the netlist by DC logic and checked against the kit's function
+strings.
+
 ## Set-up
 
 ```
@@ -18,8 +24,8 @@ make test
 ```
 
 `make` creates a virtual environment in `.venv`, installs the package with its
-Python dependencies, builds the device tables and pin charges into `build/`,
-and writes the short reports in `doc/`. `make test` installs the same and runs
+Python dependencies, builds the device tables, pin charges and CSMs into
+`build/`, and writes the short reports in `doc/`. `make test` installs the same and runs
 the unit tests.
 
 The project needs these tools on the machine:
@@ -30,6 +36,7 @@ The project needs these tools on the machine:
 | `$PDK_ROOT` with sky130A | device models, cell netlists, kit Liberty for headers and grids |
 | `signoff` | the project's sign-off: `signoff run signoff/eccap.toml` |
 | git | the stamp that names the build's commit in each report |
+| patch | the tests apply the planted bugs of `tests/faults/` to a copy of the package |
 
 Only the last line `SIGNOFF PASS` of `signoff run` means signed off.
 `SIGNOFF OPEN` means that all that failed is on `signoff/pending`, and no
@@ -44,8 +51,12 @@ release is cut while that list holds a row.
 | `eccap holdout` | the gate of points off the grid: tables against direct operating points at the sizes and biases of `tests/cases/holdout.csv` and `tests/cases/holdout_draw.csv`; exits 1 on a miss in a written table, or when `signoff/pending` does not name exactly the parts that are not written |
 | `eccap draw-holdout` | writes `tests/cases/holdout_draw.csv`, 30 points a flavour from a fixed seed |
 | `eccap pincap` | predicted and direct pin charge of clkinv_4, nand2_1, nand3_1, a21oi_2, nor4_1 and mux2i_1, and of their copies with every L 0.17 um and every W x 1.15 |
-| `eccap report` | `doc/pincap_release1.rst`, `doc/devices_release1.rst` and `doc/regions_release1.rst` from the build |
+| `eccap csm CELL...` | arcs from DC logic, checked against the kit's function strings, and per arc and corner the network currents and port capacitances over Vin and Vout, an AC point, and the subcircuit in `build/csm/` |
+| `eccap playback CELL...` | each CSM against the transistor netlist on `tests/cases/playback_CELL.csv`; a model that misses is moved to `left_out/`, and the command exits 1 unless `signoff/pending` names exactly those |
+| `eccap waveforms CELL...` | writes the fixed playback waveform list `tests/cases/playback_CELL.csv` from the kit's index grids |
+| `eccap report` | `doc/pincap_release1.rst`, `doc/devices_release1.rst`, `doc/regions_release1.rst` and `doc/csm_release2.rst` from the build |
 | `eccap bench-pincap CELL [--resized]` | the signoff bench of a cell's pin charge, or of its resized copy's |
+| `eccap bench-playback CELL` | the signoff bench of a cell's CSMs against `$SIGNOFF_NETLIST` |
 
 Run them as `.venv/bin/eccap` or `.venv/bin/python -m eccap.cli`.
 
@@ -58,12 +69,13 @@ Run them as `.venv/bin/eccap` or `.venv/bin/python -m eccap.cli`.
 | `eccap/rst.py` | rst tables for the reports |
 | `eccap/decks/` | SPICE deck templates |
 | `eccap/devices/` | sweeps, the grid of sizes and its refinement, tables, the AC check, the gate row by AC and from the gate charge, the capacitance model and its fit, junctions, points off the grid |
-| `eccap/cells/` | the cell's transistors and DC solve (`cell.py`), pin charge predicted and direct (`pincap.py`) |
+| `eccap/cells/` | the cell's transistors and DC solve (`cell.py`), pin charge predicted and direct (`pincap.py`), arcs (`arcs.py`), the flattened bench with the output split per network (`bench.py`), CSM extraction (`csm.py`), the subcircuit writer (`behavioural.py`), the playback waveforms, edge measures and runs (`waveforms.py`, `edges.py`, `playback.py`) |
 | `eccap/report.py`, `eccap/cli.py` | reports from the build, and the commands |
 | `signoff/` | `eccap.toml`, the locked `eccap.limits.toml`, `pending` |
-| `tests/` | tests by stage, `cases/` for inputs we write, `fixtures/` for files from elsewhere |
+| `tests/` | tests by stage, `cases/` for inputs we write, `fixtures/` for files from elsewhere, `faults/` for the planted bugs of signoff's faults check |
 | `doc/` | design notes, the review table and short reports |
 
 Each stage imports only those above it in this table (`tests/test_layout.py`).
 
-Leakage, power and Liberty are not written in release 1.
+Liberty is not written yet. Leakage and internal power are not written in
+release 2.

@@ -458,6 +458,8 @@ were found by reading, as each row says.
        the cells use. CI on a clean clone of commit e13d168, held to 2 cores
        by taskset, took 919 s in all: tests 122 s, build 630 s with the four
        tables in 421 s (as ``eccap devices`` prints it), and signoff 162 s.
+       CI of commit 093bf82, with the clkinv_4 CSM, took 1290 s: tests 231 s,
+       build 838 s with the tables in 487 s, and signoff 217 s.
      - The CI log's step times, and signoff/pending, row ``review:C1``.
    * - C2
      - The AC check gates only the gate charge slopes and the drain slope at

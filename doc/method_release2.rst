@@ -120,3 +120,22 @@ fault               patch applies to            caught by
 miller_to_ground    subcircuit writer           ``playback_clkinv_4_overshoot``
 lvt_card            bench flattening            ``playback_clkinv_4``
 ==================  ==========================  ==============================
+
+Time
+----
+
+CI on a clean clone of commit 093bf82, held to 2 cores by taskset, built and
+judged clkinv_4 at both corners in these steps.
+
+=========================================================  ======
+step                                                       time
+=========================================================  ======
+``eccap csm clkinv_4`` (arcs, two extractions, AC points)   8.5 s
+``eccap playback clkinv_4`` (244 cases a side)              41 s
+signoff's two faults, each rebuilding clkinv_4 at tt         52.5 s
+=========================================================  ======
+
+The extraction time is that of the same command run again on the CI clone,
+held to the same two cores, because ``make`` prints no time of its own for it.
+signoff's playback benches found the build's runs in the cache.
+

@@ -88,8 +88,7 @@ class Cell:
         # so backward-Euler steps of a fictitious node capacitance settle what is left.
         voltages = self.fixed(inputs)
         unknown = [self.output] + self.internal
-        for node in unknown:
-            voltages[node] = self.vdd / 2
+        voltages.update(self.switch_levels(voltages, unknown))
         # DC nodes of a CMOS cell lie between its rails. A node whose current keeps
         # its sign between them sits on a rail (an on device at Vds = 0).
         low, high = 0.0, self.vdd
@@ -111,6 +110,27 @@ class Cell:
             if largest < SOLVER_TOLERANCE:
                 return voltages
         return self._pseudo_transient(voltages, unknown, low, high, inputs)
+
+    def switch_levels(self, voltages, unknown):
+        """Starting voltages: the rail that a node reaches through devices turned fully
+        on, or half the supply for a node that reaches neither or both."""
+        on = [t for t in self.transistors
+              if voltages.get(t.gate) == (self.vdd if "nfet" in t.model else 0.0)]
+        levels = {}
+        for node in unknown:
+            reached, frontier = {node}, [node]
+            while frontier:
+                here = frontier.pop()
+                for transistor in on:
+                    if here in (transistor.drain, transistor.source):
+                        other = transistor.source if here == transistor.drain else transistor.drain
+                        if other not in reached:
+                            reached.add(other)
+                            if other in unknown:
+                                frontier.append(other)
+            rails = {voltages[name] for name in reached if name in SUPPLIES}
+            levels[node] = rails.pop() if len(rails) == 1 else self.vdd / 2
+        return levels
 
     def _pseudo_transient(self, voltages, unknown, low, high, inputs):
         """Backward-Euler steps of a fictitious node capacitance, growing until the nodes stop."""

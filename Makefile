@@ -4,11 +4,11 @@ PY := $(VENV)/bin/python
 FLAVOURS := nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_hvt pfet_01v8_lvt nfet_g5v0d10v5 pfet_g5v0d10v5
 CELLS := clkinv_4 nand2_1 nand3_1 a21oi_2 nor4_1 mux2i_1
 CORNERS := tt ss
-CSM_CELLS := clkinv_4
+CSM_CELLS := clkinv_4 nand2_1 nand3_1
 
-.PHONY: all install devices capfit holdout pincap csm playback report test signoff clean
+.PHONY: all install devices capfit holdout pincap csm playback trial report test signoff clean
 
-all: install devices capfit holdout pincap csm playback report
+all: install devices capfit holdout pincap csm playback trial report
 
 install: $(VENV)/.installed
 
@@ -35,7 +35,12 @@ csm: devices
 playback: csm
 	$(PY) -m eccap.cli playback $(CSM_CELLS) --corners $(CORNERS)
 
-report: capfit holdout pincap playback
+# a21oi_2 A2->Y at tt, the arc on which the three-port form was tried first
+trial: devices
+	$(PY) -m eccap.cli csm a21oi_2 --corners tt --pins A2
+	$(PY) -m eccap.cli playback a21oi_2 --corners tt
+
+report: capfit holdout pincap playback trial
 	$(PY) -m eccap.cli report
 
 test: install

@@ -46,18 +46,26 @@ sections "Serious" and "Minor", with that review's figures.
        25 mV steps one arc needs 1.77 M DC points, and 16 stacked arc-states
        at two corners take about 4 hours on 2 cores.
      - serious
-     - Not built yet. CSM extraction comes in release 2 on coarser grids with
-       float32 storage, and it is timed on nand3_1 C→Y before its budget is
-       set.
-     - signoff/pending, row ``review:S3``.
+     - Three-port networks are swept on 50 mV in Vin and Vout and 100 mV in
+       the state, one nested dc per state level, and their capacitances come
+       from the device charges of the same sweep on 100 mV. Tables are float32.
+       nand3_1 C→Y took 18 s at tt and 15 s at ss on one core each (run of
+       ``eccap csm`` at commit 3544d89's successor, given in *Release 2
+       method*, section "Time", with the CI figures).
+     - ``test_stacked_arc_has_a_state_on_its_own_grid`` of
+       ``tests/cells/test_csm.py`` and the CI log's extraction times.
    * - S4
      - The three-port form as first planned carried no displacement current
        from Vin into the stack node, so nand3_1 C→Y at 10 ps and 0.5 fF
        overshoots 684 mV against 404 mV in ngspice.
      - serious
-     - Not built yet. The plan now uses the full 3×3 capacitance matrix of
-       Vin, Vout and Vn, and that overshoot case gates the form.
-     - signoff/pending, row ``review:S4``.
+     - The 3×3 matrix of Vin, Vout and the state is built, with the state's
+       coupling from Vin and Vout as their own terms. The case (ramp_s0_l0_rise
+       of nand3_1 C→Y at tt) gave 391.7 mV against 399.5 mV in CI. The arc is
+       still left out, for its slow edge at the smallest load (row K7).
+     - The ramp_s0_l0 rows of *CSM playback, release 2*, and
+       ``test_stacked_arc_against_ac_at_one_bias`` of
+       ``tests/cells/test_csm.py``.
    * - S5
      - The pin-capacitance proof read only biases that were exact grid nodes
        (0 and ±vdd for clkinv_4), so it showed nothing about bias points
@@ -258,10 +266,12 @@ was run for it.
        pull-up and its pull-down (a21oi_2 A2→Y with A1=1 and B1=0, and
        mux2i_1).
      - serious
-     - Not built yet. Before the CSM form is fixed, pull-up and pull-down will
-       be tried on a21oi_2 A2→Y as separate three-port tables, each with its
-       own stack node, joined at Vin and Vout.
-     - signoff/pending, row ``review:R3``.
+     - The form is built per network, and a21oi_2 A2→Y at tt was built as the
+       trial with a state in both networks. Its AC point met the bound and it
+       missed one of 122 cases (share 1.30 at ramp_s6_l0_rise, the slow edge
+       of row K7), so it is left out and listed.
+     - The a21oi_2 rows of *CSM playback, release 2* (``make trial``), and
+       signoff/pending, row ``release2:csm:a21oi_2:tt:A2_Y_A11B10``.
    * - R4
      - A cell that CI does not build could be released with no accuracy gate.
      - serious
@@ -554,8 +564,7 @@ Review of the plan change after release 1
 -----------------------------------------
 
 These are the first two findings of the section of *Design review of the plan*
-with this name, with that review's figures. Its findings 3 and 4 bear on the
-three-port CSM of release 2.
+with this name, with that review's figures.
 
 .. list-table::
    :header-rows: 1
@@ -600,6 +609,23 @@ three-port CSM of release 2.
        ``tests/devices/test_sweep.py::test_bin_edge_lengths_miss_the_size_share_at_the_middle``,
        the CI log, and signoff/pending, rows ``release1:devices:*`` and
        ``review:C1``.
+   * - P3
+     - a21oi_2's pull-down holds two stack nodes next to its output devices,
+       one per finger, and a table has room for one state.
+     - serious
+     - The finger nodes become one node of the bench, held by one source, so
+       their currents and charges add.
+     - ``test_finger_nodes_become_one_node_of_the_bench`` and
+       ``test_finger_nodes_stay_together_in_a_free_dc_run`` (the kit netlist
+       with A1 high and B1 low, A2 swept, the nodes within 1 mV) of
+       ``tests/cells/test_bench.py``, and the a21oi_2 trial.
+   * - P4
+     - One ``dc`` command sweeps two sources at most.
+     - minor
+     - Each network with a state has one run: a nested dc over Vout and Vin at
+       each state level, set by ``alter``, written as one plot a level.
+     - ``test_stacked_arc_has_a_state_on_its_own_grid`` of
+       ``tests/cells/test_csm.py``.
 
 Found while building the CSM
 ----------------------------
@@ -657,4 +683,66 @@ runs were made while the form was built, and their decks are not kept.
        ``tests/cells/test_playback.py``, which holds the rule within 2 mV of
        steps of 1/200 of the ramp. The same deck with the old rule gave
        320 mV.
+   * - K4
+     - BSIM4 holds each device's drain and source charges behind its diffusion
+       resistances (the sheet resistance times the instance's squares, 125 Ω
+       for the nfet of W 0.65 um at ss). Part of that charge is drawn through
+       the channel from the other terminal, so the charges' slopes miss AC.
+       An nfet at Vgs 1.1 V and Vds 0.2 V gave 0.1457 fF from the charges for
+       the source's response to the drain, against 0.1663 fF by AC and
+       0.1633 fF from two transient ramps.
+     - serious
+     - Each device's drain-side and source-side charges are shared between
+       its terminals by the conductances of the resistances and the channel
+       (gm, gds and gmbs in BSIM4's orientation). clkinv_4's Miller term at
+       tt moved from +2.76 % to +0.94 % against AC.
+     - ``test_device_shares_of_a_symmetric_channel_against_a_hand_calculation``
+       and the two tests after it in ``tests/cells/test_csm.py``, and the AC
+       points of *CSM playback, release 2*.
+   * - K5
+     - A stack node that is not the state (a_109_47# of nand3_1 C→Y) gets its
+       charge from its neighbours. Shared by the DC conductances, all of the
+       charge that C's gate couples into it reached the state through a
+       subthreshold B device, and the state rose to 2.87 V at the fastest tt
+       edge against 1.42 V in ngspice.
+     - serious
+     - The free node's charge is shared at 100 MHz, the pre-study's AC
+       frequency, with the node's own capacitance against the channels'
+       conductances. Runs of nand3_1 C→Y at 10 MHz to 10 GHz were made: the
+       share of its worst case went from 1.80 (10 MHz) to 4.53 (10 GHz), and
+       at 1 MHz the state left its table.
+     - The nand3_1 rows of *CSM playback, release 2*.
+   * - K6
+     - BSIM4's charges have a kink at Vds = 0. On the sides of it they come
+       from the two modes, so a slope across it is the mean of two. nand2_1
+       A→Y has its state at 0 V at the AC bias, and the state's own
+       capacitance misses AC by +12.2 % at tt and +10.6 % at ss.
+     - minor
+     - None. The arc is left out and listed.
+     - signoff/pending, rows ``release2:csm:nand2_1:*:A_Y_B1``.
+   * - K7
+     - The stacked arcs' delays at the slowest input edge and the smallest
+       load come out early, up to 33 ps of 48 ps (nand3_1 A→Y at ss, share
+       15.5), because that delay hangs on the switching point to a fraction
+       of a mV of the input. Cubic currents on 12.5 mV in Vin and Vout, and a
+       state band of 25 mV around the conducting rail, were run on the worst
+       arcs and left 3.5 ps to 8.8 ps.
+     - serious
+     - Not fixed. The arcs that miss are left out and listed with their
+       errors, and only nand2_1 B→Y and nand3_1 B→Y at tt are written.
+     - signoff/pending, rows ``release2:csm:*``.
+   * - K8
+     - Held to 10 % of itself, a coupling of a few aF cannot pass the AC point
+       (nand2_1 A→Y at tt: 0.4 aF against 0.8 aF, -45 %), although it is a
+       thousandth of the ports' own capacitances.
+     - minor
+     - Each term is held to 10 % of the geometric mean of its two ports' own
+       capacitances by AC, which is the term itself for a port's own
+       capacitance. A factor of 2 or a swap of two terms that differ by more
+       than a tenth of that scale still fails. This bound was set after the
+       three-port AC points were first run, and the report gives each term's
+       error over itself beside it.
+     - ``test_ac_bound_just_inside_and_just_past_in_both_senses`` and
+       ``test_a_coupling_is_judged_on_the_scale_of_its_ports`` of
+       ``tests/cells/test_csm.py``.
 

@@ -106,6 +106,47 @@ stand on signoff/pending as ``release2:csm:CELL:CORNER:ARC``. signoff's bench
 and netlist, and its two spec rows hold the worst share to 1 and the worst
 overshoot error to 10 mV.
 
+Three-port form
+---------------
+
+A network whose every conducting path to its rail holds a series stack gets a
+state: the node next to its output devices, with the side inputs at their
+levels. Finger nodes next to the output (a21oi_2's pull-down) become one node
+of the bench. Each network with a state has its own dc run, a nested sweep of
+Vout and Vin on 50 mV at each state level from -0.6 V to vdd + 0.9 V on
+100 mV, set by ``alter``, with the other network's state held by a source.
+The state's tables are its node current and the rows of the 3×3 capacitance
+matrix of (Vin, Vout, state), on 100 mV in Vin and Vout. The state's coupling
+from Vin and Vout, and the input's and output's coupling from the state, are
+terms of their own, as B sources on a rate capacitor of the state.
+
+The capacitances come from the device charges of the same sweep, with two
+eliminations:
+
+- BSIM4 holds each device's drain and source charges behind the diffusion
+  resistances, so each is shared between the two terminals by the
+  conductances of the resistance and of the channel (row K4 of the design
+  review).
+- A stack node that is not the state is free. Its charge is shared among its
+  neighbours at 100 MHz, with its own capacitance set against the conductances
+  of its channels, because a subthreshold device carries no charge in the
+  time of an edge (row K5).
+
+The state starts at the root of its node current at the first input level,
+found from the tables, and is set by ``.ic``. The current is a few pA over a
+wide band where the stack is off, so the op would leave it anywhere in that
+band. Every run also reads the lowest and highest state and fails outside its
+table.
+
+One arc (nand2_1 B→Y at tt, ramp_s3_l3_rise) is also integrated in Python
+from the same tables, with the equations that the subcircuit states, and its
+delay and slew are held within 0.1 ps of the subcircuit in ngspice
+(``test_python_integration_of_the_tables_against_the_subcircuit``).
+
+Most stacked arcs miss their slowest edge at the smallest load (row K7), and
+are left out and listed. a21oi_2 A2→Y at tt is built by ``make trial`` as the
+trial of a state in both networks, and stays on signoff/pending.
+
 Faults
 ------
 

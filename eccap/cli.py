@@ -7,7 +7,8 @@ from .devices.sweep import FLAVOURS
 from .kit import CORNERS, KitError, corner as corner_named
 
 CELLS = ["clkinv_4", "nand2_1", "nand3_1", "a21oi_2", "nor4_1", "mux2i_1"]
-CSM_CELLS = ["clkinv_4"]
+CSM_CELLS = ["clkinv_4", "nand2_1", "nand3_1"]
+TRIAL = "a21oi_2"   # A2->Y at tt, both networks with a state
 
 
 def corners(arguments):
@@ -121,7 +122,7 @@ def report(arguments):
     print(reports.pincap(arguments.cells, corners(arguments)))
     print(reports.devices())
     print(reports.regions())
-    print(reports.csm(CSM_CELLS, corners(arguments)))
+    print(reports.csm([(cell, corners(arguments)) for cell in CSM_CELLS] + [(TRIAL, [CORNERS["tt"]])]))
 
 
 def bench_pincap(arguments):
@@ -157,7 +158,7 @@ def csm_models(arguments):
             folder.mkdir(parents=True)
             cell = Cell(cell_name, corner, kit)
             arc_search.check_against_kit(cell, kit, corner)
-            found = arc_search.find_arcs(cell)
+            found = [arc for arc in arc_search.find_arcs(cell) if not arguments.pins or arc.pin in arguments.pins]
             (folder / "arcs.json").write_text(json.dumps({
                 "arcs": [{"pin": arc.pin, "output": arc.output, "state": arc.state_text, "sense": arc.sense}
                          for arc in found],
@@ -187,6 +188,7 @@ def playback_models(arguments):
             prefixes.append(f"{bench.PREFIX}{cell_name}:{corner.name}:")
             models = bench.written_models(cell_name, corner.name)
             if not models:
+                expected.update(bench.left_out(cell_name, corner.name))
                 print(f"{cell_name} {corner.name}: no CSM written")
                 status = 1
                 continue
@@ -269,6 +271,7 @@ def main(argv=None):
 
     step = commands.add_parser("csm", help="CSM of every arc: extraction, AC point and subcircuit")
     step.add_argument("cells", nargs="+")
+    step.add_argument("--pins", nargs="+", help="only the arcs of these related pins")
     step.add_argument("--corners", nargs="+", default=list(CORNERS), choices=list(CORNERS))
     step.set_defaults(run=csm_models)
 

@@ -15,14 +15,32 @@ def subckt_name(model):
     return f"eccap_csm_{model.cell}_{model.name}_{model.corner}"
 
 
-def table_text(grid, values, title):
-    """XSPICE table2d file: x is Vin, y is Vout, one row per Vout."""
+SUFFIXES = ((1e-15, "f"), (1e-12, "p"), (1e-9, "n"), (1e-6, "u"), (1e-3, "m"), (1.0, ""))
+
+
+def number(value):
+    """Four significant digits with a SPICE scale suffix, as the table models read them."""
+    if value == 0:
+        return "0"
+    size = abs(value)
+    if size < 1e-15 or size >= 1e3:
+        return f"{value:.4g}"
+    scale, suffix = [(scale, suffix) for scale, suffix in SUFFIXES if size >= scale][-1]
+    return f"{value / scale:.4g}{suffix}"
+
+
+def table_text(axes, values, title):
+    """XSPICE table2d or table3d file: x is Vin, y is Vout and z the state, one row per Vout."""
     values = np.asarray(values)
-    if values.shape != (len(grid), len(grid)):
-        raise CsmError(f"{title}: table is {values.shape}, not {len(grid)} by {len(grid)}")
-    axis = " ".join(f"{value:.6g}" for value in grid)
-    rows = [" ".join(f"{value:.7g}" for value in row) for row in values.T]
-    return "\n".join([f"* {title}", str(len(grid)), str(len(grid)), axis, axis] + rows) + "\n"
+    shape = tuple(len(values_axis) for values_axis in axes)
+    if values.shape != shape:
+        raise CsmError(f"{title}: table is {values.shape}, not {' by '.join(map(str, shape))}")
+    lines = [f"* {title}"] + [str(count) for count in shape]
+    lines += [" ".join(f"{value:.6g}" for value in values_axis) for values_axis in axes]
+    planes = [values] if len(axes) == 2 else [values[:, :, index] for index in range(shape[2])]
+    for plane in planes:
+        lines += [" ".join(number(value) for value in row) for row in plane.T]
+    return "\n".join(lines) + "\n"
 
 
 def write(model, folder):
@@ -30,20 +48,28 @@ def write(model, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     name = subckt_name(model)
-    lines = [f"* CSM of {model.text}, written by eccap csm from {model.name}.npz",
-             f".subckt {name} {model.pin} {model.output} VPWR VGND"]
     pin, output = model.pin, model.output
+    lines = [f"* CSM of {model.text}, written by eccap csm from {model.name}.npz",
+             f".subckt {name} {pin} {output} VPWR VGND"]
     for network in NETWORKS:
-        tables = model.tables[network]
-        for term in ("iout", "ci", "cm", "co", "cr"):
-            scale = 1 if term == "iout" else FEMTO
-            unit = "A" if term == "iout" else "fF"
+        state = model.states.get(network)
+        inputs = f"%vd({pin} VGND) %vd({output} VGND)" + (f" %vd({state} VGND)" if state else "")
+        kind = "table3d" if state else "table2d"
+        for term in model.terms(network):
+            current = term in ("iout", "istate")
+            unit = "A" if current else "fF"
             file_name = f"{model.name}.{network}_{term}.table"
+            values = model.tables[network][term].astype(float) * (1 if current else FEMTO)
             (folder / file_name).write_text(
-                table_text(model.grid, tables[term].astype(float) * scale, f"{network} {term} ({unit}) of {model.text}"))
-            port = f"%id(VGND {output})" if term == "iout" else f"%vd({network}_{term} VGND)"
-            lines.append(f"a_{network}_{term} %vd({pin} VGND) %vd({output} VGND) {port} {network}_{term}")
-            lines.append(f'.model {network}_{term} table2d (order=2 file="{file_name}")')
+                table_text(model.axes(network, term), values, f"{network} {term} ({unit}) of {model.text}"))
+            if term == "iout":
+                port = f"%id(VGND {output})"
+            elif term == "istate":
+                port = f"%id(VGND {state})"
+            else:
+                port = f"%vd({network}_{term} VGND)"
+            lines.append(f"a_{network}_{term} {inputs} {port} {network}_{term}")
+            lines.append(f'.model {network}_{term} {kind} (order=2 file="{file_name}")')
 
     # CAPACITIVE CURRENTS
     # ngspice's ddt() in a B source gives no Jacobian and the transient stops with
@@ -57,6 +83,15 @@ def write(model, folder):
                   f"b_{network}_co {output} VGND i = -v({network}_co, VGND) * i(e_out)",
                   f"b_{network}_cm {pin} {output} i = -v({network}_cm, VGND) * i(e_miller)",
                   f"b_{network}_cr {pin} VGND i = -v({network}_cr, VGND) * i(e_out)"]
+        state = model.states.get(network)
+        if state:
+            rate = f"e_{state}"
+            lines += [f"{rate} rate_{state} VGND {state} VGND 1", f"c_{state} rate_{state} VGND {RATE_FARAD}",
+                      f"b_{network}_cis {pin} VGND i = -v({network}_cis, VGND) * i({rate})",
+                      f"b_{network}_cos {output} VGND i = -v({network}_cos, VGND) * i({rate})",
+                      f"b_{network}_csi {state} VGND i = -v({network}_csi, VGND) * i(e_in)",
+                      f"b_{network}_cso {state} VGND i = -v({network}_cso, VGND) * i(e_out)",
+                      f"b_{network}_css {state} VGND i = -v({network}_css, VGND) * i({rate})"]
     lines.append(f".ends {name}")
     path = folder / f"{model.name}.sp"
     path.write_text("\n".join(lines) + "\n")

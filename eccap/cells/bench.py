@@ -1,5 +1,5 @@
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from ..kit import Kit
 
@@ -18,6 +18,7 @@ class Network:
     name: str                # pull_down or pull_up
     transistors: tuple       # kit transistors, netlist names and nodes
     internal: tuple          # kit names of the nodes between its devices
+    states: tuple = ()       # kit names of the nodes tied into the state, next to the output devices
 
     @property
     def terminal(self):
@@ -26,6 +27,35 @@ class Network:
     @property
     def polarity(self):
         return POLARITY[self.name]
+
+    @property
+    def state_node(self):
+        return f"state_{self.name}" if self.states else None
+
+    @property
+    def free(self):
+        return tuple(node for node in self.internal if node not in self.states)
+
+
+def conducts(transistor, pin, levels):
+    """A device that the arc switches, or that its side state turns on. A gate on an
+    internal node counts as on."""
+    if transistor.gate == pin:
+        return True
+    if transistor.gate in levels:
+        return levels[transistor.gate] == (1 if "nfet" in transistor.model else 0)
+    return transistor.gate not in RAILS
+
+
+def states_of(network, output, pin, levels):
+    """Nodes next to the output devices of a network whose every conducting path to its
+    rail holds a series stack. Identical fingers give one node each, tied into one state."""
+    on = [t for t in network.transistors if conducts(t, pin, levels)]
+    first = [t for t in on if output in (t.drain, t.source)]
+    ends = {t.source if t.drain == output else t.drain for t in first}
+    if not ends or ends & set(RAILS):
+        return ()
+    return tuple(sorted(ends))
 
 
 def network_of(transistor):
@@ -83,6 +113,9 @@ class Bench:
             return RAILS[kit_node]
         if kit_node in dict(self.state):
             return f"side_{kit_node.lower()}"
+        for network in self.networks.values():
+            if kit_node in network.states:
+                return network.state_node
         return node_name(kit_node)
 
     def device(self, transistor):
@@ -108,6 +141,7 @@ def flatten(cell_name, pin, state, kit=None):
     if missing or set(sides) - set(signals):
         raise BenchError(f"{cell_name} {pin}: side state {sides} does not hold exactly the other inputs")
     found = networks(cell_name, transistors, output)
+    found = {name: replace(network, states=states_of(network, output, pin, sides)) for name, network in found.items()}
     bench = Bench(cell_name, pin, output, tuple(sorted(sides.items())), found, ())
 
     lines = []

@@ -1,4 +1,6 @@
 import csv
+import hashlib
+import json
 import os
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import asdict, dataclass
@@ -10,13 +12,14 @@ from .. import ngspice
 from ..kit import Kit, corner as corner_named
 from . import behavioural, edges, waveforms
 from .bench import RAILS
-from .csm import CsmError, Model, model_path, state_words
+from .csm import CsmError, Model, initial_levels as csm_initial, model_path, state_words
 
 IDEAL = 1e-3          # ohm, the driver resistance of the cases driven by an ideal source
 POINTS = 2000         # transient steps asked for over a case
 PIECES = 50           # breakpoints along each sloped part of the input
 STEPS_PER_RAMP = 10   # the longest step, as a share of the input's ramp
 VECTORS = ("drive", "in_m", "out_t", "out_m")
+ROWS_CACHE = "playback"   # folder under the cache of the measured rows of each deck
 CASES = Path(__file__).resolve().parents[2] / "tests" / "cases"
 
 
@@ -76,8 +79,13 @@ def pwl(points):
     return " ".join(f"{time:.6e} {voltage:.6g}" for time, voltage in points)
 
 
+def state_vectors(model):
+    return [f"xcsm.{node}" for node in model.states.values()]
+
+
 def deck(model, subcircuit, cases, header, netlist, kit):
     runs = []
+    vectors = list(VECTORS) + state_vectors(model)
     for case in cases:
         resistance = case.resistance or IDEAL
         step = min(case.stop / POINTS, case.ramp_time / STEPS_PER_RAMP)
@@ -85,8 +93,16 @@ def deck(model, subcircuit, cases, header, netlist, kit):
                  f"alter rdrive_t = {resistance:g}", f"alter rdrive_m = {resistance:g}",
                  f"alter cload_t = {case.load:.6g}", f"alter cload_m = {case.load:.6g}",
                  f"tran {step:.4g} {case.stop:.6g} 0 {step:.4g}",
-                 "write result.raw " + " ".join(f"v({name})" for name in VECTORS)]
+                 "write result.raw " + " ".join(f"v({name})" for name in vectors)]
     sides = "\n".join(f"vside_{pin.lower()} side_{pin.lower()} 0 {model.vdd * level:g}" for pin, level in model.state)
+    if model.states:
+        # the states start at the roots of their node currents, which the op would find
+        # anywhere in the band of a few pA where a stack is off
+        start = cases[0].points(model.vdd)[0][1]
+        final = cases[0].final_output(model.sense)
+        vout, levels = csm_initial(model, start, model.vdd if final == "fall" else 0.0)
+        sides += "\n" + "\n".join(f".ic v(xcsm.{model.states[network]})={level:.6g}"
+                                   for network, level in levels.items())
     return ngspice.render(
         "playback.sp", cell=model.cell, pin=model.pin, output=model.output, state=state_words(model.state),
         edge=cases[0].edge, corner=model.corner, header=header, netlist=netlist, subcircuit=subcircuit,
@@ -99,17 +115,24 @@ def play(model, subcircuit, cases, header, netlist, kit, lower, upper, folder=No
     """Rows of one model against the transistor netlist, one ngspice run for the cases given."""
     label = f"{model.text} input {cases[0].edge}"
     text = deck(model, subcircuit, cases, header, netlist, kit)
-    wanted = [f"{index}/{name}" for index in range(len(cases)) for name in ("time",) + VECTORS]
+    vectors = ("time",) + VECTORS + tuple(state_vectors(model))
+    wanted = [f"{index}/{name}" for index in range(len(cases)) for name in vectors]
+    stored = rows_cache(text, lower, upper)
+    if stored.is_file():
+        return [Row(**record) for record in json.loads(stored.read_text())]
     try:
-        result = ngspice.run(text, wanted, folder=folder)
+        result = ngspice.run(text, wanted, folder=folder, use_cache=False)
     except ngspice.SimulationError as error:
         raise CsmError(f"{label}: playback run failed: {error}") from None
     rows = []
     for index, case in enumerate(cases):
-        values = {name: result[f"{index}/{name}"] for name in ("time",) + VECTORS}
+        values = {name: result[f"{index}/{name}"] for name in vectors}
         behavioural.check_peaks(f"{label}, case {case.name}", {
             f"{model.pin} (Vin)": (float(values["in_m"].min()), float(values["in_m"].max())),
             f"{model.output} (Vout)": (float(values["out_m"].min()), float(values["out_m"].max()))}, model.grid)
+        for name in state_vectors(model):
+            behavioural.check_peaks(f"{label}, case {case.name}", {
+                f"{name} (state)": (float(values[name].min()), float(values[name].max()))}, model.state_grid)
         final = case.final_output(model.sense)
         sides = [edges.measure(values["time"], values["drive"], values[output], model.vdd, lower, upper, final)
                  for output in ("out_t", "out_m")]
@@ -119,7 +142,17 @@ def play(model, subcircuit, cases, header, netlist, kit, lower, upper, folder=No
             case.kind, case.edge, nan(sides[0].delay), nan(sides[1].delay), nan(sides[0].slew), nan(sides[1].slew),
             sides[0].overshoot * 1e3, sides[1].overshoot * 1e3, comparison.delay_share, comparison.slew_share,
             comparison.overshoot_error * 1e3, "; ".join(comparison.reasons)))
+    stored.parent.mkdir(parents=True, exist_ok=True)
+    stored.write_text(json.dumps([asdict(row) for row in rows]))
     return rows
+
+
+def rows_cache(text, lower, upper):
+    """The measured rows of a deck are kept in place of its waveforms, under a key of the deck
+    as ngspice reads it and of the code that measures them."""
+    code = b"".join(Path(module.__file__).read_bytes() for module in (edges, behavioural)) + Path(__file__).read_bytes()
+    key = hashlib.sha256((ngspice.cache_key(text) + f" {lower:g} {upper:g} ").encode() + code).hexdigest()
+    return ngspice.BUILD / "cache" / ROWS_CACHE / f"{key}.json"
 
 
 def nan(value):
@@ -246,17 +279,17 @@ PREFIX = "release2:csm:"
 
 def misses(model, rows):
     """What a model misses: its AC point and every playback row past its bound."""
-    from .csm import AC_BOUND, ac_misses
+    from .csm import AC_BOUND, ac_errors
     found = []
     point = model.meta.get("ac")
     if not point:
         found.append("no AC point")
     else:
-        found += [f"AC {name} {100 * error:+.1f} % (bound {100 * AC_BOUND:g} %)"
-                  for name, error in ac_misses(point).items()]
+        found += [f"AC {name} {100 * error:+.1f} % of its ports' scale (bound {100 * AC_BOUND:g} %)"
+                  for name, error in ac_errors(point["table"], point["ac"]).items() if abs(error) > AC_BOUND]
     failing = [row for row in rows if row.fails()]
     if failing:
-        share, overshoot = worst(failing)
+        share, overshoot = worst(rows)
         found.append(f"{len(failing)} of {len(rows)} playback cases miss, worst share {share.share:.2f} "
                      f"({share.case}), worst overshoot error {abs(overshoot.overshoot_error_mv):.1f} mV "
                      f"({overshoot.case})" + (f", {share.missed}" if share.missed else ""))

@@ -13,12 +13,7 @@ def surface(vin, vout):
 
 
 def bilinear(vin, vout):
-    i = min(np.searchsorted(GRID, vin) - 1, len(GRID) - 2)
-    j = min(np.searchsorted(GRID, vout) - 1, len(GRID) - 2)
-    x0, x1, y0, y1 = GRID[i], GRID[i + 1], GRID[j], GRID[j + 1]
-    s, t = (vin - x0) / (x1 - x0), (vout - y0) / (y1 - y0)
-    return ((1 - s) * (1 - t) * surface(x0, y0) + s * (1 - t) * surface(x1, y0)
-            + (1 - s) * t * surface(x0, y1) + s * t * surface(x1, y1))
+    return bilinear_of(surface, vin, vout)
 
 
 TABLE_DECK = """* table2d read back
@@ -43,15 +38,77 @@ echo result value $&v(value)
 def test_table_file_is_read_by_table2d_with_vin_across_and_vout_down(build, tmp_path, vin, vout):
     values = surface(*np.meshgrid(GRID, GRID, indexing="ij"))
     path = tmp_path / "surface.table"
-    path.write_text(behavioural.table_text(GRID, values, "surface"))
+    path.write_text(behavioural.table_text((GRID, GRID), values, "surface"))
     result = ngspice.run(TABLE_DECK.format(vin=vin, vout=vout, path=path), ["value"], use_cache=False)
     assert result["value"][0] == pytest.approx(bilinear(vin, vout), rel=1e-6, abs=0)
     assert abs(bilinear(vin, vout) - bilinear(vout, vin)) > 0.1
 
 
+STATES = np.array([-0.5, 0.0, 0.25, 1.0, 2.5])
+
+
+def volume(vin, vout, state):
+    return surface(vin, vout) + 11.0 * state + 2.0 * vin * state - 5.0 * vout * state
+
+
+def trilinear(vin, vout, state):
+    k = min(np.searchsorted(STATES, state) - 1, len(STATES) - 2)
+    z0, z1 = STATES[k], STATES[k + 1]
+    u = (state - z0) / (z1 - z0)
+
+    def plane(level):
+        return bilinear_of(lambda x, y: volume(x, y, level), vin, vout)
+    return (1 - u) * plane(z0) + u * plane(z1)
+
+
+def bilinear_of(function, vin, vout):
+    i = min(np.searchsorted(GRID, vin) - 1, len(GRID) - 2)
+    j = min(np.searchsorted(GRID, vout) - 1, len(GRID) - 2)
+    x0, x1, y0, y1 = GRID[i], GRID[i + 1], GRID[j], GRID[j + 1]
+    s, t = (vin - x0) / (x1 - x0), (vout - y0) / (y1 - y0)
+    return ((1 - s) * (1 - t) * function(x0, y0) + s * (1 - t) * function(x1, y0)
+            + (1 - s) * t * function(x0, y1) + s * t * function(x1, y1))
+
+
+VOLUME_DECK = """* table3d read back
+va a 0 {vin}
+vy y 0 {vout}
+vs s 0 {state}
+avalue %vd(a 0) %vd(y 0) %vd(s 0) %vd(value 0) volume
+.model volume table3d (order=2 file="{path}")
+.control
+op
+echo result value $&v(value)
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("vin, vout, state", [
+    (0.3, 0.8, 0.1),     # off the grid in every axis
+    (1.7, 0.2, 0.6),     # last interval of Vin
+    (0.2, 1.6, 0.6),     # last interval of Vout
+    (0.7, 0.3, 2.0),     # last interval of the state
+    (1.3, 1.9, 1.9),     # last interval of all three
+])
+def test_table_file_is_read_by_table3d_with_one_plane_per_state(build, tmp_path, vin, vout, state):
+    values = volume(*np.meshgrid(GRID, GRID, STATES, indexing="ij"))
+    path = tmp_path / "volume.table"
+    path.write_text(behavioural.table_text((GRID, GRID, STATES), values, "volume"))
+    result = ngspice.run(VOLUME_DECK.format(vin=vin, vout=vout, state=state, path=path), ["value"], use_cache=False)
+    assert result["value"][0] == pytest.approx(trilinear(vin, vout, state), rel=2e-4, abs=0)
+    assert abs(trilinear(vin, vout, state) - trilinear(vout, vin, state)) > 0.1
+
+
+@pytest.mark.parametrize("value, text", [(0.0, "0"), (1.2345e-5, "12.35u"), (-6.7e-12, "-6.7p"), (3.3e-16, "3.3e-16"),
+                                         (0.004567, "4.567m"), (12.5, "12.5"), (2.5e4, "2.5e+04")])
+def test_numbers_keep_four_digits_with_the_suffixes_that_the_table_models_read(value, text):
+    assert behavioural.number(value) == text
+
+
 def test_table_of_the_wrong_shape_fails():
     with pytest.raises(csm.CsmError, match="not 4 by 4"):
-        behavioural.table_text(GRID, np.zeros((4, 3)), "short")
+        behavioural.table_text((GRID, GRID), np.zeros((4, 3)), "short")
 
 
 # PEAKS

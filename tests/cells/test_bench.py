@@ -24,7 +24,8 @@ def test_nand3_1_stack_nodes_belong_to_the_pull_down():
     assert flat.networks["pull_down"].internal == ("a_109_47#", "a_193_47#")
     assert flat.networks["pull_up"].internal == ()
     assert len(flat.networks["pull_down"].transistors) == 3
-    assert flat.node("a_193_47#") == "n_a_193_47"
+    assert flat.node("a_193_47#") == "state_pull_down"
+    assert flat.node("a_109_47#") == "n_a_109_47"
 
 
 def test_device_in_neither_network_fails_by_name():
@@ -93,3 +94,57 @@ def test_network_currents_add_up_to_the_cell_output_current(build):
     plain = ngspice.run(PLAIN.format(header=header, subckt=kit.subckt("clkinv_4"), vin=0.8, vout=1.0), ["total"])
     assert abs(plain["total"][0]) > 1e-5
     assert split["total"][0] == pytest.approx(plain["total"][0], rel=1e-4, abs=0)
+
+
+# STATES
+
+@pytest.mark.parametrize("cell, pin, state, pull_down, pull_up", [
+    ("clkinv_4", "A", (), (), ()),
+    ("nand2_1", "B", (("A", 1),), ("a_113_47#",), ()),
+    ("nand3_1", "C", (("A", 1), ("B", 1)), ("a_193_47#",), ()),
+    ("nand3_1", "A", (("B", 1), ("C", 1)), ("a_193_47#",), ()),
+    ("a21oi_2", "A2", (("A1", 1), ("B1", 0)), ("a_114_47#", "a_285_47#"), ("a_27_297#",)),
+    ("a21oi_2", "B1", (("A1", 1), ("A2", 0)), (), ("a_27_297#",)),
+])
+def test_state_is_the_node_next_to_the_output_devices_of_a_stack(cell, pin, state, pull_down, pull_up):
+    flat = bench.flatten(cell, pin, state)
+    assert flat.networks["pull_down"].states == pull_down
+    assert flat.networks["pull_up"].states == pull_up
+
+
+def test_finger_nodes_become_one_node_of_the_bench():
+    flat = bench.flatten("a21oi_2", "A2", (("A1", 1), ("B1", 0)))
+    assert flat.node("a_114_47#") == flat.node("a_285_47#") == "state_pull_down"
+    assert not any("a_114" in line or "a_285" in line for line in flat.lines)
+
+
+FINGERS = """* a21oi_2 with A1 high and B1 low, its finger nodes free
+{header}
+{subckt}
+xdut a1 a2 b1 vgnd vgnd vpwr vpwr y sky130_fd_sc_hd__a21oi_2
+va1 a1 0 1.8
+vb1 b1 0 0
+va2 a2 0 0
+vy y 0 0.9
+vvpwr vpwr 0 1.8
+vvgnd vgnd 0 0
+.control
+dc va2 0 1.8 0.05
+let gap = abs(v(xdut.a_114_47#) - v(xdut.a_285_47#))
+let widest = maximum(gap)
+let lowest = minimum(v(xdut.a_114_47#))
+let highest = maximum(v(xdut.a_114_47#))
+echo result widest $&widest
+echo result lowest $&lowest
+echo result highest $&highest
+.endc
+.end
+"""
+
+
+def test_finger_nodes_stay_together_in_a_free_dc_run(build):
+    kit = Kit()
+    result = ngspice.run(FINGERS.format(header=ngspice.header(TT, kit), subckt=kit.subckt("a21oi_2")),
+                         ["widest", "lowest", "highest"])
+    assert result["highest"][0] - result["lowest"][0] > 0.3   # the nodes move with A2
+    assert result["widest"][0] < 1e-3

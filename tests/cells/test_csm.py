@@ -41,12 +41,24 @@ def point(table, ac):
 BASE = {"in_from_in": 8e-15, "out_from_in": -2.7e-15, "out_from_out": 2.1e-15, "in_from_out": -0.84e-15}
 
 
+def scale(name):
+    first, second = name.split("_from_")
+    return np.sqrt(BASE[f"{first}_from_{first}"] * BASE[f"{second}_from_{second}"])
+
+
 @pytest.mark.parametrize("name", list(BASE))
 def test_ac_bound_just_inside_and_just_past_in_both_senses(name):
-    for factor in (1.0999, 0.9001):
-        assert not csm.ac_misses(point(dict(BASE, **{name: BASE[name] * factor}), BASE))
-    for factor in (1.1001, 0.8999):
-        assert list(csm.ac_misses(point(dict(BASE, **{name: BASE[name] * factor}), BASE))) == [name]
+    for share in (0.0999, -0.0999):
+        assert not csm.ac_misses(point(dict(BASE, **{name: BASE[name] + share * scale(name)}), BASE))
+    for share in (0.1001, -0.1001):
+        assert list(csm.ac_misses(point(dict(BASE, **{name: BASE[name] + share * scale(name)}), BASE))) == [name]
+
+
+def test_a_coupling_is_judged_on_the_scale_of_its_ports():
+    # 0.4 aF against 0.8 aF is -50 % of itself and a small part of the ports' own
+    table, ac = dict(BASE, in_from_out=0.0004e-15), dict(BASE, in_from_out=0.0008e-15)
+    assert csm.relative_errors({"table": table, "ac": ac})["in_from_out"] == pytest.approx(-0.5, rel=1e-9, abs=0)
+    assert abs(csm.ac_errors(table, ac)["in_from_out"]) < 0.001
 
 
 def test_ac_catches_a_factor_of_two_and_a_swapped_terminal():
@@ -57,10 +69,38 @@ def test_ac_catches_a_factor_of_two_and_a_swapped_terminal():
 
 @pytest.mark.parametrize("value", [None, float("nan"), float("inf")])
 def test_ac_missing_value_fails(value):
-    with pytest.raises(csm.CsmError, match="miller|in_from_in"):
+    with pytest.raises(csm.CsmError, match="in_from_in"):
         csm.ac_errors(dict(BASE, in_from_in=value), BASE)
     with pytest.raises(csm.CsmError):
         csm.ac_errors(BASE, dict(BASE, in_from_in=value))
+
+
+def test_ac_without_the_ports_own_capacitance_fails():
+    with pytest.raises(csm.CsmError, match="own capacitance"):
+        csm.ac_errors(BASE, dict(BASE, out_from_out=0.0))
+
+
+# DIFFUSION RESISTANCES
+
+def test_device_shares_of_a_symmetric_channel_against_a_hand_calculation():
+    # demand at the drain node: x = -(G + g) / (G (G + 2g)), the drain gives -G x = (G + g) / (G + 2g)
+    drain, source = csm.device_shares(np.array(False), 0.01, 0.01, 0.01, 0.01)
+    assert drain == pytest.approx(2 / 3, rel=1e-12, abs=0)
+    assert source == pytest.approx(1 / 3, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_device_shares_at_their_limits_in_both_modes(reverse):
+    off = csm.device_shares(np.array(reverse), 1e-15, 2e-15, 1e-2, 1e-2)
+    assert off[0] == pytest.approx(1, rel=0, abs=1e-9) and off[1] == pytest.approx(0, rel=0, abs=1e-9)
+    strong = csm.device_shares(np.array(reverse), 1e3, 2e3, 1e-2, 1e-2)
+    assert strong[0] == pytest.approx(strong[1], rel=0, abs=1e-4)
+
+
+def test_device_shares_differ_by_mode_when_the_channel_is_unequal():
+    forward = csm.device_shares(np.array(False), 1e-3, 4e-3, 5e-3, 5e-3)
+    reverse = csm.device_shares(np.array(True), 1e-3, 4e-3, 5e-3, 5e-3)
+    assert forward[0] != pytest.approx(reverse[0], rel=1e-3, abs=0)
 
 
 # TABLE FILES
@@ -112,7 +152,7 @@ def test_run_that_fails_names_the_cell_and_arc(monkeypatch):
     def fails(*arguments, **keywords):
         raise ngspice.SimulationError("ngspice reported: timestep too small")
     monkeypatch.setattr(ngspice, "run", fails)
-    with pytest.raises(csm.CsmError, match=r"clkinv_4 A->Y \[none\] tt: extraction run failed: .*timestep"):
+    with pytest.raises(csm.CsmError, match=r"clkinv_4 A->Y \[none\] tt: .*failed: .*timestep"):
         csm.extract("clkinv_4", INVERTER, TT)
 
 
@@ -137,3 +177,93 @@ def test_clkinv_4_extraction_against_ac_at_one_bias(build):
     assert pull_down[high, middle] < -1e-4 and abs(pull_up[high, middle]) < 1e-9
     path = model.save(csm.model_path("clkinv_4", "tt", model.name))
     assert path.stat().st_size < csm.SIZE_BUDGET
+
+
+# THREE-PORT FORM
+
+STACKED = SimpleNamespace(pin="B", output="Y", state=(("A", 1),), sense="negative_unate", state_text="A=1")
+
+
+@pytest.fixture(scope="module")
+def stacked(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("stacked")
+    saved = ngspice.BUILD
+    ngspice.BUILD = folder / "build"
+    try:
+        model = csm.extract("nand2_1", STACKED, TT)
+        model.meta["ac"] = csm.ac_point(model)
+    finally:
+        ngspice.BUILD = saved
+    return model
+
+
+def test_stacked_arc_has_a_state_on_its_own_grid(stacked):
+    assert stacked.states == {"pull_down": "state_pull_down"}
+    assert stacked.tables["pull_down"]["iout"].shape == (61, 61, len(csm.state_axis(1.8)))
+    assert stacked.tables["pull_down"]["css"].shape == (31, 31, len(csm.state_axis(1.8)))
+    assert stacked.tables["pull_up"]["iout"].shape == (61, 61)
+    assert csm.state_axis(1.8)[-1] == pytest.approx(2.7, abs=1e-9)
+
+
+def test_stacked_arc_against_ac_at_one_bias(stacked):
+    point = stacked.meta["ac"]
+    assert set(point["table"]) >= {"pull_down_from_in", "out_from_pull_down", "pull_down_from_pull_down"}
+    assert not csm.ac_misses(point), point["errors"]
+    # the input couples into the state, and the output's coupling to it is smaller than its own
+    assert point["ac"]["pull_down_from_in"] < 0
+    assert abs(point["ac"]["out_from_pull_down"]) < point["ac"]["out_from_out"]
+
+
+def test_state_root_and_dc_levels(stacked):
+    vout, levels = csm.initial_levels(stacked, 0.0, 1.8)
+    assert vout == pytest.approx(1.8, abs=1e-3)
+    assert 0.5 < levels["pull_down"] < 1.8   # above the off device, held by leakage
+    vout, levels = csm.initial_levels(stacked, 1.8, 0.0)
+    assert vout == pytest.approx(0.0, abs=1e-3) and abs(levels["pull_down"]) < 0.01
+
+
+def test_state_current_that_keeps_its_sign_fails(stacked):
+    broken = csm.Model(stacked.cell, stacked.pin, stacked.output, stacked.state, stacked.sense, stacked.corner,
+                       stacked.vdd, stacked.grid, {network: dict(terms) for network, terms in stacked.tables.items()},
+                       stacked.meta, stacked.states, stacked.state_grid)
+    broken.tables["pull_down"]["istate"] = np.abs(broken.tables["pull_down"]["istate"]) + 1e-9
+    with pytest.raises(csm.CsmError, match="keeps its sign"):
+        csm.state_root(broken, "pull_down", 0.9, 0.9)
+
+
+# SECOND SIMULATION OF THE WRITER
+# The same tables integrated in Python against the written subcircuit in ngspice.
+
+ALONE = """* subcircuit alone
+{subcircuit}
+vdrive drive 0 pwl({source})
+vvpwr vpwr 0 1.8
+xcsm drive out vpwr 0 {name}
+cload out 0 {load}
+.ic v(xcsm.state_pull_down)={state}
+.control
+tran {step} {stop} 0 {step}
+write result.raw v(drive) v(out)
+.endc
+.end
+"""
+
+
+def test_python_integration_of_the_tables_against_the_subcircuit(stacked, build, tmp_path):
+    from eccap.cells import behavioural, edges, integrate, playback, waveforms
+    case = [case for case in waveforms.read(playback.cases_path("nand2_1"), cell="nand2_1", corner="tt")
+            if case.name == "ramp_s3_l3_rise"][0]
+    points = playback.source_points(case, 1.8)
+    stop = case.input_end + 0.5e-9
+    python = integrate.integrate(stacked, points, case.load, stop, 1.8)
+    path = behavioural.write(stacked, tmp_path)
+    _, levels = csm.initial_levels(stacked, 0.0, 1.8)
+    deck = ALONE.format(subcircuit=behavioural.load(path), source=playback.pwl(points),
+                        name=behavioural.subckt_name(stacked), load=f"{case.load:.6g}",
+                        state=f"{levels['pull_down']:.6g}", step=f"{case.ramp_time / 100:.4g}", stop=f"{stop:.6g}")
+    spice = ngspice.run(deck, ["0/time", "0/drive", "0/out"], use_cache=False)
+    first = edges.measure(python.time, python.vin, python.vout, 1.8, 0.2, 0.8, "fall")
+    second = edges.measure(spice["0/time"], spice["0/drive"], spice["0/out"], 1.8, 0.2, 0.8, "fall")
+    assert first.delay > 20e-12
+    assert first.delay == pytest.approx(second.delay, rel=0, abs=0.1e-12)
+    assert first.slew == pytest.approx(second.slew, rel=0, abs=0.1e-12)

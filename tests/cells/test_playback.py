@@ -60,18 +60,21 @@ def test_source_keeps_the_corners_and_cuts_each_slope():
 
 # GATE
 
-def model_with(ac_errors):
+AC = {"in_from_in": 8e-15, "out_from_in": -2.7e-15, "out_from_out": 2.1e-15, "in_from_out": -0.84e-15}
+
+
+def model_with(in_from_in):
     grid = csm.axis(1.8)
     model = csm.Model("clkinv_4", "A", "Y", (), "negative_unate", "tt", 1.8, grid, {})
-    if ac_errors is not None:
-        model.meta["ac"] = {"errors": ac_errors}
+    if in_from_in is not None:
+        model.meta["ac"] = {"table": dict(AC, in_from_in=in_from_in), "ac": AC}
     return model
 
 
 def test_misses_name_the_ac_term_and_the_worst_case():
     passing = [row(), row(delay_share=0.9)]
-    assert playback.misses(model_with({"in_from_in": 0.02}), passing) == []
-    found = playback.misses(model_with({"in_from_in": 0.11}), passing + [row(slew_share=1.5, case="res_s3_l3_fall")])
+    assert playback.misses(model_with(8.16e-15), passing) == []
+    found = playback.misses(model_with(8.88e-15), passing + [row(slew_share=1.5, case="res_s3_l3_fall")])
     assert "AC in_from_in +11.0 %" in found[0]
     assert "1 of 3 playback cases miss, worst share 1.50 (res_s3_l3_fall)" in found[1]
     assert playback.misses(model_with(None), passing) == ["no AC point"]

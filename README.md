@@ -12,7 +12,9 @@ other five planned flavours are not written yet, and each stands on
 
 Release 2 builds current-source models (CSMs) of cell arcs as ngspice
 subcircuits of XSPICE `table2d` models, and plays them back against the kit's
-transistor netlist. clkinv_4 is built at tt and ss. The arcs of all six cells
+transistor netlist. clkinv_4, nand2_1 and nand3_1 are built at tt and ss,
+stacked networks with a state node of their own. A model that misses its
+playback is left out and listed on `signoff/pending`. The arcs of all six cells
 are found from the netlist by DC logic and checked against the kit's function
 strings.
 
@@ -53,6 +55,7 @@ release is cut while that list holds a row.
 | `eccap pincap` | predicted and direct pin charge of clkinv_4, nand2_1, nand3_1, a21oi_2, nor4_1 and mux2i_1, and of their copies with every L 0.17 um and every W x 1.15 |
 | `eccap csm CELL...` | arcs from DC logic, checked against the kit's function strings, and per arc and corner the network currents and port capacitances over Vin and Vout, an AC point, and the subcircuit in `build/csm/` |
 | `eccap playback CELL...` | each CSM against the transistor netlist on `tests/cases/playback_CELL.csv`; a model that misses is moved to `left_out/`, and the command exits 1 unless `signoff/pending` names exactly those |
+| `eccap csm CELL --pins PIN...` | the same for the arcs of some related pins only (`make trial` builds a21oi_2 A2->Y at tt) |
 | `eccap waveforms CELL...` | writes the fixed playback waveform list `tests/cases/playback_CELL.csv` from the kit's index grids |
 | `eccap report` | `doc/pincap_release1.rst`, `doc/devices_release1.rst`, `doc/regions_release1.rst` and `doc/csm_release2.rst` from the build |
 | `eccap bench-pincap CELL [--resized]` | the signoff bench of a cell's pin charge, or of its resized copy's |
@@ -69,7 +72,7 @@ Run them as `.venv/bin/eccap` or `.venv/bin/python -m eccap.cli`.
 | `eccap/rst.py` | rst tables for the reports |
 | `eccap/decks/` | SPICE deck templates |
 | `eccap/devices/` | sweeps, the grid of sizes and its refinement, tables, the AC check, the gate row by AC and from the gate charge, the capacitance model and its fit, junctions, points off the grid |
-| `eccap/cells/` | the cell's transistors and DC solve (`cell.py`), pin charge predicted and direct (`pincap.py`), arcs (`arcs.py`), the flattened bench with the output split per network (`bench.py`), CSM extraction (`csm.py`), the subcircuit writer (`behavioural.py`), the playback waveforms, edge measures and runs (`waveforms.py`, `edges.py`, `playback.py`) |
+| `eccap/cells/` | the cell's transistors and DC solve (`cell.py`), pin charge predicted and direct (`pincap.py`), arcs (`arcs.py`), the flattened bench with the output split per network (`bench.py`), CSM extraction (`csm.py`), the subcircuit writer (`behavioural.py`), the Python integration of a model (`integrate.py`), the playback waveforms, edge measures and runs (`waveforms.py`, `edges.py`, `playback.py`) |
 | `eccap/report.py`, `eccap/cli.py` | reports from the build, and the commands |
 | `signoff/` | `eccap.toml`, the locked `eccap.limits.toml`, `pending` |
 | `tests/` | tests by stage, `cases/` for inputs we write, `fixtures/` for files from elsewhere, `faults/` for the planted bugs of signoff's faults check |

@@ -718,19 +718,28 @@ runs were made while the form was built, and their decks are not kept.
        A→Y has its state at 0 V at the AC bias, and the state's own
        capacitance misses AC by +12.2 % at tt and +10.6 % at ss.
      - minor
-     - None. The arc is left out and listed.
+     - None. The arc is left out and listed, although it meets its playback
+       at tt.
      - signoff/pending, rows ``release2:csm:nand2_1:*:A_Y_B1``.
    * - K7
      - The stacked arcs' delays at the slowest input edge and the smallest
-       load come out early, up to 33 ps of 48 ps (nand3_1 A→Y at ss, share
-       15.5), because that delay hangs on the switching point to a fraction
-       of a mV of the input. Cubic currents on 12.5 mV in Vin and Vout, and a
-       state band of 25 mV around the conducting rail, were run on the worst
-       arcs and left 3.5 ps to 8.8 ps.
+       load come out early, because that delay hangs on the switching point
+       to a fraction of a mV of the input, and the output device's current
+       hangs on its source, the state. On 100 mV state levels nand3_1 A->Y at
+       ss was 37 ps early of 48 ps (share 15.5).
      - serious
-     - Not fixed. The arcs that miss are left out and listed with their
-       errors, and only nand2_1 B→Y and nand3_1 B→Y at tt are written.
-     - signoff/pending, rows ``release2:csm:*``.
+     - The state has 10 mV levels within 50 mV below and 250 mV above the
+       rail that its stack conducts to, where the state sits while the output
+       device switches. The A arcs now pass at tt (nand3_1 A->Y share 0.65).
+       Arcs whose switching device is lower in the stack still miss, with the
+       state in mid-range at the switching point (nand3_1 C->Y at tt, share
+       2.45), and so do all at ss. Cubic currents on 12.5 mV in Vin and Vout
+       were also run on the worst arcs and moved them by less than a third.
+       The arcs that miss are left out and listed with their errors.
+     - The ramp_s6_l0 rows of *CSM playback, release 2*,
+       ``test_state_levels_are_fine_near_the_conducting_rail`` of
+       ``tests/cells/test_csm.py``, and signoff/pending, rows
+       ``release2:csm:*``.
    * - K8
      - Held to 10 % of itself, a coupling of a few aF cannot pass the AC point
        (nand2_1 A→Y at tt: 0.4 aF against 0.8 aF, -45 %), although it is a

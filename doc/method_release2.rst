@@ -113,10 +113,13 @@ A network whose every conducting path to its rail holds a series stack gets a
 state: the node next to its output devices, with the side inputs at their
 levels. Finger nodes next to the output (a21oi_2's pull-down) become one node
 of the bench. Each network with a state has its own dc run, a nested sweep of
-Vout and Vin on 50 mV at each state level from -0.6 V to vdd + 0.9 V on
-100 mV, set by ``alter``, with the other network's state held by a source.
+Vout and Vin on 50 mV at each state level, set by ``alter``, with the other
+network's state held by a source. The levels run from -0.6 V to vdd + 0.9 V
+on 100 mV, and on 10 mV from 50 mV beyond to 250 mV inside the rail that the
+stack conducts to, because the output device's current hangs on its source
+there (row K7 of the design review).
 The state's tables are its node current and the rows of the 3×3 capacitance
-matrix of (Vin, Vout, state), on 100 mV in Vin and Vout. The state's coupling
+matrix of (Vin, Vout, state), on 100 mV in Vin, Vout and the state. The state's coupling
 from Vin and Vout, and the input's and output's coupling from the state, are
 terms of their own, as B sources on a rate capacitor of the state.
 

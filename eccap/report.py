@@ -408,8 +408,8 @@ Each arc and side state has a current-source model per network, written as an
 ngspice subcircuit of XSPICE table models. A network without a series stack is
 two-port, on a 25 mV grid of Vin and Vout from -0.6 V to vdd + 0.6 V (50 mV
 where the other network holds a stack). A stacked network is three-port, with
-its state on a 100 mV grid from -0.6 V to vdd + 0.9 V and its capacitances on
-100 mV in Vin and Vout. The model and the kit's transistor netlist are driven
+its state from -0.6 V to vdd + 0.9 V on 100 mV, and on 10 mV near the rail
+that its stack conducts to, and its capacitances on 100 mV. The model and the kit's transistor netlist are driven
 by the same source into the same load, on the waveform list of
 ``tests/cases/playback_CELL.csv`` at every slew of the corner's kit index. A
 delay or slew is judged against max(5 % of the transistor value's magnitude,

@@ -15,6 +15,8 @@ STACK_STEP = 0.05         # V, Vin and Vout of an arc with a stacked network
 STATE_STEP = 0.1          # V, the state, and Vin and Vout of the capacitances of a three-port network
 REACH = 0.6               # V beyond each rail, for the output's overshoot
 STATE_REACH = 0.9         # V above vdd, for a stack node's own overshoot (2.48 V at tt in the plan's runs)
+STATE_BAND = 0.01         # V, the state's step near its conducting rail
+BAND = (-0.05, 0.25)      # V from that rail
 TWO_PORT = ("iout", "ci", "cm", "co", "cr")
 THREE_PORT = TWO_PORT + ("istate", "cis", "cos", "csi", "cso", "css")
 CURRENTS = ("iout", "istate")
@@ -39,9 +41,20 @@ def axis(vdd, step=STEP):
     return np.round(-REACH + step * np.arange(count), 6)
 
 
-def state_axis(vdd):
+def state_axis(vdd, network="pull_down"):
+    """The state's levels: 100 mV over its reach, and 10 mV near the rail that its stack
+    conducts to, where the output device's current hangs on its source voltage."""
     count = int(round((vdd + REACH + STATE_REACH) / STATE_STEP)) + 1
-    return np.round(-REACH + STATE_STEP * np.arange(count), 6)
+    coarse = np.round(-REACH + STATE_STEP * np.arange(count), 6)
+    low, high = BAND if network == "pull_down" else (vdd - BAND[1], vdd - BAND[0])
+    fine = np.round(low + STATE_BAND * np.arange(int(round((high - low) / STATE_BAND)) + 1), 6)
+    return np.unique(np.concatenate([coarse[(coarse < low - 1e-9) | (coarse > high + 1e-9)], fine]))
+
+
+def on_lattice(levels):
+    """The levels on the 100 mV lattice of the state, where its capacitances are kept."""
+    steps = (np.asarray(levels) + REACH) / STATE_STEP
+    return np.abs(steps - np.round(steps)) < 1e-6
 
 
 def arc_text(cell_name, arc):
@@ -95,7 +108,7 @@ def dc_deck(bench, corner, header, networks, sweep=None, step=STEP):
     if sweep:
         node = holds[sweep][0]
         sweeps = []
-        for level in state_axis(corner.vdd):
+        for level in state_axis(corner.vdd, sweep):
             sweeps += [f"alter v{node} dc={level:g}"] + body
         over = f"Vin and Vout at each level of {node}"
     else:
@@ -353,7 +366,7 @@ class Model:
     tables: dict                                # {network: {term: array}}, SI units
     meta: dict = field(default_factory=dict)
     states: dict = field(default_factory=dict)  # {network: state node} of the three-port networks
-    state_grid: np.ndarray = None               # V
+    state_grid: dict = field(default_factory=dict)  # {network: levels of its state}, V
 
     @property
     def name(self):
@@ -372,8 +385,10 @@ class Model:
         """The axes of one table: (Vin, Vout) or (Vin, Vout, state)."""
         if network not in self.states:
             return (self.grid, self.grid)
-        plane = self.grid if term in CURRENTS else self.coarse
-        return (plane, plane, self.state_grid)
+        if term in CURRENTS:
+            return (self.grid, self.grid, self.state_grid[network])
+        levels = self.state_grid[network]
+        return (self.coarse, self.coarse, levels[on_lattice(levels)])
 
     def terms(self, network):
         return THREE_PORT if network in self.states else TWO_PORT
@@ -389,8 +404,8 @@ class Model:
                     units={term: "A" if term in CURRENTS else "F" for term in THREE_PORT})
         arrays = {f"{network}_{term}": np.asarray(values, np.float32)
                   for network, terms in self.tables.items() for term, values in terms.items()}
-        if self.state_grid is not None:
-            arrays["state_grid"] = np.asarray(self.state_grid, np.float32)
+        for network, levels in self.state_grid.items():
+            arrays[f"state_grid_{network}"] = np.asarray(levels, np.float32)
         np.savez_compressed(path, meta=json.dumps(meta), grid=np.asarray(self.grid, np.float32), **arrays)
         return path
 
@@ -405,7 +420,7 @@ class Model:
                 meta = json.loads(str(stored["meta"]))
                 grid = stored["grid"].astype(float)
                 states = meta.get("states", {})
-                state_grid = stored["state_grid"].astype(float) if states else None
+                state_grid = {network: stored[f"state_grid_{network}"].astype(float) for network in states}
                 tables = {network: {term: stored[f"{network}_{term}"]
                                     for term in (THREE_PORT if network in states else TWO_PORT)}
                           for network in NETWORKS}
@@ -416,8 +431,8 @@ class Model:
         expected = axis(vdd, step)
         if len(grid) != len(expected) or np.max(np.abs(grid - expected)) > 1e-6:
             raise CsmError(f"{label}: CSM table file {path} has a grid that is not the corner's")
-        if states and (len(state_grid) != len(state_axis(vdd))
-                       or np.max(np.abs(state_grid - state_axis(vdd))) > 1e-6):
+        if any(len(levels) != len(state_axis(vdd, network)) or np.max(np.abs(levels - state_axis(vdd, network))) > 1e-6
+               for network, levels in state_grid.items()):
             raise CsmError(f"{label}: CSM table file {path} has a state grid that is not the corner's")
         model = cls(meta["cell"], meta["pin"], meta["output"], tuple(map(tuple, meta["state"])), meta["sense"],
                     meta["corner"], vdd, grid, tables, meta, states, state_grid)
@@ -438,7 +453,7 @@ def model_path(cell_name, corner_name, name, folder=None):
 def run_sweep(bench, corner, header, networks, sweep, step, label, folder=None):
     """{name: array [Vin, Vout] or [Vin, Vout, level]} of one dc run."""
     deck, names = dc_deck(bench, corner, header, networks, sweep, step)
-    plots = len(state_axis(corner.vdd)) if sweep else 1
+    plots = len(state_axis(corner.vdd, sweep)) if sweep else 1
     try:
         raw = ngspice.run(deck, [f"{plot}/{name}" for plot in range(plots) for name in names], use_cache=False,
                           folder=folder)
@@ -462,14 +477,14 @@ def network_tables(bench, corner, network, result, grid, levels, step, resistanc
     voltages = node_voltages(bench, corner, grid, network, result, levels)
     terminal = bench.networks[network].terminal
     ports = ("in", terminal) + ((bench.networks[network].state_node,) if levels is not None else ())
-    steps = (step, step, STATE_STEP)[:len(ports)]
+    steps = (grid, grid, levels)[:len(ports)]
     free = [bench.node(node) for node in bench.networks[network].free]
     matrix = port_matrix(ports, carriers(bench, network, voltages, result, resistances), free, voltages, steps,
                          free_shares(bench, network, result, ports[1:]))
     terms = terms_of(matrix, ports)
     if levels is not None:
         every = int(round(STATE_STEP / step))
-        terms = {name: values[::every, ::every, :] for name, values in terms.items()}
+        terms = {name: values[::every, ::every, on_lattice(levels)] for name, values in terms.items()}
         terms["istate"] = result[f"is_{network}"]
     terms["iout"] = result[f"i_{network}"]
     return {name: np.asarray(values, np.float32) for name, values in terms.items()}
@@ -484,7 +499,6 @@ def extract(cell_name, arc, corner, kit=None, header=None, folder=None):
     with_states = stacked(bench)
     step = STACK_STEP if with_states else STEP
     grid = axis(corner.vdd, step)
-    levels = state_axis(corner.vdd) if with_states else None
     try:
         resistances = series_resistances(bench, corner, header)
     except ngspice.SimulationError as error:
@@ -498,6 +512,7 @@ def extract(cell_name, arc, corner, kit=None, header=None, folder=None):
         # a two-port network is independent of the other's state, so its tables come from the first run's plot 0
         plain = [other for other in NETWORKS if other not in with_states] if index == 0 else []
         result = run_sweep(bench, corner, header, [network] + plain, network, step, label, folder)
+        levels = state_axis(corner.vdd, network)
         tables[network] = network_tables(bench, corner, network, result, grid, levels, step, resistances)
         for other in plain:
             first = {name: values[..., 0] for name, values in result.items()}
@@ -507,7 +522,7 @@ def extract(cell_name, arc, corner, kit=None, header=None, folder=None):
             "state_nodes": {network: list(bench.networks[network].states) for network in with_states}}
     states = {network: bench.networks[network].state_node for network in with_states}
     return Model(cell_name, arc.pin, arc.output, tuple(arc.state), arc.sense, corner.name, corner.vdd, grid,
-                 tables, meta, states, levels)
+                 tables, meta, states, {network: state_axis(corner.vdd, network) for network in with_states})
 
 
 # SECOND SIMULATION OF THE CAPACITANCES
@@ -530,8 +545,9 @@ def ac_point(model, kit=None, header=None, folder=None):
     ports = {"in": ("vin", "in", bias), "out": ("vout", "out", bias)}
     level_index = {}
     for network, node in model.states.items():
-        level_index[network] = int(np.argmin(np.abs(model.state_grid - state_root(model, network, bias, bias))))
-        ports[network] = (f"v{node}", node, float(model.state_grid[level_index[network]]))
+        levels = model.axes(network, "css")[2]
+        level_index[network] = int(np.argmin(np.abs(levels - state_root(model, network, bias, bias))))
+        ports[network] = (f"v{node}", node, float(levels[level_index[network]]))
     sources = [f"{source} {node} 0 dc {value:g} ac 0" for source, node, value in ports.values()]
     runs, wanted = [], []
     for excited, (source, _, _) in ports.items():
@@ -550,10 +566,10 @@ def ac_point(model, kit=None, header=None, folder=None):
         result = ngspice.run(deck, wanted, folder=folder)
     except ngspice.SimulationError as error:
         raise CsmError(f"{model.text}: AC run failed: {error}") from None
-    table = table_matrix(model, bias, {network: float(model.state_grid[level])
+    table = table_matrix(model, bias, {network: float(model.axes(network, "css")[2][level])
                                        for network, level in level_index.items()})
     ac = {name: float(result[name][0]) for name in table}
-    return {"vin": bias, "vout": bias, "states": {network: float(model.state_grid[level])
+    return {"vin": bias, "vout": bias, "states": {network: float(model.axes(network, "css")[2][level])
                                                   for network, level in level_index.items()},
             "table": table, "ac": ac, "errors": ac_errors(table, ac)}
 
@@ -627,7 +643,7 @@ def state_root(model, network, vin, vout):
     current is a few pA over a wide band when the stack is off, so the point of least
     current would be anywhere in that band."""
     current = interpolator(model, network, "istate")
-    levels = model.state_grid
+    levels = model.state_grid[network]
     values = current(np.column_stack([np.full(len(levels), vin), np.full(len(levels), vout), levels]))
     crossings = np.nonzero(np.diff(np.sign(values)) != 0)[0]
     if not len(crossings):

@@ -130,9 +130,10 @@ def play(model, subcircuit, cases, header, netlist, kit, lower, upper, folder=No
         behavioural.check_peaks(f"{label}, case {case.name}", {
             f"{model.pin} (Vin)": (float(values["in_m"].min()), float(values["in_m"].max())),
             f"{model.output} (Vout)": (float(values["out_m"].min()), float(values["out_m"].max()))}, model.grid)
-        for name in state_vectors(model):
+        for network, node in model.states.items():
+            name = f"xcsm.{node}"
             behavioural.check_peaks(f"{label}, case {case.name}", {
-                f"{name} (state)": (float(values[name].min()), float(values[name].max()))}, model.state_grid)
+                f"{name} (state)": (float(values[name].min()), float(values[name].max()))}, model.state_grid[network])
         final = case.final_output(model.sense)
         sides = [edges.measure(values["time"], values["drive"], values[output], model.vdd, lower, upper, final)
                  for output in ("out_t", "out_m")]

@@ -200,7 +200,8 @@ def stacked(tmp_path_factory):
 def test_stacked_arc_has_a_state_on_its_own_grid(stacked):
     assert stacked.states == {"pull_down": "state_pull_down"}
     assert stacked.tables["pull_down"]["iout"].shape == (61, 61, len(csm.state_axis(1.8)))
-    assert stacked.tables["pull_down"]["css"].shape == (31, 31, len(csm.state_axis(1.8)))
+    assert np.count_nonzero(np.isclose(np.diff(csm.state_axis(1.8)), 0.01)) == 30   # the band near VGND
+    assert stacked.tables["pull_down"]["css"].shape == (31, 31, 34)
     assert stacked.tables["pull_up"]["iout"].shape == (61, 61)
     assert csm.state_axis(1.8)[-1] == pytest.approx(2.7, abs=1e-9)
 
@@ -267,3 +268,15 @@ def test_python_integration_of_the_tables_against_the_subcircuit(stacked, build,
     assert first.delay > 20e-12
     assert first.delay == pytest.approx(second.delay, rel=0, abs=0.1e-12)
     assert first.slew == pytest.approx(second.slew, rel=0, abs=0.1e-12)
+
+
+@pytest.mark.parametrize("network, vdd, low, high", [
+    ("pull_down", 1.8, -0.05, 0.25), ("pull_up", 1.8, 1.55, 1.85), ("pull_up", 1.6, 1.35, 1.65)])
+def test_state_levels_are_fine_near_the_conducting_rail(network, vdd, low, high):
+    levels = csm.state_axis(vdd, network)
+    fine = levels[(levels >= low - 1e-9) & (levels <= high + 1e-9)]
+    assert np.allclose(np.diff(fine), 0.01, rtol=0, atol=1e-9) and len(fine) == 31
+    outside = levels[(levels < low - 1e-9) | (levels > high + 1e-9)]
+    assert np.all(csm.on_lattice(outside))
+    assert np.count_nonzero(csm.on_lattice(levels)) == int(round((vdd + 1.5) / 0.1)) + 1
+    assert levels[0] == pytest.approx(-0.6, abs=1e-9) and levels[-1] == pytest.approx(vdd + 0.9, abs=1e-9)

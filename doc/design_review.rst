@@ -49,11 +49,14 @@ sections "Serious" and "Minor", with that review's figures.
      - Three-port networks are swept on 50 mV in Vin and Vout and 100 mV in
        the state, one nested dc per state level, and their capacitances come
        from the device charges of the same sweep on 100 mV. Tables are float32.
-       nand3_1 C→Y took 18 s at tt and 15 s at ss on one core each (run of
-       ``eccap csm`` at commit 3544d89's successor, given in *Release 2
-       method*, section "Time", with the CI figures).
+       In CI's build of commit 58ecee3 on 2 cores, nand3_1 C→Y took 34 s at tt
+       and 22 s at ss, and the 12 arcs and corners of clkinv_4, nand2_1 and
+       nand3_1 took 154 s together (*Release 2 method*, section "Time"). The
+       tables hold about 7 MB per stacked arc and corner, past the 5 MB of
+       the plan (signoff/pending, row ``release2:budget:csm_tables``).
      - ``test_stacked_arc_has_a_state_on_its_own_grid`` of
-       ``tests/cells/test_csm.py`` and the CI log's extraction times.
+       ``tests/cells/test_csm.py``, the CI log's extraction times, and
+       signoff/pending, row ``release2:budget:csm_tables``.
    * - S4
      - The three-port form as first planned carried no displacement current
        from Vin into the stack node, so nand3_1 C→Y at 10 ps and 0.5 fF
@@ -268,8 +271,9 @@ was run for it.
      - serious
      - The form is built per network, and a21oi_2 A2→Y at tt was built as the
        trial with a state in both networks. Its AC point met the bound and it
-       missed one of 122 cases (share 1.30 at ramp_s6_l0_rise, the slow edge
-       of row K7), so it is left out and listed.
+       missed one of 122 cases in CI's build of commit 58ecee3 (share 1.20 at
+       ramp_s6_l0_rise, the slow edge of row K7), so it is left out and
+       listed.
      - The a21oi_2 rows of *CSM playback, release 2* (``make trial``), and
        signoff/pending, row ``release2:csm:a21oi_2:tt:A2_Y_A11B10``.
    * - R4
@@ -733,9 +737,14 @@ runs were made while the form was built, and their decks are not kept.
        device switches. The A arcs now pass at tt (nand3_1 A->Y share 0.65).
        Arcs whose switching device is lower in the stack still miss, with the
        state in mid-range at the switching point (nand3_1 C->Y at tt, share
-       2.45), and so do all at ss. Cubic currents on 12.5 mV in Vin and Vout
-       were also run on the worst arcs and moved them by less than a third.
-       The arcs that miss are left out and listed with their errors.
+       2.45), and so do all at ss. Runs of the worst arcs with cubic currents
+       on 12.5 mV in Vin and Vout, with 25 mV state levels everywhere, and
+       with a second 10 mV band where the output device nears its threshold,
+       moved them by less than a third. At the transistor netlist's own DC
+       points near the switching point of nand2_1 B->Y at ss, the tables'
+       currents do not cancel: -3.0 uA from the pull-down against +2.4 uA
+       from the pull-up at Vin 0.722 V. The arcs that miss are left out and
+       listed with their errors.
      - The ramp_s6_l0 rows of *CSM playback, release 2*,
        ``test_state_levels_are_fine_near_the_conducting_rail`` of
        ``tests/cells/test_csm.py``, and signoff/pending, rows

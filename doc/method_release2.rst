@@ -168,18 +168,19 @@ lvt_card            bench flattening            ``playback_clkinv_4``
 Time
 ----
 
-CI on a clean clone of commit 093bf82, held to 2 cores by taskset, built and
-judged clkinv_4 at both corners in these steps.
+CI on a clean clone of commit 58ecee3, held to 2 cores by taskset, took these
+steps for the CSMs. ``make`` prints each command's own time.
 
-=========================================================  ======
-step                                                       time
-=========================================================  ======
-``eccap csm clkinv_4`` (arcs, two extractions, AC points)   8.5 s
-``eccap playback clkinv_4`` (244 cases a side)              41 s
-signoff's two faults, each rebuilding clkinv_4 at tt         52.5 s
-=========================================================  ======
+==========================================================================  ======
+step                                                                        time
+==========================================================================  ======
+``eccap csm clkinv_4 nand2_1 nand3_1`` (12 arcs and corners, AC points)      154 s
+``eccap playback clkinv_4 nand2_1 nand3_1`` (244 cases a side and arc)       325 s
+``make trial``, a21oi_2 A2->Y at tt (extraction 82 s, playback 68 s)         150 s
+signoff's two faults, each rebuilding clkinv_4 at tt                         58 s
+==========================================================================  ======
 
-The extraction time is that of the same command run again on the CI clone,
-held to the same two cores, because ``make`` prints no time of its own for it.
-signoff's playback benches found the build's runs in the cache.
-
+nand3_1 C->Y took 34 s at tt and 22 s at ss within the extraction step.
+signoff's playback benches found the build's rows in the cache. The CI of
+commit b8576e7, with clkinv_4 alone, took 6 s for extraction and 34 s for
+playback.

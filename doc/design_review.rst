@@ -764,3 +764,93 @@ runs were made while the form was built, and their decks are not kept.
        ``test_a_coupling_is_judged_on_the_scale_of_its_ports`` of
        ``tests/cells/test_csm.py``.
 
+Review of the CSM form change
+-----------------------------
+
+One reviewer was given only the requirements of the two CSM issues, the plan
+and *Release 2 method* as it stood at commit 58ecee3, and hunted failing cases
+in operation, limits and budgets. The figures of these rows are the reviewer's
+own ngspice runs or arithmetic on the plan's grids, except where a row names a
+test or a CI build.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 32 24
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - Q1
+     - nand2_1 and nand3_1 add about 439 s of extraction and playback in CI
+       on 2 cores before their fault, against 8 minutes, and at 325 s of
+       playback for 12 arcs and corners the 38 of the release would take
+       about 17 minutes against 6.
+     - serious
+     - Not fixed. Playback is to be budgeted per arc and corner before more
+       cells join, and its step cap held only while the input moves.
+     - signoff/pending, row ``review:Q1``.
+   * - Q2
+     - Three-port tables exceed 5 MB per arc and corner (a21oi_2 A2->Y about
+       6 MB of float32 at tt, and the text tables that the table models read
+       come on top).
+     - serious
+     - Not fixed. The dc sweeps are not cached, so the raw device charges take
+       no room, but the tables do. The plan's bound is listed as unmet.
+     - signoff/pending, row ``release2:budget:csm_tables``.
+   * - Q3
+     - The transposed-axes fault of nand3_1 is not planted, and the free DC
+       run of the finger nodes was not in the method notes.
+     - serious
+     - The free DC run exists as a test. The fault needs the spec row
+       playback_nand3_1, which waits for a written model of nand3_1 at ss.
+     - ``test_finger_nodes_stay_together_in_a_free_dc_run`` of
+       ``tests/cells/test_bench.py``, and signoff/pending, rows
+       ``faults:transposed_axes`` and ``release2:playback``.
+   * - Q4
+     - The AC point at Vin = Vout cannot see Vin and Vout swapped, and runs no
+       device with source and drain reversed.
+     - serious
+     - Fixed. A second AC point per arc sets the input at 0.7 vdd and the
+       output 0.3 V below ground, on the capacitances' grid, with the states
+       at their roots there, and the gate holds both. The state rows are
+       checked at both points.
+     - ``test_ac_points_lie_on_the_grid_and_off_the_diagonal`` of
+       ``tests/cells/test_csm.py``, the ``no AC point (ac_off)`` case of
+       ``tests/cells/test_playback.py``, and the AC tables of *CSM playback,
+       release 2*.
+   * - Q5
+     - table3d interpolates its values trilinearly, and the plan's pre-study
+       found nand3_1 C->Y at 1 ns and 0.5 fF 5.1 ps late with linear values
+       against 1.4 ps with cubic ones.
+     - serious
+     - Not fixed. Cubic currents resampled on 12.5 mV in Vin and Vout were
+       run on the worst arcs and moved them by less than a third (row K7).
+     - signoff/pending, rows ``release2:csm:*``.
+   * - Q6
+     - The state's top at vdd + 0.9 V rests on the plan's 2.48 V, which the
+       10 ps and 0.5 fF case of nand3_1 C->Y does not reach (1.479 V at tt in
+       the reviewer's run).
+     - minor
+     - None. The peak check fails any run that leaves the table, and the
+       nine levels above vdd + 0.6 V cost little.
+     - ``test_peak_outside_the_table_fails_the_run`` of
+       ``tests/cells/test_playback.py``.
+   * - Q7
+     - The names of the bench, the spec rows, the faults' targets and the
+       commands looked inconsistent in the method notes.
+     - minor
+     - None in the project. The faults name the spec rows
+       ``playback_clkinv_4`` and ``playback_clkinv_4_overshoot``, which signoff
+       reported caught in CI of commit 58ecee3. ``eccap playback`` is the
+       build's gate and ``eccap bench-playback`` the signoff bench.
+     - signoff's faults check in CI.
+   * - Q8
+     - The ideal-source cases seemed to run through a driver resistance.
+     - minor
+     - None. The ideal cases run through 1 mOhm, and delays are taken from the
+       source, which is the pin there.
+     - ``test_playback_figures_against_ngspice_measures`` of
+       ``tests/cells/test_playback.py``.
+

@@ -56,11 +56,14 @@ cr     dQin/dVout + cm, into A in proportion to dVout/dt
 The fifth term is needed because the input's response to the output is far
 smaller than the output's response to the input (design review row K1).
 
-The tables are stored as float32, with the models key of the corner. One AC
-run of the flattened cell at 1 MHz, at the grid point nearest vdd / 2 on both
-ports, is the second simulation of the four port capacitances, each held to
-10 % of the AC value. A factor of 2 or two swapped terminals lies far outside
-that bound.
+The tables are stored as float32, with the models key of the corner. AC runs
+of the flattened cell at 100 MHz are the second simulation of the port
+capacitances, at two points of the capacitances' grid: both ports at half the
+supply, and the input at 0.7 vdd with the output 0.3 V below ground, where a
+swap of the two axes shows and the output devices run reversed. Each term is
+held to 10 % of the geometric mean of its two ports' own capacitances by AC
+(row K8 of the design review). A factor of 2 or two swapped terminals lies far
+outside that bound.
 
 Subcircuit
 ----------

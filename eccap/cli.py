@@ -136,6 +136,7 @@ def _extract(job):
     started = time.time()
     model = csm.extract(cell, arc, corner)
     model.meta["ac"] = csm.ac_point(model)
+    model.meta["ac_off"] = csm.ac_point(model, where="off")
     path = model.save(csm.model_path(cell, corner.name, model.name))
     behavioural.write(model, path.parent)
     return model, time.time() - started
@@ -170,8 +171,12 @@ def csm_models(arguments):
     import concurrent.futures
     with concurrent.futures.ProcessPoolExecutor(max_workers=min(len(jobs), ngspice.cores())) as pool:
         for model, seconds in pool.map(_extract, jobs):
-            errors = ", ".join(f"{name} {100 * error:+.2f} %" for name, error in model.meta["ac"]["errors"].items())
-            print(f"{model.text}: extracted in {seconds:.0f} s, AC point against the tables: {errors}")
+            for key in ("ac", "ac_off"):
+                point = model.meta[key]
+                worst = max(point["errors"].items(), key=lambda item: abs(item[1]))
+                print(f"{model.text}: AC point at Vin {point['vin']:g} V, Vout {point['vout']:g} V, worst "
+                      f"{worst[0]} {100 * worst[1]:+.2f} % of its ports' scale")
+            print(f"{model.text}: extracted in {seconds:.0f} s")
     print(f"CSM extraction: {len(jobs)} arcs and corners in {time.time() - started:.0f} s")
 
 

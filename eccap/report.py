@@ -390,12 +390,13 @@ def csm(parts, path=CSM_REPORT):
                                        f"{delay.delay_share:.3f} ({delay.case})",
                                        f"{slew.slew_share:.3f} ({slew.case})",
                                        f"{worst_overshoot.overshoot_error_mv:+.2f} ({worst_overshoot.case})"])
-                point = model.meta["ac"]
-                scaled, relative = ac_errors(point["table"], point["ac"]), relative_errors(point)
-                for term in point["table"]:
-                    ac_rows.append([cell, corner.name, arc[0], term, f"{point['table'][term] * 1e15:.4f}",
-                                    f"{point['ac'][term] * 1e15:.4f}", f"{100 * scaled[term]:+.2f}",
-                                    f"{100 * relative[term]:+.1f}"])
+                for key in ("ac", "ac_off"):
+                    point = model.meta[key]
+                    scaled, relative = ac_errors(point["table"], point["ac"]), relative_errors(point)
+                    for term in point["table"]:
+                        ac_rows.append([cell, corner.name, arc[0], f"{point['vin']:g}, {point['vout']:g}", term,
+                                        f"{point['table'][term] * 1e15:.4f}", f"{point['ac'][term] * 1e15:.4f}",
+                                        f"{100 * scaled[term]:+.2f}", f"{100 * relative[term]:+.1f}"])
     if not worst_rows:
         raise ValueError("no playback rows to report")
     text = f"""CSM playback, release 2
@@ -427,14 +428,15 @@ Worst case of each waveform class:
 {table(["cell", "corner", "arc", "side state", "class", "cases", "delay share", "slew share",
         "overshoot error (mV)"], worst_rows)}
 
-The port capacitances of the tables at one bias are set against an AC run of
-the flattened cell at {AC_FREQUENCY:g} Hz with the states held by sources
+The port capacitances of the tables are set against AC runs of the flattened
+cell at two biases, both ports at half the supply, and the input high with the
+output 0.3 V below ground, at {AC_FREQUENCY:g} Hz with the states held by sources
 (values in fF, dQ of the first port over dV of the second). The gate holds each
 error to {100 * AC_BOUND:g} % of the geometric mean of the two ports' own
 capacitances by AC. The error over the term's own AC value is given beside it.
 
-{table(["cell", "corner", "arc", "term", "tables", "AC", "error of scale (%)", "error of itself (%)"],
-       ac_rows)}
+{table(["cell", "corner", "arc", "Vin, Vout (V)", "term", "tables", "AC", "error of scale (%)",
+        "error of itself (%)"], ac_rows)}
 """
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)

@@ -534,19 +534,28 @@ def ac_bias(vdd, grid=None):
     return index, float(grid[index])
 
 
-def ac_point(model, kit=None, header=None, folder=None):
+def ac_biases(model):
+    """(Vin, Vout) of the AC points on the capacitances' grid: both ports at half the supply,
+    and the input high with the output 0.3 V below ground, where a swap of the two axes
+    shows and the output devices run with source and drain reversed."""
+    coarse = model.coarse if model.states else model.grid
+    _, middle = ac_bias(model.vdd, coarse)
+    nearest = [float(coarse[int(np.argmin(np.abs(coarse - value)))]) for value in (0.7 * model.vdd, -0.3)]
+    return {"middle": (middle, middle), "off": tuple(nearest)}
+
+
+def ac_point(model, kit=None, header=None, folder=None, where="middle"):
     """Port capacitances of the model at one bias against an AC run there."""
     kit = kit or Kit()
     corner = corner_named(model.corner)
     bench = flatten(model.cell, model.pin, model.state, kit)
     header = header if header is not None else ngspice.header(corner, kit)
-    coarse = model.coarse if model.states else model.grid
-    index, bias = ac_bias(model.vdd, coarse)
-    ports = {"in": ("vin", "in", bias), "out": ("vout", "out", bias)}
+    vin, vout = ac_biases(model)[where]
+    ports = {"in": ("vin", "in", vin), "out": ("vout", "out", vout)}
     level_index = {}
     for network, node in model.states.items():
         levels = model.axes(network, "css")[2]
-        level_index[network] = int(np.argmin(np.abs(levels - state_root(model, network, bias, bias))))
+        level_index[network] = int(np.argmin(np.abs(levels - state_root(model, network, vin, vout))))
         ports[network] = (f"v{node}", node, float(levels[level_index[network]]))
     sources = [f"{source} {node} 0 dc {value:g} ac 0" for source, node, value in ports.values()]
     runs, wanted = [], []
@@ -566,15 +575,15 @@ def ac_point(model, kit=None, header=None, folder=None):
         result = ngspice.run(deck, wanted, folder=folder)
     except ngspice.SimulationError as error:
         raise CsmError(f"{model.text}: AC run failed: {error}") from None
-    table = table_matrix(model, bias, {network: float(model.axes(network, "css")[2][level])
-                                       for network, level in level_index.items()})
+    table = table_matrix(model, vin, vout, {network: float(model.axes(network, "css")[2][level])
+                                            for network, level in level_index.items()})
     ac = {name: float(result[name][0]) for name in table}
-    return {"vin": bias, "vout": bias, "states": {network: float(model.axes(network, "css")[2][level])
-                                                  for network, level in level_index.items()},
+    return {"vin": vin, "vout": vout, "states": {network: float(model.axes(network, "css")[2][level])
+                                                for network, level in level_index.items()},
             "table": table, "ac": ac, "errors": ac_errors(table, ac)}
 
 
-def table_matrix(model, bias, levels):
+def table_matrix(model, vin, vout, levels):
     """dQ(port)/dV(port) of the tables at one point, summed over the networks."""
     found = {}
 
@@ -588,7 +597,7 @@ def table_matrix(model, bias, levels):
                 continue
             axes = model.axes(network, term)
             at = tuple(int(np.argmin(np.abs(values - target)))
-                       for values, target in zip(axes, (bias, bias, levels.get(network))))
+                       for values, target in zip(axes, (vin, vout, levels.get(network))))
             terms[term] = model.tables[network][term][at]
         add("in_from_in", terms["ci"] + terms["cm"])
         add("out_from_in", -terms["cm"])

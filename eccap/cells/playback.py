@@ -282,11 +282,13 @@ def misses(model, rows):
     """What a model misses: its AC point and every playback row past its bound."""
     from .csm import AC_BOUND, ac_errors
     found = []
-    point = model.meta.get("ac")
-    if not point:
-        found.append("no AC point")
-    else:
-        found += [f"AC {name} {100 * error:+.1f} % of its ports' scale (bound {100 * AC_BOUND:g} %)"
+    for key in ("ac", "ac_off"):
+        point = model.meta.get(key)
+        if not point:
+            found.append(f"no AC point ({key})")
+            continue
+        found += [f"AC {name} {100 * error:+.1f} % of its ports' scale at Vin {point['vin']:g} V, Vout "
+                  f"{point['vout']:g} V (bound {100 * AC_BOUND:g} %)"
                   for name, error in ac_errors(point["table"], point["ac"]).items() if abs(error) > AC_BOUND]
     failing = [row for row in rows if row.fails()]
     if failing:

@@ -192,6 +192,7 @@ def stacked(tmp_path_factory):
     try:
         model = csm.extract("nand2_1", STACKED, TT)
         model.meta["ac"] = csm.ac_point(model)
+        model.meta["ac_off"] = csm.ac_point(model, where="off")
     finally:
         ngspice.BUILD = saved
     return model
@@ -204,6 +205,13 @@ def test_stacked_arc_has_a_state_on_its_own_grid(stacked):
     assert stacked.tables["pull_down"]["css"].shape == (31, 31, 34)
     assert stacked.tables["pull_up"]["iout"].shape == (61, 61)
     assert csm.state_axis(1.8)[-1] == pytest.approx(2.7, abs=1e-9)
+
+
+def test_ac_points_lie_on_the_grid_and_off_the_diagonal(stacked):
+    biases = csm.ac_biases(stacked)
+    assert biases["middle"] == (0.9, 0.9)
+    assert biases["off"] == (1.3, -0.3)
+    assert not csm.ac_misses(stacked.meta["ac_off"]), stacked.meta["ac_off"]["errors"]
 
 
 def test_stacked_arc_against_ac_at_one_bias(stacked):

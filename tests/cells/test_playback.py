@@ -67,7 +67,8 @@ def model_with(in_from_in):
     grid = csm.axis(1.8)
     model = csm.Model("clkinv_4", "A", "Y", (), "negative_unate", "tt", 1.8, grid, {})
     if in_from_in is not None:
-        model.meta["ac"] = {"table": dict(AC, in_from_in=in_from_in), "ac": AC}
+        model.meta["ac"] = {"table": dict(AC, in_from_in=in_from_in), "ac": AC, "vin": 0.9, "vout": 0.9}
+        model.meta["ac_off"] = {"table": AC, "ac": AC, "vin": 1.25, "vout": -0.3}
     return model
 
 
@@ -77,7 +78,10 @@ def test_misses_name_the_ac_term_and_the_worst_case():
     found = playback.misses(model_with(8.88e-15), passing + [row(slew_share=1.5, case="res_s3_l3_fall")])
     assert "AC in_from_in +11.0 %" in found[0]
     assert "1 of 3 playback cases miss, worst share 1.50 (res_s3_l3_fall)" in found[1]
-    assert playback.misses(model_with(None), passing) == ["no AC point"]
+    assert playback.misses(model_with(None), passing) == ["no AC point (ac)", "no AC point (ac_off)"]
+    shifted = model_with(8.16e-15)
+    shifted.meta["ac_off"]["table"] = dict(AC, out_from_out=AC["out_from_out"] * 1.2)
+    assert "AC out_from_out +20.0 % of its ports' scale at Vin 1.25 V, Vout -0.3 V" in playback.misses(shifted, passing)[0]
 
 
 def test_left_out_model_moves_aside_and_is_listed(tmp_path, monkeypatch):
@@ -115,7 +119,6 @@ def inverter(tmp_path_factory):
         model = csm.extract("clkinv_4", INVERTER, TT)
     finally:
         ngspice.BUILD = saved
-    model.meta["ac"] = {"errors": {}}
     return model, behavioural.write(model, folder / "csm")
 
 

@@ -45,10 +45,13 @@ class Row:
 
     @property
     def share(self):
-        return max(self.delay_share, self.slew_share)
+        # a figure that is not a number counts as the worst, in either order
+        values = (self.delay_share, self.slew_share)
+        return float("inf") if not all(np.isfinite(values)) else max(values)
 
     def fails(self):
-        return bool(self.missed) or self.share > 1 or abs(self.overshoot_error_mv) > edges.OVERSHOOT_BOUND * 1e3
+        return (bool(self.missed) or self.share > 1 or not np.isfinite(self.overshoot_error_mv)
+                or abs(self.overshoot_error_mv) > edges.OVERSHOOT_BOUND * 1e3)
 
 
 def cases_path(cell_name):
@@ -192,7 +195,10 @@ def playback(models, cases, header, netlist, kit=None, folder=None, parallel=Tru
 def worst(rows):
     if not rows:
         raise CsmError("no playback rows to judge")
-    return max(rows, key=lambda row: row.share), max(rows, key=lambda row: abs(row.overshoot_error_mv))
+    def overshoot(row):
+        value = abs(row.overshoot_error_mv)
+        return value if np.isfinite(value) else float("inf")
+    return max(rows, key=lambda row: row.share), max(rows, key=overshoot)
 
 
 def format_row(row):

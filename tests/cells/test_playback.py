@@ -28,6 +28,15 @@ def test_row_just_inside_and_just_past_each_bound(values, fails):
     assert row(**values).fails() is fails
 
 
+@pytest.mark.parametrize("values", [{"delay_share": float("nan")}, {"slew_share": float("nan")},
+                                    {"overshoot_error_mv": float("nan")}])
+def test_row_with_a_figure_that_is_not_a_number_fails(values):
+    assert row(**values).fails()
+    index = 0 if "share" in next(iter(values)) else 1
+    assert playback.worst([row(), row(**values)])[index].fails()
+    assert playback.worst([row(**values), row()])[index].fails()
+
+
 def test_worst_is_taken_in_either_order():
     small, large = row(delay_share=0.2, overshoot_error_mv=-6.0), row(slew_share=0.7, overshoot_error_mv=2.0)
     for order in ([small, large], [large, small]):

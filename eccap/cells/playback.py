@@ -305,10 +305,6 @@ def misses(model, rows):
     return found
 
 
-def pending_key(model):
-    return f"{PREFIX}{model.cell}:{model.corner}:{model.name}"
-
-
 def leave_out(model, path, reasons):
     """Moves a model's files aside, so that no bench or writer reads it."""
     path = Path(path)

@@ -100,17 +100,30 @@ sections "Serious" and "Minor", with that review's figures.
        lists them in ``needs``, so the transposed-axes fault would rebuild or
        crash.
      - serious
-     - Fixed for the device tables, which are stored as compressed float32
-       with a budget of 2 GiB / 14 (146 MiB) per flavour and corner, checked
-       as each table is written. The sweeps are not cached, because the table
-       is their stored result. The ``needs`` of each fault come with the
-       faults. The faults miller_to_ground and lvt_card list the two tt tables
-       that their rebuild reads and the ss CSM files that their playback reads.
-     - Tests ``test_table_budget_just_past_fails``,
-       ``test_table_budget_needs_the_file`` and
-       ``test_planned_tables_fit_the_budget`` of
-       ``tests/devices/test_table.py``, and ``tests/test_faults.py``. The
-       faults still to come stand on signoff/pending, row ``review:S7``.
+     - Fixed for the device tables, which are stored as compressed float32.
+       All the tables together get one budget of 2 GiB, which is not split
+       per flavour and corner. ``eccap devices`` checks the total size
+       of the tables that it wrote against that budget once all of them are
+       written, and fails past it. No check runs as each table is written.
+       Only the tables of nfet_01v8 and pfet_01v8_hvt at tt and ss are
+       written. The sweeps are not cached, because the table is their stored
+       result. The ``needs`` of each fault come with the faults. The faults
+       miller_to_ground and lvt_card list the two tt tables that their
+       rebuild reads and the ss CSM files that their playback reads.
+     - ``test_table_budget_just_past_fails`` and
+       ``test_table_budget_needs_every_file`` of
+       ``tests/devices/test_sweep.py`` hold the check of the total just
+       inside and just past the budget and with a file missing.
+       ``test_tables_of_the_grid_sizes_fit_the_budget`` of the same file
+       holds that the grid sizes of all seven flavours at tt and ss fit
+       uncompressed, and its strict xfail
+       ``test_fully_refined_tables_fit_the_budget`` lists that fully refined
+       tables would not (signoff/pending, row
+       ``release1:budget:refined_tables``). No test runs ``eccap devices``
+       past the budget. ``tests/test_faults.py`` holds that each fault's
+       patch applies and that its build rebuilds one cell at tt, and no test
+       reads the ``needs`` of a fault. The faults still to come stand on
+       signoff/pending, row ``review:S7``.
    * - S8
      - The error budget (3 % for the CSM plus 2 % for interpolation against a
        5 % bound) left no margin and was not enforced, and playback drew on
@@ -359,9 +372,10 @@ figure.
      - The run uses Gear steps, and i(vpin) drives a current-controlled source
        into a 0.1 pF meter capacitor. The meter voltage follows the device
        charges exactly because both obey the same integration formula.
-     - ``tests/cells/test_pincap.py::test_charge_meter_reads_a_plain_capacitor``
+     - ``tests/cells/test_pincap.py::test_charge_meter_reads_a_plain_capacitor_at_both_edges``
        reads a 10 fF capacitor on the pin deck as 10 fF within 0.5 % at both
-       edges, which catches a wrong sign or scale of the meter. No test fails
+       edges, with the capacitor to either rail and either edge first, which
+       catches a wrong sign or scale of the meter. No test fails
        if the deck went back to the trapezoidal method. In *Pin charge,
        release 1* clkinv_4 A rising at tt reads 8.9929 fF direct against
        9.0157 fF predicted.
@@ -419,12 +433,21 @@ figure.
        kept.
      - minor
      - Cutoff (Vgb <= 0) is reported and not fitted. The fit reads linear and
-       saturation only. For nfet_01v8 at tt it gives Cox 7.965 fF/um^2
-       against 8.325 fF/um^2 from toxe (*Capacitance model and regions,
-       release 1*).
-     - The Cox cross-check of ``eccap capfit``, which lists a miss past 25 %
-       of the card's value, and ``tests/devices/test_capfit.py``, which holds
-       that bound just inside and just past.
+       saturation only. For nfet_01v8 at tt it gives Cox 7.896 fF/um^2
+       against 8.325 fF/um^2 from toxe, a departure of -5 %
+       (*Capacitance model and regions, release 1*, sections "Fitted
+       parameters" and "Departure from the card"). There the fitted Cox and
+       the other kinds are set beside the card's values as departures, with
+       no verdict. No check fails on a fitted Cox far from the card's value.
+     - ``tests/test_report.py::test_regions_report_gives_departures_from_the_card_without_a_verdict``
+       fails if the section "Departure from the card" says "miss" or
+       "agrees", or gives departures other than those of the fit results.
+       ``tests/devices/test_capfit.py::test_card_departures_carry_no_verdict``
+       holds that each kind, Cox among them, carries its reference and
+       departure and nothing more.
+       ``tests/devices/test_capfit.py::test_fit_reads_only_the_fitted_regions``
+       holds that points outside linear and saturation do not move the
+       fitted Cox.
    * - B11
      - The AC check held each term to 1 % of itself, which the slope of the
        stored gate charge in Vds at positive Vds does not meet for pfet_01v8 at
@@ -438,10 +461,14 @@ figure.
        (``test_pfet_01v8_gate_slope_in_vds_misses_ac_in_saturation``, a
        listed miss). Nothing reads that slope.
      - ``test_relative_bound_just_inside_and_just_past``,
-       ``test_small_term_is_judged_against_itself`` and
-       ``test_small_gate_slope_is_judged_against_itself`` of
-       ``tests/devices/test_accheck.py``, and signoff/pending, row
-       ``release1:ac_check:gate_slope_in_vds``.
+       ``test_small_term_is_judged_against_itself``,
+       ``test_small_gate_slope_is_judged_against_itself`` and
+       ``test_gate_slope_in_vds_is_listed_at_positive_vds`` of
+       ``tests/devices/test_accheck.py``. No row of signoff/pending names
+       this miss. The table of pfet_01v8 is not written (row
+       ``release1:devices:pfet_01v8:tt``), and the AC checks of the written
+       tables list no dcgd miss at positive Vds (*Device tables, release 1*,
+       section "AC check").
 
 Review of release 1
 -------------------

@@ -184,8 +184,11 @@ step, and Cgs = Cgg - Cgd - Cgb by the chain rule. The body-bias levels lie
 run of every size at Vbs - 10 mV and Vbs + 10 mV, with the overlap terms added
 as the tables add them. At the strong-inversion biases of
 ``test_gate_row_agrees_with_ac`` the slopes agree with AC within 1 %, except
-at one listed miss (pfet_01v8_hvt, Vgs 1.19 V, Vds 1.49 V, Cgd 2.3 % below
-AC). Over the whole grid, Cgd in saturation and Cgb near the knee, both small
+at one listed miss, the strict xfail
+``test_gate_row_agrees_with_ac[pfet_01v8_hvt-1.175-1.475-saturation]``. There
+pfet_01v8_hvt at tt has Vgs -1.175 V and Vds -1.475 V, which the test's id
+gives with an nfet's signs, and its Cgd lies 2.3 % below
+AC. Over the whole grid, Cgd in saturation and Cgb near the knee, both small
 terms, miss by more than 1 % at many biases (counts in the report), and the
 miss stays when the step shrinks. In runs made for this note, pfet_01v8 at
 W 0.8 um, L 0.15 um, Vgs 1.24 V, Vds 1.34 V and tt gave the same Cgd over Vds

@@ -123,6 +123,10 @@ def report(arguments):
     print(reports.devices())
     print(reports.regions())
     print(reports.csm([(cell, corners(arguments)) for cell in CSM_CELLS] + [(TRIAL, [CORNERS["tt"]])]))
+    problems = reports.pending_problems(reports.left_out_rows(), reports.pending_rows()) + reports.config_problems()
+    for problem in problems:
+        print(problem)
+    return 1 if problems else 0
 
 
 def bench_pincap(arguments):
@@ -154,17 +158,30 @@ def csm_models(arguments):
     for cell_name in arguments.cells:
         for corner in corners(arguments):
             folder = csm.model_path(cell_name, corner.name, "x").parent
-            if folder.exists():
-                shutil.rmtree(folder)
-            folder.mkdir(parents=True)
+            kept = None
+            if arguments.written:
+                # the models that the gate wrote are remade, and the left-out ones stay aside
+                kept = {path.stem for path in folder.glob("*.npz")}
+                if not kept:
+                    raise csm.CsmError(f"{cell_name} {corner.name}: no written model to remake")
+                for path in folder.glob("*"):
+                    if path.is_file() and path.name.split(".")[0] in kept:
+                        path.unlink()
+            else:
+                if folder.exists():
+                    shutil.rmtree(folder)
+                folder.mkdir(parents=True)
             cell = Cell(cell_name, corner, kit)
             arc_search.check_against_kit(cell, kit, corner)
             found = [arc for arc in arc_search.find_arcs(cell) if not arguments.pins or arc.pin in arguments.pins]
-            (folder / "arcs.json").write_text(json.dumps({
-                "arcs": [{"pin": arc.pin, "output": arc.output, "state": arc.state_text, "sense": arc.sense}
-                         for arc in found],
-                "not_built": [{"pin": pin, "reason": reason} for pin, reason in arc_search.not_built(cell_name)]},
-                indent=1))
+            if kept is not None:
+                found = [arc for arc in found if csm.model_name(arc.pin, arc.output, arc.state) in kept]
+            if kept is None:
+                (folder / "arcs.json").write_text(json.dumps({
+                    "arcs": [{"pin": arc.pin, "output": arc.output, "state": arc.state_text, "sense": arc.sense}
+                             for arc in found],
+                    "not_built": [{"pin": pin, "reason": reason} for pin, reason in arc_search.not_built(cell_name)]},
+                    indent=1))
             for pin, reason in arc_search.not_built(cell_name):
                 print(f"{cell_name} {corner.name} {pin}: not built, {reason}")
             jobs += [(cell_name, arc, corner) for arc in found]
@@ -173,9 +190,10 @@ def csm_models(arguments):
         for model, seconds in pool.map(_extract, jobs):
             for key in ("ac", "ac_off"):
                 point = model.meta[key]
-                worst = max(point["errors"].items(), key=lambda item: abs(item[1]))
+                shares = csm.ac_errors(point["table"], point["ac"])
+                worst = max(shares, key=lambda name: abs(shares[name]))
                 print(f"{model.text}: AC point at Vin {point['vin']:g} V, Vout {point['vout']:g} V, worst "
-                      f"{worst[0]} {100 * worst[1]:+.2f} % of its ports' scale")
+                      f"{worst} at {abs(shares[worst]):.2f} of its bound, {csm.ac_text(point, worst)}")
             print(f"{model.text}: extracted in {seconds:.0f} s")
     print(f"CSM extraction: {len(jobs)} arcs and corners in {time.time() - started:.0f} s")
 
@@ -230,6 +248,35 @@ def bench_playback(arguments):
     return bench.signoff_bench(arguments.cell)
 
 
+def ac_floor(arguments):
+    from .cells import acfloor, playback as bench
+    from .cells.csm import CsmError
+    from .kit import Kit
+    kit = Kit()
+    corner = corner_named(arguments.corner)
+    chosen = [(model, path) for model, path in bench.written_models(arguments.cell, corner.name)
+              if model.name == arguments.model]
+    if not chosen:
+        raise CsmError(f"{arguments.cell} {corner.name}: no written model {arguments.model}")
+    model, path = chosen[0]
+    status = 0
+    for size in arguments.sizes:
+        started = time.time()
+        folder = ngspice.BUILD / "acfloor" / f"{arguments.cell}.{corner.name}.{model.name}.{size * 1e18:g}aF"
+        records = acfloor.measure(model, path, size, folder, kit=kit)
+        acfloor.write(records, folder / "moves.csv")
+        for record in records:
+            print(f"{model.text}: {record['entry']} grown by {record['size_af']:g} aF moves {record['case']} by "
+                  f"{record['worst_share']:.3f} of its allowance")
+        worst = max(records, key=lambda record: record["worst_share"])
+        verdict = "within" if worst["worst_share"] <= acfloor.MOVE_BOUND else "past"
+        print(f"{model.text}: {size * 1e18:g} aF, worst move {worst['worst_share']:.3f} ({worst['entry']}, "
+              f"{worst['case']}), {verdict} {acfloor.MOVE_BOUND:g} of the allowance, in {time.time() - started:.0f} s")
+        if worst["worst_share"] > acfloor.MOVE_BOUND:
+            status = 1
+    return status
+
+
 def write_waveforms(arguments):
     from .cells import playback as bench, waveforms
     for cell_name in arguments.cells:
@@ -277,6 +324,7 @@ def main(argv=None):
     step = commands.add_parser("csm", help="CSM of every arc: extraction, AC point and subcircuit")
     step.add_argument("cells", nargs="+")
     step.add_argument("--pins", nargs="+", help="only the arcs of these related pins")
+    step.add_argument("--written", action="store_true", help="only the models that the playback gate wrote")
     step.add_argument("--corners", nargs="+", default=list(CORNERS), choices=list(CORNERS))
     step.set_defaults(run=csm_models)
 
@@ -288,6 +336,13 @@ def main(argv=None):
     step = commands.add_parser("bench-playback", help="signoff bench: worst playback error of a cell's CSMs")
     step.add_argument("cell")
     step.set_defaults(run=bench_playback)
+
+    step = commands.add_parser("ac-floor", help="playback of a written model with each port capacitance grown by a size")
+    step.add_argument("cell")
+    step.add_argument("model", help="the model's name, as A_Y_B1")
+    step.add_argument("--corner", default="tt", choices=list(CORNERS))
+    step.add_argument("--sizes", nargs="+", type=float, required=True, help="F, each size of coupling tried")
+    step.set_defaults(run=ac_floor)
 
     step = commands.add_parser("waveforms", help="write the fixed playback waveform list of cells to tests/cases/")
     step.add_argument("cells", nargs="+")

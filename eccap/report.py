@@ -1,8 +1,11 @@
 import csv
 import datetime
 import json
+import re
 import subprocess
 from pathlib import Path
+
+import numpy as np
 
 from . import ngspice
 from .cells.pincap import rows_path
@@ -355,6 +358,11 @@ def holdout(summary_path=None):
 CSM_REPORT = Path("doc/csm_release2.rst")
 
 
+def worst_first(value):
+    # a figure that is not a number counts as the worst, in either order
+    return value if np.isfinite(value) else float("inf")
+
+
 def csm(parts, path=CSM_REPORT):
     """parts: (cell, corners) pairs whose playback rows the build wrote."""
     from .cells import playback as bench
@@ -383,9 +391,9 @@ def csm(parts, path=CSM_REPORT):
                     group = [row for row in own if row.kind == kind]
                     if not group:
                         continue
-                    delay = max(group, key=lambda row: row.delay_share)
-                    slew = max(group, key=lambda row: row.slew_share)
-                    worst_overshoot = max(group, key=lambda row: abs(row.overshoot_error_mv))
+                    delay = max(group, key=lambda row: worst_first(row.delay_share))
+                    slew = max(group, key=lambda row: worst_first(row.slew_share))
+                    worst_overshoot = max(group, key=lambda row: worst_first(abs(row.overshoot_error_mv)))
                     worst_rows.append([cell, corner.name, arc[0], arc[1], kind, str(len(group)),
                                        f"{delay.delay_share:.3f} ({delay.case})",
                                        f"{slew.slew_share:.3f} ({slew.case})",
@@ -441,3 +449,83 @@ capacitances by AC. The error over the term's own AC value is given beside it.
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     return path
+
+
+# PENDING ROWS AGAINST THE BUILD
+
+PENDING = Path("signoff/pending")
+FIGURE = re.compile(r"[-+]?\d+(?:\.\d+)?(?:e[-+]?\d+)?")
+
+
+def pending_rows(path=PENDING):
+    """{key: reason} of the pending list. A key that stands twice or without a reason fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} not found")
+    rows = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        parts = line.split(None, 1)
+        if len(parts) < 2:
+            raise ValueError(f"{path} line {number}: {parts[0]} has no reason")
+        if parts[0] in rows:
+            raise ValueError(f"{path} line {number}: {parts[0]} stands twice")
+        rows[parts[0]] = parts[1].strip()
+    return rows
+
+
+def left_out_rows(folder=None):
+    """{key: reason} of every part that the build left out: the CSMs of every cell and corner
+    that it built, and the device tables of every planned flavour at every corner."""
+    from .cells import playback
+    from .devices import holdout, sweep
+    built = Path(folder or ngspice.BUILD)
+    rows = {}
+    for corner_folder in sorted((built / "csm").glob("*/*")):
+        if corner_folder.is_dir():
+            rows.update(playback.left_out(corner_folder.parent.name, corner_folder.name, built / "csm"))
+    rows.update(holdout.expected_rows(list(sweep.FLAVOURS), list(CORNERS.values()), built / "devices"))
+    return rows
+
+
+def figures(text):
+    return FIGURE.findall(text)
+
+
+def pending_problems(built, listed, prefixes=("release2:csm:", "release1:devices:")):
+    """Rows of the families given that differ from the build: a figure other than the one it
+    measured, a part that it did not leave out, or a part that it left out and the list lacks."""
+    problems = []
+    for key in sorted(set(built) | set(listed)):
+        if not key.startswith(prefixes):
+            continue
+        if key not in built:
+            problems.append(f"signoff/pending holds {key}, which the build did not leave out")
+        elif key not in listed:
+            problems.append(f"signoff/pending lacks {key}  {built[key]}")
+        elif figures(listed[key]) != figures(built[key]):
+            problems.append(f"signoff/pending row {key} states {', '.join(figures(listed[key])) or 'no figure'} "
+                            f"where the build measured {', '.join(figures(built[key])) or 'none'}: {built[key]}")
+    return problems
+
+
+def config_problems(config=Path("signoff/eccap.toml"), folder=None):
+    """Playback benches and spec rows of signoff's configuration that differ from those of the
+    models that the build wrote, for every cell that it extracted."""
+    import tomllib
+    from .cells import playback
+    built = Path(folder or ngspice.BUILD) / "csm"
+    entries = tomllib.loads(Path(config).read_text())
+    problems = []
+    for cell_folder in sorted(path for path in built.glob("*") if path.is_dir()):
+        cell = cell_folder.name
+        expected = playback.signoff_entries(cell, list(CORNERS), built)
+        full = f"sky130_fd_sc_hd__{cell}"
+        names = {"bench": {f"playback_{full}"}, "spec": {f"playback_{cell}", f"playback_{cell}_overshoot"}}
+        for kind in ("bench", "spec"):
+            found = [entry for entry in entries.get(kind, []) if entry.get("name") in names[kind]]
+            if found != expected[kind]:
+                problems.append(f"{config}: the playback {kind} entries of {cell} differ from the build's; "
+                                f"they must read\n{playback.toml_text({kind: expected[kind]}) or '(none)'}")
+    return problems

@@ -111,3 +111,115 @@ def test_grid_table_lists_each_record_and_its_refused_ranges(tmp_path):
 def test_grid_table_without_records_fails(tmp_path):
     with pytest.raises(FileNotFoundError, match="no grid records"):
         report.grids(tmp_path)
+
+
+# CSM
+
+def playback_row(case, delay_share, slew_share, overshoot_error_mv):
+    from eccap.cells import playback
+    return playback.Row("clkinv_4", "tt", "A->Y", "none", case, "ramp", "rise", 1e-11, 1e-11, 1e-11, 1e-11,
+                        100.0, 100.0, delay_share, slew_share, overshoot_error_mv, "")
+
+
+def ramp_class_row(build, tmp_path, rows):
+    import numpy as np
+
+    from eccap.cells import csm, playback
+    from eccap.kit import CORNERS
+    build.mkdir(parents=True, exist_ok=True)
+    (build / "run.txt").write_text("test\n")
+    grid = csm.axis(1.8)
+    tables = {network: {term: np.full((len(grid), len(grid)), 1e-15, np.float32) for term in csm.TERMS}
+              for network in ("pull_down", "pull_up")}
+    ac = {"in_from_in": 8e-15, "out_from_in": -2.7e-15, "out_from_out": 2.1e-15, "in_from_out": -0.84e-15}
+    point = {"table": ac, "ac": ac, "vin": 0.9, "vout": 0.9}
+    model = csm.Model("clkinv_4", "A", "Y", (), "negative_unate", "tt", 1.8, grid, tables,
+                      meta={"ac": point, "ac_off": point})
+    model.save(csm.model_path("clkinv_4", "tt", model.name))
+    playback.write_rows(rows, playback.rows_path("clkinv_4", "tt"))
+    text = report.csm([("clkinv_4", [CORNERS["tt"]])], tmp_path / "csm.rst").read_text()
+    table = text[text.index("Worst case of each waveform class"):]
+    return next(line.split()[4:] for line in table.splitlines() if line.startswith("clkinv_4"))
+
+
+def test_csm_report_class_row_names_the_worse_case_in_either_order(build, tmp_path):
+    first = playback_row("ramp_s1_l0_rise", 0.6, 0.2, 1.5)
+    second = playback_row("ramp_s2_l0_rise", 0.3, 0.7, -6.0)
+    for order in ([first, second], [second, first]):
+        assert ramp_class_row(build, tmp_path, order) == [
+            "ramp", "2", "0.600", "(ramp_s1_l0_rise)", "0.700", "(ramp_s2_l0_rise)", "-6.00", "(ramp_s2_l0_rise)"]
+
+
+def test_csm_report_class_row_names_a_figure_that_is_not_a_number_in_either_order(build, tmp_path):
+    broken = playback_row("ramp_s1_l0_rise", float("nan"), 0.2, float("nan"))
+    passing = playback_row("ramp_s2_l0_rise", 0.3, 0.7, -6.0)
+    for order in ([broken, passing], [passing, broken]):
+        found = ramp_class_row(build, tmp_path, order)
+        assert found[2:4] == ["nan", "(ramp_s1_l0_rise)"] and found[6:8] == ["+nan", "(ramp_s1_l0_rise)"]
+
+
+# PENDING ROWS AGAINST THE BUILD
+
+BUILT = {"release2:csm:nand2_1:ss:B_Y_A1": "1 of 122 playback cases miss, worst share 3.63 (ramp_s6_l0_rise)",
+         "release1:devices:pfet_01v8:tt": "table not written: met both lists (worst Id 2.0 %)"}
+
+
+def listed_rows(tmp_path, lines):
+    path = tmp_path / "pending"
+    path.write_text("".join(f"{line}\n" for line in lines))
+    return report.pending_rows(path)
+
+
+def test_true_rows_of_the_build_pass(tmp_path):
+    listed = listed_rows(tmp_path, [
+        "release2:csm:nand2_1:ss:B_Y_A1  left out by eccap playback: 1 of 122 playback cases miss, worst share 3.63 "
+        "(ramp_s6_l0_rise)",
+        "release1:devices:pfet_01v8:tt   table not written: met both lists (worst Id 2.0 %)",
+        "faults:pf_as_ff                 not built yet"])
+    assert report.pending_problems(BUILT, listed) == []
+
+
+def test_stale_figure_fails(tmp_path):
+    listed = listed_rows(tmp_path, [
+        "release2:csm:nand2_1:ss:B_Y_A1  1 of 122 playback cases miss, worst share 3.61 (ramp_s6_l0_rise)",
+        "release1:devices:pfet_01v8:tt   table not written: met both lists (worst Id 2.0 %)"])
+    problems = report.pending_problems(BUILT, listed)
+    assert len(problems) == 1 and "states 1, 122, 3.61, 6, 0 where the build measured 1, 122, 3.63" in problems[0]
+
+
+def test_row_for_a_part_the_build_did_not_leave_out_fails(tmp_path):
+    listed = listed_rows(tmp_path, [
+        "release2:csm:nand2_1:ss:B_Y_A1  1 of 122 playback cases miss, worst share 3.63 (ramp_s6_l0_rise)",
+        "release2:csm:nand3_1:tt:C_Y_A1B1  3 of 122 playback cases miss",
+        "release1:devices:pfet_01v8:tt   table not written: met both lists (worst Id 2.0 %)"])
+    assert report.pending_problems(BUILT, listed) == [
+        "signoff/pending holds release2:csm:nand3_1:tt:C_Y_A1B1, which the build did not leave out"]
+
+
+def test_part_left_out_and_not_listed_fails(tmp_path):
+    listed = listed_rows(tmp_path, ["release1:devices:pfet_01v8:tt  table not written: met both lists (worst Id 2.0 %)"])
+    assert report.pending_problems(BUILT, listed) == [
+        "signoff/pending lacks release2:csm:nand2_1:ss:B_Y_A1  " + BUILT["release2:csm:nand2_1:ss:B_Y_A1"]]
+
+
+@pytest.mark.parametrize("text", ["release2:csm:nand2_1:ss:B_Y_A1\n", "faults:a  one\nfaults:a  two\n"])
+def test_garbled_pending_list_fails(tmp_path, text):
+    path = tmp_path / "pending"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        report.pending_rows(path)
+    with pytest.raises(FileNotFoundError):
+        report.pending_rows(tmp_path / "none")
+
+
+def test_left_out_rows_cover_every_cell_and_corner_of_the_build(build, monkeypatch):
+    from eccap.devices import holdout
+    for cell, corner, name in (("nand2_1", "ss", "B_Y_A1"), ("a21oi_2", "tt", "A2_Y_A11B10")):
+        aside = build / "csm" / cell / corner / "left_out"
+        aside.mkdir(parents=True)
+        (aside / f"{name}.reason").write_text(f"{cell} misses\n")
+    (build / "csm" / "clkinv_4" / "tt").mkdir(parents=True)
+    monkeypatch.setattr(holdout, "expected_rows", lambda names, corners, folder: {"release1:devices:x:tt": "y"})
+    assert report.left_out_rows() == {"release2:csm:a21oi_2:tt:A2_Y_A11B10": "a21oi_2 misses",
+                                      "release2:csm:nand2_1:ss:B_Y_A1": "nand2_1 misses",
+                                      "release1:devices:x:tt": "y"}

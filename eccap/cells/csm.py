@@ -22,13 +22,14 @@ THREE_PORT = TWO_PORT + ("istate", "cis", "cos", "csi", "cso", "css")
 CURRENTS = ("iout", "istate")
 TERMS = TWO_PORT
 SAVED = ("qg", "qd", "qs", "qb", "cgso", "cgdo", "cgbo", "capbd", "capbs")
-CONDUCTANCES = ("gm", "gds", "gmbs", "vds", "cdd", "css")
+CONDUCTANCES = ("gm", "gds", "gmbs", "vgs", "vds", "vbs", "cdd", "css")
 SHARE_FREQUENCY = 1e8     # Hz, at which a free node's charge is shared among its neighbours
 RSH = re.compile(r"^\s*rsh\s+(\S+)\s*$")
 LEAK = 1e-15              # S from each free node to ground, so that an off stack still solves
 AC_FREQUENCY = 1e8        # Hz, the share frequency of the free nodes
 AC_TERMS = ("in_from_in", "out_from_in", "out_from_out", "in_from_out")  # dQ(port)/dV(port)
-AC_BOUND = 0.10           # of each port capacitance; a factor of 2 or a swap is far past it
+AC_BOUND = 0.10           # of each port capacitance's own AC value; a factor of 2 or a swap is far past it
+AC_FLOOR = 1e-18          # F, least allowance of a coupling, measured by 'eccap ac-floor' on nand2_1 B->Y at tt
 SIZE_BUDGET = 5e6         # bytes of tables per arc and corner
 
 
@@ -55,6 +56,11 @@ def on_lattice(levels):
     """The levels on the 100 mV lattice of the state, where its capacitances are kept."""
     steps = (np.asarray(levels) + REACH) / STATE_STEP
     return np.abs(steps - np.round(steps)) < 1e-6
+
+
+def model_name(pin, output, state):
+    state = "".join(f"{side}{level}" for side, level in state)
+    return f"{pin}_{output}" + (f"_{state}" if state else "")
 
 
 def arc_text(cell_name, arc):
@@ -196,8 +202,17 @@ def carriers(bench, network, voltages, result, resistances):
         v = {terminal: voltages[node] for terminal, node in nodes.items()}
         name = transistor.name.lower()
         raw = {quantity: result[f"{name}_{quantity}"] for quantity in SAVED}
-        total = terminal_charges(raw, bench.networks[network].polarity, v["gate"] - v["source"],
-                                 v["drain"] - v["source"], v["bulk"] - v["source"], quantities=("qg", "qd", "qs", "qb"))
+
+        # The overlaps and junctions sit on BSIM4's inner drain and source, behind the
+        # diffusion resistances, so they move with the inner voltages that ngspice reports
+        # (in the netlist's orientation, with an nfet's sign).
+        polarity = bench.networks[network].polarity
+        inner = {"vgs": polarity * result[f"{name}_vgs"], "vds": polarity * result[f"{name}_vds"],
+                 "vbs": polarity * result[f"{name}_vbs"]}
+        inner_source = v["gate"] - inner["vgs"]
+        inner_drain = inner_source + inner["vds"]
+        total = terminal_charges(raw, polarity, inner["vgs"], inner["vds"], inner["vbs"],
+                                 quantities=("qg", "qd", "qs", "qb"))
         reverse = result[f"{name}_vds"] < 0
         gd = result[f"{name}_gds"]
         gs = result[f"{name}_gm"] + result[f"{name}_gds"] + result[f"{name}_gmbs"]
@@ -207,8 +222,8 @@ def carriers(bench, network, voltages, result, resistances):
         behind_source = spread((nodes["drain"], source_share), (nodes["source"], 1 - source_share))
         found += [("charge", total["qg"], {nodes["gate"]: 1.0}), ("charge", total["qb"], {nodes["bulk"]: 1.0}),
                   ("charge", total["qd"], behind_drain), ("charge", total["qs"], behind_source),
-                  ("junction", (raw["capbd"], nodes["drain"]), behind_drain),
-                  ("junction", (raw["capbs"], nodes["source"]), behind_source)]
+                  ("junction", (raw["capbd"], inner_drain), behind_drain),
+                  ("junction", (raw["capbs"], inner_source), behind_source)]
     return found
 
 
@@ -316,7 +331,7 @@ def port_matrix(ports, found, free, voltages, steps, shares=None):
             rows = slopes(values)
         else:
             capacitance, node = values
-            rows = [capacitance * move for move in moves(node)]
+            rows = [capacitance * move for move in (moves(node) if isinstance(node, str) else slopes(node))]
         for node, share in destinations.items():
             target = matrix.get(node, demand.get(node))
             if target is None:
@@ -370,8 +385,7 @@ class Model:
 
     @property
     def name(self):
-        state = "".join(f"{pin}{level}" for pin, level in self.state)
-        return f"{self.pin}_{self.output}" + (f"_{state}" if state else "")
+        return model_name(self.pin, self.output, self.state)
 
     @property
     def text(self):
@@ -612,22 +626,18 @@ def table_matrix(model, vin, vout, levels):
     return found
 
 
+def ac_allowance(value):
+    return max(AC_BOUND * abs(value), AC_FLOOR)
+
+
 def ac_errors(table, ac):
-    """Error of each port capacitance over the geometric mean of the two ports' own
-    capacitances by AC, so that a coupling of a few aF is judged on the scale of the
-    ports it couples. A missing or non-finite value fails."""
+    """Error of each port capacitance as a share of its allowance, 10 % of its own AC value
+    or the floor, whichever is larger. A missing or non-finite value fails."""
     for name in table:
         values = (table.get(name), ac.get(name))
         if any(value is None or not np.isfinite(value) for value in values):
             raise CsmError(f"port capacitance {name} is missing or not a number: table {values[0]}, AC {values[1]}")
-    errors = {}
-    for name in table:
-        first, second = name.split("_from_")
-        scale = np.sqrt(abs(ac.get(f"{first}_from_{first}", 0.0)) * abs(ac.get(f"{second}_from_{second}", 0.0)))
-        if not scale > 0:
-            raise CsmError(f"port capacitance {name}: no own capacitance of {first} and {second} to judge it by")
-        errors[name] = (table[name] - ac[name]) / scale
-    return errors
+    return {name: (table[name] - ac[name]) / ac_allowance(ac[name]) for name in table}
 
 
 def relative_errors(point):
@@ -637,7 +647,13 @@ def relative_errors(point):
 
 
 def ac_misses(point):
-    return {name: error for name, error in point["errors"].items() if abs(error) > AC_BOUND}
+    return {name: share for name, share in ac_errors(point["table"], point["ac"]).items() if abs(share) > 1}
+
+
+def ac_text(point, name):
+    error = point["table"][name] - point["ac"][name]
+    return (f"AC {name} {error * 1e18:+.1f} aF ({100 * relative_errors(point)[name]:+.1f} % of itself) at Vin "
+            f"{point['vin']:g} V, Vout {point['vout']:g} V (bound {100 * AC_BOUND:g} % or {AC_FLOOR * 1e18:g} aF)")
 
 
 # STATE

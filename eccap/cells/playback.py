@@ -120,7 +120,7 @@ def play(model, subcircuit, cases, header, netlist, kit, lower, upper, folder=No
     text = deck(model, subcircuit, cases, header, netlist, kit)
     vectors = ("time",) + VECTORS + tuple(state_vectors(model))
     wanted = [f"{index}/{name}" for index in range(len(cases)) for name in vectors]
-    stored = rows_cache(text, lower, upper)
+    stored = rows_cache(text, lower, upper, model.sense, cases)
     if stored.is_file():
         return [Row(**record) for record in json.loads(stored.read_text())]
     try:
@@ -151,11 +151,14 @@ def play(model, subcircuit, cases, header, netlist, kit, lower, upper, folder=No
     return rows
 
 
-def rows_cache(text, lower, upper):
+def rows_cache(text, lower, upper, sense, cases):
     """The measured rows of a deck are kept in place of its waveforms, under a key of the deck
-    as ngspice reads it and of the code that measures them."""
+    as ngspice reads it, of the code that measures them, and of what the rows are judged by
+    that the deck does not hold: the arc's sense, and each case's name and final direction."""
     code = b"".join(Path(module.__file__).read_bytes() for module in (edges, behavioural)) + Path(__file__).read_bytes()
-    key = hashlib.sha256((ngspice.cache_key(text) + f" {lower:g} {upper:g} ").encode() + code).hexdigest()
+    judged = " ".join(f"{case.name}:{case.final_output(sense)}" for case in cases)
+    key = hashlib.sha256((ngspice.cache_key(text) + f" {lower:g} {upper:g} {sense} {judged} ").encode()
+                         + code).hexdigest()
     return ngspice.BUILD / "cache" / ROWS_CACHE / f"{key}.json"
 
 
@@ -278,6 +281,55 @@ def signoff_bench(cell_name):
     return 0
 
 
+# SIGNOFF ROWS
+
+ABOUT_SHARE = "worst delay or slew error of the CSM over every case, as a share of max(5 %, 2 ps) of the transistor value"
+ABOUT_OVERSHOOT = "worst error of the output's excursion beyond its starting rail, over every case"
+
+
+def written_corners(cell_name, corner_names, folder=None):
+    return [name for name in corner_names
+            if sorted(model_path(cell_name, name, "x", folder).parent.glob("*.npz"))]
+
+
+def signoff_entries(cell_name, corner_names, folder=None):
+    """signoff's bench and spec rows of a cell's playback: none while no model of the cell is
+    written, and rows narrowed to the corners where one is, with the left-out rows named."""
+    written = written_corners(cell_name, corner_names, folder)
+    if not written:
+        return {"bench": [], "spec": []}
+    full = f"sky130_fd_sc_hd__{cell_name}"
+    bench = {"name": f"playback_{full}", "cell": full,
+             "command": f".venv/bin/python -m eccap.cli bench-playback {cell_name}"}
+    rows = [{"name": f"playback_{cell_name}", "figure": f"playback_{full}.share", "max": 1, "about": ABOUT_SHARE},
+            {"name": f"playback_{cell_name}_overshoot", "figure": f"playback_{full}.overshoot_mv", "max": 10,
+             "unit": "mV", "about": ABOUT_OVERSHOOT}]
+    dropped = [name for name in corner_names if name not in written]
+    if dropped:
+        named = []
+        for name in dropped:
+            keys = sorted(left_out(cell_name, name, folder))
+            named.append(f"{name}: " + (", ".join(keys) if keys else "not built"))
+        reason = f"no model of {cell_name} is written at {', '.join(dropped)} ({'; '.join(named)})"
+        for row in rows:
+            row.update(corners=written, reason=reason)
+    return {"bench": [bench], "spec": rows}
+
+
+def toml_text(entries):
+    def value(item):
+        if isinstance(item, str):
+            return '"' + item.replace("\\", "\\\\").replace('"', '\\"') + '"'
+        if isinstance(item, list):
+            return "[" + ", ".join(value(part) for part in item) + "]"
+        return repr(item)
+    blocks = []
+    for kind in ("bench", "spec"):
+        for entry in entries.get(kind, []):
+            blocks.append(f"[[{kind}]]\n" + "".join(f"{key} = {value(item)}\n" for key, item in entry.items()))
+    return "\n".join(blocks)
+
+
 # BUILD GATE
 
 PENDING = Path("signoff/pending")
@@ -286,16 +338,14 @@ PREFIX = "release2:csm:"
 
 def misses(model, rows):
     """What a model misses: its AC point and every playback row past its bound."""
-    from .csm import AC_BOUND, ac_errors
+    from .csm import ac_misses, ac_text
     found = []
     for key in ("ac", "ac_off"):
         point = model.meta.get(key)
         if not point:
             found.append(f"no AC point ({key})")
             continue
-        found += [f"AC {name} {100 * error:+.1f} % of its ports' scale at Vin {point['vin']:g} V, Vout "
-                  f"{point['vout']:g} V (bound {100 * AC_BOUND:g} %)"
-                  for name, error in ac_errors(point["table"], point["ac"]).items() if abs(error) > AC_BOUND]
+        found += [ac_text(point, name) for name in ac_misses(point)]
     failing = [row for row in rows if row.fails()]
     if failing:
         share, overshoot = worst(rows)

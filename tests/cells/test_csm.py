@@ -35,30 +35,35 @@ def test_port_capacitances_of_known_linear_charges():
 # AC POINT
 
 def point(table, ac):
-    return {"errors": csm.ac_errors(table, ac)}
+    return {"table": table, "ac": ac, "vin": 0.9, "vout": 0.9}
 
 
 BASE = {"in_from_in": 8e-15, "out_from_in": -2.7e-15, "out_from_out": 2.1e-15, "in_from_out": -0.84e-15}
 
 
-def scale(name):
-    first, second = name.split("_from_")
-    return np.sqrt(BASE[f"{first}_from_{first}"] * BASE[f"{second}_from_{second}"])
-
-
 @pytest.mark.parametrize("name", list(BASE))
 def test_ac_bound_just_inside_and_just_past_in_both_senses(name):
     for share in (0.0999, -0.0999):
-        assert not csm.ac_misses(point(dict(BASE, **{name: BASE[name] + share * scale(name)}), BASE))
+        assert not csm.ac_misses(point(dict(BASE, **{name: BASE[name] * (1 + share)}), BASE))
     for share in (0.1001, -0.1001):
-        assert list(csm.ac_misses(point(dict(BASE, **{name: BASE[name] + share * scale(name)}), BASE))) == [name]
+        assert list(csm.ac_misses(point(dict(BASE, **{name: BASE[name] * (1 + share)}), BASE))) == [name]
 
 
-def test_a_coupling_is_judged_on_the_scale_of_its_ports():
-    # 0.4 aF against 0.8 aF is -50 % of itself and a small part of the ports' own
+@pytest.mark.parametrize("coupling", [2e-18, -2e-18])
+def test_floor_just_inside_and_just_past_for_a_small_coupling(coupling):
+    # 10 % of 2 aF is below the floor, so the floor bounds the error
+    ac = dict(BASE, in_from_out=coupling)
+    for error, fails in ((0.999e-18, False), (-0.999e-18, False), (1.001e-18, True), (-1.001e-18, True)):
+        found = csm.ac_misses(point(dict(ac, in_from_out=coupling + error), ac))
+        assert bool(found) is fails, error
+
+
+def test_small_coupling_is_judged_by_the_floor_and_reported_against_itself():
+    # 0.4 aF against 0.8 aF is -50 % of itself and within the floor
     table, ac = dict(BASE, in_from_out=0.0004e-15), dict(BASE, in_from_out=0.0008e-15)
     assert csm.relative_errors({"table": table, "ac": ac})["in_from_out"] == pytest.approx(-0.5, rel=1e-9, abs=0)
-    assert abs(csm.ac_errors(table, ac)["in_from_out"]) < 0.001
+    assert not csm.ac_misses(point(table, ac))
+    assert "-0.4 aF (-50.0 % of itself)" in csm.ac_text(point(table, ac), "in_from_out")
 
 
 def test_ac_catches_a_factor_of_two_and_a_swapped_terminal():
@@ -73,11 +78,6 @@ def test_ac_missing_value_fails(value):
         csm.ac_errors(dict(BASE, in_from_in=value), BASE)
     with pytest.raises(csm.CsmError):
         csm.ac_errors(BASE, dict(BASE, in_from_in=value))
-
-
-def test_ac_without_the_ports_own_capacitance_fails():
-    with pytest.raises(csm.CsmError, match="own capacitance"):
-        csm.ac_errors(BASE, dict(BASE, out_from_out=0.0))
 
 
 # DIFFUSION RESISTANCES
@@ -223,6 +223,15 @@ def test_stacked_arc_against_ac_at_one_bias(stacked):
     assert abs(point["ac"]["out_from_pull_down"]) < point["ac"]["out_from_out"]
 
 
+@pytest.mark.parametrize("where", ["ac", "ac_off"])
+@pytest.mark.parametrize("name", ["in_from_out", "pull_down_from_out"])
+def test_doubled_coupling_of_nand2_1_fails_the_ac_point(stacked, where, name):
+    point = stacked.meta[where]
+    assert name not in csm.ac_misses(point)
+    doubled = dict(point, table=dict(point["table"], **{name: 2 * point["table"][name]}))
+    assert list(csm.ac_misses(doubled)) == [name]
+
+
 def test_state_root_and_dc_levels(stacked):
     vout, levels = csm.initial_levels(stacked, 0.0, 1.8)
     assert vout == pytest.approx(1.8, abs=1e-3)
@@ -288,3 +297,68 @@ def test_state_levels_are_fine_near_the_conducting_rail(network, vdd, low, high)
     assert np.all(csm.on_lattice(outside))
     assert np.count_nonzero(csm.on_lattice(levels)) == int(round((vdd + 1.5) / 0.1)) + 1
     assert levels[0] == pytest.approx(-0.6, abs=1e-9) and levels[-1] == pytest.approx(vdd + 0.9, abs=1e-9)
+
+
+# FAILURE PATHS
+
+def inverter_bench():
+    from eccap.cells.bench import flatten
+    from eccap.kit import Kit
+    return flatten("clkinv_4", "A", (), Kit())
+
+
+def test_sheet_resistance_count_unlike_the_device_count_fails(monkeypatch):
+    monkeypatch.setattr(ngspice, "run", lambda deck, names, with_log: ({}, "  rsh 125\n"))
+    with pytest.raises(csm.CsmError, match="clkinv_4: found 1 sheet resistances for 10 devices"):
+        csm.series_resistances(inverter_bench(), TT, "")
+
+
+def test_sweep_plot_with_a_wrong_point_count_fails_naming_the_vector(monkeypatch):
+    monkeypatch.setattr(ngspice, "run", lambda deck, names, **keywords: {name: np.zeros(5) for name in names})
+    with pytest.raises(csm.CsmError, match="clkinv_4 A->Y: i_pull_down has 5 points, not 14641"):
+        csm.run_sweep(inverter_bench(), TT, "", csm.NETWORKS, None, csm.STEP, "clkinv_4 A->Y")
+
+
+def test_network_currents_of_one_sign_across_the_rails_fail():
+    with pytest.raises(csm.CsmError, match=r"clkinv_4 A->Y \[none\] tt: no DC output between the rails at Vin 0.9 V"):
+        csm.initial_levels(small_model(), 0.9, 1.8)
+
+
+def test_output_and_state_that_keep_moving_do_not_settle():
+    # the state's root moves Vout by as much as Vout moves it: 1.6, 0.9, 1.6, ... V
+    grid = np.array([-0.6, 0.0, 0.6, 1.2, 1.8, 2.4])
+    levels = np.array([-0.6, 0.0, 0.6, 1.2, 1.8, 2.4, 2.7])
+    vout = grid.reshape(1, -1, 1)
+    level = levels.reshape(1, 1, -1)
+    shape = (len(grid), len(grid), len(levels))
+    tables = {"pull_down": {"iout": np.broadcast_to(1e-4 * (level - vout - 0.1), shape),
+                            "istate": np.broadcast_to(1e-6 * (level - 3.3 + 2 * vout), shape)},
+              "pull_up": {"iout": np.broadcast_to(1e-4 * (1.8 - grid.reshape(1, -1)), (len(grid), len(grid)))}}
+    model = csm.Model("nand2_1", "B", "Y", (("A", 1),), "negative_unate", "tt", 1.8, grid, tables,
+                      states={"pull_down": "state_pull_down"}, state_grid={"pull_down": levels})
+    with pytest.raises(csm.CsmError, match="did not settle at Vin 0.9 V"):
+        csm.initial_levels(model, 0.9, 1.6)
+
+
+def test_free_node_share_of_each_port_against_a_hand_calculation():
+    # out_pd, X1, n1, X2, the state: X1 forward, X2 forward at the first point and reversed at the second
+    top = SimpleNamespace(name="X1", drain="Y", source="N1")
+    bottom = SimpleNamespace(name="X2", drain="N1", source="N2")
+    network = SimpleNamespace(free=("N1",), transistors=(top, bottom), terminal="out_pd")
+    nodes = {"Y": "out", "N1": "n_n1", "N2": "state_pull_down"}
+    bench = SimpleNamespace(output="Y", networks={"pull_down": network}, node=nodes.get)
+    values = {"x1": dict(gm=3e-6, gds=1e-6, gmbs=0.5e-6, vds=0.4, cdd=0.3e-15, css=0.9e-15, cgdo=0.1e-15,
+                         cgso=0.2e-15, capbd=0.4e-15, capbs=0.5e-15),
+              "x2": dict(gm=2e-6, gds=0.7e-6, gmbs=0.3e-6, vds=np.array([0.2, -0.2]), cdd=0.6e-15, css=0.8e-15,
+                         cgdo=0.15e-15, cgso=0.25e-15, capbd=0.35e-15, capbs=0.45e-15)}
+    result = {f"{name}_{quantity}": np.broadcast_to(value, (2,)).astype(float)
+              for name, quantities in values.items() for quantity, value in quantities.items()}
+    result["v_n_n1"] = np.zeros(2)
+    shares = csm.free_shares(bench, "pull_down", result, ("out_pd", "state_pull_down"))["n_n1"]
+    # n1 is X1's inner source, and X2's inner drain forward and inner source reversed
+    top_conductance = 3e-6 + 1e-6 + 0.5e-6
+    bottom_conductance = np.array([0.7e-6, 2e-6 + 0.7e-6 + 0.3e-6])
+    capacitance = (0.9e-15 + 0.2e-15 + 0.5e-15) + (np.array([0.6e-15, 0.8e-15]) + 0.15e-15 + 0.35e-15)
+    total = top_conductance + bottom_conductance + 2j * np.pi * csm.SHARE_FREQUENCY * capacitance
+    assert shares["out_pd"] == pytest.approx((top_conductance / total).real, rel=1e-6, abs=0)
+    assert shares["state_pull_down"] == pytest.approx((bottom_conductance / total).real, rel=1e-6, abs=0)

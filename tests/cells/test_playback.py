@@ -67,6 +67,19 @@ def test_source_keeps_the_corners_and_cuts_each_slope():
     assert times == sorted(times)
 
 
+def test_rows_cache_key_takes_the_sense_and_each_case(build):
+    cases = waveforms.read(playback.cases_path("clkinv_4"), cell="clkinv_4", corner="tt")[:2]
+    text = "* deck\nv1 a 0 1\n.end\n"
+    base = playback.rows_cache(text, 0.2, 0.8, "negative_unate", cases)
+    assert playback.rows_cache(text, 0.2, 0.8, "negative_unate", list(cases)) == base
+    assert playback.rows_cache(text, 0.2, 0.8, "positive_unate", cases) != base
+    renamed = [dataclasses.replace(cases[0], name="other_rise")] + cases[1:]
+    assert playback.rows_cache(text, 0.2, 0.8, "negative_unate", renamed) != base
+    flipped = [dataclasses.replace(cases[0], edge="fall" if cases[0].edge == "rise" else "rise")] + cases[1:]
+    assert playback.rows_cache(text, 0.2, 0.8, "negative_unate", flipped) != base
+    assert playback.rows_cache(text, 0.2, 0.8, "negative_unate", cases[:1]) != base
+
+
 # GATE
 
 AC = {"in_from_in": 8e-15, "out_from_in": -2.7e-15, "out_from_out": 2.1e-15, "in_from_out": -0.84e-15}
@@ -204,3 +217,112 @@ echo result least $&least
 .endc
 .end
 """
+
+
+# FAILURE PATHS
+
+def signoff_variables(monkeypatch, tmp_path, corner, vdd):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.setenv(name, str(tmp_path / name.lower()))
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
+    monkeypatch.setenv("SIGNOFF_VDD", vdd)
+
+
+def test_model_without_cases_at_its_corner_fails(tmp_path):
+    model = dataclasses.replace(model_with(None), corner="ss", vdd=1.6)
+    subcircuit = tmp_path / "A_Y.sp"
+    subcircuit.write_text("* stand-in\n")
+    cases = waveforms.read(playback.cases_path("clkinv_4"), cell="clkinv_4", corner="tt")
+    with pytest.raises(csm.CsmError, match=r"clkinv_4 A->Y \[none\] ss: no playback cases at ss"):
+        playback.playback([(model, subcircuit)], cases, "", "", Kit(), parallel=False)
+
+
+def test_rows_file_with_only_a_header_fails(tmp_path):
+    path = playback.write_rows([row()], tmp_path / "rows.csv")
+    path.write_text(path.read_text().splitlines()[0] + "\n")
+    with pytest.raises(csm.CsmError, match="rows.csv holds no playback rows"):
+        playback.read_rows(path)
+
+
+def test_bench_with_signoff_vdd_unlike_the_corner_fails(monkeypatch, tmp_path):
+    signoff_variables(monkeypatch, tmp_path, "tt", "1.6")
+    with pytest.raises(csm.CsmError, match="signoff's vdd 1.6 is not corner tt's 1.8"):
+        playback.signoff_bench("clkinv_4")
+
+
+def test_bench_on_an_empty_csm_folder_fails(build, monkeypatch, tmp_path):
+    signoff_variables(monkeypatch, tmp_path, "tt", "1.8")
+    csm.model_path("clkinv_4", "tt", "x").parent.mkdir(parents=True)
+    with pytest.raises(csm.CsmError, match="clkinv_4 tt: no CSM is written"):
+        playback.signoff_bench("clkinv_4")
+
+
+# SIGNOFF ROWS
+
+CONFIGURATION = """include = "signoff/eccap.limits.toml"
+name = "eccap"
+[models]
+no_liberty = "the spec rows judge the CSM playback"
+[library]
+cells = ["sky130_fd_sc_hd__nand3_1"]
+
+"""
+
+
+def place(build, corner, names, left_out=()):
+    folder = build / "csm" / "nand3_1" / corner
+    (folder / "left_out").mkdir(parents=True, exist_ok=True)
+    for name in names:
+        (folder / f"{name}.npz").write_text("x")
+    for name in left_out:
+        (folder / "left_out" / f"{name}.reason").write_text("3 of 122 playback cases miss\n")
+
+
+def validates(tmp_path, entries):
+    import subprocess
+    from pathlib import Path
+    path = tmp_path / "configuration.toml"
+    path.write_text(CONFIGURATION + playback.toml_text(entries))
+    root = Path(__file__).resolve().parents[2]
+    result = subprocess.run(["signoff", "validate", str(path)], cwd=root, capture_output=True, text=True)
+    return result.returncode, result.stdout + result.stderr
+
+
+def test_cell_with_no_written_model_has_no_playback_rows_and_its_configuration_validates(build, tmp_path):
+    place(build, "tt", [], ["A_Y_B1C1", "B_Y_A1C1"])
+    place(build, "ss", [], ["A_Y_B1C1"])
+    entries = playback.signoff_entries("nand3_1", ["tt", "ss"])
+    assert entries == {"bench": [], "spec": []}
+    assert validates(tmp_path, entries) == (0, "The keys, types and limits are valid. No check was run.\n")
+
+
+def test_rows_are_narrowed_to_the_written_corners_naming_the_left_out_rows(build, tmp_path):
+    place(build, "tt", ["A_Y_B1C1"], ["C_Y_A1B1"])
+    place(build, "ss", [], ["A_Y_B1C1", "B_Y_A1C1"])
+    entries = playback.signoff_entries("nand3_1", ["tt", "ss"])
+    assert [row["corners"] for row in entries["spec"]] == [["tt"], ["tt"]]
+    assert entries["spec"][0]["reason"] == ("no model of nand3_1 is written at ss (ss: release2:csm:nand3_1:ss:A_Y_B1C1, "
+                                            "release2:csm:nand3_1:ss:B_Y_A1C1)")
+    assert entries["bench"][0]["command"] == ".venv/bin/python -m eccap.cli bench-playback nand3_1"
+    assert validates(tmp_path, entries)[0] == 0
+
+
+def test_rows_of_a_cell_written_at_every_corner_are_not_narrowed(build):
+    place(build, "tt", ["A_Y_B1C1"])
+    place(build, "ss", ["A_Y_B1C1"])
+    assert all("corners" not in row for row in playback.signoff_entries("nand3_1", ["tt", "ss"])["spec"])
+
+
+def test_configuration_that_differs_from_the_build_fails(build, tmp_path):
+    from eccap import report
+    place(build, "tt", ["A_Y_B1C1"])
+    place(build, "ss", [], ["A_Y_B1C1"])
+    entries = playback.signoff_entries("nand3_1", ["tt", "ss"])
+    path = tmp_path / "configuration.toml"
+    path.write_text(CONFIGURATION + playback.toml_text(entries))
+    assert report.config_problems(path) == []
+    path.write_text(CONFIGURATION + playback.toml_text(entries).replace('corners = ["tt"]', 'corners = ["tt", "ss"]'))
+    assert [problem.split(";")[0] for problem in report.config_problems(path)] == [
+        f"{path}: the playback spec entries of nand3_1 differ from the build's"]
+    path.write_text(CONFIGURATION)
+    assert len(report.config_problems(path)) == 2

@@ -5,10 +5,11 @@ ngspice. Every number comes from our own ngspice runs on the kit's
 `libs.tech/combined` models. Release 1 builds device look-up tables of
 currents and terminal charges, fits the capacitance model of *Parasitics I*,
 and predicts the pin charge of six kit cells and of resized copies of them
-from the tables, judged against direct runs. The tables of nfet_01v8 and
-pfet_01v8_hvt, the flavours that the cells use, are written at tt and ss. The
-other five planned flavours are not written yet, and each stands on
-`signoff/pending` with the reason.
+from the tables, judged against direct runs. Tables of seven flavours are
+planned, and `make` asks `eccap devices` for all seven at tt and ss. Only the
+tables of nfet_01v8 and pfet_01v8_hvt, the flavours that the cells use, are
+written. `LEFT_OUT` in `eccap/devices/sweep.py` names the other five with the
+reason at each corner, and each of them stands on `signoff/pending`.
 
 Release 2 builds current-source models (CSMs) of cell arcs as ngspice
 subcircuits of XSPICE `table2d` models, and plays them back against the kit's
@@ -48,7 +49,7 @@ release is cut while that list holds a row.
 
 | command | does |
 |---|---|
-| `eccap devices` | current and charge tables of the seven flavours at tt and ss, with lengths and widths added where a check at an interval's middle misses, and their AC check |
+| `eccap devices` | current and charge tables of the flavours asked for at tt and ss, with lengths and widths added where a check at an interval's middle misses, and their AC check. `make` asks for all seven flavours, but only nfet_01v8 and pfet_01v8_hvt are written. Each of the other five is named at each corner as not written, with its reason from `LEFT_OUT` |
 | `eccap capfit` | the notes' capacitance model fitted per flavour and corner, C-V plots in `build/reports/` |
 | `eccap holdout` | the gate of points off the grid: tables against direct operating points at the sizes and biases of `tests/cases/holdout.csv` and `tests/cases/holdout_draw.csv`; exits 1 on a miss in a written table, or when `signoff/pending` does not name exactly the parts that are not written |
 | `eccap draw-holdout` | writes `tests/cases/holdout_draw.csv`, 30 points a flavour from a fixed seed |

@@ -455,11 +455,11 @@ figure.
      - minor
      - Release 1 judged a term smaller than 5 % of Cgg against 5 % of Cgg,
        which widened the bound to pass. That floor is gone. Every term is held
-       to 1 % of its own AC value, and the miss is listed by name. Direct runs
-       over 2 to 20 mV miss by about as much, so the gate charge itself and
-       not the difference step disagrees with AC
-       (``test_pfet_01v8_gate_slope_in_vds_misses_ac_in_saturation``, a
-       listed miss). Nothing reads that slope.
+       to 1 % of its own AC value, and the miss is listed by name. A
+       central difference of direct runs over 4 mV misses by 1 % to 2 % as
+       well, so the gate charge itself and not the difference step disagrees
+       with AC (``test_pfet_01v8_gate_slope_in_vds_misses_ac_in_saturation``
+       holds it to that band). Nothing reads that slope.
      - ``test_relative_bound_just_inside_and_just_past``,
        ``test_small_term_is_judged_against_itself``,
        ``test_small_gate_slope_is_judged_against_itself`` and
@@ -661,9 +661,11 @@ with this name, with that review's figures.
 Found while building the CSM
 ----------------------------
 
-Each figure names the test that makes it, or comes from a run of clkinv_4 on
-this release's playback deck with the part named in the row taken out. Those
-runs were made while the form was built, and their decks are not kept.
+Each figure names the test, report or build that made it. The figures of rows
+K1 to K3 come from runs of clkinv_4 on this release's playback deck with the
+part named in the row taken out, which were made while the form was built and
+whose decks are not kept. Other runs whose decks were not kept carry no
+figure.
 
 .. list-table::
    :header-rows: 1
@@ -716,17 +718,17 @@ runs were made while the form was built, and their decks are not kept.
        320 mV.
    * - K4
      - BSIM4 holds each device's drain and source charges behind its diffusion
-       resistances (the sheet resistance times the instance's squares, 125 Ω
-       for the nfet of W 0.65 um at ss). Part of that charge is drawn through
-       the channel from the other terminal, so the charges' slopes miss AC.
-       An nfet at Vgs 1.1 V and Vds 0.2 V gave 0.1457 fF from the charges for
-       the source's response to the drain, against 0.1663 fF by AC and
-       0.1633 fF from two transient ramps.
+       resistances (the sheet resistance times the instance's squares). Part
+       of that charge is drawn through the channel from the other terminal,
+       so the charges' slopes missed AC, in runs whose decks were not kept.
      - serious
      - Each device's drain-side and source-side charges are shared between
        its terminals by the conductances of the resistances and the channel
        (gm, gds and gmbs in BSIM4's orientation). clkinv_4's Miller term at
-       tt moved from +2.76 % to +0.94 % against AC.
+       tt was +2.76 % of AC before the shares (*CSM playback, release 2* of
+       the CI build of 093bf82), +0.94 % with them (that report of the CI
+       build of 607f1cc), and +0.0 % once the overlaps and junctions also
+       moved with the inner nodes (row K9, @BUILD@).
      - ``test_device_shares_of_a_symmetric_channel_against_a_hand_calculation``
        and the two tests after it in ``tests/cells/test_csm.py``, and the AC
        points of *CSM playback, release 2*.
@@ -734,62 +736,97 @@ runs were made while the form was built, and their decks are not kept.
      - A stack node that is not the state (a_109_47# of nand3_1 C→Y) gets its
        charge from its neighbours. Shared by the DC conductances, all of the
        charge that C's gate couples into it reached the state through a
-       subthreshold B device, and the state rose to 2.87 V at the fastest tt
-       edge against 1.42 V in ngspice.
+       subthreshold B device, and the state rose far above its swing in
+       ngspice at the fastest tt edge, in a run whose deck was not kept.
      - serious
      - The free node's charge is shared at 100 MHz, the pre-study's AC
        frequency, with the node's own capacitance against the channels'
-       conductances. Runs of nand3_1 C→Y at 10 MHz to 10 GHz were made: the
-       share of its worst case went from 1.80 (10 MHz) to 4.53 (10 GHz), and
-       at 1 MHz the state left its table.
-     - The nand3_1 rows of *CSM playback, release 2*.
+       conductances. Runs of nand3_1 C→Y with the share taken at 10 MHz to
+       10 GHz were made and not kept, and none of them passed that arc.
+     - ``test_free_node_share_of_each_port_against_a_hand_calculation`` of
+       ``tests/cells/test_csm.py``, and the nand3_1 rows of *CSM playback,
+       release 2*.
    * - K6
-     - BSIM4's charges have a kink at Vds = 0. On the sides of it they come
-       from the two modes, so a slope across it is the mean of two. nand2_1
-       A→Y has its state at 0 V at the AC bias, and the state's own
-       capacitance misses AC by +12.2 % at tt and +10.6 % at ss.
-     - minor
-     - None. The arc is left out and listed, although it meets its playback
-       at tt.
-     - signoff/pending, rows ``release2:csm:nand2_1:*:A_Y_B1``.
+     - The output device's charges change fast where its Vds nears zero, and
+       a central difference over the 100 mV state levels cannot follow them.
+       With both ports at 0.9 V at tt, the output's coupling from the state of
+       nand3_1 B→Y is 166.3 aF by AC at a state of 0.7 V, 93.7 aF at 0.8 V,
+       26.1 aF at 0.85 V and 175.6 aF at 0.9 V, where that Vds is zero (the
+       deck of the test named here). The table gives 78.5 aF at 0.8 V
+       (-16.2 %), and at ss the B and C arcs of both cells miss the same term
+       by -24.7 % (@BUILD@). nand2_1 A→Y, whose state sits at 0 V at the AC
+       bias, now meets it (+9.4 % on the state's own term at tt, which missed
+       by +12.3 % before row K9).
+     - serious
+     - None yet. The arcs that miss are left out and listed with their errors.
+       The segment form of the plan takes each segment's charges over its own
+       terminals, and its capacitances are checked by the same two AC points.
+     - ``test_output_coupling_of_the_state_dips_where_the_output_device_nears_zero_vds``
+       of ``tests/cells/test_csm.py``, and signoff/pending, rows
+       ``release2:csm:nand3_1:tt:B_Y_A1C1``, ``release2:csm:nand2_1:ss:B_Y_A1``,
+       ``release2:csm:nand3_1:ss:B_Y_A1C1`` and
+       ``release2:csm:nand3_1:ss:C_Y_A1B1``.
    * - K7
      - The stacked arcs' delays at the slowest input edge and the smallest
        load come out early, because that delay hangs on the switching point
        to a fraction of a mV of the input, and the output device's current
-       hangs on its source, the state. On 100 mV state levels nand3_1 A->Y at
-       ss was 37 ps early of 48 ps (share 15.5).
+       hangs on its source, the state. On 100 mV state levels the A arcs
+       missed by many times their allowance, in runs whose decks were not
+       kept.
      - serious
      - The state has 10 mV levels within 50 mV below and 250 mV above the
        rail that its stack conducts to, where the state sits while the output
-       device switches. The A arcs now pass at tt (nand3_1 A->Y share 0.65).
-       Arcs whose switching device is lower in the stack still miss, with the
-       state in mid-range at the switching point (nand3_1 C->Y at tt, share
-       2.45), and so do all at ss. Runs of the worst arcs with cubic currents
-       on 12.5 mV in Vin and Vout, with 25 mV state levels everywhere, and
-       with a second 10 mV band where the output device nears its threshold,
-       moved them by less than a third. At the transistor netlist's own DC
-       points near the switching point of nand2_1 B->Y at ss, the tables'
-       currents do not cancel: -3.0 uA from the pull-down against +2.4 uA
-       from the pull-up at Vin 0.722 V. The arcs that miss are left out and
-       listed with their errors.
+       device switches. The A arcs pass at tt (nand3_1 A→Y share 0.640,
+       @BUILD@). Arcs whose switching device is lower in the stack still
+       miss, with the state in mid-range at the switching point (nand3_1 C→Y
+       at tt, share 2.444), and so do all at ss, every one at
+       ramp_s6_l0_rise. Runs of the worst arcs with cubic currents on
+       12.5 mV in Vin and Vout, with 25 mV state levels everywhere, and with
+       a second 10 mV band where the output device nears its threshold moved
+       them by less than a third. Those runs were not kept. The arcs that miss
+       are left out and listed with their errors.
      - The ramp_s6_l0 rows of *CSM playback, release 2*,
        ``test_state_levels_are_fine_near_the_conducting_rail`` of
        ``tests/cells/test_csm.py``, and signoff/pending, rows
        ``release2:csm:*``.
    * - K8
-     - Held to 10 % of itself, a coupling of a few aF cannot pass the AC point
-       (nand2_1 A→Y at tt: 0.4 aF against 0.8 aF, -45 %), although it is a
-       thousandth of the ports' own capacitances.
-     - minor
-     - Each term is held to 10 % of the geometric mean of its two ports' own
-       capacitances by AC, which is the term itself for a port's own
-       capacitance. A factor of 2 or a swap of two terms that differ by more
-       than a tenth of that scale still fails. This bound was set after the
-       three-port AC points were first run, and the report gives each term's
-       error over itself beside it.
-     - ``test_ac_bound_just_inside_and_just_past_in_both_senses`` and
-       ``test_a_coupling_is_judged_on_the_scale_of_its_ports`` of
-       ``tests/cells/test_csm.py``.
+     - Held to 10 % of the geometric mean of its two ports' own capacitances,
+       a term passed a factor of 2. The read of the checks that asked for
+       this repair found that doubling ``in_from_out`` of nand2_1 B→Y at tt
+       gave -5.9 % of that scale and doubling ``pull_down_from_out`` +4.2 %,
+       while the output-low point already missed the latter by 28.9 % of
+       itself (62.5 against 88.0 aF, row K9). That bound was chosen after the
+       three-port AC points were first run.
+     - serious
+     - Each term is held to 10 % of its own AC value, or to 1 aF where that
+       is larger. The floor is the size of coupling that, doubled, moves no
+       playback case by more than a tenth of its allowance, measured with
+       ``eccap ac-floor`` on both forms (*Release 2 method*, section
+       "Extraction"). With every entry of nand2_1 B→Y's port matrix at tt grown by 1 aF in turn, no case moved by more than 0.076 of its allowance, and at 2 aF the Miller term moved the fastest rising case by 0.153. A model that misses the bound is left out
+       and listed with its error in aF and in % of itself.
+     - ``test_doubled_coupling_of_nand2_1_fails_the_ac_point``,
+       ``test_ac_bound_just_inside_and_just_past_in_both_senses`` and
+       ``test_floor_just_inside_and_just_past_for_a_small_coupling`` of
+       ``tests/cells/test_csm.py``, and ``tests/cells/test_acfloor.py`` for
+       the measurement.
+   * - K9
+     - The overlap and junction charges were formed at the terminal voltages,
+       but BSIM4 places them on its inner drain and source, behind the
+       diffusion resistances. Where a channel conducts, each inner node moves
+       with the far terminal. At nand2_1 B→Y, tt, Vin 1.3 V and Vout -0.3 V
+       the state's coupling from the output came out at 62.5 aF against
+       88.0 aF by AC, and the output's own term 24.3 aF high (*CSM playback,
+       release 2* of the CI build of 607f1cc).
+     - serious
+     - The sweep saves each device's inner vgs, vds and vbs, which ngspice
+       reports in the netlist's orientation with an nfet's sign. The overlap
+       charges are formed at those voltages, and each junction charge moves
+       with its inner node. The same point gives 87.9 against 88.0 aF and
+       the output's own term 859.4 against 861.4 aF (@BUILD@).
+     - ``test_ac_points_lie_on_the_grid_and_off_the_diagonal`` of
+       ``tests/cells/test_csm.py``, which holds nand2_1 B→Y at tt to the
+       bound of row K8 at that point and missed it before, and the AC tables
+       of *CSM playback, release 2*.
 
 Review of the CSM form change
 -----------------------------
@@ -830,11 +867,10 @@ test or a CI build.
      - The transposed-axes fault of nand3_1 is not planted, and the free DC
        run of the finger nodes was not in the method notes.
      - serious
-     - The free DC run exists as a test. The fault needs the spec row
-       playback_nand3_1, which waits for a written model of nand3_1 at ss.
+     - The free DC run exists as a test. The fault is planted (row T3), on
+       the spec row playback_nand3_1 narrowed to tt.
      - ``test_finger_nodes_stay_together_in_a_free_dc_run`` of
-       ``tests/cells/test_bench.py``, and signoff/pending, rows
-       ``faults:transposed_axes`` and ``release2:playback``.
+       ``tests/cells/test_bench.py``, and signoff's faults check in CI.
    * - Q4
      - The AC point at Vin = Vout cannot see Vin and Vout swapped, and runs no
        device with source and drain reversed.
@@ -881,3 +917,110 @@ test or a CI build.
      - ``test_playback_figures_against_ngspice_measures`` of
        ``tests/cells/test_playback.py``.
 
+
+Checks made true after the stacked arcs
+---------------------------------------
+
+A read of the checks that landed with the CSM spine and the stacked arcs found
+a loosened bound, written models that signoff never ran, and pending rows that
+nothing compared with the build. These rows are its repairs, with finding 5 of
+the section "Review of the plan change after the stacked-arc study" of *Design
+review of the plan* (row E5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 32 24
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - T1
+     - The AC bound over the ports' scale passed a factor of 2 on real terms.
+     - serious
+     - Rows K8 and K9.
+     - Rows K8 and K9.
+   * - T2
+     - nand2_1 B→Y at tt was written and no signoff bench ran it, so only the
+       build's own gate judged a written stacked model.
+     - serious
+     - The benches ``playback_sky130_fd_sc_hd__nand2_1`` and
+       ``playback_sky130_fd_sc_hd__nand3_1`` run every written model of the
+       cell, with share and overshoot rows as for clkinv_4. While every ss
+       model of a cell is left out, its rows are narrowed by ``corners`` to
+       tt, with a reason naming the left-out rows. ``eccap report`` fails when
+       the playback entries of signoff/eccap.toml differ from those that the
+       build's written models give.
+     - ``test_rows_are_narrowed_to_the_written_corners_naming_the_left_out_rows``
+       of ``tests/cells/test_playback.py``,
+       ``test_configuration_that_differs_from_the_build_fails`` of
+       ``tests/test_report.py``, and signoff's spec rows in CI.
+   * - E5
+     - signoff refuses an empty ``corners``, so narrowing the rows of a cell
+       with no written model at any corner would stop signoff with a
+       configuration error.
+     - serious
+     - A cell with no written model at any corner has no playback bench or
+       row until one is written, and its models stay listed. A fault that
+       needs its row is listed as not runnable.
+     - ``test_cell_with_no_written_model_has_no_playback_rows_and_its_configuration_validates``
+       of ``tests/cells/test_playback.py``, which runs ``signoff validate`` on
+       the configuration that such a cell gets.
+   * - T3
+     - The fault of the plan that transposes the Vin and Vout axes on nand3_1
+       was not planted.
+     - serious
+     - ``tests/faults/transposed_axes.patch`` makes the table writer write
+       each row over Vin in place of Vout. Its build,
+       ``eccap csm nand3_1 --corners tt --written``, remakes only the models
+       that the playback gate wrote, so the left-out ones stay aside and
+       ``spec:playback_nand3_1`` judges the faulty tables alone.
+     - signoff's faults check in CI, and ``tests/test_faults.py``.
+   * - T4
+     - A pending row could state a figure that the build no longer measured,
+       or name a model or table that the build wrote, and nothing compared
+       the list with the build.
+     - serious
+     - ``eccap report`` reads every ``left_out`` folder of build/csm and the
+       device rows of every planned flavour and corner, and fails on a row of
+       those families whose figures differ from the build's, on a row for a
+       part that the build did not leave out, and on a left-out part that the
+       list lacks.
+     - ``test_true_rows_of_the_build_pass``, ``test_stale_figure_fails``,
+       ``test_row_for_a_part_the_build_did_not_leave_out_fails``,
+       ``test_part_left_out_and_not_listed_fails`` and
+       ``test_left_out_rows_cover_every_cell_and_corner_of_the_build`` of
+       ``tests/test_report.py``.
+   * - T5
+     - Rows B5, B10, B11, S7 and K4 to K8, the release 1 note's listed Cgd
+       miss and the README named tests, checks and figures that did not
+       exist or did not hold.
+     - minor
+     - Each row now names what its code and tests do, found by reading each
+       code path and grepping each test name, and each figure names the run
+       that made it or is dropped.
+     - This table, *Release 1 method* and the README. No test reads them.
+   * - T6
+     - Failure paths had no test: the sheet-resistance count from the showmod
+       log, the DC point count of a plot, no DC output between the rails, no
+       settling, no playback cases at a corner, a rows file with only a
+       header, ``SIGNOFF_VDD`` not the corner's, an empty CSM folder, the
+       per-class worst of the CSM report in both orders, and the free-node
+       share. The report's per-class worst also named a case whose figure is
+       not a number only when that row came first.
+     - minor
+     - One short test each, on a monkeypatched run or synthetic arrays. The
+       report now counts a figure that is not a number as the worst, as the
+       playback gate does.
+     - The tests added at the ends of ``tests/cells/test_csm.py``,
+       ``tests/cells/test_playback.py`` and ``tests/test_report.py``, among
+       them ``test_csm_report_class_row_names_a_figure_that_is_not_a_number_in_either_order``.
+   * - T7
+     - The playback rows cache keyed on the deck and the code alone, so a
+       model flipped to the other sense, or renamed cases, reused old rows.
+     - serious
+     - The key also takes the arc's sense and each case's name and final
+       direction.
+     - ``test_rows_cache_key_takes_the_sense_and_each_case`` of
+       ``tests/cells/test_playback.py``.

@@ -130,7 +130,7 @@ Vbs            linear between levels; the channel current's levels are first
 
 The terminal currents are split into a channel part, half of Id less Is, and a
 junction part, half of Id plus Is. The channel part is interpolated as
-asinh(I / (s(Vds) 0.1 pA/um)), with s(Vds) = sign(Vds)(1 - exp(-|Vds| / Vt)).
+asinh(I / (s(Vds) 0.1 pA/um)), with s(Vds) = sign(Vds) (1 - exp(-abs(Vds) / Vt)).
 Below threshold the channel current changes e-fold in a few tens of mV of Vgs
 and goes as s(Vds), so this quantity is nearly linear across both and passes
 Vds = 0 without a zero. A straight line across Vds misses the review case of
@@ -150,11 +150,11 @@ of the drain charge at positive Vds, must agree, or the build fails. The
 reported capacitances are compared too and listed, because ngspice's values
 are not exact slopes of its own charges. The slope of the gate charge in Vds
 at positive Vds is listed as well. In saturation it is a few % of Cgg, and for
-pfet_01v8 at tt the table's central difference over 50 mV misses AC by 1.4 %.
-Central differences of direct runs over 2, 4 and 10 mV miss by 1.3 % to 1.6 %,
-so the charge itself and not the step disagrees with AC there
-(``test_pfet_01v8_gate_slope_in_vds_misses_ac_in_saturation`` keeps the 4 mV
-run). The results are in *Device tables, release 1*.
+pfet_01v8 at tt a central difference of direct runs over 4 mV misses AC by
+1 % to 2 % below, as the table's does, so the charge itself and not the step
+disagrees with AC there
+(``test_pfet_01v8_gate_slope_in_vds_misses_ac_in_saturation`` holds that run
+to this band). The results are in *Device tables, release 1*.
 
 Capacitance model
 -----------------

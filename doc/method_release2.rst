@@ -41,6 +41,14 @@ devices, they give the input charge Qin and the output charge Qout on the
 grid. Their central differences give the capacitance matrix of the ports, and
 the junction capacitance of the devices on Y is added to dQout/dVout.
 
+BSIM4 places the overlap and junction capacitances on its inner drain and
+source, behind the diffusion resistances. Where a channel carries current, an
+inner node moves with the far terminal through the drop across the channel
+and the resistances, so the overlap charges are formed at the inner voltages
+and each junction charge moves with its inner node. ngspice reports the inner
+vgs, vds and vbs of every device in the netlist's orientation, with an nfet's
+sign, and the sweep saves them (row K9 of the design review).
+
 Per network the tables are
 
 =====  ======================================================
@@ -61,9 +69,32 @@ of the flattened cell at 100 MHz are the second simulation of the port
 capacitances, at two points of the capacitances' grid: both ports at half the
 supply, and the input at 0.7 vdd with the output 0.3 V below ground, where a
 swap of the two axes shows and the output devices run reversed. Each term is
-held to 10 % of the geometric mean of its two ports' own capacitances by AC
-(row K8 of the design review). A factor of 2 or two swapped terminals lies far
-outside that bound.
+held to 10 % of its own AC value, or to 1 aF where that is larger, so a factor
+of 2 on any term above 10 aF fails (row K8 of the design review).
+
+The floor is the size of coupling that, doubled, moves no playback case by
+more than a tenth of its allowance. ``eccap ac-floor`` writes a copy of a
+written model with one entry of its port matrix grown by a given size in the
+sense of its AC value, for each entry in turn, plays every copy and the model
+itself on the cell's waveform list, and reports the largest move of a case's
+delay or slew as a share of its allowance, and of its overshoot against
+10 mV. The runs are in the table below.
+
+====================  ====  ============  ===========  ===============
+model                 size  largest move  entry        case
+====================  ====  ============  ===========  ===============
+nand2_1 B→Y [A=1] tt  1 aF  0.076         out_from_in  ramp_s0_l0_rise
+nand2_1 B→Y [A=1] tt  2 aF  0.153         out_from_in  ramp_s0_l0_rise
+clkinv_4 A→Y tt       1 aF  0.012         out_from_in  ramp_s0_l0_fall
+====================  ====  ============  ===========  ===============
+
+These runs were ``eccap ac-floor nand2_1 B_Y_A1 --corner tt --sizes 1e-18
+2e-18`` and ``eccap ac-floor clkinv_4 A_Y --corner tt --sizes 1e-18`` on the
+models that ``eccap csm`` made at commit f0a3675, on 8 cores (151 s, 162 s
+and 48 s). The Miller term sets the floor, through the overshoot of the
+fastest edge into the smallest load. One floor of 1 aF serves both forms,
+because 1 aF moves the two-port form less, and its terms all lie above
+10 aF.
 
 Subcircuit
 ----------
@@ -156,17 +187,25 @@ trial of a state in both networks, and stays on signoff/pending.
 Faults
 ------
 
-Two faults of the plan are planted by patches in ``tests/faults/``. Each
-rebuilds clkinv_4 at tt only with ``eccap csm`` and leaves the gate of
+Three faults of the plan are planted by patches in ``tests/faults/``. Each
+rebuilds one cell at tt only with ``eccap csm`` and leaves the gate of
 ``eccap playback`` out of its build, so that signoff's spec row judges the
-faulty model.
+faulty model. The nand3_1 fault remakes only the models that the gate wrote
+(``--written``), so its left-out models stay aside.
 
 ==================  ==========================  ==============================
 fault               patch applies to            caught by
 ==================  ==========================  ==============================
 miller_to_ground    subcircuit writer           ``playback_clkinv_4_overshoot``
 lvt_card            bench flattening            ``playback_clkinv_4``
+transposed_axes     table writer                ``playback_nand3_1``
 ==================  ==========================  ==============================
+
+signoff's playback rows of nand2_1 and nand3_1 are narrowed by ``corners`` to
+tt, because no model of either cell is written at ss. A cell with no written
+model at any corner would have no bench or row at all, because signoff refuses
+an empty ``corners``. ``eccap report`` fails when these entries of
+signoff/eccap.toml differ from those that the written models give.
 
 Time
 ----

@@ -149,7 +149,7 @@ def _extract(job):
 def csm_models(arguments):
     import json
     import shutil
-    from .cells import arcs as arc_search, csm
+    from .cells import arcs as arc_search, csm, playback
     from .cells.cell import Cell
     from .kit import Kit
     kit = Kit()
@@ -160,13 +160,7 @@ def csm_models(arguments):
             folder = csm.model_path(cell_name, corner.name, "x").parent
             kept = None
             if arguments.written:
-                # the models that the gate wrote are remade, and the left-out ones stay aside
-                kept = {path.stem for path in folder.glob("*.npz")}
-                if not kept:
-                    raise csm.CsmError(f"{cell_name} {corner.name}: no written model to remake")
-                for path in folder.glob("*"):
-                    if path.is_file() and path.name.split(".")[0] in kept:
-                        path.unlink()
+                kept = playback.clear_written(cell_name, corner.name)
             else:
                 if folder.exists():
                     shutil.rmtree(folder)

@@ -23,6 +23,26 @@ FAILURE = re.compile(
     r"could not find|fatal",
     re.I)
 RESULT = re.compile(r"^result\s+(\S+)\s+(\S+)\s*$")
+OP_START = re.compile(r"starting (dynamic |true )?gmin stepping|starting source stepping|transient op started", re.I)
+OP_STEP = re.compile(r"gmin stepping failed|source stepping failed|singular matrix", re.I)
+OP_DONE = re.compile(r"transient op finished successfully|stepping completed", re.I)
+
+
+def failures(log):
+    """Lines of a log that fail its run. Where gmin and source stepping fail, ngspice falls
+    back to a transient op, and when that finishes the op has converged, so the stepping
+    lines before it fail nothing. Every other failure, and stepping with no recovery, fails."""
+    found, pending, stepping = [], [], False
+    for number, line in enumerate(log.splitlines()):
+        if OP_START.search(line):
+            stepping = True
+        elif stepping and OP_DONE.search(line):
+            stepping, pending = False, []
+        elif stepping and OP_STEP.search(line):
+            pending.append((number, line))
+        elif FAILURE.search(line):
+            found.append((number, line))
+    return [line for _, line in sorted(found + pending)]
 
 
 class SimulationError(RuntimeError):
@@ -268,7 +288,7 @@ def run(deck, vectors, base=".", use_cache=True, folder=None, with_log=False):
         shutil.move(str(folder), kept)
         raise SimulationError(message, kept)
 
-    bad = [line for line in log.splitlines() if FAILURE.search(line)]
+    bad = failures(log)
     if process.returncode != 0:
         fail(f"ngspice exited with {process.returncode}" + (f": {bad[0].strip()}" if bad else ""))
     if bad:

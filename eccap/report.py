@@ -155,10 +155,12 @@ charges over one bias step (``d... from charges``). The bias is given for an
 nfet, with the signs of a pfet's reversed. Every term must agree with AC
 within 1 % of the AC value. The pin charge reads the stored charges, so a miss
 of dcgg at either sign of Vds, of dcgd at negative Vds or of dcdd at positive
-Vds fails the build. The other rows are listed misses on signoff/pending. They
-are the reported capacitances, dcdd at negative Vds, and dcgd at positive Vds,
-where a miss lies in the gate charge itself and not in the difference step
-(*Release 1 method*, section "Device tables").
+Vds fails the build. The other rows are listed and judge nothing. A miss of
+the reported capacitances or of dcdd at negative Vds stands on
+signoff/pending (rows ``release1:ac_check:reported_capacitances`` and
+``release1:ac_check:reverse_drain_row``). A miss of dcgd at positive Vds lies
+in the gate charge itself and not in the difference step (*Release 1 method*,
+section "Device tables"), and no pending row names it.
 
 """ + "\n\n".join(sections) + f"""
 
@@ -366,7 +368,7 @@ def worst_first(value):
 def csm(parts, path=CSM_REPORT):
     """parts: (cell, corners) pairs whose playback rows the build wrote."""
     from .cells import playback as bench
-    from .cells.csm import AC_BOUND, AC_FREQUENCY, Model, ac_errors, model_path, relative_errors
+    from .cells.csm import AC_BOUND, AC_FLOOR, AC_FREQUENCY, Model, ac_errors, model_path, relative_errors
     kinds = ("ramp", "exponential", "glitch", "resistor")
     worst_rows, ac_rows, status = [], [], []
     for cell, corners in parts:
@@ -400,11 +402,13 @@ def csm(parts, path=CSM_REPORT):
                                        f"{worst_overshoot.overshoot_error_mv:+.2f} ({worst_overshoot.case})"])
                 for key in ("ac", "ac_off"):
                     point = model.meta[key]
-                    scaled, relative = ac_errors(point["table"], point["ac"]), relative_errors(point)
+                    shares, relative = ac_errors(point["table"], point["ac"]), relative_errors(point)
                     for term in point["table"]:
+                        error = point["table"][term] - point["ac"][term]
                         ac_rows.append([cell, corner.name, arc[0], f"{point['vin']:g}, {point['vout']:g}", term,
                                         f"{point['table'][term] * 1e15:.4f}", f"{point['ac'][term] * 1e15:.4f}",
-                                        f"{100 * scaled[term]:+.2f}", f"{100 * relative[term]:+.1f}"])
+                                        f"{error * 1e18:+.1f}", f"{100 * relative[term]:+.1f}",
+                                        f"{abs(shares[term]):.2f}"])
     if not worst_rows:
         raise ValueError("no playback rows to report")
     text = f"""CSM playback, release 2
@@ -440,11 +444,12 @@ The port capacitances of the tables are set against AC runs of the flattened
 cell at two biases, both ports at half the supply, and the input high with the
 output 0.3 V below ground, at {AC_FREQUENCY:g} Hz with the states held by sources
 (values in fF, dQ of the first port over dV of the second). The gate holds each
-error to {100 * AC_BOUND:g} % of the geometric mean of the two ports' own
-capacitances by AC. The error over the term's own AC value is given beside it.
+term's error to {100 * AC_BOUND:g} % of its own AC value or {AC_FLOOR * 1e18:g} aF, whichever
+is larger, and the last column gives the error as a share of that allowance.
+The floor's runs are in *Release 2 method*, section "Extraction".
 
-{table(["cell", "corner", "arc", "Vin, Vout (V)", "term", "tables", "AC", "error of scale (%)",
-        "error of itself (%)"], ac_rows)}
+{table(["cell", "corner", "arc", "Vin, Vout (V)", "term", "tables", "AC", "error (aF)",
+        "error of itself (%)", "share of bound"], ac_rows)}
 """
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)

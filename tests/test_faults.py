@@ -10,7 +10,7 @@ FAULTS = tomllib.loads((ROOT / "signoff" / "eccap.toml").read_text()).get("fault
 
 
 def test_every_fault_has_a_patch():
-    assert {fault["name"] for fault in FAULTS} >= {"miller_to_ground", "lvt_card"}
+    assert {fault["name"] for fault in FAULTS} >= {"miller_to_ground", "lvt_card", "transposed_axes"}
     for fault in FAULTS:
         assert (ROOT / fault["patch"]).is_file(), fault["name"]
 
@@ -29,5 +29,7 @@ def test_patch_says_it_is_a_test_bug_and_applies_to_a_copy(fault, tmp_path):
 @pytest.mark.parametrize("fault", FAULTS, ids=[fault["name"] for fault in FAULTS])
 def test_fault_rebuilds_one_cell_at_one_corner(fault):
     words = fault["build"].split()
-    assert words[words.index("--corners") + 1:] == ["tt"]
+    chosen = words[words.index("--corners") + 1:]
+    assert chosen[:1] == ["tt"] and all(word.startswith("--") for word in chosen[1:])
+    assert len([word for word in words if word in ("clkinv_4", "nand2_1", "nand3_1")]) == 1
     assert fault["fails"].startswith("spec:playback_")

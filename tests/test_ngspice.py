@@ -263,3 +263,33 @@ def test_failed_exit_names_the_first_failure_line(build):
     deck = "* exit\nr1 a 0 1k\nv1 a 0 1\n.control\nop\nquit 3\n.endc\n.end\n"
     with pytest.raises(ngspice.SimulationError, match=r"exited with 3 \(run folder"):
         ngspice.run(deck, ["x"], use_cache=False)
+
+
+STEPPING = """Note: Starting dynamic gmin stepping
+Warning: singular matrix:  check node out_m
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Warning: source stepping failed
+Note: Transient op started
+"""
+
+
+def test_op_that_a_transient_op_recovers_fails_nothing():
+    assert ngspice.failures(STEPPING + "Note: Transient op finished successfully\nNo. of Data Rows : 2171\n") == []
+
+
+def test_op_that_nothing_recovers_fails_at_its_first_line():
+    found = ngspice.failures(STEPPING + "doAnalyses: TRAN:  Timestep too small\n")
+    assert found[0] == "Warning: singular matrix:  check node out_m" and len(found) == 5
+
+
+def test_failures_outside_the_op_or_beside_its_recovery_still_fail():
+    recovered = STEPPING + "Note: Transient op finished successfully\n"
+    assert ngspice.failures("Warning: singular matrix:  check node x\n" + recovered) == [
+        "Warning: singular matrix:  check node x"]
+    assert ngspice.failures(recovered + "Warning: singular matrix:  check node y\n") == [
+        "Warning: singular matrix:  check node y"]
+    assert ngspice.failures(STEPPING.replace("Note: Transient op started", "Error: no such vector")
+                            + "Note: Transient op finished successfully\n") == ["Error: no such vector"]

@@ -223,3 +223,22 @@ def test_left_out_rows_cover_every_cell_and_corner_of_the_build(build, monkeypat
     assert report.left_out_rows() == {"release2:csm:a21oi_2:tt:A2_Y_A11B10": "a21oi_2 misses",
                                       "release2:csm:nand2_1:ss:B_Y_A1": "nand2_1 misses",
                                       "release1:devices:x:tt": "y"}
+
+
+def test_configuration_that_differs_from_the_build_fails(build, tmp_path):
+    from eccap.cells import playback
+    folder = build / "csm" / "nand3_1"
+    (folder / "tt").mkdir(parents=True)
+    (folder / "tt" / "A_Y_B1C1.npz").write_text("x")
+    (folder / "ss" / "left_out").mkdir(parents=True)
+    (folder / "ss" / "left_out" / "A_Y_B1C1.reason").write_text("1 of 122 playback cases miss\n")
+    head = 'include = "signoff/eccap.limits.toml"\nname = "eccap"\n\n'
+    entries = playback.toml_text(playback.signoff_entries("nand3_1", ["tt", "ss"]))
+    path = tmp_path / "configuration.toml"
+    path.write_text(head + entries)
+    assert report.config_problems(path) == []
+    path.write_text(head + entries.replace('corners = ["tt"]', 'corners = ["tt", "ss"]'))
+    assert [problem.split(";")[0] for problem in report.config_problems(path)] == [
+        f"{path}: the playback spec entries of nand3_1 differ from the build's"]
+    path.write_text(head)
+    assert len(report.config_problems(path)) == 2

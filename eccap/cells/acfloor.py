@@ -9,7 +9,7 @@ from .. import ngspice
 from ..kit import Kit, corner as corner_named
 from . import behavioural, edges, playback, waveforms
 from .bench import NETWORKS
-from .csm import CsmError, table_matrix
+from .csm import CsmError
 
 MOVE_BOUND = 0.1      # of each case's allowance, the most that a coupling at the floor may move it
 
@@ -94,10 +94,6 @@ def worst_move(found):
     return case, share((case, pair))
 
 
-def _play(job):
-    return playback.play(*job)
-
-
 def measure(model, path, size, folder, header=None, netlist=None, kit=None):
     """Playback of the model and of a copy per matrix entry grown by size, the largest move of
     each entry's copy, and whether every move stays within MOVE_BOUND of its allowance."""
@@ -123,7 +119,7 @@ def measure(model, path, size, folder, header=None, netlist=None, kit=None):
                          folder / "runs" / f"{name}.{edge}"))
             owners.append(name)
     with ProcessPoolExecutor(max_workers=min(len(jobs), ngspice.cores())) as pool:
-        results = list(pool.map(_play, jobs))
+        results = list(pool.map(playback._play, jobs))
     rows = {}
     for name, found in zip(owners, results):
         rows.setdefault(name, []).extend(found)

@@ -560,17 +560,28 @@ def ac_biases(model):
 
 def ac_point(model, kit=None, header=None, folder=None, where="middle"):
     """Port capacitances of the model at one bias against an AC run there."""
-    kit = kit or Kit()
-    corner = corner_named(model.corner)
-    bench = flatten(model.cell, model.pin, model.state, kit)
-    header = header if header is not None else ngspice.header(corner, kit)
     vin, vout = ac_biases(model)[where]
+    levels = {}
+    for network in model.states:
+        lattice = model.axes(network, "css")[2]
+        levels[network] = float(lattice[int(np.argmin(np.abs(lattice - state_root(model, network, vin, vout))))])
+    bench = flatten(model.cell, model.pin, model.state, kit or Kit())
+    try:
+        ac = ac_matrix(bench, corner_named(model.corner), vin, vout, levels, kit, header, folder)
+    except ngspice.SimulationError as error:
+        raise CsmError(f"{model.text}: AC run failed: {error}") from None
+    table = table_matrix(model, vin, vout, levels)
+    ac = {name: ac[name] for name in table}
+    return {"vin": vin, "vout": vout, "states": levels, "table": table, "ac": ac, "errors": ac_errors(table, ac)}
+
+
+def ac_matrix(bench, corner, vin, vout, levels, kit=None, header=None, folder=None):
+    """dQ(port)/dV(port) of the flattened cell by AC, with each state held by a source."""
+    header = header if header is not None else ngspice.header(corner, kit or Kit())
     ports = {"in": ("vin", "in", vin), "out": ("vout", "out", vout)}
-    level_index = {}
-    for network, node in model.states.items():
-        levels = model.axes(network, "css")[2]
-        level_index[network] = int(np.argmin(np.abs(levels - state_root(model, network, vin, vout))))
-        ports[network] = (f"v{node}", node, float(levels[level_index[network]]))
+    for network, level in levels.items():
+        node = bench.networks[network].state_node
+        ports[network] = (f"v{node}", node, level)
     sources = [f"{source} {node} 0 dc {value:g} ac 0" for source, node, value in ports.values()]
     runs, wanted = [], []
     for excited, (source, _, _) in ports.items():
@@ -585,16 +596,8 @@ def ac_point(model, kit=None, header=None, folder=None, where="middle"):
         bias=", ".join(f"{port} {value:g} V" for port, (_, _, value) in ports.items()), corner=corner.name,
         header=header, devices="\n".join(bench.lines), sources="\n".join(sources), vdd=f"{corner.vdd:g}",
         sides=sides(bench, corner.vdd), runs="\n".join(runs))
-    try:
-        result = ngspice.run(deck, wanted, folder=folder)
-    except ngspice.SimulationError as error:
-        raise CsmError(f"{model.text}: AC run failed: {error}") from None
-    table = table_matrix(model, vin, vout, {network: float(model.axes(network, "css")[2][level])
-                                            for network, level in level_index.items()})
-    ac = {name: float(result[name][0]) for name in table}
-    return {"vin": vin, "vout": vout, "states": {network: float(model.axes(network, "css")[2][level])
-                                                for network, level in level_index.items()},
-            "table": table, "ac": ac, "errors": ac_errors(table, ac)}
+    result = ngspice.run(deck, wanted, folder=folder)
+    return {name: float(result[name][0]) for name in wanted}
 
 
 def table_matrix(model, vin, vout, levels):

@@ -2,7 +2,7 @@ import numpy as np
 from scipy.integrate import solve_ivp
 
 from .bench import NETWORKS
-from .csm import CURRENTS, CsmError, initial_levels, interpolator
+from .csm import CsmError, initial_levels, interpolator
 
 
 class Integrated:

@@ -355,6 +355,19 @@ def misses(model, rows):
     return found
 
 
+def clear_written(cell_name, corner_name, folder=None):
+    """Names of the models that the gate wrote at a corner, with their files removed so that
+    they can be made again. The left-out models stay aside."""
+    place = model_path(cell_name, corner_name, "x", folder).parent
+    names = {path.stem for path in place.glob("*.npz")}
+    if not names:
+        raise CsmError(f"{cell_name} {corner_name}: no written model to make again")
+    for path in place.iterdir():
+        if path.is_file() and path.name.split(".")[0] in names:
+            path.unlink()
+    return names
+
+
 def leave_out(model, path, reasons):
     """Moves a model's files aside, so that no bench or writer reads it."""
     path = Path(path)

@@ -12,8 +12,8 @@ TOLERANCE = 0.01  # of the AC value of each term
 # for BSIM4 are not exact slopes of its own charges, and the qd slope at negative Vds
 # misses too. Both are listed and gate nothing.
 # The qg slope in Vds at positive Vds is listed as well. In saturation, where it is
-# smallest, pfet_01v8 at tt misses AC by 1.5 %, and central differences of direct runs
-# over 4 to 20 mV miss by 1.3 to 1.5 %, so the charge and not the step disagrees with AC.
+# smallest, a central difference of direct runs of pfet_01v8 at tt over 4 mV misses AC
+# by 1 to 2 % as the table does, so the charge and not the step disagrees with AC.
 GATED = {("cgg", 1), ("cgg", -1), ("cgd", -1), ("cdd", 1)}  # (term, sign of nfet-normalised Vds)
 
 # Each AC excitation gives one column of the terminal capacitance matrix. The gate row

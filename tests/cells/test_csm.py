@@ -232,6 +232,17 @@ def test_doubled_coupling_of_nand2_1_fails_the_ac_point(stacked, where, name):
     assert list(csm.ac_misses(doubled)) == [name]
 
 
+def test_output_coupling_of_the_state_dips_where_the_output_device_nears_zero_vds(build):
+    # nand3_1 B->Y at tt, both ports at 0.9 V: the output device's Vds is the state less 0.9 V
+    from eccap.cells.bench import flatten
+    from eccap.kit import Kit
+    bench = flatten("nand3_1", "B", (("A", 1), ("C", 1)), Kit())
+    found = {level: csm.ac_matrix(bench, TT, 0.9, 0.9, {"pull_down": level})["out_from_pull_down"]
+             for level in (0.7, 0.8, 0.85, 0.9)}
+    assert found[0.85] < 0.3 * found[0.7] and found[0.85] < 0.3 * found[0.9]
+    assert 0.4 * found[0.7] < found[0.8] < 0.7 * found[0.7]
+
+
 def test_state_root_and_dc_levels(stacked):
     vout, levels = csm.initial_levels(stacked, 0.0, 1.8)
     assert vout == pytest.approx(1.8, abs=1e-3)

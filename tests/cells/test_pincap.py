@@ -1,5 +1,3 @@
-import math
-
 import pytest
 
 from eccap import ngspice

@@ -1,7 +1,6 @@
 import dataclasses
 from types import SimpleNamespace
 
-import numpy as np
 import pytest
 
 from eccap import ngspice
@@ -98,12 +97,12 @@ def test_misses_name_the_ac_term_and_the_worst_case():
     passing = [row(), row(delay_share=0.9)]
     assert playback.misses(model_with(8.16e-15), passing) == []
     found = playback.misses(model_with(8.88e-15), passing + [row(slew_share=1.5, case="res_s3_l3_fall")])
-    assert "AC in_from_in +11.0 %" in found[0]
+    assert found[0] == "AC in_from_in +880.0 aF (+11.0 % of itself) at Vin 0.9 V, Vout 0.9 V (bound 10 % or 1 aF)"
     assert "1 of 3 playback cases miss, worst share 1.50 (res_s3_l3_fall)" in found[1]
     assert playback.misses(model_with(None), passing) == ["no AC point (ac)", "no AC point (ac_off)"]
     shifted = model_with(8.16e-15)
     shifted.meta["ac_off"]["table"] = dict(AC, out_from_out=AC["out_from_out"] * 1.2)
-    assert "AC out_from_out +20.0 % of its ports' scale at Vin 1.25 V, Vout -0.3 V" in playback.misses(shifted, passing)[0]
+    assert "AC out_from_out +420.0 aF (+20.0 % of itself) at Vin 1.25 V, Vout -0.3 V" in playback.misses(shifted, passing)[0]
 
 
 def test_left_out_model_moves_aside_and_is_listed(tmp_path, monkeypatch):
@@ -313,16 +312,13 @@ def test_rows_of_a_cell_written_at_every_corner_are_not_narrowed(build):
     assert all("corners" not in row for row in playback.signoff_entries("nand3_1", ["tt", "ss"])["spec"])
 
 
-def test_configuration_that_differs_from_the_build_fails(build, tmp_path):
-    from eccap import report
-    place(build, "tt", ["A_Y_B1C1"])
-    place(build, "ss", [], ["A_Y_B1C1"])
-    entries = playback.signoff_entries("nand3_1", ["tt", "ss"])
-    path = tmp_path / "configuration.toml"
-    path.write_text(CONFIGURATION + playback.toml_text(entries))
-    assert report.config_problems(path) == []
-    path.write_text(CONFIGURATION + playback.toml_text(entries).replace('corners = ["tt"]', 'corners = ["tt", "ss"]'))
-    assert [problem.split(";")[0] for problem in report.config_problems(path)] == [
-        f"{path}: the playback spec entries of nand3_1 differ from the build's"]
-    path.write_text(CONFIGURATION)
-    assert len(report.config_problems(path)) == 2
+def test_clearing_the_written_models_keeps_the_left_out_ones_and_the_arcs(build):
+    place(build, "tt", ["A_Y_B1C1"], ["C_Y_A1B1"])
+    folder = build / "csm" / "nand3_1" / "tt"
+    for name in ("A_Y_B1C1.sp", "A_Y_B1C1.pull_down_iout.table", "arcs.json", "left_out/C_Y_A1B1.npz"):
+        (folder / name).write_text("x")
+    assert playback.clear_written("nand3_1", "tt") == {"A_Y_B1C1"}
+    assert sorted(path.relative_to(folder).as_posix() for path in folder.rglob("*") if path.is_file()) == [
+        "arcs.json", "left_out/C_Y_A1B1.npz", "left_out/C_Y_A1B1.reason"]
+    with pytest.raises(csm.CsmError, match="no written model"):
+        playback.clear_written("nand3_1", "tt")

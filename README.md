@@ -15,9 +15,10 @@ Release 2 builds current-source models (CSMs) of cell arcs as ngspice
 subcircuits of XSPICE `table2d` models, and plays them back against the kit's
 transistor netlist. clkinv_4, nand2_1 and nand3_1 are built at tt and ss,
 stacked networks with a state node of their own. A model that misses its
-playback is left out and listed on `signoff/pending`. The arcs of all six cells
-are found from the netlist by DC logic and checked against the kit's function
-strings.
+playback or one of its two AC points is left out and listed on
+`signoff/pending`, and signoff's playback benches judge every model that is
+written. The arcs of all six cells are found from the netlist by DC logic and
+checked against the kit's function strings.
 
 ## Set-up
 
@@ -54,11 +55,13 @@ release is cut while that list holds a row.
 | `eccap holdout` | the gate of points off the grid: tables against direct operating points at the sizes and biases of `tests/cases/holdout.csv` and `tests/cases/holdout_draw.csv`; exits 1 on a miss in a written table, or when `signoff/pending` does not name exactly the parts that are not written |
 | `eccap draw-holdout` | writes `tests/cases/holdout_draw.csv`, 30 points a flavour from a fixed seed |
 | `eccap pincap` | predicted and direct pin charge of clkinv_4, nand2_1, nand3_1, a21oi_2, nor4_1 and mux2i_1, and of their copies with every L 0.17 um and every W x 1.15 |
-| `eccap csm CELL...` | arcs from DC logic, checked against the kit's function strings, and per arc and corner the network currents and port capacitances over Vin and Vout, an AC point, and the subcircuit in `build/csm/` |
+| `eccap csm CELL...` | arcs from DC logic, checked against the kit's function strings, and per arc and corner the network currents and port capacitances over Vin and Vout, two AC points, and the subcircuit in `build/csm/` |
 | `eccap playback CELL...` | each CSM against the transistor netlist on `tests/cases/playback_CELL.csv`; a model that misses is moved to `left_out/`, and the command exits 1 unless `signoff/pending` names exactly those |
 | `eccap csm CELL --pins PIN...` | the same for the arcs of some related pins only (`make trial` builds a21oi_2 A2->Y at tt) |
+| `eccap csm CELL --written` | the same for the models that the playback gate wrote only, leaving the left-out ones aside (the build of a fault) |
+| `eccap ac-floor CELL MODEL --sizes F...` | the written model and copies with each port capacitance grown by each size, played back; prints the largest move of any case as a share of its allowance (the floor of the AC bound) |
 | `eccap waveforms CELL...` | writes the fixed playback waveform list `tests/cases/playback_CELL.csv` from the kit's index grids |
-| `eccap report` | `doc/pincap_release1.rst`, `doc/devices_release1.rst`, `doc/regions_release1.rst` and `doc/csm_release2.rst` from the build |
+| `eccap report` | `doc/pincap_release1.rst`, `doc/devices_release1.rst`, `doc/regions_release1.rst` and `doc/csm_release2.rst` from the build; exits 1 when a `release2:csm:*` or `release1:devices:*` row of `signoff/pending` differs from what the build left out and measured, or when the playback entries of `signoff/eccap.toml` differ from those of the written models |
 | `eccap bench-pincap CELL [--resized]` | the signoff bench of a cell's pin charge, or of its resized copy's |
 | `eccap bench-playback CELL` | the signoff bench of a cell's CSMs against `$SIGNOFF_NETLIST` |
 

@@ -457,9 +457,9 @@ figure.
        which widened the bound to pass. That floor is gone. Every term is held
        to 1 % of its own AC value, and the miss is listed by name. A
        central difference of direct runs over 4 mV misses by 1 % to 2 % as
-       well, so the gate charge itself and not the difference step disagrees
-       with AC (``test_pfet_01v8_gate_slope_in_vds_misses_ac_in_saturation``
-       holds it to that band). Nothing reads that slope.
+       well (``test_pfet_01v8_gate_slope_in_vds_misses_ac_in_saturation``
+       holds it to that band), so the step is not the cause. The overlap
+       charge is (row B12). Nothing reads that slope.
      - ``test_relative_bound_just_inside_and_just_past``,
        ``test_small_term_is_judged_against_itself``,
        ``test_small_gate_slope_is_judged_against_itself`` and
@@ -469,6 +469,25 @@ figure.
        ``release1:devices:pfet_01v8:tt``), and the AC checks of the written
        tables list no dcgd miss at positive Vds (*Device tables, release 1*,
        section "AC check").
+   * - B12
+     - The stored charges form each overlap charge as the overlap capacitance
+       that ngspice reports times the overlap's voltage. The kit's pfets set
+       cgsl and cgdl, so BSIM4's overlap capacitance changes with that
+       voltage, and the slope of the product is not the capacitance. At the
+       forward check bias of pfet_01v8 at tt the gate charge's slope in Vds
+       misses AC by more than 1 %, and with the reported cgdo as the
+       overlap's slope it meets AC within 0.2 %. The nfets set cgsl = cgdl = 0
+       and are not touched. The same cause is likely in the listed Cgd miss of
+       pfet_01v8_hvt in saturation (Cgd 0.0538 against 0.0551 fF), which was
+       not run again with the mend.
+     - minor
+     - Not fixed. The mend is to integrate the reported overlap capacitance
+       over the overlap's voltage, which changes the device tables and every
+       release 1 figure, so it belongs with the rebuild of the device tables.
+     - ``test_pfet_01v8_gate_slope_meets_ac_with_the_overlap_capacitance_as_its_slope``
+       and ``test_pfet_01v8_gate_slope_in_vds_misses_ac_in_saturation`` of
+       ``tests/devices/test_accheck.py``, and signoff/pending, row
+       ``review:B12``.
 
 Review of release 1
 -------------------

@@ -151,10 +151,13 @@ reported capacitances are compared too and listed, because ngspice's values
 are not exact slopes of its own charges. The slope of the gate charge in Vds
 at positive Vds is listed as well. In saturation it is a few % of Cgg, and for
 pfet_01v8 at tt a central difference of direct runs over 4 mV misses AC by
-1 % to 2 % below, as the table's does, so the charge itself and not the step
-disagrees with AC there
+1 % to 2 % below, as the table's does
 (``test_pfet_01v8_gate_slope_in_vds_misses_ac_in_saturation`` holds that run
-to this band). The results are in *Device tables, release 1*.
+to this band), so the step is not the cause. The overlap charge is. The kit's
+pfets set cgsl and cgdl, so BSIM4's overlap capacitance changes with the
+overlap's voltage, and the stored overlap charge, that capacitance times the
+voltage, has a slope a little off it (row B12 of the design review). The
+results are in *Device tables, release 1*.
 
 Capacitance model
 -----------------

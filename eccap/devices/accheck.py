@@ -13,7 +13,7 @@ TOLERANCE = 0.01  # of the AC value of each term
 # misses too. Both are listed and gate nothing.
 # The qg slope in Vds at positive Vds is listed as well. In saturation, where it is
 # smallest, a central difference of direct runs of pfet_01v8 at tt over 4 mV misses AC
-# by 1 to 2 % as the table does, so the charge and not the step disagrees with AC.
+# by 1 to 2 % as the table does, through the pfets' overlap charge (design review B12).
 GATED = {("cgg", 1), ("cgg", -1), ("cgd", -1), ("cdd", 1)}  # (term, sign of nfet-normalised Vds)
 
 # Each AC excitation gives one column of the terminal capacitance matrix. The gate row

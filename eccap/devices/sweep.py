@@ -254,8 +254,10 @@ def with_overlap(raw, polarity, vgs_axis, vds_axis, level):
 def terminal_charges(raw, polarity, vgs, vds, vbs, quantities=QUANTITIES):
     """Terminal charges and capacitances with the overlaps added, at actual terminal voltages."""
     # ngspice reports BSIM4's intrinsic charges and capacitances, and the overlap
-    # capacitances cgso, cgdo and cgbo (fringe included) apart. The overlaps are
-    # constant because the kit sets cgsl = cgdl = 0.
+    # capacitances cgso, cgdo and cgbo (fringe included) apart. The kit's nfets set
+    # cgsl = cgdl = 0, so their overlaps are constant. Its pfets do not, so there the
+    # overlap charge taken as cgdo times the voltage has a slope a little off cgdo
+    # (design review row B12).
     p = polarity
     cgso, cgdo, cgbo = raw["cgso"], raw["cgdo"], raw["cgbo"]
     total = {name: raw[name].copy() for name in quantities}

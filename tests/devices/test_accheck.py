@@ -367,6 +367,25 @@ def test_pfet_01v8_gate_slope_in_vds_misses_ac_in_saturation(build):
     assert -0.02 < (slope - ac) / abs(ac) < -accheck.TOLERANCE
 
 
+def test_pfet_01v8_gate_slope_meets_ac_with_the_overlap_capacitance_as_its_slope(build):
+    """The kit's pfets set cgdl, so BSIM4's drain overlap capacitance moves with Vgd, and the
+    stored overlap charge, cgdo times Vgd, has a slope other than cgdo. With cgdo as that
+    slope the gate charge meets AC."""
+    flavour = sweep.lookup("pfet_01v8")
+    point = flavour.check
+    p = flavour.polarity
+    vgs, vds, vbs = p * point.vgs, p * point.vds, p * point.vbs
+    deck = SLOPE_DECK.format(flavour="pfet_01v8", header=ngspice.header(CORNERS["tt"]), w=point.w, l=point.l,
+                             vg=f"{vgs:.4f}", vb=f"{vbs:.4f}", device=sweep.device("pfet_01v8"),
+                             start=vds - 0.002, stop=vds + 0.002, step=0.002)
+    result = ngspice.run(deck, [f"0/{quantity}" for quantity in SAVED], use_cache=False)
+    cgdo = result["0/cgdo"]
+    assert abs(cgdo[2] - cgdo[0]) > 1e-5 * cgdo[1]
+    intrinsic = p * (result["0/qg"][2] - result["0/qg"][0]) / 0.004
+    ac = accheck.measured("pfet_01v8", CORNERS["tt"], (point.vgs, point.vds, point.vbs))["cgd"]
+    assert abs((intrinsic - cgdo[1]) - ac) <= 0.2 * accheck.TOLERANCE * abs(ac)
+
+
 DRAIN_MISS = pytest.mark.xfail(strict=True, reason=(
     "pfet_01v8 tt at its forward check bias: the drain charge's slope with capbd misses AC cdd by +1.08 % "
     "over the table's 50 mV each side and by +1.07 % over 2 to 10 mV each side, and the term is gated, so the AC "

@@ -77,7 +77,7 @@ sections "Serious" and "Minor", with that review's figures.
      - Fixed in release 1. Device biases lie on 25 mV steps offset by 12.5 mV
        and body biases at 0.1 V plus multiples of 0.2 V, so 0 V, 1.6 V and
        1.8 V are never grid points.
-     - ``tests/devices/test_table.py::test_bias_grid_never_holds_zero_or_a_supply``.
+     - ``tests/devices/test_sweep.py::test_bias_grid_never_holds_zero_or_a_supply``.
    * - S6
      - A deck with only the ``.include`` lines of the tt section stops on an
        undefined ``corner_factor``, a prefix match on tt takes ``tt_mm``, and a
@@ -174,7 +174,8 @@ sections "Serious" and "Minor", with that review's figures.
        is extrapolated on the line through the grid widths 0.45 and 0.52 um
        inside the bottom bin (0.42 to 0.55 um). Extrapolation from a width
        outside that bin is refused.
-     - Tests ``test_width_across_an_edge_or_below_the_grid_is_a_line_in_inverse_width``
+     - Tests
+       ``test_width_across_an_edge_or_below_the_grid_is_a_line_in_inverse_width``
        and ``test_width_below_the_grid_needs_two_widths_in_the_bottom_bin`` of
        ``tests/devices/test_table.py``.
    * - M3
@@ -194,8 +195,8 @@ sections "Serious" and "Minor", with that review's figures.
        from the kit Liberty, so the ss cases run to 5 ns and 1.5 pF, and the
        CI time of both corners is reported.
      - ``tests/test_kit.py::test_index_grid_of_a_cell``, the ss cases of
-       ``tests/cells/test_waveforms.py`` and the playback rows of clkinv_4 at ss
-       in *CSM playback, release 2*.
+       ``tests/cells/test_waveforms.py`` and the playback rows of clkinv_4 at
+       ss in *CSM playback, release 2*.
    * - M5
      - A falling glitch to 40 % of vdd crosses every switching point (0.71 to
        0.83 V), so it switches the cell instead of testing a glitch.
@@ -224,8 +225,8 @@ sections "Serious" and "Minor", with that review's figures.
        (finding P2). Each size is about a third of the DC points it was
        (50 mV Vgs steps, Vds coarse outside 0.2 V of 0 V).
      - ``tests/devices/test_sweep.py::test_tables_of_the_grid_sizes_fit_the_budget``
-       and ``::test_grid_sizes_leave_out_the_cells_widths``, and the total
-       that ``eccap devices`` checks against 2 GiB.
+       and ``::test_grid_sizes_leave_out_the_cells_widths``, and the total that
+       ``eccap devices`` checks against 2 GiB.
 
 That review also found four points that are not faults. The project has run
 one of them again.
@@ -362,8 +363,8 @@ figure.
      - No fix, because these are ngspice's own values. They are compared with
        AC and listed, and the pin charge reads only the charges, whose gated
        slopes agree with AC within 1.00 % in the same report.
-     - signoff/pending, row ``release1:ac_check:reported_capacitances``, with the
-       values listed in *Device tables, release 1*.
+     - signoff/pending, row ``release1:ac_check:reported_capacitances``, with
+       the values listed in *Device tables, release 1*.
    * - B5
      - With the trapezoidal method the 100 us direct run rang, and a trapezoid
        sum of i(vpin) over Gear steps lost charge, in runs whose decks were
@@ -375,10 +376,10 @@ figure.
      - ``tests/cells/test_pincap.py::test_charge_meter_reads_a_plain_capacitor_at_both_edges``
        reads a 10 fF capacitor on the pin deck as 10 fF within 0.5 % at both
        edges, with the capacitor to either rail and either edge first, which
-       catches a wrong sign or scale of the meter. No test fails
-       if the deck went back to the trapezoidal method. In *Pin charge,
-       release 1* clkinv_4 A rising at tt reads 8.9929 fF direct against
-       9.0157 fF predicted.
+       catches a wrong sign or scale of the meter. No test fails if the deck
+       went back to the trapezoidal method. In *Pin charge, release 1* of the
+       CI build of c1c8a8b, clkinv_4 A rising at tt reads 8.9929 fF direct
+       against 8.9882 fF predicted.
    * - B6
      - With only two grid lengths (0.15 and 1.0 um), currents interpolated
        linearly in L missed direct operating points off the grid many times
@@ -388,9 +389,9 @@ figure.
        the grid lengths are the bin edges, and currents are interpolated in
        1/L while charges stay linear in L.
      - ``tests/devices/test_table.py::test_current_off_the_grid_follows_the_documented_forms``
-       and ``::test_length_quadratic_stays_inside_its_bin`` hold the forms.
-       No test fails if a grid length left a bin edge. The points off the
-       grid would show it, and a miss there fails ``eccap holdout`` and CI.
+       and ``::test_length_quadratic_stays_inside_its_bin`` hold the forms. No
+       test fails if a grid length left a bin edge. The points off the grid
+       would show it, and a miss there fails ``eccap holdout`` and CI.
    * - B7
      - A current interpolated in asinh across Vds = 0 falls to the leakage
        level between the columns at -12.5 and +12.5 mV, and a plain linear
@@ -415,8 +416,8 @@ figure.
      - The tables store the source terminal current ``-i(vs)`` beside the
        drain's, and the DC solve uses each where its node is.
      - ``tests/cells/test_pincap.py::test_table_source_current_across_zero_vds_is_the_source_terminal``
-       compares the table's Is with ngspice's -i(vs) at Vds ±5 and ±12 mV of
-       an off nfet_01v8 with Vbs -1.1 V, where Is and -Id differ in sign.
+       compares the table's Is with ngspice's -i(vs) at Vds ±5 and ±12 mV of an
+       off nfet_01v8 with Vbs -1.1 V, where Is and -Id differ in sign.
    * - B9
      - Gauss-Seidel on the pull-up stack of nor4_1 with A and D high moves the
        three floating nodes so little a pass that it never settles in a fixed
@@ -440,14 +441,14 @@ figure.
        the other kinds are set beside the card's values as departures, with
        no verdict. No check fails on a fitted Cox far from the card's value.
      - ``tests/test_report.py::test_regions_report_gives_departures_from_the_card_without_a_verdict``
-       fails if the section "Departure from the card" says "miss" or
-       "agrees", or gives departures other than those of the fit results.
+       fails if the section "Departure from the card" says "miss" or "agrees",
+       or gives departures other than those of the fit results.
        ``tests/devices/test_capfit.py::test_card_departures_carry_no_verdict``
        holds that each kind, Cox among them, carries its reference and
        departure and nothing more.
        ``tests/devices/test_capfit.py::test_fit_reads_only_the_fitted_regions``
-       holds that points outside linear and saturation do not move the
-       fitted Cox.
+       holds that points outside linear and saturation do not move the fitted
+       Cox.
    * - B11
      - The AC check held each term to 1 % of itself, which the slope of the
        stored gate charge in Vds at positive Vds does not meet for pfet_01v8 at
@@ -608,7 +609,8 @@ were found by reading, as each row says.
        file it includes, and ``DeviceTable.find`` refuses a table whose hash
        differs from the chain's today.
      - ``test_table_from_the_corners_models_is_found`` and
-       ``test_table_from_other_models_fails`` of ``tests/devices/test_table.py``.
+       ``test_table_from_other_models_fails`` of
+       ``tests/devices/test_table.py``.
 
 Review of the plan change after release 1
 -----------------------------------------
@@ -741,13 +743,13 @@ figure.
        of that charge is drawn through the channel from the other terminal,
        so the charges' slopes missed AC, in runs whose decks were not kept.
      - serious
-     - Each device's drain-side and source-side charges are shared between
-       its terminals by the conductances of the resistances and the channel
-       (gm, gds and gmbs in BSIM4's orientation). clkinv_4's Miller term at
-       tt was +2.76 % of AC before the shares (*CSM playback, release 2* of
-       the CI build of 093bf82), +0.94 % with them (that report of the CI
-       build of 607f1cc), and +0.0 % once the overlaps and junctions also
-       moved with the inner nodes (row K9, @BUILD@).
+     - Each device's drain-side and source-side charges are shared between its
+       terminals by the conductances of the resistances and the channel (gm,
+       gds and gmbs in BSIM4's orientation). clkinv_4's Miller term at tt was
+       +2.76 % of AC before the shares (*CSM playback, release 2* of the CI
+       build of 093bf82), +0.94 % with them (that report of the CI build of
+       607f1cc), and +0.0 % once the overlaps and junctions also moved with the
+       inner nodes (row K9, that report of the CI build of c1c8a8b).
      - ``test_device_shares_of_a_symmetric_channel_against_a_hand_calculation``
        and the two tests after it in ``tests/cells/test_csm.py``, and the AC
        points of *CSM playback, release 2*.
@@ -766,25 +768,25 @@ figure.
        ``tests/cells/test_csm.py``, and the nand3_1 rows of *CSM playback,
        release 2*.
    * - K6
-     - The output device's charges change fast where its Vds nears zero, and
-       a central difference over the 100 mV state levels cannot follow them.
-       With both ports at 0.9 V at tt, the output's coupling from the state of
+     - The output device's charges change fast where its Vds nears zero, and a
+       central difference over the 100 mV state levels cannot follow them. With
+       both ports at 0.9 V at tt, the output's coupling from the state of
        nand3_1 B→Y is 166.3 aF by AC at a state of 0.7 V, 93.7 aF at 0.8 V,
        26.1 aF at 0.85 V and 175.6 aF at 0.9 V, where that Vds is zero (the
-       deck of the test named here). The table gives 78.5 aF at 0.8 V
-       (-16.2 %), and at ss the B and C arcs of both cells miss the same term
-       by -24.7 % (@BUILD@). nand2_1 A→Y, whose state sits at 0 V at the AC
-       bias, now meets it (+9.4 % on the state's own term at tt, which missed
-       by +12.3 % before row K9).
+       deck of the test named here). The table gives 78.5 aF at 0.8 V (-16.2
+       %), and at ss the B and C arcs of both cells miss the same term by -24.7
+       % (*CSM playback, release 2* of the CI build of c1c8a8b). nand2_1 A→Y,
+       whose state sits at 0 V at the AC bias, now meets it (+9.4 % on the
+       state's own term at tt, which missed by +12.3 % before row K9).
      - serious
      - None yet. The arcs that miss are left out and listed with their errors.
        The segment form of the plan takes each segment's charges over its own
        terminals, and its capacitances are checked by the same two AC points.
      - ``test_output_coupling_of_the_state_dips_where_the_output_device_nears_zero_vds``
        of ``tests/cells/test_csm.py``, and signoff/pending, rows
-       ``release2:csm:nand3_1:tt:B_Y_A1C1``, ``release2:csm:nand2_1:ss:B_Y_A1``,
-       ``release2:csm:nand3_1:ss:B_Y_A1C1`` and
-       ``release2:csm:nand3_1:ss:C_Y_A1B1``.
+       ``release2:csm:nand3_1:tt:B_Y_A1C1``,
+       ``release2:csm:nand2_1:ss:B_Y_A1``, ``release2:csm:nand3_1:ss:B_Y_A1C1``
+       and ``release2:csm:nand3_1:ss:C_Y_A1B1``.
    * - K7
      - The stacked arcs' delays at the slowest input edge and the smallest
        load come out early, because that delay hangs on the switching point
@@ -793,14 +795,14 @@ figure.
        missed by many times their allowance, in runs whose decks were not
        kept.
      - serious
-     - The state has 10 mV levels within 50 mV below and 250 mV above the
-       rail that its stack conducts to, where the state sits while the output
-       device switches. The A arcs pass at tt (nand3_1 A→Y share 0.640,
-       @BUILD@). Arcs whose switching device is lower in the stack still
-       miss, with the state in mid-range at the switching point (nand3_1 C→Y
-       at tt, share 2.444), and so do all at ss, every one at
-       ramp_s6_l0_rise. Runs of the worst arcs with cubic currents on
-       12.5 mV in Vin and Vout, with 25 mV state levels everywhere, and with
+     - The state has 10 mV levels within 50 mV below and 250 mV above the rail
+       that its stack conducts to, where the state sits while the output device
+       switches. The A arcs pass at tt (nand3_1 A→Y share 0.640, *CSM playback,
+       release 2* of the CI build of c1c8a8b). Arcs whose switching device is
+       lower in the stack still miss, with the state in mid-range at the
+       switching point (nand3_1 C→Y at tt, share 2.444), and so do all at ss,
+       every one at ramp_s6_l0_rise. Runs of the worst arcs with cubic currents
+       on 12.5 mV in Vin and Vout, with 25 mV state levels everywhere, and with
        a second 10 mV band where the output device nears its threshold moved
        them by less than a third. Those runs were not kept. The arcs that miss
        are left out and listed with their errors.
@@ -817,12 +819,15 @@ figure.
        itself (62.5 against 88.0 aF, row K9). That bound was chosen after the
        three-port AC points were first run.
      - serious
-     - Each term is held to 10 % of its own AC value, or to 1 aF where that
-       is larger. The floor is the size of coupling that, doubled, moves no
+     - Each term is held to 10 % of its own AC value, or to 1 aF where that is
+       larger. The floor is the size of coupling that, doubled, moves no
        playback case by more than a tenth of its allowance, measured with
        ``eccap ac-floor`` on both forms (*Release 2 method*, section
-       "Extraction"). With every entry of nand2_1 B→Y's port matrix at tt grown by 1 aF in turn, no case moved by more than 0.076 of its allowance, and at 2 aF the Miller term moved the fastest rising case by 0.153. A model that misses the bound is left out
-       and listed with its error in aF and in % of itself.
+       "Extraction"). With every entry of nand2_1 B→Y's port matrix at tt grown
+       by 1 aF in turn, no case moved by more than 0.076 of its allowance, and
+       at 2 aF the Miller term moved the fastest rising case by 0.153. A model
+       that misses the bound is left out and listed with its error in aF and in
+       % of itself.
      - ``test_doubled_coupling_of_nand2_1_fails_the_ac_point``,
        ``test_ac_bound_just_inside_and_just_past_in_both_senses`` and
        ``test_floor_just_inside_and_just_past_for_a_small_coupling`` of
@@ -840,8 +845,9 @@ figure.
      - The sweep saves each device's inner vgs, vds and vbs, which ngspice
        reports in the netlist's orientation with an nfet's sign. The overlap
        charges are formed at those voltages, and each junction charge moves
-       with its inner node. The same point gives 87.9 against 88.0 aF and
-       the output's own term 859.4 against 861.4 aF (@BUILD@).
+       with its inner node. The same point gives 87.9 against 88.0 aF and the
+       output's own term 859.4 against 861.4 aF (*CSM playback, release 2* of
+       the CI build of c1c8a8b).
      - ``test_ac_points_lie_on_the_grid_and_off_the_diagonal`` of
        ``tests/cells/test_csm.py``, which holds nand2_1 B→Y at tt to the
        bound of row K8 at that point and missed it before, and the AC tables
@@ -1034,7 +1040,8 @@ review of the plan* (row E5).
        playback gate does.
      - The tests added at the ends of ``tests/cells/test_csm.py``,
        ``tests/cells/test_playback.py`` and ``tests/test_report.py``, among
-       them ``test_csm_report_class_row_names_a_figure_that_is_not_a_number_in_either_order``.
+       them
+       ``test_csm_report_class_row_names_a_figure_that_is_not_a_number_in_either_order``.
    * - T7
      - The playback rows cache keyed on the deck and the code alone, so a
        model flipped to the other sense, or renamed cases, reused old rows.

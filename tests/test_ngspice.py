@@ -291,5 +291,8 @@ def test_failures_outside_the_op_or_beside_its_recovery_still_fail():
         "Warning: singular matrix:  check node x"]
     assert ngspice.failures(recovered + "Warning: singular matrix:  check node y\n") == [
         "Warning: singular matrix:  check node y"]
+    completed = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+    assert ngspice.failures(completed + "Warning: singular matrix:  check node z\n" + recovered) == [
+        "Warning: singular matrix:  check node z"]
     assert ngspice.failures(STEPPING.replace("Note: Transient op started", "Error: no such vector")
                             + "Note: Transient op finished successfully\n") == ["Error: no such vector"]

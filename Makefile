@@ -8,7 +8,7 @@ CSM_CELLS := clkinv_4 nand2_1 nand3_1
 
 .PHONY: all install devices capfit holdout pincap csm playback trial report test signoff clean
 
-all: install devices capfit holdout pincap csm playback trial report
+all: install devices capfit holdout pincap csm playback report
 
 install: $(VENV)/.installed
 
@@ -35,12 +35,13 @@ csm: devices
 playback: csm
 	$(PY) -m eccap.cli playback $(CSM_CELLS) --corners $(CORNERS)
 
-# a21oi_2 A2->Y at tt, the arc on which the three-port form was tried first
+# a21oi_2 A2->Y at tt, the arc on which the three-port form was tried first; not part of
+# CI's sample, so 'make' leaves it out
 trial: devices
 	$(PY) -m eccap.cli csm a21oi_2 --corners tt --pins A2
 	$(PY) -m eccap.cli playback a21oi_2 --corners tt
 
-report: capfit holdout pincap playback trial
+report: capfit holdout pincap playback
 	$(PY) -m eccap.cli report
 
 test: install

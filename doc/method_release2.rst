@@ -182,7 +182,10 @@ delay and slew are held within 0.1 ps of the subcircuit in ngspice
 
 Most stacked arcs miss their slowest edge at the smallest load (row K7), and
 are left out and listed. a21oi_2 A2→Y at tt is built by ``make trial`` as the
-trial of a state in both networks, and stays on signoff/pending.
+trial of a state in both networks. It lies outside CI's sample, so ``make`` and
+CI leave it out. In the CI build of 332f7ad, the last to make it, it was left
+out for its AC point and its slowest edge (signoff/pending, row
+``release2:cell:a21oi_2``).
 
 Faults
 ------
@@ -210,19 +213,24 @@ signoff/eccap.toml differ from those that the written models give.
 Time
 ----
 
-CI on a clean clone of commit 58ecee3, held to 2 cores by taskset, took these
-steps for the CSMs. ``make`` prints each command's own time.
+CI on a clean clone of commit 332f7ad, held to 2 cores by taskset, took these
+steps for the CSMs. ``make`` prints each command's own time, and the faults'
+times are those of their logs in build/signoff.
 
-==========================================================================  ======
-step                                                                        time
-==========================================================================  ======
-``eccap csm clkinv_4 nand2_1 nand3_1`` (12 arcs and corners, AC points)      154 s
-``eccap playback clkinv_4 nand2_1 nand3_1`` (244 cases a side and arc)       325 s
-``make trial``, a21oi_2 A2->Y at tt (extraction 82 s, playback 68 s)         150 s
-signoff's two faults, each rebuilding clkinv_4 at tt                         58 s
-==========================================================================  ======
+================================================================================  =====
+step                                                                              time
+================================================================================  =====
+``eccap csm clkinv_4 nand2_1 nand3_1`` (12 arcs and corners, two AC points each)  263 s
+``eccap playback clkinv_4 nand2_1 nand3_1`` (244 cases a side and arc)            597 s
+``make trial``, a21oi_2 A2->Y at tt (extraction 129 s, playback 126 s)            255 s
+signoff's three faults, run two at a time                                         479 s
+of which transposed_axes (its build 78 s, its playback of the faulty tables)      362 s
+================================================================================  =====
 
-nand3_1 C->Y took 34 s at tt and 22 s at ss within the extraction step.
-signoff's playback benches found the build's rows in the cache. The CI of
-commit b8576e7, with clkinv_4 alone, took 6 s for extraction and 34 s for
-playback.
+The device tables took 832 s in that run, against 443 s in CI of commit
+ba2deda, with no change to their code, so the machine ran slower than it did
+then. The whole run took 3309 s. ``make`` no longer runs the trial, which lies
+outside CI's sample. The faulty nand3_1 tables of transposed_axes leave the
+playback's operating point to ngspice's transient op at every case, which is
+why that fault takes most of signoff's time. signoff's playback benches found
+the build's rows in the cache.

@@ -8,7 +8,6 @@ from .kit import CORNERS, KitError, corner as corner_named
 
 CELLS = ["clkinv_4", "nand2_1", "nand3_1", "a21oi_2", "nor4_1", "mux2i_1"]
 CSM_CELLS = ["clkinv_4", "nand2_1", "nand3_1"]
-TRIAL = "a21oi_2"   # A2->Y at tt, both networks with a state
 
 
 def corners(arguments):
@@ -122,7 +121,7 @@ def report(arguments):
     print(reports.pincap(arguments.cells, corners(arguments)))
     print(reports.devices())
     print(reports.regions())
-    print(reports.csm([(cell, corners(arguments)) for cell in CSM_CELLS] + [(TRIAL, [CORNERS["tt"]])]))
+    print(reports.csm([(cell, corners(arguments)) for cell in CSM_CELLS]))
     problems = reports.pending_problems(reports.left_out_rows(), reports.pending_rows()) + reports.config_problems()
     for problem in problems:
         print(problem)

@@ -429,8 +429,7 @@ delay or slew is judged against max(5 % of the transistor value's magnitude,
 2 ps) and the share is its error over that allowance. The overshoot error is
 the model's excursion beyond the starting rail less the transistor's, in mV,
 against 10 mV. The ramp class holds the kit index points and the middles of
-the grid cells. a21oi_2 A2->Y is the trial of the three-port form at tt, with
-a state in both networks.
+the grid cells.
 
 {table(["cell", "corner", "arc", "side state", "form", "cases", "worst share", "worst overshoot (mV)",
         "status"], status)}

@@ -242,3 +242,14 @@ def test_configuration_that_differs_from_the_build_fails(build, tmp_path):
         f"{path}: the playback spec entries of nand3_1 differ from the build's"]
     path.write_text(head)
     assert len(report.config_problems(path)) == 2
+
+
+def test_garbled_configuration_fails(build, tmp_path):
+    import tomllib
+    (build / "csm" / "nand3_1" / "tt").mkdir(parents=True)
+    path = tmp_path / "configuration.toml"
+    path.write_text('[[bench]]\nname = "playback_sky130_fd_sc_hd__nand3_1\n')
+    with pytest.raises(tomllib.TOMLDecodeError):
+        report.config_problems(path)
+    with pytest.raises(FileNotFoundError):
+        report.config_problems(tmp_path / "none.toml")

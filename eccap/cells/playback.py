@@ -288,8 +288,7 @@ ABOUT_OVERSHOOT = "worst error of the output's excursion beyond its starting rai
 
 
 def written_corners(cell_name, corner_names, folder=None):
-    return [name for name in corner_names
-            if sorted(model_path(cell_name, name, "x", folder).parent.glob("*.npz"))]
+    return [name for name in corner_names if any(model_path(cell_name, name, "x", folder).parent.glob("*.npz"))]
 
 
 def signoff_entries(cell_name, corner_names, folder=None):

@@ -57,7 +57,7 @@ release is cut while that list holds a row.
 | `eccap pincap` | predicted and direct pin charge of clkinv_4, nand2_1, nand3_1, a21oi_2, nor4_1 and mux2i_1, and of their copies with every L 0.17 um and every W x 1.15 |
 | `eccap csm CELL...` | arcs from DC logic, checked against the kit's function strings, and per arc and corner the network currents and port capacitances over Vin and Vout, two AC points, and the subcircuit in `build/csm/` |
 | `eccap playback CELL...` | each CSM against the transistor netlist on `tests/cases/playback_CELL.csv`; a model that misses is moved to `left_out/`, and the command exits 1 unless `signoff/pending` names exactly those |
-| `eccap csm CELL --pins PIN...` | the same for the arcs of some related pins only (`make trial` builds a21oi_2 A2->Y at tt) |
+| `eccap csm CELL --pins PIN...` | the same for the arcs of some related pins only (`make trial`, which `make` and CI do not run, builds a21oi_2 A2->Y at tt) |
 | `eccap csm CELL --written` | the same for the models that the playback gate wrote only, leaving the left-out ones aside (the build of a fault) |
 | `eccap ac-floor CELL MODEL --sizes F...` | the written model and copies with each port capacitance grown by each size, played back; prints the largest move of any case as a share of its allowance (the floor of the AC bound) |
 | `eccap waveforms CELL...` | writes the fixed playback waveform list `tests/cases/playback_CELL.csv` from the kit's index grids |

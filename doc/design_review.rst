@@ -465,8 +465,8 @@ figure.
        ``test_small_term_is_judged_against_itself``,
        ``test_small_gate_slope_is_judged_against_itself`` and
        ``test_gate_slope_in_vds_is_listed_at_positive_vds`` of
-       ``tests/devices/test_accheck.py``. No row of signoff/pending names
-       this miss. The table of pfet_01v8 is not written (row
+       ``tests/devices/test_accheck.py``, and signoff/pending, row
+       ``review:B12`` for its cause. The table of pfet_01v8 is not written (row
        ``release1:devices:pfet_01v8:tt``), and the AC checks of the written
        tables list no dcgd miss at positive Vds (*Device tables, release 1*,
        section "AC check").

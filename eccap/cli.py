@@ -169,7 +169,10 @@ def csm_models(arguments):
             found = [arc for arc in arc_search.find_arcs(cell) if not arguments.pins or arc.pin in arguments.pins]
             if kept is not None:
                 found = [arc for arc in found if csm.model_name(arc.pin, arc.output, arc.state) in kept]
-            if kept is None:
+                lost = sorted(kept - {csm.model_name(arc.pin, arc.output, arc.state) for arc in found})
+                if lost:
+                    raise csm.CsmError(f"{cell_name} {corner.name}: written models {', '.join(lost)} match no arc")
+            else:
                 (folder / "arcs.json").write_text(json.dumps({
                     "arcs": [{"pin": arc.pin, "output": arc.output, "state": arc.state_text, "sense": arc.sense}
                              for arc in found],

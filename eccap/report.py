@@ -159,8 +159,9 @@ Vds fails the build. The other rows are listed and judge nothing. A miss of
 the reported capacitances or of dcdd at negative Vds stands on
 signoff/pending (rows ``release1:ac_check:reported_capacitances`` and
 ``release1:ac_check:reverse_drain_row``). A miss of dcgd at positive Vds lies
-in the gate charge itself and not in the difference step (*Release 1 method*,
-section "Device tables"), and no pending row names it.
+in the pfets' stored overlap charge and not in the difference step (*Release 1
+method*, section "Device tables"), and stands on signoff/pending as row
+``review:B12``.
 
 """ + "\n\n".join(sections) + f"""
 
@@ -462,21 +463,8 @@ FIGURE = re.compile(r"[-+]?\d+(?:\.\d+)?(?:e[-+]?\d+)?")
 
 
 def pending_rows(path=PENDING):
-    """{key: reason} of the pending list. A key that stands twice or without a reason fails."""
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"{path} not found")
-    rows = {}
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        if not line.strip() or line.startswith("#"):
-            continue
-        parts = line.split(None, 1)
-        if len(parts) < 2:
-            raise ValueError(f"{path} line {number}: {parts[0]} has no reason")
-        if parts[0] in rows:
-            raise ValueError(f"{path} line {number}: {parts[0]} stands twice")
-        rows[parts[0]] = parts[1].strip()
-    return rows
+    from .devices.holdout import pending_rows as rows
+    return rows(path)
 
 
 def left_out_rows(folder=None):

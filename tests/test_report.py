@@ -208,7 +208,7 @@ def test_garbled_pending_list_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(ValueError):
         report.pending_rows(path)
-    with pytest.raises(FileNotFoundError):
+    with pytest.raises(ValueError, match="not found"):
         report.pending_rows(tmp_path / "none")
 
 

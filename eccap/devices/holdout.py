@@ -298,15 +298,26 @@ def expected_rows(flavour_names, corners, folder=None):
     return rows
 
 
-def pending_keys(path=PENDING):
+def pending_rows(path=PENDING):
+    """{key: reason} of the pending list. A key that stands twice or without a reason fails."""
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path} not found")
-    keys = []
-    for line in path.read_text().splitlines():
-        if line.strip() and not line.startswith("#"):
-            keys.append(line.split()[0])
-    return keys
+    rows = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        parts = line.split(None, 1)
+        if len(parts) < 2:
+            raise ValueError(f"{path} line {number}: {parts[0]} has no reason")
+        if parts[0] in rows:
+            raise ValueError(f"{path} line {number}: {parts[0]} stands twice")
+        rows[parts[0]] = parts[1].strip()
+    return rows
+
+
+def pending_keys(path=PENDING):
+    return list(pending_rows(path))
 
 
 def pending_mismatch(expected, path=PENDING):

@@ -378,7 +378,7 @@ figure.
        edges, with the capacitor to either rail and either edge first, which
        catches a wrong sign or scale of the meter. No test fails if the deck
        went back to the trapezoidal method. In *Pin charge, release 1* of the
-       CI build of 332f7ad, clkinv_4 A rising at tt reads 8.9929 fF direct
+       CI build of e24d614, clkinv_4 A rising at tt reads 8.9929 fF direct
        against 8.9882 fF predicted.
    * - B6
      - With only two grid lengths (0.15 and 1.0 um), currents interpolated
@@ -750,7 +750,7 @@ figure.
        +2.76 % of AC before the shares (*CSM playback, release 2* of the CI
        build of 093bf82), +0.94 % with them (that report of the CI build of
        607f1cc), and +0.0 % once the overlaps and junctions also moved with the
-       inner nodes (row K9, that report of the CI build of 332f7ad).
+       inner nodes (row K9, that report of the CI build of e24d614).
      - ``test_device_shares_of_a_symmetric_channel_against_a_hand_calculation``
        and the two tests after it in ``tests/cells/test_csm.py``, and the AC
        points of *CSM playback, release 2*.
@@ -776,7 +776,7 @@ figure.
        26.1 aF at 0.85 V and 175.6 aF at 0.9 V, where that Vds is zero (the
        deck of the test named here). The table gives 78.5 aF at 0.8 V (-16.2
        %), and at ss the B and C arcs of both cells miss the same term by -24.7
-       % (*CSM playback, release 2* of the CI build of 332f7ad). nand2_1 A→Y,
+       % (*CSM playback, release 2* of the CI build of e24d614). nand2_1 A→Y,
        whose state sits at 0 V at the AC bias, now meets it (+9.4 % on the
        state's own term at tt, which missed by +12.3 % before row K9).
      - serious
@@ -799,7 +799,7 @@ figure.
      - The state has 10 mV levels within 50 mV below and 250 mV above the rail
        that its stack conducts to, where the state sits while the output device
        switches. The A arcs pass at tt (nand3_1 A→Y share 0.640, *CSM playback,
-       release 2* of the CI build of 332f7ad). Arcs whose switching device is
+       release 2* of the CI build of e24d614). Arcs whose switching device is
        lower in the stack still miss, with the state in mid-range at the
        switching point (nand3_1 C→Y at tt, share 2.444), and so do all at ss,
        every one at ramp_s6_l0_rise. Runs of the worst arcs with cubic currents
@@ -848,7 +848,7 @@ figure.
        charges are formed at those voltages, and each junction charge moves
        with its inner node. The same point gives 87.9 against 88.0 aF and the
        output's own term 859.4 against 861.4 aF (*CSM playback, release 2* of
-       the CI build of 332f7ad).
+       the CI build of e24d614).
      - ``test_ac_points_lie_on_the_grid_and_off_the_diagonal`` of
        ``tests/cells/test_csm.py``, which holds nand2_1 B→Y at tt to the
        bound of row K8 at that point and missed it before, and the AC tables

@@ -52,11 +52,12 @@ sections "Serious" and "Minor", with that review's figures.
        In CI's build of commit 58ecee3 on 2 cores, nand3_1 C→Y took 34 s at tt
        and 22 s at ss, and the 12 arcs and corners of clkinv_4, nand2_1 and
        nand3_1 took 154 s together (*Release 2 method*, section "Time"). The
-       tables hold about 7 MB per stacked arc and corner, past the 5 MB of
-       the plan (signoff/pending, row ``release2:budget:csm_tables``).
-     - ``test_stacked_arc_has_a_state_on_its_own_grid`` of
-       ``tests/cells/test_csm.py``, the CI log's extraction times, and
-       signoff/pending, row ``release2:budget:csm_tables``.
+       tables held about 7 MB per stacked arc and corner, past the 5 MB of
+       the plan, until the segment form (row G2).
+     - The three-port form and its test went with the segment form (row G8).
+       ``test_stacked_arc_is_cut_at_its_series_node`` of
+       ``tests/cells/test_csm.py`` holds the segment form's tables within
+       5 MB, and the CI log gives the extraction times.
    * - S4
      - The three-port form as first planned carried no displacement current
        from Vin into the stack node, so nand3_1 C→Y at 10 ps and 0.5 fF
@@ -677,8 +678,9 @@ with this name, with that review's figures.
      - minor
      - Each network with a state has one run: a nested dc over Vout and Vin at
        each state level, set by ``alter``, written as one plot a level.
-     - ``test_stacked_arc_has_a_state_on_its_own_grid`` of
-       ``tests/cells/test_csm.py``.
+     - The segment form sweeps a third coordinate the same way, by ``alter``
+       between nested dc runs. The table3d segments of nand2_1 A→Y and
+       nand3_1 A→Y and B→Y are built so in CI.
 
 Found while building the CSM
 ----------------------------
@@ -765,9 +767,9 @@ figure.
        frequency, with the node's own capacitance against the channels'
        conductances. Runs of nand3_1 C→Y with the share taken at 10 MHz to
        10 GHz were made and not kept, and none of them passed that arc.
-     - ``test_free_node_share_of_each_port_against_a_hand_calculation`` of
-       ``tests/cells/test_csm.py``, and the nand3_1 rows of *CSM playback,
-       release 2*.
+     - The share and its test went with the three-port form (row G8). In the
+       segment form every series node is a node of the model, so no node's
+       charge is shared out.
    * - K6
      - The output device's charges change fast where its Vds nears zero, and a
        central difference over the 100 mV state levels cannot follow them. With
@@ -783,11 +785,12 @@ figure.
      - None yet. The arcs that miss are left out and listed with their errors.
        The segment form of the plan takes each segment's charges over its own
        terminals, and its capacitances are checked by the same two AC points.
-     - ``test_output_coupling_of_the_state_dips_where_the_output_device_nears_zero_vds``
-       of ``tests/cells/test_csm.py``, and signoff/pending, rows
-       ``release2:csm:nand3_1:tt:B_Y_A1C1``,
-       ``release2:csm:nand2_1:ss:B_Y_A1``, ``release2:csm:nand3_1:ss:B_Y_A1C1``
-       and ``release2:csm:nand3_1:ss:C_Y_A1B1``.
+     - Met by the segment form, whose capacitances are slopes at each lattice
+       point on the side of its own mode (rows G4 and G5).
+       ``test_capacitances_jump_where_a_device_between_two_nodes_changes_mode``
+       and ``test_stacked_arc_against_ac_at_one_bias`` of
+       ``tests/cells/test_csm.py``, and the AC tables of *CSM playback,
+       release 2*.
    * - K7
      - The stacked arcs' delays at the slowest input edge and the smallest
        load come out early, because that delay hangs on the switching point
@@ -807,10 +810,11 @@ figure.
        a second 10 mV band where the output device nears its threshold moved
        them by less than a third. Those runs were not kept. The arcs that miss
        are left out and listed with their errors.
-     - The ramp_s6_l0 rows of *CSM playback, release 2*,
-       ``test_state_levels_are_fine_near_the_conducting_rail`` of
-       ``tests/cells/test_csm.py``, and signoff/pending, rows
-       ``release2:csm:*``.
+     - The state went with the three-port form (row G8). The segment form's
+       refined current axes meet it (rows G2 and G3):
+       ``test_dc_switching_point_of_the_tables_against_the_cell`` of
+       ``tests/cells/test_csm.py``, and the ramp_s6_l0 rows and DC switch
+       column of *CSM playback, release 2*.
    * - K8
      - Held to 10 % of the geometric mean of its two ports' own capacitances,
        a term passed a factor of 2. The read of the checks that asked for
@@ -849,7 +853,7 @@ figure.
        with its inner node. The same point gives 87.9 against 88.0 aF and the
        output's own term 859.4 against 861.4 aF (*CSM playback, release 2* of
        the CI build of e24d614).
-     - ``test_ac_points_lie_on_the_grid_and_off_the_diagonal`` of
+     - ``test_ac_points_lie_on_the_lattice_and_off_the_diagonal`` of
        ``tests/cells/test_csm.py``, which holds nand2_1 B→Y at tt to the
        bound of row K8 at that point and missed it before, and the AC tables
        of *CSM playback, release 2*.
@@ -886,9 +890,12 @@ test or a CI build.
        6 MB of float32 at tt, and the text tables that the table models read
        come on top).
      - serious
-     - Not fixed. The dc sweeps are not cached, so the raw device charges take
-       no room, but the tables do. The plan's bound is listed as unmet.
-     - signoff/pending, row ``release2:budget:csm_tables``.
+     - Fixed by the segment form and the limit on a current table (rows G2
+       and G8). In the build of issue 17 every model of the sample held at
+       most 4.9 MB of float32 tables.
+     - ``test_stacked_arc_is_cut_at_its_series_node`` of
+       ``tests/cells/test_csm.py``, and the MB column of *CSM playback,
+       release 2*.
    * - Q3
      - The transposed-axes fault of nand3_1 is not planted, and the free DC
        run of the finger nodes was not in the method notes.
@@ -905,7 +912,7 @@ test or a CI build.
        output 0.3 V below ground, on the capacitances' grid, with the states
        at their roots there, and the gate holds both. The state rows are
        checked at both points.
-     - ``test_ac_points_lie_on_the_grid_and_off_the_diagonal`` of
+     - ``test_ac_points_lie_on_the_lattice_and_off_the_diagonal`` of
        ``tests/cells/test_csm.py``, the ``no AC point (ac_off)`` case of
        ``tests/cells/test_playback.py``, and the AC tables of *CSM playback,
        release 2*.
@@ -1051,3 +1058,130 @@ review of the plan* (row E5).
        direction.
      - ``test_rows_cache_key_takes_the_sense_and_each_case`` of
        ``tests/cells/test_playback.py``.
+
+Segment form and refined axes
+-----------------------------
+
+These rows come from building the segment form with refined current axes, and
+restate findings 1 to 3 of the section "Review of the plan change after the
+stacked-arc study" of *Design review of the plan* (rows G1 to G3, with the
+figures of this build). A figure marked as a trial run comes from a run of the
+working tree while the form was built, on the scripts of that trial, whose
+code is not kept. The trial of the two forms is in *Release 2 method*, section
+"Trial of the two forms".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 32 24
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - G1
+     - A refinement floor taken from the table's largest current (95 nA for
+       nand2_1's pull-up pfet at ss) hides the 25 to 57 nA misses that move
+       the switching point of the slowest edge by 0.73 mV, about two
+       allowances (finding 1).
+     - serious
+     - The floor is 1 nA, absolute (``refine.FLOOR``).
+     - ``test_floor_stays_absolute_in_a_table_that_reaches_1_mA`` and
+       ``test_split_just_inside_and_just_past_its_bound`` of
+       ``tests/cells/test_refine.py``, and nand2_1 B→Y at ss in *CSM
+       playback, release 2*.
+   * - G2
+     - The trial held no table3d segment (finding 2). Run on nand2_1 A→Y at
+       ss, the rule of the plan splits nearly every interval of the switching
+       device's three axes, because its current bends along the diagonals
+       where Vgs nears the threshold and Vds nears zero, and a tensor grid
+       splits an interval that misses anywhere. The table grew to 213 by 187
+       by 192 points, 62 MB for its two end currents against 5 MB an arc and
+       corner, and its playback took 464 s on two cores (trial run).
+     - serious
+     - A segment's second end draws the first end's current back less the
+       leakage, so it stores one refined current and a leakage table on the
+       capacitance lattice. A current table holds at most 750 000 values
+       (3 MB). Past that, the intervals split in the order of row G3. Every
+       written model now holds at most 5 MB (the MB column of *CSM playback,
+       release 2*).
+     - ``test_refinement_under_a_limit_stays_within_it_and_splits_the_marked_kink``,
+       ``test_limit_just_met_and_just_past`` and
+       ``test_worst_interval_is_split_first_under_a_limit_in_either_order`` of
+       ``tests/cells/test_refine.py``, ``test_stacked_arc_is_cut_at_its_series_node``
+       of ``tests/cells/test_csm.py``, and the MB column of *CSM playback,
+       release 2*.
+   * - G3
+     - Under the limit, the worst intervals first went to the corners of the
+       box, where Vds nears zero at any Vin, and nand2_1 A→Y at ss missed
+       ramp_s6_l0_rise by 5.92 shares, with the tables' DC switching point
+       2.1 mV below the cell's (trial run). Splitting the input's axis first
+       left 2.88 shares (trial run).
+     - serious
+     - The intervals that the cell's DC path crosses while the output
+       switches (an op sweep of the flattened cell over Vin in 1 mV, the
+       output between 5 % and 95 % of the supply) are split first in every
+       pass, and the others take what the limit leaves in the last pass,
+       worst first. Where every split fits, the rule of the plan stands as it
+       is. nand2_1 A→Y at ss then passes, and every table3d arc of the
+       sample with it.
+     - ``test_marks_fall_on_the_intervals_that_the_switching_path_crosses``,
+       ``test_dc_path_of_nand2_1_runs_through_its_switching_point`` and
+       ``test_dc_switching_point_of_the_tables_against_the_cell`` of
+       ``tests/cells/test_csm.py``, ``test_marked_interval_goes_before_a_worse_one``
+       of ``tests/cells/test_refine.py``, and the DC switch and ramp_s6_l0
+       figures of *CSM playback, release 2*.
+   * - G4
+     - Capacitances taken as central differences over the 100 mV lattice
+       steps average over a step. nand2_1 B→Y at tt missed the series node's
+       coupling from the output by +10.9 aF (+32.5 % of itself) at Vin and
+       Vout 0.9 V (trial run).
+     - serious
+     - Each capacitance is the slope of the charges over 1 mV on each side of
+       its lattice point, from one extra sweep per coordinate and side.
+     - ``test_port_matrix_of_known_linear_charges_against_a_hand_calculation``
+       and ``test_stacked_arc_against_ac_at_one_bias`` of
+       ``tests/cells/test_csm.py``, and the AC tables of *CSM playback,
+       release 2*.
+   * - G5
+     - BSIM4 swaps drain and source where Vds changes sign, and the
+       capacitances jump there. With both ports at 0.9 V at tt and both
+       series nodes of nand3_1 C→Y at 0.7 V, the middle device's coupling
+       dQ(a_109_47#)/dV(a_193_47#) is +212 aF 1 mV to one side and -15 aF at
+       and past the point, so the table missed it by +226 aF (trial run).
+     - serious
+     - The slope is taken on the side that keeps the point's own mode, and a
+       point whose Vds lies within 1 uV of zero counts as forward, as BSIM4
+       runs it. A central slope over 5 mV on that side still missed by
+       12 %, so the slopes are taken over 1 mV (row G4).
+     - ``test_slope_is_taken_on_the_side_that_keeps_the_mode_of_the_point``
+       and ``test_capacitances_jump_where_a_device_between_two_nodes_changes_mode``
+       of ``tests/cells/test_csm.py``.
+   * - G6
+     - ngspice 45 starts spice3 gmin stepping with a line that the log check
+       did not know, so a point that source stepping then solved failed its
+       run, and a failed step held for one point was cleared by the next
+       point's success.
+     - serious
+     - The log check follows the rungs that ngspice climbs for each point.
+       A rung that fails and a later one that completes fail nothing, and a
+       point left without a completed rung still fails.
+     - The op tests of ``tests/test_ngspice.py`` on the real logs of
+       ``tests/cases/ngspice_logs/``.
+   * - G7
+     - The budget did not keep the margin it claimed (finding 3).
+     - serious
+     - CI runs on a quiet machine after the session, held to a 45 minute
+       budget. The times of this build's CI run are in the README and the
+       budget rows of signoff/pending.
+     - The CI log's step times, and signoff/pending, rows
+       ``release2:budget:*`` and ``review:Q1``.
+   * - G8
+     - The three-port form and the segment form cannot both stay.
+     - serious
+     - Both forms were run on refined axes over the three trial arcs
+       (*Release 2 method*, section "Trial of the two forms"). The three-port
+       form missed nand3_1 C→Y at 1.728 and held 47 to 65 MB a model. The
+       segment form passed all three, at 4.33 MB at most, and is kept. The
+       state, the free-node share and their tests are gone.
+     - *Release 2 method*, section "Trial of the two forms".

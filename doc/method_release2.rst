@@ -27,50 +27,102 @@ network is an error. Each network's terminals on Y are joined to Y by their
 own 0 V source, so the two network currents are measured apart. Side inputs
 are held by sources at their levels.
 
+Form
+----
+
+A network without series nodes (both networks of clkinv_4, the pull-ups of
+nand2_1 and nand3_1) is one block over Vin and Vout. A network with series
+nodes is cut at each of them into segments. A segment is one device, or
+parallel devices between the same two nodes with the same gate, and every
+series node is a node of the subcircuit. Internal nodes whose devices repeat
+those of another node, as identical fingers with nodes of their own do
+(a21oi_2's a_114_47# and a_285_47#), are merged into one node first.
+
+=======================  ==============================================  ==================
+arc                      pull-down segments and their coordinates        table
+=======================  ==============================================  ==================
+nand2_1 B→Y [A=1]        X3 (Y, a_113_47#), X2 (Vin, a_113_47#)          two table2d
+nand2_1 A→Y [B=1]        X3 (Vin, Y, a_113_47#), X2 (a_113_47#)          table3d, one axis
+nand3_1 C→Y [A=1 B=1]    X3 (Y, a_193_47#), X1 (a_109_47#, a_193_47#),   three table2d
+                         X2 (Vin, a_109_47#)
+nand3_1 A→Y, B→Y         the switching device between two moving nodes   one table3d each
+=======================  ==============================================  ==================
+
+A block's coordinates are the gate when it is the related pin and each of its
+channel terminals that is not a rail. Its tables are
+
+=================  ========================================================
+term               meaning
+=================  ========================================================
+``i:END``          current drawn from its first channel end (Y before a series node)
+``l:END``          current drawn from its second end less the first's return, the
+                   junction and gate leakage
+``c:ROW:COLUMN``   dQ(ROW)/dV(COLUMN), for every pair of its coordinates
+=================  ========================================================
+
+so the second end draws the first end's current back, less the leakage. A
+block of one coordinate is written as a ``table2d`` whose second input is
+ground on an axis over which nothing changes.
+
 Extraction
 ----------
 
-One nested ``dc`` run sweeps Vout inside Vin, both from -0.6 V to
-vdd + 0.6 V on 25 mV steps (121 points a side at tt, 113 at ss), and saves
-the network currents with every device's qg, qd, qs, qb, overlap capacitances
-and junction capacitances. The terminal charges are formed as the device
-tables form them: at negative Vds the intrinsic drain and source terms are
-swapped back to their terminals, ngspice's pfet charges, which carry an
-nfet's sign, are negated, and the overlap charges are added. Summed over each network's
-devices, they give the input charge Qin and the output charge Qout on the
-grid. Their central differences give the capacitance matrix of the ports, and
-the junction capacitance of the devices on Y is added to dQout/dVout.
+Each block is swept alone, its devices on the kit's models with every
+coordinate forced. ngspice's ``dc`` steps evenly, so an uneven axis is read by
+a B source that maps an index sweep onto the axis points through ``pwl``, two
+axes as a nested ``dc`` and a third by ``alter`` between runs
+(``test_forcing_source_reads_an_uneven_axis_at_its_points``).
 
-BSIM4 places the overlap and junction capacitances on its inner drain and
-source, behind the diffusion resistances. Where a channel carries current, an
-inner node moves with the far terminal through the drop across the channel
-and the resistances, so the overlap charges are formed at the inner voltages
-and each junction charge moves with its inner node. ngspice reports the inner
-vgs, vds and vbs of every device in the netlist's orientation, with an nfet's
-sign, and the sweep saves them (row K9 of the design review).
+Currents. Every axis starts at 50 mV, Vin and Vout from -0.6 V to
+vdd + 0.6 V, and a series node from 0.6 V (0.9 V for a pull-up node) below
+ground to 0.9 V (0.6 V) above vdd, because a_193_47# reached 2.48 V. An
+interval is split where the straight line at its middle misses a direct run
+by more than 0.5 % of the current there or 1 nA, for two passes, so 12.5 mV at
+the finest (``eccap/cells/refine.py``). The floor is absolute (finding 1 of
+the review of the plan change after the stacked-arc study). Axes form a tensor
+grid, so an interval splits when it misses anywhere along the other axes.
 
-Per network the tables are
+In two dimensions the rule fits easily (the nand2_1 pull-up holds 121 by 103
+points at ss). In three it does not: on nand2_1 A→Y at ss the rule splits
+nearly every interval, to 213 by 187 by 192 points, 62 MB for the two end
+currents, against 5 MB of tables an arc and corner (row G2 of the design
+review). A current table is therefore held to 750 000 values (3 MB). Under
+that limit the intervals that the cell's DC path crosses while the output
+switches, between 5 % and 95 % of the supply, are split first in every pass,
+and the other intervals past the bound take what is left in the last pass,
+worst first. The DC path is an op sweep of the flattened cell over Vin in
+1 mV, the path that the slowest edge into the smallest load follows, whose
+delay asks for the net current to about 0.5 %. On nand2_1 A→Y at ss the
+switching point of the DC transfer curve from the tables moved from 2.1 mV
+below the transistor's to 0.2 mV below it (row G3).
 
-=====  ======================================================
-term   meaning
-=====  ======================================================
-iout   current into Y
-cm     -dQout/dVin, the Miller part across A and Y
-ci     dQin/dVin - cm, from A to ground
-co     dQout/dVout - cm, from Y to ground
-cr     dQin/dVout + cm, into A in proportion to dVout/dt
-=====  ======================================================
+Capacitances. The same sweep, on a lattice of 100 mV (25 mV for a network
+without series nodes), saves every device's qg, qd, qs, qb, overlap and
+junction capacitances, inner vgs, vds and vbs, and conductances. The terminal
+charges are formed as the device tables form them: at negative Vds the
+intrinsic drain and source terms are swapped back, ngspice's pfet charges are
+negated, and the overlap charges are added at the inner voltages, because BSIM4
+places the overlaps and junctions on its inner drain and source behind the
+diffusion resistances (row K9). Each drain and source charge is shared
+between the two terminals by the conductances of the resistance and the
+channel (row K4). The capacitance at a lattice point is the slope of the
+charges over 1 mV on each side of it, so the tables hold what an AC run at the
+point sees and not a mean over a lattice step (row G4). BSIM4 swaps drain and
+source where Vds changes sign and its capacitances jump there (on nand3_1's
+middle device at tt, dQ(a_109_47#)/dV(a_193_47#) is +212 aF 1 mV to one side
+and -15 aF to the other), so the slope is taken on the side that keeps the
+point's own mode, and a point at Vds = 0 counts as forward, as BSIM4 runs it
+(row G5).
 
-The fifth term is needed because the input's response to the output is far
-smaller than the output's response to the input (design review row K1).
-
-The tables are stored as float32, with the models key of the corner. AC runs
-of the flattened cell at 100 MHz are the second simulation of the port
-capacitances, at two points of the capacitances' grid: both ports at half the
-supply, and the input at 0.7 vdd with the output 0.3 V below ground, where a
-swap of the two axes shows and the output devices run reversed. Each term is
-held to 10 % of its own AC value, or to 1 aF where that is larger, so a factor
-of 2 on any term above 10 aF fails (row K8 of the design review).
+The tables are stored as float32 with the models key of the corner. AC runs
+of the flattened cell at 100 MHz are the second simulation of the
+capacitances, at two points: both ports at half the supply, and the input at
+0.7 vdd with the output 0.3 V below ground, where a swap of the two axes shows
+and the output devices run reversed, each on the 100 mV lattice. Every series
+node is held by a source at its DC level from the tables, on its lattice.
+Every entry of the port matrix of (Vin, Vout, series nodes) is held to 10 % of
+its own AC value, or to 1 aF where that is larger, so a factor of 2 on any
+term above 10 aF fails (row K8).
 
 The floor is the size of coupling that, doubled, moves no playback case by
 more than a tenth of its allowance. ``eccap ac-floor`` writes a copy of a
@@ -80,37 +132,55 @@ itself on the cell's waveform list, and reports the largest move of a case's
 delay or slew as a share of its allowance, and of its overshoot against
 10 mV. The runs are in the table below.
 
-====================  ====  ============  ===========  ===============
-model                 size  largest move  entry        case
-====================  ====  ============  ===========  ===============
-nand2_1 B→Y [A=1] tt  1 aF  0.076         out_from_in  ramp_s0_l0_rise
-nand2_1 B→Y [A=1] tt  2 aF  0.153         out_from_in  ramp_s0_l0_rise
-clkinv_4 A→Y tt       1 aF  0.012         out_from_in  ramp_s0_l0_fall
-====================  ====  ============  ===========  ===============
+=========================================  ====  ============  ===========  ===============
+model                                      size  largest move  entry        case
+=========================================  ====  ============  ===========  ===============
+nand2_1 B→Y [A=1] tt, segment form         1 aF  0.076         out_from_in  ramp_s0_l0_rise
+nand2_1 B→Y [A=1] tt, segment form         2 aF  0.152         out_from_in  ramp_s0_l0_rise
+nand2_1 B→Y [A=1] tt, three-port form      1 aF  0.076         out_from_in  ramp_s0_l0_rise
+nand2_1 B→Y [A=1] tt, three-port form      2 aF  0.153         out_from_in  ramp_s0_l0_rise
+clkinv_4 A→Y tt, two-port                  1 aF  0.012         out_from_in  ramp_s0_l0_fall
+=========================================  ====  ============  ===========  ===============
 
-These runs were ``eccap ac-floor nand2_1 B_Y_A1 --corner tt --sizes 1e-18
-2e-18`` and ``eccap ac-floor clkinv_4 A_Y --corner tt --sizes 1e-18`` on the
-models that ``eccap csm`` made at commit f0a3675, on 8 cores (151 s, 162 s
-and 48 s). The Miller term sets the floor, through the overshoot of the
-fastest edge into the smallest load. One floor of 1 aF serves both forms,
-because 1 aF moves the two-port form less, and its terms all lie above
-10 aF.
+The segment form's runs were ``eccap ac-floor nand2_1 B_Y_A1 --corner tt
+--sizes 1e-18 2e-18`` on the model that ``eccap csm`` made from this issue's
+working tree before its commit, on 2 cores (144 s and 131 s). Every entry of
+its 3 by 3 port matrix was grown in turn, and only the Miller term and the
+output's coupling from the series node (0.050 at 1 aF) moved a case by more
+than 0.03. The three-port and clkinv_4 runs were made on the models of commit
+f0a3675, on 8 cores (151 s, 162 s and 48 s). The Miller term sets the floor,
+through the overshoot of the fastest edge into the smallest load, and 1 aF
+serves every form.
+
+The node levels of the model, for the AC points and the start of every run,
+are the roots of the current drawn from each node, from the tables. Each is
+first bracketed alone 50 mV past the rails and the fixed ports with the others
+held, in turns, and then all are polished together. The start is set by
+``.ic``, because a node held only by leakage draws a few pA over a wide band,
+where the op would leave it anywhere.
 
 Subcircuit
 ----------
 
 Each model is written as an ngspice subcircuit with the pins of the arc (the
-related pin, the output, VPWR and VGND). Every term of every network is an
-XSPICE ``table2d`` model over (Vin, Vout), reading its own table file beside
-the subcircuit. The current is injected into Y. Each capacitance drives an
-internal node, and a B source multiplies it by a rate of change. The rates are
-the currents of 1 fF capacitors that E sources hold at V(A), V(Y) and
-V(A) - V(Y), because ``ddt()`` in a B source stops the transient in ngspice 45
-(row K2). Cm hangs between A and Y.
+related pin, the output, VPWR and VGND) and one internal node per series node.
+Every table is an XSPICE ``table2d`` or ``table3d`` model over its block's
+coordinates, reading its own table file beside the subcircuit. A current
+table drives an XSPICE current source from its node to VGND. Each capacitance
+drives an internal node, and a B source draws from its row's node the table
+times the rate of its column's node. The rates are the currents of 1 fF
+capacitors that E sources hold at each node's voltage, because ``ddt()`` in a
+B source stops the transient in ngspice 45 (row K2).
 
-``table2d`` interpolates values bilinearly and holds its last output outside
-its table. Every run of a model therefore reads the lowest and highest voltage
-of its ports and fails when one left the table.
+The table models interpolate values linearly whatever their ``order``, and
+hold their last output outside the table. Every run of a model therefore reads
+the lowest and highest voltage of its ports and series nodes and fails when
+one left its axis.
+
+One arc (nand2_1 B→Y at tt, ramp_s3_l3_rise) is also integrated in Python
+from the same tables, with the equations that the subcircuit states, and its
+delay and slew are held within 0.1 ps of the subcircuit in ngspice
+(``test_python_integration_of_the_tables_against_the_subcircuit``).
 
 Playback
 --------
@@ -140,52 +210,58 @@ stand on signoff/pending as ``release2:csm:CELL:CORNER:ARC``. signoff's bench
 and netlist, and its two spec rows hold the worst share to 1 and the worst
 overshoot error to 10 mV.
 
-Three-port form
----------------
+Trial of the two forms
+----------------------
 
-A network whose every conducting path to its rail holds a series stack gets a
-state: the node next to its output devices, with the side inputs at their
-levels. Finger nodes next to the output (a21oi_2's pull-down) become one node
-of the bench. Each network with a state has its own dc run, a nested sweep of
-Vout and Vin on 50 mV at each state level, set by ``alter``, with the other
-network's state held by a source. The levels run from -0.6 V to vdd + 0.9 V
-on 100 mV, and on 10 mV from 50 mV beyond to 250 mV inside the rail that the
-stack conducts to, because the output device's current hangs on its source
-there (row K7 of the design review).
-The state's tables are its node current and the rows of the 3×3 capacitance
-matrix of (Vin, Vout, state), on 100 mV in Vin, Vout and the state. The state's coupling
-from Vin and Vout, and the input's and output's coupling from the state, are
-terms of their own, as B sources on a rate capacitor of the state.
+Both forms were run with refined current axes over the whole waveform list
+(122 cases) of the three trial arcs, each arc alone on one core: extraction,
+then playback with its two edges in turn. The three-port form kept its state,
+its free-node share and its capacitances, and took the same rule of 0.5 % or
+1 nA for two passes on every current table, with no table limit, on the
+branch ``trial/three-port-refined`` (commit b3ab14b, runs on cores that other
+runs shared, so its times are approximate). The segment form's figures are
+those of this issue's code, with the subcircuit that reads each table file
+once (below).
 
-The capacitances come from the device charges of the same sweep, with two
-eliminations:
+=============  ==============  ===================  ====================  =====  ==========  ========  ================
+form           arc             worst share (case)   worst overshoot (mV)  MB     extraction  playback  failing cases
+=============  ==============  ===================  ====================  =====  ==========  ========  ================
+three-port     nand3_1 C→Y tt  1.728 (ramp_s6_l0)   7.33 (ramp_s0_l0)     56.41  624 s       808 s     2
+three-port     nand2_1 B→Y ss  0.157 (ramp_s6_l0)   3.48 (ramp_s0_l0)     46.82  331 s       772 s     0, AC 2.47
+three-port     nand2_1 A→Y ss  0.404 (ramp_s6_l0)   1.91 (mid_s0_l1)      64.87  500 s       989 s     0
+segments       nand3_1 C→Y tt  0.179 (ramp_s0_l0)   4.80 (ramp_s0_l0)     0.65   34 s        48 s      0
+segments       nand2_1 B→Y ss  0.170 (ramp_s1_l0)   1.82 (ramp_s0_l0)     0.44   22 s        45 s      0
+segments       nand2_1 A→Y ss  0.549 (ramp_s6_l0)   1.80 (ramp_s0_l0)     4.33   56 s        127 s     0
+=============  ==============  ===================  ====================  =====  ==========  ========  ================
 
-- BSIM4 holds each device's drain and source charges behind the diffusion
-  resistances, so each is shared between the two terminals by the
-  conductances of the resistance and of the channel (row K4 of the design
-  review).
-- A stack node that is not the state is free. Its charge is shared among its
-  neighbours at 100 MHz, with its own capacitance set against the conductances
-  of its channels, because a subthreshold device carries no charge in the
-  time of an edge (row K5).
+The worst cases are named by their slew and load, and are rising edges except
+the segment form's two falling ones. The three-port form still misses nand3_1
+C→Y at its slowest edge with every current table refined, because the
+eliminated node a_109_47# leaves its state off the transistor's node, and its
+nand2_1 B→Y model misses its AC point by 24.7 % of the output's coupling from
+the state, as it did on 50 mV axes (row K6). Its tables hold 10 to 13 times
+the 5 MB of an arc and corner. The segment form passes all three within the
+budget, so it is kept, and the three-port form's state, free-node share and
+code are gone.
 
-The state starts at the root of its node current at the first input level,
-found from the tables, and is set by ``.ic``. The current is a few pA over a
-wide band where the stack is off, so the op would leave it anywhere in that
-band. Every run also reads the lowest and highest state and fails outside its
-table.
+Under the rule alone the segment form's table3d grew past its budget: in the
+first trial run of nand2_1 A→Y at ss, with both end currents refined and no
+limit, the switching device's table held 213 by 187 by 192 points (62.4 MB),
+passed at 0.550 and took 176 s to extract and 464 s to play on two cores. The
+limit of 750 000 values with the DC path first (rows G2 and G3 of the design
+review) holds it to 4.33 MB at 0.549.
 
-One arc (nand2_1 B→Y at tt, ramp_s3_l3_rise) is also integrated in Python
-from the same tables, with the equations that the subcircuit states, and its
-delay and slew are held within 0.1 ps of the subcircuit in ngspice
-(``test_python_integration_of_the_tables_against_the_subcircuit``).
+ngspice reads every table file again at each ``tran``, so playback time grows
+with the table text. The subcircuit reads the switching device's current once,
+into a 0 V loop whose current two F sources copy to its two ends, and
+nand2_1 A→Y at ss plays in 127 s on one core against 180 s when each end read
+the file.
 
-Most stacked arcs miss their slowest edge at the smallest load (row K7), and
-are left out and listed. a21oi_2 A2→Y at tt is built by ``make trial`` as the
-trial of a state in both networks. It lies outside CI's sample, so ``make`` and
-CI leave it out. In the CI build of 332f7ad, the last to make it, it was left
-out for its AC point and its slowest edge (signoff/pending, row
-``release2:cell:a21oi_2``).
+a21oi_2 A2→Y at tt, the arc on which the three-port form was first tried, is
+built by ``make trial`` outside CI's sample. On the segment form it passes:
+worst share 0.477 (ramp_s6_l0_rise), worst overshoot error 3.44 mV
+(mid_s0_l1_rise), AC worst shares 0.05 and 0.21, extraction 42 s and playback
+26 s on two cores, from this issue's working tree before its commit.
 
 Faults
 ------

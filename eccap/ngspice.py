@@ -23,22 +23,32 @@ FAILURE = re.compile(
     r"could not find|fatal",
     re.I)
 RESULT = re.compile(r"^result\s+(\S+)\s+(\S+)\s*$")
-OP_START = re.compile(r"starting (dynamic |true )?gmin stepping|starting source stepping|transient op started", re.I)
+# op ladder, in the order ngspice climbs it
+OP_RUNGS = [re.compile(pattern, re.I) for pattern in (
+    r"starting (dynamic |spice3 )?gmin stepping",
+    r"starting true gmin stepping",
+    r"starting source stepping",
+    r"transient op started")]
 OP_STEP = re.compile(r"gmin stepping failed|source stepping failed|singular matrix", re.I)
 OP_DONE = re.compile(r"transient op finished successfully|stepping completed", re.I)
 
 
 def failures(log):
-    """Lines of a log that fail its run. Where gmin and source stepping fail, ngspice falls
-    back to a transient op, and when that finishes the op has converged, so the stepping
-    lines before it fail nothing. Every other failure, and stepping with no recovery, fails."""
-    found, pending, stepping = [], [], False
+    """Lines of a log that fail its run. For a hard operating point ngspice tries gmin
+    stepping, then source stepping, then a transient op, until one of them completes. The
+    point has then converged, so the failed rungs and singular matrices before it fail
+    nothing. A rung no higher than the last one starts the next point's ladder, so a ladder
+    that never completed keeps its lines. Every other failure fails."""
+    found, pending, rung = [], [], None
     for number, line in enumerate(log.splitlines()):
-        if OP_START.search(line):
-            stepping = True
-        elif stepping and OP_DONE.search(line):
-            stepping, pending = False, []
-        elif stepping and OP_STEP.search(line):
+        started = next((index for index, pattern in enumerate(OP_RUNGS) if pattern.search(line)), None)
+        if started is not None:
+            if rung is not None and started <= rung:
+                found, pending = found + pending, []
+            rung = started
+        elif rung is not None and OP_DONE.search(line):
+            rung, pending = None, []
+        elif rung is not None and OP_STEP.search(line):
             pending.append((number, line))
         elif FAILURE.search(line):
             found.append((number, line))

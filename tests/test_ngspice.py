@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -296,3 +299,49 @@ def test_failures_outside_the_op_or_beside_its_recovery_still_fail():
         "Warning: singular matrix:  check node z"]
     assert ngspice.failures(STEPPING.replace("Note: Transient op started", "Error: no such vector")
                             + "Note: Transient op finished successfully\n") == ["Error: no such vector"]
+
+
+# REAL LOGS
+
+LOGS = Path(__file__).parent / "cases" / "ngspice_logs"
+SOLVED = ["source_stepping_solves", "spice3_gmin_source_stepping_solves"]
+
+
+def real_log(name):
+    return (LOGS / f"{name}.log").read_text()
+
+
+@pytest.mark.parametrize("name", SOLVED)
+def test_real_op_that_source_stepping_solves_fails_nothing(name):
+    log = real_log(name)
+    assert re.search(r"^Warning: \w+ gmin stepping failed$", log, re.M)
+    assert "Note: Source stepping completed" in log.splitlines()
+    assert ngspice.failures(log) == []
+
+
+def test_real_op_that_never_converges_fails_with_its_lines():
+    assert ngspice.failures(real_log("never_converges")) == [
+        "Warning: Dynamic gmin stepping failed",
+        "Warning: True gmin stepping failed",
+        "Warning: source stepping failed",
+        *["Warning: singular matrix:  check node qb"] * 6,
+        "Error: Transient op failed, timestep too small",
+        "Error: The operating point could not be simulated successfully.",
+        'doAnalyses: OP:  Timestep too small; trouble with node "q"',
+        "op simulation(s) aborted",
+        "Error: incomplete or empty netlist"]
+
+
+@pytest.mark.parametrize("name", SOLVED)
+def test_op_cut_off_after_its_failed_step_still_fails(name):
+    lines = real_log(name).splitlines()
+    failed = next(index for index, line in enumerate(lines) if "gmin stepping failed" in line)
+    assert ngspice.failures("\n".join(lines[:failed + 1])) == [lines[failed]]
+
+
+def test_unfinished_ladder_keeps_its_lines_when_the_next_one_completes():
+    unfinished = real_log("never_converges").split("Note: Transient op started")[0]
+    assert ngspice.failures(unfinished + real_log("source_stepping_solves")) == [
+        "Warning: Dynamic gmin stepping failed",
+        "Warning: True gmin stepping failed",
+        "Warning: source stepping failed"]

@@ -128,12 +128,15 @@ def ramp_class_row(build, tmp_path, rows):
     from eccap.kit import CORNERS
     build.mkdir(parents=True, exist_ok=True)
     (build / "run.txt").write_text("test\n")
-    grid = csm.axis(1.8)
-    tables = {network: {term: np.full((len(grid), len(grid)), 1e-15, np.float32) for term in csm.TERMS}
-              for network in ("pull_down", "pull_up")}
+    axis = csm.lattice(*csm.reach("in", None, 1.8), 0.1)
+    blocks = [csm.Block(network, network, ("X1",), ("in", "out"), ("out",)) for network in ("pull_down", "pull_up")]
+    terms = ["i:out"] + [csm.capacitance_term(row, column) for row in ("in", "out") for column in ("in", "out")]
+    tables = {block.name: {term: np.full((len(axis), len(axis)), 1e-15, np.float32) for term in terms}
+              for block in blocks}
+    axes = {block.name: {term: (axis, axis) for term in terms} for block in blocks}
     ac = {"in_from_in": 8e-15, "out_from_in": -2.7e-15, "out_from_out": 2.1e-15, "in_from_out": -0.84e-15}
     point = {"table": ac, "ac": ac, "vin": 0.9, "vout": 0.9}
-    model = csm.Model("clkinv_4", "A", "Y", (), "negative_unate", "tt", 1.8, grid, tables,
+    model = csm.Model("clkinv_4", "A", "Y", (), "negative_unate", "tt", 1.8, blocks, axes, tables,
                       meta={"ac": point, "ac_off": point})
     model.save(csm.model_path("clkinv_4", "tt", model.name))
     playback.write_rows(rows, playback.rows_path("clkinv_4", "tt"))

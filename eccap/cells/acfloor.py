@@ -8,36 +8,28 @@ import numpy as np
 from .. import ngspice
 from ..kit import Kit, corner as corner_named
 from . import behavioural, edges, playback, waveforms
-from .bench import NETWORKS
-from .csm import CsmError
+from .csm import CsmError, capacitance_term
 
 MOVE_BOUND = 0.1      # of each case's allowance, the most that a coupling at the floor may move it
 
 
 def entries(model):
     """Names of the port matrix entries of a model, dQ(port)/dV(port)."""
-    ports = ["in", "out"] + list(model.states)
+    ports = ["in", "out"] + model.nodes
     return [f"{first}_from_{second}" for first in ports for second in ports]
 
 
 def changes(model, entry, size):
-    """{network: {term: offset}} that moves one matrix entry by size and leaves the rest."""
-    first, second = entry.split("_from_")
+    """{block: {term: offset}} that moves one matrix entry by size and leaves the rest: the
+    first block that holds the entry takes it."""
     if entry not in entries(model):
         raise CsmError(f"{model.text}: no port matrix entry {entry}")
-    states = list(model.states)
-    if first in states or second in states:
-        network = first if first in states else second
-        term = {("in", network): "cis", ("out", network): "cos", (network, "in"): "csi",
-                (network, "out"): "cso", (network, network): "css"}.get((first, second))
-        if term is None:
-            raise CsmError(f"{model.text}: {entry} couples two states, which no table holds")
-        return {network: {term: size}}
-
-    # the Miller table sits in all four entries of the input and output
-    plain = {"in_from_in": {"ci": size}, "out_from_out": {"co": size}, "in_from_out": {"cr": size},
-             "out_from_in": {"cm": -size, "ci": size, "co": size, "cr": -size}}
-    return {(states or list(NETWORKS))[0]: plain[entry]}
+    first, second = entry.split("_from_")
+    term = capacitance_term(first, second)
+    for block in model.blocks:
+        if term in model.tables[block.name]:
+            return {block.name: {term: size}}
+    raise CsmError(f"{model.text}: {entry} couples two nodes that no block joins")
 
 
 def doubled(model, entry, size):
@@ -51,9 +43,9 @@ def doubled(model, entry, size):
         raise CsmError(f"{model.text}: AC value of {entry} is not a number")
     signed = size if value >= 0 else -size
     found = copy.deepcopy(model)
-    for network, offsets in changes(model, entry, signed).items():
+    for block, offsets in changes(model, entry, signed).items():
         for term, offset in offsets.items():
-            found.tables[network][term] = (found.tables[network][term].astype(float) + offset).astype(np.float32)
+            found.tables[block][term] = (found.tables[block][term].astype(float) + offset).astype(np.float32)
     return found
 
 

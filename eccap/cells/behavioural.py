@@ -3,7 +3,6 @@ from pathlib import Path
 
 import numpy as np
 
-from .bench import NETWORKS
 from .csm import CsmError
 
 FEMTO = 1e15          # capacitance tables are written in fF
@@ -43,55 +42,64 @@ def table_text(axes, values, title):
     return "\n".join(lines) + "\n"
 
 
+def file_name(model, block, term):
+    return f"{model.name}.{block}.{term.replace(':', '.')}.table"
+
+
 def write(model, folder):
     """Table files and the subcircuit of one model. Table paths are relative to the subcircuit."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     name = subckt_name(model)
     pin, output = model.pin, model.output
+    ports = {"in": pin, "out": output}
     lines = [f"* CSM of {model.text}, written by eccap csm from {model.name}.npz",
              f".subckt {name} {pin} {output} VPWR VGND"]
-    for network in NETWORKS:
-        state = model.states.get(network)
-        inputs = f"%vd({pin} VGND) %vd({output} VGND)" + (f" %vd({state} VGND)" if state else "")
-        kind = "table3d" if state else "table2d"
-        for term in model.terms(network):
-            current = term in ("iout", "istate")
+    count = 0
+    charges = []
+    for block in model.blocks:
+        for term, values in model.tables[block.name].items():
+            count += 1
+            axes = list(model.axes[block.name][term])
+            values = values.astype(float)
+            inputs = [f"%vd({ports.get(node, node)} VGND)" for node in block.coordinates]
+            if len(axes) == 1:
+                # table2d needs two inputs, so a block of one node reads ground on a second
+                # axis over which the table does not change
+                axes.append(np.array([-1.0, 1.0]))
+                values = np.stack([values, values], axis=-1)
+                inputs.append("%vd(VGND VGND)")
+            current = term.startswith(("i:", "l:"))
             unit = "A" if current else "fF"
-            file_name = f"{model.name}.{network}_{term}.table"
-            values = model.tables[network][term].astype(float) * (1 if current else FEMTO)
-            (folder / file_name).write_text(
-                table_text(model.axes(network, term), values, f"{network} {term} ({unit}) of {model.text}"))
-            if term == "iout":
-                port = f"%id(VGND {output})"
-            elif term == "istate":
-                port = f"%id(VGND {state})"
+            (folder / file_name(model, block.name, term)).write_text(
+                table_text(axes, values * (1 if current else FEMTO), f"{block.name} {term} ({unit}) of {model.text}"))
+            kind = f"table{len(axes)}d"
+            if current and term.startswith("i:") and len(block.ends) == 2:
+                # The channel's current leaves the first end and enters the second. ngspice
+                # reads a table file again at every analysis, so the file is read once, into
+                # a 0 V loop whose current two F sources copy.
+                first, second = (ports.get(end, end) for end in block.ends)
+                lines += [f"a{count} {' '.join(inputs)} %id(s{count} VGND) table{count}",
+                          f"v{count} s{count} VGND 0",
+                          f"f{count}a {first} VGND v{count} -1", f"f{count}b {second} VGND v{count} 1"]
+            elif current:
+                end = term.split(":")[1]
+                lines.append(f"a{count} {' '.join(inputs)} %id({ports.get(end, end)} VGND) table{count}")
             else:
-                port = f"%vd({network}_{term} VGND)"
-            lines.append(f"a_{network}_{term} {inputs} {port} {network}_{term}")
-            lines.append(f'.model {network}_{term} {kind} (order=2 file="{file_name}")')
+                _, row, column = term.split(":")
+                lines.append(f"a{count} {' '.join(inputs)} %vd(c{count} VGND) table{count}")
+                charges.append((count, row, column))
+            lines.append(f'.model table{count} {kind} (order=2 file="{file_name(model, block.name, term)}")')
 
     # CAPACITIVE CURRENTS
     # ngspice's ddt() in a B source gives no Jacobian and the transient stops with
     # "out of range for ddt", so each rate of change is the current of a 1 fF
-    # capacitor that an E source holds at the port voltage.
-    lines += [f"e_in rate_in VGND {pin} VGND 1", f"c_in rate_in VGND {RATE_FARAD}",
-              f"e_out rate_out VGND {output} VGND 1", f"c_out rate_out VGND {RATE_FARAD}",
-              f"e_miller rate_miller VGND {pin} {output} 1", f"c_miller rate_miller VGND {RATE_FARAD}"]
-    for network in NETWORKS:
-        lines += [f"b_{network}_ci {pin} VGND i = -v({network}_ci, VGND) * i(e_in)",
-                  f"b_{network}_co {output} VGND i = -v({network}_co, VGND) * i(e_out)",
-                  f"b_{network}_cm {pin} {output} i = -v({network}_cm, VGND) * i(e_miller)",
-                  f"b_{network}_cr {pin} VGND i = -v({network}_cr, VGND) * i(e_out)"]
-        state = model.states.get(network)
-        if state:
-            rate = f"e_{state}"
-            lines += [f"{rate} rate_{state} VGND {state} VGND 1", f"c_{state} rate_{state} VGND {RATE_FARAD}",
-                      f"b_{network}_cis {pin} VGND i = -v({network}_cis, VGND) * i({rate})",
-                      f"b_{network}_cos {output} VGND i = -v({network}_cos, VGND) * i({rate})",
-                      f"b_{network}_csi {state} VGND i = -v({network}_csi, VGND) * i(e_in)",
-                      f"b_{network}_cso {state} VGND i = -v({network}_cso, VGND) * i(e_out)",
-                      f"b_{network}_css {state} VGND i = -v({network}_css, VGND) * i({rate})"]
+    # capacitor that an E source holds at the node voltage.
+    for node in ["in", "out"] + model.nodes:
+        lines += [f"e_{node} rate_{node} VGND {ports.get(node, node)} VGND 1",
+                  f"c_{node} rate_{node} VGND {RATE_FARAD}"]
+    for index, row, column in charges:
+        lines.append(f"b{index} {ports.get(row, row)} VGND i = -v(c{index}, VGND) * i(e_{column})")
     lines.append(f".ends {name}")
     path = folder / f"{model.name}.sp"
     path.write_text("\n".join(lines) + "\n")

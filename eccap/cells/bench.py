@@ -1,5 +1,5 @@
 import re
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 
 from ..kit import Kit
 
@@ -17,8 +17,8 @@ class BenchError(RuntimeError):
 class Network:
     name: str                # pull_down or pull_up
     transistors: tuple       # kit transistors, netlist names and nodes
-    internal: tuple          # kit names of the nodes between its devices
-    states: tuple = ()       # kit names of the nodes tied into the state, next to the output devices
+    internal: tuple          # kit names of the nodes between its devices, one per set of twins
+    twins: tuple = ()        # (kit node, the node it is merged into) of identical fingers with their own nodes
 
     @property
     def terminal(self):
@@ -28,34 +28,37 @@ class Network:
     def polarity(self):
         return POLARITY[self.name]
 
-    @property
-    def state_node(self):
-        return f"state_{self.name}" if self.states else None
 
-    @property
-    def free(self):
-        return tuple(node for node in self.internal if node not in self.states)
-
-
-def conducts(transistor, pin, levels):
-    """A device that the arc switches, or that its side state turns on. A gate on an
-    internal node counts as on."""
-    if transistor.gate == pin:
-        return True
-    if transistor.gate in levels:
-        return levels[transistor.gate] == (1 if "nfet" in transistor.model else 0)
-    return transistor.gate not in RAILS
+@dataclass(frozen=True)
+class Segment:
+    name: str                # network and its first device, as pull_down_x3
+    network: str
+    transistors: tuple       # one device, or identical fingers between the same two nodes
+    coordinates: tuple       # bench nodes that its tables run over: in, out and series nodes
+    ends: tuple              # bench nodes of its channel that are not rails, whose currents it draws
 
 
-def states_of(network, output, pin, levels):
-    """Nodes next to the output devices of a network whose every conducting path to its
-    rail holds a series stack. Identical fingers give one node each, tied into one state."""
-    on = [t for t in network.transistors if conducts(t, pin, levels)]
-    first = [t for t in on if output in (t.drain, t.source)]
-    ends = {t.source if t.drain == output else t.drain for t in first}
-    if not ends or ends & set(RAILS):
-        return ()
-    return tuple(sorted(ends))
+def signature(node, members):
+    """What a node joins: the far terminal, gate and size of every device on it."""
+    found = []
+    for transistor in members:
+        if node in (transistor.drain, transistor.source):
+            far = transistor.source if transistor.drain == node else transistor.drain
+            found.append((far, transistor.gate, transistor.model, transistor.w, transistor.l))
+    return tuple(sorted(found))
+
+
+def twins_of(members, inner):
+    """Internal nodes whose devices repeat those of another internal node, as identical
+    fingers do that each have a node of their own. Each is merged into the first."""
+    merged, seen = [], {}
+    for node in inner:
+        key = signature(node, members)
+        if key in seen:
+            merged.append((node, seen[key]))
+        else:
+            seen[key] = node
+    return tuple(merged)
 
 
 def network_of(transistor):
@@ -83,7 +86,9 @@ def networks(cell_name, transistors, output):
     for name in NETWORKS:
         members = tuple(t for t in transistors if network_of(t) == name)
         inner = sorted({n for t in members for n in (t.drain, t.source)} - set(RAILS) - {output})
-        found[name] = Network(name, members, tuple(inner))
+        twins = twins_of(members, inner)
+        kept = tuple(node for node in inner if node not in dict(twins))
+        found[name] = Network(name, members, kept, twins)
     shared = set(found["pull_down"].internal) & set(found["pull_up"].internal)
     if shared:
         raise BenchError(f"{cell_name}: nodes {', '.join(sorted(shared))} join both networks")
@@ -114,13 +119,31 @@ class Bench:
         if kit_node in dict(self.state):
             return f"side_{kit_node.lower()}"
         for network in self.networks.values():
-            if kit_node in network.states:
-                return network.state_node
+            kit_node = dict(network.twins).get(kit_node, kit_node)
         return node_name(kit_node)
 
     def device(self, transistor):
         """ngspice's path of a device's BSIM4 instance."""
         return f"m.{transistor.name.lower()}.m{transistor.model}"
+
+    def segments(self, network):
+        """A network with series nodes cut at each of them: one segment per device, or per set
+        of parallel devices with the same gate. None for a network without series nodes."""
+        chosen = self.networks[network]
+        if not chosen.internal:
+            return None
+        groups = {}
+        for transistor in chosen.transistors:
+            ends = tuple(sorted({self.node(transistor.drain), self.node(transistor.source)}))
+            groups.setdefault((ends, self.node(transistor.gate)), []).append(transistor)
+        order = ["out"] + [self.node(node) for node in chosen.internal]
+        found = []
+        for (ends, gate), members in groups.items():
+            own = sorted((node for node in ends if node in order), key=order.index)
+            coordinates = (("in",) if gate == "in" else ()) + tuple(own)
+            found.append(Segment(f"{network}_{members[0].name.lower()}", network, tuple(members), coordinates,
+                                 tuple(own)))
+        return sorted(found, key=lambda segment: (min(order.index(node) for node in segment.ends), segment.name))
 
 
 def flatten(cell_name, pin, state, kit=None):
@@ -141,7 +164,6 @@ def flatten(cell_name, pin, state, kit=None):
     if missing or set(sides) - set(signals):
         raise BenchError(f"{cell_name} {pin}: side state {sides} does not hold exactly the other inputs")
     found = networks(cell_name, transistors, output)
-    found = {name: replace(network, states=states_of(network, output, pin, sides)) for name, network in found.items()}
     bench = Bench(cell_name, pin, output, tuple(sorted(sides.items())), found, ())
 
     lines = []

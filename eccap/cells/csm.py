@@ -8,54 +8,31 @@ import numpy as np
 from .. import ngspice
 from ..devices.sweep import terminal_charges
 from ..kit import Kit, corner as corner_named
+from . import refine
 from .bench import NETWORKS, flatten
 
-STEP = 0.025              # V, Vin and Vout of an arc whose networks are all two-port
-STACK_STEP = 0.05         # V, Vin and Vout of an arc with a stacked network
-STATE_STEP = 0.1          # V, the state, and Vin and Vout of the capacitances of a three-port network
 REACH = 0.6               # V beyond each rail, for the output's overshoot
-STATE_REACH = 0.9         # V above vdd, for a stack node's own overshoot (2.48 V at tt in the plan's runs)
-STATE_BAND = 0.01         # V, the state's step near its conducting rail
-BAND = (-0.05, 0.25)      # V from that rail
-TWO_PORT = ("iout", "ci", "cm", "co", "cr")
-THREE_PORT = TWO_PORT + ("istate", "cis", "cos", "csi", "cso", "css")
-CURRENTS = ("iout", "istate")
-TERMS = TWO_PORT
+NODE_REACH = 0.9          # V past the far rail, for a series node's own overshoot (2.48 V at tt)
+LATTICE = 0.1             # V, the capacitances of a segment
+TWO_PORT_STEP = 0.025     # V, the capacitances of a network without series nodes
+DELTA = 0.001             # V each side of a lattice point, over which a capacitance is taken
+TIE = 1e-6                # V of Vds that counts as zero
+ROOT_MARGIN = 0.05        # V past each rail, where a node's root is bracketed
+PATH_STEP = 0.001         # V of Vin between the points of the DC path
+SWITCHING_REACH = 0.1     # V each side of the cell's switching point, where the tables' is sought
 SAVED = ("qg", "qd", "qs", "qb", "cgso", "cgdo", "cgbo", "capbd", "capbs")
-CONDUCTANCES = ("gm", "gds", "gmbs", "vgs", "vds", "vbs", "cdd", "css")
-SHARE_FREQUENCY = 1e8     # Hz, at which a free node's charge is shared among its neighbours
+CONDUCTANCES = ("gm", "gds", "gmbs", "vgs", "vds", "vbs")
 RSH = re.compile(r"^\s*rsh\s+(\S+)\s*$")
-LEAK = 1e-15              # S from each free node to ground, so that an off stack still solves
-AC_FREQUENCY = 1e8        # Hz, the share frequency of the free nodes
-AC_TERMS = ("in_from_in", "out_from_in", "out_from_out", "in_from_out")  # dQ(port)/dV(port)
+AC_FREQUENCY = 1e8        # Hz
 AC_BOUND = 0.10           # of each port capacitance's own AC value; a factor of 2 or a swap is far past it
 AC_FLOOR = 1e-18          # F, least allowance of a coupling, measured by 'eccap ac-floor' on nand2_1 B->Y at tt
 SIZE_BUDGET = 5e6         # bytes of tables per arc and corner
+CURRENT_LIMIT = 750_000   # values of one current table, 3 MB of the budget
+PWL_PAIRS = 6             # index and voltage pairs per line of a forcing source
 
 
 class CsmError(RuntimeError):
     pass
-
-
-def axis(vdd, step=STEP):
-    count = int(round((vdd + 2 * REACH) / step)) + 1
-    return np.round(-REACH + step * np.arange(count), 6)
-
-
-def state_axis(vdd, network="pull_down"):
-    """The state's levels: 100 mV over its reach, and 10 mV near the rail that its stack
-    conducts to, where the output device's current hangs on its source voltage."""
-    count = int(round((vdd + REACH + STATE_REACH) / STATE_STEP)) + 1
-    coarse = np.round(-REACH + STATE_STEP * np.arange(count), 6)
-    low, high = BAND if network == "pull_down" else (vdd - BAND[1], vdd - BAND[0])
-    fine = np.round(low + STATE_BAND * np.arange(int(round((high - low) / STATE_BAND)) + 1), 6)
-    return np.unique(np.concatenate([coarse[(coarse < low - 1e-9) | (coarse > high + 1e-9)], fine]))
-
-
-def on_lattice(levels):
-    """The levels on the 100 mV lattice of the state, where its capacitances are kept."""
-    steps = (np.asarray(levels) + REACH) / STATE_STEP
-    return np.abs(steps - np.round(steps)) < 1e-6
 
 
 def model_name(pin, output, state):
@@ -71,8 +48,73 @@ def state_words(state):
     return " ".join(f"{pin}={level}" for pin, level in state) or "none"
 
 
-def stacked(bench):
-    return [network for network in NETWORKS if bench.networks[network].states]
+def current_term(end):
+    return f"i:{end}"
+
+
+def leak_term(end):
+    return f"l:{end}"
+
+
+def capacitance_term(row, column):
+    return f"c:{row}:{column}"
+
+
+def reach(node, network, vdd):
+    """(lowest, highest) V of a table axis: the ports reach 0.6 V past each rail, and a
+    series node 0.9 V past the rail that its network does not conduct to."""
+    if node in ("in", "out"):
+        return -REACH, vdd + REACH
+    if network == "pull_down":
+        return -REACH, vdd + NODE_REACH
+    return -NODE_REACH, vdd + REACH
+
+
+def lattice(low, high, step):
+    count = int(round((high - low) / step))
+    return np.round(low + step * np.arange(count + 1), 6)
+
+
+# BLOCKS
+# A network without series nodes is one block over (Vin, Vout). A network with series
+# nodes is cut into segments, each a block over its own coordinates.
+
+@dataclass(frozen=True)
+class Block:
+    name: str
+    network: str
+    devices: tuple           # kit device names
+    coordinates: tuple       # model nodes: in, out and series nodes
+    ends: tuple              # model nodes whose currents it draws
+
+    @property
+    def two_port(self):
+        return self.name == self.network
+
+
+def blocks_of(bench):
+    found = []
+    for network in NETWORKS:
+        segments = bench.segments(network)
+        if segments is None:
+            transistors = bench.networks[network].transistors
+            found.append(Block(network, network, tuple(t.name for t in transistors), ("in", "out"), ("out",)))
+            continue
+        found += [Block(segment.name, network, tuple(t.name for t in segment.transistors), segment.coordinates,
+                        segment.ends) for segment in segments]
+    return found
+
+
+def transistors_of(bench, block):
+    chosen = [t for t in bench.networks[block.network].transistors if t.name in block.devices]
+    if len(chosen) != len(block.devices):
+        raise CsmError(f"{bench.cell}: block {block.name} names devices that are not in its network")
+    return chosen
+
+
+def node_of(bench, kit_node):
+    """The model node of a kit node: the output is one node, not split by network."""
+    return "out" if kit_node == bench.output else bench.node(kit_node)
 
 
 # DECKS
@@ -81,71 +123,82 @@ def sides(bench, vdd):
     return "\n".join(f"v{bench.node(pin)} {bench.node(pin)} 0 {vdd * level:g}" for pin, level in bench.state)
 
 
-def held(bench, vdd):
-    """Sources on the state nodes, each at its rail's far side until a sweep moves it."""
-    return {network: (bench.networks[network].state_node, 0.0 if network == "pull_down" else vdd)
-            for network in stacked(bench)}
+def forcing(node, index, values):
+    """A source that holds a node at one value of its axis per step of an index sweep, so
+    that ngspice's even dc sweep reads an uneven axis exactly at its points."""
+    pairs = [f"{position},{value:.6g}" for position, value in enumerate(values)]
+    lines = [f"b{node} {node} 0 v = pwl(v(index{index}),"]
+    for start in range(0, len(pairs), PWL_PAIRS):
+        tail = ")" if start + PWL_PAIRS >= len(pairs) else ","
+        lines.append("+ " + ", ".join(pairs[start:start + PWL_PAIRS]) + tail)
+    return "\n".join(lines)
 
 
-def probes(bench, network):
-    """(name, ngspice vector) of one network's currents, device charges and free nodes."""
-    found = [(f"i_{network}", f"i(v{bench.networks[network].terminal})")]
-    if bench.networks[network].states:
-        found.append((f"is_{network}", f"i(v{bench.networks[network].state_node})"))
-    for transistor in bench.networks[network].transistors:
-        found += [(f"{transistor.name.lower()}_{quantity}", f"@{bench.device(transistor)}[{quantity}]")
-                  for quantity in SAVED]
-    for transistor in bench.networks[network].transistors:
-        found += [(f"{transistor.name.lower()}_{quantity}", f"@{bench.device(transistor)}[{quantity}]")
-                  for quantity in CONDUCTANCES]
-    found += [(f"v_{bench.node(node)}", f"v({bench.node(node)})") for node in bench.networks[network].free]
+def device_lines(bench, transistors):
+    lines = []
+    for transistor in transistors:
+        nodes = [node_of(bench, getattr(transistor, terminal)) for terminal in ("drain", "gate", "source", "bulk")]
+        lines.append(f"{transistor.name.lower()} {' '.join(nodes)} {transistor.model} w={transistor.w:g} "
+                     f"l={transistor.l:g}")
+    return lines
+
+
+def block_deck(bench, corner, header, block, axes, vectors):
+    """The block's devices with every coordinate forced, swept over the tensor grid of its
+    axes: the first two by nested dc runs of index sources, a third by one run per value."""
+    lines = device_lines(bench, transistors_of(bench, block))
+    sources = [forcing(node, index + 1, values) for index, (node, values) in
+               enumerate(zip(block.coordinates, axes)) if index < 2]
+    indices = [f"vindex{index + 1} index{index + 1} 0 0" for index in range(min(2, len(axes)))]
+    sweep = " ".join(f"vindex{index + 1} 0 {len(axes[index]) - 1} 1" for index in range(min(2, len(axes))))
+    body = [f"dc {sweep}"] + [f"let {name} = {vector}" for name, vector in vectors]
+    body.append("write result.raw " + " ".join(name for name, _ in vectors))
+    runs = body
+    if len(axes) == 3:
+        third = block.coordinates[2]
+        sources.append(f"v{third} {third} 0 {axes[2][0]:g}")
+        runs = []
+        for value in axes[2]:
+            runs += [f"alter v{third} dc={value:.6g}"] + body
+    saves = [vector for _, vector in vectors]
+    return "\n".join([
+        f"* {bench.cell} {bench.pin} to {bench.output}, side inputs {state_words(bench.state)}, block {block.name} "
+        f"over {', '.join(block.coordinates)}, {corner.name}",
+        header, ".option abstol=1e-15", *lines, *indices, *sources, f"vvpwr vpwr 0 {corner.vdd:g}",
+        "vvgnd vgnd 0 0", sides(bench, corner.vdd), ".control", "set filetype=binary", "set appendwrite",
+        "save " + " ".join(saves), *runs, ".endc", ".end"])
+
+
+def source_of(block, node):
+    return f"b{node}" if block.coordinates.index(node) < 2 else f"v{node}"
+
+
+def run_block(bench, corner, header, block, axes, vectors, label, folder=None):
+    """{name: array over the block's tensor grid} of one sweep."""
+    deck = block_deck(bench, corner, header, block, axes, vectors)
+    plots = len(axes[2]) if len(axes) == 3 else 1
+    names = [name for name, _ in vectors]
+    try:
+        raw = ngspice.run(deck, [f"{plot}/{name}" for plot in range(plots) for name in names], use_cache=False,
+                          folder=folder)
+    except ngspice.SimulationError as error:
+        raise CsmError(f"{label}: run of block {block.name} failed: {error}") from None
+    plane = tuple(len(values) for values in axes[:2])
+    found = {}
+    for name in names:
+        blocks = []
+        for plot in range(plots):
+            values = raw[f"{plot}/{name}"]
+            if values.size != int(np.prod(plane)):
+                raise CsmError(f"{label}: {name} of block {block.name} has {values.size} points, not "
+                               f"{int(np.prod(plane))}")
+            # the first index sweep is the inner one
+            blocks.append(values.reshape(plane[::-1]).T if len(plane) == 2 else values.reshape(plane))
+        found[name] = np.stack(blocks, axis=-1) if plots > 1 or len(axes) == 3 else blocks[0]
     return found
 
 
-def dc_deck(bench, corner, header, networks, sweep=None, step=STEP):
-    """One nested dc sweep of Vin and Vout, or one at each level of a network's state."""
-    grid = axis(corner.vdd, step)
-    chosen = [item for network in networks for item in probes(bench, network)]
-    names = [name for name, _ in chosen]
-    body = [f"dc vout {grid[0]:g} {grid[-1]:g} {step:g} vin {grid[0]:g} {grid[-1]:g} {step:g}"]
-    body += [f"let {name} = {vector}" for name, vector in chosen]
-    body.append("write result.raw " + " ".join(names))
-    holds = held(bench, corner.vdd)
-    if sweep:
-        node = holds[sweep][0]
-        sweeps = []
-        for level in state_axis(corner.vdd, sweep):
-            sweeps += [f"alter v{node} dc={level:g}"] + body
-        over = f"Vin and Vout at each level of {node}"
-    else:
-        sweeps = body
-        over = "Vin and Vout"
-    saves = [vector.lstrip("-") for _, vector in chosen]
-    return ngspice.render(
-        "csm_dc.sp", cell=bench.cell, pin=bench.pin, output=bench.output, state=state_words(bench.state),
-        over=over, corner=corner.name, header=header, devices="\n".join(bench.lines),
-        holds="\n".join(f"v{node} {node} 0 {value:g}" for node, value in holds.values()), vdd=f"{corner.vdd:g}",
-        sides=sides(bench, corner.vdd), saves=" ".join(saves), sweeps="\n".join(sweeps)), names
-
-
 # CHARGES
-
-def node_voltages(bench, corner, grid, network, result, levels=None):
-    shape = (len(grid), len(grid)) + ((len(levels),) if levels is not None else ())
-    vin = np.broadcast_to(grid.reshape((-1, 1) + (1,) * (len(shape) - 2)), shape)
-    vout = np.broadcast_to(grid.reshape((1, -1) + (1,) * (len(shape) - 2)), shape)
-    voltages = {"in": vin, "out": vout, "vpwr": np.full(shape, corner.vdd), "vgnd": np.zeros(shape),
-                bench.networks[network].terminal: vout}
-    for other, (node, value) in held(bench, corner.vdd).items():
-        voltages[node] = np.full(shape, value)
-    if levels is not None:
-        voltages[bench.networks[network].state_node] = np.broadcast_to(levels, shape)
-    for node in bench.networks[network].free:
-        voltages[bench.node(node)] = result[f"v_{bench.node(node)}"]
-    for pin, level in bench.state:
-        voltages[bench.node(pin)] = np.full(shape, corner.vdd * level)
-    return voltages
-
 
 def series_resistances(bench, corner, header):
     """{device: (Rd, Rs)} of the diffusion resistances that BSIM4 puts between each
@@ -158,9 +211,7 @@ def series_resistances(bench, corner, header):
                       f"echo result {t.name.lower()}_{side} $&{t.name.lower()}_{side}"]
     deck = "\n".join([f"* {bench.cell} diffusion resistances, {corner.name}", header, *bench.lines,
                       "vout out 0 0", "vin in 0 0", f"vvpwr vpwr 0 {corner.vdd:g}", "vvgnd vgnd 0 0",
-                      sides(bench, corner.vdd),
-                      *[f"v{node} {node} 0 {value:g}" for node, value in held(bench, corner.vdd).values()],
-                      ".control", "op", *lines, ".endc", ".end"])
+                      sides(bench, corner.vdd), ".control", "op", *lines, ".endc", ".end"])
     names = [f"{t.name.lower()}_{side}" for t in devices for side in ("nrd", "nrs")]
     result, log = ngspice.run(deck, names, with_log=True)
     sheets = [float(match.group(1)) for match in map(RSH.match, log.splitlines()) if match]
@@ -190,15 +241,13 @@ def device_shares(reverse, gd, gs, drain_conductance, source_conductance):
     return found
 
 
-def carriers(bench, network, voltages, result, resistances):
-    """(charge or junction, {node: share}) on the grid: every charge that the network's
-    devices hold, with the share of it that each external node supplies."""
+def carriers(bench, transistors, polarity, voltages, result, resistances):
+    """(charge or junction, {node: share}) on the grid: every charge that the devices hold,
+    with the share of it that each node supplies."""
     found = []
-    for transistor in bench.networks[network].transistors:
-        nodes = {terminal: bench.node(getattr(transistor, terminal)) for terminal in ("drain", "gate", "source", "bulk")}
-        for terminal in ("drain", "source"):
-            if getattr(transistor, terminal) == bench.output:
-                nodes[terminal] = bench.networks[network].terminal
+    for transistor in transistors:
+        nodes = {terminal: node_of(bench, getattr(transistor, terminal))
+                 for terminal in ("drain", "gate", "source", "bulk")}
         v = {terminal: voltages[node] for terminal, node in nodes.items()}
         name = transistor.name.lower()
         raw = {quantity: result[f"{name}_{quantity}"] for quantity in SAVED}
@@ -206,7 +255,6 @@ def carriers(bench, network, voltages, result, resistances):
         # The overlaps and junctions sit on BSIM4's inner drain and source, behind the
         # diffusion resistances, so they move with the inner voltages that ngspice reports
         # (in the netlist's orientation, with an nfet's sign).
-        polarity = bench.networks[network].polarity
         inner = {"vgs": polarity * result[f"{name}_vgs"], "vds": polarity * result[f"{name}_vds"],
                  "vbs": polarity * result[f"{name}_vbs"]}
         inner_source = v["gate"] - inner["vgs"]
@@ -220,10 +268,14 @@ def carriers(bench, network, voltages, result, resistances):
         drain_share, source_share = device_shares(reverse, gd, gs, 1 / drain_r, 1 / source_r)
         behind_drain = spread((nodes["drain"], drain_share), (nodes["source"], 1 - drain_share))
         behind_source = spread((nodes["drain"], source_share), (nodes["source"], 1 - source_share))
-        found += [("charge", total["qg"], {nodes["gate"]: 1.0}), ("charge", total["qb"], {nodes["bulk"]: 1.0}),
-                  ("charge", total["qd"], behind_drain), ("charge", total["qs"], behind_source),
-                  ("junction", (raw["capbd"], inner_drain), behind_drain),
-                  ("junction", (raw["capbs"], inner_source), behind_source)]
+        # BSIM4 runs forward at Vds = 0, and a node pair that is equal by construction is
+        # reported a few nV apart, either way
+        forward = result[f"{name}_vds"] > -TIE
+        found += [("charge", total["qg"], {nodes["gate"]: 1.0}, forward),
+                  ("charge", total["qb"], {nodes["bulk"]: 1.0}, forward),
+                  ("charge", total["qd"], behind_drain, forward), ("charge", total["qs"], behind_source, forward),
+                  ("junction", (raw["capbd"], inner_drain), behind_drain, forward),
+                  ("junction", (raw["capbs"], inner_source), behind_source, forward)]
     return found
 
 
@@ -234,136 +286,126 @@ def spread(*pairs):
     return found
 
 
-def free_shares(bench, network, result, ports):
-    """{free node: {port: share}} of the current that a free node's charge draws from each
-    port, from the small-signal conductances of the channels on the free nodes. The rails
-    give the rest."""
-    free = [bench.node(node) for node in bench.networks[network].free]
-    if not free:
-        return {}
-    devices, holding = [], {}
-    for transistor in bench.networks[network].transistors:
-        drain, source = bench.node(transistor.drain), bench.node(transistor.source)
-        if transistor.drain == bench.output:
-            drain = bench.networks[network].terminal
-        if transistor.source == bench.output:
-            source = bench.networks[network].terminal
-        if drain not in free and source not in free:
-            continue
-        name = transistor.name.lower()
-        reverse = result[f"{name}_vds"] < 0
-        gd = result[f"{name}_gds"]
-        gs = result[f"{name}_gm"] + result[f"{name}_gds"] + result[f"{name}_gmbs"]
-        # BSIM4's inner drain is the netlist source where it runs reversed
-        devices.append((np.where(reverse, 1, 0), drain, source, gd, gs))
-        # the node's own capacitance, which holds its charge where the channels are too
-        # weak to carry it in a cycle of the share frequency
-        own = {drain: np.where(reverse, result[f"{name}_css"], result[f"{name}_cdd"]) + result[f"{name}_cgdo"]
-               + result[f"{name}_capbd"],
-               source: np.where(reverse, result[f"{name}_cdd"], result[f"{name}_css"]) + result[f"{name}_cgso"]
-               + result[f"{name}_capbs"]}
-        for node, value in own.items():
-            if node in free:
-                holding[node] = holding.get(node, 0.0) + np.abs(value)
-    shape = np.shape(result[f"v_{free[0]}"])
-    count = len(free)
-    matrix = np.zeros(shape + (count, count), complex)
-    for index, node in enumerate(free):
-        matrix[..., index, index] += LEAK + 2j * np.pi * SHARE_FREQUENCY * holding.get(node, 0.0)
-
-    def inner(device):
-        reverse, drain, source, gd, gs = device
-        return [(drain, source, reverse == 0), (source, drain, reverse == 1)]
-
-    # current leaving each free node: the channel current from inner drain to inner
-    # source is gd dV(inner drain) - gs dV(inner source)
-    for device in devices:
-        gd, gs = device[3], device[4]
-        for inner_drain, inner_source, chosen in inner(device):
-            for node, sign in ((inner_drain, 1.0), (inner_source, -1.0)):
-                if node not in free:
-                    continue
-                row = free.index(node)
-                for other, coefficient in ((inner_drain, gd), (inner_source, -gs)):
-                    if other in free:
-                        matrix[..., row, free.index(other)] += np.where(chosen, sign * coefficient, 0.0)
-    demand = -np.broadcast_to(np.eye(count), shape + (count, count))
-    changes = np.linalg.solve(matrix, demand)   # [..., free node, unit demand at a free node]
-    shares = {node: {port: np.zeros(shape, complex) for port in ports} for node in free}
-    for device in devices:
-        gd, gs = device[3], device[4]
-        for inner_drain, inner_source, chosen in inner(device):
-            for unit, node in enumerate(free):
-                rise = np.zeros(shape, complex)
-                for other, coefficient in ((inner_drain, gd), (inner_source, -gs)):
-                    if other in free:
-                        rise = rise + coefficient * changes[..., free.index(other), unit]
-                rise = np.where(chosen, rise, 0.0)
-                # a port on the inner drain gives the rise of the channel current, and one on
-                # the inner source takes it
-                if inner_drain in shares[node]:
-                    shares[node][inner_drain] += rise
-                if inner_source in shares[node]:
-                    shares[node][inner_source] -= rise
-    return {node: {port: value.real for port, value in found.items()} for node, found in shares.items()}
-
-
-def port_matrix(ports, found, free, voltages, steps, shares=None):
-    """dQ(port)/dV(port) on the grid from the charge carriers. A free node's charge is
-    drawn from the ports that its channels reach, in the shares given."""
-    shape = voltages["in"].shape
-
-    def slopes(values):
-        values = np.broadcast_to(values, shape)
-        return [np.gradient(values, steps[axis], axis=axis) for axis in range(len(ports))]
-
-    def moves(node):
-        if node in ports:
-            return [np.full(shape, 1.0 if axis == ports.index(node) else 0.0) for axis in range(len(ports))]
-        if node in voltages and node in free:
-            return slopes(voltages[node])
-        return [np.zeros(shape) for _ in ports]
-
+def port_matrix(ports, center, shifted, delta):
+    """dQ(port)/dV(port) at the lattice points from the charge carriers at the points and
+    with each port moved by +delta and -delta. Each charge is shared among its nodes as at
+    the point. A node that is no port is held by a source and draws nothing."""
+    first = center[0][1]
+    shape = np.shape(first if center[0][0] == "charge" else first[0])
     matrix = {port: [np.zeros(shape) for _ in ports] for port in ports}
-    demand = {node: [np.zeros(shape) for _ in ports] for node in free}
-    for kind, values, destinations in found:
-        if kind == "charge":
-            rows = slopes(values)
-        else:
-            capacitance, node = values
-            rows = [capacitance * move for move in (moves(node) if isinstance(node, str) else slopes(node))]
-        for node, share in destinations.items():
-            target = matrix.get(node, demand.get(node))
-            if target is None:
-                continue  # a rail
-            for axis in range(len(ports)):
-                target[axis] = target[axis] + share * rows[axis]
-    for node in free:
-        for port in ports:
-            share = (shares or {}).get(node, {}).get(port)
-            if share is not None:
-                matrix[port] = [row + share * value for row, value in zip(matrix[port], demand[node])]
+    for axis in range(len(ports)):
+        plus, minus = shifted[axis]
+        for (kind, values, destinations, mode), up, down in zip(center, plus, minus):
+            if kind == "charge":
+                here, above, below = values, up[1], down[1]
+            else:
+                here, above, below = (values[0] * levels for levels in (values[1], up[1][1], down[1][1]))
+            # BSIM4 swaps drain and source where Vds changes sign, and its capacitances jump
+            # there, so a slope is taken on the side that keeps the point's own mode, as an
+            # AC run at the point sees it
+            keeps_above, keeps_below = up[3] == mode, down[3] == mode
+            central = (above - below) / (2 * delta)
+            slope = np.where(keeps_above & keeps_below, central,
+                             np.where(keeps_above, (above - here) / delta,
+                                      np.where(keeps_below, (here - below) / delta, central)))
+            for node, share in destinations.items():
+                if node in matrix:
+                    matrix[node][axis] = matrix[node][axis] + share * slope
     return matrix
 
 
-def port_capacitances(charge_in, charge_out, junction_out):
-    """Ci, Cm, Co and Cr of the two-port form from the port charges on the (Vin, Vout) grid."""
-    voltages = {"in": np.zeros_like(charge_in)}
-    found = [("charge", charge_in, {"in": 1.0}), ("charge", charge_out, {"out": 1.0}),
-             ("junction", (junction_out, "out"), {"out": 1.0})]
-    matrix = port_matrix(("in", "out"), found, (), voltages, (STEP, STEP))
-    return terms_of(matrix, ("in", "out"))
+def grid_voltages(bench, corner, block, axes):
+    shape = tuple(len(values) for values in axes)
+    voltages = {"vpwr": np.full(shape, corner.vdd), "vgnd": np.zeros(shape)}
+    for pin, level in bench.state:
+        voltages[bench.node(pin)] = np.full(shape, corner.vdd * level)
+    for index, (node, values) in enumerate(zip(block.coordinates, axes)):
+        view = [1] * len(axes)
+        view[index] = -1
+        voltages[node] = np.broadcast_to(np.reshape(values, view), shape)
+    return voltages
 
 
-def terms_of(matrix, ports):
-    in_row, out_row = matrix[ports[0]], matrix[ports[1]]
-    miller = -out_row[0]
-    terms = {"ci": in_row[0] - miller, "cm": miller, "co": out_row[1] - miller, "cr": in_row[1] + miller}
-    if len(ports) == 3:
-        state_row = matrix[ports[2]]
-        terms.update({"cis": in_row[2], "cos": out_row[2], "csi": state_row[0], "cso": state_row[1],
-                      "css": state_row[2]})
-    return terms
+def capacitances(bench, corner, header, block, axes, resistances, label, folder=None):
+    """{capacitance term: array} of one block on its lattice. The slopes are taken over
+    DELTA on each side of a lattice point, so the tables hold the capacitance at the
+    point, as an AC run there sees it, and not its mean over a lattice step."""
+    transistors = transistors_of(bench, block)
+    vectors = [(f"{t.name.lower()}_{quantity}", f"@{bench.device(t)}[{quantity}]")
+               for t in transistors for quantity in SAVED + CONDUCTANCES]
+    vectors += [(f"i_{index}", f"-i({source_of(block, end)})") for index, end in enumerate(block.ends)]
+    polarity = bench.networks[block.network].polarity
+    results = []
+
+    def charges(chosen):
+        result = run_block(bench, corner, header, block, chosen, vectors, label, folder)
+        results.append(result)
+        return carriers(bench, transistors, polarity, grid_voltages(bench, corner, block, chosen), result,
+                        resistances)
+
+    center = charges(axes)
+    shifted = []
+    for axis in range(len(axes)):
+        moved = [[levels + sign * DELTA if index == axis else levels for index, levels in enumerate(axes)]
+                 for sign in (1, -1)]
+        shifted.append([charges(chosen) for chosen in moved])
+    matrix = port_matrix(block.coordinates, center, shifted, DELTA)
+    found = {capacitance_term(row, column): matrix[row][index]
+             for row in block.coordinates for index, column in enumerate(block.coordinates)}
+    if len(block.ends) == 2:
+        # what the channel does not carry from one end to the other: junction and gate leakage
+        found[leak_term(block.ends[1])] = results[0]["i_0"] + results[0]["i_1"]
+    return found
+
+
+# CURRENTS
+
+def dc_path(bench, corner, header, label, folder=None):
+    """{model node: voltages} of the flattened cell at DC over Vin from 0 to vdd in 1 mV,
+    the path that the slowest edges follow."""
+    nodes = sorted({bench.node(node) for network in bench.networks.values() for node in network.internal})
+    steps = int(round(corner.vdd / PATH_STEP))
+    deck = "\n".join([f"* {bench.cell} {bench.pin} to {bench.output}, side inputs {state_words(bench.state)}, DC path, "
+                      f"{corner.name}", header, *bench.lines, "vin in 0 0", f"vvpwr vpwr 0 {corner.vdd:g}",
+                      "vvgnd vgnd 0 0", sides(bench, corner.vdd), ".control", "set filetype=binary",
+                      f"dc vin 0 {steps * PATH_STEP:.6g} {PATH_STEP:g}",
+                      "write result.raw " + " ".join(f"v({node})" for node in ["in", "out"] + nodes), ".endc", ".end"])
+    try:
+        result = ngspice.run(deck, [f"0/v({node})" for node in ["in", "out"] + nodes], use_cache=False, folder=folder)
+    except ngspice.SimulationError as error:
+        raise CsmError(f"{label}: DC path run failed: {error}") from None
+    return {node: result[f"0/v({node})"] for node in ["in", "out"] + nodes}
+
+
+def crossed(path, block, vdd):
+    """first(axes) for the refinement: the intervals of each axis that the DC path crosses
+    while the output switches, between 5 % and 95 % of the supply."""
+    switching = (path["out"] > 0.05 * vdd) & (path["out"] < 0.95 * vdd)
+    points = np.column_stack([path[node][switching] for node in block.coordinates])
+
+    def first(axes):
+        found = []
+        for index, axis in enumerate(axes):
+            where = np.searchsorted(axis, points[:, index], side="right") - 1
+            marks = np.zeros(len(axis) - 1, bool)
+            marks[where[(where >= 0) & (where < len(axis) - 1)]] = True
+            found.append(marks)
+        return found
+    return first
+
+
+def currents(bench, corner, header, block, path, label, folder=None, passes=refine.PASSES):
+    """The current that the block draws from its first end, on axes refined where a
+    straight line misses a direct run, and the record of each pass. The second end draws
+    the same current back, less the leakage that the capacitance run tables."""
+    vectors = [("i_0", f"-i({source_of(block, block.ends[0])})")]
+
+    def run(axes):
+        return run_block(bench, corner, header, block, axes, vectors, label, folder)["i_0"]
+
+    start = [refine.start_axis(*reach(node, block.network, corner.vdd)) for node in block.coordinates]
+    found = refine.refine(run, start, passes, limit=CURRENT_LIMIT, first=crossed(path, block, corner.vdd))
+    return {current_term(block.ends[0]): found.values}, found.axes, found.passes
 
 
 # MODEL
@@ -377,11 +419,10 @@ class Model:
     sense: str
     corner: str
     vdd: float
-    grid: np.ndarray                            # Vin and Vout of the currents, V
-    tables: dict                                # {network: {term: array}}, SI units
+    blocks: list                                # Block of each network or segment
+    axes: dict                                  # {block: {term: (axis, ...)}}, V
+    tables: dict                                # {block: {term: array}}, A and F
     meta: dict = field(default_factory=dict)
-    states: dict = field(default_factory=dict)  # {network: state node} of the three-port networks
-    state_grid: dict = field(default_factory=dict)  # {network: levels of its state}, V
 
     @property
     def name(self):
@@ -392,35 +433,44 @@ class Model:
         return f"{self.cell} {self.pin}->{self.output} [{state_words(self.state)}] {self.corner}"
 
     @property
-    def coarse(self):
-        return self.grid[::int(round(STATE_STEP / (self.grid[1] - self.grid[0])))]
+    def nodes(self):
+        """Series nodes of the model, in the order of their blocks."""
+        found = []
+        for block in self.blocks:
+            found += [node for node in block.coordinates if node not in ("in", "out") and node not in found]
+        return found
 
-    def axes(self, network, term):
-        """The axes of one table: (Vin, Vout) or (Vin, Vout, state)."""
-        if network not in self.states:
-            return (self.grid, self.grid)
-        if term in CURRENTS:
-            return (self.grid, self.grid, self.state_grid[network])
-        levels = self.state_grid[network]
-        return (self.coarse, self.coarse, levels[on_lattice(levels)])
+    @property
+    def form(self):
+        return "segments" if any(not block.two_port for block in self.blocks) else "two-port"
 
-    def terms(self, network):
-        return THREE_PORT if network in self.states else TWO_PORT
+    def network_of(self, node):
+        return [block.network for block in self.blocks if node in block.coordinates][0]
 
-    def total(self, term):
-        return sum(self.tables[network][term].astype(float) for network in NETWORKS)
+    def reach(self, node):
+        return reach(node, self.network_of(node) if node not in ("in", "out") else None, self.vdd)
+
+    def block(self, name):
+        return [block for block in self.blocks if block.name == name][0]
+
+    def size(self):
+        return sum(np.asarray(values, np.float32).nbytes for terms in self.tables.values() for values in terms.values())
 
     def save(self, path):
         path = Path(path)
         path.parent.mkdir(parents=True, exist_ok=True)
         meta = dict(self.meta, cell=self.cell, pin=self.pin, output=self.output, state=list(map(list, self.state)),
-                    sense=self.sense, corner=self.corner, vdd=self.vdd, states=self.states,
-                    units={term: "A" if term in CURRENTS else "F" for term in THREE_PORT})
-        arrays = {f"{network}_{term}": np.asarray(values, np.float32)
-                  for network, terms in self.tables.items() for term, values in terms.items()}
-        for network, levels in self.state_grid.items():
-            arrays[f"state_grid_{network}"] = np.asarray(levels, np.float32)
-        np.savez_compressed(path, meta=json.dumps(meta), grid=np.asarray(self.grid, np.float32), **arrays)
+                    sense=self.sense, corner=self.corner, vdd=self.vdd,
+                    blocks=[[block.name, block.network, list(block.devices), list(block.coordinates),
+                             list(block.ends)] for block in self.blocks],
+                    terms={block: list(terms) for block, terms in self.tables.items()})
+        arrays = {}
+        for block, terms in self.tables.items():
+            for index, (term, values) in enumerate(terms.items()):
+                arrays[f"{block}.{index}"] = np.asarray(values, np.float32)
+                for axis, levels in enumerate(self.axes[block][term]):
+                    arrays[f"{block}.{index}.axis{axis}"] = np.asarray(levels, np.float64)
+        np.savez_compressed(path, meta=json.dumps(meta), **arrays)
         return path
 
     @classmethod
@@ -432,30 +482,40 @@ class Model:
         try:
             with np.load(path) as stored:
                 meta = json.loads(str(stored["meta"]))
-                grid = stored["grid"].astype(float)
-                states = meta.get("states", {})
-                state_grid = {network: stored[f"state_grid_{network}"].astype(float) for network in states}
-                tables = {network: {term: stored[f"{network}_{term}"]
-                                    for term in (THREE_PORT if network in states else TWO_PORT)}
-                          for network in NETWORKS}
+                blocks = [Block(name, network, tuple(devices), tuple(coordinates), tuple(ends))
+                          for name, network, devices, coordinates, ends in meta["blocks"]]
+                tables, axes = {}, {}
+                for block in blocks:
+                    tables[block.name], axes[block.name] = {}, {}
+                    for index, term in enumerate(meta["terms"][block.name]):
+                        tables[block.name][term] = stored[f"{block.name}.{index}"]
+                        axes[block.name][term] = tuple(stored[f"{block.name}.{index}.axis{axis}"]
+                                                       for axis in range(len(block.coordinates)))
         except Exception as error:
             raise CsmError(f"{label}: CSM table file {path} is cut short or garbled ({error})") from None
-        vdd = meta.get("vdd", float("nan"))
-        step = STACK_STEP if states else STEP
-        expected = axis(vdd, step)
-        if len(grid) != len(expected) or np.max(np.abs(grid - expected)) > 1e-6:
-            raise CsmError(f"{label}: CSM table file {path} has a grid that is not the corner's")
-        if any(len(levels) != len(state_axis(vdd, network)) or np.max(np.abs(levels - state_axis(vdd, network))) > 1e-6
-               for network, levels in state_grid.items()):
-            raise CsmError(f"{label}: CSM table file {path} has a state grid that is not the corner's")
         model = cls(meta["cell"], meta["pin"], meta["output"], tuple(map(tuple, meta["state"])), meta["sense"],
-                    meta["corner"], vdd, grid, tables, meta, states, state_grid)
-        for network, terms in tables.items():
-            for term, values in terms.items():
-                shape = tuple(len(values_axis) for values_axis in model.axes(network, term))
-                if values.shape != shape or not np.all(np.isfinite(values)):
-                    raise CsmError(f"{label}: {network} {term} in {path} is cut short or not finite")
+                    meta["corner"], meta.get("vdd", float("nan")), blocks, axes, tables, meta)
+        model.check(label, path)
         return model
+
+    def check(self, label, path):
+        for block in self.blocks:
+            wanted = {current_term(block.ends[0])} | {leak_term(end) for end in block.ends[1:]} | {
+                capacitance_term(row, column) for row in block.coordinates for column in block.coordinates}
+            if set(self.tables[block.name]) != wanted:
+                raise CsmError(f"{label}: block {block.name} in {path} lacks "
+                               f"{', '.join(sorted(wanted - set(self.tables[block.name])))}")
+            for term, values in self.tables[block.name].items():
+                axes = self.axes[block.name][term]
+                for node, levels in zip(block.coordinates, axes):
+                    low, high = self.reach(node)
+                    if (len(levels) < 2 or np.any(np.diff(levels) <= 0) or abs(levels[0] - low) > 1e-6
+                            or abs(levels[-1] - high) > 1e-6):
+                        raise CsmError(f"{label}: {block.name} {term} in {path} has a {node} axis that is not "
+                                       f"the corner's {low:g} to {high:g} V")
+                shape = tuple(len(levels) for levels in axes)
+                if values.shape != shape or not np.all(np.isfinite(values)):
+                    raise CsmError(f"{label}: {block.name} {term} in {path} is cut short or not finite")
 
 
 def model_path(cell_name, corner_name, name, folder=None):
@@ -464,124 +524,99 @@ def model_path(cell_name, corner_name, name, folder=None):
 
 # EXTRACTION
 
-def run_sweep(bench, corner, header, networks, sweep, step, label, folder=None):
-    """{name: array [Vin, Vout] or [Vin, Vout, level]} of one dc run."""
-    deck, names = dc_deck(bench, corner, header, networks, sweep, step)
-    plots = len(state_axis(corner.vdd, sweep)) if sweep else 1
-    try:
-        raw = ngspice.run(deck, [f"{plot}/{name}" for plot in range(plots) for name in names], use_cache=False,
-                          folder=folder)
-    except ngspice.SimulationError as error:
-        raise CsmError(f"{label}: extraction run failed: {error}") from None
-    count = len(axis(corner.vdd, step))
-    result = {}
-    for name in names:
-        blocks = []
-        for plot in range(plots):
-            values = raw[f"{plot}/{name}"]
-            if values.size != count * count:
-                raise CsmError(f"{label}: {name} has {values.size} points, not {count * count}")
-            # dc vout inner, vin outer: rows are Vin, columns Vout
-            blocks.append(values.reshape(count, count))
-        result[name] = np.stack(blocks, axis=-1) if sweep else blocks[0]
-    return result
-
-
-def network_tables(bench, corner, network, result, grid, levels, step, resistances):
-    voltages = node_voltages(bench, corner, grid, network, result, levels)
-    terminal = bench.networks[network].terminal
-    ports = ("in", terminal) + ((bench.networks[network].state_node,) if levels is not None else ())
-    steps = (grid, grid, levels)[:len(ports)]
-    free = [bench.node(node) for node in bench.networks[network].free]
-    matrix = port_matrix(ports, carriers(bench, network, voltages, result, resistances), free, voltages, steps,
-                         free_shares(bench, network, result, ports[1:]))
-    terms = terms_of(matrix, ports)
-    if levels is not None:
-        every = int(round(STATE_STEP / step))
-        terms = {name: values[::every, ::every, on_lattice(levels)] for name, values in terms.items()}
-        terms["istate"] = result[f"is_{network}"]
-    terms["iout"] = result[f"i_{network}"]
-    return {name: np.asarray(values, np.float32) for name, values in terms.items()}
-
-
 def extract(cell_name, arc, corner, kit=None, header=None, folder=None):
-    """Network currents and port capacitances of one arc over Vin, Vout and each network's state."""
+    """Currents on refined axes and capacitances on their lattice of every block of one arc."""
     kit = kit or Kit()
     label = f"{arc_text(cell_name, arc)} {corner.name}"
     bench = flatten(cell_name, arc.pin, arc.state, kit)
     header = header if header is not None else ngspice.header(corner, kit)
-    with_states = stacked(bench)
-    step = STACK_STEP if with_states else STEP
-    grid = axis(corner.vdd, step)
     try:
         resistances = series_resistances(bench, corner, header)
     except ngspice.SimulationError as error:
         raise CsmError(f"{label}: run of the diffusion resistances failed: {error}") from None
-    tables = {}
-    if not with_states:
-        result = run_sweep(bench, corner, header, NETWORKS, None, step, label, folder)
-        for network in NETWORKS:
-            tables[network] = network_tables(bench, corner, network, result, grid, None, step, resistances)
-    for index, network in enumerate(with_states):
-        # a two-port network is independent of the other's state, so its tables come from the first run's plot 0
-        plain = [other for other in NETWORKS if other not in with_states] if index == 0 else []
-        result = run_sweep(bench, corner, header, [network] + plain, network, step, label, folder)
-        levels = state_axis(corner.vdd, network)
-        tables[network] = network_tables(bench, corner, network, result, grid, levels, step, resistances)
-        for other in plain:
-            first = {name: values[..., 0] for name, values in result.items()}
-            tables[other] = network_tables(bench, corner, other, first, grid, None, step, resistances)
-    meta = {"models": ngspice.model_key(corner, kit), "ngspice": ngspice.version(),
-            "free_nodes": {network: list(bench.networks[network].free) for network in NETWORKS},
-            "state_nodes": {network: list(bench.networks[network].states) for network in with_states}}
-    states = {network: bench.networks[network].state_node for network in with_states}
-    return Model(cell_name, arc.pin, arc.output, tuple(arc.state), arc.sense, corner.name, corner.vdd, grid,
-                 tables, meta, states, {network: state_axis(corner.vdd, network) for network in with_states})
+    blocks = blocks_of(bench)
+    path = dc_path(bench, corner, header, label, folder)
+    tables, axes, record = {}, {}, {}
+    for block in blocks:
+        found, current_axes, passes = currents(bench, corner, header, block, path, label, folder)
+        step = TWO_PORT_STEP if block.two_port else LATTICE
+        charge_axes = tuple(lattice(*reach(node, block.network, corner.vdd), step) for node in block.coordinates)
+        found.update(capacitances(bench, corner, header, block, charge_axes, resistances, label, folder))
+        tables[block.name] = {term: np.asarray(values, np.float32) for term, values in found.items()}
+        axes[block.name] = {term: tuple(current_axes) if term.startswith("i:") else charge_axes for term in found}
+        record[block.name] = [{"split": list(item.split), "worst": list(item.worst), "unsplit": list(item.unsplit)}
+                              for item in passes]
+    meta = {"models": ngspice.model_key(corner, kit), "ngspice": ngspice.version(), "refinement": record}
+    model = Model(cell_name, arc.pin, arc.output, tuple(arc.state), arc.sense, corner.name, corner.vdd, blocks, axes,
+                  tables, meta)
+    model.meta["switching"] = switching(model, path)
+    return model
+
+
+def switching(model, path):
+    """Vin at which the DC output crosses half the supply, on the cell's DC path and from
+    the tables. The slowest edge into the smallest load follows this curve, so its delay
+    moves by the difference over the input's slope."""
+    from scipy.optimize import brentq
+    half = model.vdd / 2
+    out, vin = np.asarray(path["out"]), np.asarray(path["in"])
+    crossings = np.nonzero(np.diff(np.sign(out - half)))[0]
+    if not len(crossings):
+        raise CsmError(f"{model.text}: the DC path never crosses half the supply")
+    at = crossings[0]
+    cell = float(vin[at] + (half - out[at]) * (vin[at + 1] - vin[at]) / (out[at + 1] - out[at]))
+
+    def offset(value):
+        return initial_levels(model, value, half)[0] - half
+
+    low, high = cell - SWITCHING_REACH, cell + SWITCHING_REACH
+    if offset(low) * offset(high) > 0:
+        raise CsmError(f"{model.text}: the tables' DC output keeps to one side of half the supply from "
+                       f"{low:.3f} to {high:.3f} V")
+    return {"cell": cell, "tables": float(brentq(offset, low, high, xtol=1e-7))}
 
 
 # SECOND SIMULATION OF THE CAPACITANCES
 
-def ac_bias(vdd, grid=None):
-    """The grid point nearest half the supply in both ports, where both networks conduct."""
-    grid = axis(vdd) if grid is None else grid
-    index = int(np.argmin(np.abs(grid - vdd / 2)))
-    return index, float(grid[index])
-
-
 def ac_biases(model):
-    """(Vin, Vout) of the AC points on the capacitances' grid: both ports at half the supply,
-    and the input high with the output 0.3 V below ground, where a swap of the two axes
-    shows and the output devices run with source and drain reversed."""
-    coarse = model.coarse if model.states else model.grid
-    _, middle = ac_bias(model.vdd, coarse)
-    nearest = [float(coarse[int(np.argmin(np.abs(coarse - value)))]) for value in (0.7 * model.vdd, -0.3)]
-    return {"middle": (middle, middle), "off": tuple(nearest)}
+    """(Vin, Vout) of the AC points on the 100 mV lattice: both ports at half the supply, and
+    the input high with the output 0.3 V below ground, where a swap of the two axes shows
+    and the output devices run with source and drain reversed."""
+    points = lattice(-REACH, model.vdd + REACH, LATTICE)
+
+    def nearest(value):
+        return float(points[int(np.argmin(np.abs(points - value)))])
+
+    return {"middle": (nearest(model.vdd / 2), nearest(model.vdd / 2)),
+            "off": (nearest(0.7 * model.vdd), nearest(-0.3))}
 
 
 def ac_point(model, kit=None, header=None, folder=None, where="middle"):
-    """Port capacitances of the model at one bias against an AC run there."""
+    """Port capacitances of the model at one bias against an AC run there, with each series
+    node at its DC level from the tables, on its lattice."""
     vin, vout = ac_biases(model)[where]
     levels = {}
-    for network in model.states:
-        lattice = model.axes(network, "css")[2]
-        levels[network] = float(lattice[int(np.argmin(np.abs(lattice - state_root(model, network, vin, vout))))])
+    if model.nodes:
+        found = node_levels(model, vin, vout)
+        for node, level in found.items():
+            points = lattice(*model.reach(node), LATTICE)
+            levels[node] = float(points[int(np.argmin(np.abs(points - level)))])
     bench = flatten(model.cell, model.pin, model.state, kit or Kit())
     try:
         ac = ac_matrix(bench, corner_named(model.corner), vin, vout, levels, kit, header, folder)
     except ngspice.SimulationError as error:
         raise CsmError(f"{model.text}: AC run failed: {error}") from None
-    table = table_matrix(model, vin, vout, levels)
+    table = table_matrix(model, dict(levels, **{"in": vin, "out": vout}))
     ac = {name: ac[name] for name in table}
     return {"vin": vin, "vout": vout, "states": levels, "table": table, "ac": ac, "errors": ac_errors(table, ac)}
 
 
 def ac_matrix(bench, corner, vin, vout, levels, kit=None, header=None, folder=None):
-    """dQ(port)/dV(port) of the flattened cell by AC, with each state held by a source."""
+    """dQ(port)/dV(port) of the flattened cell by AC, with each series node given held by a source."""
     header = header if header is not None else ngspice.header(corner, kit or Kit())
     ports = {"in": ("vin", "in", vin), "out": ("vout", "out", vout)}
-    for network, level in levels.items():
-        node = bench.networks[network].state_node
-        ports[network] = (f"v{node}", node, level)
+    for node, level in levels.items():
+        ports[node] = (f"v{node}", node, level)
     sources = [f"{source} {node} 0 dc {value:g} ac 0" for source, node, value in ports.values()]
     runs, wanted = [], []
     for excited, (source, _, _) in ports.items():
@@ -600,32 +635,19 @@ def ac_matrix(bench, corner, vin, vout, levels, kit=None, header=None, folder=No
     return {name: float(result[name][0]) for name in wanted}
 
 
-def table_matrix(model, vin, vout, levels):
-    """dQ(port)/dV(port) of the tables at one point, summed over the networks."""
-    found = {}
-
-    def add(name, value):
-        found[name] = found.get(name, 0.0) + float(value)
-
-    for network in NETWORKS:
-        terms = {}
-        for term in model.terms(network):
-            if term in CURRENTS:
-                continue
-            axes = model.axes(network, term)
-            at = tuple(int(np.argmin(np.abs(values - target)))
-                       for values, target in zip(axes, (vin, vout, levels.get(network))))
-            terms[term] = model.tables[network][term][at]
-        add("in_from_in", terms["ci"] + terms["cm"])
-        add("out_from_in", -terms["cm"])
-        add("out_from_out", terms["co"] + terms["cm"])
-        add("in_from_out", terms["cr"] - terms["cm"])
-        if network in model.states:
-            add(f"in_from_{network}", terms["cis"])
-            add(f"out_from_{network}", terms["cos"])
-            add(f"{network}_from_in", terms["csi"])
-            add(f"{network}_from_out", terms["cso"])
-            add(f"{network}_from_{network}", terms["css"])
+def table_matrix(model, voltages):
+    """dQ(port)/dV(port) of the tables at one point of every port, summed over the blocks,
+    each read at its lattice point nearest the point."""
+    ports = ["in", "out"] + model.nodes
+    found = {f"{row}_from_{column}": 0.0 for row in ports for column in ports}
+    for block in model.blocks:
+        for row in block.coordinates:
+            for column in block.coordinates:
+                term = capacitance_term(row, column)
+                axes = model.axes[block.name][term]
+                at = tuple(int(np.argmin(np.abs(values - voltages[node])))
+                           for values, node in zip(axes, block.coordinates))
+                found[f"{row}_from_{column}"] += float(model.tables[block.name][term][at])
     return found
 
 
@@ -659,51 +681,85 @@ def ac_text(point, name):
             f"{point['vin']:g} V, Vout {point['vout']:g} V (bound {100 * AC_BOUND:g} % or {AC_FLOOR * 1e18:g} aF)")
 
 
-# STATE
+# DC LEVELS
 
-def interpolator(model, network, term):
+def interpolator(model, block, term):
     from scipy.interpolate import RegularGridInterpolator
-    return RegularGridInterpolator(model.axes(network, term), model.tables[network][term].astype(float))
+    return RegularGridInterpolator(model.axes[block][term], model.tables[block][term].astype(float))
 
 
-def state_root(model, network, vin, vout):
-    """The state at which the network's node current changes sign, at one Vin and Vout. The
-    current is a few pA over a wide band when the stack is off, so the point of least
-    current would be anywhere in that band."""
-    current = interpolator(model, network, "istate")
-    levels = model.state_grid[network]
-    values = current(np.column_stack([np.full(len(levels), vin), np.full(len(levels), vout), levels]))
-    crossings = np.nonzero(np.diff(np.sign(values)) != 0)[0]
-    if not len(crossings):
-        raise CsmError(f"{model.text}: the {network} state current keeps its sign at Vin {vin:g} V, "
-                       f"Vout {vout:g} V")
-    low = crossings[0]
-    from scipy.optimize import brentq
-    return brentq(lambda level: float(current([[vin, vout, level]])[0]), levels[low], levels[low + 1], xtol=1e-6)
+class Currents:
+    """The current that the blocks draw from each node, interpolated from the tables."""
+
+    def __init__(self, model):
+        self.model = model
+        self.tables = []
+        for block in model.blocks:
+            first = current_term(block.ends[0])
+            self.tables.append((block, first, [(block.ends[0], 1.0)] + [(end, -1.0) for end in block.ends[1:]]))
+            self.tables += [(block, leak_term(end), [(end, 1.0)]) for end in block.ends[1:]]
+        self.readers = {(block.name, term): interpolator(model, block.name, term) for block, term, _ in self.tables}
+
+    def at(self, voltages):
+        """({node: current drawn}, {node: sum of the magnitudes drawn}) at one point."""
+        drawn, scale = {}, {}
+        for block, term, ends in self.tables:
+            point = [min(max(voltages[node], axis[0]), axis[-1]) for node, axis in
+                     zip(block.coordinates, self.model.axes[block.name][term])]
+            value = float(self.readers[(block.name, term)]([point])[0])
+            for end, sign in ends:
+                drawn[end] = drawn.get(end, 0.0) + sign * value
+                scale[end] = scale.get(end, 0.0) + abs(value)
+        return drawn, scale
 
 
-def initial_levels(model, vin, vout_start, rounds=40):
-    """Vout and each state at DC for one Vin, from the tables: every state at the root of
-    its node current, and Vout where the network currents cancel."""
-    from scipy.optimize import brentq
-    currents = {network: interpolator(model, network, "iout") for network in NETWORKS}
-    vout = vout_start
-    levels = {}
+def solve(model, fixed, unknowns, start, rounds=60):
+    """Levels of the unknown nodes where the current drawn from each is zero. Each is first
+    found alone with the others held, in turns, bracketed 50 mV past the rails and the fixed
+    ports, then all are polished together."""
+    from scipy.optimize import brentq, root
+    currents = Currents(model)
+    # a node at DC lies between the lowest and highest voltage around it
+    low = min([0.0] + list(fixed.values())) - ROOT_MARGIN
+    high = max([model.vdd] + list(fixed.values())) + ROOT_MARGIN
+    levels = dict(start)
+
+    def drawn(node, value):
+        return currents.at(dict(fixed, **dict(levels, **{node: value})))[0][node]
+
     for _ in range(rounds):
-        levels = {network: state_root(model, network, vin, vout) for network in model.states}
+        moved = 0.0
+        for node in unknowns:
+            if drawn(node, low) * drawn(node, high) > 0:
+                raise CsmError(f"{model.text}: the current drawn from {node} keeps its sign from {low:g} to "
+                               f"{high:g} V with {', '.join(f'{name} {value:.4g} V' for name, value in fixed.items())}")
+            found = brentq(lambda value: drawn(node, value), low, high, xtol=1e-9)
+            moved = max(moved, abs(found - levels[node]))
+            levels[node] = found
+        if moved < 1e-7:
+            return levels
 
-        def total(value):
-            found = 0.0
-            for network in NETWORKS:
-                point = [vin, value] + ([levels[network]] if network in model.states else [])
-                found += float(currents[network]([point])[0])
-            return found
+    def scaled(vector):
+        point = dict(fixed, **dict(zip(unknowns, vector)))
+        current, scale = currents.at(point)
+        return [current[node] / (scale[node] + 1e-18) for node in unknowns]
 
-        low, high = 0.0, model.vdd
-        if total(low) * total(high) > 0:
-            raise CsmError(f"{model.text}: no DC output between the rails at Vin {vin:g} V")
-        moved = brentq(total, low, high, xtol=1e-7)
-        if abs(moved - vout) < 1e-6:
-            return moved, levels
-        vout = moved
-    raise CsmError(f"{model.text}: DC output and states did not settle at Vin {vin:g} V")
+    polished = root(scaled, [levels[node] for node in unknowns], method="hybr")
+    if polished.success and np.all((polished.x >= low) & (polished.x <= high)) and max(
+            map(abs, scaled(polished.x))) < 1e-6:
+        return dict(zip(unknowns, map(float, polished.x)))
+    raise CsmError(f"{model.text}: levels of {', '.join(unknowns)} did not settle with "
+                   f"{', '.join(f'{name} {value:.4g} V' for name, value in fixed.items())}")
+
+
+def node_levels(model, vin, vout):
+    """Each series node's DC level at one Vin and Vout, from the tables."""
+    nodes = model.nodes
+    return solve(model, {"in": vin, "out": vout}, nodes, {node: vout for node in nodes})
+
+
+def initial_levels(model, vin, vout_start):
+    """Vout and each series node at DC for one Vin, from the tables."""
+    unknowns = ["out"] + model.nodes
+    found = solve(model, {"in": vin}, unknowns, dict({node: vout_start for node in model.nodes}, out=vout_start))
+    return found["out"], {node: found[node] for node in model.nodes}

@@ -82,13 +82,13 @@ def pwl(points):
     return " ".join(f"{time:.6e} {voltage:.6g}" for time, voltage in points)
 
 
-def state_vectors(model):
-    return [f"xcsm.{node}" for node in model.states.values()]
+def node_vectors(model):
+    return [f"xcsm.{node}" for node in model.nodes]
 
 
 def deck(model, subcircuit, cases, header, netlist, kit):
     runs = []
-    vectors = list(VECTORS) + state_vectors(model)
+    vectors = list(VECTORS) + node_vectors(model)
     for case in cases:
         resistance = case.resistance or IDEAL
         step = min(case.stop / POINTS, case.ramp_time / STEPS_PER_RAMP)
@@ -98,14 +98,13 @@ def deck(model, subcircuit, cases, header, netlist, kit):
                  f"tran {step:.4g} {case.stop:.6g} 0 {step:.4g}",
                  "write result.raw " + " ".join(f"v({name})" for name in vectors)]
     sides = "\n".join(f"vside_{pin.lower()} side_{pin.lower()} 0 {model.vdd * level:g}" for pin, level in model.state)
-    if model.states:
-        # the states start at the roots of their node currents, which the op would find
-        # anywhere in the band of a few pA where a stack is off
+    if model.nodes:
+        # the series nodes start at the roots of their node currents, which the op would
+        # find anywhere in the band of a few pA where a stack is off
         start = cases[0].points(model.vdd)[0][1]
         final = cases[0].final_output(model.sense)
         vout, levels = csm_initial(model, start, model.vdd if final == "fall" else 0.0)
-        sides += "\n" + "\n".join(f".ic v(xcsm.{model.states[network]})={level:.6g}"
-                                   for network, level in levels.items())
+        sides += "\n" + "\n".join(f".ic v(xcsm.{node})={level:.6g}" for node, level in levels.items())
     return ngspice.render(
         "playback.sp", cell=model.cell, pin=model.pin, output=model.output, state=state_words(model.state),
         edge=cases[0].edge, corner=model.corner, header=header, netlist=netlist, subcircuit=subcircuit,
@@ -118,7 +117,7 @@ def play(model, subcircuit, cases, header, netlist, kit, lower, upper, folder=No
     """Rows of one model against the transistor netlist, one ngspice run for the cases given."""
     label = f"{model.text} input {cases[0].edge}"
     text = deck(model, subcircuit, cases, header, netlist, kit)
-    vectors = ("time",) + VECTORS + tuple(state_vectors(model))
+    vectors = ("time",) + VECTORS + tuple(node_vectors(model))
     wanted = [f"{index}/{name}" for index in range(len(cases)) for name in vectors]
     stored = rows_cache(text, lower, upper, model.sense, cases)
     if stored.is_file():
@@ -132,11 +131,11 @@ def play(model, subcircuit, cases, header, netlist, kit, lower, upper, folder=No
         values = {name: result[f"{index}/{name}"] for name in vectors}
         behavioural.check_peaks(f"{label}, case {case.name}", {
             f"{model.pin} (Vin)": (float(values["in_m"].min()), float(values["in_m"].max())),
-            f"{model.output} (Vout)": (float(values["out_m"].min()), float(values["out_m"].max()))}, model.grid)
-        for network, node in model.states.items():
+            f"{model.output} (Vout)": (float(values["out_m"].min()), float(values["out_m"].max()))}, model.reach("in"))
+        for node in model.nodes:
             name = f"xcsm.{node}"
             behavioural.check_peaks(f"{label}, case {case.name}", {
-                f"{name} (state)": (float(values[name].min()), float(values[name].max()))}, model.state_grid[network])
+                f"{name} (series node)": (float(values[name].min()), float(values[name].max()))}, model.reach(node))
         final = case.final_output(model.sense)
         sides = [edges.measure(values["time"], values["drive"], values[output], model.vdd, lower, upper, final)
                  for output in ("out_t", "out_m")]

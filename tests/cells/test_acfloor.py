@@ -8,47 +8,53 @@ from eccap.cells import acfloor, csm, playback
 SIZE = 3e-18
 
 
-def three_port():
-    grid = csm.axis(1.8, csm.STACK_STEP)
-    levels = csm.state_axis(1.8, "pull_down")
+def segments():
     generator = np.random.default_rng(7)
-    model = csm.Model("nand2_1", "B", "Y", (("A", 1),), "negative_unate", "tt", 1.8, grid, {},
-                      states={"pull_down": "state_pull_down"}, state_grid={"pull_down": levels})
-    tables = {}
-    for network in csm.NETWORKS:
-        tables[network] = {}
-        for term in model.terms(network):
-            shape = tuple(len(axis) for axis in model.axes(network, term))
-            tables[network][term] = (generator.uniform(0.1, 2.0, shape) * 1e-15).astype(np.float32)
-    model.tables = tables
-    point = csm.table_matrix(model, 0.9, 0.9, {"pull_down": 0.3})
+    blocks = [csm.Block("pull_down_x3", "pull_down", ("X3",), ("out", "n_a"), ("out", "n_a")),
+              csm.Block("pull_down_x2", "pull_down", ("X2",), ("in", "n_a"), ("n_a",)),
+              csm.Block("pull_up", "pull_up", ("X0", "X1"), ("in", "out"), ("out",))]
+    tables, axes = {}, {}
+    for block in blocks:
+        levels = tuple(csm.lattice(*csm.reach(node, block.network, 1.8), 0.1) for node in block.coordinates)
+        shape = tuple(len(level) for level in levels)
+        terms = [csm.capacitance_term(row, column) for row in block.coordinates for column in block.coordinates]
+        terms += [csm.current_term(block.ends[0])] + [csm.leak_term(end) for end in block.ends[1:]]
+        tables[block.name] = {term: (generator.uniform(0.1, 2.0, shape) * 1e-15).astype(np.float32)
+                              for term in terms}
+        axes[block.name] = {term: levels for term in terms}
+    model = csm.Model("nand2_1", "B", "Y", (("A", 1),), "negative_unate", "tt", 1.8, blocks, axes, tables)
+    point = csm.table_matrix(model, {"in": 0.9, "out": 0.9, "n_a": 0.3})
     # couplings of either sign
     ac = {name: value if name != "in_from_out" else -abs(value) for name, value in point.items()}
     model.meta["ac"] = {"table": point, "ac": ac, "vin": 0.9, "vout": 0.9}
     return model
 
 
-@pytest.mark.parametrize("entry", acfloor.entries(three_port()))
+@pytest.mark.parametrize("entry", acfloor.entries(segments()))
 def test_doubled_coupling_moves_its_own_entry_alone_in_its_sense(entry):
-    model = three_port()
+    model = segments()
     moved = acfloor.doubled(model, entry, SIZE)
-    for vin, vout, level in ((0.9, 0.9, 0.3), (1.3, -0.3, -0.2), (0.0, 1.8, 1.7)):
-        before = csm.table_matrix(model, vin, vout, {"pull_down": level})
-        after = csm.table_matrix(moved, vin, vout, {"pull_down": level})
+    for voltages in ({"in": 0.9, "out": 0.9, "n_a": 0.3}, {"in": 1.3, "out": -0.3, "n_a": -0.2},
+                     {"in": 0.0, "out": 1.8, "n_a": 1.7}):
+        before = csm.table_matrix(model, voltages)
+        after = csm.table_matrix(moved, voltages)
         sense = np.sign(model.meta["ac"]["ac"][entry])
         for name in before:
             expected = before[name] + (sense * SIZE if name == entry else 0.0)
             assert after[name] == pytest.approx(expected, rel=0, abs=1e-21), name
-    assert np.array_equal(model.tables["pull_up"]["iout"], moved.tables["pull_up"]["iout"])
+    assert np.array_equal(model.tables["pull_up"]["i:out"], moved.tables["pull_up"]["i:out"])
 
 
-def test_doubled_coupling_without_its_ac_value_fails():
-    model = three_port()
+def test_doubled_coupling_without_its_ac_value_or_a_block_fails():
+    model = segments()
     del model.meta["ac"]["ac"]["out_from_in"]
     with pytest.raises(csm.CsmError, match="out_from_in"):
         acfloor.doubled(model, "out_from_in", SIZE)
-    with pytest.raises(csm.CsmError, match="pull_up_from_in"):
+    with pytest.raises(csm.CsmError, match="no port matrix entry pull_up_from_in"):
         acfloor.changes(model, "pull_up_from_in", SIZE)
+    del model.tables["pull_down_x2"]["c:n_a:in"]
+    with pytest.raises(csm.CsmError, match="n_a_from_in couples two nodes that no block joins"):
+        acfloor.changes(model, "n_a_from_in", SIZE)
 
 
 def row(case, delay_m=20e-12, slew_m=30e-12, overshoot_m_mv=100.0, delay_t=20e-12):

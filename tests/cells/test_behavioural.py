@@ -119,7 +119,7 @@ def test_table_of_the_wrong_shape_fails():
     (0.0, 2.4001, True),
 ])
 def test_peak_just_inside_and_just_past_the_table(least, greatest, fails):
-    grid = csm.axis(1.8)
+    grid = csm.reach("out", None, 1.8)
     peaks = {"Y (Vout)": (least, greatest), "A (Vin)": (0.0, 1.8)}
     if fails:
         with pytest.raises(csm.CsmError, match="Y \\(Vout\\) reached"):
@@ -130,28 +130,33 @@ def test_peak_just_inside_and_just_past_the_table(least, greatest, fails):
 
 def test_peak_that_is_not_a_number_fails():
     with pytest.raises(csm.CsmError, match="not a number"):
-        behavioural.check_peaks("clkinv_4 A->Y", {"A (Vin)": (float("nan"), 1.0)}, csm.axis(1.8))
+        behavioural.check_peaks("clkinv_4 A->Y", {"A (Vin)": (float("nan"), 1.0)}, csm.reach("in", None, 1.8))
 
 
 # WRITER
 
 def linear_model(iout=None, ci=0.0, cm=0.0, co=0.0, cr=0.0):
-    grid = csm.axis(1.8)
-    vin, vout = np.meshgrid(grid, grid, indexing="ij")
+    """A two-port model from the output current and Ci, Cm, Co and Cr, as matrix terms."""
+    axis = csm.lattice(*csm.reach("in", None, 1.8), 0.025)
+    vin, vout = np.meshgrid(axis, axis, indexing="ij")
     zero = np.zeros_like(vin)
-    tables = {"pull_down": {"iout": iout(vin, vout) if iout else zero, "ci": zero + ci, "cm": zero + cm,
-                            "co": zero + co, "cr": zero + cr},
-              "pull_up": {term: zero for term in csm.TERMS}}
-    tables = {network: {term: np.asarray(values, np.float32) for term, values in terms.items()}
-              for network, terms in tables.items()}
-    return csm.Model("clkinv_4", "A", "Y", (), "negative_unate", "tt", 1.8, grid, tables)
+    matrix = {("in", "in"): ci + cm, ("in", "out"): cr - cm, ("out", "in"): -cm, ("out", "out"): co + cm}
+    blocks, tables, axes = [], {}, {}
+    for network in ("pull_down", "pull_up"):
+        blocks.append(csm.Block(network, network, ("X1",), ("in", "out"), ("out",)))
+        own = network == "pull_down"
+        terms = {csm.current_term("out"): -iout(vin, vout) if own and iout else zero}
+        terms.update({csm.capacitance_term(*pair): zero + (value if own else 0.0) for pair, value in matrix.items()})
+        tables[network] = {term: np.asarray(values, np.float32) for term, values in terms.items()}
+        axes[network] = {term: (axis, axis) for term in terms}
+    return csm.Model("clkinv_4", "A", "Y", (), "negative_unate", "tt", 1.8, blocks, axes, tables)
 
 
 def test_subcircuit_needs_its_table_files(tmp_path):
     path = behavioural.write(linear_model(), tmp_path)
-    assert f'file="{tmp_path / "A_Y.pull_down_iout.table"}"' in behavioural.load(path)
-    (tmp_path / "A_Y.pull_up_cm.table").unlink()
-    with pytest.raises(csm.CsmError, match="A_Y.pull_up_cm.table"):
+    assert f'file="{tmp_path / "A_Y.pull_down.i.out.table"}"' in behavioural.load(path)
+    (tmp_path / "A_Y.pull_up.c.in.out.table").unlink()
+    with pytest.raises(csm.CsmError, match="A_Y.pull_up.c.in.out.table"):
         behavioural.load(path)
     with pytest.raises(csm.CsmError, match="run 'eccap csm'"):
         behavioural.load(tmp_path / "B_Y.sp")

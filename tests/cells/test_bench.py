@@ -24,7 +24,7 @@ def test_nand3_1_stack_nodes_belong_to_the_pull_down():
     assert flat.networks["pull_down"].internal == ("a_109_47#", "a_193_47#")
     assert flat.networks["pull_up"].internal == ()
     assert len(flat.networks["pull_down"].transistors) == 3
-    assert flat.node("a_193_47#") == "state_pull_down"
+    assert flat.node("a_193_47#") == "n_a_193_47"
     assert flat.node("a_109_47#") == "n_a_109_47"
 
 
@@ -96,26 +96,45 @@ def test_network_currents_add_up_to_the_cell_output_current(build):
     assert split["total"][0] == pytest.approx(plain["total"][0], rel=1e-4, abs=0)
 
 
-# STATES
+# SEGMENTS
 
 @pytest.mark.parametrize("cell, pin, state, pull_down, pull_up", [
-    ("clkinv_4", "A", (), (), ()),
-    ("nand2_1", "B", (("A", 1),), ("a_113_47#",), ()),
-    ("nand3_1", "C", (("A", 1), ("B", 1)), ("a_193_47#",), ()),
-    ("nand3_1", "A", (("B", 1), ("C", 1)), ("a_193_47#",), ()),
-    ("a21oi_2", "A2", (("A1", 1), ("B1", 0)), ("a_114_47#", "a_285_47#"), ("a_27_297#",)),
-    ("a21oi_2", "B1", (("A1", 1), ("A2", 0)), (), ("a_27_297#",)),
+    ("clkinv_4", "A", (), None, None),
+    ("nand2_1", "B", (("A", 1),), [("out", "n_a_113_47"), ("in", "n_a_113_47")], None),
+    ("nand2_1", "A", (("B", 1),), [("in", "out", "n_a_113_47"), ("n_a_113_47",)], None),
+    ("nand3_1", "C", (("A", 1), ("B", 1)),
+     [("out", "n_a_193_47"), ("n_a_109_47", "n_a_193_47"), ("in", "n_a_109_47")], None),
+    ("a21oi_2", "A2", (("A1", 1), ("B1", 0)),
+     [("out", "n_a_114_47"), ("out",), ("in", "n_a_114_47")],
+     [("out", "n_a_27_297"), ("n_a_27_297",), ("in", "n_a_27_297")]),
 ])
-def test_state_is_the_node_next_to_the_output_devices_of_a_stack(cell, pin, state, pull_down, pull_up):
+def test_network_with_series_nodes_is_cut_into_segments(cell, pin, state, pull_down, pull_up):
     flat = bench.flatten(cell, pin, state)
-    assert flat.networks["pull_down"].states == pull_down
-    assert flat.networks["pull_up"].states == pull_up
+    for network, expected in (("pull_down", pull_down), ("pull_up", pull_up)):
+        found = flat.segments(network)
+        assert (None if found is None else [segment.coordinates for segment in found]) == expected
 
 
 def test_finger_nodes_become_one_node_of_the_bench():
     flat = bench.flatten("a21oi_2", "A2", (("A1", 1), ("B1", 0)))
-    assert flat.node("a_114_47#") == flat.node("a_285_47#") == "state_pull_down"
-    assert not any("a_114" in line or "a_285" in line for line in flat.lines)
+    assert flat.node("a_114_47#") == flat.node("a_285_47#") == "n_a_114_47"
+    assert not any("a_285" in line for line in flat.lines)
+    fingers = [segment for segment in flat.segments("pull_down") if segment.coordinates == ("in", "n_a_114_47")]
+    assert [t.name for t in fingers[0].transistors] == ["X0", "X9"]
+
+
+def test_nodes_whose_devices_differ_are_not_merged():
+    kit = Kit()
+    transistors = kit.transistors("nand2_1")
+    wider = [t.__class__(t.name, t.drain, t.gate, t.source, t.bulk, t.model, t.w * 2, t.l) for t in transistors
+             if t.name == "X3"]
+    twin = [t.__class__("X9", t.drain.replace("a_113_47#", "a_200_47#"), t.gate,
+                        t.source.replace("a_113_47#", "a_200_47#"), t.bulk, t.model, t.w, t.l)
+            for t in transistors if t.name in ("X2",)]
+    other = [t.__class__("X8", "a_200_47#", t.gate, t.source, t.bulk, t.model, t.w, t.l)
+             for t in wider]
+    found = bench.networks("nand2_1", transistors + twin + other, "Y")["pull_down"]
+    assert found.twins == () and found.internal == ("a_113_47#", "a_200_47#")
 
 
 FINGERS = """* a21oi_2 with A1 high and B1 low, its finger nodes free

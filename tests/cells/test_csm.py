@@ -11,25 +11,52 @@ TT, SS = CORNERS["tt"], CORNERS["ss"]
 INVERTER = SimpleNamespace(pin="A", output="Y", state=(), sense="negative_unate", state_text="none")
 
 
-def test_grid_reaches_past_both_rails_on_25_mv_steps():
-    for corner, count in ((TT, 121), (SS, 113)):
-        grid = csm.axis(corner.vdd)
-        assert len(grid) == count
-        assert grid[0] == -0.6 and grid[-1] == pytest.approx(corner.vdd + 0.6, abs=1e-9)
-        assert np.allclose(np.diff(grid), 0.025, rtol=0, atol=1e-9)
+@pytest.mark.parametrize("node, network, vdd, low, high", [
+    ("in", None, 1.8, -0.6, 2.4), ("out", "pull_down", 1.6, -0.6, 2.2),
+    ("n_a", "pull_down", 1.8, -0.6, 2.7), ("n_a", "pull_up", 1.8, -0.9, 2.4)])
+def test_axes_reach_past_the_rails(node, network, vdd, low, high):
+    assert csm.reach(node, network, vdd) == pytest.approx((low, high), abs=1e-9)
+    points = csm.lattice(low, high, csm.LATTICE)
+    assert points[0] == pytest.approx(low, abs=1e-9) and points[-1] == pytest.approx(high, abs=1e-9)
+    assert np.allclose(np.diff(points), 0.1, rtol=0, atol=1e-9)
 
 
-def test_port_capacitances_of_known_linear_charges():
-    grid = csm.axis(1.8)
-    vin, vout = np.meshgrid(grid, grid, indexing="ij")
-    # dQin/dVin 7, dQin/dVout -2, dQout/dVin -3, dQout/dVout 5 (fF per V), and a 1 fF junction
-    charge_in = (7 * vin - 2 * vout) * 1e-15
-    charge_out = (-3 * vin + 5 * vout) * 1e-15
-    terms = csm.port_capacitances(charge_in, charge_out, np.full_like(vin, 1e-15))
-    assert terms["cm"] == pytest.approx(np.full_like(vin, 3e-15), rel=1e-9, abs=0)
-    assert terms["ci"] == pytest.approx(np.full_like(vin, 4e-15), rel=1e-9, abs=0)
-    assert terms["co"] == pytest.approx(np.full_like(vin, 3e-15), rel=1e-9, abs=0)
-    assert terms["cr"] == pytest.approx(np.full_like(vin, 1e-15), rel=1e-9, abs=0)
+# CAPACITANCES
+
+def carrier(values, mode, destinations):
+    return ("charge", np.asarray(values, float), destinations, np.asarray(mode))
+
+
+def test_port_matrix_of_known_linear_charges_against_a_hand_calculation():
+    # Q(a) = 7 Va - 2 Vb and Q(b) = -3 Va + 5 Vb (fF per V) on a 2 by 2 lattice
+    va, vb = np.meshgrid([0.0, 0.1], [0.3, 0.4], indexing="ij")
+    delta = 0.001
+
+    def charges(da, db):
+        forward = np.ones_like(va, bool)
+        return [carrier((7 * (va + da) - 2 * (vb + db)) * 1e-15, forward, {"a": 1.0}),
+                carrier((-3 * (va + da) + 5 * (vb + db)) * 1e-15, forward, {"b": 0.5, "vgnd": 0.5})]
+
+    shifted = [(charges(delta, 0), charges(-delta, 0)), (charges(0, delta), charges(0, -delta))]
+    matrix = csm.port_matrix(("a", "b"), charges(0, 0), shifted, delta)
+    for row, column, expected in (("a", 0, 7e-15), ("a", 1, -2e-15), ("b", 0, -1.5e-15), ("b", 1, 2.5e-15)):
+        assert matrix[row][column] == pytest.approx(np.full(va.shape, expected), rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("flip_above", [True, False])
+def test_slope_is_taken_on_the_side_that_keeps_the_mode_of_the_point(flip_above):
+    # slope 1 fF/V on the point's own side and 9 fF/V past the mode change
+    delta = 0.001
+    here = np.array([0.0])
+    above = here + delta * (9e-15 if flip_above else 1e-15)
+    below = here - delta * (1e-15 if flip_above else 9e-15)
+    mode = np.array([True])
+    center = [("charge", here, {"a": 1.0}, mode)]
+    shifted = [(("charge", above, {"a": 1.0}, np.array([not flip_above])),
+                ("charge", below, {"a": 1.0}, np.array([flip_above])))]
+    shifted = [([shifted[0][0]], [shifted[0][1]])]
+    matrix = csm.port_matrix(("a",), center, shifted, delta)
+    assert matrix["a"][0] == pytest.approx([1e-15], rel=1e-9, abs=0)
 
 
 # AC POINT
@@ -103,22 +130,29 @@ def test_device_shares_differ_by_mode_when_the_channel_is_unequal():
     assert forward[0] != pytest.approx(reverse[0], rel=1e-3, abs=0)
 
 
-# TABLE FILES
+# MODEL FILES
 
-def small_model():
-    grid = csm.axis(1.8)
-    count = len(grid)
-    tables = {network: {term: np.full((count, count), 1e-15, np.float32) for term in csm.TERMS}
-              for network in ("pull_down", "pull_up")}
-    return csm.Model("clkinv_4", "A", "Y", (), "negative_unate", "tt", 1.8, grid, tables)
+def small_model(vdd=1.8):
+    low, high = csm.reach("in", None, vdd)
+    axis = csm.lattice(low, high, 0.1)
+    block = csm.Block("pull_down", "pull_down", ("X1",), ("in", "out"), ("out",))
+    tables = {"pull_down": {csm.current_term("out"): np.full((len(axis), len(axis)), 1e-6, np.float32)}}
+    for row in ("in", "out"):
+        for column in ("in", "out"):
+            tables["pull_down"][csm.capacitance_term(row, column)] = np.full((len(axis), len(axis)), 1e-15,
+                                                                             np.float32)
+    axes = {"pull_down": {term: (axis, axis) for term in tables["pull_down"]}}
+    return csm.Model("clkinv_4", "A", "Y", (), "negative_unate", "tt", 1.8, [block], axes, tables)
 
 
 def test_model_round_trip(tmp_path):
     model = small_model()
     path = model.save(tmp_path / "A_Y.npz")
     loaded = csm.Model.load(path)
-    assert loaded.text == model.text
-    assert np.array_equal(loaded.tables["pull_up"]["cm"], model.tables["pull_up"]["cm"])
+    assert loaded.text == model.text and loaded.blocks == model.blocks
+    term = csm.capacitance_term("in", "out")
+    assert np.array_equal(loaded.tables["pull_down"][term], model.tables["pull_down"][term])
+    assert np.array_equal(loaded.axes["pull_down"][term][1], model.axes["pull_down"][term][1])
 
 
 def test_cut_short_or_garbled_table_file_fails_naming_it(tmp_path):
@@ -137,14 +171,18 @@ def test_missing_table_file_fails(tmp_path):
         csm.Model.load(tmp_path / "A_Y.npz")
 
 
-def test_table_with_a_nan_or_another_grid_fails(tmp_path):
+def test_table_with_a_nan_another_reach_or_a_missing_term_fails(tmp_path):
     model = small_model()
-    model.tables["pull_down"]["iout"][3, 4] = np.nan
-    with pytest.raises(csm.CsmError, match="pull_down iout"):
+    model.tables["pull_down"]["i:out"][3, 4] = np.nan
+    with pytest.raises(csm.CsmError, match="pull_down i:out"):
         csm.Model.load(model.save(tmp_path / "A_Y.npz"))
     model = small_model()
     model.vdd = 1.6
-    with pytest.raises(csm.CsmError, match="grid"):
+    with pytest.raises(csm.CsmError, match="not the corner's"):
+        csm.Model.load(model.save(tmp_path / "A_Y.npz"))
+    model = small_model()
+    del model.tables["pull_down"]["c:in:out"]
+    with pytest.raises(csm.CsmError, match="lacks c:in:out"):
         csm.Model.load(model.save(tmp_path / "A_Y.npz"))
 
 
@@ -156,13 +194,49 @@ def test_run_that_fails_names_the_cell_and_arc(monkeypatch):
         csm.extract("clkinv_4", INVERTER, TT)
 
 
+# FORCING SOURCES
+
+def test_forcing_source_reads_an_uneven_axis_at_its_points(build):
+    values = [-0.6, -0.55, -0.5375, 0.3125, 2.4]
+    deck = "\n".join(["* forcing source on an uneven axis", "vindex1 index1 0 0", csm.forcing("node", 1, values),
+                      "rload node 0 1k", ".control", "set filetype=binary", "dc vindex1 0 4 1",
+                      "write result.raw v(node)", ".endc", ".end"])
+    found = ngspice.run(deck, ["0/v(node)"], use_cache=False)
+    assert found["0/v(node)"] == pytest.approx(values, rel=0, abs=1e-7)
+
+
+# DC PATH
+
+def test_marks_fall_on_the_intervals_that_the_switching_path_crosses():
+    block = csm.Block("pull_down_x3", "pull_down", ("X3",), ("in", "out", "n_a"), ("out", "n_a"))
+    path = {"in": np.array([0.0, 0.74, 0.76, 1.8]), "out": np.array([1.8, 1.2, 0.6, 0.0]),
+            "n_a": np.array([0.0, 0.02, 0.04, 0.0])}
+    axes = [np.array([0.0, 0.7, 0.75, 0.8, 1.8])] * 3
+    marks = csm.crossed(path, block, 1.8)(axes)
+    # the rail points lie outside 5 % to 95 % of the supply and mark nothing
+    assert marks[0].tolist() == [False, True, True, False]
+    assert marks[1].tolist() == [True, False, False, True]
+    assert marks[2].tolist() == [True, False, False, False]
+
+
+def test_dc_path_of_nand2_1_runs_through_its_switching_point(build):
+    from eccap.cells.bench import flatten
+    from eccap.kit import Kit
+    bench = flatten("nand2_1", "A", (("B", 1),), Kit())
+    path = csm.dc_path(bench, TT, ngspice.header(TT), "nand2_1 A->Y")
+    assert len(path["in"]) == 1801 and set(path) == {"in", "out", "n_a_113_47"}
+    half = int(np.argmin(np.abs(path["out"] - 0.9)))
+    assert 0.6 < path["in"][half] < 1.0 and abs(path["n_a_113_47"][half]) < 0.2
+
+
 # SECOND SIMULATION
-# The port capacitances from the device charges of the dc sweep against AC at one
-# bias, and the currents at the table's edges, where one network alone conducts.
+# The capacitances from the device charges of the dc sweep against AC at one bias, and
+# the currents at the table's edges, where one network alone conducts.
 
 def test_clkinv_4_extraction_against_ac_at_one_bias(build):
     model = csm.extract("clkinv_4", INVERTER, TT)
-    assert model.tables["pull_down"]["iout"].dtype == np.float32
+    assert model.form == "two-port" and [block.name for block in model.blocks] == ["pull_down", "pull_up"]
+    assert model.tables["pull_down"]["i:out"].dtype == np.float32
     point = csm.ac_point(model)
     assert point["vin"] == pytest.approx(0.9, abs=1e-9)
     assert not csm.ac_misses(point), point["errors"]
@@ -170,16 +244,19 @@ def test_clkinv_4_extraction_against_ac_at_one_bias(build):
     assert point["ac"]["in_from_out"] == pytest.approx(point["table"]["in_from_out"], rel=0.05, abs=0)
     assert abs(point["ac"]["in_from_out"]) < 0.5 * abs(point["ac"]["out_from_in"])
 
-    grid = model.grid
-    low, high, middle = (int(np.argmin(np.abs(grid - value))) for value in (0.0, 1.8, 0.9))
-    pull_down, pull_up = model.tables["pull_down"]["iout"], model.tables["pull_up"]["iout"]
-    assert pull_up[low, middle] > 1e-4 and abs(pull_down[low, middle]) < 1e-9
-    assert pull_down[high, middle] < -1e-4 and abs(pull_up[high, middle]) < 1e-9
+    def drawn(block, vin, vout):
+        axes = model.axes[block]["i:out"]
+        at = tuple(int(np.argmin(np.abs(axis - value))) for axis, value in zip(axes, (vin, vout)))
+        return model.tables[block]["i:out"][at]
+
+    # the current drawn from the output: the pull-up feeds it, the pull-down takes it
+    assert drawn("pull_up", 0.0, 0.9) < -1e-4 and abs(drawn("pull_down", 0.0, 0.9)) < 1e-9
+    assert drawn("pull_down", 1.8, 0.9) > 1e-4 and abs(drawn("pull_up", 1.8, 0.9)) < 1e-9
     path = model.save(csm.model_path("clkinv_4", "tt", model.name))
     assert path.stat().st_size < csm.SIZE_BUDGET
 
 
-# THREE-PORT FORM
+# SEGMENT FORM
 
 STACKED = SimpleNamespace(pin="B", output="Y", state=(("A", 1),), sense="negative_unate", state_text="A=1")
 
@@ -198,16 +275,21 @@ def stacked(tmp_path_factory):
     return model
 
 
-def test_stacked_arc_has_a_state_on_its_own_grid(stacked):
-    assert stacked.states == {"pull_down": "state_pull_down"}
-    assert stacked.tables["pull_down"]["iout"].shape == (61, 61, len(csm.state_axis(1.8)))
-    assert np.count_nonzero(np.isclose(np.diff(csm.state_axis(1.8)), 0.01)) == 30   # the band near VGND
-    assert stacked.tables["pull_down"]["css"].shape == (31, 31, 34)
-    assert stacked.tables["pull_up"]["iout"].shape == (61, 61)
-    assert csm.state_axis(1.8)[-1] == pytest.approx(2.7, abs=1e-9)
+def test_stacked_arc_is_cut_at_its_series_node(stacked):
+    assert stacked.form == "segments" and stacked.nodes == ["n_a_113_47"]
+    blocks = {block.name: block for block in stacked.blocks}
+    assert blocks["pull_down_x3"].coordinates == ("out", "n_a_113_47")
+    assert blocks["pull_down_x2"].coordinates == ("in", "n_a_113_47")
+    assert blocks["pull_up"].coordinates == ("in", "out")
+    # currents on refined axes within 12.5 mV, capacitances on the lattice
+    for axis in stacked.axes["pull_down_x2"]["i:n_a_113_47"]:
+        steps = np.diff(axis)
+        assert steps.min() == pytest.approx(0.0125, abs=1e-9) and steps.max() <= 0.05 + 1e-9
+    assert stacked.tables["pull_down_x3"]["c:out:n_a_113_47"].shape == (31, 34)
+    assert stacked.size() < csm.SIZE_BUDGET
 
 
-def test_ac_points_lie_on_the_grid_and_off_the_diagonal(stacked):
+def test_ac_points_lie_on_the_lattice_and_off_the_diagonal(stacked):
     biases = csm.ac_biases(stacked)
     assert biases["middle"] == (0.9, 0.9)
     assert biases["off"] == (1.3, -0.3)
@@ -216,15 +298,15 @@ def test_ac_points_lie_on_the_grid_and_off_the_diagonal(stacked):
 
 def test_stacked_arc_against_ac_at_one_bias(stacked):
     point = stacked.meta["ac"]
-    assert set(point["table"]) >= {"pull_down_from_in", "out_from_pull_down", "pull_down_from_pull_down"}
+    assert set(point["table"]) >= {"n_a_113_47_from_in", "out_from_n_a_113_47", "n_a_113_47_from_n_a_113_47"}
     assert not csm.ac_misses(point), point["errors"]
-    # the input couples into the state, and the output's coupling to it is smaller than its own
-    assert point["ac"]["pull_down_from_in"] < 0
-    assert abs(point["ac"]["out_from_pull_down"]) < point["ac"]["out_from_out"]
+    # the input couples into the node, and the output's coupling to it is smaller than its own
+    assert point["ac"]["n_a_113_47_from_in"] < 0
+    assert abs(point["ac"]["out_from_n_a_113_47"]) < point["ac"]["out_from_out"]
 
 
 @pytest.mark.parametrize("where", ["ac", "ac_off"])
-@pytest.mark.parametrize("name", ["in_from_out", "pull_down_from_out"])
+@pytest.mark.parametrize("name", ["in_from_out", "n_a_113_47_from_out"])
 def test_doubled_coupling_of_nand2_1_fails_the_ac_point(stacked, where, name):
     point = stacked.meta[where]
     assert name not in csm.ac_misses(point)
@@ -232,32 +314,50 @@ def test_doubled_coupling_of_nand2_1_fails_the_ac_point(stacked, where, name):
     assert list(csm.ac_misses(doubled)) == [name]
 
 
-def test_output_coupling_of_the_state_dips_where_the_output_device_nears_zero_vds(build):
-    # nand3_1 B->Y at tt, both ports at 0.9 V: the output device's Vds is the state less 0.9 V
+def test_capacitances_jump_where_a_device_between_two_nodes_changes_mode(build):
+    # nand3_1 C->Y at tt, both ports at 0.9 V: the middle device's Vds is the gap of its nodes
     from eccap.cells.bench import flatten
     from eccap.kit import Kit
-    bench = flatten("nand3_1", "B", (("A", 1), ("C", 1)), Kit())
-    found = {level: csm.ac_matrix(bench, TT, 0.9, 0.9, {"pull_down": level})["out_from_pull_down"]
-             for level in (0.7, 0.8, 0.85, 0.9)}
-    assert found[0.85] < 0.3 * found[0.7] and found[0.85] < 0.3 * found[0.9]
-    assert 0.4 * found[0.7] < found[0.8] < 0.7 * found[0.7]
+    bench = flatten("nand3_1", "C", (("A", 1), ("B", 1)), Kit())
+    found = {level: csm.ac_matrix(bench, TT, 0.9, 0.9, {"n_a_193_47": 0.7, "n_a_109_47": level})
+             for level in (0.699, 0.7, 0.701)}
+    name = "n_a_109_47_from_n_a_193_47"
+    assert found[0.699][name] > 1e-16 and found[0.701][name] < 0
+    assert found[0.7][name] == pytest.approx(found[0.701][name], rel=0.1, abs=0)
 
 
-def test_state_root_and_dc_levels(stacked):
+def test_dc_switching_point_of_the_tables_against_the_cell(stacked):
+    # the cell's DC sweep is the second simulation of where the tables switch
+    point = stacked.meta["switching"]
+    assert 0.6 < point["cell"] < 1.0
+    assert point["tables"] == pytest.approx(point["cell"], rel=0, abs=0.3e-3)
+
+
+def test_switching_point_without_a_crossing_or_a_bracket_fails(stacked):
+    flat = {"in": np.linspace(0, 1.8, 5), "out": np.full(5, 1.8)}
+    with pytest.raises(csm.CsmError, match="never crosses half the supply"):
+        csm.switching(stacked, flat)
+    far = {"in": np.array([1.5, 1.6]), "out": np.array([1.0, 0.8])}   # 1.55 V, past the tables' own
+    with pytest.raises(csm.CsmError, match="keeps to one side of half the supply"):
+        csm.switching(stacked, far)
+
+
+def test_node_levels_at_dc(stacked):
     vout, levels = csm.initial_levels(stacked, 0.0, 1.8)
     assert vout == pytest.approx(1.8, abs=1e-3)
-    assert 0.5 < levels["pull_down"] < 1.8   # above the off device, held by leakage
+    assert 0.5 < levels["n_a_113_47"] < 1.8   # above the off device, held by leakage
     vout, levels = csm.initial_levels(stacked, 1.8, 0.0)
-    assert vout == pytest.approx(0.0, abs=1e-3) and abs(levels["pull_down"]) < 0.01
+    assert vout == pytest.approx(0.0, abs=1e-3) and abs(levels["n_a_113_47"]) < 0.01
 
 
-def test_state_current_that_keeps_its_sign_fails(stacked):
+def test_node_current_that_keeps_its_sign_fails(stacked):
     broken = csm.Model(stacked.cell, stacked.pin, stacked.output, stacked.state, stacked.sense, stacked.corner,
-                       stacked.vdd, stacked.grid, {network: dict(terms) for network, terms in stacked.tables.items()},
-                       stacked.meta, stacked.states, stacked.state_grid)
-    broken.tables["pull_down"]["istate"] = np.abs(broken.tables["pull_down"]["istate"]) + 1e-9
-    with pytest.raises(csm.CsmError, match="keeps its sign"):
-        csm.state_root(broken, "pull_down", 0.9, 0.9)
+                       stacked.vdd, stacked.blocks, stacked.axes,
+                       {name: dict(terms) for name, terms in stacked.tables.items()}, stacked.meta)
+    term = "i:n_a_113_47"
+    broken.tables["pull_down_x2"][term] = np.abs(broken.tables["pull_down_x2"][term]) + 1e-2
+    with pytest.raises(csm.CsmError, match="drawn from n_a_113_47 keeps its sign"):
+        csm.node_levels(broken, 0.9, 0.9)
 
 
 # SECOND SIMULATION OF THE WRITER
@@ -269,7 +369,7 @@ vdrive drive 0 pwl({source})
 vvpwr vpwr 0 1.8
 xcsm drive out vpwr 0 {name}
 cload out 0 {load}
-.ic v(xcsm.state_pull_down)={state}
+.ic v(xcsm.n_a_113_47)={level}
 .control
 tran {step} {stop} 0 {step}
 write result.raw v(drive) v(out)
@@ -289,25 +389,13 @@ def test_python_integration_of_the_tables_against_the_subcircuit(stacked, build,
     _, levels = csm.initial_levels(stacked, 0.0, 1.8)
     deck = ALONE.format(subcircuit=behavioural.load(path), source=playback.pwl(points),
                         name=behavioural.subckt_name(stacked), load=f"{case.load:.6g}",
-                        state=f"{levels['pull_down']:.6g}", step=f"{case.ramp_time / 100:.4g}", stop=f"{stop:.6g}")
+                        level=f"{levels['n_a_113_47']:.6g}", step=f"{case.ramp_time / 100:.4g}", stop=f"{stop:.6g}")
     spice = ngspice.run(deck, ["0/time", "0/drive", "0/out"], use_cache=False)
     first = edges.measure(python.time, python.vin, python.vout, 1.8, 0.2, 0.8, "fall")
     second = edges.measure(spice["0/time"], spice["0/drive"], spice["0/out"], 1.8, 0.2, 0.8, "fall")
     assert first.delay > 20e-12
     assert first.delay == pytest.approx(second.delay, rel=0, abs=0.1e-12)
     assert first.slew == pytest.approx(second.slew, rel=0, abs=0.1e-12)
-
-
-@pytest.mark.parametrize("network, vdd, low, high", [
-    ("pull_down", 1.8, -0.05, 0.25), ("pull_up", 1.8, 1.55, 1.85), ("pull_up", 1.6, 1.35, 1.65)])
-def test_state_levels_are_fine_near_the_conducting_rail(network, vdd, low, high):
-    levels = csm.state_axis(vdd, network)
-    fine = levels[(levels >= low - 1e-9) & (levels <= high + 1e-9)]
-    assert np.allclose(np.diff(fine), 0.01, rtol=0, atol=1e-9) and len(fine) == 31
-    outside = levels[(levels < low - 1e-9) | (levels > high + 1e-9)]
-    assert np.all(csm.on_lattice(outside))
-    assert np.count_nonzero(csm.on_lattice(levels)) == int(round((vdd + 1.5) / 0.1)) + 1
-    assert levels[0] == pytest.approx(-0.6, abs=1e-9) and levels[-1] == pytest.approx(vdd + 0.9, abs=1e-9)
 
 
 # FAILURE PATHS
@@ -326,50 +414,12 @@ def test_sheet_resistance_count_unlike_the_device_count_fails(monkeypatch):
 
 def test_sweep_plot_with_a_wrong_point_count_fails_naming_the_vector(monkeypatch):
     monkeypatch.setattr(ngspice, "run", lambda deck, names, **keywords: {name: np.zeros(5) for name in names})
-    with pytest.raises(csm.CsmError, match="clkinv_4 A->Y: i_pull_down has 5 points, not 14641"):
-        csm.run_sweep(inverter_bench(), TT, "", csm.NETWORKS, None, csm.STEP, "clkinv_4 A->Y")
+    block = csm.blocks_of(inverter_bench())[0]
+    axes = [np.linspace(0, 1, 11), np.linspace(0, 1, 11)]
+    with pytest.raises(csm.CsmError, match="clkinv_4 A->Y: i_0 of block pull_down has 5 points, not 121"):
+        csm.run_block(inverter_bench(), TT, "", block, axes, [("i_0", "-i(bout)")], "clkinv_4 A->Y")
 
 
 def test_network_currents_of_one_sign_across_the_rails_fail():
-    with pytest.raises(csm.CsmError, match=r"clkinv_4 A->Y \[none\] tt: no DC output between the rails at Vin 0.9 V"):
+    with pytest.raises(csm.CsmError, match=r"clkinv_4 A->Y \[none\] tt: the current drawn from out keeps its sign"):
         csm.initial_levels(small_model(), 0.9, 1.8)
-
-
-def test_output_and_state_that_keep_moving_do_not_settle():
-    # the state's root moves Vout by as much as Vout moves it: 1.6, 0.9, 1.6, ... V
-    grid = np.array([-0.6, 0.0, 0.6, 1.2, 1.8, 2.4])
-    levels = np.array([-0.6, 0.0, 0.6, 1.2, 1.8, 2.4, 2.7])
-    vout = grid.reshape(1, -1, 1)
-    level = levels.reshape(1, 1, -1)
-    shape = (len(grid), len(grid), len(levels))
-    tables = {"pull_down": {"iout": np.broadcast_to(1e-4 * (level - vout - 0.1), shape),
-                            "istate": np.broadcast_to(1e-6 * (level - 3.3 + 2 * vout), shape)},
-              "pull_up": {"iout": np.broadcast_to(1e-4 * (1.8 - grid.reshape(1, -1)), (len(grid), len(grid)))}}
-    model = csm.Model("nand2_1", "B", "Y", (("A", 1),), "negative_unate", "tt", 1.8, grid, tables,
-                      states={"pull_down": "state_pull_down"}, state_grid={"pull_down": levels})
-    with pytest.raises(csm.CsmError, match="did not settle at Vin 0.9 V"):
-        csm.initial_levels(model, 0.9, 1.6)
-
-
-def test_free_node_share_of_each_port_against_a_hand_calculation():
-    # out_pd, X1, n1, X2, the state: X1 forward, X2 forward at the first point and reversed at the second
-    top = SimpleNamespace(name="X1", drain="Y", source="N1")
-    bottom = SimpleNamespace(name="X2", drain="N1", source="N2")
-    network = SimpleNamespace(free=("N1",), transistors=(top, bottom), terminal="out_pd")
-    nodes = {"Y": "out", "N1": "n_n1", "N2": "state_pull_down"}
-    bench = SimpleNamespace(output="Y", networks={"pull_down": network}, node=nodes.get)
-    values = {"x1": dict(gm=3e-6, gds=1e-6, gmbs=0.5e-6, vds=0.4, cdd=0.3e-15, css=0.9e-15, cgdo=0.1e-15,
-                         cgso=0.2e-15, capbd=0.4e-15, capbs=0.5e-15),
-              "x2": dict(gm=2e-6, gds=0.7e-6, gmbs=0.3e-6, vds=np.array([0.2, -0.2]), cdd=0.6e-15, css=0.8e-15,
-                         cgdo=0.15e-15, cgso=0.25e-15, capbd=0.35e-15, capbs=0.45e-15)}
-    result = {f"{name}_{quantity}": np.broadcast_to(value, (2,)).astype(float)
-              for name, quantities in values.items() for quantity, value in quantities.items()}
-    result["v_n_n1"] = np.zeros(2)
-    shares = csm.free_shares(bench, "pull_down", result, ("out_pd", "state_pull_down"))["n_n1"]
-    # n1 is X1's inner source, and X2's inner drain forward and inner source reversed
-    top_conductance = 3e-6 + 1e-6 + 0.5e-6
-    bottom_conductance = np.array([0.7e-6, 2e-6 + 0.7e-6 + 0.3e-6])
-    capacitance = (0.9e-15 + 0.2e-15 + 0.5e-15) + (np.array([0.6e-15, 0.8e-15]) + 0.15e-15 + 0.35e-15)
-    total = top_conductance + bottom_conductance + 2j * np.pi * csm.SHARE_FREQUENCY * capacitance
-    assert shares["out_pd"] == pytest.approx((top_conductance / total).real, rel=1e-6, abs=0)
-    assert shares["state_pull_down"] == pytest.approx((bottom_conductance / total).real, rel=1e-6, abs=0)

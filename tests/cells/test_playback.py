@@ -85,8 +85,7 @@ AC = {"in_from_in": 8e-15, "out_from_in": -2.7e-15, "out_from_out": 2.1e-15, "in
 
 
 def model_with(in_from_in):
-    grid = csm.axis(1.8)
-    model = csm.Model("clkinv_4", "A", "Y", (), "negative_unate", "tt", 1.8, grid, {})
+    model = csm.Model("clkinv_4", "A", "Y", (), "negative_unate", "tt", 1.8, [], {}, {})
     if in_from_in is not None:
         model.meta["ac"] = {"table": dict(AC, in_from_in=in_from_in), "ac": AC, "vin": 0.9, "vout": 0.9}
         model.meta["ac_off"] = {"table": AC, "ac": AC, "vin": 1.25, "vout": -0.3}
@@ -148,9 +147,10 @@ def fastest(edge):
     return [case for case in cases if case.name == f"ramp_s0_l0_{edge}"]
 
 
-def test_peak_outside_the_table_fails_the_run(inverter, build):
+def test_peak_outside_the_table_fails_the_run(inverter, build, monkeypatch):
     model, path = inverter
-    narrow = dataclasses.replace(model, grid=model.grid[10:-10])  # -0.35 to 2.15 V
+    monkeypatch.setattr(csm, "REACH", 0.35)  # tables read as if from -0.35 to 2.15 V
+    narrow = model
     kit = Kit()
     with pytest.raises(csm.CsmError, match=r"case ramp_s0_l0_rise: Y \(Vout\) reached"):
         playback.play(narrow, behavioural.load(path), fastest("rise"), ngspice.header(TT, kit),

@@ -12,9 +12,12 @@ written. `LEFT_OUT` in `eccap/devices/sweep.py` names the other five with the
 reason at each corner, and each of them stands on `signoff/pending`.
 
 Release 2 builds current-source models (CSMs) of cell arcs as ngspice
-subcircuits of XSPICE `table2d` models, and plays them back against the kit's
-transistor netlist. clkinv_4, nand2_1 and nand3_1 are built at tt and ss,
-stacked networks with a state node of their own. A model that misses its
+subcircuits of XSPICE `table2d` and `table3d` models, and plays them back against the kit's
+transistor netlist. clkinv_4, nand2_1 and nand3_1 are built at tt and ss. A
+network with series nodes is cut at each of them into segments, one device or
+set of parallel fingers each, and every series node is a node of the
+subcircuit. Currents are stored on uneven axes, refined where a straight line
+misses a direct run, and capacitances on a 100 mV lattice. A model that misses its
 playback or one of its two AC points is left out and listed on
 `signoff/pending`, and signoff's playback benches judge every model that is
 written. The arcs of all six cells are found from the netlist by DC logic and
@@ -55,7 +58,7 @@ release is cut while that list holds a row.
 | `eccap holdout` | the gate of points off the grid: tables against direct operating points at the sizes and biases of `tests/cases/holdout.csv` and `tests/cases/holdout_draw.csv`; exits 1 on a miss in a written table, or when `signoff/pending` does not name exactly the parts that are not written |
 | `eccap draw-holdout` | writes `tests/cases/holdout_draw.csv`, 30 points a flavour from a fixed seed |
 | `eccap pincap` | predicted and direct pin charge of clkinv_4, nand2_1, nand3_1, a21oi_2, nor4_1 and mux2i_1, and of their copies with every L 0.17 um and every W x 1.15 |
-| `eccap csm CELL...` | arcs from DC logic, checked against the kit's function strings, and per arc and corner the network currents and port capacitances over Vin and Vout, two AC points, and the subcircuit in `build/csm/` |
+| `eccap csm CELL...` | arcs from DC logic, checked against the kit's function strings, and per arc and corner the currents and capacitances of every network or segment over its own coordinates, two AC points, the DC switching point against the cell's, and the subcircuit in `build/csm/` |
 | `eccap playback CELL...` | each CSM against the transistor netlist on `tests/cases/playback_CELL.csv`; a model that misses is moved to `left_out/`, and the command exits 1 unless `signoff/pending` names exactly those |
 | `eccap csm CELL --pins PIN...` | the same for the arcs of some related pins only (`make trial`, which `make` and CI do not run, builds a21oi_2 A2->Y at tt) |
 | `eccap csm CELL --written` | the same for the models that the playback gate wrote only, leaving the left-out ones aside (the build of a fault) |
@@ -76,7 +79,7 @@ Run them as `.venv/bin/eccap` or `.venv/bin/python -m eccap.cli`.
 | `eccap/rst.py` | rst tables for the reports |
 | `eccap/decks/` | SPICE deck templates |
 | `eccap/devices/` | sweeps, the grid of sizes and its refinement, tables, the AC check, the gate row by AC and from the gate charge, the capacitance model and its fit, junctions, points off the grid |
-| `eccap/cells/` | the cell's transistors and DC solve (`cell.py`), pin charge predicted and direct (`pincap.py`), arcs (`arcs.py`), the flattened bench with the output split per network (`bench.py`), CSM extraction (`csm.py`), the subcircuit writer (`behavioural.py`), the Python integration of a model (`integrate.py`), the playback waveforms, edge measures and runs (`waveforms.py`, `edges.py`, `playback.py`) |
+| `eccap/cells/` | the cell's transistors and DC solve (`cell.py`), pin charge predicted and direct (`pincap.py`), arcs (`arcs.py`), the flattened bench with the output split per network and its segments (`bench.py`), CSM extraction (`csm.py`) with its refined current axes (`refine.py`), the subcircuit writer (`behavioural.py`), the Python integration of a model (`integrate.py`), the playback waveforms, edge measures and runs (`waveforms.py`, `edges.py`, `playback.py`) |
 | `eccap/report.py`, `eccap/cli.py` | reports from the build, and the commands |
 | `signoff/` | `eccap.toml`, the locked `eccap.limits.toml`, `pending` |
 | `tests/` | tests by stage, `cases/` for inputs we write, `fixtures/` for files from elsewhere, `faults/` for the planted bugs of signoff's faults check |

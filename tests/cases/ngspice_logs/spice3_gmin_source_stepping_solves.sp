@@ -1,25 +1,5 @@
 * The same floating node with spice3 gmin stepping (gminsteps above 1): it fails, source stepping solves the op
-.param MC_MM_SWITCH=0
-.param MC_PR_SWITCH=0
-.param corner_factor=1
-.param process_mc_factor=1
-.param mismatch_factor=1
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_fet_tt.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_nom.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_nom.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_global.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_fet.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_bjt.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_diodes.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_resistors.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_capacitors.spice
-.include /opt/pdk/sky130A/libs.tech/combined/corners/tt.spice
-.include /opt/pdk/sky130A/libs.tech/combined/corners/tt/specialized_cells.spice
-.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_typical__cap_typical.spice
-.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_typical__cap_typical__lin.spice
-.option seed=1
-.temp 25
-.param vdd=1.8
+.include header.sp
 .option gmin=1.8e-19 gminsteps=10
 vdd vdd 0 {vdd}
 xlow 0 f sky130_fd_pr__diode_pw2nd_05v5 area=1e-12

@@ -326,11 +326,36 @@ def test_capacitances_jump_where_a_device_between_two_nodes_changes_mode(build):
     assert found[0.7][name] == pytest.approx(found[0.701][name], rel=0.1, abs=0)
 
 
-def test_dc_switching_point_of_the_tables_against_the_cell(stacked):
-    # the cell's DC sweep is the second simulation of where the tables switch
+KIT_TRANSFER = """* nand2_1 DC transfer, B swept with A high, on the kit's own subcircuit
+{header}
+{subckt}
+xdut a b 0 0 vpwr vpwr y sky130_fd_sc_hd__nand2_1
+va a 0 1.8
+vb b 0 0
+vvpwr vpwr 0 1.8
+.control
+set filetype=binary
+dc vb {low} {high} 0.0001
+write result.raw v(y) v(b)
+.endc
+.end
+"""
+
+
+def test_dc_switching_point_of_the_tables_against_the_cell(stacked, build):
+    # the flattened bench's DC path against the kit's own subcircuit, and the tables against both
+    from eccap.kit import Kit
     point = stacked.meta["switching"]
     assert 0.6 < point["cell"] < 1.0
     assert point["tables"] == pytest.approx(point["cell"], rel=0, abs=0.3e-3)
+    kit = Kit()
+    deck = KIT_TRANSFER.format(header=ngspice.header(TT, kit), subckt=kit.subckt("nand2_1"),
+                               low=f"{point['cell'] - 0.02:.4f}", high=f"{point['cell'] + 0.02:.4f}")
+    found = ngspice.run(deck, ["0/v(y)", "0/v(b)"], use_cache=False)
+    output, swept = found["0/v(y)"], found["0/v(b)"]
+    at = int(np.nonzero(np.diff(np.sign(output - 0.9)))[0][0])
+    crossing = swept[at] + (0.9 - output[at]) * (swept[at + 1] - swept[at]) / (output[at + 1] - output[at])
+    assert point["cell"] == pytest.approx(crossing, rel=0, abs=0.1e-3)
 
 
 def test_switching_point_without_a_crossing_or_a_bracket_fails(stacked):

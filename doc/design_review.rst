@@ -1056,7 +1056,7 @@ review of the plan* (row E5).
      - serious
      - The key also takes the arc's sense and each case's name and final
        direction.
-     - ``test_rows_cache_key_takes_the_sense_and_each_case`` of
+     - ``test_rows_cache_key_takes_the_sense_each_case_and_the_reaches`` of
        ``tests/cells/test_playback.py``.
 
 Segment form and refined axes
@@ -1172,7 +1172,8 @@ code is not kept. The trial of the two forms is in *Release 2 method*, section
      - The budget did not keep the margin it claimed (finding 3).
      - serious
      - CI runs on a quiet machine after the session, held to a 45 minute
-       budget. The times of this build's CI run are in the README and the
+       budget. The times of this build's CI run are in *Release 2 method*,
+       section "Time", and in the
        budget rows of signoff/pending.
      - The CI log's step times, and signoff/pending, rows
        ``release2:budget:*`` and ``review:Q1``.
@@ -1185,3 +1186,19 @@ code is not kept. The trial of the two forms is in *Release 2 method*, section
        segment form passed all three, at 4.33 MB at most, and is kept. The
        state, the free-node share and their tests are gone.
      - *Release 2 method*, section "Trial of the two forms".
+   * - G9
+     - A model whose port or node left its table stopped the playback bench
+       with an error, and signoff counts a crash as no catch. With the
+       transposed-axes fault on the segment form, nand3_1 A→Y's series node
+       ran to -3842 V at tt, so the fault would have gone uncaught (a run of
+       the fault's build on a copy of the project).
+     - serious
+     - A case whose port or node leaves its table fails, with its figures
+       kept and the excursion named. The bench prints the count of such
+       cases, which a spec row per cell holds to 0
+       (``playback_CELL_tables``), and the rows cache is keyed on each
+       table's reach. On the same copy the faulty nand3_1 models then gave a
+       worst share of 3622 with all 366 cases outside their tables.
+     - ``test_peak_outside_the_table_fails_the_case_and_keeps_its_figures``
+       and ``test_rows_cache_key_takes_the_sense_each_case_and_the_reaches``
+       of ``tests/cells/test_playback.py``, and signoff's faults check in CI.

@@ -174,8 +174,10 @@ B source stops the transient in ngspice 45 (row K2).
 
 The table models interpolate values linearly whatever their ``order``, and
 hold their last output outside the table. Every run of a model therefore reads
-the lowest and highest voltage of its ports and series nodes and fails when
-one left its axis.
+the lowest and highest voltage of its ports and series nodes, and a case in
+which one left its axis fails, with its figures kept and the excursion named.
+signoff's row ``playback_CELL_tables`` holds the count of such cases to 0
+(row G9 of the design review).
 
 One arc (nand2_1 B→Y at tt, ramp_s3_l3_rise) is also integrated in Python
 from the same tables, with the equations that the subcircuit states, and its

@@ -533,7 +533,8 @@ def config_problems(config=Path("signoff/eccap.toml"), folder=None):
         cell = cell_folder.name
         expected = playback.signoff_entries(cell, list(CORNERS), built)
         full = f"sky130_fd_sc_hd__{cell}"
-        names = {"bench": {f"playback_{full}"}, "spec": {f"playback_{cell}", f"playback_{cell}_overshoot"}}
+        names = {"bench": {f"playback_{full}"},
+                 "spec": {f"playback_{cell}", f"playback_{cell}_overshoot", f"playback_{cell}_tables"}}
         for kind in ("bench", "spec"):
             found = [entry for entry in entries.get(kind, []) if entry.get("name") in names[kind]]
             if found != expected[kind]:

@@ -122,13 +122,20 @@ def load(path):
     return FILE.sub(absolute, text)
 
 
-def check_peaks(label, peaks, grid):
-    """A CSM run fails when a port left the table: table2d holds its last value outside it."""
+def excursions(label, peaks, grid):
+    """Where a port or node left its table, which holds its last value outside it. A peak
+    that is not a number fails the run."""
     low, high = float(grid[0]), float(grid[-1])
-    outside = [f"{port} reached {value:+.4f} V" for port, (least, greatest) in peaks.items()
-               for value in (least, greatest) if not low - 1e-9 <= value <= high + 1e-9]
     for port, values in peaks.items():
         if not all(np.isfinite(values)):
             raise CsmError(f"{label}: peak of {port} is not a number")
-    if outside:
-        raise CsmError(f"{label}: {', '.join(outside)}, outside the table's {low:g} to {high:g} V")
+    outside = [f"{port} reached {value:+.4f} V" for port, (least, greatest) in peaks.items()
+               for value in (least, greatest) if not low - 1e-9 <= value <= high + 1e-9]
+    return [f"{', '.join(outside)}, outside the table's {low:g} to {high:g} V"] if outside else []
+
+
+def check_peaks(label, peaks, grid):
+    """A CSM run fails when a port left the table."""
+    found = excursions(label, peaks, grid)
+    if found:
+        raise CsmError(f"{label}: {found[0]}")

@@ -42,6 +42,7 @@ class Row:
     slew_share: float
     overshoot_error_mv: float
     missed: str
+    outside: str = ""    # where a port or node of the model left its table
 
     @property
     def share(self):
@@ -50,7 +51,7 @@ class Row:
         return float("inf") if not all(np.isfinite(values)) else max(values)
 
     def fails(self):
-        return (bool(self.missed) or self.share > 1 or not np.isfinite(self.overshoot_error_mv)
+        return (bool(self.missed) or bool(self.outside) or self.share > 1 or not np.isfinite(self.overshoot_error_mv)
                 or abs(self.overshoot_error_mv) > edges.OVERSHOOT_BOUND * 1e3)
 
 
@@ -119,7 +120,8 @@ def play(model, subcircuit, cases, header, netlist, kit, lower, upper, folder=No
     text = deck(model, subcircuit, cases, header, netlist, kit)
     vectors = ("time",) + VECTORS + tuple(node_vectors(model))
     wanted = [f"{index}/{name}" for index in range(len(cases)) for name in vectors]
-    stored = rows_cache(text, lower, upper, model.sense, cases)
+    reaches = {node: model.reach(node) for node in ["in", "out"] + model.nodes}
+    stored = rows_cache(text, lower, upper, model.sense, cases, reaches)
     if stored.is_file():
         return [Row(**record) for record in json.loads(stored.read_text())]
     try:
@@ -129,12 +131,13 @@ def play(model, subcircuit, cases, header, netlist, kit, lower, upper, folder=No
     rows = []
     for index, case in enumerate(cases):
         values = {name: result[f"{index}/{name}"] for name in vectors}
-        behavioural.check_peaks(f"{label}, case {case.name}", {
+        # a model whose port or node left its table fails the case, and its figures are kept
+        outside = behavioural.excursions(f"{label}, case {case.name}", {
             f"{model.pin} (Vin)": (float(values["in_m"].min()), float(values["in_m"].max())),
             f"{model.output} (Vout)": (float(values["out_m"].min()), float(values["out_m"].max()))}, model.reach("in"))
         for node in model.nodes:
             name = f"xcsm.{node}"
-            behavioural.check_peaks(f"{label}, case {case.name}", {
+            outside += behavioural.excursions(f"{label}, case {case.name}", {
                 f"{name} (series node)": (float(values[name].min()), float(values[name].max()))}, model.reach(node))
         final = case.final_output(model.sense)
         sides = [edges.measure(values["time"], values["drive"], values[output], model.vdd, lower, upper, final)
@@ -144,19 +147,21 @@ def play(model, subcircuit, cases, header, netlist, kit, lower, upper, folder=No
             model.cell, model.corner, f"{model.pin}->{model.output}", state_words(model.state), case.name,
             case.kind, case.edge, nan(sides[0].delay), nan(sides[1].delay), nan(sides[0].slew), nan(sides[1].slew),
             sides[0].overshoot * 1e3, sides[1].overshoot * 1e3, comparison.delay_share, comparison.slew_share,
-            comparison.overshoot_error * 1e3, "; ".join(comparison.reasons)))
+            comparison.overshoot_error * 1e3, "; ".join(comparison.reasons), "; ".join(outside)))
     stored.parent.mkdir(parents=True, exist_ok=True)
     stored.write_text(json.dumps([asdict(row) for row in rows]))
     return rows
 
 
-def rows_cache(text, lower, upper, sense, cases):
+def rows_cache(text, lower, upper, sense, cases, reaches=None):
     """The measured rows of a deck are kept in place of its waveforms, under a key of the deck
     as ngspice reads it, of the code that measures them, and of what the rows are judged by
-    that the deck does not hold: the arc's sense, and each case's name and final direction."""
+    that the deck does not hold: the arc's sense, each case's name and final direction, and
+    the reach of each table axis."""
     code = b"".join(Path(module.__file__).read_bytes() for module in (edges, behavioural)) + Path(__file__).read_bytes()
     judged = " ".join(f"{case.name}:{case.final_output(sense)}" for case in cases)
-    key = hashlib.sha256((ngspice.cache_key(text) + f" {lower:g} {upper:g} {sense} {judged} ").encode()
+    bounds = " ".join(f"{node}:{low:.6g}:{high:.6g}" for node, (low, high) in sorted((reaches or {}).items()))
+    key = hashlib.sha256((ngspice.cache_key(text) + f" {lower:g} {upper:g} {sense} {judged} {bounds} ").encode()
                          + code).hexdigest()
     return ngspice.BUILD / "cache" / ROWS_CACHE / f"{key}.json"
 
@@ -207,7 +212,7 @@ def format_row(row):
     return (f"{row.cell} {row.corner} {row.arc} [{row.state}] {row.case}: delay {row.delay_t * 1e12:.2f} / "
             f"{row.delay_m * 1e12:.2f} ps, slew {row.slew_t * 1e12:.2f} / {row.slew_m * 1e12:.2f} ps, overshoot "
             f"{row.overshoot_t_mv:.1f} / {row.overshoot_m_mv:.1f} mV, share {row.share:.3f}"
-            + (f", missed: {row.missed}" if row.missed else ""))
+            + (f", missed: {row.missed}" if row.missed else "") + (f", left its table: {row.outside}" if row.outside else ""))
 
 
 def rows_path(cell_name, corner_name):
@@ -234,7 +239,7 @@ def read_rows(path):
     if not records:
         raise CsmError(f"{path} holds no playback rows")
     rows = []
-    texts = ("cell", "corner", "arc", "state", "case", "kind", "edge", "missed")
+    texts = ("cell", "corner", "arc", "state", "case", "kind", "edge", "missed", "outside")
     for number, record in enumerate(records, start=2):
         try:
             rows.append(Row(**{key: (value if key in texts else float(value)) for key, value in record.items()}))
@@ -277,6 +282,7 @@ def signoff_bench(cell_name):
     share, overshoot = worst(rows)
     print(f"share = {share.share:.4f}")
     print(f"overshoot_mv = {abs(overshoot.overshoot_error_mv):.3f}")
+    print(f"outside = {sum(1 for row in rows if row.outside)}")
     return 0
 
 
@@ -284,6 +290,7 @@ def signoff_bench(cell_name):
 
 ABOUT_SHARE = "worst delay or slew error of the CSM over every case, as a share of max(5 %, 2 ps) of the transistor value"
 ABOUT_OVERSHOOT = "worst error of the output's excursion beyond its starting rail, over every case"
+ABOUT_OUTSIDE = "cases in which a port or series node of the model left its table, which holds its last value there"
 
 
 def written_corners(cell_name, corner_names, folder=None):
@@ -301,7 +308,9 @@ def signoff_entries(cell_name, corner_names, folder=None):
              "command": f".venv/bin/python -m eccap.cli bench-playback {cell_name}"}
     rows = [{"name": f"playback_{cell_name}", "figure": f"playback_{full}.share", "max": 1, "about": ABOUT_SHARE},
             {"name": f"playback_{cell_name}_overshoot", "figure": f"playback_{full}.overshoot_mv", "max": 10,
-             "unit": "mV", "about": ABOUT_OVERSHOOT}]
+             "unit": "mV", "about": ABOUT_OVERSHOOT},
+            {"name": f"playback_{cell_name}_tables", "figure": f"playback_{full}.outside", "max": 0,
+             "about": ABOUT_OUTSIDE}]
     dropped = [name for name in corner_names if name not in written]
     if dropped:
         named = []
@@ -345,6 +354,10 @@ def misses(model, rows):
             continue
         found += [ac_text(point, name) for name in ac_misses(point)]
     failing = [row for row in rows if row.fails()]
+    outside = [row for row in rows if row.outside]
+    if outside:
+        found.append(f"{len(outside)} of {len(rows)} playback cases leave the tables, first {outside[0].case}: "
+                     f"{outside[0].outside}")
     if failing:
         share, overshoot = worst(rows)
         found.append(f"{len(failing)} of {len(rows)} playback cases miss, worst share {share.share:.2f} "

@@ -66,7 +66,7 @@ def test_source_keeps_the_corners_and_cuts_each_slope():
     assert times == sorted(times)
 
 
-def test_rows_cache_key_takes_the_sense_and_each_case(build):
+def test_rows_cache_key_takes_the_sense_each_case_and_the_reaches(build):
     cases = waveforms.read(playback.cases_path("clkinv_4"), cell="clkinv_4", corner="tt")[:2]
     text = "* deck\nv1 a 0 1\n.end\n"
     base = playback.rows_cache(text, 0.2, 0.8, "negative_unate", cases)
@@ -77,6 +77,10 @@ def test_rows_cache_key_takes_the_sense_and_each_case(build):
     flipped = [dataclasses.replace(cases[0], edge="fall" if cases[0].edge == "rise" else "rise")] + cases[1:]
     assert playback.rows_cache(text, 0.2, 0.8, "negative_unate", flipped) != base
     assert playback.rows_cache(text, 0.2, 0.8, "negative_unate", cases[:1]) != base
+    reaches = {"in": (-0.6, 2.4), "out": (-0.6, 2.4)}
+    judged = playback.rows_cache(text, 0.2, 0.8, "negative_unate", cases, reaches)
+    assert judged != base
+    assert playback.rows_cache(text, 0.2, 0.8, "negative_unate", cases, dict(reaches, out=(-0.35, 2.15))) != judged
 
 
 # GATE
@@ -147,14 +151,19 @@ def fastest(edge):
     return [case for case in cases if case.name == f"ramp_s0_l0_{edge}"]
 
 
-def test_peak_outside_the_table_fails_the_run(inverter, build, monkeypatch):
+def test_peak_outside_the_table_fails_the_case_and_keeps_its_figures(inverter, build, monkeypatch):
     model, path = inverter
-    monkeypatch.setattr(csm, "REACH", 0.35)  # tables read as if from -0.35 to 2.15 V
-    narrow = model
     kit = Kit()
-    with pytest.raises(csm.CsmError, match=r"case ramp_s0_l0_rise: Y \(Vout\) reached"):
-        playback.play(narrow, behavioural.load(path), fastest("rise"), ngspice.header(TT, kit),
-                      kit.subckt("clkinv_4"), kit, 0.2, 0.8)
+    inside = playback.play(model, behavioural.load(path), fastest("rise"), ngspice.header(TT, kit),
+                           kit.subckt("clkinv_4"), kit, 0.2, 0.8)
+    assert inside[0].outside == "" and not inside[0].fails()
+    monkeypatch.setattr(csm, "REACH", 0.35)  # tables read as if from -0.35 to 2.15 V
+    rows = playback.play(model, behavioural.load(path), fastest("rise"), ngspice.header(TT, kit),
+                         kit.subckt("clkinv_4"), kit, 0.2, 0.8)
+    assert "Y (Vout) reached" in rows[0].outside and rows[0].fails()
+    assert rows[0].delay_m == inside[0].delay_m
+    assert "1 of 1 playback cases leave the tables" in " ".join(playback.misses(
+        dataclasses.replace(model, meta=dict(model.meta, ac=None, ac_off=None)), rows))
 
 
 MEASURES = """meas tran delay trig v(drive) val=0.9 rise=1 targ v(out_t) val=0.9 fall=1
@@ -299,7 +308,7 @@ def test_rows_are_narrowed_to_the_written_corners_naming_the_left_out_rows(build
     place(build, "tt", ["A_Y_B1C1"], ["C_Y_A1B1"])
     place(build, "ss", [], ["A_Y_B1C1", "B_Y_A1C1"])
     entries = playback.signoff_entries("nand3_1", ["tt", "ss"])
-    assert [row["corners"] for row in entries["spec"]] == [["tt"], ["tt"]]
+    assert [row["corners"] for row in entries["spec"]] == [["tt"], ["tt"], ["tt"]]
     assert entries["spec"][0]["reason"] == ("no model of nand3_1 is written at ss (ss: release2:csm:nand3_1:ss:A_Y_B1C1, "
                                             "release2:csm:nand3_1:ss:B_Y_A1C1)")
     assert entries["bench"][0]["command"] == ".venv/bin/python -m eccap.cli bench-playback nand3_1"

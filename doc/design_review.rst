@@ -1123,8 +1123,10 @@ code is not kept. The trial of the two forms is in *Release 2 method*, section
        output between 5 % and 95 % of the supply) are split first in every
        pass, and the others take what the limit leaves in the last pass,
        worst first. Where every split fits, the rule of the plan stands as it
-       is. nand2_1 A→Y at ss then passes, and every table3d arc of the
-       sample with it.
+       is. nand2_1 A→Y at ss then passed at 0.549, and every table3d arc of
+       the sample with it. The DC path is not the slowest edge's own path, so
+       the paths of those edges joined it (row H1), and the DC switching
+       point judges the DC curve only, not the edges.
      - ``test_marks_fall_on_the_intervals_that_the_switching_path_crosses``,
        ``test_dc_path_of_nand2_1_runs_through_its_switching_point`` and
        ``test_dc_switching_point_of_the_tables_against_the_cell`` of
@@ -1202,3 +1204,94 @@ code is not kept. The trial of the two forms is in *Release 2 method*, section
      - ``test_peak_outside_the_table_fails_the_case_and_keeps_its_figures``
        and ``test_rows_cache_key_takes_the_sense_each_case_and_the_reaches``
        of ``tests/cells/test_playback.py``, and signoff's faults check in CI.
+
+Review of the segment form change
+---------------------------------
+
+One reviewer was given only the requirements of this issue, the plan and the
+method notes of the change (the segment form, refined axes under a limit with
+the DC path first, one-sided slopes, the leakage table and the copy of a
+segment's current), and worked cases with short ngspice runs of the kit's
+devices and cells. The figures of rows H1 to H6 are the reviewer's, from those
+runs, unless a row names a test or a build.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 32 24
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - H1
+     - The DC path is not the slowest edge's path. At the slowest ss slew into
+       0.5 fF, nand2_1 A→Y switches between Vin 0.702 and 0.841 V on a rising
+       input and 0.619 and 0.762 V on a falling one, against 0.683 to 0.779 V
+       on the DC path, and two Vin intervals outside the DC band miss the
+       net current by up to 3.75 % at 50 mV. The intervals left over are
+       ranked by their worst miss over the whole box, at node voltages the
+       edges never reach.
+     - serious
+     - Partly fixed. Two transient runs of the flattened cell, a ramp at the
+       slowest slew of the kit's index into its smallest load, rising and
+       falling, join the DC path in marking the intervals split first. The
+       leftover intervals are still ranked over the whole box, which no
+       sample arc needs now. Ranking them by their miss along the paths is
+       open.
+     - ``test_slowest_edges_leave_the_dc_path_where_the_output_lags`` of
+       ``tests/cells/test_csm.py``, and the ramp_s6_l0 rows of *CSM
+       playback, release 2*.
+   * - H2
+     - BSIM4's capacitances step where a device's Vds changes sign, and for a
+       device between two series nodes that step lies on the diagonal of its
+       table. Between the lattice points next to it the interpolated coupling
+       is wrong: for nand3_1 A→Y at tt with the series nodes at 0.02 and
+       0.04 V, where its middle device runs on the slow edge, the table gives
+       124.4 aF against 280.6 aF by AC (-55.7 %). The AC points hold the
+       nodes at lattice points, on the diagonal, where the one-sided slope
+       equals AC, so the gate does not see it. Adding 200 aF from a_193_47#
+       to ground moved the 10 ps, 0.5 fF case by 0.19 of its allowance.
+     - serious
+     - Not fixed. The fix is a capacitance table whose coordinates put the
+       step on an axis (a segment's Vds as an input), and an AC point between
+       lattice points next to the diagonal. The miss is listed.
+     - ``test_coupling_between_lattice_points_next_to_the_diagonal_against_ac``
+       of ``tests/cells/test_csm.py``, a listed strict xfail, and
+       signoff/pending, row ``review:H2``.
+   * - H3
+     - The side of the one-sided slope must be chosen per device and by its
+       type: a pfet at Vds = 0 runs forward on its Vd < Vs side, and two
+       fingers of opposite drain and source order run on opposite sides.
+     - serious
+     - Already so: each device's charges take their slope by the Vds that
+       ngspice reports for it, signed for its type as BSIM4 runs it. Tests
+       added for both cases.
+     - ``test_fingers_of_opposite_order_each_take_their_own_side`` and
+       ``test_pfet_fingers_of_opposite_order_against_ac_where_their_vds_is_zero``
+       (a21oi_2's X4 and X7 at 1.0 V) of ``tests/cells/test_csm.py``.
+   * - H4
+     - mux2i_1's data arcs switch a device between Y and a series node in
+       each network, so two table3d currents of 750 000 values each would
+       hold 6 MB, past 5 MB an arc.
+     - serious
+     - The limit holds the table3d currents of an arc together, each taking
+       its share.
+     - ``test_table3d_currents_of_an_arc_share_the_limit`` of
+       ``tests/cells/test_csm.py``. mux2i_1 is built in a later issue.
+   * - H5
+     - The copy of a segment's current to its two ends by F sources has no
+       second simulation, and its sign is easy to get backwards.
+     - minor
+     - No fault. Every two-end segment's current is written through the
+       copy, table2d and table3d alike, and nand2_1 B→Y's X3 is one.
+     - ``test_python_integration_of_the_tables_against_the_subcircuit`` of
+       ``tests/cells/test_csm.py``, 0.1 ps on nand2_1 B→Y at tt.
+   * - H6
+     - The CI lines for extraction and playback were extrapolated from the
+       trial, not measured.
+     - minor
+     - Measured in this issue's CI run on 2 cores (*Release 2 method*,
+       section "Time"). The table text is written with 4 significant digits.
+     - The CI log, and signoff/pending, rows ``release2:budget:*``.
+

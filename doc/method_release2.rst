@@ -86,15 +86,19 @@ In two dimensions the rule fits easily (the nand2_1 pull-up holds 121 by 103
 points at ss). In three it does not: on nand2_1 A→Y at ss the rule splits
 nearly every interval, to 213 by 187 by 192 points, 62 MB for the two end
 currents, against 5 MB of tables an arc and corner (row G2 of the design
-review). A current table is therefore held to 750 000 values (3 MB). Under
-that limit the intervals that the cell's DC path crosses while the output
-switches, between 5 % and 95 % of the supply, are split first in every pass,
-and the other intervals past the bound take what is left in the last pass,
-worst first. The DC path is an op sweep of the flattened cell over Vin in
-1 mV, the path that the slowest edge into the smallest load follows, whose
-delay asks for the net current to about 0.5 %. On nand2_1 A→Y at ss the
-switching point of the DC transfer curve from the tables moved from 2.1 mV
-below the transistor's to 0.2 mV below it (row G3).
+review). The table3d currents of an arc are therefore held to 750 000 values
+(3 MB) together. Under that limit the intervals that the cell's paths cross
+while the output switches, between 5 % and 95 % of the supply, are split first
+in every pass, and the other intervals past the bound take what is left in the
+last pass, worst first. The paths are an op sweep of the flattened cell over
+Vin in 1 mV, and two transient runs of it driven by a ramp at the slowest slew
+of the kit's index into its smallest load, rising and falling, which leave
+the DC path where the output lags the input (finding 1 of the review of this
+change, row H1). Their delays ask for the net current to about 0.5 %. On
+nand2_1 A→Y at ss, with the DC path alone, the switching point of the DC
+transfer curve from the tables moved from 2.1 mV below the transistor's to
+0.2 mV below it (row G3). Where every split fits within the limit, as in every
+table2d, the rule stands as it is.
 
 Capacitances. The same sweep, on a lattice of 100 mV (25 mV for a network
 without series nodes), saves every device's qg, qd, qs, qb, overlap and
@@ -110,9 +114,12 @@ charges over 1 mV on each side of it, so the tables hold what an AC run at the
 point sees and not a mean over a lattice step (row G4). BSIM4 swaps drain and
 source where Vds changes sign and its capacitances jump there (on nand3_1's
 middle device at tt, dQ(a_109_47#)/dV(a_193_47#) is +212 aF 1 mV to one side
-and -15 aF to the other), so the slope is taken on the side that keeps the
-point's own mode, and a point at Vds = 0 counts as forward, as BSIM4 runs it
-(row G5).
+and -15 aF to the other), so each device's charges take their slope on the side
+that keeps that device's own mode, by its Vds as BSIM4 signs it for its type,
+and a device at Vds = 0 counts as forward, as BSIM4 runs it (row G5). Fingers
+of opposite order each take their own side (row H3). Between the lattice
+points next to such a diagonal the interpolated capacitance still misses, and
+that miss is listed (row H2).
 
 The tables are stored as float32 with the models key of the corner. AC runs
 of the flattened cell at 100 MHz are the second simulation of the

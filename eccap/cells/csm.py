@@ -19,6 +19,8 @@ DELTA = 0.001             # V each side of a lattice point, over which a capacit
 TIE = 1e-6                # V of Vds that counts as zero
 ROOT_MARGIN = 0.05        # V past each rail, where a node's root is bracketed
 PATH_STEP = 0.001         # V of Vin between the points of the DC path
+EDGE_START = 50e-12       # s, before the slowest edges' ramp
+EDGE_STEPS = 500          # steps over their ramp
 SWITCHING_REACH = 0.1     # V each side of the cell's switching point, where the tables' is sought
 SAVED = ("qg", "qd", "qs", "qb", "cgso", "cgdo", "cgbo", "capbd", "capbs")
 CONDUCTANCES = ("gm", "gds", "gmbs", "vgs", "vds", "vbs")
@@ -27,7 +29,7 @@ AC_FREQUENCY = 1e8        # Hz
 AC_BOUND = 0.10           # of each port capacitance's own AC value; a factor of 2 or a swap is far past it
 AC_FLOOR = 1e-18          # F, least allowance of a coupling, measured by 'eccap ac-floor' on nand2_1 B->Y at tt
 SIZE_BUDGET = 5e6         # bytes of tables per arc and corner
-CURRENT_LIMIT = 750_000   # values of one current table, 3 MB of the budget
+CURRENT_LIMIT = 750_000   # values of the table3d currents of one arc, 3 MB of the budget
 PWL_PAIRS = 6             # index and voltage pairs per line of a forcing source
 
 
@@ -377,11 +379,42 @@ def dc_path(bench, corner, header, label, folder=None):
     return {node: result[f"0/v({node})"] for node in ["in", "out"] + nodes}
 
 
-def crossed(path, block, vdd):
-    """first(axes) for the refinement: the intervals of each axis that the DC path crosses
-    while the output switches, between 5 % and 95 % of the supply."""
-    switching = (path["out"] > 0.05 * vdd) & (path["out"] < 0.95 * vdd)
-    points = np.column_stack([path[node][switching] for node in block.coordinates])
+def edge_paths(bench, corner, header, kit, label, folder=None):
+    """[{model node: voltages}] of the flattened cell driven by a ramp at the slowest slew of the
+    kit's index into its smallest load, rising and falling: the paths that the slowest edges
+    follow, which leave the DC path where the output lags the input."""
+    slews, loads = kit.index_grid(bench.cell, corner)
+    lower, upper = kit.slew_thresholds(corner)
+    ramp = max(slews) / (upper - lower)
+    nodes = sorted({bench.node(node) for network in bench.networks.values() for node in network.internal})
+    names = ["in", "out"] + nodes
+    runs = []
+    for start, end in ((0.0, corner.vdd), (corner.vdd, 0.0)):
+        runs += [f"alter @vin[pwl] = [ 0 {start:g} {EDGE_START:g} {start:g} {EDGE_START + ramp:.6g} {end:g} ]",
+                 f"tran {ramp / EDGE_STEPS:.4g} {EDGE_START + 2 * ramp:.6g}",
+                 "write result.raw " + " ".join(f"v({node})" for node in names)]
+    deck = "\n".join([f"* {bench.cell} {bench.pin} to {bench.output}, side inputs {state_words(bench.state)}, slowest "
+                      f"edges into the smallest load, {corner.name}", header, *bench.lines,
+                      f"vin in 0 pwl(0 0 {EDGE_START:g} 0 {EDGE_START + ramp:.6g} {corner.vdd:g})",
+                      f"cload out 0 {min(loads):.6g}", f"vvpwr vpwr 0 {corner.vdd:g}", "vvgnd vgnd 0 0",
+                      sides(bench, corner.vdd), ".control", "set filetype=binary", "set appendwrite", *runs,
+                      ".endc", ".end"])
+    try:
+        result = ngspice.run(deck, [f"{plot}/v({node})" for plot in range(2) for node in names], use_cache=False,
+                             folder=folder)
+    except ngspice.SimulationError as error:
+        raise CsmError(f"{label}: run of the slowest edges failed: {error}") from None
+    return [{node: result[f"{plot}/v({node})"] for node in names} for plot in range(2)]
+
+
+def crossed(paths, block, vdd):
+    """first(axes) for the refinement: the intervals of each axis that the paths cross while
+    the output switches, between 5 % and 95 % of the supply."""
+    points = []
+    for path in paths:
+        switching = (path["out"] > 0.05 * vdd) & (path["out"] < 0.95 * vdd)
+        points.append(np.column_stack([path[node][switching] for node in block.coordinates]))
+    points = np.concatenate(points)
 
     def first(axes):
         found = []
@@ -394,7 +427,7 @@ def crossed(path, block, vdd):
     return first
 
 
-def currents(bench, corner, header, block, path, label, folder=None, passes=refine.PASSES):
+def currents(bench, corner, header, block, paths, limit, label, folder=None, passes=refine.PASSES):
     """The current that the block draws from its first end, on axes refined where a
     straight line misses a direct run, and the record of each pass. The second end draws
     the same current back, less the leakage that the capacitance run tables."""
@@ -404,7 +437,7 @@ def currents(bench, corner, header, block, path, label, folder=None, passes=refi
         return run_block(bench, corner, header, block, axes, vectors, label, folder)["i_0"]
 
     start = [refine.start_axis(*reach(node, block.network, corner.vdd)) for node in block.coordinates]
-    found = refine.refine(run, start, passes, limit=CURRENT_LIMIT, first=crossed(path, block, corner.vdd))
+    found = refine.refine(run, start, passes, limit=limit, first=crossed(paths, block, corner.vdd))
     return {current_term(block.ends[0]): found.values}, found.axes, found.passes
 
 
@@ -524,6 +557,12 @@ def model_path(cell_name, corner_name, name, folder=None):
 
 # EXTRACTION
 
+def current_limit(blocks):
+    """Values that one current table may hold: the table3d currents of an arc share the
+    limit, and the tables of fewer axes never come near it."""
+    return CURRENT_LIMIT // max(1, sum(1 for block in blocks if len(block.coordinates) == 3))
+
+
 def extract(cell_name, arc, corner, kit=None, header=None, folder=None):
     """Currents on refined axes and capacitances on their lattice of every block of one arc."""
     kit = kit or Kit()
@@ -536,9 +575,11 @@ def extract(cell_name, arc, corner, kit=None, header=None, folder=None):
         raise CsmError(f"{label}: run of the diffusion resistances failed: {error}") from None
     blocks = blocks_of(bench)
     path = dc_path(bench, corner, header, label, folder)
+    paths = [path] + edge_paths(bench, corner, header, kit, label, folder)
+    limit = current_limit(blocks)
     tables, axes, record = {}, {}, {}
     for block in blocks:
-        found, current_axes, passes = currents(bench, corner, header, block, path, label, folder)
+        found, current_axes, passes = currents(bench, corner, header, block, paths, limit, label, folder)
         step = TWO_PORT_STEP if block.two_port else LATTICE
         charge_axes = tuple(lattice(*reach(node, block.network, corner.vdd), step) for node in block.coordinates)
         found.update(capacitances(bench, corner, header, block, charge_axes, resistances, label, folder))

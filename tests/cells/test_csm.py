@@ -212,11 +212,44 @@ def test_marks_fall_on_the_intervals_that_the_switching_path_crosses():
     path = {"in": np.array([0.0, 0.74, 0.76, 1.8]), "out": np.array([1.8, 1.2, 0.6, 0.0]),
             "n_a": np.array([0.0, 0.02, 0.04, 0.0])}
     axes = [np.array([0.0, 0.7, 0.75, 0.8, 1.8])] * 3
-    marks = csm.crossed(path, block, 1.8)(axes)
+    marks = csm.crossed([path], block, 1.8)(axes)
     # the rail points lie outside 5 % to 95 % of the supply and mark nothing
     assert marks[0].tolist() == [False, True, True, False]
     assert marks[1].tolist() == [True, False, False, True]
     assert marks[2].tolist() == [True, False, False, False]
+
+
+@pytest.mark.parametrize("cell, pin, state, count", [
+    ("nand2_1", "A", (("B", 1),), 1), ("nand2_1", "B", (("A", 1),), 0), ("nand3_1", "B", (("A", 1), ("C", 1)), 1)])
+def test_table3d_currents_of_an_arc_share_the_limit(cell, pin, state, count):
+    from eccap.cells.bench import flatten
+    blocks = csm.blocks_of(flatten(cell, pin, state))
+    assert sum(1 for block in blocks if len(block.coordinates) == 3) == count
+    assert csm.current_limit(blocks) == csm.CURRENT_LIMIT // max(1, count)
+    # mux2i_1's data arcs switch a device between Y and a series node in each network
+    both = [csm.Block("pull_down_x9", "pull_down", ("X9",), ("in", "out", "n_a"), ("out", "n_a")),
+            csm.Block("pull_up_x2", "pull_up", ("X2",), ("in", "out", "n_b"), ("out", "n_b"))]
+    assert csm.current_limit(both) == csm.CURRENT_LIMIT // 2
+
+
+def test_slowest_edges_leave_the_dc_path_where_the_output_lags(build):
+    from eccap.cells.bench import flatten
+    from eccap.kit import Kit
+    kit = Kit()
+    bench = flatten("nand2_1", "A", (("B", 1),), kit)
+    header = ngspice.header(TT, kit)
+    rising, falling = csm.edge_paths(bench, TT, header, kit, "nand2_1 A->Y")
+    path = csm.dc_path(bench, TT, header, "nand2_1 A->Y")
+
+    def switching(found):
+        chosen = (found["out"] > 0.09) & (found["out"] < 1.71)
+        return found["in"][chosen].min(), found["in"][chosen].max()
+
+    assert rising["in"][0] == pytest.approx(0.0, abs=1e-6) and falling["in"][0] == pytest.approx(1.8, abs=1e-6)
+    # a rising input has gone past the DC path's band before the output falls, a falling one
+    # has come below it before the output rises
+    assert switching(rising)[1] > switching(path)[1] + 0.02
+    assert switching(falling)[0] < switching(path)[0] - 0.02
 
 
 def test_dc_path_of_nand2_1_runs_through_its_switching_point(build):
@@ -312,6 +345,65 @@ def test_doubled_coupling_of_nand2_1_fails_the_ac_point(stacked, where, name):
     assert name not in csm.ac_misses(point)
     doubled = dict(point, table=dict(point["table"], **{name: 2 * point["table"][name]}))
     assert list(csm.ac_misses(doubled)) == [name]
+
+
+def test_fingers_of_opposite_order_each_take_their_own_side():
+    # two fingers across the same nodes, one forward and one reversed at the point, with
+    # slopes 1 and 2 fF/V on their own sides and 9 fF/V past them
+    delta = 0.001
+    here = np.array([0.0])
+
+    def finger(own, other, forward):
+        above, below = (own, other) if forward else (other, own)
+        return [("charge", here, {"a": 1.0}, np.array([True])),
+                ("charge", here + delta * above, {"a": 1.0}, np.array([forward])),
+                ("charge", here - delta * below, {"a": 1.0}, np.array([not forward]))]
+
+    first, second = finger(1e-15, 9e-15, True), finger(2e-15, 9e-15, False)
+    center = [first[0], second[0]]
+    shifted = [([first[1], second[1]], [first[2], second[2]])]
+    assert csm.port_matrix(("a",), center, shifted, delta)["a"][0] == pytest.approx([3e-15], rel=1e-9, abs=0)
+
+
+def test_pfet_fingers_of_opposite_order_against_ac_where_their_vds_is_zero(build):
+    # a21oi_2's B1 pull-up fingers X4 (drain Y) and X7 (drain a_27_297#), both ends at 1.0 V
+    from eccap.cells.bench import flatten
+    from eccap.kit import Kit
+    kit = Kit()
+    bench = flatten("a21oi_2", "A2", (("A1", 1), ("B1", 0)), kit)
+    block = [block for block in csm.blocks_of(bench) if block.coordinates == ("out", "n_a_27_297")][0]
+    assert len(block.devices) == 2
+    header = ngspice.header(TT, kit)
+    axes = (np.array([0.9, 1.0, 1.1]), np.array([0.9, 1.0, 1.1]))
+    found = csm.capacitances(bench, TT, header, block, axes, csm.series_resistances(bench, TT, header), "a21oi_2")
+    ac = csm.ac_matrix(bench, TT, 0.9, 1.0, {"n_a_27_297": 1.0}, kit)
+    for row, column in (("out", "n_a_27_297"), ("n_a_27_297", "out")):
+        table = found[csm.capacitance_term(row, column)][1, 1]
+        expected = ac[f"{row}_from_{column}"]
+        assert abs(table - expected) <= csm.ac_allowance(expected), (row, column, table, expected)
+
+
+DIAGONAL_MISS = pytest.mark.xfail(strict=True, reason=(
+    "listed miss, signoff/pending row review:H2: between the lattice points next to the diagonal where the "
+    "middle device's Vds is zero, the interpolated coupling is off AC by about a factor of 2"))
+
+
+@DIAGONAL_MISS
+def test_coupling_between_lattice_points_next_to_the_diagonal_against_ac(build):
+    # nand3_1 A->Y at tt, the series nodes at 0.02 and 0.04 V, as on its slow edge
+    from scipy.interpolate import RegularGridInterpolator
+    from eccap.cells.bench import flatten
+    from eccap.kit import Kit
+    kit = Kit()
+    bench = flatten("nand3_1", "A", (("B", 1), ("C", 1)), kit)
+    block = [block for block in csm.blocks_of(bench) if block.coordinates == ("n_a_109_47", "n_a_193_47")][0]
+    header = ngspice.header(TT, kit)
+    axes = (np.array([-0.1, 0.0, 0.1]), np.array([-0.1, 0.0, 0.1]))
+    found = csm.capacitances(bench, TT, header, block, axes, csm.series_resistances(bench, TT, header), "nand3_1")
+    table = RegularGridInterpolator(axes, found["c:n_a_109_47:n_a_193_47"])([[0.02, 0.04]])[0]
+    ac = csm.ac_matrix(bench, TT, 0.9, 0.9, {"n_a_109_47": 0.02, "n_a_193_47": 0.04}, kit)
+    expected = ac["n_a_109_47_from_n_a_193_47"]
+    assert abs(table - expected) <= csm.ac_allowance(expected), (table, expected)
 
 
 def test_capacitances_jump_where_a_device_between_two_nodes_changes_mode(build):

@@ -29,3 +29,19 @@ def small_tables(tmp_path_factory):
         sweep.FLAVOURS.clear()
         sweep.FLAVOURS.update(saved_flavours)
     return folder / "devices"
+
+
+@pytest.fixture(scope="session")
+def inverter_model(tmp_path_factory):
+    """clkinv_4 A->Y at tt, extracted once for the tests that read it."""
+    from types import SimpleNamespace
+    from eccap.cells import csm
+    folder = tmp_path_factory.mktemp("inverter")
+    saved = ngspice.BUILD
+    ngspice.BUILD = folder / "build"
+    try:
+        arc = SimpleNamespace(pin="A", output="Y", state=(), sense="negative_unate", state_text="none")
+        return csm.extract("clkinv_4", arc, CORNERS["tt"])
+    finally:
+        ngspice.BUILD = saved
+

@@ -266,8 +266,8 @@ def test_dc_path_of_nand2_1_runs_through_its_switching_point(build):
 # The capacitances from the device charges of the dc sweep against AC at one bias, and
 # the currents at the table's edges, where one network alone conducts.
 
-def test_clkinv_4_extraction_against_ac_at_one_bias(build):
-    model = csm.extract("clkinv_4", INVERTER, TT)
+def test_clkinv_4_extraction_against_ac_at_one_bias(inverter_model, build):
+    model = inverter_model
     assert model.form == "two-port" and [block.name for block in model.blocks] == ["pull_down", "pull_up"]
     assert model.tables["pull_down"]["i:out"].dtype == np.float32
     point = csm.ac_point(model)

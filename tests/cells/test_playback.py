@@ -1,5 +1,4 @@
 import dataclasses
-from types import SimpleNamespace
 
 import pytest
 
@@ -8,7 +7,6 @@ from eccap.cells import behavioural, csm, playback, waveforms
 from eccap.kit import CORNERS, Kit
 
 TT = CORNERS["tt"]
-INVERTER = SimpleNamespace(pin="A", output="Y", state=(), sense="negative_unate", state_text="none")
 
 
 def row(delay_share=0.1, slew_share=0.1, overshoot_error_mv=1.0, missed="", case="ramp_s0_l0_rise"):
@@ -135,15 +133,8 @@ def test_bench_without_signoff_variables_fails(monkeypatch):
 # RUNS
 
 @pytest.fixture(scope="module")
-def inverter(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("csm")
-    saved = ngspice.BUILD
-    ngspice.BUILD = folder / "build"
-    try:
-        model = csm.extract("clkinv_4", INVERTER, TT)
-    finally:
-        ngspice.BUILD = saved
-    return model, behavioural.write(model, folder / "csm")
+def inverter(inverter_model, tmp_path_factory):
+    return inverter_model, behavioural.write(inverter_model, tmp_path_factory.mktemp("csm"))
 
 
 def fastest(edge):

@@ -298,24 +298,36 @@ signoff/eccap.toml differ from those that the written models give.
 Time
 ----
 
-CI on a clean clone of commit 332f7ad, held to 2 cores by taskset, took these
-steps for the CSMs. ``make`` prints each command's own time, and the faults'
-times are those of their logs in build/signoff.
+CI on a clean clone of commit 95bab67, held to 2 cores by taskset, with an
+empty HOME, took these steps. ``make`` prints each command's own time, and
+signoff prints the time of each check.
 
-================================================================================  =====
-step                                                                              time
-================================================================================  =====
-``eccap csm clkinv_4 nand2_1 nand3_1`` (12 arcs and corners, two AC points each)  263 s
-``eccap playback clkinv_4 nand2_1 nand3_1`` (244 cases a side and arc)            597 s
-``make trial``, a21oi_2 A2->Y at tt (extraction 129 s, playback 126 s)            255 s
-signoff's three faults, run two at a time                                         479 s
-of which transposed_axes (its build 78 s, its playback of the faulty tables)      362 s
-================================================================================  =====
+========================================================================  =====
+step                                                                      time
+========================================================================  =====
+``make test`` (install and 1109 tests, 4 listed strict xfails)            344 s
+device tables of nfet_01v8 and pfet_01v8_hvt at tt and ss                 855 s
+pin charge of six cells with resized copies                               214 s
+``eccap csm clkinv_4 nand2_1 nand3_1`` (12 arcs and corners)              470 s
+``eccap playback clkinv_4 nand2_1 nand3_1`` (122 cases an arc and corner)  640 s
+the whole build                                                           2320 s
+signoff's spec rows                                                       176 s
+signoff's three faults                                                    568 s
+the whole run                                                             3415 s
+========================================================================  =====
 
-The device tables took 832 s in that run, against 443 s in CI of commit
-ba2deda, with no change to their code, so the machine ran slower than it did
-then. The whole run took 3309 s. ``make`` no longer runs the trial, which lies
-outside CI's sample. The faulty nand3_1 tables of transposed_axes leave the
-playback's operating point to ngspice's transient op at every case, which is
-why that fault takes most of signoff's time. signoff's playback benches found
-the build's rows in the cache.
+That run failed one fault: the patch of lvt_card called ``replace``, which
+the bench no longer imports, so its build stopped (a crash is no catch). The
+patch now imports it, and ``test_planted_code_runs_in_the_copy`` runs each
+planted fault's code in a copy. The other two faults were caught:
+miller_to_ground at 431 mV of overshoot error, and transposed_axes at a share
+of 3622, whose build remade nand3_1's three models at tt in 193 s.
+
+The device tables, whose code did not change, took 855 s against 566 s in CI
+of commit e24d614 and 443 s in CI of commit ba2deda, so the machine ran slow.
+On the lines of *ECCAP architecture*, section "Budgets", the CSM extraction
+(470 s against 5 minutes), the playback (640 s against 10 minutes), the unit
+tests (344 s against 4 minutes) and the device tables are over, and the run
+ended within 60 minutes. The table3d models dominate both CSM lines: ngspice
+reads every table file again at each ``tran``, and their extraction runs the
+refinement's midpoint sweeps over three axes.

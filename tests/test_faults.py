@@ -1,5 +1,6 @@
 import shutil
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -33,3 +34,24 @@ def test_fault_rebuilds_one_cell_at_one_corner(fault):
     assert chosen[:1] == ["tt"] and all(word.startswith("--") for word in chosen[1:])
     assert len([word for word in words if word in ("clkinv_4", "nand2_1", "nand3_1")]) == 1
     assert fault["fails"].startswith("spec:playback_")
+
+
+PLANTED = {
+    "lvt_card": ("from eccap.cells.bench import flatten\n"
+                 "print(sum('nfet_01v8_lvt' in line for line in flatten('clkinv_4', 'A', ()).lines))"),
+    "miller_to_ground": ("from eccap.cells import behavioural\n"
+                         "print(int('(row, column) == (\"out\", \"in\")' in open(behavioural.__file__).read()))"),
+    "transposed_axes": ("import numpy\nfrom eccap.cells.behavioural import table_text\n"
+                        "print(int(table_text([[0, 1], [0, 1, 2]], numpy.zeros((2, 3)), 't').splitlines()[1] == '3'))"),
+}
+
+
+@pytest.mark.parametrize("fault", FAULTS, ids=[fault["name"] for fault in FAULTS])
+def test_planted_code_runs_in_the_copy(fault, tmp_path):
+    # a fault whose build stops on an error in the planted code is no catch
+    shutil.copytree(ROOT / "eccap", tmp_path / "eccap")
+    subprocess.run(["patch", "-p1", "-s", "-i", str(ROOT / fault["patch"])], cwd=tmp_path, check=True)
+    result = subprocess.run([sys.executable, "-c", PLANTED[fault["name"]]], cwd=tmp_path, capture_output=True,
+                            text=True)
+    assert result.returncode == 0, result.stderr
+    assert int(result.stdout.split()[-1]) > 0

@@ -302,19 +302,19 @@ CI on a clean clone of commit 95bab67, held to 2 cores by taskset, with an
 empty HOME, took these steps. ``make`` prints each command's own time, and
 signoff prints the time of each check.
 
-========================================================================  =====
-step                                                                      time
-========================================================================  =====
-``make test`` (install and 1109 tests, 4 listed strict xfails)            344 s
-device tables of nfet_01v8 and pfet_01v8_hvt at tt and ss                 855 s
-pin charge of six cells with resized copies                               214 s
-``eccap csm clkinv_4 nand2_1 nand3_1`` (12 arcs and corners)              470 s
-``eccap playback clkinv_4 nand2_1 nand3_1`` (122 cases an arc and corner)  640 s
-the whole build                                                           2320 s
-signoff's spec rows                                                       176 s
-signoff's three faults                                                    568 s
-the whole run                                                             3415 s
-========================================================================  =====
+============================================================================  =====
+step                                                                          time
+============================================================================  =====
+``make test`` (install and 1109 tests, 4 listed strict xfails)                344 s
+device tables of nfet_01v8 and pfet_01v8_hvt at tt and ss                     855 s
+pin charge of six cells with resized copies                                   214 s
+``eccap csm clkinv_4 nand2_1 nand3_1`` (12 arcs and corners)                  470 s
+``eccap playback clkinv_4 nand2_1 nand3_1`` (122 cases an arc and corner)     640 s
+the whole build                                                               2320 s
+signoff's spec rows                                                           176 s
+signoff's three faults                                                        568 s
+the whole run                                                                 3415 s
+============================================================================  =====
 
 That run failed one fault: the patch of lvt_card called ``replace``, which
 the bench no longer imports, so its build stopped (a crash is no catch). The

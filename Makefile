@@ -1,14 +1,17 @@
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-FLAVOURS := nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_hvt pfet_01v8_lvt nfet_g5v0d10v5 pfet_g5v0d10v5
-CELLS := clkinv_4 nand2_1 nand3_1 a21oi_2 nor4_1 mux2i_1
-CORNERS := tt ss
-CSM_CELLS := clkinv_4 nand2_1 nand3_1
+# sample: CI's fixed sample; full: every flavour, cell and corner of the plan ('make library')
+VARIANT ?= sample
+BUILD := --build $(VARIANT)
 
-.PHONY: all install devices capfit holdout pincap csm playback trial report test signoff clean
+.PHONY: all library install devices capfit holdout pincap csm playback trial report test signoff clean
 
-all: install devices capfit holdout pincap csm playback report
+all: install devices holdout capfit pincap csm playback report
+
+library:
+	$(MAKE) VARIANT=full all
+	signoff run signoff/eccap.toml -D variant=full
 
 install: $(VENV)/.installed
 
@@ -18,25 +21,26 @@ $(VENV)/.installed: pyproject.toml
 	touch $@
 
 devices: install
-	$(PY) -m eccap.cli devices --flavours $(FLAVOURS) --corners $(CORNERS)
+	$(PY) -m eccap.cli devices $(BUILD)
 
-capfit: devices
-	$(PY) -m eccap.cli capfit --flavours $(FLAVOURS) --corners $(CORNERS)
-
+# the gate leaves out a table that misses, so nothing after it reads one
 holdout: devices
-	$(PY) -m eccap.cli holdout --flavours $(FLAVOURS) --corners $(CORNERS)
+	$(PY) -m eccap.cli holdout $(BUILD)
+
+capfit: holdout
+	$(PY) -m eccap.cli capfit $(BUILD)
 
 pincap: capfit
-	$(PY) -m eccap.cli pincap --cells $(CELLS) --corners $(CORNERS)
+	$(PY) -m eccap.cli pincap $(BUILD)
 
-csm: devices
-	$(PY) -m eccap.cli csm $(CSM_CELLS) --corners $(CORNERS)
+csm: holdout
+	$(PY) -m eccap.cli csm $(BUILD)
 
 playback: csm
-	$(PY) -m eccap.cli playback $(CSM_CELLS) --corners $(CORNERS)
+	$(PY) -m eccap.cli playback $(BUILD)
 
-# a21oi_2 A2->Y at tt, the arc on which the three-port form was tried first; not part of
-# CI's sample, so 'make' leaves it out
+# a21oi_2 A2->Y at tt, the arc on which the three-port form was tried first; in neither
+# build, so 'make' and 'make library' leave it out
 trial: devices
 	$(PY) -m eccap.cli csm a21oi_2 --corners tt --pins A2
 	$(PY) -m eccap.cli playback a21oi_2 --corners tt
@@ -48,7 +52,7 @@ test: install
 	$(PY) -m pytest -q
 
 signoff: all
-	signoff run signoff/eccap.toml
+	signoff run signoff/eccap.toml -D variant=$(VARIANT)
 
 clean:
 	rm -rf build

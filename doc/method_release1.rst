@@ -3,12 +3,20 @@ Release 1 method
 
 Release 1 builds Id and charge tables of device flavours at tt and ss, fits
 the capacitance model of *Parasitics I*, and predicts the pin charge of the six
-cells and of resized copies of them from the tables. Of the seven planned
-flavours, the two that the cells use (nfet_01v8 and pfet_01v8_hvt) are written.
-The others are not built in CI, and ``LEFT_OUT`` in ``eccap/devices/sweep.py``
-gives each one's errors from a build at commit 4e9fa25 that wrote them all. A direct ngspice run of each pin,
-edge and side state judges the prediction, in the build and again in
+cells and of resized copies of them from the tables. A direct ngspice run of
+each pin, edge and side state judges the prediction, in the build and again in
 signoff's own benches.
+
+Two builds run the same code and gates. CI's sample (``make``) builds the two
+flavours that the cells use, nfet_01v8 and pfet_01v8_hvt. The full library
+(``make library``) builds all seven. Each table is judged by the gate of points
+off the grid in the build that made it. A table that misses at any point is
+moved to ``build/devices/left_out/`` with its worst miss per quantity, so that
+no later step reads it, and its row on signoff/pending quotes that miss and
+names the build. ``eccap holdout`` and ``eccap report`` judge only the rows of
+the flavours that their build makes, so the sample passes on a row of a
+flavour that only the full build makes, and the full build fails on a stale
+figure for it.
 
 Decks and runs
 --------------
@@ -111,8 +119,13 @@ on the way into the table.
   currents ``-i(vd)`` and ``-i(vs)``, each with its junction's leakage,
   because BSIM4's own ``id`` stays positive at negative Vds.
 
-Tables store every quantity per um of width. The interpolation follows the
-forms of the binned model and of the subthreshold current.
+Tables store every quantity per um of width, as float32 without loss in a
+packed form. Each quantity's bit patterns are differenced along Vds and then
+along Vgs, and the four bytes of each word are stored as separate planes.
+Neighbouring points share their high bytes, so the planes deflate to about 0.36
+of the raw size against 0.66 for the plain float32 array (nfet_01v8 at tt).
+The interpolation follows the forms of the binned model and of the
+subthreshold current.
 
 =============  ==============================================================
 axis           form
@@ -125,7 +138,9 @@ Vds            linear, on the fine and coarse points of the level
 Vbs            linear between levels; the channel current's levels are first
                shifted in Vgs so that their constant-current Vt (100 nA per
                square) matches Vt at the queried Vbs, taken through up to four
-               levels
+               levels. The gate charge takes a cubic through up to four levels
+               whose windows hold the bias, because near flat band it bends
+               with Vgb
 =============  ==============================================================
 
 The terminal currents are split into a channel part, half of Id less Is, and a

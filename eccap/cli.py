@@ -2,26 +2,34 @@ import argparse
 import sys
 import time
 
-from . import ngspice
+from . import builds, ngspice
 from .devices.sweep import FLAVOURS
 from .kit import CORNERS, KitError, corner as corner_named
 
-CELLS = ["clkinv_4", "nand2_1", "nand3_1", "a21oi_2", "nor4_1", "mux2i_1"]
-CSM_CELLS = ["clkinv_4", "nand2_1", "nand3_1"]
+CELLS = list(builds.CELLS)
 
 
 def corners(arguments):
     return [corner_named(name) for name in arguments.corners]
 
 
+def flavours(arguments):
+    return arguments.flavours or list(builds.named(arguments.build).flavours)
+
+
+def csm_cells(arguments):
+    return arguments.cells or list(builds.named(arguments.build).csm_cells)
+
+
 def written(arguments):
     """(flavour, corner) pairs whose table is written; the others are named once."""
-    from .devices.sweep import LEFT_OUT
+    from .devices import holdout as gate
     pairs = []
     for corner in corners(arguments):
-        for name in arguments.flavours:
-            if (name, corner.name) in LEFT_OUT:
-                print(f"{name} {corner.name}: not written, {LEFT_OUT[(name, corner.name)]}")
+        for name in flavours(arguments):
+            reason = gate.left_out_reason(name, corner.name)
+            if reason:
+                print(f"{name} {corner.name}: not written, {reason}")
             else:
                 pairs.append((name, corner))
     return pairs
@@ -30,10 +38,12 @@ def written(arguments):
 def devices(arguments):
     from . import report as reports
     from .devices import accheck, grid
+    build = builds.named(arguments.build)
     ngspice.BUILD.mkdir(parents=True, exist_ok=True)
-    (ngspice.BUILD / "run.txt").write_text(reports.stamp() + "\n")
+    builds.record(build)
+    (ngspice.BUILD / "run.txt").write_text(reports.stamp(build) + "\n")
     started = time.time()
-    paths = grid.build_all(arguments.flavours, corners(arguments))
+    paths = grid.build_all(flavours(arguments), corners(arguments))
     print(f"device tables: {len(paths)} in {time.time() - started:.0f} s")
     for name, corner in written(arguments):
         lines, misses = accheck.check(name, corner)
@@ -59,24 +69,35 @@ def capfit(arguments):
 
 def holdout(arguments):
     import json
-    from .devices import holdout as points
-    rows = points.compare_all(arguments.flavours, corners(arguments))
+    from .devices import holdout as points, sweep
+    build = builds.check(arguments.build)
+    names = flavours(arguments)
+    rows = points.compare_all(names, corners(arguments))
     points.write_report(rows)
     summary = points.summarise(rows)
     path = ngspice.BUILD / "holdout" / "summary.json"
     path.write_text(json.dumps(summary, indent=1))
     print(points.summary_table(summary))
-    status = 0
     for row in points.misses(rows):
         found = ", ".join(f"{quantity} {100 * row[quantity + '_error']:.2f} %" for quantity in points.QUANTITIES
                           if row[f"{quantity}_miss"])
         print(f"miss: {row['list']} {row['flavour']} {row['corner']} W {row['w_um']:g} L {row['l_um']:g} "
               f"Vgs {row['vgs']:g} Vds {row['vds']:g} Vbs {row['vbs']:g}: {found}")
+    for (name, corner_name), reason in points.gate(rows).items():
+        print(f"left out: {name} {corner_name}: {reason}")
+    status = 0
+    written_paths = [ngspice.BUILD / "devices" / f"{name}.{corner.name}.npz" for name, corner in written(arguments)]
+    try:
+        total = sweep.check_size(written_paths, sweep.TABLE_BUDGET)
+        print(f"written tables: {len(written_paths)}, {total / 2 ** 20:.1f} MiB of "
+              f"{sweep.TABLE_BUDGET / 2 ** 20:.0f} MiB")
+    except sweep.BudgetError as error:
+        print(f"written tables: {error}")
         status = 1
-    expected = points.expected_rows(arguments.flavours, corners(arguments))
+    expected = points.expected_rows(names, corners(arguments), build=build.name)
     for key, reason in expected.items():
         print(f"not written: {key:44s} {reason}")
-    lacking, stale = points.pending_mismatch(expected)
+    lacking, stale = points.pending_mismatch(expected, flavour_names=names)
     for key in lacking:
         print(f"signoff/pending lacks {key}  {expected[key]}")
     for key in stale:
@@ -102,8 +123,9 @@ def pincap(arguments):
     import concurrent.futures
     from .cells import pincap as bench
     started = time.time()
+    cells = arguments.cells or list(builds.named(arguments.build).cells)
     jobs = [(cell, corner, resized) for corner in corners(arguments) for resized in (False, True)
-            for cell in arguments.cells]
+            for cell in cells]
     worst = []
     with concurrent.futures.ProcessPoolExecutor(max_workers=min(len(jobs), ngspice.cores())) as pool:
         for (cell, corner, resized), rows in zip(jobs, pool.map(_pincap_rows, jobs)):
@@ -117,12 +139,17 @@ def pincap(arguments):
 
 
 def report(arguments):
+    from pathlib import Path
     from . import report as reports
-    print(reports.pincap(arguments.cells, corners(arguments)))
-    print(reports.devices())
-    print(reports.regions())
-    print(reports.csm([(cell, corners(arguments)) for cell in CSM_CELLS]))
-    problems = reports.pending_problems(reports.left_out_rows(), reports.pending_rows()) + reports.config_problems()
+    build = builds.current()
+    # a release is cut from the full build only, so only its reports go to doc/
+    folder = Path("doc") if build == builds.FULL else ngspice.BUILD / "reports"
+    print(reports.pincap(build.cells, corners(arguments), folder / reports.PINCAP_REPORT.name))
+    print(reports.devices(folder / reports.DEVICES_REPORT.name))
+    print(reports.regions(folder / reports.REGIONS_REPORT.name))
+    print(reports.csm([(cell, corners(arguments)) for cell in build.csm_cells], folder / reports.CSM_REPORT.name))
+    problems = reports.pending_problems(reports.left_out_rows(build), reports.pending_rows(), build)
+    problems += reports.config_problems(build)
     for problem in problems:
         print(problem)
     return 1 if problems else 0
@@ -154,7 +181,7 @@ def csm_models(arguments):
     kit = Kit()
     started = time.time()
     jobs = []
-    for cell_name in arguments.cells:
+    for cell_name in csm_cells(arguments):
         for corner in corners(arguments):
             folder = csm.model_path(cell_name, corner.name, "x").parent
             kept = None
@@ -201,7 +228,7 @@ def playback_models(arguments):
     started = time.time()
     status = 0
     expected, prefixes = {}, []
-    for cell_name in arguments.cells:
+    for cell_name in csm_cells(arguments):
         cases = waveforms.read(bench.cases_path(cell_name), cell=cell_name)
         for corner in corners(arguments):
             prefixes.append(f"{bench.PREFIX}{cell_name}:{corner.name}:")
@@ -285,17 +312,20 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
 
     step = commands.add_parser("devices", help="device tables and their AC check")
-    step.add_argument("--flavours", nargs="+", default=list(FLAVOURS))
+    step.add_argument("--flavours", nargs="+", choices=list(FLAVOURS), help="default: the build's")
+    step.add_argument("--build", default="sample", choices=list(builds.BUILDS))
     step.add_argument("--corners", nargs="+", default=list(CORNERS), choices=list(CORNERS))
     step.set_defaults(run=devices)
 
     step = commands.add_parser("capfit", help="the notes' capacitance model fitted to the tables")
-    step.add_argument("--flavours", nargs="+", default=list(FLAVOURS))
+    step.add_argument("--flavours", nargs="+", choices=list(FLAVOURS), help="default: the build's")
+    step.add_argument("--build", default="sample", choices=list(builds.BUILDS))
     step.add_argument("--corners", nargs="+", default=list(CORNERS), choices=list(CORNERS))
     step.set_defaults(run=capfit)
 
     step = commands.add_parser("holdout", help="tables against direct operating points off the grid")
-    step.add_argument("--flavours", nargs="+", default=list(FLAVOURS))
+    step.add_argument("--flavours", nargs="+", choices=list(FLAVOURS), help="default: the build's")
+    step.add_argument("--build", default="sample", choices=list(builds.BUILDS))
     step.add_argument("--corners", nargs="+", default=list(CORNERS), choices=list(CORNERS))
     step.set_defaults(run=holdout)
 
@@ -303,12 +333,12 @@ def main(argv=None):
     step.set_defaults(run=draw_holdout)
 
     step = commands.add_parser("pincap", help="pin charge, predicted and direct")
-    step.add_argument("--cells", nargs="+", default=CELLS)
+    step.add_argument("--cells", nargs="+", choices=CELLS, help="default: the build's")
+    step.add_argument("--build", default="sample", choices=list(builds.BUILDS))
     step.add_argument("--corners", nargs="+", default=list(CORNERS), choices=list(CORNERS))
     step.set_defaults(run=pincap)
 
-    step = commands.add_parser("report", help="short reports in doc/")
-    step.add_argument("--cells", nargs="+", default=CELLS)
+    step = commands.add_parser("report", help="short reports of the build, those of the full build in doc/")
     step.add_argument("--corners", nargs="+", default=list(CORNERS), choices=list(CORNERS))
     step.set_defaults(run=report)
 
@@ -318,14 +348,16 @@ def main(argv=None):
     step.set_defaults(run=bench_pincap)
 
     step = commands.add_parser("csm", help="CSM of every arc: extraction, AC point and subcircuit")
-    step.add_argument("cells", nargs="+")
+    step.add_argument("cells", nargs="*", help="default: the CSM cells of the build")
+    step.add_argument("--build", default="sample", choices=list(builds.BUILDS))
     step.add_argument("--pins", nargs="+", help="only the arcs of these related pins")
     step.add_argument("--written", action="store_true", help="only the models that the playback gate wrote")
     step.add_argument("--corners", nargs="+", default=list(CORNERS), choices=list(CORNERS))
     step.set_defaults(run=csm_models)
 
     step = commands.add_parser("playback", help="CSMs against the transistor netlist; a model that misses is left out")
-    step.add_argument("cells", nargs="+")
+    step.add_argument("cells", nargs="*", help="default: the CSM cells of the build")
+    step.add_argument("--build", default="sample", choices=list(builds.BUILDS))
     step.add_argument("--corners", nargs="+", default=list(CORNERS), choices=list(CORNERS))
     step.set_defaults(run=playback_models)
 

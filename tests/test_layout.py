@@ -12,7 +12,7 @@ STAGES = (
     ("cells",),
     ("library",),
     ("paths",),
-    ("report", "cli"),
+    ("report", "cli", "builds"),
 )
 
 

@@ -1,9 +1,11 @@
 import json
 import subprocess
+from pathlib import Path
 
 import pytest
 
 from eccap import report
+from eccap.builds import FULL, SAMPLE
 
 
 def repository(folder):
@@ -98,14 +100,40 @@ def test_regions_report_gives_departures_from_the_card_without_a_verdict(build, 
 def test_grid_table_lists_each_record_and_its_refused_ranges(tmp_path):
     records = [
         {"flavour": "nfet_01v8", "corner": "ss", "lengths": [0.15, 0.18], "widths": [0.45, 3.0],
-         "refused": [["L", 0.18, 0.1975, "qg off"], ["W", 1.005, 1.1522, "id off"]]},
-        {"flavour": "nfet_01v8", "corner": "tt", "lengths": [0.15, 0.165, 0.18], "widths": [0.45, 3.0], "refused": []},
+         "refused": [["L", 0.18, 0.1975, "qg off"], ["W", 1.005, 1.1522, "id off"]], "bytes": 3 * 2 ** 20,
+         "seconds": 612.4},
+        {"flavour": "nfet_01v8", "corner": "tt", "lengths": [0.15, 0.165, 0.18], "widths": [0.45, 3.0], "refused": [],
+         "bytes": 2 ** 19, "seconds": 30},
     ]
-    for record in records:
-        (tmp_path / f"{record['flavour']}.{record['corner']}.grid.json").write_text(json.dumps(record))
+    (tmp_path / "left_out").mkdir()
+    for record, folder in zip(records, (tmp_path, tmp_path / "left_out")):
+        (folder / f"{record['flavour']}.{record['corner']}.grid.json").write_text(json.dumps(record))
     text = report.grids(tmp_path)
     assert "L 0.18 to 0.1975 um; W 1.005 to 1.1522 um" in text
     assert "0.15 0.165 0.18" in text and "none" in text
+    lines = [line.split() for line in text.splitlines()]
+    assert ["nfet_01v8", "ss", "written", "3.0", "612"] in [line[:5] for line in lines]
+    assert ["nfet_01v8", "tt", "left", "out", "0.5", "30"] in [line[:6] for line in lines]
+
+
+def test_worst_per_flavour_takes_both_lists_in_either_order(tmp_path):
+    entries = [{"list": source, "flavour": "pfet_01v8", "corner": "tt", "quantity": quantity, "points": 30,
+                "refused": 2, "median": 0.001, "worst": worst, "misses": int(worst > 0.03)}
+               for source, worsts in (("holdout", (0.011, 0.02, 0.004)), ("holdout_draw", (0.02, 0.031, 0.001)))
+               for quantity, worst in zip(("id", "qg", "cgg"), worsts)]
+    for order in (1, -1):
+        path = tmp_path / "summary.json"
+        path.write_text(json.dumps(entries[::order]))
+        row = [line.split() for line in report.holdout_worst(path).splitlines() if line.startswith("pfet")][0]
+        assert row == ["pfet_01v8", "tt", "60", "4", "2.00", "3.10", "0.40", "1"]
+
+
+def test_worst_per_flavour_needs_its_summary(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        report.holdout_worst(tmp_path / "none.json")
+    (tmp_path / "summary.json").write_text("[]")
+    with pytest.raises(ValueError, match="no summary"):
+        report.holdout_worst(tmp_path / "summary.json")
 
 
 def test_grid_table_without_records_fails(tmp_path):
@@ -163,8 +191,14 @@ def test_csm_report_class_row_names_a_figure_that_is_not_a_number_in_either_orde
 
 # PENDING ROWS AGAINST THE BUILD
 
-BUILT = {"release2:csm:nand2_1:ss:B_Y_A1": "1 of 122 playback cases miss, worst share 3.63 (ramp_s6_l0_rise)",
-         "release1:devices:pfet_01v8:tt": "table not written: met both lists (worst Id 2.0 %)"}
+BUILT = {"release2:csm:nand2_1:ss:B_Y_A1": "1 of 122 playback cases miss, worst share 3.63 (ramp_s6_l0_rise) "
+                                           "(sample build)",
+         "release1:devices:nfet_01v8:ss:L0.18-0.1975": "L 0.18 to 0.1975 um, qg 118.1 % off (sample build)"}
+TRUE_ROWS = [
+    "release2:csm:nand2_1:ss:B_Y_A1  left out by eccap playback: 1 of 122 playback cases miss, worst share 3.63 "
+    "(ramp_s6_l0_rise), sample build",
+    "release1:devices:nfet_01v8:ss:L0.18-0.1975  L 0.18 to 0.1975 um, qg 118.1 % off, sample build",
+    "faults:pf_as_ff                 not built yet"]
 
 
 def listed_rows(tmp_path, lines):
@@ -174,35 +208,59 @@ def listed_rows(tmp_path, lines):
 
 
 def test_true_rows_of_the_build_pass(tmp_path):
-    listed = listed_rows(tmp_path, [
-        "release2:csm:nand2_1:ss:B_Y_A1  left out by eccap playback: 1 of 122 playback cases miss, worst share 3.63 "
-        "(ramp_s6_l0_rise)",
-        "release1:devices:pfet_01v8:tt   table not written: met both lists (worst Id 2.0 %)",
-        "faults:pf_as_ff                 not built yet"])
-    assert report.pending_problems(BUILT, listed) == []
+    assert report.pending_problems(BUILT, listed_rows(tmp_path, TRUE_ROWS), SAMPLE) == []
 
 
 def test_stale_figure_fails(tmp_path):
-    listed = listed_rows(tmp_path, [
-        "release2:csm:nand2_1:ss:B_Y_A1  1 of 122 playback cases miss, worst share 3.61 (ramp_s6_l0_rise)",
-        "release1:devices:pfet_01v8:tt   table not written: met both lists (worst Id 2.0 %)"])
-    problems = report.pending_problems(BUILT, listed)
-    assert len(problems) == 1 and "states 1, 122, 3.61, 6, 0 where the build measured 1, 122, 3.63" in problems[0]
+    lines = [TRUE_ROWS[0].replace("3.63", "3.61"), TRUE_ROWS[1]]
+    problems = report.pending_problems(BUILT, listed_rows(tmp_path, lines), SAMPLE)
+    assert len(problems) == 1 and "states 1, 122, 3.61, 6, 0 where the sample build measured 1, 122, 3.63" in problems[0]
 
 
 def test_row_for_a_part_the_build_did_not_leave_out_fails(tmp_path):
-    listed = listed_rows(tmp_path, [
-        "release2:csm:nand2_1:ss:B_Y_A1  1 of 122 playback cases miss, worst share 3.63 (ramp_s6_l0_rise)",
-        "release2:csm:nand3_1:tt:C_Y_A1B1  3 of 122 playback cases miss",
-        "release1:devices:pfet_01v8:tt   table not written: met both lists (worst Id 2.0 %)"])
-    assert report.pending_problems(BUILT, listed) == [
-        "signoff/pending holds release2:csm:nand3_1:tt:C_Y_A1B1, which the build did not leave out"]
+    lines = TRUE_ROWS + ["release2:csm:nand3_1:tt:C_Y_A1B1  3 of 122 playback cases miss, sample build"]
+    assert report.pending_problems(BUILT, listed_rows(tmp_path, lines), SAMPLE) == [
+        "signoff/pending holds release2:csm:nand3_1:tt:C_Y_A1B1, which the sample build did not leave out"]
 
 
 def test_part_left_out_and_not_listed_fails(tmp_path):
-    listed = listed_rows(tmp_path, ["release1:devices:pfet_01v8:tt  table not written: met both lists (worst Id 2.0 %)"])
-    assert report.pending_problems(BUILT, listed) == [
+    assert report.pending_problems(BUILT, listed_rows(tmp_path, TRUE_ROWS[1:]), SAMPLE) == [
         "signoff/pending lacks release2:csm:nand2_1:ss:B_Y_A1  " + BUILT["release2:csm:nand2_1:ss:B_Y_A1"]]
+
+
+FULL_ONLY = "release1:devices:pfet_g5v0d10v5:ss  table not written: missed Id by 60.2 % at W 0.7999 um (full build)"
+
+
+def test_sample_report_passes_on_a_row_of_a_flavour_it_never_builds(tmp_path):
+    assert report.pending_problems(BUILT, listed_rows(tmp_path, TRUE_ROWS + [FULL_ONLY]), SAMPLE) == []
+
+
+def test_full_report_fails_on_a_stale_figure_of_a_flavour_only_it_builds(tmp_path):
+    built = dict(BUILT, **{"release1:devices:pfet_g5v0d10v5:ss":
+                           "table not written: missed Id by 58.9 % at W 0.7999 um (full build)"})
+    problems = report.pending_problems(built, listed_rows(tmp_path, TRUE_ROWS + [FULL_ONLY]), FULL)
+    assert len(problems) == 1 and "states 60.2, 0.7999 where the full build measured 58.9, 0.7999" in problems[0]
+
+
+def test_full_report_fails_on_a_row_of_a_flavour_that_it_wrote(tmp_path):
+    problems = report.pending_problems(BUILT, listed_rows(tmp_path, TRUE_ROWS + [FULL_ONLY]), FULL)
+    assert problems == ["signoff/pending holds release1:devices:pfet_g5v0d10v5:ss, which the full build did not "
+                        "leave out"]
+
+
+@pytest.mark.parametrize("named", ["", "full build", "sample build and full build", "nightly build"])
+def test_row_must_name_one_build_that_makes_its_part(tmp_path, named):
+    built = {"release1:devices:pfet_01v8:tt": "table not written: missed Id by 7.0 % (full build)"}
+    listed = listed_rows(tmp_path, [f"release1:devices:pfet_01v8:tt  table not written: missed Id by 7.0 % {named}"])
+    problems = report.pending_problems(built, listed, FULL)
+    assert (problems == []) == (named == "full build")
+    listed = listed_rows(tmp_path, ["release1:devices:pfet_01v8:tt  table not written: missed Id by 7.0 % sample build"])
+    assert "must name the one build" in report.pending_problems(built, listed, FULL)[0]
+
+
+def test_a_row_of_a_sample_flavour_may_name_either_build(tmp_path):
+    built = {"release1:devices:nfet_01v8:ss:L0.18-0.1975": "L 0.18 to 0.1975 um, qg 118.1 % off (full build)"}
+    assert report.pending_problems(built, listed_rows(tmp_path, TRUE_ROWS[1:]), FULL) == []
 
 
 @pytest.mark.parametrize("text", ["release2:csm:nand2_1:ss:B_Y_A1\n", "faults:a  one\nfaults:a  two\n"])
@@ -222,10 +280,13 @@ def test_left_out_rows_cover_every_cell_and_corner_of_the_build(build, monkeypat
         aside.mkdir(parents=True)
         (aside / f"{name}.reason").write_text(f"{cell} misses\n")
     (build / "csm" / "clkinv_4" / "tt").mkdir(parents=True)
-    monkeypatch.setattr(holdout, "expected_rows", lambda names, corners, folder: {"release1:devices:x:tt": "y"})
-    assert report.left_out_rows() == {"release2:csm:a21oi_2:tt:A2_Y_A11B10": "a21oi_2 misses",
-                                      "release2:csm:nand2_1:ss:B_Y_A1": "nand2_1 misses",
-                                      "release1:devices:x:tt": "y"}
+    asked = []
+    monkeypatch.setattr(holdout, "expected_rows", lambda names, corners, folder, build_name: asked.append(
+        (names, build_name)) or {"release1:devices:x:tt": "y (full build)"})
+    assert report.left_out_rows(FULL) == {"release2:csm:a21oi_2:tt:A2_Y_A11B10": "a21oi_2 misses (full build)",
+                                          "release2:csm:nand2_1:ss:B_Y_A1": "nand2_1 misses (full build)",
+                                          "release1:devices:x:tt": "y (full build)"}
+    assert asked == [(list(FULL.flavours), "full")]
 
 
 def test_configuration_that_differs_from_the_build_fails(build, tmp_path):
@@ -239,12 +300,12 @@ def test_configuration_that_differs_from_the_build_fails(build, tmp_path):
     entries = playback.toml_text(playback.signoff_entries("nand3_1", ["tt", "ss"]))
     path = tmp_path / "configuration.toml"
     path.write_text(head + entries)
-    assert report.config_problems(path) == []
+    assert report.config_problems(SAMPLE, path) == []
     path.write_text(head + entries.replace('corners = ["tt"]', 'corners = ["tt", "ss"]'))
-    assert [problem.split(";")[0] for problem in report.config_problems(path)] == [
+    assert [problem.split(";")[0] for problem in report.config_problems(SAMPLE, path)] == [
         f"{path}: the playback spec entries of nand3_1 differ from the build's"]
     path.write_text(head)
-    assert len(report.config_problems(path)) == 2
+    assert len(report.config_problems(SAMPLE, path)) == 2
 
 
 def test_garbled_configuration_fails(build, tmp_path):
@@ -253,6 +314,24 @@ def test_garbled_configuration_fails(build, tmp_path):
     path = tmp_path / "configuration.toml"
     path.write_text('[[bench]]\nname = "playback_sky130_fd_sc_hd__nand3_1\n')
     with pytest.raises(tomllib.TOMLDecodeError):
-        report.config_problems(path)
+        report.config_problems(SAMPLE, path)
     with pytest.raises(FileNotFoundError):
-        report.config_problems(tmp_path / "none.toml")
+        report.config_problems(SAMPLE, tmp_path / "none.toml")
+
+
+def test_configuration_takes_the_variant_file(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "main.toml").write_text(
+        'include = ["signoff/main.$variant.toml"]\nname = "x-$variant"\n[[spec]]\nname = "a"\n')
+    (tmp_path / "signoff" / "main.sample.toml").write_text('[[spec]]\nname = "b"\n[library]\ncells = ["c"]\n')
+    entries = report.configuration(Path("signoff/main.toml"), "sample")
+    assert [entry["name"] for entry in entries["spec"]] == ["a", "b"] and entries["library"] == {"cells": ["c"]}
+    with pytest.raises(FileNotFoundError):
+        report.configuration(Path("signoff/main.toml"), "full")
+
+
+def test_both_variants_of_the_project_configuration_read():
+    for name in ("sample", "full"):
+        entries = report.configuration(Path("signoff/eccap.toml"), name)
+        assert entries["name"] == "eccap-$variant" and entries["kind"] == "models" and entries["library"]["cells"]

@@ -1,12 +1,13 @@
 import concurrent.futures
 import json
+import time
 from pathlib import Path
 
 import numpy as np
 
 from .. import ngspice
-from .holdout import BOUNDS, floor
-from .sweep import LEFT_OUT, TABLE_BUDGET, check_size, lookup, meta_of, padded, run_sizes, stack, write
+from .holdout import BOUNDS, clear_left_out, floor
+from .sweep import lookup, meta_of, padded, run_sizes, stack, write
 from .table import DeviceTable
 
 # Interpolation in size may take half of each bound at an interval's middle, so that
@@ -180,8 +181,12 @@ def joined(refused):
 
 def _build_one(job):
     flavour_name, corner, folder = job
+    started = time.time()
+    clear_left_out(flavour_name, corner.name, folder)
     per_size, overlaps, record = refine(flavour_name, corner)
     path = write(flavour_name, corner, per_size, overlaps, record["refused"], folder)
+    record["seconds"] = round(time.time() - started, 1)
+    record["bytes"] = path.stat().st_size
     path.with_suffix(".grid.json").write_text(json.dumps(record, indent=1))
     return path
 
@@ -190,8 +195,7 @@ def build_all(flavour_names, corners, folder=None, workers=None):
     """One worker per flavour and corner, each refining its lengths and writing its table."""
     # ss and the pfets add the most sizes, and the longest job goes first so that
     # the pool ends together
-    pairs = sorted([(name, corner, folder) for corner in corners for name in flavour_names
-                    if (name, corner.name) not in LEFT_OUT],
+    pairs = sorted([(name, corner, folder) for corner in corners for name in flavour_names],
                    key=lambda pair: (pair[1].name != "ss", lookup(pair[0]).polarity))
     workers = min(len(pairs), workers or ngspice.cores())
     if workers == 1:
@@ -199,7 +203,6 @@ def build_all(flavour_names, corners, folder=None, workers=None):
     else:
         with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
             paths = list(pool.map(_build_one, pairs))
-    check_size(paths, TABLE_BUDGET)
     return paths
 
 

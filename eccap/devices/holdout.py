@@ -7,7 +7,7 @@ import numpy as np
 
 from .. import ngspice
 from ..rst import table as rst_table
-from .sweep import FLAVOURS, LEFT_OUT, lookup
+from .sweep import FLAVOURS, lookup
 from .table import DeviceTable
 
 POINTS = Path("tests/cases/holdout.csv")
@@ -71,27 +71,51 @@ def read_points(path=POINTS):
     return points
 
 
-def draw(seed=SEED, count=DRAWS):
+# L ranges (um) that a table refused at either corner when these points were added:
+# nfet_01v8 and pfet_01v8_hvt in CI's build of commit c4770d2, the other five in
+# their first build on the same code. Each gets points of its own, so that a
+# range which closes is judged like the rest.
+REFUSED_RANGES = {
+    "nfet_01v8": ((0.18, 0.1975), (0.25, 0.28125)),
+    "nfet_01v8_lvt": ((0.18, 0.1975),),
+    "pfet_01v8": ((0.18, 0.18875), (0.25, 0.28125), (0.5, 0.5625)),
+    "pfet_01v8_hvt": ((0.18, 0.1975), (0.25, 0.2825), (0.445, 0.6325)),
+    "nfet_g5v0d10v5": ((0.6, 0.625),),
+    "pfet_g5v0d10v5": ((0.6, 0.65), (0.725, 0.85), (1.0, 1.25), (1.75, 2.0)),
+}
+RANGE_DRAWS = 3  # points per refused range
+
+
+def draw(seed=SEED, count=DRAWS, ranges=REFUSED_RANGES, range_count=RANGE_DRAWS):
     """Points per flavour, log-uniform in W and L inside the grid, and uniform in the
     node voltages that the table holds: body at 0 V, gate, drain and source between 0 V
-    and the sweep range (nfet-normalised)."""
+    and the sweep range (nfet-normalised). Then points in each refused L range, from a
+    generator of their own so that the first points stay as they were drawn."""
     generator = np.random.default_rng(seed)
     points = []
     for name, flavour in FLAVOURS.items():
         for _ in range(count):
-            w, l = (float(np.exp(generator.uniform(np.log(axis[0]), np.log(axis[-1]))))
-                    for axis in (flavour.widths, flavour.lengths))
-            gate, drain, source = generator.uniform(0.0, flavour.vmax, 3)
-            points.append(Point(name, round(w, 4), round(l, 4), round(gate - source, 4), round(drain - source, 4),
-                                round(-source, 4)))
+            points.append(drawn_point(generator, name, flavour, flavour.lengths[0], flavour.lengths[-1]))
+    generator = np.random.default_rng(seed + 1)
+    for name, found in ranges.items():
+        for low, high in found:
+            for _ in range(range_count):
+                points.append(drawn_point(generator, name, lookup(name), low, high))
     return points
 
 
-def write_points(points, path=DRAWN, seed=SEED, count=DRAWS):
+def drawn_point(generator, name, flavour, shortest, longest):
+    w = float(np.exp(generator.uniform(np.log(flavour.widths[0]), np.log(flavour.widths[-1]))))
+    l = float(np.exp(generator.uniform(np.log(shortest), np.log(longest))))
+    gate, drain, source = generator.uniform(0.0, flavour.vmax, 3)
+    return Point(name, round(w, 4), round(l, 4), round(gate - source, 4), round(drain - source, 4), round(-source, 4))
+
+
+def write_points(points, path=DRAWN, seed=SEED, count=DRAWS, range_count=RANGE_DRAWS):
     path = Path(path)
     with path.open("w", newline="") as stream:
         stream.write(f"# written by 'eccap draw-holdout' (eccap.devices.holdout.draw), seed {seed}, "
-                     f"{count} points a flavour\n")
+                     f"{count} points a flavour, then {range_count} in each refused L range from seed {seed + 1}\n")
         writer = csv.writer(stream)
         writer.writerow(COLUMNS)
         for point in points:
@@ -169,14 +193,13 @@ def miss(quantity, value):
 
 # COMPARISON
 
-def compare(flavour_name, corner, points, folder=None, kit=None, source=""):
+def compare(flavour_name, corner, points, folder=None, kit=None, source="", table=None):
     """Table against direct values at every point of one flavour, misses kept. A point
     that the table does not hold is kept as refused, with the table's reason."""
     chosen = [point for point in points if point.flavour == flavour_name]
     if not chosen:
         raise ValueError(f"no points for {flavour_name}")
-    left_out = LEFT_OUT.get((flavour_name, corner.name))
-    table = None if left_out else DeviceTable.find(flavour_name, corner, folder)
+    table = table or built_table(flavour_name, corner, folder)
     p = lookup(flavour_name).polarity
     rows = []
     held = []
@@ -185,9 +208,6 @@ def compare(flavour_name, corner, points, folder=None, kit=None, source=""):
         row = {"list": source, "flavour": flavour_name, "corner": corner.name, "w_um": point.w, "l_um": point.l,
                "vgs": vgs, "vds": vds, "vbs": vbs, "refused": ""}
         rows.append(row)
-        if left_out:
-            row["refused"] = f"not written: {left_out}"
-            continue
         # only a refused size range goes unjudged; any other refusal of the table fails
         refusal = table.refusal(point.w, point.l)
         if refusal:
@@ -206,13 +226,30 @@ def compare(flavour_name, corner, points, folder=None, kit=None, source=""):
     return rows
 
 
-def compare_all(flavour_names, corners, paths=LISTS, folder=None, kit=None):
+def _compare_one(job):
+    flavour_name, corner, lists, folder, kit = job
+    table = built_table(flavour_name, corner, folder)
     rows = []
-    for path in paths:
-        points = read_points(path)
-        for corner in corners:
-            for flavour_name in flavour_names:
-                rows += compare(flavour_name, corner, points, folder, kit, Path(path).stem)
+    for path, points in lists:
+        rows += compare(flavour_name, corner, points, folder, kit, Path(path).stem, table)
+    return rows
+
+
+def compare_all(flavour_names, corners, paths=LISTS, folder=None, kit=None, workers=None):
+    """compare() over both lists, one worker per flavour and corner, each reading its table once."""
+    import concurrent.futures
+    lists = [(path, read_points(path)) for path in paths]
+    jobs = [(flavour_name, corner, lists, folder, kit) for corner in corners for flavour_name in flavour_names]
+    workers = min(len(jobs), workers or ngspice.cores())
+    if workers <= 1:
+        found = [_compare_one(job) for job in jobs]
+    else:
+        with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
+            found = list(pool.map(_compare_one, jobs))
+    # rows in the order of the lists, then corners, then flavours
+    rows = []
+    for path, _ in lists:
+        rows += [row for part in found for row in part if row["list"] == Path(path).stem]
     return rows
 
 
@@ -242,6 +279,78 @@ def summarise(rows):
                 "worst": float(errors.max()) if len(held) else None,
                 "misses": sum(bool(row[f"{quantity}_miss"]) for row in held)})
     return summary
+
+
+# GATE
+# A flavour and corner whose table misses at any point is moved aside with its
+# reason, so that no later step reads it, and stands on signoff/pending by name.
+
+ASIDE = "left_out"
+
+
+def devices_folder(folder=None):
+    return Path(folder or ngspice.BUILD / "devices")
+
+
+def built_table(flavour_name, corner, folder=None):
+    """The table of a flavour and corner as built, written or left out."""
+    aside = devices_folder(folder) / ASIDE
+    if (aside / f"{flavour_name}.{corner.name}.npz").is_file():
+        return DeviceTable.find(flavour_name, corner, aside)
+    return DeviceTable.find(flavour_name, corner, folder)
+
+
+def left_out_reason(flavour_name, corner_name, folder=None):
+    path = devices_folder(folder) / ASIDE / f"{flavour_name}.{corner_name}.reason"
+    return path.read_text().strip() if path.is_file() else None
+
+
+def clear_left_out(flavour_name, corner_name, folder=None):
+    """Drops what an earlier gate left out of a flavour and corner that is built again."""
+    for item in (devices_folder(folder) / ASIDE).glob(f"{flavour_name}.{corner_name}.*"):
+        item.unlink()
+
+
+def leave_out(flavour_name, corner_name, reason, folder=None):
+    """Moves the table of a flavour and corner aside with the reason."""
+    folder = devices_folder(folder)
+    aside = folder / ASIDE
+    aside.mkdir(parents=True, exist_ok=True)
+    for item in folder.glob(f"{flavour_name}.{corner_name}.*"):
+        item.replace(aside / item.name)
+    (aside / f"{flavour_name}.{corner_name}.reason").write_text(reason + "\n")
+
+
+def miss_reason(rows):
+    """The worst miss of each quantity of one flavour and corner, with its point and list."""
+    parts = []
+    for quantity in QUANTITIES:
+        missed = [row for row in misses(rows) if row[f"{quantity}_miss"]]
+        if not missed:
+            continue
+        worst = max(missed, key=lambda row: row[f"{quantity}_error"])
+        parts.append(f"{NAMES[quantity]} by {100 * worst[f'{quantity}_error']:.1f} % at W {worst['w_um']:g} um, "
+                     f"L {worst['l_um']:g} um, Vgs {worst['vgs']:g} V, Vds {worst['vds']:g} V, Vbs {worst['vbs']:g} V "
+                     f"({worst['list']}; {len(missed)} points missed)")
+    if not parts:
+        raise ValueError("no miss to give as a reason")
+    return "missed " + " and ".join(parts)
+
+
+NAMES = {"id": "Id", "qg": "Qg", "cgg": "Cgg"}
+
+
+def gate(rows, folder=None):
+    """{(flavour, corner): reason} of the tables that miss, each moved aside."""
+    found = {}
+    for row in misses(rows):
+        found.setdefault((row["flavour"], row["corner"]), []).append(row)
+    reasons = {}
+    for (flavour_name, corner_name), missed in sorted(found.items()):
+        reason = miss_reason(missed)
+        leave_out(flavour_name, corner_name, reason, folder)
+        reasons[(flavour_name, corner_name)] = reason
+    return reasons
 
 
 # REPORTS
@@ -284,17 +393,20 @@ PENDING = Path("signoff/pending")
 PREFIX = "release1:devices:"
 
 
-def expected_rows(flavour_names, corners, folder=None):
+def expected_rows(flavour_names, corners, folder=None, build=""):
+    """{pending key: reason} of every part of the tables that the build did not write: a
+    flavour and corner that the gate left out, or a size range that a table refuses."""
+    named = f" ({build} build)" if build else ""
     rows = {}
     for corner in corners:
         for name in flavour_names:
-            left_out = LEFT_OUT.get((name, corner.name))
-            if left_out:
-                rows[f"{PREFIX}{name}:{corner.name}"] = f"table not written: {left_out}"
+            reason = left_out_reason(name, corner.name, folder)
+            if reason:
+                rows[f"{PREFIX}{name}:{corner.name}"] = f"table not written: {reason}{named}"
                 continue
             table = DeviceTable.find(name, corner, folder, quantities=["qg"])
             for axis, low, high, reason in table.refused:
-                rows[f"{PREFIX}{name}:{corner.name}:{axis}{low:g}-{high:g}"] = f"{axis} {reason}"
+                rows[f"{PREFIX}{name}:{corner.name}:{axis}{low:g}-{high:g}"] = f"{axis} {reason}{named}"
     return rows
 
 
@@ -320,7 +432,9 @@ def pending_keys(path=PENDING):
     return list(pending_rows(path))
 
 
-def pending_mismatch(expected, path=PENDING):
-    """Rows of the device family that the list lacks, and those it holds for nothing."""
-    listed = {key for key in pending_keys(path) if key.startswith(PREFIX)}
+def pending_mismatch(expected, path=PENDING, flavour_names=None):
+    """Rows of the device family that the list lacks, and those it holds for nothing. With
+    flavours given, only their rows are judged, because another build makes the rest."""
+    listed = {key for key in pending_keys(path) if key.startswith(PREFIX)
+              and (flavour_names is None or key[len(PREFIX):].split(":")[0] in flavour_names)}
     return sorted(set(expected) - listed), sorted(listed - set(expected))

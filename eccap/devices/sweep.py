@@ -143,28 +143,41 @@ FLAVOURS = {
 }
 
 
-# Flavours and corners whose table is not written, with the reason and measured error.
-# Each stands on signoff/pending by name. The figures are those of both lists of
-# points off the grid, with every one of them built at commit 4e9fa25. The five
-# flavours' tables took 929 s on 4 cores and 2122 MiB, past the 2 GiB budget alone.
-NO_TIME = "and CI has no time left for it beside the cells' own flavours"
-LEFT_OUT = {
-    ("nfet_01v8_lvt", "tt"): f"missed Qg by 15.5 % at a drawn point (W 1.497 um, L 0.3194 um), {NO_TIME}",
-    ("nfet_01v8_lvt", "ss"): f"missed Id by 5.6 % and Qg by 6.2 %, {NO_TIME}",
-    ("pfet_01v8", "tt"): f"met both lists (worst Id 2.0 %), failed the AC check on dcdd at positive Vds "
-                         f"(+1.07 % at the check bias), {NO_TIME}",
-    ("pfet_01v8", "ss"): f"met both lists (worst Id 0.9 %), {NO_TIME}",
-    ("pfet_01v8_lvt", "tt"): f"met both lists (worst Id 1.5 %), {NO_TIME}",
-    ("pfet_01v8_lvt", "ss"): f"met both lists (worst Id 1.2 %), {NO_TIME}",
-    ("nfet_g5v0d10v5", "tt"): f"missed Id by 8.2 % and Qg by 74 %, {NO_TIME}",
-    ("nfet_g5v0d10v5", "ss"): f"missed Id by 7.0 % and Qg by 101 %, {NO_TIME}",
-    ("pfet_g5v0d10v5", "tt"): f"missed Id by 50 %, Qg by 26 % and Cgg by 9.0 %, {NO_TIME}",
-    ("pfet_g5v0d10v5", "ss"): f"missed Id by 60 %, Qg by 80 % and Cgg by 5.9 %, {NO_TIME}",
-}
-
-
 class BudgetError(RuntimeError):
     pass
+
+
+# STORAGE
+# A quantity's float32 values are stored without loss as the bytes of the second
+# difference of their bit patterns along Vgs and Vds, one plane per byte of the word.
+# Neighbouring points of a smooth table share their high bytes, so the planes deflate
+# to about half of what the plain float32 array does (0.359 against 0.66 of the raw
+# size, nfet_01v8 tt at commit c4770d2).
+
+class PackingError(ValueError):
+    pass
+
+
+def pack(values):
+    """uint8 array [4, ...] of float32 values, exact to the bit (NaN too)."""
+    words = np.ascontiguousarray(values, dtype=np.float32).view(np.uint32)
+    if words.ndim < 2:
+        raise PackingError(f"a table of {words.ndim} axes cannot be packed; Vgs and Vds are the last two")
+    zero = np.zeros_like(words[..., :1])
+    steps = np.diff(words, axis=-1, prepend=zero)
+    steps = np.diff(steps, axis=-2, prepend=np.zeros_like(steps[..., :1, :]))
+    return np.ascontiguousarray(np.moveaxis(steps.view(np.uint8).reshape(*words.shape, 4), -1, 0))
+
+
+def unpack(packed):
+    """The float32 values of pack()."""
+    packed = np.asarray(packed)
+    if packed.dtype != np.uint8 or packed.ndim < 3 or packed.shape[0] != 4:
+        raise PackingError(f"packed values must be uint8 [4, ...] with two table axes at least, "
+                           f"not {packed.dtype} {list(packed.shape)}")
+    steps = np.ascontiguousarray(np.moveaxis(packed, 0, -1)).view("<u4")[..., 0]
+    words = np.cumsum(np.cumsum(steps, axis=-2, dtype=np.uint32), axis=-1, dtype=np.uint32)
+    return words.view(np.float32)
 
 
 def check_size(paths, budget):
@@ -381,6 +394,6 @@ def write(flavour_name, corner, per_size, overlaps, refused=(), folder=None, kit
     np.savez_compressed(
         path, meta=json.dumps(meta_of(flavour_name, corner, kit, refused)), lengths=np.array(lengths),
         widths=np.array(widths), levels=flavour.levels(), vds_axes=padded(flavour, levels),
-        sizes=index.to_frame(index=False).to_numpy(), **data,
+        sizes=index.to_frame(index=False).to_numpy(), **{name: pack(values) for name, values in data.items()},
         **{f"overlap_{name}": values for name, values in overlap_arrays.items()})
     return path

@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import ngspice
+from .sweep import unpack
 
 # The channel part of the currents is interpolated as asinh(I / (s(Vds) I_SCALE)),
 # with s the subthreshold channel's shape 1 - exp(-Vds / Vt), odd in Vds. Below
@@ -17,6 +18,10 @@ CURRENTS = ("id", "is")     # into the drain and the source
 PARTS = ("channel", "junction")
 THRESHOLD_CURRENT = 1e-7    # A per square, where body-bias levels are aligned
 BOLTZMANN = 8.617333262e-5  # eV/K
+# Near flat band the gate charge bends sharply with Vgb, and a line between body-bias
+# levels misses it by up to 15 % of the charge floor, so it takes a cubic through up
+# to four levels.
+CURVED_IN_BODY = ("qg",)
 
 
 class TableError(ValueError):
@@ -86,6 +91,15 @@ def axis_weights(values, i, x, coordinate, bins):
 
 def lagrange(nodes, values, x):
     return sum(weight * value for (_, weight), value in zip(lagrange_weights(range(len(nodes)), nodes, x), values))
+
+
+def stored_values(array):
+    """A quantity as stored: packed bytes (sweep.pack) as the build writes them, or plain values."""
+    if array.dtype == np.uint8:
+        return unpack(array).astype(float)
+    if not np.issubdtype(array.dtype, np.floating):
+        raise ValueError(f"a quantity stored as {array.dtype} is neither packed nor floating point")
+    return array.astype(float)
 
 
 class DeviceTable:
@@ -175,7 +189,7 @@ class DeviceTable:
                 if missing:
                     raise TableError(f"device table {path} has no {', '.join(missing)}")
                 # each quantity is a few hundred MB as float64, so only those asked for are read
-                data = {name: stored[name].astype(float) for name in held if quantities is None or name in quantities}
+                data = {name: stored_values(stored[name]) for name in held if quantities is None or name in quantities}
                 vds_axes = stored["vds_axes"] if "vds_axes" in stored.files else None
                 return cls(meta, stored["lengths"], stored["widths"], stored["levels"], data, vds_axes)
         except TableError:
@@ -330,17 +344,17 @@ class SizedDevice:
 
     def _part(self, quantity, vgs, vds, vbs):
         # Cubic across Vgs through the four nearest points, linear across Vds and body
-        # bias, except the channel between the columns either side of 0 V. Between
-        # body-bias levels the channel's levels are first aligned by their
-        # constant-current Vt, taken at the queried Vbs through up to four levels,
-        # because the body effect moves Vt along a curve.
+        # bias, except the channel between the columns either side of 0 V and the gate
+        # charge across body bias. Between body-bias levels the channel's levels are
+        # first aligned by their constant-current Vt, taken at the queried Vbs through
+        # up to four levels, because the body effect moves Vt along a curve.
         table = self.table
         p = table.polarity
         current = quantity == "channel"
         gate, drain, body = p * vgs, p * vds, p * vbs
         k, tb = _bracket(table.levels, body, f"{table.flavour} Vbs", shown=lambda level: p * level)
         total = 0.0
-        for level, weight in ((k, 1 - tb), (k + 1, tb)):
+        for level, weight in self._level_weights(quantity, k, tb, gate, drain, body):
             if weight == 0:
                 continue
             axis = table.vds_axes[level, :table.counts[level]]
@@ -365,6 +379,22 @@ class SizedDevice:
             else:
                 total += weight * ((1 - tj) * columns[0] + tj * columns[1])
         return total
+
+    def _level_weights(self, quantity, k, tb, gate, drain, body):
+        """(level, weight) of the body-bias levels that a quantity takes."""
+        table = self.table
+        if quantity not in CURVED_IN_BODY or tb == 0:
+            return [(k, 1 - tb), (k + 1, tb)]
+
+        def holds(level):
+            axis = table.vds_axes[level, :table.counts[level]]
+            return (table.starts[level] - 1e-6 <= gate <= table.vgs_axes[level, -1] + 1e-6
+                    and axis[0] - 1e-6 <= drain <= axis[-1] + 1e-6)
+
+        # each level's window starts at its own body bias, so an outer level may not hold the biases
+        near = [level for level in range(k - 1, k + 3)
+                if 0 <= level < len(table.levels) and (level in (k, k + 1) or holds(level))]
+        return lagrange_weights(near, table.levels[near], body)
 
     def _through_zero(self, columns, low, high, vds):
         """The channel's interpolated quantity at Vds between the columns either side of 0 V.

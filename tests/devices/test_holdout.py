@@ -227,14 +227,24 @@ def test_draw_is_fixed_by_its_seed_and_lies_inside_the_table():
     assert points != holdout.draw(seed=holdout.SEED + 1)
     for name, flavour in sweep.FLAVOURS.items():
         chosen = [point for point in points if point.flavour == name]
-        assert len(chosen) == holdout.DRAWS
-        for point in chosen:
+        ranges = holdout.REFUSED_RANGES.get(name, ())
+        assert len(chosen) == holdout.DRAWS + holdout.RANGE_DRAWS * len(ranges)
+        for index, point in enumerate(chosen):
             assert flavour.widths[0] <= point.w <= flavour.widths[-1]
             assert flavour.lengths[0] <= point.l <= flavour.lengths[-1]
+            if index >= holdout.DRAWS:
+                low, high = ranges[(index - holdout.DRAWS) // holdout.RANGE_DRAWS]
+                assert low <= point.l <= high
             # body at 0 V, every other node between 0 V and the sweep range
             source = -point.vbs
             for node in (source, point.vgs + source, point.vds + source):
                 assert -1e-4 <= node <= flavour.vmax + 1e-4
+
+
+def test_points_of_the_refused_ranges_leave_the_first_draw_as_it_was():
+    first = holdout.draw(ranges={})
+    assert holdout.draw()[:len(first)] == first
+    assert len(first) == holdout.DRAWS * len(sweep.FLAVOURS)
 
 
 def test_committed_draw_is_the_generator_output():
@@ -245,6 +255,7 @@ def test_committed_draw_is_the_generator_output():
 def test_drawn_list_round_trips_and_names_lines_past_its_comment(tmp_path):
     path = holdout.write_points(holdout.draw(count=2), tmp_path / "draw.csv", count=2)
     assert holdout.read_points(path) == holdout.draw(count=2)
+    assert "then 3 in each refused L range" in path.read_text().splitlines()[0]
     lines = path.read_text().splitlines()
     lines[3] = lines[3].replace(lines[3].split(",")[1], "0.4x", 1)
     path.write_text("\n".join(lines) + "\n")
@@ -271,13 +282,58 @@ def test_pending_list_must_exist(tmp_path):
         holdout.pending_mismatch({}, tmp_path / "pending")
 
 
-def test_left_out_flavour_is_refused_and_named(monkeypatch, tmp_path):
-    monkeypatch.setitem(sweep.LEFT_OUT, ("pfet_01v8", "tt"), "Id 12 % off at a drawn point")
-    points = [Point("pfet_01v8", 0.69, 0.21, 0.2, 0.83, -0.18)]
-    rows = holdout.compare("pfet_01v8", CORNERS["tt"], points, folder=tmp_path)
-    assert rows[0]["refused"] == "not written: Id 12 % off at a drawn point"
-    assert holdout.expected_rows(["pfet_01v8"], [CORNERS["tt"]], tmp_path) == {
-        "release1:devices:pfet_01v8:tt": "table not written: Id 12 % off at a drawn point"}
+def missed_row(flavour, corner, quantity, error, l=0.21, source="holdout_draw"):
+    row = {"list": source, "flavour": flavour, "corner": corner, "w_um": 0.69, "l_um": l, "vgs": 0.2, "vds": 0.83,
+           "vbs": -0.18, "refused": ""}
+    for name in holdout.QUANTITIES:
+        row[f"{name}_error"] = error if name == quantity else 0.001
+        row[f"{name}_miss"] = holdout.miss(name, row[f"{name}_error"])
+    return row
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_gate_reason_gives_the_worst_miss_of_each_quantity_in_either_order(order):
+    rows = [missed_row("pfet_01v8", "tt", "qg", 0.074, l=0.3), missed_row("pfet_01v8", "tt", "qg", 0.31, l=0.4),
+            missed_row("pfet_01v8", "tt", "id", 0.051), missed_row("pfet_01v8", "tt", "cgg", 0.0299)][::order]
+    reason = holdout.miss_reason(rows)
+    assert reason.startswith("missed Id by 5.1 % at W 0.69 um, L 0.21 um")
+    assert "Qg by 31.0 % at W 0.69 um, L 0.4 um" in reason and "(holdout_draw; 2 points missed)" in reason
+    assert "Cgg" not in reason
+
+
+def test_gate_reason_needs_a_miss():
+    with pytest.raises(ValueError, match="no miss"):
+        holdout.miss_reason([missed_row("pfet_01v8", "tt", "qg", 0.0299)])
+
+
+def test_gate_moves_a_missing_table_aside_and_names_it(tmp_path):
+    for name in ("pfet_01v8.tt.npz", "pfet_01v8.tt.grid.json", "pfet_01v8.ss.npz"):
+        (tmp_path / name).write_text("x")
+    rows = [missed_row("pfet_01v8", "tt", "id", 0.12), missed_row("pfet_01v8", "ss", "id", 0.05)]
+    reasons = holdout.gate(rows, tmp_path)
+    assert list(reasons) == [("pfet_01v8", "tt")]
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["left_out", "pfet_01v8.ss.npz"]
+    assert sorted(path.name for path in (tmp_path / "left_out").iterdir()) == [
+        "pfet_01v8.tt.grid.json", "pfet_01v8.tt.npz", "pfet_01v8.tt.reason"]
+    assert holdout.left_out_reason("pfet_01v8", "tt", tmp_path) == reasons[("pfet_01v8", "tt")]
+    assert holdout.left_out_reason("pfet_01v8", "ss", tmp_path) is None
+    assert holdout.expected_rows(["pfet_01v8"], [CORNERS["tt"]], tmp_path, "full") == {
+        "release1:devices:pfet_01v8:tt": f"table not written: {reasons[('pfet_01v8', 'tt')]} (full build)"}
+    holdout.clear_left_out("pfet_01v8", "tt", tmp_path)
+    assert list((tmp_path / "left_out").iterdir()) == []
+
+
+def test_a_flavour_neither_written_nor_left_out_fails(tmp_path):
+    with pytest.raises(TableError, match="not found"):
+        holdout.expected_rows(["pfet_01v8"], [CORNERS["tt"]], tmp_path, "full")
+
+
+def test_pending_rows_of_flavours_another_build_makes_are_not_judged(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("release1:devices:pfet_01v8:tt  table not written (full build)\n"
+                    "release1:devices:nfet_01v8:tt  stale\n")
+    assert holdout.pending_mismatch({}, path, ["nfet_01v8", "pfet_01v8_hvt"]) == ([], ["release1:devices:nfet_01v8:tt"])
+    assert holdout.pending_mismatch({}, path) == ([], ["release1:devices:nfet_01v8:tt", "release1:devices:pfet_01v8:tt"])
 
 
 def test_a_refused_size_goes_unjudged_and_any_other_refusal_fails(monkeypatch, tmp_path):
@@ -296,3 +352,24 @@ def test_a_refused_size_goes_unjudged_and_any_other_refusal_fails(monkeypatch, t
     assert rows[0]["refused"].endswith("between 0.18 and 0.25 um")
     with pytest.raises(TableError, match="outside the window"):
         holdout.compare("nfet_01v8", CORNERS["tt"], [Point("nfet_01v8", 0.69, 0.3, 3.0, 0.5, 0.0)], tmp_path)
+
+
+def test_comparison_reads_each_table_once_and_keeps_the_order_of_the_lists(monkeypatch, tmp_path):
+    class Refusing:
+        def refusal(self, w, l):
+            return f"L {l:g} um refused"
+
+    loaded = []
+    monkeypatch.setattr(holdout, "built_table", lambda name, corner, folder: loaded.append((name, corner.name))
+                        or Refusing())
+    lists = []
+    for stem, lengths in (("first", (0.2, 0.3)), ("second", (0.4,))):
+        points = [Point(name, 0.69, l, 0.3, 0.5, 0.0) for name in ("nfet_01v8", "pfet_01v8_hvt") for l in lengths]
+        lists.append(holdout.write_points(points, tmp_path / f"{stem}.csv"))
+    corners = [CORNERS["tt"], CORNERS["ss"]]
+    rows = holdout.compare_all(["nfet_01v8", "pfet_01v8_hvt"], corners, lists, tmp_path, workers=1)
+    assert sorted(loaded) == sorted((name, corner.name) for name in ("nfet_01v8", "pfet_01v8_hvt")
+                                    for corner in corners)
+    assert [row["list"] for row in rows] == ["first"] * 8 + ["second"] * 4
+    assert rows[0]["refused"] == "L 0.2 um refused"
+    assert holdout.compare_all(["nfet_01v8", "pfet_01v8_hvt"], corners, lists, tmp_path, workers=2) == rows

@@ -226,6 +226,51 @@ def test_table_budget_needs_every_file(tmp_path):
         sweep.check_size([present, tmp_path / "none.npz"], 1000)
 
 
+
+# STORAGE
+
+def test_packed_values_come_back_to_the_bit():
+    generator = np.random.default_rng(5)
+    values = generator.normal(0, 1e-15, (3, 2, 7, 9)).astype(np.float32)
+    values[0, 1, 2, 3] = np.nan
+    values[1, 0, :, -2:] = np.nan
+    values[2, 1, 4, 4] = -np.inf
+    values[2, 0, 0, 0] = -0.0
+    words = generator.integers(0, 2 ** 32, (5, 6), dtype=np.uint32)
+    for original in (values, words.view(np.float32)):
+        packed = sweep.pack(original)
+        assert packed.dtype == np.uint8 and packed.shape == (4, *original.shape)
+        assert np.array_equal(sweep.unpack(packed).view(np.uint32), original.view(np.uint32))
+
+
+def test_packed_smooth_table_deflates_smaller_than_plain_values():
+    import zlib
+    vgs, vds = np.meshgrid(np.linspace(-0.2, 2.2, 49), np.linspace(-0.2, 2.2, 57), indexing="ij")
+    values = (1e-4 * np.log1p(np.exp((vgs - 0.5) / 0.04)) * np.tanh(vds / 0.1)).astype(np.float32)
+    plain = len(zlib.compress(values.tobytes(), 6))
+    assert len(zlib.compress(sweep.pack(values).tobytes(), 6)) < 0.8 * plain
+
+
+@pytest.mark.parametrize("packed", [np.zeros((3, 4, 4), np.uint8), np.zeros((4, 4, 4), np.uint16),
+                                    np.zeros((4, 5), np.uint8)])
+def test_garbled_packed_values_fail(packed):
+    with pytest.raises(sweep.PackingError):
+        sweep.unpack(packed)
+
+
+def test_a_single_axis_is_not_packed():
+    with pytest.raises(sweep.PackingError, match="1 axes"):
+        sweep.pack(np.ones(5, np.float32))
+
+
+def test_table_reads_packed_and_plain_values_alike(tmp_path):
+    from eccap.devices.table import stored_values
+    values = np.arange(24, dtype=np.float32).reshape(2, 3, 4) * 1e-15
+    assert np.array_equal(stored_values(sweep.pack(values)), values.astype(float))
+    assert np.array_equal(stored_values(values), values.astype(float))
+    with pytest.raises(ValueError, match="neither packed"):
+        stored_values(np.arange(4, dtype=np.int32).reshape(2, 2))
+
 # OPERATING POINTS
 
 OPERATING_POINT = """* {flavour} operating point

@@ -132,10 +132,21 @@ def gate_factor(k, vgs):
     return float(np.dot(weights(nodes, vgs), along_gate(nodes)))
 
 
-def expected_charge(w, l, vgs, vds, vbs):
+def charge_levels(vgs, vds, vbs):
+    """(level, weight) of the gate charge: the polynomial through the bracketing levels
+    and those next to them whose window holds Vgs and Vds."""
     k, t = interval(LEVELS, vbs)
+    if t == 0:
+        return [(k, 1.0)]
+    near = [index for index in range(k - 1, k + 3) if 0 <= index < len(LEVELS) and (
+        index in (k, k + 1) or (vgs_axis(index)[0] <= vgs <= vgs_axis(index)[-1]
+                                and VDS_AXES[index][0] <= vds <= VDS_AXES[index][-1]))]
+    return list(zip(near, weights([LEVELS[index] for index in near], vbs)))
+
+
+def expected_charge(w, l, vgs, vds, vbs):
     body = sum(weight * (3.0 - 0.9 * LEVELS[index]) * gate_factor(index, vgs)
-               for index, weight in ((k, 1 - t), (k + 1, t)))
+               for index, weight in charge_levels(vgs, vds, vbs))
     return 1e-16 * w * (1.0 + 0.07 / w) * along_length(l) * body * (5.0 + 0.6 * vds)
 
 
@@ -165,6 +176,23 @@ def expected_charge(w, l, vgs, vds, vbs):
 def test_charge_is_exact_off_the_grid(w, l, vgs, vds, vbs):
     assert charge_table().value("qg", w, l, vgs, vds, vbs) == pytest.approx(
         expected_charge(w, l, vgs, vds, vbs), rel=1e-12, abs=0)
+
+
+# A gate charge cubic in body bias, as near flat band where it bends with Vgb.
+def bent_charge(l, w, level, vgs, vds):
+    return (1e-16 * (1.0 + 0.07 / w) * along_length(l) * (3.0 - 0.9 * level + 4.0 * level ** 2 - 6.0 * level ** 3)
+            * (4.0 + 2.1 * vgs) * (5.0 + 0.6 * vds))
+
+
+@pytest.mark.parametrize("vgs, vds, vbs", [(-0.075, -0.0375, -0.237), (-0.075, -0.0375, -0.04), (0.1, 0.0375, 0.04)])
+def test_charge_takes_a_cubic_across_levels(vgs, vds, vbs):
+    table = DeviceTable(table_meta(bins=list(CHARGE_BINS)), CHARGE_LENGTHS, WIDTHS, LEVELS,
+                        {"qg": filled(bent_charge, CHARGE_LENGTHS)}, padded_axes())
+    expected = sum(weight * bent_charge(0.21, 0.52, LEVELS[index], vgs, vds)
+                   for index, weight in charge_levels(vgs, vds, vbs))
+    assert table.value("qg", 0.52, 0.21, vgs, vds, vbs) / 0.52 == pytest.approx(expected, rel=1e-12, abs=0)
+    if len(charge_levels(vgs, vds, vbs)) == 4:
+        assert expected == pytest.approx(bent_charge(0.21, 0.52, vbs, vgs, vds), rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("vgs, vds, vbs", [(0.0913, 0.061, 0.237), (-0.213, -0.1, 0.3), (-0.075, -0.0375, -0.04)])

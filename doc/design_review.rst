@@ -1295,3 +1295,101 @@ runs, unless a row names a test or a build.
        section "Time"). The table text is written with 4 significant digits.
      - The CI log, and signoff/pending, rows ``release2:budget:*``.
 
+
+Two builds and the full library
+-------------------------------
+
+These rows come from splitting CI's sample from the full-library build and
+from building the five flavours that the cells do not use. Row E4 is finding 4
+of the section "Review of the plan change after the stacked-arc study" of
+*Design review of the plan*.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 32 24
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - E4
+     - The rows of nfet_g5v0d10v5, pfet_g5v0d10v5 and nfet_01v8_lvt name
+       tables that the sample never builds, so a report that fails on any
+       row for a part it did not leave out fails in every CI run.
+     - serious
+     - ``eccap devices`` records its build in ``build/build.json``. Each
+       left-out row names the build that measured it, and ``eccap report``
+       and ``eccap holdout`` judge only the rows of the parts that their own
+       build makes. A row of a part that both builds make may name either.
+     - ``test_sample_report_passes_on_a_row_of_a_flavour_it_never_builds``,
+       ``test_full_report_fails_on_a_stale_figure_of_a_flavour_only_it_builds``,
+       ``test_full_report_fails_on_a_row_of_a_flavour_that_it_wrote`` and
+       ``test_row_must_name_one_build_that_makes_its_part`` of
+       ``tests/test_report.py``, and
+       ``test_pending_rows_of_flavours_another_build_makes_are_not_judged``
+       of ``tests/devices/test_holdout.py``.
+   * - F1
+     - Five flavours were left out by a hard-coded list whose figures came
+       from an older commit, and three of them had met both lists of points
+       off the grid there. No build judged them.
+     - serious
+     - The list is gone. Every table that a build makes is judged by the gate
+       of points off the grid in that build, and one that misses is moved to
+       ``build/devices/left_out/`` with its worst miss per quantity.
+     - ``test_gate_moves_a_missing_table_aside_and_names_it`` and
+       ``test_gate_reason_gives_the_worst_miss_of_each_quantity_in_either_order``
+       of ``tests/devices/test_holdout.py``.
+   * - F2
+     - Near flat band the gate charge bends with Vgb, and a line between two
+       body-bias levels 0.2 V apart missed Qg of nfet_01v8_lvt at tt by
+       15.5 % of the floor (W 1.497 um, L 0.3194 um, Vgs -1.2815 V,
+       Vbs -1.3945 V; 5.92 aC against 8.24 aC direct).
+     - serious
+     - The gate charge takes a Lagrange cubic through up to four levels
+       whose windows hold the bias. On the tables of the first build of the
+       five flavours, that point comes to 0.74 % and the other three Qg
+       misses of nfet_01v8_lvt to 2.83 % or less.
+     - ``test_charge_takes_a_cubic_across_levels`` of
+       ``tests/devices/test_table.py``, and the full build's hold-out table.
+   * - F3
+     - The five flavours' tables took 2122 MiB at commit 4e9fa25 beside
+       965 MiB of the two that the cells use, past the 2 GiB of tables.
+     - serious
+     - Each quantity is stored without loss as byte planes of the second
+       difference of its float32 bit patterns, which deflate to 0.36 of the
+       raw size against 0.66 for the plain array (nfet_01v8 at tt).
+     - ``test_packed_values_come_back_to_the_bit`` and
+       ``test_packed_smooth_table_deflates_smaller_than_plain_values`` of
+       ``tests/devices/test_sweep.py``; the written total is checked by
+       ``eccap holdout`` in each build.
+   * - F4
+     - The drawn list held no point in most ranges that the tables refuse,
+       so a range that closes would be judged by nothing off the grid.
+     - minor
+     - Three more points are drawn in each L range refused when the list
+       was extended, from a generator of their own so that the first 210
+       points stay as they were.
+     - ``test_points_of_the_refused_ranges_leave_the_first_draw_as_it_was``
+       and ``test_draw_is_fixed_by_its_seed_and_lies_inside_the_table`` of
+       ``tests/devices/test_holdout.py``.
+   * - F5
+     - The kit's model changes L bin 0.9 to 1.1 nm above each drawn edge, at
+       tt and ss alike, so a grid length at an edge holds the lower bin's top
+       while the interval above it belongs to the upper bin. At ss the jump is
+       large (nfet_01v8_lvt, W 3 um, Vgs -0.625 V, Vds 0.975 V, Vbs -0.9 V:
+       Qg per um 28.26 aC at L 0.181 um and -0.62 aC at 0.1811 um), so the
+       length refinement refused nfet_01v8 at ss from 0.18 to 0.1975 um and
+       from 0.25 to 0.28125 um, and adding lengths could not close it.
+     - serious
+     - Each inner edge has a second grid length 2 nm above it, in the upper
+       bin. Interpolation in L takes the pair's middle as the edge, and the
+       table refuses a length inside a pair by name. A drawn length lies on
+       the kit's 5 nm grid, so none falls there. pfet_01v8_hvt keeps 0.51 um
+       for its 0.5 um edge, where its model stops with "Pclm is not positive"
+       at ss, and that edge has no pair. In a build of nfet_01v8 at ss on the
+       study branch, the table refused only the pairs and met both lists.
+     - ``test_length_pair_keeps_each_bin_to_itself`` and
+       ``test_length_inside_a_pair_is_refused_by_name`` of
+       ``tests/devices/test_table.py``, and the full build's grids and
+       hold-out table.

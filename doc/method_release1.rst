@@ -70,8 +70,15 @@ L (um)    0.15, 0.18, 0.25, 0.5, 1.0, and      0.5, 0.6, 0.8, 1.0, 2.0
 
 Voltages are given for an nfet and mirrored for a pfet. The kit's binned
 parameters are smooth inside a bin and not across its edges, so the grid
-follows the bins. The bin-edge lengths are grid lengths, and each W bin edge
-inside the range has a grid width just either side of it (nfet_01v8_lvt has no
+follows the bins. The bin-edge lengths are grid lengths. The kit's model
+changes L bin about 1 nm above each drawn edge, at tt and ss alike, so each
+inner edge has a second grid length 2 nm above it (0.182, 0.252 and 0.502 um
+for the 1.8 V flavours), interpolation in L never crosses a pair, and the
+table refuses a length inside one. A drawn length lies on the kit's 5 nm grid,
+so none falls there. pfet_01v8_hvt keeps 0.51 um for its 0.5 um edge without a
+pair, because at ss its model stops with "Pclm is not positive" at W 0.45 um
+just below 0.5 um. Each W bin edge inside the range has a grid width just
+either side of it (nfet_01v8_lvt has no
 edge at 0.55 um and keeps 0.6 um instead of that pair). No grid width is a
 width of a chosen cell.
 

@@ -110,7 +110,9 @@ def refine(flavour_name, corner, kit=None):
     for length in lengths:
         add([(w, length) for w in widths])
     record = {"flavour": flavour_name, "corner": corner.name, "checks": [], "refused": []}
-    passes(flavour_name, corner, kit, record, per_size, add, "L", list(zip(lengths[:-1], lengths[1:])),
+    # the table holds no length inside an L pair, so the pair's own interval is not checked
+    inside = [(low, high) for low, high in zip(lengths[:-1], lengths[1:]) if (low, high) not in flavour.length_pairs]
+    passes(flavour_name, corner, kit, record, per_size, add, "L", inside,
            lambda low, high: round((low + high) / 2, 5),
            lambda length: [(w, length) for w in check_widths(flavour)],
            lambda length: [(w, length) for w in widths])

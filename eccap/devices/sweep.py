@@ -47,6 +47,8 @@ class Flavour:
     coarse_step: float    # Vds step outside the band around 0 V, V
     fine_step: float = 0.025  # Vds step inside the band, V
     band: float = 0.2         # half width of the band, V
+    length_bins: tuple = ()   # the kit's L bin edges, um; the lengths where empty
+    length_pairs: tuple = ()  # (edge, edge + LENGTH_PAIR) of each paired L edge, um
 
     @property
     def half(self):
@@ -106,28 +108,47 @@ class Flavour:
 
 # GRID
 # The lengths are the model's L bin edges, because the binned parameters are smooth
-# inside a bin and not across its edges. The widths hold a pair just either side of
+# inside a bin and not across its edges. The kit's model changes L bin 0.9 to 1.1 nm
+# above each drawn edge, at tt and ss alike, so a drawn edge holds the lower bin's
+# top. Each edge inside the grid has a second length 2 nm above it, the upper bin's
+# bottom, and the table refuses the lengths between the two; a drawn L lies on the
+# kit's 5 nm grid, so none falls there. The widths hold a pair just either side of
 # each W bin edge inside the grid, so that no interval but the pair's own crosses an
 # edge. Above the edge at 1.0 um the current per um falls steeply with W, so 1.05 um
 # is a grid width too. They leave out every W that a chosen cell uses (nfet 0.42 and
 # 0.65 um, pfet 1.0 um). The first two lie inside the bottom W bin, so that W 0.42 um
 # extrapolates within it.
+LENGTH_PAIR = 0.002  # um
 LOW_VOLTAGE_WIDTHS = (0.45, 0.52, 0.548, 0.552, 0.8, 0.995, 1.005, 1.05, 3.0)
 LOW_VOLTAGE_BINS = (0.42, 0.55, 1.0, 3.0)
 LOW_VT_WIDTHS = (0.45, 0.52, 0.6, 0.8, 0.995, 1.005, 3.0)
 LOW_VT_BINS = (0.42, 1.0, 3.0)
 HIGH_VOLTAGE_WIDTHS = (0.45, 0.6, 0.9, 3.0, 12.0)
+# The 5 V nfet is continuous at its W bin edges but its slopes are not, and near flat
+# band Qg per um peaks there (ss, W 0.6 to 1.0 um: 0 to -1.1e-17 F/um), so each edge
+# inside the grid is a grid width, except 1.0 um, a width that a cell may use, which
+# has a pair either side. The 5 V pfet keeps the widths above: on the edges its length
+# refinement, chasing the impact-ionisation current, ran past 34 minutes a corner.
+HIGH_VOLTAGE_NFET_WIDTHS = (0.45, 0.6, 0.75, 0.995, 1.005, 3.0, 5.0, 7.0, 12.0)
+
+
+def paired(edges, unpaired=()):
+    """Grid lengths and L pairs: every edge, and each inner edge's upper length."""
+    pairs = tuple((edge, round(edge + LENGTH_PAIR, 6)) for edge in edges[1:-1] if edge not in unpaired)
+    return tuple(sorted(set(edges) | {upper for _, upper in pairs})), pairs
 
 
 def low_voltage(name, polarity, lengths=(0.15, 0.18, 0.25, 0.5, 1.0), bottom_bin=0.55,
-                widths=LOW_VOLTAGE_WIDTHS, bins=LOW_VOLTAGE_BINS):
-    return Flavour(name, polarity, 1.95, 0.05, 0.2, widths, lengths, 0.42, bottom_bin,
-                   CheckPoint(0.8, lengths[0], 0.925, 0.625, -0.375, -0.3), bins, coarse_step=0.05)
+                widths=LOW_VOLTAGE_WIDTHS, bins=LOW_VOLTAGE_BINS, unpaired=()):
+    grid_lengths, pairs = paired(lengths, unpaired)
+    return Flavour(name, polarity, 1.95, 0.05, 0.2, widths, grid_lengths, 0.42, bottom_bin,
+                   CheckPoint(0.8, lengths[0], 0.925, 0.625, -0.375, -0.3), bins, coarse_step=0.05,
+                   length_bins=lengths, length_pairs=pairs)
 
 
-def high_voltage(name, polarity, bins):
-    return Flavour(name, polarity, 5.5, 0.1, 0.5, HIGH_VOLTAGE_WIDTHS, (0.5, 0.6, 0.8, 1.0, 2.0), 0.42, 0.75,
-                   CheckPoint(0.9, 0.5, 2.05, 1.25, -0.85, -0.4), bins, coarse_step=0.1)
+def high_voltage(name, polarity, bins, widths=HIGH_VOLTAGE_WIDTHS, check_width=0.9):
+    return Flavour(name, polarity, 5.5, 0.1, 0.5, widths, (0.5, 0.6, 0.8, 1.0, 2.0), 0.42, 0.75,
+                   CheckPoint(check_width, 0.5, 2.05, 1.25, -0.85, -0.4), bins, coarse_step=0.1)
 
 
 FLAVOURS = {
@@ -135,10 +156,11 @@ FLAVOURS = {
     "nfet_01v8_lvt": low_voltage("nfet_01v8_lvt", 1, bottom_bin=1.0, widths=LOW_VT_WIDTHS, bins=LOW_VT_BINS),
     "pfet_01v8": low_voltage("pfet_01v8", -1),
     # At ss the kit's pfet_01v8_hvt stops with "Fatal: Pclm is not positive" at W 0.45 um
-    # from L 0.49 to 0.50 um, so that length moves 10 nm into the upper bin.
-    "pfet_01v8_hvt": low_voltage("pfet_01v8_hvt", -1, lengths=(0.15, 0.18, 0.25, 0.51, 1.0)),
+    # from L 0.49 to 0.50 um, so that length moves 10 nm into the upper bin and has no pair.
+    "pfet_01v8_hvt": low_voltage("pfet_01v8_hvt", -1, lengths=(0.15, 0.18, 0.25, 0.51, 1.0), unpaired=(0.51,)),
     "pfet_01v8_lvt": low_voltage("pfet_01v8_lvt", -1, lengths=(0.35, 0.5, 1.0, 1.5)),
-    "nfet_g5v0d10v5": high_voltage("nfet_g5v0d10v5", 1, (0.42, 0.75, 1.0, 3.0, 5.0, 7.0, 15.0)),
+    "nfet_g5v0d10v5": high_voltage("nfet_g5v0d10v5", 1, (0.42, 0.75, 1.0, 3.0, 5.0, 7.0, 15.0),
+                                   HIGH_VOLTAGE_NFET_WIDTHS, check_width=0.75),
     "pfet_g5v0d10v5": high_voltage("pfet_g5v0d10v5", -1, (0.42, 0.75, 1.0, 3.0, 7.0, 15.0)),
 }
 
@@ -369,7 +391,8 @@ def meta_of(flavour_name, corner, kit=None, refused=()):
         "vdd": corner.vdd, "temp": corner.temp, "step": flavour.step, "window": flavour.window(),
         "starts": [flavour.start(level) for level in flavour.levels()], "ngspice": ngspice.version(),
         "wmin": flavour.wmin, "bottom_bin": flavour.bottom_bin, "models": ngspice.model_key(corner, kit),
-        "bins": list(flavour.lengths), "width_bins": list(flavour.width_bins),
+        "bins": list(flavour.length_bins or flavour.lengths), "width_bins": list(flavour.width_bins),
+        "length_pairs": [list(pair) for pair in flavour.length_pairs],
         "refused": [list(entry) for entry in refused],
     }
 

@@ -18,10 +18,10 @@ CURRENTS = ("id", "is")     # into the drain and the source
 PARTS = ("channel", "junction")
 THRESHOLD_CURRENT = 1e-7    # A per square, where body-bias levels are aligned
 BOLTZMANN = 8.617333262e-5  # eV/K
-# Near flat band the gate charge bends sharply with Vgb, and a line between body-bias
-# levels misses it by up to 15 % of the charge floor, so it takes a cubic through up
-# to four levels.
-CURVED_IN_BODY = ("qg",)
+# Near flat band the charges bend sharply with Vgb, and a line between body-bias
+# levels missed the gate charge by up to 15 % of its floor, so they take a cubic
+# through up to four levels. The currents stay linear between aligned levels.
+CURVED_IN_BODY = ("qg", "qd", "qs", "qb", "cgg", "cgs", "cgd", "cgb", "cdd", "css", "capbd", "capbs")
 
 
 class TableError(ValueError):
@@ -126,8 +126,14 @@ class DeviceTable:
             self.thermal = BOLTZMANN * (float(meta["temp"]) + 273.15)
             self.bins = sorted(float(edge) for edge in meta.get("bins", []))
             self.width_bins = sorted(float(edge) for edge in meta.get("width_bins", []))
+            self.length_pairs = sorted((float(low), float(high)) for low, high in meta.get("length_pairs", []))
         except (KeyError, TypeError, ValueError, IndexError) as error:
             raise TableError(f"device table meta lacks {error}; rebuild with 'eccap devices'") from None
+        # A paired edge's bin changes between its two lengths, so interpolation in L
+        # takes the pair's middle as the edge.
+        paired = [low for low, _ in self.length_pairs]
+        self.length_edges = sorted([edge for edge in self.bins if not any(abs(edge - low) < 1e-9 for low in paired)]
+                                   + [(low + high) / 2 for low, high in self.length_pairs])
         try:
             self.refused = [(str(entry[0]), float(entry[1]), float(entry[2]), str(entry[3]))
                             for entry in meta.get("refused", [])]
@@ -216,14 +222,22 @@ class DeviceTable:
 
         Half the difference of the drain and source currents is the channel's, which
         follows s(Vds) below threshold, and half their sum the junctions', which does
-        not pass through zero at Vds = 0.
+        not pass through zero at Vds = 0. The junctions' part is sized as a current and
+        takes its asinh after, because per um it goes as a + b / W (area, perimeter and
+        ngspice's gmin of 1 pS a junction), which is linear in 1/W where its asinh is
+        not (pfet_g5v0d10v5 at W 1.416 um, L 1.0486 um, off at Vbs 3.025 V, draws
+        gmin's 4.97 pA, and asinh across W 0.9 to 3.0 um gave 4.18 pA).
         """
         drain, source = self.data["id"][lj, wj], self.data["is"][lj, wj]
         return {"channel": np.arcsinh((drain - source) / 2 / (self.shapes * I_SCALE)),
-                "junction": np.arcsinh((drain + source) / 2 / I_SCALE)}
+                "junction": (drain + source) / 2}
 
     def refusal(self, w, l):
         """Why the table does not hold a size, or None where it does."""
+        for low, high in self.length_pairs:
+            if low + 1e-9 < l < high - 1e-9:
+                return (f"{self.flavour} {self.corner}: L {l:g} um lies inside the pair {low:g} to {high:g} um, "
+                        f"where the kit's model changes L bin; no drawn length falls there")
         for axis, low, high, reason in self.refused:
             value = {"L": l, "W": w}.get(axis)
             if value is None:
@@ -259,7 +273,7 @@ class DeviceTable:
             widths = axis_weights(self.widths, wi, w, lambda x: 1 / x, self.width_bins)
         pairs = {False: [], True: []}
         for current, coordinate in ((False, lambda x: x), (True, lambda x: 1 / x)):
-            for lj, lw in axis_weights(self.lengths, li, l, coordinate, self.bins):
+            for lj, lw in axis_weights(self.lengths, li, l, coordinate, self.length_edges):
                 for wj, ww in widths:
                     if lw != 0 and ww != 0:
                         pairs[current].append((lj, wj, lw * ww))
@@ -280,6 +294,7 @@ class DeviceTable:
             for lj, wj, weight in pairs[True]:
                 for part, values in self.parts(lj, wj).items():
                     sized[part] = sized.get(part, 0.0) + weight * values
+            sized["junction"] = np.arcsinh(sized["junction"] / I_SCALE)
         for quantity in quantities:
             if quantity not in CURRENTS:
                 sized[quantity] = sum(weight * self.data[quantity][lj, wj] for lj, wj, weight in pairs[False])

@@ -9,7 +9,8 @@ from eccap.kit import CORNERS
 TT = CORNERS["tt"]
 NAME = "nfet_01v8"
 FLAVOUR = sweep.lookup(NAME)
-BEND = (0.25, 0.5)  # the bin whose gate charge bends
+BEND = (0.252, 0.5)  # the bin whose gate charge bends, from the upper length of its pair
+PAIRS = [["L", 0.18, 0.182], ["L", 0.25, 0.252], ["L", 0.5, 0.502]]
 
 
 # SYNTHETIC SWEEPS
@@ -112,6 +113,7 @@ def test_a_table_that_holds_everywhere_gains_no_length(refined):
     assert record["lengths"] == list(FLAVOUR.lengths)
     assert record["widths"] == list(FLAVOUR.widths)
     assert record["refused"] == []
+    assert FLAVOUR.length_pairs == tuple(tuple(pair[1:]) for pair in PAIRS)
     assert [check["pass"] for check in record["checks"] if check["axis"] == "L"] == [1, 1, 1, 1]
     # every width interval inside a kit bin, and none across an edge
     inside = [(check["low"], check["high"]) for check in record["checks"] if check["axis"] == "W"]
@@ -120,14 +122,14 @@ def test_a_table_that_holds_everywhere_gains_no_length(refined):
 
 def test_a_middle_just_past_the_share_gains_a_length(refined):
     record, _ = refined(bend_for(1.02))
-    assert record["lengths"] == sorted(FLAVOUR.lengths + (0.375,))
+    assert record["lengths"] == sorted(FLAVOUR.lengths + (0.376,))
     first = {(check["low"], check["high"]): check for check in record["checks"]
              if check["pass"] == 1 and check["axis"] == "L"}
     assert 1.0 < first[BEND]["share"] < 1.05
     assert first[BEND]["quantity"] == "qg"
     # three lengths in the bin make the quadratic exact
     second = [check for check in record["checks"] if check["pass"] == 2 and check["axis"] == "L"]
-    assert [(check["low"], check["high"]) for check in second] == [(0.25, 0.375), (0.375, 0.5)]
+    assert [(check["low"], check["high"]) for check in second] == [(0.252, 0.376), (0.376, 0.5)]
     assert all(check["share"] < 1e-4 for check in second)  # float32 storage
 
 
@@ -141,16 +143,17 @@ def test_a_middle_just_inside_the_share_gains_none(refined):
 def test_a_bend_of_either_sign_is_caught(refined):
     plus, _ = refined(bend_for(1.02, +1))
     minus, _ = refined(bend_for(1.02, -1))
-    assert 0.375 in plus["lengths"] and 0.375 in minus["lengths"]
+    assert 0.376 in plus["lengths"] and 0.376 in minus["lengths"]
 
 
 def test_a_failing_model_refuses_its_interval_without_a_length(refined):
-    record, calls = refined(bend_for(1.02), failing=(0.375,))
-    assert 0.375 not in record["lengths"]
-    assert [entry[:3] for entry in record["refused"]] == [["L", 0.25, 0.5]]
-    assert "the run at L 0.375 um fails: Fatal: Pclm is not positive" in record["refused"][0][3]
+    record, calls = refined(bend_for(1.02), failing=(0.376,))
+    assert 0.376 not in record["lengths"]
+    # the pairs are not refused ranges; the table refuses lengths inside them by its meta
+    assert [entry[:3] for entry in record["refused"]] == [["L", 0.252, 0.5]]
+    assert "the run at L 0.376 um fails: Fatal: Pclm is not positive" in record["refused"][0][3]
     failed = [check for check in record["checks"] if check.get("failed")]
-    assert [(check["low"], check["high"]) for check in failed] == [(0.25, 0.5)]
+    assert [(check["low"], check["high"]) for check in failed] == [BEND]
 
 
 def test_an_interval_that_never_holds_is_refused_after_three_passes(refined, monkeypatch):
@@ -160,13 +163,13 @@ def test_an_interval_that_never_holds_is_refused_after_three_passes(refined, mon
     assert 0 < len(added) <= 7
     assert max(check["pass"] for check in record["checks"]) <= grid.PASSES + 1
     assert any(axis == "L" and low < 0.3 < high for axis, low, high, _ in record["refused"])
-    assert all(low >= BEND[0] and high <= BEND[1] for _, low, high, _ in record["refused"])
+    assert all(entry[1] >= 0.252 and entry[2] <= 0.5 for entry in record["refused"])
 
 
 def test_checks_run_only_at_the_check_widths_and_levels(refined):
     _, calls = refined(0.0)
     checks = [(w, l, levels) for w, l, levels in calls if levels is not None]
-    middles = {0.165, 0.215, 0.375, 0.75}
+    middles = {0.165, 0.216, 0.376, 0.751}
     assert {w for w, l, _ in checks if l in middles} == set(grid.check_widths(FLAVOUR))
     assert {l for w, l, _ in checks if w not in FLAVOUR.widths} == set(grid.check_lengths(FLAVOUR))
     assert all(levels == tuple(grid.check_levels(FLAVOUR)) for _, _, levels in checks)
@@ -258,7 +261,7 @@ def test_promised_range_leaves_out_the_margins():
 def test_widths_are_checked_only_at_lengths_the_table_holds():
     assert grid.check_lengths(FLAVOUR) == FLAVOUR.lengths
     refused = [["L", 0.18, 0.5, "qg off"], ["W", 0.1, 2.0, "id off"]]
-    assert grid.check_lengths(FLAVOUR, refused) == (0.15, 0.18, 0.5, 1.0)
+    assert grid.check_lengths(FLAVOUR, refused) == (0.15, 0.18, 0.5, 0.502, 1.0)
 
 
 def test_a_sweep_that_fails_after_its_check_refuses_the_interval_once(refined, monkeypatch):
@@ -266,13 +269,13 @@ def test_a_sweep_that_fails_after_its_check_refuses_the_interval_once(refined, m
     run_size, calls = fake_sweeps(bend_for(1.02))
 
     def sizes(flavour_name, corner, chosen, levels=None, kit=None, quantities=sweep.QUANTITIES):
-        if levels is None and any(abs(l - 0.375) < 1e-9 for _, l in chosen):
+        if levels is None and any(abs(l - 0.376) < 1e-9 for _, l in chosen):
             raise ngspice.SimulationError("ngspice exited with 1: Fatal: Pclm is not positive")
         return run_size.many(flavour_name, corner, chosen, levels, kit, quantities)
 
     monkeypatch.setattr(grid, "run_sizes", sizes)
     _, _, record = grid.refine(NAME, TT)
-    assert 0.375 not in record["lengths"]
-    assert [entry[:3] for entry in record["refused"]] == [["L", 0.25, 0.5]]
-    assert "the sweep at L 0.375 um fails" in record["refused"][0][3]
-    assert sum(1 for check in record["checks"] if check["axis"] == "L" and check["low"] == 0.25) == 1
+    assert 0.376 not in record["lengths"]
+    assert [entry[:3] for entry in record["refused"]] == [["L", 0.252, 0.5]]
+    assert "the sweep at L 0.376 um fails" in record["refused"][0][3]
+    assert sum(1 for check in record["checks"] if check["axis"] == "L" and check["low"] == 0.252) == 1

@@ -162,7 +162,8 @@ def test_meta_carries_what_the_table_needs():
     meta = sweep.meta_of("pfet_01v8_hvt", TT, refused=[(0.25, 0.51, "id 4.1 % off")])
     flavour = sweep.lookup("pfet_01v8_hvt")
     assert meta["temp"] == TT.temp and meta["polarity"] == -1
-    assert meta["bins"] == list(flavour.lengths)
+    assert meta["bins"] == list(flavour.length_bins) == [0.15, 0.18, 0.25, 0.51, 1.0]
+    assert meta["length_pairs"] == [[0.18, 0.182], [0.25, 0.252]]
     assert meta["refused"] == [[0.25, 0.51, "id 4.1 % off"]]
     assert meta["models"] == ngspice.model_key(TT)
     assert meta["starts"] == [flavour.start(level) for level in flavour.levels()]

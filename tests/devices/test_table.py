@@ -231,6 +231,47 @@ def test_length_quadratic_takes_the_nearer_third_length(l, third, other):
     assert value != pytest.approx(through((0.3, 0.4, other)), rel=1e-6, abs=0)
 
 
+# A charge that steps between the two lengths of the pair at 0.25 um, as the kit's
+# model does about 1 nm above the drawn edge, and is quadratic in L inside each bin.
+PAIRED_LENGTHS = (0.18, 0.215, 0.25, 0.252, 0.3, 0.5)
+
+
+def stepped_charge(l, w, level, vgs, vds):
+    step = 0.4 if l > 0.251 else 0.0
+    return 1e-16 * (1.0 + step + 3.0 * l ** 2) * (3.0 + 0.1 * w) * (3.0 - 0.9 * level) * (4.0 + 2.1 * vgs) * (
+        5.0 + 0.6 * vds)
+
+
+@pytest.mark.parametrize("l", [0.2, 0.24, 0.25, 0.252, 0.26, 0.45])
+def test_length_pair_keeps_each_bin_to_itself(l):
+    meta = table_meta(bins=[0.18, 0.25, 0.5], length_pairs=[[0.25, 0.252]])
+    table = DeviceTable(meta, PAIRED_LENGTHS, WIDTHS, LEVELS, {"qg": filled(stepped_charge, PAIRED_LENGTHS)},
+                        padded_axes())
+    value = table.value("qg", 0.52, l, -0.125, -0.0375, -0.3) / 0.52
+    assert value == pytest.approx(stepped_charge(l, 0.52, -0.3, -0.125, -0.0375), rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("l, refused", [(0.2509, True), (0.2511, True), (0.25, False), (0.252, False)])
+def test_length_inside_a_pair_is_refused_by_name(l, refused):
+    meta = table_meta(bins=[0.18, 0.25, 0.5], length_pairs=[[0.25, 0.252]])
+    table = DeviceTable(meta, PAIRED_LENGTHS, WIDTHS, LEVELS, {"qg": filled(stepped_charge, PAIRED_LENGTHS)},
+                        padded_axes())
+    reason = table.refusal(0.52, l)
+    assert (reason is not None) == refused
+    if refused:
+        assert "inside the pair 0.25 to 0.252 um" in reason
+        with pytest.raises(TableError, match="inside the pair"):
+            table.value("qg", 0.52, l, -0.125, -0.0375, -0.3)
+
+
+def test_length_without_its_pair_crosses_the_step():
+    meta = table_meta(bins=[0.18, 0.25, 0.5])
+    table = DeviceTable(meta, PAIRED_LENGTHS, WIDTHS, LEVELS, {"qg": filled(stepped_charge, PAIRED_LENGTHS)},
+                        padded_axes())
+    value = table.value("qg", 0.52, 0.26, -0.125, -0.0375, -0.3) / 0.52
+    assert value != pytest.approx(stepped_charge(0.26, 0.52, -0.3, -0.125, -0.0375), rel=1e-3, abs=0)
+
+
 # CURRENT TABLE
 # A drain current per um that is exponential in Vgs below a threshold that bends with
 # body bias, and follows the subthreshold shape in Vds. Its first bin holds three
@@ -824,6 +865,21 @@ def test_junction_leakage_survives_across_zero_vds():
         assert found == pytest.approx(leak - channel * physical(vds), rel=1e-9, abs=0)
         assert table.value("id", 0.52, 0.18, -0.125, vds, -0.3) / 0.52 == pytest.approx(
             leak + channel * physical(vds), rel=1e-9, abs=0)
+
+
+# ngspice's gmin puts 1 pS across each junction of a device whatever its size, so
+# per um the off current goes as 1/W. A line through its asinh in 1/W would give the
+# geometric mean of the grid widths' currents instead.
+
+@pytest.mark.parametrize("w", [0.48, 0.61, 1.2, 1.37])
+def test_a_leak_of_the_whole_device_is_exact_across_width(w):
+    leak = 3e-12         # A into each terminal, at every size
+    axes = padded_axes()
+    ones = np.ones((len(CURRENT_LENGTHS), len(WIDTHS), len(LEVELS), WINDOW, axes.shape[1]))
+    per_um = leak / np.asarray(WIDTHS)[None, :, None, None, None] * ones
+    table = DeviceTable(table_meta(bins=list(CURRENT_BINS)), CURRENT_LENGTHS, WIDTHS, LEVELS,
+                        {"id": per_um, "is": per_um}, axes)
+    assert table.value("id", w, 0.18, -0.125, -0.0875, -0.3) == pytest.approx(leak, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("vds", [0.009, -0.009, 0.002])

@@ -1006,9 +1006,9 @@ review of the plan* (row E5).
      - serious
      - ``tests/faults/transposed_axes.patch`` makes the table writer write
        each row over Vin in place of Vout. Its build,
-       ``eccap csm nand3_1 --corners tt --written``, remakes only the models
-       that the playback gate wrote, so the left-out ones stay aside and
-       ``spec:playback_nand3_1`` judges the faulty tables alone.
+       ``eccap csm nand3_1 --corners tt --written --pins C``, remakes only the
+       written model of C->Y, so the left-out ones stay aside and
+       ``spec:playback_nand3_1`` judges the faulty tables beside the build's.
      - signoff's faults check in CI, and ``tests/test_faults.py``.
    * - T4
      - A pending row could state a figure that the build no longer measured,
@@ -1393,3 +1393,186 @@ of the section "Review of the plan change after the stacked-arc study" of
        ``test_length_inside_a_pair_is_refused_by_name`` of
        ``tests/devices/test_table.py``, and the full build's grids and
        hold-out table.
+   * - F6
+     - The 5 V widths (0.45, 0.6, 0.9, 3 and 12 um) ignored the kit's W bin
+       edges (nfet 0.75, 1, 3, 5 and 7 um), so three width intervals crossed
+       an edge and the refinement never checked them. The models are
+       continuous there but their slopes are not. nfet_g5v0d10v5 at tt,
+       L 1.159 um, Vgs 1.27 V, Vds 2.14 V, Vbs -2.55 V has Id per um of
+       2.48, 3.87 and 2.57 nA at W 3, 5 and 7 um, a peak between the grid
+       widths 3 and 12 um, and the drawn point at W 3.301 um missed Id by
+       8.2 %. Near flat band at ss Qg per um runs from 0 at W 0.6 um to
+       -10.8 aC at W 1.0 um, and the drawn point at W 0.8322 um missed Qg by
+       100.8 %.
+     - serious
+     - nfet_g5v0d10v5 takes a grid width at each inner W edge and a pair
+       either side of 1.0 um. On the study branch this took the Qg miss at
+       W 0.8322 um and ss to 21.4 % with the charges' cubic, and the table
+       still misses (full build's rows). pfet_g5v0d10v5 keeps its old widths,
+       because with the edge widths its length refinement ran past 34
+       minutes a corner (row F7).
+     - The full build's hold-out table, and signoff/pending rows
+       ``release1:devices:nfet_g5v0d10v5:*``.
+   * - F7
+     - pfet_g5v0d10v5 at high \|Vds\| draws an impact-ionisation body current
+       that the kit's binned alpha0 and beta0 terms switch on mid-bin and off
+       near the L bin edges. At W 0.76 um, L 0.88 um and Vds -4.94 V the body
+       current is 116 uA against 39 uA at the source, and at W 0.75 um it is
+       9 nA. The drawn point at W 0.7999 um missed Id by 50 % at tt and 60 %
+       at ss, and the length refinement refused L ranges at Vds 5.05 V. No
+       small grid follows it.
+     - serious
+     - None yet. The table stays left out and listed with its measured miss.
+       Storing the body current as a quantity of its own, or refusing the
+       bias region where it flows, is the next step for this flavour.
+     - signoff/pending rows ``release1:devices:pfet_g5v0d10v5:*``.
+   * - F8
+     - ngspice's gmin puts 1 pS across each junction whatever the device's
+       size, so an off device's current per um goes as 1/W. The table took
+       asinh of it linearly in 1/W, a geometric mean: pfet_g5v0d10v5 at
+       W 1.416 um, L 1.0486 um, off at Vbs 3.025 V, gave 4.18 pA against
+       4.97 pA direct, a 16 % miss.
+     - minor
+     - The junction part of the current is sized as a current and takes its
+       asinh after.
+     - ``test_a_leak_of_the_whole_device_is_exact_across_width`` of
+       ``tests/devices/test_table.py``.
+   * - F9
+     - Between the top two body-bias levels of the 5 V nfet (0.1 and -0.4 V)
+       the channel current misses by 5.6 % to 5.9 % at points whose every
+       grid size is exact on the levels (W 0.52 um, Vbs -0.2 V, and
+       W 1.34 um, Vbs 0 V). A cubic across levels for the channel took one
+       point from 7.0 % to 5.8 % and a lower alignment current to 6.2 %, in
+       study runs whose scripts are not kept.
+     - serious
+     - None yet. A body-bias level at -0.15 V would add about a thirteenth to
+       the table. The table stays left out and listed.
+     - signoff/pending rows ``release1:devices:nfet_g5v0d10v5:*``.
+
+Review of the device-table change
+---------------------------------
+
+One reviewer was given only the requirements of this issue, the plan and the
+method note of the change (two builds, a cubic across body bias for every
+charge, a second grid length above each inner L edge with the lengths between
+refused, packed storage, the junction current sized before its asinh, the 5 V
+nfet's widths on its W edges), and worked cases with short ngspice runs of the
+kit's devices. The figures of rows D1 to D11 are the reviewer's, from those
+runs, unless a row names a test or a build.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 32 24
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - D1
+     - pfet_g5v0d10v5 cannot share the nfet's width grid. Its W edges are
+       0.75, 1, 3, 7 and 15 um, Id per um jumps 23.9 % at the 3.0 um edge at
+       ss (L 0.5 um, \|Vgs\| 0.75 V, \|Vds\| 2.5 V), and at tt it peaks inside
+       its 3 to 7 um bin (20.2, 73.4, 77.3, 19.1 and 16.0 nA per um at W 3.0,
+       3.05, 3.1, 3.6 and 4.0 um), which no midpoint check finds.
+     - serious
+     - None in this change. pfet_g5v0d10v5 keeps its old widths and is left
+       out by the gate (rows F7 and the pending rows). Its own width row
+       with edge pairs, and a dense or refused 3.0 to 3.6 um band, is listed.
+     - signoff/pending row ``review:D1``.
+   * - D2
+     - The model card that ngspice selects changes W bin 1.0 nm above each
+       drawn W edge too, and the W pairs (0.548 and 0.552, 0.995 and
+       1.005 um) straddle that switch. nfet_01v8 at ss, W 0.55 um, L 0.15 um,
+       Vgs 0.45 V, Vds 0.9 V: Id jumps 14.5 % at the switch, so a width on
+       the edge, which ngspice runs in the lower bin, is interpolated across
+       the jump. pfet_01v8_hvt's W 1.0 um, the cells' width, jumps 0.85 % at
+       ss (0.07 % or less at tt).
+     - serious
+     - None in this change. The cells' 1.0 um sits inside the size share at
+       0.85 %. The W edges are to take the same rule as L (a grid width at
+       the edge and 2 nm above it) once the cells' widths are kept off the
+       grid in another way.
+     - signoff/pending row ``review:D2``.
+   * - D3
+     - How a refused point off the grid counts is not said. Counted as a
+       miss, it would remove pfet_01v8_hvt at ss; skipped, a table could pass
+       on few points.
+     - minor
+     - A refused point is not a miss, and each refused range stands on
+       signoff/pending with its own figure, so no release is cut while a
+       range refuses. The report counts refused points per list, flavour and
+       corner.
+     - ``test_a_refused_size_goes_unjudged_and_any_other_refusal_fails`` of
+       ``tests/devices/test_holdout.py``, and the hold-out table of
+       *Device tables, release 1*.
+   * - D4
+     - A miss in one of the two tables that the cells read leaves the pin
+       charge without a table at that corner, and nothing said what follows.
+     - serious
+     - The build fails, as the plan asks of an accuracy gate: ``eccap
+       pincap`` and signoff's pin-charge benches cannot find the table and
+       stop, and a check that cannot run is no pass.
+     - ``test_missing_table_fails`` of ``tests/devices/test_table.py``.
+   * - D5
+     - The CI device line was 37 s inside its budget at commit ba2deda, and
+       the pairs add three lengths at every width.
+     - serious
+     - Measured: in the full build on 8 cores, nfet_01v8 took 268 s at tt and
+       272 s at ss, pfet_01v8_hvt 387 s and 499 s. The line is over its
+       budget and stands on signoff/pending with CI's figure.
+     - signoff/pending row ``review:C1`` and the CI log.
+   * - D6
+     - pfet_01v8_hvt at ss is refused from L 0.4455 to 0.6325 um at every
+       width, while its model stops ("Pclm is not positive") only below
+       W 0.46 um from L 0.4775 to 0.5025 um. W 0.47 to 0.548 um run at L 0.5
+       and 0.502 um, and tt runs at W 0.45 um.
+     - minor
+     - None in this change. The range stands on signoff/pending with its
+       figure. A refused rectangle in W and L is the fix.
+     - signoff/pending row ``release1:devices:pfet_01v8_hvt:ss:L0.4455-0.6325``.
+   * - D7
+     - The note named the pairs of the 1.8 V flavours as 0.182, 0.252 and
+       0.502 um, which is wrong for pfet_01v8_lvt (0.502 and 1.002 um), and
+       called the 1 nm offset the kit's, while the reviewer found the same
+       1.0 nm at every edge of every flavour and corner, in W too, which
+       points at ngspice's bin selection.
+     - minor
+     - The note and the code's comment now say that the model card that
+       ngspice selects changes bin, and give pfet_01v8_lvt's pairs. The pairs
+       come from each flavour's own edges (``paired`` in
+       ``eccap/devices/sweep.py``).
+     - ``test_length_pair_keeps_each_bin_to_itself`` of
+       ``tests/devices/test_table.py``.
+   * - D8
+     - Lengths inside a 2 nm pair are refused, and a drawn point of the list
+       off the grid fell there (nfet_01v8, L 0.5016 um).
+     - minor
+     - No change. A drawn L lies on the kit's 5 nm grid, and inside a pair
+       the table would extrapolate the lower bin by up to 1 nm.
+     - ``test_length_inside_a_pair_is_refused_by_name`` of
+       ``tests/devices/test_table.py``.
+   * - D9
+     - A row of a flavour that both builds make names one build, and the
+       other build's report might fail it.
+     - minor
+     - A report accepts a row that names either build that makes the part,
+       and compares its figures with its own, which the same code gives.
+     - ``test_a_row_of_a_sample_flavour_may_name_either_build`` of
+       ``tests/test_report.py``.
+   * - D10
+     - The size budget was not shown to be met, and lossless packing needs
+       modular differences and NaN padding kept.
+     - minor
+     - Measured in the full build (*Device tables, release 1*). The
+       differences are uint32, which wrap, and the round trip is bit-exact
+       on values with sign changes, NaN padding and infinities.
+     - ``test_packed_values_come_back_to_the_bit`` of
+       ``tests/devices/test_sweep.py``, and ``eccap holdout``'s budget check.
+   * - D11
+     - The note said only the gate charge takes the cubic, left out the
+       junction current's sizing, and gave one width row for both 5 V
+       flavours.
+     - minor
+     - The note now gives each of them.
+     - *Release 1 method*, section "Device tables". No test reads it.

@@ -61,20 +61,25 @@ Vgs       50 mV steps, offset 25 mV            100 mV steps, offset 50 mV
 Vds       25 mV within 0.2 V of 0 V, offset    25 mV within 0.2 V of 0 V,
           12.5 mV, and 50 mV outside           100 mV outside
 Vbs       0.1 V to -2.1 V in 0.2 V steps       0.1 V to -5.9 V in 0.5 V steps
-W (um)    0.45, 0.52, 0.548, 0.552, 0.8,       0.45, 0.6, 0.9, 3.0, 12.0
-          0.995, 1.005, 3.0, and those added
-L (um)    0.15, 0.18, 0.25, 0.5, 1.0, and      0.5, 0.6, 0.8, 1.0, 2.0
-          those added (pfet_01v8_lvt 0.35,
-          0.5, 1.0, 1.5)
+W (um)    0.45, 0.52, 0.548, 0.552, 0.8,       nfet 0.45, 0.6, 0.75, 0.995,
+          0.995, 1.005, 3.0, and those added   1.005, 3.0, 5.0, 7.0, 12.0;
+                                               pfet 0.45, 0.6, 0.9, 3.0, 12.0;
+                                               and those added
+L (um)    0.15, 0.18, 0.182, 0.25, 0.252,      0.5, 0.6, 0.8, 1.0, 2.0, and
+          0.5, 0.502, 1.0, and those added     those added
+          (pfet_01v8_hvt 0.51 for 0.5 and
+          0.502; pfet_01v8_lvt 0.35, 0.5,
+          0.502, 1.0, 1.002, 1.5)
 ========  ===================================  ==============================
 
 Voltages are given for an nfet and mirrored for a pfet. The kit's binned
 parameters are smooth inside a bin and not across its edges, so the grid
-follows the bins. The bin-edge lengths are grid lengths. The kit's model
-changes L bin about 1 nm above each drawn edge, at tt and ss alike, so each
-inner edge has a second grid length 2 nm above it (0.182, 0.252 and 0.502 um
-for the 1.8 V flavours), interpolation in L never crosses a pair, and the
-table refuses a length inside one. A drawn length lies on the kit's 5 nm grid,
+follows the bins. The bin-edge lengths are grid lengths. The model card that
+ngspice selects changes L bin about 1 nm above each drawn edge, at tt and ss
+alike, so each inner edge of the 1.8 V flavours has a second grid length 2 nm
+above it, interpolation in L never crosses a pair, and the table refuses a
+length inside one. The 5 V pair has no pairs, because its Id moves by 0.3 %
+or less across its L edges. A drawn length lies on the kit's 5 nm grid,
 so none falls there. pfet_01v8_hvt keeps 0.51 um for its 0.5 um edge without a
 pair, because at ss its model stops with "Pclm is not positive" at W 0.45 um
 just below 0.5 um. Each W bin edge inside the range has a grid width just
@@ -145,13 +150,16 @@ Vds            linear, on the fine and coarse points of the level
 Vbs            linear between levels; the channel current's levels are first
                shifted in Vgs so that their constant-current Vt (100 nA per
                square) matches Vt at the queried Vbs, taken through up to four
-               levels. The gate charge takes a cubic through up to four levels
-               whose windows hold the bias, because near flat band it bends
-               with Vgb
+               levels. Every charge and capacitance takes a cubic through up
+               to four levels whose windows hold the bias, because near flat
+               band the charges bend with Vgb
 =============  ==============================================================
 
 The terminal currents are split into a channel part, half of Id less Is, and a
-junction part, half of Id plus Is. The channel part is interpolated as
+junction part, half of Id plus Is. The junction part is sized across W and L
+as a current, and its asinh is taken after, because ngspice's gmin of 1 pS a
+junction makes an off device's current per um go as 1/W. The channel part is
+interpolated as
 asinh(I / (s(Vds) 0.1 pA/um)), with s(Vds) = sign(Vds) (1 - exp(-abs(Vds) / Vt)).
 Below threshold the channel current changes e-fold in a few tens of mV of Vgs
 and goes as s(Vds), so this quantity is nearly linear across both and passes

@@ -278,8 +278,10 @@ Faults
 Three faults of the plan are planted by patches in ``tests/faults/``. Each
 rebuilds one cell at tt only with ``eccap csm`` and leaves the gate of
 ``eccap playback`` out of its build, so that signoff's spec row judges the
-faulty model. The nand3_1 fault remakes only the models that the gate wrote
-(``--written``), so its left-out models stay aside.
+faulty model. The nand3_1 fault remakes only the written model of C->Y
+(``--written --pins C``), so its left-out models stay aside and its other
+models are those of the build, whose playback rows signoff's bench finds in
+the copied cache.
 
 ==================  ==========================  ==============================
 fault               patch applies to            caught by

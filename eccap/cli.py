@@ -37,7 +37,7 @@ def written(arguments):
 
 def devices(arguments):
     from . import report as reports
-    from .devices import accheck, grid
+    from .devices import grid
     build = builds.named(arguments.build)
     ngspice.BUILD.mkdir(parents=True, exist_ok=True)
     builds.record(build)
@@ -45,8 +45,21 @@ def devices(arguments):
     started = time.time()
     paths = grid.build_all(flavours(arguments), corners(arguments))
     print(f"device tables: {len(paths)} in {time.time() - started:.0f} s")
+    ac_checks(arguments)
+
+
+def ac_checks(arguments):
+    """The AC check of every written table; one whose gated terms miss is left out."""
+    from .devices import accheck, holdout as gate
     for name, corner in written(arguments):
-        lines, misses = accheck.check(name, corner)
+        try:
+            lines, misses = accheck.check(name, corner)
+        except accheck.AcMiss as miss:
+            accheck.write_report(name, corner, miss.lines, miss.listed + miss.gated)
+            reason = "failed the AC check: " + "; ".join(miss.gated)
+            gate.leave_out(name, corner.name, reason, gate="ac")
+            print(f"left out: {name} {corner.name}: {reason}")
+            continue
         accheck.write_report(name, corner, lines, misses)
         print(f"{name} {corner.name}: AC check, {len(misses)} listed misses")
 
@@ -62,6 +75,11 @@ def _capfit(job):
 def capfit(arguments):
     import concurrent.futures
     jobs = written(arguments)
+    # a fit of a table that the gates left out is not kept from an earlier run
+    for corner in corners(arguments):
+        for name in flavours(arguments):
+            if (name, corner) not in jobs:
+                (ngspice.BUILD / "capfit" / f"{name}.{corner.name}.json").unlink(missing_ok=True)
     with concurrent.futures.ProcessPoolExecutor(max_workers=min(len(jobs), ngspice.cores())) as pool:
         for (name, corner), record in zip(jobs, pool.map(_capfit, jobs)):
             print(f"{name} {corner.name}: " + ", ".join(f"{key} {value:.4g}" for key, value in record["parameters"].items()))
@@ -186,7 +204,7 @@ def csm_models(arguments):
             folder = csm.model_path(cell_name, corner.name, "x").parent
             kept = None
             if arguments.written:
-                kept = playback.clear_written(cell_name, corner.name)
+                kept = playback.clear_written(cell_name, corner.name, pins=arguments.pins)
             else:
                 if folder.exists():
                     shutil.rmtree(folder)

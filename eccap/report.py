@@ -165,7 +165,8 @@ charges over one bias step (``d... from charges``). The bias is given for an
 nfet, with the signs of a pfet's reversed. Every term must agree with AC
 within 1 % of the AC value. The pin charge reads the stored charges, so a miss
 of dcgg at either sign of Vds, of dcgd at negative Vds or of dcdd at positive
-Vds fails the build. The other rows are listed and judge nothing. A miss of
+Vds leaves the table out, and it stands on signoff/pending by name. The other
+rows are listed and judge nothing. A miss of
 the reported capacitances or of dcdd at negative Vds stands on
 signoff/pending (rows ``release1:ac_check:reported_capacitances`` and
 ``release1:ac_check:reverse_drain_row``). A miss of dcgd at positive Vds lies

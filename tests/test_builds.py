@@ -36,3 +36,27 @@ def test_missing_or_garbled_record_fails(tmp_path, text):
 def test_unknown_build_fails():
     with pytest.raises(builds.BuildError, match="no build 'nightly'"):
         builds.named("nightly")
+
+
+def test_a_table_that_fails_the_ac_check_is_left_out_and_the_rest_go_on(build, monkeypatch, capsys):
+    import argparse
+    from eccap import cli
+    from eccap.devices import accheck, holdout
+    folder = build / "devices"
+    folder.mkdir(parents=True)
+    for name in ("pfet_01v8.tt.npz", "nfet_01v8.tt.npz"):
+        (folder / name).write_text("x")
+
+    def check(name, corner, kit=None, folder=None):
+        if name == "pfet_01v8":
+            raise accheck.AcMiss("pfet_01v8 tt: stored charges disagree with AC", ["Vgs ..."], [],
+                                 ["pfet_01v8 tt at Vds -0.6250 V: dcdd from charges: +1.07 %"])
+        return ["Vgs ..."], []
+
+    monkeypatch.setattr(accheck, "check", check)
+    arguments = argparse.Namespace(build="full", flavours=["pfet_01v8", "nfet_01v8"], corners=["tt"])
+    cli.ac_checks(arguments)
+    assert holdout.left_out_reason("pfet_01v8", "tt") == (
+        "failed the AC check: pfet_01v8 tt at Vds -0.6250 V: dcdd from charges: +1.07 %")
+    assert (folder / "left_out" / "pfet_01v8.tt.ac.txt").is_file()
+    assert (folder / "nfet_01v8.tt.ac.txt").is_file() and holdout.left_out_reason("nfet_01v8", "tt") is None

@@ -31,6 +31,11 @@ def test_patch_says_it_is_a_test_bug_and_applies_to_a_copy(fault, tmp_path):
 def test_fault_rebuilds_one_cell_at_one_corner(fault):
     words = fault["build"].split()
     chosen = words[words.index("--corners") + 1:]
+    if "--pins" in chosen:
+        # one related pin's models only
+        pins = chosen[chosen.index("--pins") + 1:]
+        assert len(pins) == 1 and not pins[0].startswith("--")
+        chosen = chosen[:chosen.index("--pins")]
     assert chosen[:1] == ["tt"] and all(word.startswith("--") for word in chosen[1:])
     assert len([word for word in words if word in ("clkinv_4", "nand2_1", "nand3_1")]) == 1
     assert fault["fails"].startswith("spec:playback_")

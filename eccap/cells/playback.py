@@ -366,13 +366,15 @@ def misses(model, rows):
     return found
 
 
-def clear_written(cell_name, corner_name, folder=None):
-    """Names of the models that the gate wrote at a corner, with their files removed so that
-    they can be made again. The left-out models stay aside."""
+def clear_written(cell_name, corner_name, folder=None, pins=None):
+    """Names of the models that the gate wrote at a corner, of the related pins given or all,
+    with their files removed so that they can be made again. The left-out models and the
+    other pins' stay."""
     place = model_path(cell_name, corner_name, "x", folder).parent
-    names = {path.stem for path in place.glob("*.npz")}
+    names = {path.stem for path in place.glob("*.npz") if not pins or path.stem.split("_")[0] in pins}
     if not names:
-        raise CsmError(f"{cell_name} {corner_name}: no written model to make again")
+        raise CsmError(f"{cell_name} {corner_name}: no written model to make again"
+                       + (f" of pin {', '.join(pins)}" if pins else ""))
     for path in place.iterdir():
         if path.is_file() and path.name.split(".")[0] in names:
             path.unlink()

@@ -117,6 +117,14 @@ def judge(sized, bias, ac, label):
     return lines, listed, gated
 
 
+class AcMiss(ngspice.SimulationError):
+    """A gated term of the AC check missed; the lines and misses are kept for the report."""
+
+    def __init__(self, message, lines, listed, gated):
+        super().__init__(message)
+        self.lines, self.listed, self.gated = lines, listed, gated
+
+
 def check(flavour_name, corner, kit=None, folder=None):
     """Report lines and listed misses of a flavour's AC check. A gated miss raises."""
     table = DeviceTable.find(flavour_name, corner, folder)
@@ -129,7 +137,7 @@ def check(flavour_name, corner, kit=None, folder=None):
         for total, part in zip((lines, listed, gated), found):
             total += part
     if gated:
-        raise ngspice.SimulationError(f"{label}: stored charges disagree with AC: " + "; ".join(gated))
+        raise AcMiss(f"{label}: stored charges disagree with AC: " + "; ".join(gated), lines, listed, gated)
     return lines, listed
 
 

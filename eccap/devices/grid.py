@@ -195,10 +195,10 @@ def _build_one(job):
 
 def build_all(flavour_names, corners, folder=None, workers=None):
     """One worker per flavour and corner, each refining its lengths and writing its table."""
-    # ss and the pfets add the most sizes, and the longest job goes first so that
-    # the pool ends together
+    # the 5 V pair, the pfets and ss add the most sizes, and the longest job goes
+    # first so that the pool ends together
     pairs = sorted([(name, corner, folder) for corner in corners for name in flavour_names],
-                   key=lambda pair: (pair[1].name != "ss", lookup(pair[0]).polarity))
+                   key=lambda pair: (lookup(pair[0]).vmax < 5, lookup(pair[0]).polarity, pair[1].name != "ss"))
     workers = min(len(pairs), workers or ngspice.cores())
     if workers == 1:
         paths = [_build_one(pair) for pair in pairs]

@@ -300,9 +300,15 @@ def built_table(flavour_name, corner, folder=None):
     return DeviceTable.find(flavour_name, corner, folder)
 
 
+GATES = ("ac", "holdout")  # in the order in which the build runs them
+
+
 def left_out_reason(flavour_name, corner_name, folder=None):
-    path = devices_folder(folder) / ASIDE / f"{flavour_name}.{corner_name}.reason"
-    return path.read_text().strip() if path.is_file() else None
+    """Why the gates left out a flavour and corner, or None where the table is written."""
+    aside = devices_folder(folder) / ASIDE
+    found = [(aside / f"{flavour_name}.{corner_name}.{gate}.reason") for gate in GATES]
+    found = [path.read_text().strip() for path in found if path.is_file()]
+    return "; ".join(found) if found else None
 
 
 def clear_left_out(flavour_name, corner_name, folder=None):
@@ -311,14 +317,16 @@ def clear_left_out(flavour_name, corner_name, folder=None):
         item.unlink()
 
 
-def leave_out(flavour_name, corner_name, reason, folder=None):
-    """Moves the table of a flavour and corner aside with the reason."""
+def leave_out(flavour_name, corner_name, reason, folder=None, gate="holdout"):
+    """Moves the table of a flavour and corner aside with a gate's reason."""
+    if gate not in GATES:
+        raise ValueError(f"no gate {gate!r}; gates: {', '.join(GATES)}")
     folder = devices_folder(folder)
     aside = folder / ASIDE
     aside.mkdir(parents=True, exist_ok=True)
     for item in folder.glob(f"{flavour_name}.{corner_name}.*"):
         item.replace(aside / item.name)
-    (aside / f"{flavour_name}.{corner_name}.reason").write_text(reason + "\n")
+    (aside / f"{flavour_name}.{corner_name}.{gate}.reason").write_text(reason + "\n")
 
 
 def miss_reason(rows):
@@ -331,7 +339,7 @@ def miss_reason(rows):
         worst = max(missed, key=lambda row: row[f"{quantity}_error"])
         parts.append(f"{NAMES[quantity]} by {100 * worst[f'{quantity}_error']:.1f} % at W {worst['w_um']:g} um, "
                      f"L {worst['l_um']:g} um, Vgs {worst['vgs']:g} V, Vds {worst['vds']:g} V, Vbs {worst['vbs']:g} V "
-                     f"({worst['list']}; {len(missed)} points missed)")
+                     f"({worst['list']}; {len(missed)} point{'' if len(missed) == 1 else 's'} missed)")
     if not parts:
         raise ValueError("no miss to give as a reason")
     return "missed " + " and ".join(parts)

@@ -108,11 +108,11 @@ class Flavour:
 
 # GRID
 # The lengths are the model's L bin edges, because the binned parameters are smooth
-# inside a bin and not across its edges. The kit's model changes L bin 0.9 to 1.1 nm
-# above each drawn edge, at tt and ss alike, so a drawn edge holds the lower bin's
-# top. Each edge inside the grid has a second length 2 nm above it, the upper bin's
-# bottom, and the table refuses the lengths between the two; a drawn L lies on the
-# kit's 5 nm grid, so none falls there. The widths hold a pair just either side of
+# inside a bin and not across its edges. The model card that ngspice selects changes
+# L bin 0.9 to 1.1 nm above each drawn edge, at tt and ss alike, so a drawn edge
+# holds the lower bin's top. Each edge inside the grid has a second length 2 nm above
+# it, the upper bin's bottom, and the table refuses the lengths between the two; a
+# drawn L lies on the kit's 5 nm grid, so none falls there. The widths hold a pair just either side of
 # each W bin edge inside the grid, so that no interval but the pair's own crosses an
 # edge. Above the edge at 1.0 um the current per um falls steeply with W, so 1.05 um
 # is a grid width too. They leave out every W that a chosen cell uses (nfet 0.42 and

@@ -312,6 +312,17 @@ def test_rows_of_a_cell_written_at_every_corner_are_not_narrowed(build):
     assert all("corners" not in row for row in playback.signoff_entries("nand3_1", ["tt", "ss"])["spec"])
 
 
+def test_clearing_the_written_models_of_one_pin_keeps_the_others(build):
+    place(build, "tt", ["A_Y_B1C1", "C_Y_A1B1"])
+    folder = build / "csm" / "nand3_1" / "tt"
+    for name in ("A_Y_B1C1.sp", "C_Y_A1B1.sp"):
+        (folder / name).write_text("x")
+    assert playback.clear_written("nand3_1", "tt", pins=["C"]) == {"C_Y_A1B1"}
+    assert sorted(path.name for path in folder.iterdir() if path.is_file()) == ["A_Y_B1C1.npz", "A_Y_B1C1.sp"]
+    with pytest.raises(csm.CsmError, match="no written model to make again of pin C"):
+        playback.clear_written("nand3_1", "tt", pins=["C"])
+
+
 def test_clearing_the_written_models_keeps_the_left_out_ones_and_the_arcs(build):
     place(build, "tt", ["A_Y_B1C1"], ["C_Y_A1B1"])
     folder = build / "csm" / "nand3_1" / "tt"

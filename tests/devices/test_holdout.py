@@ -314,7 +314,7 @@ def test_gate_moves_a_missing_table_aside_and_names_it(tmp_path):
     assert list(reasons) == [("pfet_01v8", "tt")]
     assert sorted(path.name for path in tmp_path.iterdir()) == ["left_out", "pfet_01v8.ss.npz"]
     assert sorted(path.name for path in (tmp_path / "left_out").iterdir()) == [
-        "pfet_01v8.tt.grid.json", "pfet_01v8.tt.npz", "pfet_01v8.tt.reason"]
+        "pfet_01v8.tt.grid.json", "pfet_01v8.tt.holdout.reason", "pfet_01v8.tt.npz"]
     assert holdout.left_out_reason("pfet_01v8", "tt", tmp_path) == reasons[("pfet_01v8", "tt")]
     assert holdout.left_out_reason("pfet_01v8", "ss", tmp_path) is None
     assert holdout.expected_rows(["pfet_01v8"], [CORNERS["tt"]], tmp_path, "full") == {
@@ -373,3 +373,15 @@ def test_comparison_reads_each_table_once_and_keeps_the_order_of_the_lists(monke
     assert [row["list"] for row in rows] == ["first"] * 8 + ["second"] * 4
     assert rows[0]["refused"] == "L 0.2 um refused"
     assert holdout.compare_all(["nfet_01v8", "pfet_01v8_hvt"], corners, lists, tmp_path, workers=2) == rows
+
+
+def test_reasons_of_both_gates_stand_together_in_their_order(tmp_path):
+    (tmp_path / "pfet_01v8.tt.npz").write_text("x")
+    holdout.leave_out("pfet_01v8", "tt", "missed Id by 7.0 %", tmp_path)
+    holdout.leave_out("pfet_01v8", "tt", "failed the AC check: dcdd +1.07 %", tmp_path, gate="ac")
+    assert holdout.left_out_reason("pfet_01v8", "tt", tmp_path) == (
+        "failed the AC check: dcdd +1.07 %; missed Id by 7.0 %")
+    holdout.leave_out("pfet_01v8", "tt", "missed Id by 6.1 %", tmp_path)
+    assert holdout.left_out_reason("pfet_01v8", "tt", tmp_path).endswith("; missed Id by 6.1 %")
+    with pytest.raises(ValueError, match="no gate 'lint'"):
+        holdout.leave_out("pfet_01v8", "tt", "x", tmp_path, gate="lint")

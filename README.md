@@ -71,7 +71,7 @@ release is cut while that list holds a row.
 | `eccap csm [CELL...] --build NAME` | for the given cells or the build's CSM cells, arcs from DC logic, checked against the kit's function strings, and per arc and corner the currents and capacitances of every network or segment over its own coordinates, two AC points, the DC switching point against the cell's, and the subcircuit in `build/csm/` |
 | `eccap playback [CELL...] --build NAME` | each CSM against the transistor netlist on `tests/cases/playback_CELL.csv`; a model that misses is moved to `left_out/`, and the command exits 1 unless `signoff/pending` names exactly those |
 | `eccap csm CELL --pins PIN...` | the same for the arcs of some related pins only (`make trial`, which `make` and CI do not run, builds a21oi_2 A2->Y at tt) |
-| `eccap csm CELL --written` | the same for the models that the playback gate wrote only, leaving the left-out ones aside (the build of a fault) |
+| `eccap csm CELL --written [--pins PIN...]` | the same for the models that the playback gate wrote only (of the pins given), leaving the left-out ones aside (the build of a fault) |
 | `eccap ac-floor CELL MODEL --sizes F...` | the written model and copies with each port capacitance grown by each size, played back; prints the largest move of any case as a share of its allowance (the floor of the AC bound) |
 | `eccap waveforms CELL...` | writes the fixed playback waveform list `tests/cases/playback_CELL.csv` from the kit's index grids |
 | `eccap report` | `pincap_release1.rst`, `devices_release1.rst`, `regions_release1.rst` and `csm_release2.rst` from the build, in `doc/` for the full build and in `build/reports/` for the sample; exits 1 when a `release2:csm:*` or `release1:devices:*` row of `signoff/pending` of a part that the build makes differs from what it left out and measured, or names no build that makes it, or when the playback entries of the build's variant of `signoff/eccap.toml` differ from those of the written models |

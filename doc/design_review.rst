@@ -1448,6 +1448,30 @@ of the section "Review of the plan change after the stacked-arc study" of
      - None yet. A body-bias level at -0.15 V would add about a thirteenth to
        the table. The table stays left out and listed.
      - signoff/pending rows ``release1:devices:nfet_g5v0d10v5:*``.
+   * - F10
+     - A gated term of the AC check that missed stopped the whole device
+       step, so the full build's first run ended at pfet_01v8 at tt (dcdd
+       from the stored charges +1.07 % at Vds -0.625 V) and the AC checks of
+       the flavours after it did not run.
+     - serious
+     - A table whose gated term misses is left out by the build with that
+       figure, like one that misses the points off the grid, and the other
+       tables go on. Each gate keeps its own reason beside the moved table,
+       and the row gives both in the order the build runs them.
+     - ``test_a_table_that_fails_the_ac_check_is_left_out_and_the_rest_go_on``
+       of ``tests/test_builds.py`` and
+       ``test_reasons_of_both_gates_stand_together_in_their_order`` of
+       ``tests/devices/test_holdout.py``.
+   * - F11
+     - The transposed-axes fault remade all three written nand3_1 models at
+       tt (187 s) and signoff replayed them (390 s), most of the faults'
+       680 s in CI of commit c4770d2.
+     - minor
+     - The fault remakes the written C->Y model only (``--written --pins
+       C``). The other models are the build's, and their playback rows come
+       from the copied cache.
+     - ``test_clearing_the_written_models_of_one_pin_keeps_the_others`` of
+       ``tests/cells/test_playback.py``, and signoff's faults check in CI.
 
 Review of the device-table change
 ---------------------------------

@@ -176,9 +176,10 @@ def test_meta_carries_what_the_table_needs():
 # 2^PASSES - 1 lengths to each length interval, and as many widths to each width
 # interval that crosses no W bin edge.
 
-def refined(values, edges, added):
+def refined(values, edges, added, pairs=()):
+    # an L pair's own interval is never refined
     inside = [(low, high) for low, high in zip(values[:-1], values[1:])
-              if not any(low + 1e-9 < edge < high - 1e-9 for edge in edges)]
+              if not any(low + 1e-9 < edge < high - 1e-9 for edge in edges) and (low, high) not in pairs]
     return len(values) + added * len(inside)
 
 
@@ -188,13 +189,15 @@ def all_tables_bytes(added):
     for flavour in sweep.FLAVOURS.values():
         levels = list(range(len(flavour.levels())))
         per_size = len(levels) * flavour.window() * sweep.padded(flavour, levels).shape[1]
-        sizes = refined(flavour.lengths, flavour.lengths, added) * refined(flavour.widths, flavour.width_bins, added)
+        sizes = (refined(flavour.lengths, flavour.lengths, added, flavour.length_pairs)
+                 * refined(flavour.widths, flavour.width_bins, added))
         total += sizes * per_size * len(sweep.QUANTITIES) * 4
     return total * len(CORNERS)
 
 
 def test_refined_counts_only_intervals_inside_a_bin():
     assert refined((0.45, 0.6, 0.9), (0.42, 0.75), 7) == 3 + 7
+    assert refined((0.18, 0.182, 0.25), (0.18, 0.182, 0.25), 7, ((0.18, 0.182),)) == 3 + 7
     assert refined((0.45, 0.6, 0.9), (0.42, 0.6, 0.75), 7) == 3 + 7
     assert refined((0.45, 0.6, 0.9), (0.42, 0.59, 0.75), 7) == 3
 
@@ -205,8 +208,8 @@ def test_tables_of_the_grid_sizes_fit_the_budget():
 
 @pytest.mark.xfail(strict=True, reason=(
     "With 7 values added to every length interval and every width interval inside a W bin, the tables "
-    "hold 29870.6 MiB uncompressed against a budget of 2048 MiB. The grid sizes alone hold 1036.9 MiB, "
-    "and one value added to every interval already gives 2762.7 MiB."))
+    "hold 46855.4 MiB uncompressed against a budget of 2048 MiB. The grid sizes alone hold 1649.3 MiB, "
+    "and one value added to every interval already gives 4333.5 MiB."))
 def test_fully_refined_tables_fit_the_budget():
     assert all_tables_bytes(2 ** grid.PASSES - 1) <= sweep.TABLE_BUDGET
 

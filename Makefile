@@ -5,13 +5,14 @@ PY := $(VENV)/bin/python
 VARIANT ?= sample
 BUILD := --build $(VARIANT)
 
-.PHONY: all library install devices capfit holdout pincap csm playback trial report test signoff clean
+.PHONY: all library install devices capfit holdout pincap csm playback liberty map golden trial report test signoff clean
 
-all: install devices holdout capfit pincap csm playback report
+all: install devices holdout capfit pincap csm playback liberty map report
 
 library:
 	$(MAKE) VARIANT=full all
 	signoff run signoff/eccap.toml -D variant=full
+	$(PY) -m eccap.cli reference
 
 install: $(VENV)/.installed
 
@@ -39,13 +40,26 @@ csm: holdout
 playback: csm
 	$(PY) -m eccap.cli playback $(BUILD)
 
+# the Liberty reads the pin charge of the direct runs and the playback share of each arc
+liberty: pincap playback
+	$(PY) -m eccap.cli liberty $(BUILD)
+
+map: liberty
+	$(PY) -m eccap.cli map $(BUILD)
+
+# after make: the committed Liberty samples of liberty/ from the build, and OpenSTA's golden logs of them
+golden:
+	rm -f liberty/*.lib tests/sta/*.log
+	mkdir -p liberty && cp build/liberty/*/*.lib liberty/
+	ECCAP_REGENERATE=1 $(PY) -m pytest -q tests/sta
+
 # a21oi_2 A2->Y at tt, the arc on which the three-port form was tried first; in neither
 # build, so 'make' and 'make library' leave it out
 trial: devices
 	$(PY) -m eccap.cli csm a21oi_2 --corners tt --pins A2
 	$(PY) -m eccap.cli playback a21oi_2 --corners tt
 
-report: capfit holdout pincap playback
+report: capfit holdout pincap playback liberty
 	$(PY) -m eccap.cli report
 
 test: install

@@ -30,17 +30,25 @@ sections "Serious" and "Minor", with that review's figures.
      - Yosys cannot map a design onto the five cells cut from the kit's tt
        Liberty, because ABC finds no AND2, NAND2, OR2 or NOR2 gate among them.
      - serious
-     - Not built yet. Timed paths come in release 2, with nand2_1 added to the
-       cells and mux2i_1 kept dont_use until its S→Y arcs exist.
-     - signoff/pending, row ``review:S1``.
+     - nand2_1 is among the cells, and ``eccap map`` maps with the script
+       ``+strash;dch;map;topo``. A cell that lacks an arc, an edge or a side
+       state, as mux2i_1 lacks S→Y, is dont_use in every Liberty, and the
+       mapping check fails on a library with no inverter and no two-input
+       gate that is not dont_use. That failure stands on signoff/pending as
+       ``release2:mapping:CORNER``.
+     - ``tests/paths/test_mapping.py``, on Liberty files of
+       ``tests/cases/liberty/`` with and without such gates.
    * - S2
      - A relative refinement bound never converges where a delay crosses zero
        (clkinv_4 A→Y fall at tt is +18.9 ps at 0.65 ns and -18.6 ps at 1.5 ns,
        both at 0.5 fF).
      - serious
-     - Not built yet. NLDM refinement and playback come in release 2, with an
-       allowance of the larger of 5 % of the magnitude and 2 ps.
-     - signoff/pending, row ``review:S2``.
+     - Playback and the NLDM refinement take an allowance of the larger of
+       5 % of the magnitude and 2 ps. The refinement multiplies it by 0.9
+       less the arc's worst playback share.
+     - ``test_the_cell_where_the_delay_crosses_zero_meets_its_allowance`` of
+       ``tests/library/test_nldm.py``, on the grid cell of clkinv_4 A→Y fall at
+       tt from the sample build (``tests/cases/nldm_zero_crossing.json``).
    * - S3
      - The three-port CSM extraction was budgeted about 100 times too low. On
        25 mV steps one arc needs 1.77 M DC points, and 16 stacked arc-states
@@ -123,8 +131,9 @@ sections "Serious" and "Minor", with that review's figures.
        ``release1:budget:refined_tables``). No test runs ``eccap devices``
        past the budget. ``tests/test_faults.py`` holds that each fault's
        patch applies and that its build rebuilds one cell at tt, and no test
-       reads the ``needs`` of a fault. The faults still to come stand on
-       signoff/pending, row ``review:S7``.
+       reads the ``needs`` of a fault. The fault pf_as_ff lists the tt device
+       tables, the NLDM tables at tt, the pin-charge rows at tt and the arc
+       lists that its Liberty writer reads.
    * - S8
      - The error budget (3 % for the CSM plus 2 % for interpolation against a
        5 % bound) left no margin and was not enforced, and playback drew on
@@ -132,11 +141,14 @@ sections "Serious" and "Minor", with that review's figures.
      - serious
      - Playback covers every kit slew of the corner at the smallest, middle
        and largest index load, and the middles of all 36 grid cells, at both
-       input edges. The interpolation allowance from each arc's measured
-       playback error comes with NLDM.
+       input edges. The NLDM interpolation allowance is the bound's form times
+       0.9 less the arc's worst playback share over both edges, read from the
+       build's playback rows.
      - The ramp rows of *CSM playback, release 2* and spec rows
-       ``playback_clkinv_4`` and ``playback_clkinv_4_overshoot``. The NLDM part
-       stands on signoff/pending, row ``review:S8``.
+       ``playback_clkinv_4`` and ``playback_clkinv_4_overshoot``, and
+       ``test_a_cell_just_inside_its_allowance_is_not_split`` and
+       ``test_a_playback_share_past_the_margin_leaves_no_allowance`` of
+       ``tests/library/test_nldm.py``.
    * - S9
      - Sign-off with faults took 24 minutes instead of 15, because faults
        re-ran whole checks and rebuilt the library, and signoff's benches
@@ -148,12 +160,14 @@ sections "Serious" and "Minor", with that review's figures.
        pin-charge bench deck on ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``
        then has the key of the build's own deck and reuses its result. The
        playback bench does the same. The faults miller_to_ground and lvt_card
-       rebuild clkinv_4 at tt only and name one spec row each.
+       rebuild clkinv_4 at tt only and name one spec row each. The fault
+       pf_as_ff writes the Liberty at tt again from the build's NLDM tables
+       with no runs (``eccap liberty --corners tt --written``) and names one
+       capacitance item of signoff's arcs check.
      - ``test_bench_deck_on_signoff_files_has_the_key_of_the_own_deck`` and
        ``test_bench_deck_hits_the_entry_of_the_own_deck`` of
        ``tests/test_cache.py``, on copies of signoff's header and netlist in
-       ``tests/fixtures/signoff/``, and ``tests/test_faults.py``. The faults
-       still to come stand on signoff/pending, row ``review:S9``.
+       ``tests/fixtures/signoff/``, and ``tests/test_faults.py``.
    * - M1
      - XSPICE ``table2d`` returns its edge value without warning for a query
        outside its table.
@@ -265,11 +279,14 @@ was run for it.
      - A cell that lacks one arc, edge or side state stays mappable, so its
        slowest paths go untimed and a design signs off too fast.
      - serious
-     - Not built yet (Liberty writer and timed paths). Every corner's written
-       Liberty will mark dont_use any cell that lacks an arc, edge or side
-       state at any corner. The paths check will fail when a mapped cell has
-       an untimed input.
-     - signoff/pending, row ``review:R1``.
+     - Every corner's written Liberty marks dont_use any cell that lacks a
+       table of an arc, an edge or a side state at any corner, or a pin that
+       release 2 does not build. The paths check on a mapped cell with an
+       untimed input comes with timed paths.
+     - ``test_a_cell_missing_one_side_state_at_one_corner_is_dont_use`` and
+       ``test_a_pin_not_built_or_a_corner_not_extracted_is_dont_use`` of
+       ``tests/library/test_liberty.py``. The paths part stands on
+       signoff/pending, row ``review:R1``.
    * - R2
      - The cache key left out the table files that XSPICE table models read
        through a file parameter, so changed CSM tables would return old
@@ -1600,3 +1617,113 @@ runs, unless a row names a test or a build.
      - minor
      - The note now gives each of them.
      - *Release 1 method*, section "Device tables". No test reads it.
+
+NLDM tables and Liberty
+-----------------------
+
+These rows come from building the NLDM tables, the Liberty writer and the
+mapping on the sample build of commit e38ea2f, whose CSMs CI made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 32 24
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - N1
+     - One ``tran`` a point is too slow for the NLDM budget. ngspice reads
+       every table file of a model again at each ``tran``: 0.82 s of the
+       0.95 s that one point of nand2_1 A->Y at tt took, and a table3d arc
+       needs 85 points or more an edge. One ``tran`` with an instance of the
+       model per point was slower still: seven instances took 19.4 s against
+       1.0 s for one.
+     - serious
+     - A session is one ``tran`` of one instance, which plays its points one
+       window after another. A hold before each window forces the output and
+       every series node to its DC start through switches and attaches that
+       window's load. The 49 grid points of nand2_1 A->Y at tt took 23.9 s in
+       one session, where 49 runs of their own at the 0.95 s that one took
+       would need about 46 s.
+     - ``test_points_in_one_tran_equal_each_point_alone`` of
+       ``tests/library/test_nldm.py``, on nand2_1 B->Y, whose series node is
+       held by leakage while B is off, at both edges within 0.02 ps.
+   * - N2
+     - A window whose ramp began as the forcing ended opened with the series
+       node of nand2_1 A->Y at ss 1.7 mV from its DC start, where a ``tran``
+       of its own has 50 ps after its operating point.
+     - minor
+     - The forcing ends 50 ps before the ramp. A window that opens more than
+       10 mV from the DC start fails its point.
+     - ``test_points_in_one_tran_equal_each_point_alone``.
+   * - N3
+     - A fixed tail of four of the corner's largest slews (6 ns at tt) put
+       most of a window's steps where the output had settled, and a larger
+       longest step let ngspice merge the input's breakpoints and take up to
+       26 Newton iterations a step.
+     - minor
+     - Each window's tail follows its load and the model's drive current,
+       with the longest step fixed at 1/2000 of the full tail, and a point
+       whose output misses a threshold is run again with the full tail. The
+       49 points of nand2_1 A->Y at tt took 15.6 s against 22.0 s with fixed
+       tails, in decks run by hand.
+     - ``test_session_and_python_integration_agree`` and
+       ``test_a_short_tail_that_misses_a_crossing_is_run_again_in_full`` of
+       ``tests/library/test_nldm.py``.
+   * - N4
+     - Splitting every interval that held a missed cell in the first pass
+       spent the 15 values of an index on cells that the later passes would
+       not have needed. Some arcs were left with no room where they still
+       missed.
+     - minor
+     - Each pass splits the worst cells first, and each index may take only
+       its share of the room left over the passes left.
+     - ``test_each_pass_takes_its_share_of_the_room_left`` and
+       ``test_the_worst_interval_is_split_first_when_the_index_is_full``.
+   * - N5
+     - A step in the values never converges, because each split leaves a
+       part that misses by as much.
+     - minor
+     - Refinement stops when the parts of the last pass's worst cell still
+       miss by 0.9 of its error, and the table is left out with its figure.
+     - ``test_a_step_in_the_values_stops_the_splitting``.
+   * - N6
+     - The four runs at the middles of each missed cell's edges, which choose
+       the index to split, were a tenth of an arc's runs.
+     - minor
+     - Where the index has a neighbouring value, the parabola through the
+       edge's ends and that value gives the miss with no run.
+     - ``test_the_edge_misses_come_from_a_parabola_where_an_index_has_neighbours``.
+   * - N7
+     - The table3d arcs of nand2_1 and nand3_1 at ss miss their allowance
+       after four passes at 15 values an index (1.04 to 1.60 of it). Their
+       worst playback shares leave 0.36 to 0.4 of the bound. The two cells are
+       then dont_use in both Liberty files, and the sample library holds no
+       usable two-input gate, so Yosys cannot map the design.
+     - serious
+     - None yet. The tables are left out with their figures, and the mapping
+       failure stands on signoff/pending.
+     - signoff/pending, rows ``release2:nldm:*`` and ``release2:mapping:*``.
+   * - N8
+     - Yosys keeps a converted copy of each Liberty keyed by its path, so a
+       Liberty rebuilt in place was mapped with its old cells.
+     - minor
+     - The mapping script turns that cache off (``libcache -scl -disable``).
+     - ``tests/paths/test_mapping.py``, which maps a rewritten Liberty.
+   * - N9
+     - OpenSTA reads an unknown library attribute without a warning, so a
+       golden test planted with one would pass.
+     - minor
+     - The test's planted warning is an index value out of order, which
+       OpenSTA reports.
+     - ``test_a_warning_fails`` of ``tests/sta/test_golden.py``.
+   * - N10
+     - ABC stops ("Assertion 'Delay > 0' failed") on a library whose tables
+       have two loads, because it takes a delay slope between the first and
+       the second-to-last load point.
+     - minor
+     - No change. Our tables start from the kit's seven loads. The test
+       libraries have three.
+     - ``tests/cases/liberty/``.

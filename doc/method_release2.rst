@@ -219,6 +219,85 @@ stand on signoff/pending as ``release2:csm:CELL:CORNER:ARC``. signoff's bench
 and netlist, and its two spec rows hold the worst share to 1 and the worst
 overshoot error to 10 mV.
 
+NLDM tables
+-----------
+
+``eccap liberty`` runs each written CSM alone in ngspice on the kit's index_1
+and index_2 of its cell and corner, with the kit's driver: a straight ramp from
+0 to 100 % over the slew divided by the span of the slew thresholds (20 % to
+80 %), from an ideal source into a plain load. Delay is taken from the input's
+50 % crossing to the output's, and the transition between the slew thresholds,
+with the measures of playback.
+
+The arc's interpolation allowance is the bound's own form, max(5 % of the
+value's magnitude, 2 ps), times 0.9 less the arc's worst playback share over
+both edges. It uses the magnitude, because clkinv_4's fall delay at tt crosses
+zero inside the grid (+18.9 ps at 0.65 ns and -18.7 ps at 1.5 ns, both at
+0.5 fF). At the middle of every grid cell a run is set against the mean of the
+cell's four corners, for the delay and for the transition. The cells that miss
+are taken worst first. Each has the middles of its four edges run, and the
+index whose edges miss more is split at the cell's middle, both when both miss.
+An index takes at most its share of the room left in a pass (the room up to 15
+values over the passes left), so the first pass cannot spend the room on cells
+that the later passes would not need. Refinement stops after four passes, at 15
+values an index, or when the parts of the worst cell of the last pass still miss
+by 0.9 of its own error or more. That is a step in the values, which no split
+mends. A table that still misses is moved to ``left_out/`` beside the written
+tables with its figure, and must stand on signoff/pending as
+``release2:nldm:CELL:CORNER:MODEL:EDGE``.
+
+ngspice reads every table file of a model again at each ``tran``, 0.8 s for the
+8 MB of nand2_1 A->Y at tt, and that is most of a point's run. A ``tran`` with one
+instance of the model per point ran far slower per step than the instances
+alone (seven instances took 19.4 s against 1.0 s for one). So each pass of an
+arc and edge is one ngspice process with one ``tran`` of one instance, whose
+input plays the points one window after another. Before each window a hold of
+50 ps forces the output and every series node to its DC start through
+switches (``ron`` 1 mOhm, ``roff`` 1e15 Ohm) and attaches the window's load
+capacitor by another switch. The circuit then runs free for 50 ps before the
+ramp, as a ``tran`` of its own would after its operating point. A window that
+opens with the output or a series node more than 10 mV from its DC start
+fails. Each window's tail is six times the time that the switched network's
+current at half the supply takes to swing its load and the model's own
+capacitance, at least 100 ps and at most four of the corner's largest slews. A
+point whose output does not cross a threshold within its tail is run again with
+the longest tail. The longest step is 1/2000 of that longest tail.
+
+The Python integration of the same tables (``eccap/cells/integrate.py``, scipy's
+LSODA) is the second simulation. It is run at the kit's fourth slew and fourth
+load of every table, and must agree with ngspice within 0.1 ps in delay and in
+transition, or the table is left out.
+
+Liberty
+-------
+
+One Liberty file per corner is written under ``build/liberty/CORNER/``. The
+header repeats the kit Liberty's units, operating conditions, nominal values,
+voltage maps, thresholds and slew derate, read with liberty-parser. The writer
+fails on a header whose delay thresholds are not 50 %, whose slew thresholds
+differ between rise and fall, whose slew derate is not 1, or whose nominal
+voltage and temperature are not the corner's. Values are SI up to the writer,
+which converts them to the header's units. Each cell's area is the product of
+its LEF SIZE. Its function is the shortest sum of products of the truth table
+that the DC solve of the netlist gives. ``rise_capacitance`` and
+``fall_capacitance`` are the largest direct charge over swing over the pin's
+side states, from the direct runs of ``eccap pincap``, and ``capacitance`` is
+their mean. Each arc and side state has one combinational timing group with
+``related_pin``, ``timing_sense``, ``when`` and ``sdf_cond`` (none for a cell
+without side inputs) and the four tables on their own indexes. No leakage or
+internal power is written.
+
+A cell that lacks a table of an arc, an edge or a side state at any corner, or
+has a pin that release 2 does not build, is marked ``dont_use`` in every
+corner's Liberty. ``eccap map`` maps ``designs/eccap_small.v`` onto each
+corner's Liberty with Yosys (``abc -liberty`` and the script
+``+strash;dch;map;topo``). It fails when the library holds no inverter and no
+two-input AND, NAND, OR or NOR gate that is not ``dont_use``, and the failure
+must stand on signoff/pending as ``release2:mapping:CORNER``. Yosys keeps a
+converted copy of each Liberty keyed by its path, so the script turns that cache
+off (``libcache -scl -disable``). Otherwise a Liberty rebuilt in place is mapped
+with its old cells.
+
 Trial of the two forms
 ----------------------
 
@@ -275,10 +354,11 @@ worst share 0.477 (ramp_s6_l0_rise), worst overshoot error 3.44 mV
 Faults
 ------
 
-Three faults of the plan are planted by patches in ``tests/faults/``. Each
-rebuilds one cell at tt only with ``eccap csm`` and leaves the gate of
-``eccap playback`` out of its build, so that signoff's spec row judges the
-faulty model. The nand3_1 fault remakes only the written model of C->Y
+Four faults of the plan are planted by patches in ``tests/faults/``. Three
+rebuild one cell at tt only with ``eccap csm`` and leave the gate of
+``eccap playback`` out of their build, so that signoff's spec row judges the
+faulty model. The fourth writes the Liberty at tt again from the build's NLDM
+tables with no runs (``eccap liberty --corners tt --written``). The nand3_1 fault remakes only the written model of C->Y
 (``--written --pins C``), so its left-out models stay aside and its other
 models are those of the build, whose playback rows signoff's bench finds in
 the copied cache.
@@ -289,12 +369,13 @@ fault               patch applies to            caught by
 miller_to_ground    subcircuit writer           ``playback_clkinv_4_overshoot``
 lvt_card            bench flattening            ``playback_clkinv_4``
 transposed_axes     table writer                ``playback_nand3_1``
+pf_as_ff            Liberty writer              capacitance item of pin A of
+                                                clkinv_4 at tt (arcs)
 ==================  ==========================  ==============================
 
-signoff's playback rows of nand2_1 and nand3_1 are narrowed by ``corners`` to
-tt, because no model of either cell is written at ss. A cell with no written
-model at any corner would have no bench or row at all, because signoff refuses
-an empty ``corners``. ``eccap report`` fails when these entries of
+A cell's playback rows are narrowed by ``corners`` to the corners where one of
+its models is written. A cell with no written model at any corner would have no
+bench or row at all, because signoff refuses an empty ``corners``. ``eccap report`` fails when these entries of
 signoff/eccap.toml differ from those that the written models give.
 
 Time

@@ -25,10 +25,10 @@ class Build:
     corners: tuple
 
     def makes(self, family, part):
-        """Whether this build makes a part of a pending family: a flavour or a CSM cell."""
+        """Whether this build makes a part of a pending family: a flavour, or a cell with CSMs and NLDM tables."""
         if family == "devices":
             return part in self.flavours
-        if family == "csm":
+        if family in ("csm", "nldm"):
             return part in self.csm_cells
         raise BuildError(f"no family {family!r} of pending rows")
 

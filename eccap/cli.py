@@ -173,6 +173,16 @@ def report(arguments):
     return 1 if problems else 0
 
 
+def reference(arguments):
+    from pathlib import Path
+    from . import report as reports
+    build = builds.current()
+    folder = Path(arguments.into) if arguments.into else Path("doc") if build == builds.FULL else ngspice.BUILD / "reports"
+    signoff_folder = ngspice.BUILD / "signoff" / f"eccap-{build.name}"
+    print(reports.nldm([(cell, corners(arguments)) for cell in build.csm_cells], folder / reports.NLDM_REPORT.name))
+    print(reports.reference(corners(arguments), signoff_folder, folder / reports.REFERENCE_REPORT.name))
+
+
 def bench_pincap(arguments):
     from .cells import pincap as bench
     return bench.signoff_bench(arguments.cell, arguments.resized)
@@ -279,6 +289,157 @@ def playback_models(arguments):
     return 1 if lacking or stale else status
 
 
+def _nldm(job):
+    from .cells import behavioural
+    from .library import crosscheck, nldm
+    model, path, output, slews, loads, lower, upper, worst = job
+    started = time.time()
+    record = nldm.build(model, behavioural.load(path), output, slews, loads, lower, upper, worst)
+    if "reason" not in record:
+        record["cross_check"] = crosscheck.python_point(model, record)
+        if "reason" in record["cross_check"]:
+            record["reason"] = record["cross_check"]["reason"]
+    record["seconds"] = time.time() - started
+    return record
+
+
+def nldm_line(record):
+    text = f"{record['cell']} {record['corner']} {record['arc']} [{record['state']}] output {record['output']}"
+    if "slews" not in record:
+        return text
+    worst = record["worst_cell"]
+    text += (f": {len(record['slews'])} slews by {len(record['loads'])} loads "
+             f"({len(record['slews']) - len(record['kit_slews'])} and {len(record['loads']) - len(record['kit_loads'])} "
+             f"added in {len(record['passes'])} passes), worst cell {worst['share']:.2f} of its allowance "
+             f"({worst['figure']}), {record['runs']} runs")
+    check = record.get("cross_check")
+    if check and "difference" in check:
+        text += f", Python {check['difference'] * 1e12:.3f} ps from ngspice"
+    return text + f", {record['seconds']:.0f} s"
+
+
+def liberty(arguments):
+    import concurrent.futures
+    import shutil
+    from .cells import playback as bench
+    from .cells.cell import Cell
+    from .kit import Kit
+    from .library import liberty as writer, nldm
+    kit = Kit()
+    build = builds.check(arguments.build) if arguments.build else builds.current()
+    cells = arguments.cells or list(build.csm_cells)
+    started = time.time()
+    headers = {corner.name: writer.read_header(kit, corner) for corner in corners(arguments)}
+
+    # NLDM
+    jobs = []
+    for cell_name in ([] if arguments.written else cells):
+        for corner in corners(arguments):
+            folder = nldm.table_path(cell_name, corner.name, "x", "rise").parent
+            if folder.exists():
+                shutil.rmtree(folder)
+            models = bench.written_models(cell_name, corner.name)
+            if not models:
+                print(f"{cell_name} {corner.name}: no CSM written")
+                continue
+            rows = bench.read_rows(bench.rows_path(cell_name, corner.name))
+            slews, loads = kit.index_grid(cell_name, corner)
+            header = headers[corner.name]
+            for model, path in models:
+                worst = nldm.worst_share(rows, model)
+                jobs += [(model, path, output, slews, loads, header.lower, header.upper, worst)
+                         for output in ("rise", "fall")]
+    # the table3d arcs at ss take longest, so they start first
+    jobs.sort(key=lambda job: (-sum(len(block.coordinates) == 3 for block in job[0].blocks), job[0].corner != "ss"))
+    if jobs:
+        with concurrent.futures.ProcessPoolExecutor(max_workers=min(len(jobs), ngspice.cores())) as pool:
+            for record in pool.map(_nldm, jobs):
+                print(nldm_line(record))
+                if "reason" in record:
+                    nldm.leave_out(record)
+                    print(f"left out: {nldm.pending_key(record)}: {record['reason']}")
+                else:
+                    nldm.save(record, nldm.table_path(record["cell"], record["corner"], record["model"],
+                                                      record["output"]))
+    if not arguments.written:
+        print(f"NLDM: {len(jobs)} arcs and edges in {time.time() - started:.0f} s")
+
+    # LIBERTY
+    every = [corner_named(name) for name in build.corners]
+    tables = {corner.name: {cell_name: nldm.written(cell_name, corner.name) for cell_name in cells} for corner in every}
+    functions = {}
+    for corner in corners(arguments):
+        views = []
+        for cell_name in cells:
+            own = tables[corner.name][cell_name]
+            if not own:
+                print(f"{cell_name} {corner.name}: no table written, so the cell is not in the Liberty")
+                continue
+            if cell_name not in functions:
+                # the DC solve reads the device tables of one corner; the logic is that of every corner
+                cell = Cell(cell_name, corner, kit)
+                functions[cell_name] = writer.function_text(cell.inputs, cell.logic)
+            view = writer.cell_view(kit, cell_name, corner, own, functions[cell_name])
+            view.dont_use = writer.dont_use_reasons(
+                cell_name, every, {name: found[cell_name] for name, found in tables.items()})
+            for reason in view.dont_use:
+                print(f"{cell_name}: dont_use, {reason}")
+            views.append(view)
+        path = writer.liberty_path(corner, headers[corner.name])
+        path.parent.mkdir(parents=True, exist_ok=True)
+        for old in path.parent.glob("*.lib"):
+            old.unlink()
+        path.write_text(writer.library_text(views, headers[corner.name], f"eccap liberty --build {build.name}"))
+        print(f"{path}: {len(views)} cells")
+
+    # PENDING ROWS
+    expected = {}
+    for cell_name in cells:
+        for corner in corners(arguments):
+            expected.update(nldm.left_out(cell_name, corner.name))
+    prefixes = [f"{nldm.PREFIX}{cell_name}:{corner.name}:" for cell_name in cells for corner in corners(arguments)]
+    lacking, stale = bench.pending_mismatch(expected, prefix=nldm.PREFIX)
+    stale = [key for key in stale if any(key.startswith(prefix) for prefix in prefixes)]
+    for key in lacking:
+        print(f"signoff/pending lacks {key}  {expected[key]} ({build.name} build)")
+    for key in stale:
+        print(f"signoff/pending holds {key}, which the build writes")
+    print(f"liberty: {time.time() - started:.0f} s")
+    return 1 if lacking or stale else 0
+
+
+def mapping(arguments):
+    """The design mapped onto each corner's Liberty. A library that cannot be mapped onto
+    stands on signoff/pending as release2:mapping:CORNER, and the command exits 1 unless
+    the list names exactly those corners."""
+    from .cells import playback as bench
+    from .paths import mapping as yosys
+    build = builds.check(arguments.build)
+    expected = {}
+    for corner in corners(arguments):
+        found = sorted((ngspice.BUILD / "liberty" / corner.name).glob("*.lib"))
+        if len(found) != 1:
+            raise yosys.MappingError(f"expected one Liberty in {ngspice.BUILD / 'liberty' / corner.name}, "
+                                     f"found {len(found)}")
+        try:
+            used = yosys.map_design(found[0], arguments.design, ngspice.BUILD / "paths" / corner.name)
+        except yosys.MappingError as error:
+            expected[f"{MAPPING}{corner.name}"] = f"{error} ({build.name} build)"
+            print(f"{corner.name}: not mapped: {error}")
+            continue
+        print(f"{corner.name}: {arguments.design} mapped onto {found[0].name} with "
+              + ", ".join(f"{name} x{count}" for name, count in used.items()))
+    lacking, stale = bench.pending_mismatch(expected, prefix=MAPPING)
+    stale = [key for key in stale if key[len(MAPPING):] in [corner.name for corner in corners(arguments)]]
+    for key in lacking:
+        print(f"signoff/pending lacks {key}  {expected[key]}")
+    for key in stale:
+        print(f"signoff/pending holds {key}, which the build maps")
+    return 1 if lacking or stale else 0
+
+
+MAPPING = "release2:mapping:"
+
 def csm_state(model):
     from .cells.csm import state_words
     return state_words(model.state)
@@ -360,6 +521,11 @@ def main(argv=None):
     step.add_argument("--corners", nargs="+", default=list(CORNERS), choices=list(CORNERS))
     step.set_defaults(run=report)
 
+    step = commands.add_parser("reference", help="after signoff: the NLDM report, and error histograms against the kit's tables")
+    step.add_argument("--corners", nargs="+", default=list(CORNERS), choices=list(CORNERS))
+    step.add_argument("--into", help="folder of the two reports (default: doc/ for the full build, else build/reports/)")
+    step.set_defaults(run=reference)
+
     step = commands.add_parser("bench-pincap", help="signoff bench: worst pin-charge error of a cell")
     step.add_argument("cell")
     step.add_argument("--resized", action="store_true", help="the copy with every L 0.17 um and every W x 1.15")
@@ -378,6 +544,20 @@ def main(argv=None):
     step.add_argument("--build", default="sample", choices=list(builds.BUILDS))
     step.add_argument("--corners", nargs="+", default=list(CORNERS), choices=list(CORNERS))
     step.set_defaults(run=playback_models)
+
+    step = commands.add_parser("liberty", help="NLDM tables of the written CSMs, with added points, and Liberty per corner")
+    step.add_argument("cells", nargs="*", help="default: the CSM cells of the build")
+    step.add_argument("--build", choices=list(builds.BUILDS), help="default: the build recorded in build/")
+    step.add_argument("--corners", nargs="+", default=list(CORNERS), choices=list(CORNERS))
+    step.add_argument("--written", action="store_true",
+                      help="write the Liberty from the NLDM tables already written, with no runs (the build of a fault)")
+    step.set_defaults(run=liberty)
+
+    step = commands.add_parser("map", help="the small design of designs/ mapped by Yosys onto each corner's Liberty")
+    step.add_argument("--build", default="sample", choices=list(builds.BUILDS))
+    step.add_argument("--corners", nargs="+", default=list(CORNERS), choices=list(CORNERS))
+    step.add_argument("--design", default="designs/eccap_small.v")
+    step.set_defaults(run=mapping)
 
     step = commands.add_parser("bench-playback", help="signoff bench: worst playback error of a cell's CSMs")
     step.add_argument("cell")

@@ -84,6 +84,7 @@ class Kit:
         self.model_lib = self.path / "libs.tech" / "combined" / "sky130.lib.spice"
         self.cell_spice = self.path / "libs.ref" / LIBRARY / "spice" / f"{LIBRARY}.spice"
         self.liberty_dir = self.path / "libs.ref" / LIBRARY / "lib"
+        self.lef = self.path / "libs.ref" / LIBRARY / "lef" / f"{LIBRARY}.lef"
         for needed in (self.model_lib, self.cell_spice):
             if not needed.is_file():
                 raise KitError(f"kit {self.name} has no {needed.relative_to(self.path)}")
@@ -148,6 +149,20 @@ class Kit:
                 words[0], words[1], words[2], words[3], words[4], words[5],
                 spice_number(params["w"]), spice_number(params["l"])))
         return devices
+
+    def size(self, cell):
+        """Width and height of the cell's LEF macro, um."""
+        if not self.lef.is_file():
+            raise KitError(f"kit {self.name} has no {self.lef.relative_to(self.path)}")
+        name = self.cell_name(cell)
+        match = re.search(rf"^MACRO {re.escape(name)}\s*$(.*?)^END {re.escape(name)}\s*$", self.lef.read_text(),
+                          re.M | re.S)
+        if not match:
+            raise KitError(f"cell {cell} not found in {self.lef.name}")
+        size = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", match.group(1), re.M)
+        if not size:
+            raise KitError(f"macro {name} in {self.lef.name} has no SIZE")
+        return float(size.group(1)), float(size.group(2))
 
     # LIBERTY
 

@@ -45,3 +45,21 @@ def inverter_model(tmp_path_factory):
     finally:
         ngspice.BUILD = saved
 
+
+
+@pytest.fixture(scope="session")
+def stacked(tmp_path_factory):
+    """nand2_1 B->Y at tt, with A=1: one series node between two segments."""
+    from types import SimpleNamespace
+    from eccap.cells import csm
+    folder = tmp_path_factory.mktemp("stacked")
+    saved = ngspice.BUILD
+    ngspice.BUILD = folder / "build"
+    try:
+        arc = SimpleNamespace(pin="B", output="Y", state=(("A", 1),), sense="negative_unate", state_text="A=1")
+        model = csm.extract("nand2_1", arc, CORNERS["tt"])
+        model.meta["ac"] = csm.ac_point(model)
+        model.meta["ac_off"] = csm.ac_point(model, where="off")
+    finally:
+        ngspice.BUILD = saved
+    return model

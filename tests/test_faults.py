@@ -30,6 +30,10 @@ def test_patch_says_it_is_a_test_bug_and_applies_to_a_copy(fault, tmp_path):
 @pytest.mark.parametrize("fault", FAULTS, ids=[fault["name"] for fault in FAULTS])
 def test_fault_rebuilds_one_cell_at_one_corner(fault):
     words = fault["build"].split()
+    if words[3] == "liberty":
+        # the Liberty at tt, written again from the tables that the build wrote
+        assert words[4:] == ["--corners", "tt", "--written"] and fault["fails"].startswith("arcs")
+        return
     chosen = words[words.index("--corners") + 1:]
     if "--pins" in chosen:
         # one related pin's models only
@@ -46,6 +50,10 @@ PLANTED = {
                  "print(sum('nfet_01v8_lvt' in line for line in flatten('clkinv_4', 'A', ()).lines))"),
     "miller_to_ground": ("from eccap.cells import behavioural\n"
                          "print(int('(row, column) == (\"out\", \"in\")' in open(behavioural.__file__).read()))"),
+    "pf_as_ff": ("import dataclasses\nfrom eccap.kit import CORNERS, Kit\nfrom eccap.library import liberty\n"
+                 "header = liberty.read_header(Kit(), CORNERS['tt'])\n"
+                 "view = liberty.CellView('clkinv_4', ['A', 'Y'], ['A'], 'Y', '!A', 1.0, {'A': (2e-15, 2e-15)})\n"
+                 "print(int('capacitance : 2;' in liberty.library_text([view], header, 'test')))"),
     "transposed_axes": ("import numpy\nfrom eccap.cells.behavioural import table_text\n"
                         "print(int(table_text([[0, 1], [0, 1, 2]], numpy.zeros((2, 3)), 't').splitlines()[1] == '3'))"),
 }

@@ -335,3 +335,47 @@ def test_both_variants_of_the_project_configuration_read():
     for name in ("sample", "full"):
         entries = report.configuration(Path("signoff/eccap.toml"), name)
         assert entries["name"] == "eccap-$variant" and entries["kind"] == "models" and entries["library"]["cells"]
+
+
+# AGAINST THE KIT'S TABLES
+
+def reference_file(path, rows):
+    path.write_text("cell,arc,timing_type,table,index,own_ps,kit_ps\n"
+                    + "".join(f"sky130_fd_sc_hd__clkinv_4,A-Y,combinational,{table},0 0,{own},{kit}\n"
+                              for table, own, kit in rows))
+    return path
+
+
+def test_reference_errors_are_shares_of_the_kits_magnitude(tmp_path):
+    # by hand: (11 - 10) / 10 = +10 %, (9 - 10) / 10 = -10 %, (-18 - -20) / 20 = +10 %
+    path = reference_file(tmp_path / "reference.tt.csv", [("cell_fall", 11, 10), ("cell_fall", 9, 10),
+                                                          ("cell_rise", -18, -20)])
+    found = report.reference_errors(path)
+    assert found["cell_fall"] == pytest.approx([10, -10]) and found["cell_rise"] == pytest.approx([10])
+    assert found["rise_transition"] == []
+
+
+@pytest.mark.parametrize("rows, message", [
+    ([("cell_fall", "x", 10)], "is not a number"),
+    ([("cell_fall", 1, 0)], "kit 0"),
+    ([("setup_rising", 1, 2)], "table 'setup_rising'"),
+    ([], "holds no entries"),
+])
+def test_a_garbled_reference_file_fails(tmp_path, rows, message):
+    with pytest.raises(ValueError, match=message):
+        report.reference_errors(reference_file(tmp_path / "reference.tt.csv", rows))
+    with pytest.raises(FileNotFoundError):
+        report.reference_errors(tmp_path / "reference.ss.csv")
+
+
+def test_reference_report_gives_the_median_of_magnitudes(tmp_path, monkeypatch):
+    from eccap.kit import CORNERS
+    monkeypatch.setattr(report, "run_name", lambda: "test run")
+    (tmp_path / "models").mkdir()
+    reference_file(tmp_path / "models" / "reference.tt.csv",
+                   [("cell_fall", 11, 10), ("cell_fall", 7, 10), ("cell_fall", 10.5, 10)])
+    text = report.reference([CORNERS["tt"]], tmp_path, tmp_path / "reference.rst", tmp_path / "plots").read_text()
+    # magnitudes 10, 30 and 5 %: the median is 10 %, and of the signed errors +5 %
+    row = [line for line in text.splitlines() if line.startswith("tt      cell_fall")][0].split()
+    assert row[2:5] == ["3", "10.00", "+5.00"]
+    assert (tmp_path / "plots" / "reference_tt_cell_fall.png").is_file()

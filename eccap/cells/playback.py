@@ -398,7 +398,7 @@ def left_out(cell_name, corner_name, folder=None):
             for path in sorted(aside.glob("*.reason"))}
 
 
-def pending_mismatch(expected, path=PENDING):
+def pending_mismatch(expected, path=PENDING, prefix=PREFIX):
     from ..devices.holdout import pending_keys
-    listed = {key for key in pending_keys(path) if key.startswith(PREFIX)}
+    listed = {key for key in pending_keys(path) if key.startswith(prefix)}
     return sorted(set(expected) - listed), sorted(listed - set(expected))

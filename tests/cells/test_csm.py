@@ -291,23 +291,6 @@ def test_clkinv_4_extraction_against_ac_at_one_bias(inverter_model, build):
 
 # SEGMENT FORM
 
-STACKED = SimpleNamespace(pin="B", output="Y", state=(("A", 1),), sense="negative_unate", state_text="A=1")
-
-
-@pytest.fixture(scope="module")
-def stacked(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("stacked")
-    saved = ngspice.BUILD
-    ngspice.BUILD = folder / "build"
-    try:
-        model = csm.extract("nand2_1", STACKED, TT)
-        model.meta["ac"] = csm.ac_point(model)
-        model.meta["ac_off"] = csm.ac_point(model, where="off")
-    finally:
-        ngspice.BUILD = saved
-    return model
-
-
 def test_stacked_arc_is_cut_at_its_series_node(stacked):
     assert stacked.form == "segments" and stacked.nodes == ["n_a_113_47"]
     blocks = {block.name: block for block in stacked.blocks}

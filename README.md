@@ -22,6 +22,14 @@ playback or one of its two AC points is left out and listed on
 written. The arcs of all six cells are found from the netlist by DC logic and
 checked against the kit's function strings.
 
+Each written CSM is then run in ngspice alone on the kit's index grid of its
+cell and corner, with points added where bilinear interpolation at a grid
+cell's middle misses a run there, and the NLDM tables are written as one
+Liberty file per corner under `build/liberty/`, with the kit's header. OpenSTA
+reads it, and Yosys maps the small design of `designs/` onto it. Leakage and
+internal power are not written in release 2: the Liberty holds no
+`leakage_power`, `cell_leakage_power` or `internal_power` group.
+
 ## Set-up
 
 ```
@@ -36,8 +44,8 @@ same code and gates, both into `build/`:
 
 | command | build | what it makes | signoff |
 |---|---|---|---|
-| `make` | the sample, which CI builds afresh | device tables of nfet_01v8 and pfet_01v8_hvt, pin charge of the six cells, CSMs of clkinv_4, nand2_1 and nand3_1, at tt and ss; short reports in `build/reports/` | `signoff run signoff/eccap.toml -D variant=sample` |
-| `make library` | the full library, on 8 cores or more | device tables of all seven flavours, pin charge of the six cells and the same CSMs, at tt and ss; the short reports in `doc/`; then signoff | `signoff run signoff/eccap.toml -D variant=full` (the default) |
+| `make` | the sample, which CI builds afresh | device tables of nfet_01v8 and pfet_01v8_hvt, pin charge of the six cells, CSMs, NLDM tables and Liberty of clkinv_4, nand2_1 and nand3_1, at tt and ss, and the mapping of `designs/eccap_small.v`; short reports in `build/reports/` | `signoff run signoff/eccap.toml -D variant=sample` |
+| `make library` | the full library, on 8 cores or more | device tables of all seven flavours, pin charge of the six cells and the same CSMs, NLDM tables, Liberty and mapping, at tt and ss; the short reports in `doc/`; then signoff and `eccap reference` | `signoff run signoff/eccap.toml -D variant=full` (the default) |
 
 `eccap devices` records the build in `build/build.json`, and `eccap holdout`
 and `eccap report` judge the rows of `signoff/pending` of the parts that this
@@ -52,6 +60,8 @@ The project needs these tools on the machine:
 | ngspice (45) | every simulation, one thread per run |
 | `$PDK_ROOT` with sky130A | device models, cell netlists, kit Liberty for headers and grids |
 | `signoff` | the project's sign-off: `signoff run signoff/eccap.toml` |
+| OpenSTA (`sta`) | the golden test of `tests/sta/`, which times one arc of each cell on the committed Liberty samples |
+| Yosys | `eccap map`, the small design mapped with `abc -liberty` onto our Liberty |
 | git | the stamp that names the build's commit in each report |
 | patch | the tests apply the planted bugs of `tests/faults/` to a copy of the package |
 
@@ -73,8 +83,13 @@ release is cut while that list holds a row.
 | `eccap csm CELL --pins PIN...` | the same for the arcs of some related pins only (`make trial`, which `make` and CI do not run, builds a21oi_2 A2->Y at tt) |
 | `eccap csm CELL --written [--pins PIN...]` | the same for the models that the playback gate wrote only (of the pins given), leaving the left-out ones aside (the build of a fault) |
 | `eccap ac-floor CELL MODEL --sizes F...` | the written model and copies with each port capacitance grown by each size, played back; prints the largest move of any case as a share of its allowance (the floor of the AC bound) |
+| `eccap liberty --build NAME` | NLDM tables of every written CSM on the kit's index grid with points added where interpolation misses, each checked at one point against a Python integration of the same tables, and `build/liberty/CORNER/*.lib`; a table that misses is moved to `left_out/`, its cell is marked dont_use, and the command exits 1 unless `signoff/pending` names exactly those |
+| `eccap liberty --corners tt --written` | the Liberty at tt written again from the NLDM tables already written, with no runs (the build of a fault) |
+| `eccap map --build NAME` | `designs/eccap_small.v` mapped by Yosys (`abc -liberty`, script `+strash;dch;map;topo`) onto each corner's Liberty, into `build/paths/CORNER/`; fails when the library holds no inverter and no two-input gate that is not dont_use |
+| `eccap reference [--into DIR]` | after signoff: `nldm_release2.rst`, the NLDM tables with their added points and second simulation, and histograms of the error of our delay and transition tables against the kit's, per arc class and corner, from signoff's `models/reference.CORNER.csv`, in `build/reports/`, and their medians in `reference_release2.rst` (in `doc/` for the full build) |
+| `make golden` | after `make`: copies the build's Liberty to `liberty/` and writes OpenSTA's golden logs `tests/sta/*.log` of them |
 | `eccap waveforms CELL...` | writes the fixed playback waveform list `tests/cases/playback_CELL.csv` from the kit's index grids |
-| `eccap report` | `pincap_release1.rst`, `devices_release1.rst`, `regions_release1.rst` and `csm_release2.rst` from the build, in `doc/` for the full build and in `build/reports/` for the sample; exits 1 when a `release2:csm:*` or `release1:devices:*` row of `signoff/pending` of a part that the build makes differs from what it left out and measured, or names no build that makes it, or when the playback entries of the build's variant of `signoff/eccap.toml` differ from those of the written models |
+| `eccap report` | `pincap_release1.rst`, `devices_release1.rst`, `regions_release1.rst` and `csm_release2.rst` from the build, in `doc/` for the full build and in `build/reports/` for the sample; exits 1 when a `release2:csm:*`, `release2:nldm:*` or `release1:devices:*` row of `signoff/pending` of a part that the build makes differs from what it left out and measured, or names no build that makes it, or when the playback entries of the build's variant of `signoff/eccap.toml` differ from those of the written models |
 | `eccap bench-pincap CELL [--resized]` | the signoff bench of a cell's pin charge, or of its resized copy's |
 | `eccap bench-playback CELL` | the signoff bench of a cell's CSMs against `$SIGNOFF_NETLIST` |
 
@@ -90,12 +105,14 @@ Run them as `.venv/bin/eccap` or `.venv/bin/python -m eccap.cli`.
 | `eccap/decks/` | SPICE deck templates |
 | `eccap/devices/` | sweeps, the grid of sizes and its refinement, tables, the AC check, the gate row by AC and from the gate charge, the capacitance model and its fit, junctions, points off the grid |
 | `eccap/cells/` | the cell's transistors and DC solve (`cell.py`), pin charge predicted and direct (`pincap.py`), arcs (`arcs.py`), the flattened bench with the output split per network and its segments (`bench.py`), CSM extraction (`csm.py`) with its refined current axes (`refine.py`), the subcircuit writer (`behavioural.py`), the Python integration of a model (`integrate.py`), the playback waveforms, edge measures and runs (`waveforms.py`, `edges.py`, `playback.py`) |
+| `eccap/library/` | NLDM tables from runs of the CSMs and their added points (`nldm.py`), the Python integration at one point per table (`crosscheck.py`), the Liberty writer with the kit's header, the function from the netlist and dont_use (`liberty.py`) |
+| `eccap/paths/` | the Yosys mapping of `designs/` and its script `map.ys` |
 | `eccap/builds.py`, `eccap/report.py`, `eccap/cli.py` | what each build makes, reports from the build, and the commands |
 | `signoff/` | `eccap.toml` with its variants `eccap.sample.toml` and `eccap.full.toml`, the locked `eccap.limits.toml`, `pending` |
 | `tests/` | tests by stage, `cases/` for inputs we write, `fixtures/` for files from elsewhere, `faults/` for the planted bugs of signoff's faults check |
 | `doc/` | design notes, the review table and short reports |
+| `designs/` | the small combinational design that Yosys maps |
+| `liberty/` | the Liberty of the sample build at tt and ss, generated by `eccap liberty --build sample` and copied by `make golden` |
 
 Each stage imports only those above it in this table (`tests/test_layout.py`).
 
-Liberty is not written yet. Leakage and internal power are not written in
-release 2.

@@ -1668,7 +1668,7 @@ mapping on the sample build of commit e38ea2f, whose CSMs CI made.
        with the longest step fixed at 1/2000 of the full tail, and a point
        whose output misses a threshold is run again with the full tail. The
        49 points of nand2_1 A->Y at tt took 15.6 s against 22.0 s with fixed
-       tails, in decks run by hand.
+       tails, in decks written by a script and run by ngspice outside the build.
      - ``test_session_and_python_integration_agree`` and
        ``test_a_short_tail_that_misses_a_crossing_is_run_again_in_full`` of
        ``tests/library/test_nldm.py``.

@@ -35,6 +35,20 @@ def written(arguments):
     return pairs
 
 
+def pending_check(expected, prefix, scope, built="writes", build_name=None):
+    """Prints how signoff/pending differs from the rows that a step expects, among the
+    rows of its prefix that start with one of scope, and gives the exit status."""
+    from .cells import playback as bench
+    lacking, stale = bench.pending_mismatch(expected, prefix=prefix)
+    stale = [key for key in stale if any(key.startswith(start) for start in scope)]
+    suffix = f" ({build_name} build)" if build_name else ""
+    for key in lacking:
+        print(f"signoff/pending lacks {key}  {expected[key]}{suffix}")
+    for key in stale:
+        print(f"signoff/pending holds {key}, which the build {built}")
+    return 1 if lacking or stale else 0
+
+
 def devices(arguments):
     from . import report as reports
     from .devices import grid
@@ -279,14 +293,9 @@ def playback_models(arguments):
                     bench.leave_out(model, path, reasons)
                     print(f"left out: {model.text}: {'; '.join(reasons)}")
             expected.update(bench.left_out(cell_name, corner.name))
-    lacking, stale = bench.pending_mismatch(expected)
-    stale = [key for key in stale if any(key.startswith(prefix) for prefix in prefixes)]
-    for key in lacking:
-        print(f"signoff/pending lacks {key}  {expected[key]}")
-    for key in stale:
-        print(f"signoff/pending holds {key}, which the build writes")
+    mismatch = pending_check(expected, bench.PREFIX, prefixes)
     print(f"playback: {time.time() - started:.0f} s")
-    return 1 if lacking or stale else status
+    return mismatch or status
 
 
 def _nldm(job):
@@ -398,21 +407,15 @@ def liberty(arguments):
         for corner in corners(arguments):
             expected.update(nldm.left_out(cell_name, corner.name))
     prefixes = [f"{nldm.PREFIX}{cell_name}:{corner.name}:" for cell_name in cells for corner in corners(arguments)]
-    lacking, stale = bench.pending_mismatch(expected, prefix=nldm.PREFIX)
-    stale = [key for key in stale if any(key.startswith(prefix) for prefix in prefixes)]
-    for key in lacking:
-        print(f"signoff/pending lacks {key}  {expected[key]} ({build.name} build)")
-    for key in stale:
-        print(f"signoff/pending holds {key}, which the build writes")
+    mismatch = pending_check(expected, nldm.PREFIX, prefixes, build_name=build.name)
     print(f"liberty: {time.time() - started:.0f} s")
-    return 1 if lacking or stale else 0
+    return mismatch
 
 
 def mapping(arguments):
     """The design mapped onto each corner's Liberty. A library that cannot be mapped onto
     stands on signoff/pending as release2:mapping:CORNER, and the command exits 1 unless
     the list names exactly those corners."""
-    from .cells import playback as bench
     from .paths import mapping as yosys
     build = builds.check(arguments.build)
     expected = {}
@@ -429,13 +432,7 @@ def mapping(arguments):
             continue
         print(f"{corner.name}: {arguments.design} mapped onto {found[0].name} with "
               + ", ".join(f"{name} x{count}" for name, count in used.items()))
-    lacking, stale = bench.pending_mismatch(expected, prefix=MAPPING)
-    stale = [key for key in stale if key[len(MAPPING):] in [corner.name for corner in corners(arguments)]]
-    for key in lacking:
-        print(f"signoff/pending lacks {key}  {expected[key]}")
-    for key in stale:
-        print(f"signoff/pending holds {key}, which the build maps")
-    return 1 if lacking or stale else 0
+    return pending_check(expected, MAPPING, [f"{MAPPING}{corner.name}" for corner in corners(arguments)], "maps")
 
 
 MAPPING = "release2:mapping:"

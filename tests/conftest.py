@@ -31,35 +31,32 @@ def small_tables(tmp_path_factory):
     return folder / "devices"
 
 
+def extracted(tmp_path_factory, cell, arc, ac=False):
+    from eccap.cells import csm
+    folder = tmp_path_factory.mktemp(cell)
+    saved = ngspice.BUILD
+    ngspice.BUILD = folder / "build"
+    try:
+        model = csm.extract(cell, arc, CORNERS["tt"])
+        if ac:
+            model.meta["ac"] = csm.ac_point(model)
+            model.meta["ac_off"] = csm.ac_point(model, where="off")
+        return model
+    finally:
+        ngspice.BUILD = saved
+
+
 @pytest.fixture(scope="session")
 def inverter_model(tmp_path_factory):
     """clkinv_4 A->Y at tt, extracted once for the tests that read it."""
     from types import SimpleNamespace
-    from eccap.cells import csm
-    folder = tmp_path_factory.mktemp("inverter")
-    saved = ngspice.BUILD
-    ngspice.BUILD = folder / "build"
-    try:
-        arc = SimpleNamespace(pin="A", output="Y", state=(), sense="negative_unate", state_text="none")
-        return csm.extract("clkinv_4", arc, CORNERS["tt"])
-    finally:
-        ngspice.BUILD = saved
-
+    arc = SimpleNamespace(pin="A", output="Y", state=(), sense="negative_unate", state_text="none")
+    return extracted(tmp_path_factory, "clkinv_4", arc)
 
 
 @pytest.fixture(scope="session")
 def stacked(tmp_path_factory):
     """nand2_1 B->Y at tt, with A=1: one series node between two segments."""
     from types import SimpleNamespace
-    from eccap.cells import csm
-    folder = tmp_path_factory.mktemp("stacked")
-    saved = ngspice.BUILD
-    ngspice.BUILD = folder / "build"
-    try:
-        arc = SimpleNamespace(pin="B", output="Y", state=(("A", 1),), sense="negative_unate", state_text="A=1")
-        model = csm.extract("nand2_1", arc, CORNERS["tt"])
-        model.meta["ac"] = csm.ac_point(model)
-        model.meta["ac_off"] = csm.ac_point(model, where="off")
-    finally:
-        ngspice.BUILD = saved
-    return model
+    arc = SimpleNamespace(pin="B", output="Y", state=(("A", 1),), sense="negative_unate", state_text="A=1")
+    return extracted(tmp_path_factory, "nand2_1", arc, ac=True)

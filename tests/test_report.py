@@ -347,7 +347,7 @@ def reference_file(path, rows):
 
 
 def test_reference_errors_are_shares_of_the_kits_magnitude(tmp_path):
-    # by hand: (11 - 10) / 10 = +10 %, (9 - 10) / 10 = -10 %, (-18 - -20) / 20 = +10 %
+    # worked out: (11 - 10) / 10 = +10 %, (9 - 10) / 10 = -10 %, (-18 - -20) / 20 = +10 %
     path = reference_file(tmp_path / "reference.tt.csv", [("cell_fall", 11, 10), ("cell_fall", 9, 10),
                                                           ("cell_rise", -18, -20)])
     found = report.reference_errors(path)

@@ -259,12 +259,12 @@ def tails(model, edge, points, tail):
     return [min(tail, max(SHORTEST_TAIL, SETTLE_TIMES * per_farad * (load + own))) for _, load in points]
 
 
-def frames_of(points, lower, upper, tail):
-    """(hold start, opening, ramp, end) of each point's window, in the order given. The
-    forcing ends START before the opening, as a tran of its own starts that long after
-    its operating point."""
+def frames_of(points, lower, upper, spans):
+    """(hold start, opening, ramp, end) of each point's window, in the order given, with
+    the tail of each from spans. The forcing ends START before the opening, as a tran of
+    its own starts that long after its operating point."""
     frames, time = [], 0.0
-    for (slew, _), span in zip(points, tail):
+    for (slew, _), span in zip(points, spans):
         ramp = slew / (upper - lower)
         opening = time + HOLD + START
         frames.append((time, opening, ramp, opening + ramp + span))

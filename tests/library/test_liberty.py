@@ -166,7 +166,7 @@ def test_a_garbled_arc_list_fails(tmp_path):
 
 
 # WRITER
-# One timing group written and read back: the values in the header's units, checked by hand.
+# One timing group written and read back, in the header's units, each against the conversion in its comment.
 
 def table(delay_ps, transition_ps):
     slews, loads = [10 * PS, 100 * PS, 1000 * PS], [1 * FF, 10 * FF]

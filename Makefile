@@ -5,9 +5,14 @@ PY := $(VENV)/bin/python
 VARIANT ?= sample
 BUILD := --build $(VARIANT)
 
-.PHONY: all library install devices capfit holdout pincap csm playback liberty map golden trial report test signoff clean
+.PHONY: all ci library install devices capfit holdout pincap csm playback liberty map golden trial report test signoff clean
 
 all: install devices holdout capfit pincap csm playback liberty map report
+
+# CI's build: the sample without its NLDM tables, Liberty and mapping, which take about
+# 15 minutes on CI's 2 cores that its hour has no room for; signoff judges the
+# committed Liberty of liberty/ in their place
+ci: install devices holdout capfit pincap csm playback report
 
 library:
 	$(MAKE) VARIANT=full all
@@ -59,7 +64,7 @@ trial: devices
 	$(PY) -m eccap.cli csm a21oi_2 --corners tt --pins A2
 	$(PY) -m eccap.cli playback a21oi_2 --corners tt
 
-report: capfit holdout pincap playback liberty
+report: capfit holdout pincap playback
 	$(PY) -m eccap.cli report
 
 test: install

@@ -1639,14 +1639,14 @@ mapping on the sample build of commit e38ea2f, whose CSMs CI made.
        0.95 s that one point of nand2_1 A->Y at tt took, and a table3d arc
        needs 85 points or more an edge. One ``tran`` with an instance of the
        model per point was slower still: seven instances took 19.4 s against
-       1.0 s for one.
+       1.0 s for one. These decks were run outside the build, on one core.
      - serious
      - A session is one ``tran`` of one instance, which plays its points one
        window after another. A hold before each window forces the output and
        every series node to its DC start through switches and attaches that
        window's load. The 49 grid points of nand2_1 A->Y at tt took 23.9 s in
-       one session, where 49 runs of their own at the 0.95 s that one took
-       would need about 46 s.
+       one session on one core, run outside the build, where 49 runs of their
+       own at the 0.95 s that one took would need about 46 s.
      - ``test_points_in_one_tran_equal_each_point_alone`` of
        ``tests/library/test_nldm.py``, on nand2_1 B->Y, whose series node is
        held by leakage while B is off, at both edges within 0.02 ps.
@@ -1727,3 +1727,16 @@ mapping on the sample build of commit e38ea2f, whose CSMs CI made.
      - No change. Our tables start from the kit's seven loads. The test
        libraries have three.
      - ``tests/cases/liberty/``.
+   * - N11
+     - The NLDM tables of the sample took about 15 minutes of CI's hour on 2
+       cores, against 5 minutes for them and the Liberty. With them CI of
+       commit 9a76fea ran past 60 minutes.
+     - serious
+     - None yet. CI runs ``make ci``, the sample without its NLDM tables,
+       Liberty and mapping, and signoff's sample variant judges the committed
+       Liberty of ``liberty/``. The full build makes and judges its own and
+       holds it to the committed one. The fault pf_as_ff runs in the full
+       variant only.
+     - signoff/pending, rows ``release2:budget:nldm_in_ci`` and
+       ``faults:pf_as_ff:ci``.
+

@@ -249,7 +249,8 @@ tables with its figure, and must stand on signoff/pending as
 ngspice reads every table file of a model again at each ``tran``, 0.8 s for the
 8 MB of nand2_1 A->Y at tt, and that is most of a point's run. A ``tran`` with one
 instance of the model per point ran far slower per step than the instances
-alone (seven instances took 19.4 s against 1.0 s for one). So each pass of an
+alone (seven instances took 19.4 s against 1.0 s for one, in decks run outside
+the build on one core). So each pass of an
 arc and edge is one ngspice process with one ``tran`` of one instance, whose
 input plays the points one window after another. Before each window a hold of
 50 ps forces the output and every series node to its DC start through
@@ -267,6 +268,13 @@ The Python integration of the same tables (``eccap/cells/integrate.py``, scipy's
 LSODA) is the second simulation. It is run at the kit's fourth slew and fourth
 load of every table, and must agree with ngspice within 0.1 ps in delay and in
 transition, or the table is left out.
+
+CI runs ``make ci``, which builds the sample without its NLDM tables, Liberty
+and mapping. Those took about 15 minutes of the hour on CI's 2 cores
+(signoff/pending, row ``release2:budget:nldm_in_ci``). signoff's sample variant
+therefore judges the committed Liberty of ``liberty/``, written by ``make`` and
+copied by ``make golden``, and the full build judges the Liberty that it makes
+and holds it to the committed one.
 
 Liberty
 -------
@@ -358,7 +366,9 @@ Four faults of the plan are planted by patches in ``tests/faults/``. Three
 rebuild one cell at tt only with ``eccap csm`` and leave the gate of
 ``eccap playback`` out of their build, so that signoff's spec row judges the
 faulty model. The fourth writes the Liberty at tt again from the build's NLDM
-tables with no runs (``eccap liberty --corners tt --written``). The nand3_1 fault remakes only the written model of C->Y
+tables with no runs (``eccap liberty --corners tt --written``). It needs those
+tables, so it stands in the full variant of signoff's configuration only, and
+CI does not run it. The nand3_1 fault remakes only the written model of C->Y
 (``--written --pins C``), so its left-out models stay aside and its other
 models are those of the build, whose playback rows signoff's bench finds in
 the copied cache.

@@ -180,7 +180,10 @@ def report(arguments):
     print(reports.devices(folder / reports.DEVICES_REPORT.name))
     print(reports.regions(folder / reports.REGIONS_REPORT.name))
     print(reports.csm([(cell, corners(arguments)) for cell in build.csm_cells], folder / reports.CSM_REPORT.name))
-    problems = reports.pending_problems(reports.left_out_rows(build), reports.pending_rows(), build)
+    skipped = () if (ngspice.BUILD / "nldm").is_dir() else ("nldm",)
+    if skipped:
+        print("release2:nldm rows not judged: this run of the build made no NLDM tables ('make ci')")
+    problems = reports.pending_problems(reports.left_out_rows(build), reports.pending_rows(), build, skipped)
     problems += reports.config_problems(build)
     for problem in problems:
         print(problem)
@@ -193,7 +196,10 @@ def reference(arguments):
     build = builds.current()
     folder = Path(arguments.into) if arguments.into else Path("doc") if build == builds.FULL else ngspice.BUILD / "reports"
     signoff_folder = ngspice.BUILD / "signoff" / f"eccap-{build.name}"
-    print(reports.nldm([(cell, corners(arguments)) for cell in build.csm_cells], folder / reports.NLDM_REPORT.name))
+    if (ngspice.BUILD / "nldm").is_dir():
+        print(reports.nldm([(cell, corners(arguments)) for cell in build.csm_cells], folder / reports.NLDM_REPORT.name))
+    else:
+        print(f"{reports.NLDM_REPORT.name} not written: this run of the build made no NLDM tables ('make ci')")
     print(reports.reference(corners(arguments), signoff_folder, folder / reports.REFERENCE_REPORT.name))
 
 

@@ -722,16 +722,17 @@ def family_part(key):
     return None
 
 
-def pending_problems(built, listed, build):
+def pending_problems(built, listed, build, skipped=()):
     """Rows of the families that differ from the build: a figure other than the one it
     measured, a part that it did not leave out, a part that it left out and the list lacks,
     or a row that names no build that makes its part. A row of a part that this build does
-    not make is another build's, and is not judged here."""
+    not make is another build's, and is not judged here, nor is a row of a skipped family,
+    whose step this run of the build left out."""
     from .builds import BUILDS
     problems = []
     for key in sorted(set(built) | set(listed)):
         found = family_part(key)
-        if not found or not build.makes(*found):
+        if not found or not build.makes(*found) or found[0] in skipped:
             continue
         if key not in built:
             problems.append(f"signoff/pending holds {key}, which the {build.name} build did not leave out")

@@ -7,7 +7,8 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-FAULTS = tomllib.loads((ROOT / "signoff" / "eccap.toml").read_text()).get("fault", [])
+FAULTS = [fault for name in ("eccap.toml", "eccap.sample.toml", "eccap.full.toml")
+          for fault in tomllib.loads((ROOT / "signoff" / name).read_text()).get("fault", [])]
 
 
 def test_every_fault_has_a_patch():

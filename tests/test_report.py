@@ -379,3 +379,12 @@ def test_reference_report_gives_the_median_of_magnitudes(tmp_path, monkeypatch):
     row = [line for line in text.splitlines() if line.startswith("tt      cell_fall")][0].split()
     assert row[2:5] == ["3", "10.00", "+5.00"]
     assert (tmp_path / "plots" / "reference_tt_cell_fall.png").is_file()
+
+
+def test_rows_of_a_skipped_family_are_not_judged(tmp_path):
+    nldm_row = ("release2:nldm:nand2_1:ss:A_Y_B1:rise  output rise: 5 grid cells miss after 4 passes, worst delay "
+                "-2.956 ps (sample build)")
+    listed = listed_rows(tmp_path, TRUE_ROWS + [nldm_row])
+    assert report.pending_problems(BUILT, listed, SAMPLE, skipped=("nldm",)) == []
+    assert report.pending_problems(BUILT, listed, SAMPLE) == [
+        "signoff/pending holds release2:nldm:nand2_1:ss:A_Y_B1:rise, which the sample build did not leave out"]

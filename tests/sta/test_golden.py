@@ -39,7 +39,8 @@ def test_opensta_times_one_arc_of_each_cell_as_the_golden_log(liberty):
     if REGENERATE:
         golden.write_text(log)
     assert golden.is_file(), f"{golden.name} missing; 'make golden' writes it"
-    assert log == golden.read_text(), f"OpenSTA's report on {liberty.name} differs from {golden.name}"
+    assert log == golden.read_text(), (f"OpenSTA's report on {liberty.name} differs from {golden.name}; after "
+                                       "'make', 'make golden' writes the samples and their logs again")
 
 
 def test_a_warning_fails(tmp_path):

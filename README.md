@@ -34,6 +34,7 @@ internal power are not written in release 2: the Liberty holds no
 
 ```
 make test
+make ci
 make
 make library
 ```
@@ -44,8 +45,11 @@ same code and gates, both into `build/`:
 
 | command | build | what it makes | signoff |
 |---|---|---|---|
-| `make` | the sample, which CI builds afresh | device tables of nfet_01v8 and pfet_01v8_hvt, pin charge of the six cells, CSMs, NLDM tables and Liberty of clkinv_4, nand2_1 and nand3_1, at tt and ss, and the mapping of `designs/eccap_small.v`; short reports in `build/reports/` | `signoff run signoff/eccap.toml -D variant=sample` |
+| `make` | the sample | device tables of nfet_01v8 and pfet_01v8_hvt, pin charge of the six cells, CSMs, NLDM tables and Liberty of clkinv_4, nand2_1 and nand3_1, at tt and ss, and the mapping of `designs/eccap_small.v`; short reports in `build/reports/` | `signoff run signoff/eccap.toml -D variant=sample`, on the committed Liberty of `liberty/` |
+| `make ci` | the sample as CI builds it afresh | the same without the NLDM tables, Liberty and mapping, which take about 15 minutes on CI's 2 cores (signoff/pending, row `release2:budget:nldm_in_ci`) | the same |
 | `make library` | the full library, on 8 cores or more | device tables of all seven flavours, pin charge of the six cells and the same CSMs, NLDM tables, Liberty and mapping, at tt and ss; the short reports in `doc/`; then signoff and `eccap reference` | `signoff run signoff/eccap.toml -D variant=full` (the default) |
+
+signoff's sample variant judges the committed Liberty of `liberty/`, which `make golden` copies from a run of `make`, because CI makes none. The full variant judges the Liberty just built and holds it to the committed one (`[[rebuilt]]`), and runs the fault pf_as_ff, which writes the Liberty again from the build's NLDM tables.
 
 `eccap devices` records the build in `build/build.json`, and `eccap holdout`
 and `eccap report` judge the rows of `signoff/pending` of the parts that this

@@ -250,3 +250,36 @@ def test_the_edge_misses_come_from_a_parabola_where_an_index_has_neighbours():
     assert along_slew == pytest.approx(2.0, rel=0.05) and along_load == pytest.approx(0, abs=1e-9)
     assert nldm.bent_shares(values, (0, 100 * PS, 0, 10 * FF), slews, [0, 10 * FF], nldm.fraction(0.4)) is None
     assert nldm.lagrange([0, 1, 2], [0, 1, 4], 0.5) == pytest.approx(0.25)
+
+
+# LIMITS OF THE STEP RULE AND OF A WINDOW'S OPENING
+
+@pytest.mark.parametrize("part, stops", [(0.89, False), (0.91, True)])
+def test_parts_of_a_split_cell_just_under_and_past_the_step_share(part, stops):
+    parent = (0.0, 2.0, 0.0, 1.0)
+    halves = [(0.0, 1.0, 0.0, 1.0), (1.0, 2.0, 0.0, 1.0)]
+    for order in ((part, 0.1), (0.1, part)):
+        checks = {parent: (3.0, "delay", -1.0)}
+        checks.update({cell: (1.5, "delay", error) for cell, error in zip(halves, order)})
+        assert nldm.stepped(checks, list(parent), halves) == stops
+    # a cell that was not split has no parts
+    assert not nldm.stepped({parent: (3.0, "delay", 1.0)}, list(parent), [parent])
+
+
+def window_values(out_start):
+    import numpy as np
+    time = np.linspace(0, 200e-12, 2001)
+    drive = np.clip((time - 50e-12) / 20e-12, 0, 1) * 1.8
+    out = np.where(time < 60e-12, out_start, np.clip(out_start - (time - 60e-12) / 30e-12 * 1.8, 0, 1.8))
+    return {"time": time, "drive": drive, "out": out}
+
+
+@pytest.mark.parametrize("offset, opens", [(0.009, True), (0.011, False), (-0.011, False)])
+def test_a_window_that_opens_off_its_dc_start_fails(offset, opens):
+    from types import SimpleNamespace
+    model = SimpleNamespace(pin="A", output="Y", nodes=[], vdd=1.8, reach=lambda node: (-0.6, 2.4))
+    found = nldm.measured(model, "test", window_values(1.8 + offset), (0.0, 40e-12, 20e-12, 200e-12), 1.8, {},
+                          0.2, 0.8, "fall")
+    assert ("delay" in found) == opens
+    if not opens:
+        assert "opened its window" in found["reason"] and "short" not in found

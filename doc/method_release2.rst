@@ -290,7 +290,13 @@ its LEF SIZE. Its function is the shortest sum of products of the truth table
 that the DC solve of the netlist gives. ``rise_capacitance`` and
 ``fall_capacitance`` are the largest direct charge over swing over the pin's
 side states, from the direct runs of ``eccap pincap``, and ``capacitance`` is
-their mean. Each arc and side state has one combinational timing group with
+their mean. This is the charge between settled states. An input coupled to
+its own fast output, as clkinv_4's is, draws its Miller charge before the
+driver's 50 % point on one edge and after it on the other, and one value per
+edge does not carry that. Issue 28 reports paths whose nand3_1 and nand2_1
+stages each drive several clkinv_4 inputs missing the 10 % path bound on the
+committed Liberty (signoff/pending, row ``release2:timed_paths``, and the
+design review, row N12). Each arc and side state has one combinational timing group with
 ``related_pin``, ``timing_sense``, ``when`` and ``sdf_cond`` (none for a cell
 without side inputs) and the four tables on their own indexes. No leakage or
 internal power is written.

@@ -1744,9 +1744,9 @@ mapping on the sample build of commit e38ea2f, whose CSMs CI made.
      - A receiver whose input is coupled to its own fast output draws its
        Miller charge before the driver's 50 % point on one edge and after it
        on the other. The Liberty gives each input one capacitance per edge,
-       the charge between settled states (8.99 fF for clkinv_4 A at tt), so
-       a driver that feeds several clkinv_4 inputs is timed with the wrong
-       load. Issue 28 reports a seven-stage path of clkinv_4, nand3_1 and
+       the charge between settled states (8.99 fF for clkinv_4 A at tt in
+       the committed Liberty), so a driver that feeds several clkinv_4
+       inputs is timed with the wrong load. Issue 28 reports a seven-stage path of clkinv_4, nand3_1 and
        nand2_1 stages, each nand driving four clkinv_4 inputs, timed by
        OpenSTA on the committed Liberty and run in ngspice on the kit's
        netlists: -11.1 % for a rising input and +12.7 % for a falling one at

@@ -296,7 +296,9 @@ driver's 50 % point on one edge and after it on the other, and one value per
 edge does not carry that. Issue 28 reports paths whose nand3_1 and nand2_1
 stages each drive several clkinv_4 inputs missing the 10 % path bound on the
 committed Liberty (signoff/pending, row ``release2:timed_paths``, and the
-design review, row N12). Each arc and side state has one combinational timing group with
+design review, row N12).
+
+Each arc and side state has one combinational timing group with
 ``related_pin``, ``timing_sense``, ``when`` and ``sdf_cond`` (none for a cell
 without side inputs) and the four tables on their own indexes. No leakage or
 internal power is written.

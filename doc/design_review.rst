@@ -1746,14 +1746,15 @@ mapping on the sample build of commit e38ea2f, whose CSMs CI made.
        on the other. The Liberty gives each input one capacitance per edge,
        the charge between settled states (8.99 fF for clkinv_4 A at tt in
        the committed Liberty), so a driver that feeds several clkinv_4
-       inputs is timed with the wrong load. Issue 28 reports a seven-stage path of clkinv_4, nand3_1 and
-       nand2_1 stages, each nand driving four clkinv_4 inputs, timed by
-       OpenSTA on the committed Liberty and run in ngspice on the kit's
-       netlists: -11.1 % for a rising input and +12.7 % for a falling one at
-       tt, and -8.3 % and +12.5 % at ss. nand3_1 B->Y alone into those four
-       inputs and 5 fF was +26 % for the falling output and -11 % for the
-       rising one, and within 0.4 % into a plain 41 fF capacitor. Its decks
-       are not committed and its runs were not repeated here.
+       inputs is timed with the wrong load. Issue 28 reports a seven-stage
+       path of clkinv_4, nand3_1 and nand2_1 stages, each nand driving four
+       clkinv_4 inputs, timed by OpenSTA on the committed Liberty and run in
+       ngspice on the kit's netlists: -11.1 % for a rising input and +12.7 %
+       for a falling one at tt, and -8.3 % and +12.5 % at ss. At tt, nand3_1
+       B->Y alone into those four inputs and 5 fF was +26 % for the falling
+       output and -11 % for the rising one, and within 0.4 % into a plain
+       41 fF capacitor. The decks of that run are not committed, and its runs
+       were not repeated here.
      - serious
      - None yet. Issue 28 found that one value per edge does not mend it:
        with the kit's own clkinv_4 figures (10.90 fF rise, 9.54 fF fall) the
